@@ -1,0 +1,37 @@
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG ?= signoff/lane.toml
+
+.PHONY: deps test lane channel termination bench tables plots signoff clean
+
+deps: build/.deps
+
+build/.deps: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+lane: deps
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+channel termination: deps
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# one block bench, e.g. make bench BENCH=ctle CORNER=slow
+bench: deps
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+tables:
+	$(PYTHON) tools/devtables.py
+
+plots: deps
+	$(PYTHON) tools/plots.py
+
+signoff: deps
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
