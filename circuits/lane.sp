@@ -1,0 +1,58 @@
+.subckt lane rxp rxn ckp ckn iref rst_n boost0 boost1 boost2
++ code_ep0 code_ep1 code_ep2 code_ep3 code_ep4 code_ep5 code_ep6 code_em0 code_em1 code_em2 code_em3 code_em4 code_em5 code_em6 code_op0 code_op1 code_op2 code_op3 code_op4 code_op5 code_op6 code_om0 code_om1 code_om2 code_om3 code_om4 code_om5 code_om6 code_mon0 code_mon1 code_mon2 code_mon3 code_mon4 code_mon5 code_mon6
++ line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 line10 line11 line12 line13 line14 line15 line16 line17 line18 line19 line20 line21 line22 line23 line24 line25 line26 line27 line28 line29 line30 line31
++ mon clk_word vcc vdd vss
+
+* pins and termination
+xpad_rxp rxp vcc vss rx_pad
+xpad_rxn rxn vcc vss rx_pad
+xterm_rx rxp rxn vss rx_term
+xpad_ckp ckp vcc vss rx_pad
+xpad_ckn ckn vcc vss rx_pad
+xterm_ck ckp ckn vss rx_term
+
+xbias iref vbn vcm vcas vcc vdd vss bias
+
+* data path
+xac_rx rxp rxn acp acn vcm vss ac_couple
+xctle acp acn sinp sinn boost0 boost1 boost2 vcc vdd vss vbn ctle
+
+* slicers, odd phase on the swapped clock
+xep sinp sinn ck5p ck5n epp epn trim_epp trim_epn vcc vss vbn vcas slicer
+xem sinp sinn ck5p ck5n emp emn trim_emp trim_emn vcc vss vbn vcas slicer
+xop sinp sinn ck5n ck5p opp opn trim_opp trim_opn vcc vss vbn vcas slicer
+xom sinp sinn ck5n ck5p omp omn trim_omp trim_omn vcc vss vbn vcas slicer
+xmon sinp sinn ck5p ck5n dmp dmn trim_monp trim_monn vcc vss vbn vcas slicer
+xdac_ep trim_epp trim_epn code_ep0 code_ep1 code_ep2 code_ep3 code_ep4 code_ep5 code_ep6 vcc vdd vss vbn slicer_dac
+xdac_em trim_emp trim_emn code_em0 code_em1 code_em2 code_em3 code_em4 code_em5 code_em6 vcc vdd vss vbn slicer_dac
+xdac_op trim_opp trim_opn code_op0 code_op1 code_op2 code_op3 code_op4 code_op5 code_op6 vcc vdd vss vbn slicer_dac
+xdac_om trim_omp trim_omn code_om0 code_om1 code_om2 code_om3 code_om4 code_om5 code_om6 vcc vdd vss vbn slicer_dac
+xdac_mon trim_monp trim_monn code_mon0 code_mon1 code_mon2 code_mon3 code_mon4 code_mon5 code_mon6 vcc vdd vss vbn slicer_dac
+
+* unrolled tap, each select from the other phase
+xmux_e epp epn emp emn lop lon ck5p ck5n dep den lep len vcc vss vbn dfe_mux
+xmux_o opp opn omp omn lep len ck5n ck5p dop don lop lon vcc vss vbn dfe_mux
+
+* forwarded clock
+xac_ck ckp ckn ckacp ckacn vcm vss ac_couple
+xclk_rx ckacp ckacn ckrxp ckrxn vcc vss vbn clk_rx
+xclk_buf ckrxp ckrxn ck5p ck5n vcc vss vbn clk_buf
+
+* estimated wire loads between blocks
+xw_sinp sinp vss cparasitic c=20f
+xw_sinn sinn vss cparasitic c=20f
+xw_ck5p ck5p vss cparasitic c=30f
+xw_ck5n ck5n vss cparasitic c=30f
+xw_dep dep vss cparasitic c=10f
+xw_den den vss cparasitic c=10f
+xw_dop dop vss cparasitic c=10f
+xw_don don vss cparasitic c=10f
+xw_lep lep vss cparasitic c=8f
+xw_len len vss cparasitic c=8f
+xw_lop lop vss cparasitic c=8f
+xw_lon lon vss cparasitic c=8f
+
+xdeser dep den dop don dmp dmn ck5p ck5n rst_n
++ line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 line10 line11 line12 line13 line14 line15 line16 line17 line18 line19 line20 line21 line22 line23 line24 line25 line26 line27 line28 line29 line30 line31
++ mon clk_word vcc vdd vss vbn deser
+.ends lane

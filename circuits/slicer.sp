@@ -1,0 +1,76 @@
+.subckt slicer inp inn ckp ckn outp outn trimp trimn vcc vss vbn vcas
+* preamp loads, 0.2 V drop at 0.5 mA
+xrl1 vcc trimp vss rppd w=2u l=2.83u
+xrl2 vcc trimn vss rppd w=2u l=2.83u
+
+* cascodes on vcas, hold the pair near 0.8 V collector to emitter
+xq3 trimn vcas c1 vss npn13G2 Nx=1
+xq4 trimp vcas c2 vss npn13G2 Nx=1
+
+* input pair, 0.5 mA each near a quarter of peak fT
+xq1 c1 inp e1 vss npn13G2 Nx=1
+xq2 c2 inn e2 vss npn13G2 Nx=1
+
+* degeneration, sets 2 mV per dac unit
+xre e1 e2 vss rppd w=1u l=1.8u
+
+* split tails, 10 units each, no dc drop in the degeneration
+xmt1 e1 vbn vss vss sg13_lv_nmos w=4u l=1u m=10
+xmt2 e2 vbn vss vss sg13_lv_nmos w=4u l=1u m=10
+
+* master loads, 0.3 V swing at 0.6 mA
+xrm1 vcc mp vss rppd w=1u l=1.67u
+xrm2 vcc mn vss rppd w=1u l=1.67u
+
+* master track pair, Nx=1 at 0.3 mA a side
+xqm1 mn trimp mt vss npn13G2 Nx=1
+xqm2 mp trimn mt vss npn13G2 Nx=1
+
+* master hold pair, same size for symmetric loading
+xqm3 mn mp mh vss npn13G2 Nx=1
+xqm4 mp mn mh vss npn13G2 Nx=1
+
+* master clock pair, tracks while ck is low
+xqm5 mt ckn mtail vss npn13G2 Nx=1
+xqm6 mh ckp mtail vss npn13G2 Nx=1
+
+* master tail, 12 units
+xmm mtail vbn vss vss sg13_lv_nmos w=4u l=1u m=12
+
+* slave loads, 0.3 V swing at 0.8 mA
+xrs1 vcc outp vss rppd w=1u l=1.18u
+xrs2 vcc outn vss rppd w=1u l=1.18u
+
+* slave track pair, Nx=1 at 0.4 mA a side
+xqs1 outn mp st vss npn13G2 Nx=1
+xqs2 outp mn st vss npn13G2 Nx=1
+
+* slave hold pair, same size for symmetric loading
+xqs3 outn outp sh vss npn13G2 Nx=1
+xqs4 outp outn sh vss npn13G2 Nx=1
+
+* slave clock pair, tracks while ck is high
+xqs5 st ckp stail vss npn13G2 Nx=1
+xqs6 sh ckn stail vss npn13G2 Nx=1
+
+* slave tail, 16 units
+xms stail vbn vss vss sg13_lv_nmos w=4u l=1u m=16
+
+* wire loads
+xw1 trimp vss cparasitic c=5f
+xw2 trimn vss cparasitic c=5f
+xw3 c1 vss cparasitic c=1f
+xw4 c2 vss cparasitic c=1f
+xw5 e1 vss cparasitic c=2f
+xw6 e2 vss cparasitic c=2f
+xw7 mp vss cparasitic c=4f
+xw8 mn vss cparasitic c=4f
+xw9 outp vss cparasitic c=5f
+xw10 outn vss cparasitic c=5f
+xw11 mt vss cparasitic c=1f
+xw12 mh vss cparasitic c=1f
+xw13 st vss cparasitic c=1f
+xw14 sh vss cparasitic c=1f
+xw15 mtail vss cparasitic c=1f
+xw16 stail vss cparasitic c=1f
+.ends

@@ -1,0 +1,44 @@
+.subckt slicer_dac trimp trimn code0 code1 code2 code3 code4 code5 code6 vcc vdd vss vbn
+* cascode base at 0.74 vcc, 15 uA
+xrd1 vcc vbase vss rhigh w=0.5u l=14u
+xrd2 vbase vss vss rhigh w=0.5u l=40u
+* divider decoupling against kickback
+xcd vbase vss cap_cmim w=8u l=8u
+
+* cascodes keep the 2.5 V nodes off the nmos
+xqp trimp vbase ep vss npn13G2 Nx=1
+xqn trimn vbase en vss npn13G2 Nx=1
+
+* bleed, one lsb a side, stops an idle emitter rising past 1.3 V
+xmbp ep vbn vss vss sg13_lv_nmos w=0.5u l=1u
+xmbn en vbn vss vss sg13_lv_nmos w=0.5u l=1u
+
+* sign steering, 400 uA at full scale
+xmsp ep sign_n x vss sg13_lv_nmos w=8u l=0.13u
+xmsn en code6 x vss sg13_lv_nmos w=8u l=0.13u
+
+* sign inverter, minimum size
+xmip sign_n code6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmin sign_n code6 vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* bit switches, one 0.5 um finger a unit
+xmw0 x code0 d0 vss sg13_lv_nmos w=0.5u l=0.13u m=1
+xmw1 x code1 d1 vss sg13_lv_nmos w=0.5u l=0.13u m=2
+xmw2 x code2 d2 vss sg13_lv_nmos w=0.5u l=0.13u m=4
+xmw3 x code3 d3 vss sg13_lv_nmos w=0.5u l=0.13u m=8
+xmw4 x code4 d4 vss sg13_lv_nmos w=0.5u l=0.13u m=16
+xmw5 x code5 d5 vss sg13_lv_nmos w=0.5u l=0.13u m=32
+
+* binary units, 6.25 uA each, an eighth of the 4 um tail unit
+xmu0 d0 vbn vss vss sg13_lv_nmos w=0.5u l=1u m=1
+xmu1 d1 vbn vss vss sg13_lv_nmos w=0.5u l=1u m=2
+xmu2 d2 vbn vss vss sg13_lv_nmos w=0.5u l=1u m=4
+xmu3 d3 vbn vss vss sg13_lv_nmos w=0.5u l=1u m=8
+xmu4 d4 vbn vss vss sg13_lv_nmos w=0.5u l=1u m=16
+xmu5 d5 vbn vss vss sg13_lv_nmos w=0.5u l=1u m=32
+
+* wire loads
+xw1 ep vss cparasitic c=2f
+xw2 en vss cparasitic c=2f
+xw3 x vss cparasitic c=3f
+.ends
