@@ -29,17 +29,14 @@ rxlan xan_out 0 50
 
 .control
 set num_threads=1
-ac lin 101 1meg 10g
+ac lin 1000 10meg 10g
 let sdd21 = 2*(v(vp_out)-v(vn_out))/0.2
 let sdd21_fext = 2*(v(xvp_out)-v(xvn_out))/0.2
 let loss = -db(sdd21)
 let fext = db(sdd21_fext)
 let launch = 1000*mag(v(vp_in)-v(vn_in))
-meas ac loss_at find loss at=5g
-meas ac fext_at find fext at=5g
-meas ac launch_at find launch at=1meg
-echo "loss_db = $&loss_at"
-echo "fext_db = $&fext_at"
-echo "launch_mvppd = $&launch_at"
+meas ac loss_db find loss at=5g
+meas ac fext_db find fext at=5g
+meas ac launch_mvppd find launch at=10meg
 .endc
 .end

@@ -1,37 +1,34 @@
-* coupled flex and board channel: victim pair vp/vn, neighbour pair ap/an
-* 16 lossy ladder sections (about 0.14 ns) then lossless T lines (0.85 ns)
-* conductor order vp vn ap an, so vn and ap are the adjacent edges
-
-* skin effect of one section: R rises as sqrt(f) from 0.1 to 15 GHz
+* skin loss, R about sqrt(f) from 0.1 to 15 GHz
 * corners a factor 5 apart, each branch sqrt(5) stronger
 .subckt channel_skin a b
-.param rdc=0.19 r1=0.47 f1=0.1g
+.param rdc=0.19 rfirst=0.47 ffirst=0.1g
 rdc a s0 {rdc}
-r1 s0 s1 {r1}
-l1 s0 s1 {r1/(6.2832*f1)}
-r2 s1 s2 {r1*sqrt(5)}
-l2 s1 s2 {r1/(6.2832*f1*sqrt(5))}
-r3 s2 s3 {r1*5}
-l3 s2 s3 {r1/(6.2832*f1*5)}
-r4 s3 b {r1*5*sqrt(5)}
-l4 s3 b {r1/(6.2832*f1*5*sqrt(5))}
+r1 s0 s1 {rfirst}
+l1 s0 s1 {rfirst/(6.2832*ffirst)}
+r2 s1 s2 {rfirst*sqrt(5)}
+l2 s1 s2 {rfirst/(6.2832*ffirst*sqrt(5))}
+r3 s2 s3 {rfirst*5}
+l3 s2 s3 {rfirst/(6.2832*ffirst*5)}
+r4 s3 b {rfirst*5*sqrt(5)}
+l4 s3 b {rfirst/(6.2832*ffirst*5*sqrt(5))}
 .ends channel_skin
 
-* dielectric loss of one section: G rises as f from 0.4 to 12 GHz
+* dielectric loss, G about f from 0.4 to 12 GHz
 * equal caps, corners 0.4, 2 and 10 GHz
 .subckt channel_dielectric a gnd
-.param cd=90f f1=0.4g
+.param cd=90f ffirst=0.4g
 c1 a d1 {cd}
-r1 d1 gnd {1/(6.2832*f1*cd)}
+r1 d1 gnd {1/(6.2832*ffirst*cd)}
 c2 a d2 {cd}
-r2 d2 gnd {1/(6.2832*f1*5*cd)}
+r2 d2 gnd {1/(6.2832*ffirst*5*cd)}
 c3 a d3 {cd}
-r3 d3 gnd {1/(6.2832*f1*25*cd)}
+r3 d3 gnd {1/(6.2832*ffirst*25*cd)}
 .ends channel_dielectric
 
-* one section of the four conductors
+* one section, conductors in the order vp vn ap an
 * base L and C sit above 50 ohm, the dielectric branches pull it down in band
-* kl > kc as in microstrip, so the far-end crosstalk does not cancel
+* vp and vn are uncoupled, so both modes see 50 ohm like the T lines
+* only vn and ap couple, kl > kc as in microstrip so the far-end crosstalk stays
 .subckt channel_section vp_a vn_a ap_a an_a vp_b vn_b ap_b an_b gnd
 .param ls=0.375n cs=112.5f kl=0.24 kc=0.05
 xsvp vp_a vp_s channel_skin
@@ -54,6 +51,7 @@ xdap ap_b gnd channel_dielectric
 xdan an_b gnd channel_dielectric
 .ends channel_section
 
+* 16 lossy sections (about 0.14 ns) then the bulk delay
 .subckt channel vp_in vn_in ap_in an_in vp_out vn_out ap_out an_out gnd
 x1 vp_in vn_in ap_in an_in vp1 vn1 ap1 an1 gnd channel_section
 x2 vp1 vn1 ap1 an1 vp2 vn2 ap2 an2 gnd channel_section
@@ -71,7 +69,7 @@ x13 vp12 vn12 ap12 an12 vp13 vn13 ap13 an13 gnd channel_section
 x14 vp13 vn13 ap13 an13 vp14 vn14 ap14 an14 gnd channel_section
 x15 vp14 vn14 ap14 an14 vp15 vn15 ap15 an15 gnd channel_section
 x16 vp15 vn15 ap15 an15 vp16 vn16 ap16 an16 gnd channel_section
-* bulk delay, uncoupled; rel=10 keeps the breakpoints few
+* bulk delay, uncoupled, rel=10 keeps the breakpoints few
 tvp vp16 gnd vp_out gnd z0=50 td=0.85n rel=10
 tvn vn16 gnd vn_out gnd z0=50 td=0.85n rel=10
 tap ap16 gnd ap_out gnd z0=50 td=0.85n rel=10

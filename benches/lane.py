@@ -1,0 +1,543 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path.cwd().resolve()
+sys.path.insert(0, str(ROOT))
+
+from model.coupling import check_coupling, coupling_drift_mv  # noqa: E402
+from model.crossings import crossings  # noqa: E402
+from model.energy import energy_pj_bit  # noqa: E402
+from model.eye import conditioned_eye  # noqa: E402
+from model.prbs import align, prbs7  # noqa: E402
+from model.rate import data_rate_gbps  # noqa: E402
+from model.rawfile import read_raw  # noqa: E402
+from model.words import sample_words  # noqa: E402
+
+UI = 100e-12
+EDGE = 30e-12  # 10-90 %
+SWING = 0.2  # V peak to peak differential, open circuit
+SOURCE_CM = 0.2
+SOURCE_OHM = 50.0
+SETTLING_BITS = 150
+NEIGHBOUR_LEAD_BITS = 64
+NEIGHBOUR_DELAY = 0.4 * UI
+DATA_START = 0.2e-9
+CLOCK_START = 0.1e-9
+CENTRING_BITS = 200
+CENTRING_CLOCK = 0.5e-9
+CHANNEL_MAX_DELAY_BITS = 100
+LANE_MAX_DELAY_BITS = 60
+# deser latency (3 words) and a margin of 3 words
+TAIL_WORDS = 6
+PRBS_PERIOD = 127
+SUPPLY_SOURCES = {"vcc": "vvcc", "vdd": "vvdd"}
+COUPLING_CAPS = {
+    "rxp": ("v(rxp)", "v(xlane.acp)"),
+    "rxn": ("v(rxn)", "v(xlane.acn)"),
+    "ckp": ("v(ckp)", "v(xlane.ckacp)"),
+    "ckn": ("v(ckn)", "v(xlane.ckacn)"),
+}
+PROBES = ["v(xlane.sinp)", "v(xlane.sinn)", "v(xlane.ck5p)", "v(xlane.ck5n)", "v(ckp)", "v(ckn)",
+          "v(rxp)", "v(rxn)", "v(xlane.acp)", "v(xlane.acn)", "v(xlane.ckacp)", "v(xlane.ckacn)"]
+LINES = [f"v(line{i})" for i in range(32)]
+SOA = re.compile(r"exceeded\s+V(ce|be|bc)_max", re.IGNORECASE)
+NGSPICE_FAILURE = re.compile(
+    r"^\s*(\S*-)?(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+    r"not available or has zero length|there aren't any circuits loaded",
+    re.IGNORECASE | re.MULTILINE)
+CPU = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class Failure(Exception):
+    """A run or a measurement that could not be completed."""
+
+
+def nrz_pwl(bits, t_start, ui=UI, edge=EDGE, swing=SWING):
+    """Differential NRZ as PWL corners: zero until t_start, bit k from t_start + k*ui.
+
+    Linear edges with the given 10-90 % time, centred on the bit boundaries, so the zero
+    crossings fall on them. The first edge leaves zero at t_start and reaches the level
+    when a full edge would.
+    """
+    bits = numpy.asarray(bits)
+    if bits.size == 0:
+        raise ValueError("no bits")
+    if not t_start > 0:
+        raise ValueError("the first edge must come after t = 0")
+    ramp = edge / 0.8
+    if ramp >= ui:
+        raise ValueError(f"edge {edge:.3e} s too slow for ui {ui:.3e} s")
+    level = numpy.where(bits > 0, swing / 2, -swing / 2)
+    times = [0.0, t_start, t_start + ramp / 2]
+    values = [0.0, 0.0, level[0]]
+    for k in range(1, bits.size):
+        if level[k] != level[k - 1]:
+            boundary = t_start + k * ui
+            times += [boundary - ramp / 2, boundary + ramp / 2]
+            values += [level[k - 1], level[k]]
+    return numpy.array(times), numpy.array(values)
+
+
+def pwl_source(name, node, times, values, offset=0.0):
+    pairs = [f"{t * 1e12:.4f}p {v + offset:.6g}" for t, v in zip(times, values)]
+    lines = [f"{name} {node} 0 pwl("]
+    for start in range(0, len(pairs), 8):
+        lines.append("+ " + " ".join(pairs[start:start + 8]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def differential_source(name, positive, negative, times, values):
+    """Two single-ended PWL halves around the common mode, each behind 50 ohm."""
+    return "\n".join([
+        pwl_source(f"v{name}p", f"{name}_sp", times, values / 2, SOURCE_CM),
+        pwl_source(f"v{name}n", f"{name}_sn", times, -values / 2, SOURCE_CM),
+        f"r{name}p {name}_sp {positive} {SOURCE_OHM:g}",
+        f"r{name}n {name}_sn {negative} {SOURCE_OHM:g}",
+    ])
+
+
+def clock_bits(first_rising, t_from, count):
+    """Clock as NRZ on a 1 UI grid: first edge at or after t_from, rising ones on first_rising + 2n*UI."""
+    slot = math.ceil((t_from - first_rising) / UI - 1e-9)
+    start = first_rising + slot * UI
+    bits = (numpy.arange(count) + slot) % 2 == 0
+    return start, bits.astype(int)
+
+
+def sign_magnitude(value, name):
+    if abs(value) > 63:
+        raise SystemExit(f"{name} code {value} is outside -63 to 63")
+    magnitude = abs(value)
+    return [(magnitude >> bit) & 1 for bit in range(6)] + [1 if value < 0 else 0]
+
+
+def code_table(boost, h1, trim):
+    if not 0 <= boost <= 7:
+        raise SystemExit(f"boost {boost} is outside 0 to 7")
+    codes = {f"boost{bit}": (boost >> bit) & 1 for bit in range(3)}
+    for slicer, value in [("ep", h1 + trim), ("em", -h1 + trim), ("op", h1 + trim), ("om", -h1 + trim),
+                          ("mon", 0)]:
+        for bit, level in enumerate(sign_magnitude(value, slicer)):
+            codes[f"code_{slicer}{bit}"] = level
+    return codes
+
+
+def lane_ports():
+    codes = [f"code_{slicer}{bit}" for slicer in ["ep", "em", "op", "om", "mon"] for bit in range(7)]
+    lines = [f"line{i}" for i in range(32)]
+    return ["rxp", "rxn", "ckp", "ckn", "iref", "rst_n", "boost0", "boost1", "boost2", *codes, *lines,
+            "mon", "clk_word", "vcc", "vdd", "0"]
+
+
+def wrap(words, first):
+    lines, current = [], first
+    for word in words:
+        if len(current) + len(word) > 100:
+            lines.append(current)
+            current = "+"
+        current += " " + word
+    lines.append(current)
+    return "\n".join(lines)
+
+
+def has_subckt(netlist, name):
+    return re.search(rf"^\s*\.subckt\s+{name}\s", netlist.read_text(), re.IGNORECASE | re.MULTILINE)
+
+
+def pin_loads(netlist, positive, negative, tag):
+    if has_subckt(netlist, "rx_pad") and has_subckt(netlist, "rx_term"):
+        return "\n".join([f"xpad_{positive} {positive} vcc 0 rx_pad", f"xpad_{negative} {negative} vcc 0 rx_pad",
+                          f"xterm_{tag} {positive} {negative} 0 rx_term"])
+    return "\n".join([f"rterm_{positive} {positive} tcm_{tag} 50", f"rterm_{negative} {negative} tcm_{tag} 50",
+                      f"ctcm_{tag} tcm_{tag} 0 10p", f"cpad_{positive} {positive} 0 200f",
+                      f"cpad_{negative} {negative} 0 200f"])
+
+
+def control(raw, tstop, max_step, vectors, saves):
+    return "\n".join([
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        wrap(saves, "save"),
+        f"tran 1p {tstop * 1e9:.4f}n 0 {max_step * 1e12:g}p",
+        wrap(vectors, f"write {raw}"),
+        "rusage",
+        "quit",
+        ".endc",
+    ])
+
+
+def sources(bits, neighbour, first_rising, tstop):
+    victim = nrz_pwl(bits, DATA_START)
+    aggressor = nrz_pwl(neighbour, DATA_START + NEIGHBOUR_DELAY)
+    clock_start, clock = clock_bits(first_rising, CLOCK_START, int(tstop / UI) + 2)
+    clock_wave = nrz_pwl(clock, clock_start)
+    return "\n".join([
+        "* victim, neighbour and forwarded clock, 200 mVppd open circuit behind 2 x 50 ohm",
+        differential_source("vic", "vp_in", "vn_in", *victim),
+        differential_source("agg", "ap_in", "an_in", *aggressor),
+        differential_source("clk", "ckp", "ckn", *clock_wave),
+        "xchannel vp_in vn_in ap_in an_in rxp rxn ap_out an_out 0 channel",
+        "rap_out ap_out 0 50",
+        "ran_out an_out 0 50",
+    ])
+
+
+def run_ngspice(deck, text, run_dir, env, raw, tstop):
+    deck.write_text(text)
+    log = deck.with_suffix(".log")
+    raw.unlink(missing_ok=True)
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, env=env, stdout=output,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    problems = [match.group(0) for match in NGSPICE_FAILURE.finditer(text)]
+    problem_lines = [line.strip() for line in text.splitlines() if NGSPICE_FAILURE.search(line)]
+    if result.returncode != 0 or problems or not raw.exists():
+        shown = "; ".join(problem_lines[:5]) or f"exit status {result.returncode}, no raw file"
+        raise Failure(f"error: ngspice failed on {deck} (log {log}): {shown}")
+    data = read_raw(raw)
+    if data["time"][-1] < tstop * (1 - 1e-6):
+        raise Failure(f"error: ngspice stopped at {data['time'][-1]:.4e} s of {tstop:.4e} s (log {log})")
+    return data, text
+
+
+def circular_phase(times, period):
+    angle = numpy.angle(numpy.mean(numpy.exp(2j * numpy.pi * numpy.asarray(times) / period)))
+    return (angle / (2 * numpy.pi)) % 1.0 * period
+
+
+def centre_clock(args, env, bits, neighbour, paths):
+    """Data delay from the sources to the pins and the clock's own, from a short run of sources and pins."""
+    count = CENTRING_BITS
+    tstop = DATA_START + count * UI + CHANNEL_MAX_DELAY_BITS * UI / 4
+    raw = args.dir / "centring.raw"
+    text = "\n".join([
+        f"* lane clock centring at {args.corner}",
+        f".include {paths['header']}",
+        f".include {paths['netlist']}",
+        f".include {paths['channel']}",
+        "vvcc vcc 0 {vcc}",
+        "vvdd vdd 0 {vdd}",
+        sources(bits[:count], neighbour[:count], CENTRING_CLOCK, tstop),
+        pin_loads(paths["netlist"], "rxp", "rxn", "rx"),
+        pin_loads(paths["netlist"], "ckp", "ckn", "ck"),
+        ".option warn=1 maxwarns=100000",
+        control(raw.name, tstop, args.max_step, ["time", "v(rxp)", "v(rxn)", "v(ckp)", "v(ckn)"],
+                ["v(rxp)", "v(rxn)", "v(ckp)", "v(ckn)"]),
+        ".end",
+        "",
+    ])
+    data, _ = run_ngspice(args.dir / "centring.sp", text, args.dir, env, raw, tstop)
+    time = data["time"]
+    data_diff = data["v(rxp)"] - data["v(rxn)"]
+
+    edges = []
+    for edge in ("rising", "falling"):
+        found = crossings(time, data_diff, 0.0, edge)
+        edges += [(t, edge == "rising") for t in found if t > DATA_START + 20 * UI]
+    if len(edges) < 20:
+        raise Failure(f"error: {len(edges)} data crossings at the pins in the centring run")
+    times = numpy.array([t for t, _ in edges])
+    rising = numpy.array([r for _, r in edges])
+    phase = circular_phase(times - DATA_START, UI)
+    slots = numpy.round((times - DATA_START - phase) / UI).astype(int)
+    best, best_score = 0, -1.0
+    for delay_bits in range(CHANNEL_MAX_DELAY_BITS):
+        index = slots - delay_bits
+        inside = (index >= 1) & (index < count)
+        if inside.sum() < 10:
+            continue
+        k = index[inside]
+        matched = (bits[k] != bits[k - 1]) & ((bits[k] == 1) == rising[inside])
+        score = matched.mean()
+        if score > best_score:
+            best, best_score = delay_bits, score
+    if best_score < 0.9:
+        raise Failure(f"error: data at the pins matches the source at {best_score:.2f} of its crossings at best")
+    data_delay = best * UI + phase
+
+    clock_diff = data["v(ckp)"] - data["v(ckn)"]
+    clock_edges = crossings(time, clock_diff, 0.0, "rising")
+    clock_edges = clock_edges[clock_edges > CENTRING_CLOCK + 4 * UI]
+    if clock_edges.size < 5:
+        raise Failure(f"error: {clock_edges.size} clock crossings at the pins in the centring run")
+    clock_delay = circular_phase(clock_edges - CENTRING_CLOCK, 2 * UI)
+    if clock_delay > UI:
+        clock_delay -= 2 * UI
+    return data_delay, clock_delay
+
+
+def deck_codes(codes):
+    lines = []
+    for name, level in codes.items():
+        lines.append(f"v{name} {name} 0 {{vdd}}" if level else f"v{name} {name} 0 0")
+    return "\n".join(lines)
+
+
+def sampling_instants(time, clock):
+    """Differential crossings of the slicer clock once it swings, with True for rising."""
+    # before its first edge the clock sits at zero and crosses on rounding noise
+    started = time[numpy.argmax(numpy.abs(clock) > 0.25 * numpy.abs(clock).max())]
+    rising = crossings(time, clock, 0.0, "rising")
+    falling = crossings(time, clock, 0.0, "falling")
+    instants = numpy.concatenate([rising, falling])
+    kind = numpy.concatenate([numpy.ones(rising.size, bool), numpy.zeros(falling.size, bool)])
+    order = numpy.argsort(instants)
+    instants, kind = instants[order], kind[order]
+    kind = kind[instants > started]
+    instants = instants[instants > started]
+    if instants.size < 3 or numpy.any(kind[1:] == kind[:-1]):
+        raise Failure("the slicer clock crossings do not alternate rising and falling")
+    return instants, kind
+
+
+def align_samples(time, signal, instants, sent, data_delay):
+    """Sent bit index of every sampling instant, by the best correlation of the sampled sign with the bits."""
+    sampled = numpy.sign(numpy.interp(instants, time, signal))
+    # bit index if the lane had no delay from its pins to the slicer
+    pin_bit = numpy.round((instants - DATA_START - data_delay - UI / 2) / UI).astype(int)
+    symbols = 2.0 * sent - 1
+    best, best_score = None, -2.0
+    for lag in range(-2, LANE_MAX_DELAY_BITS):
+        index = pin_bit - lag
+        inside = (index >= SETTLING_BITS) & (index < sent.size)
+        if inside.sum() < 100:
+            continue
+        score = numpy.mean(sampled[inside] * symbols[index[inside]])
+        if score > best_score:
+            best, best_score = lag, score
+    if best is None or best_score < 0.5:
+        raise Failure(f"the sampled slicer input matches the sent bits at correlation {best_score:.2f} at best")
+    return pin_bit - best
+
+
+def resolve_latency(rx, edges, instants, bit_index, sent):
+    """Sent index of each received bit: PRBS alignment, then causality picks the period."""
+    tail = rx[rx.size // 2:]
+    offset, _ = align(tail, sent)
+    base = offset - rx.size // 2
+    # newest bit of word j must have been sampled before edge j launched it
+    words = numpy.arange(rx.size // 32)
+    words = words[words >= words.size // 2]
+    bound = numpy.inf
+    for word in words:
+        sampled = numpy.searchsorted(instants, edges[word], "right") - 1
+        if sampled < 0:
+            continue
+        bound = min(bound, bit_index[sampled] - (32 * word + 31))
+    if not numpy.isfinite(bound):
+        raise Failure("no word to place in time")
+    shift = base + PRBS_PERIOD * math.floor((bound - base) / PRBS_PERIOD)
+    newest = 32 * words + 31 + shift
+    sample_of = numpy.interp(newest, bit_index, instants)
+    latency_ui = float(numpy.mean(edges[words] - sample_of) / UI)
+    return shift, latency_ui
+
+
+def measure(args, data, log, sent, data_delay, vdd, vcc, simulated_bits):
+    figures, failures = {}, []
+    time = data["time"]
+
+    def attempt(name, function):
+        try:
+            figures[name] = function()
+        except (Failure, ValueError, RuntimeError, KeyError, IndexError) as problem:
+            failures.append(f"{name}: {problem}")
+
+    signal = data["v(xlane.sinp)"] - data["v(xlane.sinn)"]
+    try:
+        instants, rising = sampling_instants(time, data["v(xlane.ck5p)"] - data["v(xlane.ck5n)"])
+        bit_index = align_samples(time, signal, instants, sent, data_delay)
+    except (Failure, ValueError) as problem:
+        raise Failure(f"error: sampling instants not found: {problem}")
+    if numpy.any((bit_index[rising] % 2) != 0):
+        print("note: rising slicer clock crossings sample odd bits")
+    compared = (bit_index >= SETTLING_BITS) & (bit_index < SETTLING_BITS + args.bits)
+    if compared.sum() != args.bits or not numpy.all(numpy.diff(bit_index[compared]) == 1):
+        raise Failure(f"error: {compared.sum()} of {args.bits} compared bits sampled in the run")
+    window = instants[compared]
+    t_first, t_last = window[0], window[-1] + UI
+
+    def errors():
+        lines = [data[name] for name in LINES]
+        rx = sample_words(time, lines, data["v(clk_word)"], vdd)
+        edges = crossings(time, data["v(clk_word)"], vdd / 2, "rising")
+        shift, latency_ui = resolve_latency(rx, edges, instants, bit_index, sent)
+        print(f"note: deser latency {latency_ui:.1f} UI from the newest bit's sampling to its word's launch")
+        start = SETTLING_BITS - shift
+        if start < 0 or start + args.bits > rx.size:
+            raise Failure(f"received bits {start} to {start + args.bits} are outside the {rx.size} read")
+        offset, count = align(rx[start:start + args.bits], sent)
+        if (offset - SETTLING_BITS) % PRBS_PERIOD:
+            print(f"note: the compared words align at sent bit {offset}, not at {SETTLING_BITS}")
+        figures["bits"] = args.bits
+        return count
+
+    attempt("errors", errors)
+    attempt("rate_gbps", lambda: data_rate_gbps(
+        time[(time >= t_first) & (time <= t_last)],
+        (data["v(ckp)"] - data["v(ckn)"])[(time >= t_first) & (time <= t_last)]))
+
+    def eye():
+        result = conditioned_eye(time, signal, window, sent[bit_index[compared]], UI)
+        figures["eye_width_ui"] = result["width_ui"]
+        return result["height_mv"]
+
+    attempt("eye_height_mv", eye)
+
+    def energy():
+        currents = {name: (volts, -data[f"i({SUPPLY_SOURCES[name]})"]) for name, volts in
+                    [("vcc", vcc), ("vdd", vdd)]}
+        return energy_pj_bit(time, currents, t_first, t_last, figures.get("rate_gbps", 1e-9 / UI))
+
+    attempt("energy_pj_bit", energy)
+    figures["soa_warnings"] = sum(1 for line in log.splitlines() if SOA.search(line))
+
+    drifts = {}
+
+    def drift():
+        for name, (pin, inner) in COUPLING_CAPS.items():
+            span = (PRBS_PERIOD if name.startswith("rx") else 128) * UI
+            drifts[name] = coupling_drift_mv(time, data[pin] - data[inner], t_first, span)
+        return max(drifts.values())
+
+    attempt("cap_drift_mv", drift)
+
+    def cpu():
+        found = CPU.findall(log)
+        if not found:
+            raise Failure("ngspice printed no analysis time")
+        figures["cpu_s_per_bit"] = float(found[-1]) / simulated_bits
+        return float(found[-1])
+
+    attempt("cpu_s", cpu)
+    return figures, failures, drifts
+
+
+def supply(name, header):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value:
+        return float(value)
+    found = re.search(rf"^\s*\.param\s+.*\b{name}\s*=\s*([0-9.eE+-]+)", header.read_text(),
+                      re.IGNORECASE | re.MULTILINE)
+    if not found:
+        raise SystemExit(f"no {name}: set SIGNOFF_{name.upper()} or .param {name} in the header")
+    return float(found.group(1))
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description="PRBS7 lane run at one corner: errors, eye, rate, energy")
+    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR", "build/lane"))
+    parser.add_argument("--lane", type=Path, default=None,
+                        help="lane level file in place of circuits/lane.sp; it then brings its own deser")
+    parser.add_argument("--channel", type=Path, default=ROOT / "channel" / "channel.sp")
+    parser.add_argument("--bits", type=int, default=1024, help="compared bits after the settling")
+    parser.add_argument("--boost", type=int, default=4)
+    parser.add_argument("--h1", type=int, default=10, help="DFE tap in DAC steps")
+    parser.add_argument("--trim", type=int, default=0, help="data slicer trim in DAC steps")
+    parser.add_argument("--max-step", type=float, default=1.5, help="transient maximum step, ps")
+    args = parser.parse_args()
+    if args.header is None or args.netlist is None:
+        parser.error("no header or netlist: set SIGNOFF_HEADER and SIGNOFF_NETLIST or give --header, --netlist")
+    args.max_step *= 1e-12
+    args.corner = os.environ.get("SIGNOFF_CORNER", "hand")
+    return args
+
+
+def spice_environment(run_dir):
+    env = dict(os.environ)
+    if "SPICE_USERINIT_DIR" in env:
+        return env
+    # by hand: the kit's device models as signoff loads them
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    pdk = env.get("PDK_ROOT")
+    if pdk:
+        lines += [f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}" for name in OSDI]
+    (run_dir / ".spiceinit").write_text("\n".join(lines) + "\n")
+    env["SPICE_USERINIT_DIR"] = str(run_dir)
+    return env
+
+
+def main():
+    args = arguments()
+    args.dir = args.dir.resolve()
+    args.dir.mkdir(parents=True, exist_ok=True)
+    env = spice_environment(args.dir)
+    paths = {"header": args.header.resolve(), "netlist": args.netlist.resolve(),
+             "channel": args.channel.resolve()}
+    includes = [paths["channel"]]
+    if args.lane is None:
+        includes += [ROOT / "circuits" / "deser.sp", ROOT / "circuits" / "lane.sp"]
+    else:
+        includes.append(args.lane.resolve())
+    for path in [paths["header"], paths["netlist"], *includes]:
+        if not path.exists():
+            raise SystemExit(f"error: {path} does not exist")
+    vdd, vcc = supply("vdd", paths["header"]), supply("vcc", paths["header"])
+    codes = code_table(args.boost, args.h1, args.trim)
+
+    simulated_bits = SETTLING_BITS + args.bits + 32 * TAIL_WORDS
+    sent = prbs7(simulated_bits)
+    neighbour = prbs7(simulated_bits + NEIGHBOUR_LEAD_BITS)[NEIGHBOUR_LEAD_BITS:]
+
+    try:
+        data_delay, clock_delay = centre_clock(args, env, sent, neighbour, paths)
+        print(f"note: data reaches the pins {data_delay * 1e12:.1f} ps after the source, "
+              f"the clock {clock_delay * 1e12:.1f} ps")
+        # rising clock crossings at the pins on the centres of even bits
+        first_rising = (DATA_START + data_delay + UI / 2 - clock_delay) % (2 * UI)
+        tstop = DATA_START + data_delay + simulated_bits * UI
+        raw = args.dir / "lane.raw"
+        supplies = [f"i({source})" for source in SUPPLY_SOURCES.values()]
+        vectors = ["time", *PROBES, *LINES, "v(mon)", "v(clk_word)", *supplies]
+        text = "\n".join([
+            f"* lane at {args.corner}, PRBS7 with the neighbour active",
+            f".include {paths['header']}",
+            f".include {paths['netlist']}",
+            *[f".include {path}" for path in includes],
+            "vvcc vcc 0 {vcc}",
+            "vvdd vdd 0 {vdd}",
+            "iiref 0 iref 100u",
+            "vrst_n rst_n 0 pwl(0 0 2n 0 2.05n {vdd})",
+            deck_codes(codes),
+            sources(sent, neighbour, first_rising, tstop),
+            wrap(lane_ports(), "xlane") + " lane",
+            ".option warn=1 maxwarns=100000",
+            control(raw.name, tstop, args.max_step, vectors, vectors[1:]),
+            ".end",
+            "",
+        ])
+        data, log = run_ngspice(args.dir / "lane.sp", text, args.dir, env, raw, tstop)
+        figures, failures, drifts = measure(args, data, log, sent, data_delay, vdd, vcc, simulated_bits)
+    except Failure as failure:
+        sys.stdout.flush()
+        sys.exit(str(failure))
+
+    formats = {"rate_gbps": "{:.3f}", "errors": "{:d}", "bits": "{:d}", "soa_warnings": "{:d}"}
+    for name in ["errors", "bits", "rate_gbps", "eye_height_mv", "eye_width_ui", "energy_pj_bit",
+                 "soa_warnings", "cap_drift_mv", "cpu_s", "cpu_s_per_bit"]:
+        if name in figures:
+            print(f"{name} = " + formats.get(name, "{:.4g}").format(figures[name]))
+    sys.stdout.flush()
+    if failures:
+        sys.exit("error: not measured: " + "; ".join(failures))
+    try:
+        check_coupling(drifts)
+    except RuntimeError as problem:
+        sys.exit(f"coupling check failed: {problem}")
+
+
+if __name__ == "__main__":
+    main()
