@@ -27,8 +27,8 @@ rbp ckacp vcm 60k
 rbn ckacn vcm 60k
 
 xrx ckacp ckacn rxp rxn vcc_rx 0 vbn clk_rx
-xbuf1 rxp rxn k1p k1n vcc_buf 0 vbn clk_buf units=9
-xbuf2 rxp rxn k2p k2n vcc_buf 0 vbn clk_buf units=9
+xbuf1 rxp rxn k1p k1n vcc_buf 0 vbn clk_buf units=10
+xbuf2 rxp rxn k2p k2n vcc_buf 0 vbn clk_buf units=10
 
 * clock route to the slicers
 xwr1 k1p 0 cparasitic c=20f
@@ -54,12 +54,36 @@ xl12 dlp dln k2p k2n l12p l12n vcc 0 vbn cml_latch
 xl13 dlp dln k2p k2n l13p l13n vcc 0 vbn cml_latch
 xl14 dlp dln k2p k2n l14p l14n vcc 0 vbn cml_latch
 
+* divided clock: units=4 buffer at 2.5 GHz on fourteen latch clock pairs
+vdivp sdivp 0 pulse({vcc} {vcc-0.3} {100p-tr/2} {tr} {tr} {200p-tr} 400p)
+vdivn sdivn 0 pulse({vcc-0.3} {vcc} {100p-tr/2} {tr} {tr} {200p-tr} 400p)
+rdivp sdivp divp 50
+rdivn sdivn divn 50
+vmdiv vcc vcc_div 0
+xbufdiv divp divn k3p k3n vcc_div 0 vbn clk_buf units=4
+xwr5 k3p 0 cparasitic c=30f
+xwr6 k3n 0 cparasitic c=30f
+xd1 dlp dln k3p k3n d1p d1n vcc 0 vbn cml_latch
+xd2 dlp dln k3p k3n d2p d2n vcc 0 vbn cml_latch
+xd3 dlp dln k3p k3n d3p d3n vcc 0 vbn cml_latch
+xd4 dlp dln k3p k3n d4p d4n vcc 0 vbn cml_latch
+xd5 dlp dln k3p k3n d5p d5n vcc 0 vbn cml_latch
+xd6 dlp dln k3p k3n d6p d6n vcc 0 vbn cml_latch
+xd7 dlp dln k3p k3n d7p d7n vcc 0 vbn cml_latch
+xd8 dlp dln k3p k3n d8p d8n vcc 0 vbn cml_latch
+xd9 dlp dln k3p k3n d9p d9n vcc 0 vbn cml_latch
+xd10 dlp dln k3p k3n d10p d10n vcc 0 vbn cml_latch
+xd11 dlp dln k3p k3n d11p d11n vcc 0 vbn cml_latch
+xd12 dlp dln k3p k3n d12p d12n vcc 0 vbn cml_latch
+xd13 dlp dln k3p k3n d13p d13n vcc 0 vbn cml_latch
+xd14 dlp dln k3p k3n d14p d14n vcc 0 vbn cml_latch
+
 .control
 set num_threads=1
 tran 0.5p 2400p
 let pind = v(pinp)-v(pinn)
 let outd = v(k1p)-v(k1n)
-meas tran tpin when pind=0 rise=9
+meas tran tpin when pind=0 rise=1 td=1400p
 meas tran tout when outd=0 rise=1 td=tpin
 let delay_ps = (tout-tpin)*1e12
 meas tran tfall when outd=0 fall=1 td=tout
@@ -95,5 +119,18 @@ meas tran vce_rx2_max max vce_rx2
 meas tran vce_buf_max max vce_buf
 meas tran vce_ef_max max vce_ef
 print delay_ps swing_mv duty_pct input_mvppd icc_rx_ma icc_buf_ma
+meas tran k3high max v(k3p) from=1200p to=2400p
+meas tran k3low min v(k3p) from=1200p to=2400p
+let swing_mv_2g5 = (k3high-k3low)*1e3
+let k3d = v(k3p)-v(k3n)
+meas tran t3r when k3d=0 rise=1 td=1200p
+meas tran t3f when k3d=0 fall=1 td=t3r
+meas tran t3n when k3d=0 rise=1 td=t3f
+let duty_pct_2g5 = 100*(t3f-t3r)/(t3n-t3r)
+meas tran idiv avg i(vmdiv) from=1200p to=2000p
+let icc_ma_2g5 = idiv*1e3
+meas tran div_sink_max max v(xbufdiv.sp)
+meas tran div_tail_max max v(xbufdiv.t)
+print swing_mv_2g5 duty_pct_2g5 icc_ma_2g5
 .endc
 .end

@@ -2,6 +2,7 @@ cml_latch at 2.5 GHz, loaded by a second latch
 .param tr=37.5p
 .param lead=30p
 .param period=400p
+.param units=7
 
 vcc vcc 0 {vcc}
 vmeter vcc vcc_dut 0
@@ -24,8 +25,8 @@ xfn vcc bckn ckn 0 npn13G2 Nx=2
 rfp ckp 0 2.5k
 rfn ckn 0 2.5k
 
-xdut dp dn ckp ckn qp qn vcc_dut 0 vbn cml_latch units=7
-xload qp qn ckn ckp lp ln vcc 0 vbn cml_latch units=7
+xdut dp dn ckp ckn qp qn vcc_dut 0 vbn cml_latch units={units}
+xload qp qn ckn ckp lp ln vcc 0 vbn cml_latch units={units}
 
 .control
 set num_threads=1
@@ -101,5 +102,23 @@ meas tran tdf when dd=0 fall=1
 let setup_ps = (tckf-tdf)*1e12
 
 print setup_ps
+
+* units=5 at 1.25 GHz: the clock rises at 500p, data is already high
+alterparam units = 5
+alterparam period = 800p
+alterparam lead = 30p
+reset
+tran 0.5p 1100p
+let ckd = v(ckp)-v(ckn)
+let qd = v(qp)-v(qn)
+meas tran tck5 when ckd=0 rise=1
+meas tran tq5 when qd=0 rise=1 td=250p
+let clk_to_q_ps_units5 = (tq5-tck5)*1e12
+meas tran qlow5 find v(qp) at=480p
+meas tran qhigh5 find v(qp) at=830p
+let swing_mv_units5 = (qhigh5-qlow5)*1e3
+meas tran iavg5 avg i(vmeter) from=100p to=900p
+let icc_ma_units5 = iavg5*1e3
+print clk_to_q_ps_units5 swing_mv_units5 icc_ma_units5
 .endc
 .end

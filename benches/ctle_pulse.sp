@@ -64,9 +64,7 @@ xwn outn 0 cparasitic c=20f
 * cursors per symbol: half the response to the -100 to +100 mV bit, in mV
 .control
 set num_threads=1
-let merit = vector(8)
-let mains = vector(8)
-let h1s = vector(8)
+set best_merit = -1e3
 foreach k 0 1 2 3 4 5 6 7
   let bit0 = $k - 2*floor($k/2)
   let bit1 = floor($k/2) - 2*floor($k/4)
@@ -77,11 +75,10 @@ foreach k 0 1 2 3 4 5 6 7
   reset
   tran 1p 2.8n 0 1p
   let vd = v(outp)-v(outn)
-  meas tran base find vd at=0.15n
-  let y = 500*(vd - base)
-  let tpk = vecmax((y ge vecmax(y))*time)
-  let main_mv_b$k = vecmax(y)
-  let pk_ns_b$k = tpk*1e9
+  meas tran base_b$k find vd at=0.15n
+  let y = 500*(vd - base_b$k)
+  let main = vecmax(y)
+  let tpk = vecmax((y ge main)*time)
   let tc = tpk - 300p
   meas tran pre3_mv_b$k find y at=$&tc
   let tc = tpk - 200p
@@ -94,10 +91,26 @@ foreach k 0 1 2 3 4 5 6 7
   meas tran post2_mv_b$k find y at=$&tc
   let tc = tpk + 300p
   meas tran post3_mv_b$k find y at=$&tc
-  let isi_mv_b$k = abs(pre3_mv_b$k)+abs(pre2_mv_b$k)+abs(pre1_mv_b$k)+abs(post2_mv_b$k)+abs(post3_mv_b$k)
-  let merit_mv_b$k = main_mv_b$k - isi_mv_b$k
-  print main_mv_b$k pk_ns_b$k isi_mv_b$k merit_mv_b$k
-  let const.merit[$k] = merit_mv_b$k
+  let h1 = h1_mv_b$k
+  let isi = abs(pre3_mv_b$k)+abs(pre2_mv_b$k)+abs(pre1_mv_b$k)+abs(post2_mv_b$k)+abs(post3_mv_b$k)
+  let merit = main - isi
+  let main_mv_b$k = main
+  let peak_ns_b$k = tpk*1e9
+  let isi_mv_b$k = isi
+  let merit_mv_b$k = merit
+  print main_mv_b$k peak_ns_b$k isi_mv_b$k merit_mv_b$k
+  * keep the code with the largest main less residual isi, h1 left to the dfe
+  if merit > $best_merit
+    set best_merit = "$&merit"
+    set best_code = $k
+    set best_main = "$&main"
+    set best_h1 = "$&h1"
+  end
 end
+let boost = $best_code
+let boost_main_mv = $best_main
+let boost_h1_mv = $best_h1
+let boost_merit_mv = $best_merit
+print boost boost_main_mv boost_h1_mv boost_merit_mv
 .endc
 .end

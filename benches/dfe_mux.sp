@@ -78,10 +78,10 @@ let sel_to_q_ps = (tqs-tsel)*1e12
 meas tran ta when ad=0 fall=1 td=600p
 meas tran tqa when qd=0 fall=1 td=600p
 let a_to_q_ps = (tqa-ta)*1e12
-meas tran qhigh find v(qp) at=390p
+meas tran qhigh find v(qp) at=370p
 meas tran qlow find v(qp) at=540p
 let swing_mv = (qhigh-qlow)*1e3
-meas tran lhigh find v(lp) at=390p
+meas tran lhigh find v(lp) at=370p
 meas tran llow find v(lp) at=540p
 let l_swing_mv = (lhigh-llow)*1e3
 meas tran iavg avg i(vmeter) from=200p to=600p

@@ -51,7 +51,7 @@ SOA = re.compile(r"exceeded\s+V(ce|be|bc)_max", re.IGNORECASE)
 NGSPICE_FAILURE = re.compile(
     r"^\s*(\S*-)?(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
     r"not available or has zero length|there aren't any circuits loaded",
-    re.IGNORECASE | re.MULTILINE)
+    re.IGNORECASE)
 CPU = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -200,10 +200,9 @@ def run_ngspice(deck, text, run_dir, env, raw, tstop):
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, env=env, stdout=output,
                                 stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    problems = [match.group(0) for match in NGSPICE_FAILURE.finditer(text)]
-    problem_lines = [line.strip() for line in text.splitlines() if NGSPICE_FAILURE.search(line)]
+    problems = [line.strip() for line in text.splitlines() if NGSPICE_FAILURE.search(line)]
     if result.returncode != 0 or problems or not raw.exists():
-        shown = "; ".join(problem_lines[:5]) or f"exit status {result.returncode}, no raw file"
+        shown = "; ".join(problems[:5]) or f"exit status {result.returncode}, no raw file"
         raise Failure(f"error: ngspice failed on {deck} (log {log}): {shown}")
     data = read_raw(raw)
     if data["time"][-1] < tstop * (1 - 1e-6):
@@ -221,6 +220,8 @@ def centre_clock(args, env, bits, neighbour, paths):
     count = CENTRING_BITS
     tstop = DATA_START + count * UI + CHANNEL_MAX_DELAY_BITS * UI / 4
     raw = args.dir / "centring.raw"
+    if not (has_subckt(paths["netlist"], "rx_pad") and has_subckt(paths["netlist"], "rx_term")):
+        print("note: no rx_pad and rx_term in the netlist, the centring run loads the pins with 50 ohm and 200 fF")
     text = "\n".join([
         f"* lane clock centring at {args.corner}",
         f".include {paths['header']}",
@@ -345,8 +346,12 @@ def resolve_latency(rx, edges, instants, bit_index, sent):
 
 
 def measure(args, data, log, sent, data_delay, vdd, vcc, simulated_bits):
-    figures, failures = {}, []
+    figures, failures, drifts = {}, [], {}
     time = data["time"]
+    # the compared bits as they pass the pins and the coupling capacitors
+    pins_first = DATA_START + data_delay + SETTLING_BITS * UI
+    pins_last = pins_first + args.bits * UI
+    pins = (time >= pins_first) & (time <= pins_last)
 
     def attempt(name, function):
         try:
@@ -354,24 +359,52 @@ def measure(args, data, log, sent, data_delay, vdd, vcc, simulated_bits):
         except (Failure, ValueError, RuntimeError, KeyError, IndexError) as problem:
             failures.append(f"{name}: {problem}")
 
+    def drift():
+        for name, (pin, inner) in COUPLING_CAPS.items():
+            span = (PRBS_PERIOD if name.startswith("rx") else 128) * UI
+            drifts[name] = coupling_drift_mv(time, data[pin] - data[inner], pins_first, span)
+        return max(drifts.values())
+
+    def energy():
+        currents = {name: (volts, -data[f"i({SUPPLY_SOURCES[name]})"]) for name, volts in
+                    [("vcc", vcc), ("vdd", vdd)]}
+        if "rate_gbps" not in figures:
+            raise Failure("no data rate to divide by")
+        return energy_pj_bit(time, currents, pins_first, pins_last, figures["rate_gbps"])
+
+    def cpu():
+        found = CPU.findall(log)
+        if not found:
+            raise Failure("ngspice printed no analysis time")
+        figures["cpu_s_per_bit"] = float(found[-1]) / simulated_bits
+        return float(found[-1])
+
+    attempt("cap_drift_mv", drift)
+    attempt("rate_gbps", lambda: data_rate_gbps(time[pins], (data["v(ckp)"] - data["v(ckn)"])[pins]))
+    attempt("energy_pj_bit", energy)
+    figures["soa_warnings"] = sum(1 for line in log.splitlines() if SOA.search(line))
+    attempt("cpu_s", cpu)
+
     signal = data["v(xlane.sinp)"] - data["v(xlane.sinn)"]
     try:
         instants, rising = sampling_instants(time, data["v(xlane.ck5p)"] - data["v(xlane.ck5n)"])
         bit_index = align_samples(time, signal, instants, sent, data_delay)
+        compared = (bit_index >= SETTLING_BITS) & (bit_index < SETTLING_BITS + args.bits)
+        if compared.sum() != args.bits or not numpy.all(numpy.diff(bit_index[compared]) == 1):
+            raise Failure(f"{compared.sum()} of {args.bits} compared bits sampled in the run")
     except (Failure, ValueError) as problem:
-        raise Failure(f"error: sampling instants not found: {problem}")
+        failures.append(f"errors, eye_height_mv, eye_width_ui: sampling instants not found: {problem}")
+        return figures, failures, drifts
     if numpy.any((bit_index[rising] % 2) != 0):
         print("note: rising slicer clock crossings sample odd bits")
-    compared = (bit_index >= SETTLING_BITS) & (bit_index < SETTLING_BITS + args.bits)
-    if compared.sum() != args.bits or not numpy.all(numpy.diff(bit_index[compared]) == 1):
-        raise Failure(f"error: {compared.sum()} of {args.bits} compared bits sampled in the run")
     window = instants[compared]
-    t_first, t_last = window[0], window[-1] + UI
 
     def errors():
-        lines = [data[name] for name in LINES]
-        rx = sample_words(time, lines, data["v(clk_word)"], vdd)
-        edges = crossings(time, data["v(clk_word)"], vdd / 2, "rising")
+        # words from the first compared bit on, clear of the reset and start-up
+        late = time >= window[0]
+        lines = [data[name][late] for name in LINES]
+        rx = sample_words(time[late], lines, data["v(clk_word)"][late], vdd)
+        edges = crossings(time[late], data["v(clk_word)"][late], vdd / 2, "rising")
         shift, latency_ui = resolve_latency(rx, edges, instants, bit_index, sent)
         print(f"note: deser latency {latency_ui:.1f} UI from the newest bit's sampling to its word's launch")
         start = SETTLING_BITS - shift
@@ -383,44 +416,13 @@ def measure(args, data, log, sent, data_delay, vdd, vcc, simulated_bits):
         figures["bits"] = args.bits
         return count
 
-    attempt("errors", errors)
-    attempt("rate_gbps", lambda: data_rate_gbps(
-        time[(time >= t_first) & (time <= t_last)],
-        (data["v(ckp)"] - data["v(ckn)"])[(time >= t_first) & (time <= t_last)]))
-
     def eye():
         result = conditioned_eye(time, signal, window, sent[bit_index[compared]], UI)
         figures["eye_width_ui"] = result["width_ui"]
         return result["height_mv"]
 
+    attempt("errors", errors)
     attempt("eye_height_mv", eye)
-
-    def energy():
-        currents = {name: (volts, -data[f"i({SUPPLY_SOURCES[name]})"]) for name, volts in
-                    [("vcc", vcc), ("vdd", vdd)]}
-        return energy_pj_bit(time, currents, t_first, t_last, figures.get("rate_gbps", 1e-9 / UI))
-
-    attempt("energy_pj_bit", energy)
-    figures["soa_warnings"] = sum(1 for line in log.splitlines() if SOA.search(line))
-
-    drifts = {}
-
-    def drift():
-        for name, (pin, inner) in COUPLING_CAPS.items():
-            span = (PRBS_PERIOD if name.startswith("rx") else 128) * UI
-            drifts[name] = coupling_drift_mv(time, data[pin] - data[inner], t_first, span)
-        return max(drifts.values())
-
-    attempt("cap_drift_mv", drift)
-
-    def cpu():
-        found = CPU.findall(log)
-        if not found:
-            raise Failure("ngspice printed no analysis time")
-        figures["cpu_s_per_bit"] = float(found[-1]) / simulated_bits
-        return float(found[-1])
-
-    attempt("cpu_s", cpu)
     return figures, failures, drifts
 
 
@@ -447,7 +449,7 @@ def arguments():
     parser.add_argument("--boost", type=int, default=4)
     parser.add_argument("--h1", type=int, default=10, help="DFE tap in DAC steps")
     parser.add_argument("--trim", type=int, default=0, help="data slicer trim in DAC steps")
-    parser.add_argument("--max-step", type=float, default=1.5, help="transient maximum step, ps")
+    parser.add_argument("--max-step", type=float, default=2.0, help="transient maximum step, ps")
     args = parser.parse_args()
     if args.header is None or args.netlist is None:
         parser.error("no header or netlist: set SIGNOFF_HEADER and SIGNOFF_NETLIST or give --header, --netlist")
@@ -531,12 +533,16 @@ def main():
         if name in figures:
             print(f"{name} = " + formats.get(name, "{:.4g}").format(figures[name]))
     sys.stdout.flush()
+    verdicts = []
     if failures:
-        sys.exit("error: not measured: " + "; ".join(failures))
-    try:
-        check_coupling(drifts)
-    except RuntimeError as problem:
-        sys.exit(f"coupling check failed: {problem}")
+        verdicts.append("error: not measured: " + "; ".join(failures))
+    if drifts:
+        try:
+            check_coupling(drifts)
+        except RuntimeError as problem:
+            verdicts.append(f"coupling check failed: {problem}")
+    if verdicts:
+        sys.exit("\n".join(verdicts))
 
 
 if __name__ == "__main__":

@@ -1,16 +1,17 @@
 .subckt clk_buf inp inn outp outn vcc vss vbn params: units=10
-* loads, 0.3 V swing at 53 uA a unit
-xrp vcc ap vss rppd w=1u l={(5.7e3/units-70)/2.57e8}
-xrn vcc an vss rppd w=1u l={(5.7e3/units-70)/2.57e8}
+* loads, 0.33 V at units/2 of 53 uA, so the followers keep 0.3 V under load
+xrp vcc ap vss rppd w=1u l={(12.4e3/units-70)/2.57e8}
+xrn vcc an vss rppd w=1u l={(12.4e3/units-70)/2.57e8}
 
 * switching pair, Nx=1 below peak-fT current
 xq1 an inp e vss npn13G2 Nx=1
 xq2 ap inn e vss npn13G2 Nx=1
 * 0.65 V drop keeps the tail drain under 1.32 V at fast
-xrt e t vss rppd w=1u l={(12.3e3/units-70)/2.57e8}
-xmt t vbn vss vss sg13_lv_nmos w=4u l=1u m={units}
+xrt e t vss rppd w=1u l={(24.6e3/units-70)/2.57e8}
+* half the follower current, the stage drives only two bases
+xmt t vbn vss vss sg13_lv_nmos w=4u l=1u m={units/2}
 
-* followers to K level, sink equal to the tail
+* followers to K level, units of 50 uA each
 xq3 vcc ap outp vss npn13G2 Nx=1
 xq4 vcc an outn vss npn13G2 Nx=1
 * same 0.65 V drop ahead of each sink

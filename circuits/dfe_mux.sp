@@ -1,7 +1,7 @@
 .subckt dfe_mux ap an bp bn selp seln ckp ckn qp qn lp ln vcc vss vbn
 * select stage loads, 0.3 V at 8 units
-xrmp vcc mp vss rppd w=1u l=2.5u
-xrmn vcc mn vss rppd w=1u l=2.5u
+xrmp vcc mp vss rppd w=1u l=2.4u
+xrmn vcc mn vss rppd w=1u l=2.4u
 
 * a and b pairs, Nx=1 at 0.42 mA
 xq1 mn ap ea vss npn13G2 Nx=1
@@ -15,8 +15,8 @@ xq6 eb seln tm vss npn13G2 Nx=1
 xmm tm vbn vss vss sg13_lv_nmos w=4u l=1u m=8
 
 * latch loads, 0.3 V at 8 units
-xrqp vcc qp vss rppd w=1u l=2.5u
-xrqn vcc qn vss rppd w=1u l=2.5u
+xrqp vcc qp vss rppd w=1u l=2.4u
+xrqn vcc qn vss rppd w=1u l=2.4u
 
 * track and hold pairs, Nx=1
 xq7 qn mp track vss npn13G2 Nx=1

@@ -22,3 +22,21 @@ Each entry is a failure met while the lane was designed, with its cause and the 
      - The first ladder rolled off far too fast above 5 GHz (-59 dB at 15 GHz). The loss branches' extra
        inductance and capacitance at low frequency pulled each section's cut-off down to about 13 GHz.
      - Base L and C were cut to 0.8 and 0.6 of nominal, and the ladder shortened to 16 sections of 0.15 ns.
+   * - bias
+     - In a plain NMOS to PMOS mirror the output drain sat at vdd - Vsg, and the sg13_lv NMOS output
+       conductance (about 25 %/V even at L = 4 um) moved the diode units to 53 to 56 uA. A long-L version went
+       into triode at slow.
+     - A cascode mirror holds both sides at the same Vds.
+   * - bias
+     - A wide single-finger sg13_lv PMOS (w = 48 um, ng = 1) showed a higher Vsg than a narrower one.
+     - The device is split into 8 fingers.
+   * - bias
+     - vcm taken as iref times an rppd left its window at slow and fast through the resistor corner.
+     - The drop is a resistor ratio times (Vbe + Vt ln 10), set by a current of that voltage over an rppd.
+   * - bias
+     - The first vcas follower rang, with a 2.6 kohm impedance peak at 35 MHz.
+     - 6 kohm and 2.4 pF from the pass device's gate to vcc.
+   * - lane bench
+     - No slicer sampling instants were found, because before its first edge the clock sits at zero differential
+       and crosses zero on rounding noise.
+     - Only crossings after the clock first swings past 25 % of its peak are used.

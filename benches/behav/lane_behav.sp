@@ -6,6 +6,7 @@
 + line16 line17 line18 line19 line20 line21 line22 line23 line24 line25 line26 line27 line28 line29 line30 line31
 + mon clk_word vcc vdd vss
 .param fzero=1.7g fpole=10g gain=2 skew=25p
+* boost and codes unused: one ctle setting, comparators at zero
 
 * pins, 100 ohm and 200 fF each
 rterm_rxp rxp tcm_rx 50
@@ -35,7 +36,7 @@ rac_ckacp ckacp vcm 50k
 cac_ckacn ckn ckacn 2p
 rac_ckacn ckacn vcm 50k
 
-* ctle: zero fzero, poles fpole, dc gain
+* ctle: zero at fzero, two poles at fpole, 7.9 dB over dc at 5 GHz
 ectle_in ctle_in vss acp acn 1
 rzero ctle_in ctle_z 1k
 czero ctle_in ctle_z {1/(6.2832*1k*fzero)}
@@ -44,7 +45,8 @@ rpole ctle_z vss {1k/(fpole/fzero-1)}
 ectle_gain ctle_g vss ctle_z vss {gain*fpole/fzero}
 rpole2 ctle_g ctle_out 1k
 cpole2 ctle_out vss {1/(6.2832*1k*fpole)}
-* ideal delay: the ctle leads at low frequency, so the eye sits early on the clock
+* the ctle leads at low frequency, and without this delay the eye centre sat 0.25 UI before the clock
+* gain 2 makes up the matched line's halving
 ectle_drive ctle_drive vss ctle_out vss 2
 rskew_in ctle_drive ctle_line 50
 tskew ctle_line vss ctle_late vss z0=50 td={skew}

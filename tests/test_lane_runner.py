@@ -1,0 +1,76 @@
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy
+import pytest
+
+from model.crossings import crossings
+from model.prbs import prbs7
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from lane import EDGE, SWING, UI, nrz_pwl  # noqa: E402
+
+T_START = 0.2e-9
+
+
+def sampled(bits, t_start=T_START):
+    times, values = nrz_pwl(bits, t_start)
+    grid = numpy.arange(0, t_start + (len(bits) + 2) * UI, 0.1e-12)
+    return grid, numpy.interp(grid, times, values)
+
+
+def test_crossings_on_bit_boundaries():
+    bits = prbs7(60)
+    grid, wave = sampled(bits)
+    expected = T_START + UI * numpy.nonzero(numpy.diff(bits))[0] + UI
+    found = crossings(grid, wave, 0.0, "both")
+    found = found[found > T_START + UI / 2]
+    assert found.size == expected.size
+    assert numpy.max(numpy.abs(found - expected)) < 0.05e-12
+
+
+def test_zero_before_first_edge():
+    bits = prbs7(20)
+    times, values = nrz_pwl(bits, T_START)
+    assert times[0] == 0 and values[0] == 0
+    assert numpy.all(values[times <= T_START] == 0)
+    grid, wave = sampled(bits)
+    assert numpy.all(wave[grid <= T_START] == 0)
+    assert wave[numpy.searchsorted(grid, T_START + UI / 2)] == pytest.approx(
+        SWING / 2 if bits[0] else -SWING / 2)
+
+
+def test_edge_is_30ps_10_90():
+    bits = numpy.array([0, 0, 1, 1])
+    grid, wave = sampled(bits)
+    low, high = -SWING / 2 + 0.1 * SWING, -SWING / 2 + 0.9 * SWING
+    rise = crossings(grid, wave, high, "rising")[-1] - crossings(grid, wave, low, "rising")[-1]
+    assert rise == pytest.approx(EDGE, abs=0.2e-12)
+
+
+def test_first_edge_after_time_zero():
+    with pytest.raises(ValueError):
+        nrz_pwl([1, 0], 0.0)
+
+
+def test_ngspice_failure_exits_nonzero(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n.param vcc=2.5\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("xbroken a b no_such_cell\n")
+    env = {name: value for name, value in os.environ.items()
+           if not name.startswith("SIGNOFF_") and name != "SPICE_USERINIT_DIR"}
+    started = time.monotonic()
+    result = subprocess.run(
+        [sys.executable, "benches/lane.py", "--lane", "benches/behav/lane_behav.sp", "--header", str(header),
+         "--netlist", str(netlist), "--dir", str(tmp_path / "run")],
+        cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "no_such_cell" in result.stderr
+    assert "errors =" not in result.stdout
+    assert time.monotonic() - started < 30
