@@ -15,7 +15,7 @@ vsn sn 0 pwl(0 0 40p 0 {40p+tr/2} {-amp} 100p {-amp} {140p-tr/2} {-amp} {140p+tr
 rsp sp pinp 50
 rsn sn pinn 50
 
-* pins: pad capacitance, termination, coupling and bias to vcm
+* pins: ideal stand-ins for pad, termination and ac_couple (60 kohm to vcm)
 cpadp pinp 0 200f
 cpadn pinn 0 200f
 rtp pinp tap 50
@@ -54,7 +54,7 @@ xl12 dlp dln k2p k2n l12p l12n vcc 0 vbn cml_latch
 xl13 dlp dln k2p k2n l13p l13n vcc 0 vbn cml_latch
 xl14 dlp dln k2p k2n l14p l14n vcc 0 vbn cml_latch
 
-* divided clock: units=4 buffer at 2.5 GHz on fourteen latch clock pairs
+* divided clock: units=4 buffer at 2.5 GHz on ten latch clock pairs
 vdivp sdivp 0 pulse({vcc} {vcc-0.3} {100p-tr/2} {tr} {tr} {200p-tr} 400p)
 vdivn sdivn 0 pulse({vcc-0.3} {vcc} {100p-tr/2} {tr} {tr} {200p-tr} 400p)
 rdivp sdivp divp 50
@@ -73,10 +73,6 @@ xd7 dlp dln k3p k3n d7p d7n vcc 0 vbn cml_latch
 xd8 dlp dln k3p k3n d8p d8n vcc 0 vbn cml_latch
 xd9 dlp dln k3p k3n d9p d9n vcc 0 vbn cml_latch
 xd10 dlp dln k3p k3n d10p d10n vcc 0 vbn cml_latch
-xd11 dlp dln k3p k3n d11p d11n vcc 0 vbn cml_latch
-xd12 dlp dln k3p k3n d12p d12n vcc 0 vbn cml_latch
-xd13 dlp dln k3p k3n d13p d13n vcc 0 vbn cml_latch
-xd14 dlp dln k3p k3n d14p d14n vcc 0 vbn cml_latch
 
 .control
 set num_threads=1
@@ -131,6 +127,7 @@ meas tran idiv avg i(vmdiv) from=1200p to=2000p
 let icc_ma_2g5 = idiv*1e3
 meas tran div_sink_max max v(xbufdiv.sp)
 meas tran div_tail_max max v(xbufdiv.t)
+meas tran vbn_v avg v(vbn) from=1200p to=2000p
 print swing_mv_2g5 duty_pct_2g5 icc_ma_2g5
 .endc
 .end

@@ -33,7 +33,6 @@ set num_threads=1
 tran 0.5p 1100p
 let ckd = v(ckp)-v(ckn)
 let qd = v(qp)-v(qn)
-let dd = v(dp)-v(dn)
 meas tran tck when ckd=0 rise=1
 meas tran tq when qd=0 rise=1 td=250p
 let clk_to_q_ps = (tq-tck)*1e12
@@ -42,34 +41,20 @@ meas tran qhigh find v(qp) at=680p
 let swing_mv = (qhigh-qlow)*1e3
 meas tran iavg avg i(vmeter) from=300p to=700p
 let icc_ma = iavg*1e3
-let vce1 = v(qn)-v(xdut.track)
-let vce2 = v(qp)-v(xdut.track)
-let vce3 = v(qn)-v(xdut.hold)
-let vce4 = v(qp)-v(xdut.hold)
-let vce5 = v(xdut.track)-v(xdut.tail)
-let vce6 = v(xdut.hold)-v(xdut.tail)
-meas tran m1 max vce1
-meas tran m2 max vce2
-meas tran m3 max vce3
-meas tran m4 max vce4
-meas tran m5 max vce5
-meas tran m6 max vce6
-let vce_max_v = m1
-if m2 > vce_max_v
-  let vce_max_v = m2
-end
-if m3 > vce_max_v
-  let vce_max_v = m3
-end
-if m4 > vce_max_v
-  let vce_max_v = m4
-end
-if m5 > vce_max_v
-  let vce_max_v = m5
-end
-if m6 > vce_max_v
-  let vce_max_v = m6
-end
+let vce_track_n = v(qn)-v(xdut.track)
+let vce_track_p = v(qp)-v(xdut.track)
+let vce_hold_n = v(qn)-v(xdut.hold)
+let vce_hold_p = v(qp)-v(xdut.hold)
+let vce_clock_p = v(xdut.track)-v(xdut.tail)
+let vce_clock_n = v(xdut.hold)-v(xdut.tail)
+meas tran track_n max vce_track_n
+meas tran track_p max vce_track_p
+meas tran hold_n max vce_hold_n
+meas tran hold_p max vce_hold_p
+meas tran clock_p max vce_clock_p
+meas tran clock_n max vce_clock_n
+compose vce_all values $&track_n $&track_p $&hold_n $&hold_p $&clock_p $&clock_n
+let vce_max_v = vecmax(vce_all)
 meas tran tail_max_v max v(xdut.tail)
 meas tran tail_min_v min v(xdut.tail) from=50p
 meas tran ck_high_v max v(ckp)
@@ -97,11 +82,16 @@ reset
 tran 0.5p 1100p
 let ckd = v(ckp)-v(ckn)
 let dd = v(dp)-v(dn)
+let qd = v(qp)-v(qn)
 meas tran tckf when ckd=0 fall=3
 meas tran tdf when dd=0 fall=1
+meas tran qcheck find qd at=1060p
 let setup_ps = (tckf-tdf)*1e12
-
-print setup_ps
+if qcheck < 0
+  print setup_ps
+else
+  echo "setup search: no captured lead in range, setup_ps not measured"
+end
 
 * units=5 at 1.25 GHz: the clock rises at 500p, data is already high
 alterparam units = 5

@@ -59,10 +59,20 @@ let vce[2] = v(vccd)-v(outn)
 let vce[3] = v(vccd)-v(outp)
 let hbt_vce_max_v = vecmax(vce)
 let tail_v = max(v(xdut.tp), v(xdut.tn))
-let emitter_v = max(v(xdut.ep), v(xdut.en))
-* switch drain to gate with every gate at 0
-let switch_vmax_v = emitter_v
-print icc_ma out_cm_v hbt_vce_max_v tail_v switch_vmax_v
+* largest sg13_lv voltage, every switch gate at 0
+let lv = vector(9)
+let lv[0] = v(xdut.tp)
+let lv[1] = v(xdut.tn)
+let lv[2] = v(xdut.s1a)
+let lv[3] = v(xdut.s1b)
+let lv[4] = v(xdut.s2a)
+let lv[5] = v(xdut.s3a)
+let lv[6] = v(xdut.s3b)
+let lv[7] = v(vdd)
+let lv[8] = v(xdut.s2b)
+let lv_vmax_v = vecmax(lv)
+let input_bias_ua = -1e6*i(vinp)
+print icc_ma out_cm_v hbt_vce_max_v tail_v lv_vmax_v input_bias_ua
 foreach k 0 1 2 3 4 5 6 7
   let bit0 = $k - 2*floor($k/2)
   let bit1 = floor($k/2) - 2*floor($k/4)

@@ -64,6 +64,11 @@ xwn outn 0 cparasitic c=20f
 * cursors per symbol: half the response to the -100 to +100 mV bit, in mV
 .control
 set num_threads=1
+op
+let tail_v = max(v(xdut.tp), v(xdut.tn))
+let out_cm_v = (v(outp)+v(outn))/2
+let input_cm_v = (v(acp)+v(acn))/2
+print tail_v out_cm_v input_cm_v
 set best_merit = -1e3
 foreach k 0 1 2 3 4 5 6 7
   let bit0 = $k - 2*floor($k/2)

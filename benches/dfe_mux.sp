@@ -127,7 +127,13 @@ tran 0.5p 500p
 let lckd = v(lckp)-v(lckn)
 meas tran tlr when lckd=0 rise=1
 meas tran tlf when lckd=0 fall=2
+meas tran qcheck find v(lqp) at=480p
+meas tran qcheckn find v(lqn) at=480p
 let loop_ps = (tlf-tlr)*1e12
-print loop_ps
+if qcheck > qcheckn
+  print loop_ps
+else
+  echo "loop search: no captured width in range, loop_ps not measured"
+end
 .endc
 .end

@@ -8,7 +8,7 @@ xq1 an inp e vss npn13G2 Nx=1
 xq2 ap inn e vss npn13G2 Nx=1
 * 0.65 V drop keeps the tail drain under 1.32 V at fast
 xrt e t vss rppd w=1u l={(24.6e3/units-70)/2.57e8}
-* half the follower current, the stage drives only two bases
+* half the follower current, the stage drives only two bases (units even)
 xmt t vbn vss vss sg13_lv_nmos w=4u l=1u m={units/2}
 
 * followers to K level, units of 50 uA each
@@ -20,7 +20,7 @@ xrsn outn sn vss rppd w=1u l={(12.3e3/units-70)/2.57e8}
 xmsp sp vbn vss vss sg13_lv_nmos w=4u l=1u m={units}
 xmsn sn vbn vss vss sg13_lv_nmos w=4u l=1u m={units}
 
-* wire loads
+* wire loads inside the cell, the clock route belongs to the level above
 xw1 ap vss cparasitic c=2f
 xw2 an vss cparasitic c=2f
 xw3 outp vss cparasitic c=10f

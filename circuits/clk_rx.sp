@@ -1,23 +1,29 @@
 .subckt clk_rx inp inn outp outn vcc vss vbn
-* first stage, gain about 5 at 0.95 mA
+* input stage, gain about 5
+* 305 ohm loads, 0.29 V at 0.95 mA
 xr1p vcc mp vss rppd w=2u l=2.1u
 xr1n vcc mn vss rppd w=2u l=2.1u
+* Nx=1 keeps the base current into the vcm bias resistors small
 xq1 mn inp e1 vss npn13G2 Nx=1
 xq2 mp inn e1 vss npn13G2 Nx=1
-* keeps the tail drain under 1.32 V at the fast corner
+* 0.2 V drop keeps the tail drain under 1.32 V at fast
 xr1t e1 t1 vss rppd w=2u l=1.4u
+* 18 units, 0.95 mA
 xm1 t1 vbn vss vss sg13_lv_nmos w=4u l=1u m=18
 
-* limiting stage, 0.3 V into two clk_buf inputs at 1.4 mA
+* limiting stage, D level into the clock buffers
+* 215 ohm loads, 0.3 V at 1.4 mA
 xr2p vcc outp vss rppd w=2u l=1.4u
 xr2n vcc outn vss rppd w=2u l=1.4u
+* Nx=1, 270 GHz fT at 0.7 mA a side
 xq3 outn mp e2 vss npn13G2 Nx=1
 xq4 outp mn e2 vss npn13G2 Nx=1
 * 0.65 V drop, D-level bases put the emitters near 1.8 V at fast
 xr2t e2 t2 vss rppd w=2u l=3.35u
+* 26 units, 1.4 mA
 xm2 t2 vbn vss vss sg13_lv_nmos w=4u l=1u m=26
 
-* wire loads
+* wire loads, outputs run to both 5 GHz buffers
 xw1 mp vss cparasitic c=2f
 xw2 mn vss cparasitic c=2f
 xw3 outp vss cparasitic c=6f

@@ -15,10 +15,10 @@ xq4 qp qn hold vss npn13G2 Nx=1
 xq5 track ckp tail vss npn13G2 Nx=1
 xq6 hold ckn tail vss npn13G2 Nx=1
 
-* tail, units of 50 uA
+* tail, units of 50 uA, 0.35 mA at units=7
 xm1 tail vbn vss vss sg13_lv_nmos w=4u l=1u m={units}
 
-* wire loads
+* wire loads, outputs to the next latch
 xw1 qp vss cparasitic c=4f
 xw2 qn vss cparasitic c=4f
 xw3 track vss cparasitic c=1f

@@ -12,13 +12,14 @@ xq4 mp bn eb vss npn13G2 Nx=1
 * select pair, K-level bases
 xq5 ea selp tm vss npn13G2 Nx=1
 xq6 eb seln tm vss npn13G2 Nx=1
+* 8 units, 0.42 mA
 xmm tm vbn vss vss sg13_lv_nmos w=4u l=1u m=8
 
 * latch loads, 0.3 V at 8 units
 xrqp vcc qp vss rppd w=1u l=2.4u
 xrqn vcc qn vss rppd w=1u l=2.4u
 
-* track and hold pairs, Nx=1
+* track and hold pairs, Nx=1 as in cml_latch
 xq7 qn mp track vss npn13G2 Nx=1
 xq8 qp mn track vss npn13G2 Nx=1
 xq9 qn qp hold vss npn13G2 Nx=1
@@ -27,6 +28,7 @@ xq10 qp qn hold vss npn13G2 Nx=1
 * clock pair, K-level bases
 xq11 track ckp tl vss npn13G2 Nx=1
 xq12 hold ckn tl vss npn13G2 Nx=1
+* 8 units, 0.42 mA
 xml tl vbn vss vss sg13_lv_nmos w=4u l=1u m=8
 
 * followers for the other phase's select
@@ -35,10 +37,11 @@ xq14 vcc qn ln vss npn13G2 Nx=1
 * 0.65 V drop keeps the sink drain under 1.32 V at fast
 xrsp lp sp vss rppd w=0.5u l=7.7u
 xrsn ln sn vss rppd w=0.5u l=7.7u
+* 3 units, the load is one select pair nearby
 xmsp sp vbn vss vss sg13_lv_nmos w=4u l=1u m=3
 xmsn sn vbn vss vss sg13_lv_nmos w=4u l=1u m=3
 
-* wire loads
+* wire loads, q to the deser and l to the other mux
 xw1 mp vss cparasitic c=2f
 xw2 mn vss cparasitic c=2f
 xw3 qp vss cparasitic c=4f

@@ -40,3 +40,12 @@ Each entry is a failure met while the lane was designed, with its cause and the 
      - No slicer sampling instants were found, because before its first edge the clock sits at zero differential
        and crosses zero on rounding noise.
      - Only crossings after the clock first swings past 25 % of its peak are used.
+   * - clk_buf
+     - A 0.5 mA divided-clock buffer driving 14 latch clock pairs at 2.5 GHz gave only 0.28 V of swing at slow,
+       because the followers' sink current limits the falling edge. Moving current from the stage to the
+       followers made it worse.
+     - A 0.5 mA buffer drives at most 10 clock pairs, which keeps 0.33 V or more.
+   * - clock path bench
+     - The first slow run read a delay of 1.5 ps and a duty cycle of 27 %, because crossings were counted from
+       t = 0, where the source holds zero differential and solver noise crosses zero.
+     - The measurement starts after 1.4 ns.
