@@ -84,7 +84,7 @@ foreach code $codes
   set tnow = "$&t"
   delete all
   let ts = $tnow*1e-9
-  stop when time = $&ts
+  stop when time ge $&ts
   resume
   set lo = -0.16
   set hi = 0.16
@@ -96,7 +96,7 @@ foreach code $codes
     set tnow = "$&t"
     delete all
     let ts = $tnow*1e-9
-    stop when time = $&ts
+    stop when time ge $&ts
     resume
     let dd = v(outp)-v(outn)
     let last = dd[length(dd)-1]
@@ -133,7 +133,7 @@ let t = $tnow + 0.4
 set tnow = "$&t"
 delete all
 let ts = $tnow*1e-9
-stop when time = $&ts
+stop when time ge $&ts
 resume
 
 * sensitivity: smallest overdrive whose decisions reach 0.15 V by the end of the phase
@@ -148,7 +148,7 @@ repeat 9
   set tnow = "$&t"
   delete all
   let ts = $tnow*1e-9
-  stop when time = $&ts
+  stop when time ge $&ts
   resume
   let dd = v(outp)-v(outn)
   set ok = 1
@@ -186,7 +186,7 @@ let t = $tnow + 2
 set tnow = "$&t"
 delete all
 let ts = $tnow*1e-9
-stop when time = $&ts
+stop when time ge $&ts
 resume
 let dd = v(outp)-v(outn)
 let ckd = v(ckp)-v(ckn)
@@ -225,7 +225,7 @@ let t = $tnow + 2
 set tnow = "$&t"
 delete all
 let ts = $tnow*1e-9
-stop when time = $&ts
+stop when time ge $&ts
 resume
 
 * npn collector to emitter, and the highest sg13_lv node (bulks at vss)

@@ -1,7 +1,7 @@
 tspc_dff bench: divider, data flop, set-up and hold, toggle rate
 .param fdiv=1.25g
 .param fflop=625meg
-.param tedge=4n
+.param tedge=2.4n
 .param tset=400p
 .param thold=1n
 .param dsign=1
@@ -24,7 +24,7 @@ xld1 div ckd vdd ld1 vdd 0 ld1b tspc_dff
 xld2 div ckd vdd ld2 vdd 0 ld2b tspc_dff
 
 * data flop clock, rising edges at tedge + k/fflop
-vckf ckf0 0 pulse({vdd} 0 {tedge-2/fflop-20p} 40p 40p {0.5/fflop-40p} {1/fflop})
+vckf ckf0 0 pulse({vdd} 0 {tedge-1/fflop-20p} 40p 40p {0.5/fflop-40p} {1/fflop})
 xf1p ckf ckf0 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xf1n ckf ckf0 0 0 sg13_lv_nmos w=1u l=0.13u
 
@@ -39,7 +39,7 @@ xff dat ckf vdd qf vflop 0 qfb tspc_dff
 xld3 qf ckf vdd ld3 vdd 0 ld3b tspc_dff
 
 * second flop with data toggling every cycle, for clock-to-q and current
-vtog tog0 0 pulse(0 {vdd} {tedge-2/fflop+0.5/fflop} 40p 40p {1/fflop-40p} {2/fflop})
+vtog tog0 0 pulse(0 {vdd} {tedge-0.5/fflop} 40p 40p {1/fflop-40p} {2/fflop})
 xt2p tog tog0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xt2n tog tog0 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xtog tog ckf vdd qt vtog 0 qtb tspc_dff
@@ -60,12 +60,13 @@ let ckq_nom = 0
 let setup_worst = -1
 let hold_worst = -1
 let pass = 0
-let stop = 0
 let sign = 0
 let s = 0
+let lo = 0
+let hi = 0
 
 * nominal run: divider at 1.25 GHz, flop at 625 MHz with data toggling every cycle
-tran 2p 14n
+tran 5p 14n
 let t_ck1 = -1
 let t_divr = -1
 let t_divf = -1
@@ -75,13 +76,13 @@ meas tran t_divf when v(div)=$&vh fall=3
 let p_div = -1
 meas tran p_div trig v(div) val=$&vh rise=3 targ v(div) val=$&vh rise=5
 let hi_div = -1
-meas tran hi_div trig v(div) val=$&vh rise=3 targ v(div) val=$&vh fall=4
+meas tran hi_div trig v(div) val=$&vh rise=3 targ v(div) val=$&vh fall=3
 let i_div = 0
 meas tran i_div avg i(vdiv) from=6.4n to=12.8n
 let ckq_r = ((t_divr - t_ck1) - floor((t_divr - t_ck1)*fdiv0)/fdiv0)*1e12
 let ckq_f = ((t_divf - t_ck1) - floor((t_divf - t_ck1)*fdiv0)/fdiv0)*1e12
 let period_ratio = p_div*fdiv0/4
-let duty_div = 100*hi_div/p_div
+let duty_div = 200*hi_div/p_div
 let idiv_ua = -i_div*1e6
 echo "tspc.div_ckq_rise_ps = $&ckq_r"
 echo "tspc.div_ckq_fall_ps = $&ckq_f"
@@ -111,15 +112,15 @@ repeat 12
   alterparam fdiv = $&f
   reset
   let tstop = 2n + 12/f
-  tran 1p $&tstop
+  tran 2p $&tstop
   let p = -1
-  let lo = 1
-  let hi = 0
+  let vlow = 1
+  let vhigh = 0
   meas tran p trig v(div) val=$&vh rise=3 targ v(div) val=$&vh rise=5
-  meas tran lo min v(div) from=2n
-  meas tran hi max v(div) from=2n
+  meas tran vlow min v(div) from=2n
+  meas tran vhigh max v(div) from=2n
   let ratio = p*f/4
-  if ratio > 0.97 & ratio < 1.03 & lo < 0.2*vsupply & hi > 0.8*vsupply & failed = 0
+  if ratio > 0.97 & ratio < 1.03 & vlow < 0.2*vsupply & vhigh > 0.8*vsupply & failed = 0
     let const.fmax = f
   else
     let const.failed = 1
@@ -132,62 +133,61 @@ let fmax_margin = fmax/1.25e9
 echo "tspc.div_fmax_ghz = $&fmax_ghz"
 echo "tspc.div_fmax_over_1g25 = $&fmax_margin"
 
-* clock-to-q reference for the set-up search, both data senses
-alterparam fdiv=1.25g
+* clock-to-q reference for the set-up search, both data senses, divider idle
+alterparam fdiv=1meg
 alterparam thold=1n
 alterparam tset=400p
 alterparam dsign=1
 reset
-tran 1p 5n
+tran 5p 3.2n
 let t0 = -1
 let tc = -1
-meas tran tc when v(ckf)=$&vh rise=3
+meas tran tc when v(ckf)=$&vh rise=2
 meas tran t0 when v(qf)=$&vh rise=1
 let const.ckq_nom = t0 - tc
 destroy all
 alterparam dsign=0
 reset
-tran 1p 5n
+tran 5p 3.2n
 let t0 = -1
 let tc = -1
-meas tran tc when v(ckf)=$&vh rise=3
+meas tran tc when v(ckf)=$&vh rise=2
 meas tran t0 when v(qf)=$&vh fall=1
 if t0 - tc > ckq_nom
   let const.ckq_nom = t0 - tc
 end
 destroy all
 
-* set-up: data edge moved toward the clock edge in 5 ps steps until capture slows by 10 %
+* set-up: bisection on the data edge, pass while capture is within 10 % of the reference clock-to-q
 let const.sign = 0
 repeat 2
   alterparam dsign = $&sign
+  let const.lo = -100e-12
+  let const.hi = 300e-12
   let const.pass = 1
-  let const.s = 200e-12
-  let const.stop = 0
-  repeat 60
-    if stop = 0
-      alterparam tset = $&s
-      reset
-      tran 1p 5n
-      let tc = -1
-      let td = -1
-      let tq = -1
-      meas tran tc when v(ckf)=$&vh rise=3
-      if sign = 1
-        meas tran td when v(dat)=$&vh rise=1
-        meas tran tq when v(qf)=$&vh rise=1
-      else
-        meas tran td when v(dat)=$&vh fall=1
-        meas tran tq when v(qf)=$&vh fall=1
-      end
-      if tq > tc & tq - tc < 1.1*ckq_nom & td > 0
-        let const.pass = tc - td
-      else
-        let const.stop = 1
-      end
-      let const.s = s - 5e-12
-      destroy all
+  repeat 9
+    let const.s = 0.5*(lo + hi)
+    alterparam tset = $&s
+    reset
+    tran 5p 3.2n
+    let tc = -1
+    let td = -1
+    let tq = -1
+    meas tran tc when v(ckf)=$&vh rise=2
+    if sign = 1
+      meas tran td when v(dat)=$&vh rise=1
+      meas tran tq when v(qf)=$&vh rise=1
+    else
+      meas tran td when v(dat)=$&vh fall=1
+      meas tran tq when v(qf)=$&vh fall=1
     end
+    if tq > tc & tq - tc < 1.1*ckq_nom & td > 0
+      let const.hi = s
+      let const.pass = tc - td
+    else
+      let const.lo = s
+    end
+    destroy all
   end
   if pass > setup_worst
     let const.setup_worst = pass
@@ -197,43 +197,47 @@ end
 let setup_ps = setup_worst*1e12
 echo "tspc.flop_setup_ps = $&setup_ps"
 
-* hold: return edge moved toward the clock edge until the captured value is lost
+* hold: bisection on the return edge, pass while the captured value holds
 alterparam tset=400p
 let const.sign = 0
 repeat 2
   alterparam dsign = $&sign
+  let const.lo = -300e-12
+  let const.hi = 300e-12
   let const.pass = 1
-  let const.s = 200e-12
-  let const.stop = 0
-  repeat 80
-    if stop = 0
-      alterparam thold = $&s
-      reset
-      tran 1p 5n
-      let tc = -1
-      let td = -1
-      let vq = -1
-      meas tran tc when v(ckf)=$&vh rise=3
-      if sign = 1
-        meas tran td when v(dat)=$&vh fall=1
-      else
-        meas tran td when v(dat)=$&vh rise=1
-      end
-      let tsense = tc + 0.6e-9
-      meas tran vq find v(qf) at=$&tsense
-      if sign = 1
-        let ok = vq > 0.8*vsupply
-      else
-        let ok = vq < 0.2*vsupply & vq > -0.5
-      end
-      if ok & td > 0
-        let const.pass = td - tc
-      else
-        let const.stop = 1
-      end
-      let const.s = s - 5e-12
-      destroy all
+  repeat 9
+    let const.s = 0.5*(lo + hi)
+    alterparam thold = $&s
+    reset
+    tran 5p 3.2n
+    let tc = -1
+    let td = -1
+    let vq = -1
+    meas tran tc when v(ckf)=$&vh rise=2
+    if sign = 1
+      meas tran td when v(dat)=$&vh fall=1
+    else
+      meas tran td when v(dat)=$&vh rise=1
     end
+    let tsense = tc + 0.6e-9
+    meas tran vq find v(qf) at=$&tsense
+    let good = 0
+    if sign = 1
+      if vq > 0.8*vsupply
+        let good = 1
+      end
+    else
+      if vq < 0.2*vsupply & vq > -0.5
+        let good = 1
+      end
+    end
+    if good = 1 & td > 0
+      let const.hi = s
+      let const.pass = td - tc
+    else
+      let const.lo = s
+    end
+    destroy all
   end
   if pass > hold_worst
     let const.hold_worst = pass

@@ -24,7 +24,7 @@ xce ep en cap_cmim w=23u l=23u
 * switched degeneration, binary 0.63, 1.27 and 2.5 mS, on while its bit is low
 * switches sit mid-segment, an ac ground when on, near 1 V so a 0 V gate stays below 1.32 V
 * each switch about 7 % of its segment at tt, 10 % at cold
-* 5.5 um fingers, as one wide finger reads up to 9 times the on-resistance in the model
+* 5.5 um fingers, as one wide finger reads up to 7 times the on-resistance in the model
 xr1a ep s1a vss rppd w=1u l=2.6u
 xs1 s1a boost0 s1b vdd sg13_lv_pmos w=22u l=0.13u ng=4
 xr1b s1b en vss rppd w=1u l=2.6u

@@ -12,7 +12,7 @@ xq1 c1 inp e1 vss npn13G2 Nx=1
 xq2 c2 inn e2 vss npn13G2 Nx=1
 
 * degeneration, sets 2 mV per dac unit
-xre e1 e2 vss rppd w=1u l=1.8u
+xre e1 e2 vss rppd w=1u l=1.65u
 
 * split tails, 10 units each, no dc drop in the degeneration
 xmt1 e1 vbn vss vss sg13_lv_nmos w=4u l=1u m=10

@@ -49,3 +49,14 @@ Each entry is a failure met while the lane was designed, with its cause and the 
      - The first slow run read a delay of 1.5 ps and a duty cycle of 27 %, because crossings were counted from
        t = 0, where the source holds zero differential and solver noise crosses zero.
      - The measurement starts after 1.4 ns.
+   * - ctle
+     - An Nx=1 pair at 1 mA gave only about 9 dB at 5 GHz. Its extrinsic emitter resistance (about 45 ohm)
+       acts as degeneration that the emitter capacitor cannot bypass.
+     - An Nx=8 pair at 0.8 mA with 300 ohm loads gives 15 to 16 dB at 5 GHz.
+   * - ctle
+     - Boost codes 3 and 4 were out of order at cold, because single-finger PMOS switches 44 and 88 um wide
+       read 3 to 7 times their expected on-resistance in the model.
+     - Switches of 5.5 um fingers.
+   * - ctle
+     - The lower Vbe of the Nx=8 pair put the emitters at 1.20 V at fast, over the 1.15 V tail limit.
+     - 150 ohm between each emitter and its tail, giving 1.075 V.
