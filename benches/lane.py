@@ -444,10 +444,12 @@ def arguments():
     parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR", "build/lane"))
     parser.add_argument("--lane", type=Path, default=None,
                         help="lane level file in place of circuits/lane.sp; it then brings its own deser")
+    parser.add_argument("--deser", type=Path, default=ROOT / "circuits" / "deser.sp",
+                        help="deserialiser level file, for a stand-in while the deser is designed")
     parser.add_argument("--channel", type=Path, default=ROOT / "channel" / "channel.sp")
     parser.add_argument("--bits", type=int, default=1024, help="compared bits after the settling")
-    parser.add_argument("--boost", type=int, default=4)
-    parser.add_argument("--h1", type=int, default=10, help="DFE tap in DAC steps")
+    parser.add_argument("--boost", type=int, default=2)
+    parser.add_argument("--h1", type=int, default=7, help="DFE tap in DAC steps")
     parser.add_argument("--trim", type=int, default=0, help="data slicer trim in DAC steps")
     parser.add_argument("--max-step", type=float, default=2.0, help="transient maximum step, ps")
     args = parser.parse_args()
@@ -481,7 +483,7 @@ def main():
              "channel": args.channel.resolve()}
     includes = [paths["channel"]]
     if args.lane is None:
-        includes += [ROOT / "circuits" / "deser.sp", ROOT / "circuits" / "lane.sp"]
+        includes += [args.deser.resolve(), ROOT / "circuits" / "lane.sp"]
     else:
         includes.append(args.lane.resolve())
     for path in [paths["header"], paths["netlist"], *includes]:

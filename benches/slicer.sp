@@ -14,16 +14,22 @@ xbn vbn vbn 0 0 sg13_lv_nmos w=4u l=1u
 * data common mode from a ctle follower replica, vcc - 0.2 V - vbe
 vfb fb 0 {vcc-0.2}
 xqf vccb fb fe 0 npn13G2 Nx=1
-ife fe 0 2m
+rfe fe 0 700
 
-* differential data: dc threshold, overdrive on the sampled bits, opposite neighbours,
-* 100 ps bits, sampled bits centred on the rising clock crossings
+* differential data, 100 ps bits centred on 78.75 ps + n 100 ps, the slicer samples the even bits.
+* threshold runs (800 ps period): bit 2 forced to thr + frc, bits 3-5 at thr + dlt, bit 6 forced to thr - frc,
+* bits 7-1 at thr - dlt, so bit 4 is tested after a one and bit 8 after a zero.
+* pattern runs (400 ps period): sampled bits +-ov about thr, each after a bit amp to the other side
 vthr thr 0 0
+vdlt dlt 0 0
+vfrc frc 0 0
 vovr ovr 0 0
 vamp amp 0 0
+vpab pab 0 pwl(0 -1 210p -1 247.5p 0 310p 0 347.5p 1 610p 1 647.5p 0 710p 0 747.5p -1 800p -1) r=0
+vpf pf 0 pwl(0 0 210p 0 247.5p 1 310p 1 347.5p 0 610p 0 647.5p -1 710p -1 747.5p 0 800p 0) r=0
 vpat1 pat1 0 pwl(0 0 10p 0 47.5p 1 110p 1 147.5p 0 210p 0 247.5p -1 310p -1 347.5p 0 400p 0) r=0
 vpat2 pat2 0 pwl(0 -1 10p -1 47.5p 0 110p 0 147.5p 1 210p 1 247.5p 0 310p 0 347.5p -1 400p -1) r=0
-bvd vd 0 v = v(thr) + v(ovr)*v(pat1) + v(amp)*v(pat2)
+bvd vd 0 v = v(thr) + v(dlt)*v(pab) + v(frc)*v(pf) + v(ovr)*v(pat1) + v(amp)*v(pat2)
 ecm dcm 0 fe 0 1
 edp sp dcm vd 0 0.5
 edn sn dcm vd 0 -0.5
@@ -38,13 +44,21 @@ rckn ckni ckn 50
 
 xs inp inn ckp ckn outp outn trimp trimn vccd 0 vbn vcas slicer
 xd trimp trimn c0 c1 c2 c3 c4 c5 c6 vccd vdd 0 vbn slicer_dac
-vc0 c0 0 0
-vc1 c1 0 0
-vc2 c2 0 0
-vc3 c3 0 0
-vc4 c4 0 0
-vc5 c5 0 0
-vc6 c6 0 0
+* codes: a dc part for the searches and a step part for the stress run
+vc0 c0 cs0 0
+vs0 cs0 0 pwl(0 0 1 0)
+vc1 c1 cs1 0
+vs1 cs1 0 pwl(0 0 1 0)
+vc2 c2 cs2 0
+vs2 cs2 0 pwl(0 0 1 0)
+vc3 c3 cs3 0
+vs3 cs3 0 pwl(0 0 1 0)
+vc4 c4 cs4 0
+vs4 cs4 0 pwl(0 0 1 0)
+vc5 c5 cs5 0
+vs5 cs5 0 pwl(0 0 1 0)
+vc6 c6 cs6 0
+vs6 cs6 0 pwl(0 0 1 0)
 
 * load: dfe_mux input pair copy with its select on
 xlq1 lc1 outp lt 0 npn13G2 Nx=1
@@ -62,13 +76,12 @@ set num_threads=1
 let t = @vddd[dc]
 set vddv = "$&t"
 
-* thresholds: one transient, each bisection step 400 ps with the decision read at 380 ps mod 400 ps
+* thresholds: two bisections on a dc level, one tested after a one, one after a zero,
+* a fresh operating point (and thermal state) each step
 set codes = ( 0 10 -10 63 -63 )
 set names = ( vth_code0_mv vth_p10_mv vth_m10_mv vth_p63_mv vth_m63_mv )
 set vths = ( )
-set tnow = 0.78
-stop when time = 0.78n
-tran 1p 60n
+alter vfrc dc = 0.1
 foreach code $codes
   let mag = abs($code)
   foreach bit 0 1 2 3 4 5
@@ -80,45 +93,57 @@ foreach code $codes
   else
     alter vc6 dc = 0
   end
-  let t = $tnow + 0.4
-  set tnow = "$&t"
-  delete all
-  let ts = $tnow*1e-9
-  stop when time ge $&ts
-  resume
-  set lo = -0.16
-  set hi = 0.16
+  set loa = -0.16
+  set hia = 0.16
+  set lob = -0.16
+  set hib = 0.16
   repeat 13
-    let mid = ($lo+$hi)/2
-    set mid = "$&mid"
-    alter vthr dc = $mid
-    let t = $tnow + 0.4
-    set tnow = "$&t"
-    delete all
-    let ts = $tnow*1e-9
-    stop when time ge $&ts
-    resume
+    let ma = ($loa+$hia)/2
+    let mb = ($lob+$hib)/2
+    let t = (ma+mb)/2
+    alter vthr dc = $&t
+    let t = (ma-mb)/2
+    alter vdlt dc = $&t
+    set ma = "$&ma"
+    set mb = "$&mb"
+    tran 1p 1n
     let dd = v(outp)-v(outn)
-    let last = dd[length(dd)-1]
-    if last > 0
-      set hi = $mid
+    meas tran da find dd at=0.6n
+    meas tran db find dd at=0.98n
+    if da > 0
+      set hia = $ma
     else
-      set lo = $mid
+      set loa = $ma
     end
+    if db > 0
+      set hib = $mb
+    else
+      set lob = $mb
+    end
+    destroy all
   end
-  let t = 500*($lo+$hi)
+  let t = 250*($loa+$hia+$lob+$hib)
   set vths = ( $vths "$&t" )
+  if $code = 0
+    let t = 500*($lob + $hib - $loa - $hia)
+    set hyst = "$&t"
+  end
 end
+alter vthr dc = 0
+alter vdlt dc = 0
+alter vfrc dc = 0
 set k = 1
 foreach n $names
   echo "$n = $vths[$k]"
   let t = $k + 1
   set k = "$&t"
 end
+echo "hysteresis_mv = $hyst"
 let step = ($vths[4]-$vths[5])/126
 echo "dac_step_mv = $&step"
 
-* pattern segments of 2 ns at code +10 around its threshold, sampled edges at tnow + 98.75 ps + i 200 ps
+* pattern runs at code +10 around its threshold: sampled bits +-ov, each after a 150 mV bit of the other sign,
+* sampled edges at 78.75 ps + i 200 ps, positive for even i
 alter vc0 dc = 0
 alter vc1 dc = $vddv
 alter vc2 dc = 0
@@ -129,31 +154,19 @@ alter vc6 dc = 0
 let t = $vths[2]/1000
 alter vthr dc = $&t
 alter vamp dc = 0.15
-let t = $tnow + 0.4
-set tnow = "$&t"
-delete all
-let ts = $tnow*1e-9
-stop when time ge $&ts
-resume
 
-* sensitivity: smallest overdrive whose decisions reach 0.15 V by the end of the phase
+* sensitivity: smallest overdrive whose decisions all reach 0.15 V by the end of their clock phase
 set lo = 0
 set hi = 0.04
 set ovtry = 0.04
-set sens = ( )
+set top = 0
 repeat 9
   alter vovr dc = $ovtry
-  set t0 = $tnow
-  let t = $tnow + 2
-  set tnow = "$&t"
-  delete all
-  let ts = $tnow*1e-9
-  stop when time ge $&ts
-  resume
+  tran 1p 2n
   let dd = v(outp)-v(outn)
   set ok = 1
   foreach i 2 3 4 5 6 7 8 9
-    let tc = ($t0 + 0.19875 + 0.2*$i)*1e-9
+    let tc = (0.17875 + 0.2*$i)*1e-9
     meas tran dck find dd at=$&tc
     let sg = 1 - 2*($i - 2*floor($i/2))
     if sg*dck < 0.15
@@ -171,6 +184,7 @@ repeat 9
   end
   let t = ($lo+$hi)/2
   set ovtry = "$&t"
+  destroy all
 end
 if $top = 1
   let t = 1000*$hi
@@ -179,21 +193,15 @@ else
   echo "sensitivity_mv = 1000"
 end
 
-* clock to output at the half-eye overdrive, and supply current at code +10
+* clock to output at the half-eye overdrive, and the supply current of slicer and dac at code +10
 alter vovr dc = 0.035
-set t0 = $tnow
-let t = $tnow + 2
-set tnow = "$&t"
-delete all
-let ts = $tnow*1e-9
-stop when time ge $&ts
-resume
+tran 1p 2n
 let dd = v(outp)-v(outn)
 let ckd = v(ckp)-v(ckn)
 set tqmax = 0
 set tqsum = 0
 foreach i 2 3 4 5 6 7 8 9
-  let tc = ($t0 + 0.05 + 0.2*$i)*1e-9
+  let tc = (0.03 + 0.2*$i)*1e-9
   meas tran tck when ckd=0 rise=1 td=$&tc
   meas tran tout when dd=0 cross=1 td=$&tck
   let tq = (tout - tck)*1e12
@@ -203,32 +211,23 @@ foreach i 2 3 4 5 6 7 8 9
   let t = $tqsum + tq
   set tqsum = "$&t"
 end
-let t0s = $t0*1e-9
-let t1s = $tnow*1e-9
-meas tran iavg avg i(vccd) from=$&t0s to=$&t1s
+meas tran iavg avg i(vccd) from=0.4n to=2n
 let t = -1000*iavg
 echo "icc_ma = $&t"
 echo "clk_to_q_ps = $tqmax"
 let t = $tqsum/8
 echo "clk_to_q_mean_ps = $&t"
+destroy all
 
-* stress for the ratings: code +63 with the input swinging 150 mV to either side
-alter vc0 dc = $vddv
-alter vc1 dc = $vddv
-alter vc2 dc = $vddv
-alter vc3 dc = $vddv
-alter vc4 dc = $vddv
-alter vc5 dc = $vddv
+* ratings: code +63, then -63 at 2 ns, 0 at 4 ns, +63 at 5 ns, input swinging 150 mV either side
+foreach bit 0 1 2 3 4 5
+  alter vc$bit dc = $vddv
+  alter @vs$bit[pwl] = [ 0 0 4n 0 4.05n -$vddv 5n -$vddv 5.05n 0 ]
+end
+alter @vs6[pwl] = [ 0 0 2n 0 2.05n $vddv 4n $vddv 4.05n 0 ]
 alter vthr dc = 0
 alter vovr dc = 0.15
-let t = $tnow + 2
-set tnow = "$&t"
-delete all
-let ts = $tnow*1e-9
-stop when time ge $&ts
-resume
-
-* npn collector to emitter, and the highest sg13_lv node (bulks at vss)
+tran 1p 7n
 set cl = ( xs.c1 xs.c2 trimn trimp xs.mn xs.mp xs.mn xs.mp xs.mt xs.mh outn outp outn outp xs.st xs.sh trimp trimn )
 set el = ( xs.e1 xs.e2 xs.c1 xs.c2 xs.mt xs.mt xs.mh xs.mh xs.mtail xs.mtail xs.st xs.st xs.sh xs.sh xs.stail xs.stail xd.ep xd.en )
 set ll = ( xs.e1 xs.e2 xs.mtail xs.stail xd.ep xd.en xd.x xd.d5 vdd )

@@ -46,6 +46,10 @@ xtog tog ckf vdd qt vtog 0 qtb tspc_dff
 xld4 qt ckf vdd ld4 vdd 0 ld4b tspc_dff
 vtogs vtog 0 {vdd}
 
+* flop holding a low output, for the precharge glitch on q
+xzero 0 ckf vdd qz vdd 0 qzb tspc_dff
+xld5 qz ckf vdd ld5 vdd 0 ld5b tspc_dff
+
 .csparam vsupply={vdd}
 .csparam fdiv0={fdiv}
 .csparam fflop0={fflop}
@@ -84,11 +88,11 @@ let ckq_f = ((t_divf - t_ck1) - floor((t_divf - t_ck1)*fdiv0)/fdiv0)*1e12
 let period_ratio = p_div*fdiv0/4
 let duty_div = 200*hi_div/p_div
 let idiv_ua = -i_div*1e6
-echo "tspc.div_ckq_rise_ps = $&ckq_r"
-echo "tspc.div_ckq_fall_ps = $&ckq_f"
-echo "tspc.div_period_ratio = $&period_ratio"
-echo "tspc.div_duty_pct = $&duty_div"
-echo "tspc.div_current_ua = $&idiv_ua"
+echo "div_ckq_rise_ps = $&ckq_r"
+echo "div_ckq_fall_ps = $&ckq_f"
+echo "div_period_ratio = $&period_ratio"
+echo "div_duty_pct = $&duty_div"
+echo "div_current_ua = $&idiv_ua"
 
 let t_ckf1 = -1
 let t_qr = -1
@@ -101,9 +105,17 @@ meas tran i_tog avg i(vtogs) from=4n to=10.4n
 let flop_ckq_r = ((t_qr - t_ckf1) - floor((t_qr - t_ckf1)*fflop0)/fflop0)*1e12
 let flop_ckq_f = ((t_qf - t_ckf1) - floor((t_qf - t_ckf1)*fflop0)/fflop0)*1e12
 let itog_ua = -i_tog*1e6
-echo "tspc.flop_ckq_rise_ps = $&flop_ckq_r"
-echo "tspc.flop_ckq_fall_ps = $&flop_ckq_f"
-echo "tspc.flop_current_ua = $&itog_ua"
+echo "flop_ckq_rise_ps = $&flop_ckq_r"
+echo "flop_ckq_fall_ps = $&flop_ckq_f"
+echo "flop_current_ua = $&itog_ua"
+let qz_max = 0
+let qzb_min = 0
+meas tran qz_max max v(qz) from=2n to=14n
+meas tran qzb_min min v(qzb) from=2n to=14n
+let glitch_mv = qz_max*1e3
+let glitch_qb_mv = (vsupply - qzb_min)*1e3
+echo "flop_glitch_q_mv = $&glitch_mv"
+echo "flop_glitch_qb_mv = $&glitch_qb_mv"
 destroy all
 
 * toggle rate of the divider, 1.5 to 7 GHz in ascending order
@@ -130,8 +142,8 @@ repeat 12
 end
 let fmax_ghz = fmax/1e9
 let fmax_margin = fmax/1.25e9
-echo "tspc.div_fmax_ghz = $&fmax_ghz"
-echo "tspc.div_fmax_over_1g25 = $&fmax_margin"
+echo "div_fmax_ghz = $&fmax_ghz"
+echo "div_fmax_over_1g25 = $&fmax_margin"
 
 * clock-to-q reference for the set-up search, both data senses, divider idle
 alterparam fdiv=1meg
@@ -195,7 +207,7 @@ repeat 2
   let const.sign = sign + 1
 end
 let setup_ps = setup_worst*1e12
-echo "tspc.flop_setup_ps = $&setup_ps"
+echo "flop_setup_ps = $&setup_ps"
 
 * hold: bisection on the return edge, pass while the captured value holds
 alterparam tset=400p
@@ -245,6 +257,6 @@ repeat 2
   let const.sign = sign + 1
 end
 let hold_ps = hold_worst*1e12
-echo "tspc.flop_hold_ps = $&hold_ps"
+echo "flop_hold_ps = $&hold_ps"
 .endc
 .end

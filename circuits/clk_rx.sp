@@ -1,15 +1,22 @@
 .subckt clk_rx inp inn outp outn vcc vss vbn
-* input stage, gain about 5
+* input stage with a phase lead, gain about 2 at 5 GHz
+* the degeneration zero sits near 1.8 GHz and its pole near 14 GHz, so the 5 GHz clock leads by about
+* 50 degrees; this makes up for the ctle's own lead on the data and the limiting stages' delay
 * 305 ohm loads, 0.29 V at 0.95 mA
 xr1p vcc mp vss rppd w=2u l=2.1u
 xr1n vcc mn vss rppd w=2u l=2.1u
 * Nx=1 keeps the base current into the vcm bias resistors small
-xq1 mn inp e1 vss npn13G2 Nx=1
-xq2 mp inn e1 vss npn13G2 Nx=1
-* 0.2 V drop keeps the tail drain under 1.32 V at fast
-xr1t e1 t1 vss rppd w=2u l=1.4u
-* 18 units, 0.95 mA
-xm1 t1 vbn vss vss sg13_lv_nmos w=4u l=1u m=18
+xq1 mn inp e1p vss npn13G2 Nx=1
+xq2 mp inn e1n vss npn13G2 Nx=1
+* 800 ohm and 114 fF, zero at 1.75 GHz
+xre e1p e1n vss rppd w=1u l=2.84u
+xce e1p e1n cap_cmim w=8.75u l=8.75u
+* split tails, 0.2 V drop each keeps the drains under 1.32 V at fast
+xr1tp e1p t1p vss rppd w=1u l=1.36u
+xr1tn e1n t1n vss rppd w=1u l=1.36u
+* 9 units a side, 0.95 mA in all
+xm1p t1p vbn vss vss sg13_lv_nmos w=4u l=1u m=9
+xm1n t1n vbn vss vss sg13_lv_nmos w=4u l=1u m=9
 
 * limiting stage, D level into the clock buffers
 * 215 ohm loads, 0.3 V at 1.4 mA

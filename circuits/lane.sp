@@ -30,19 +30,23 @@ xdac_om trim_omp trim_omn code_om0 code_om1 code_om2 code_om3 code_om4 code_om5 
 xdac_mon trim_monp trim_monn code_mon0 code_mon1 code_mon2 code_mon3 code_mon4 code_mon5 code_mon6 vcc vdd vss vbn slicer_dac
 
 * unrolled tap, each select from the other phase
-xmux_e epp epn emp emn lop lon ck5p ck5n dep den lep len vcc vss vbn dfe_mux
-xmux_o opp opn omp omn lep len ck5n ck5p dop don lop lon vcc vss vbn dfe_mux
+xmux_e epp epn emp emn lop lon ckdp ckdn dep den lep len vcc vss vbn dfe_mux
+xmux_o opp opn omp omn lep len ckdn ckdp dop don lop lon vcc vss vbn dfe_mux
 
 * forwarded clock
 xac_ck ckp ckn ckacp ckacn vcm vss ac_couple
 xclk_rx ckacp ckacn ckrxp ckrxn vcc vss vbn clk_rx
-xclk_buf ckrxp ckrxn ck5p ck5n vcc vss vbn clk_buf
+* two matched buffers, slicers on one, muxes and deser on the other
+xclk_buf_s ckrxp ckrxn ck5p ck5n vcc vss vbn clk_buf
+xclk_buf_d ckrxp ckrxn ckdp ckdn vcc vss vbn clk_buf
 
 * estimated wire loads between blocks
 xw_sinp sinp vss cparasitic c=20f
 xw_sinn sinn vss cparasitic c=20f
 xw_ck5p ck5p vss cparasitic c=30f
 xw_ck5n ck5n vss cparasitic c=30f
+xw_ckdp ckdp vss cparasitic c=30f
+xw_ckdn ckdn vss cparasitic c=30f
 xw_dep dep vss cparasitic c=10f
 xw_den den vss cparasitic c=10f
 xw_dop dop vss cparasitic c=10f
@@ -52,7 +56,7 @@ xw_len len vss cparasitic c=8f
 xw_lop lop vss cparasitic c=8f
 xw_lon lon vss cparasitic c=8f
 
-xdeser dep den dop don dmp dmn ck5p ck5n rst_n
+xdeser dep den dop don dmp dmn ckdp ckdn rst_n
 + line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 line10 line11 line12 line13 line14 line15 line16 line17 line18 line19 line20 line21 line22 line23 line24 line25 line26 line27 line28 line29 line30 line31
 + mon clk_word vcc vdd vss vbn deser
 .ends lane

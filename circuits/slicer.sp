@@ -18,11 +18,11 @@ xre e1 e2 vss rppd w=1u l=1.65u
 xmt1 e1 vbn vss vss sg13_lv_nmos w=4u l=1u m=10
 xmt2 e2 vbn vss vss sg13_lv_nmos w=4u l=1u m=10
 
-* master loads, 0.3 V swing at 0.6 mA
-xrm1 vcc mp vss rppd w=1u l=1.67u
-xrm2 vcc mn vss rppd w=1u l=1.67u
+* master loads, 0.25 V swing at 0.8 mA, fast recovery from the previous decision
+xrm1 vcc mp vss rppd w=1u l=0.94u
+xrm2 vcc mn vss rppd w=1u l=0.94u
 
-* master track pair, Nx=1 at 0.3 mA a side
+* master track pair, Nx=1 at 0.4 mA a side
 xqm1 mn trimp mt vss npn13G2 Nx=1
 xqm2 mp trimn mt vss npn13G2 Nx=1
 
@@ -34,14 +34,14 @@ xqm4 mp mn mh vss npn13G2 Nx=1
 xqm5 mt ckn mtail vss npn13G2 Nx=1
 xqm6 mh ckp mtail vss npn13G2 Nx=1
 
-* master tail, 12 units
-xmm mtail vbn vss vss sg13_lv_nmos w=4u l=1u m=12
+* master tail, 16 units
+xmm mtail vbn vss vss sg13_lv_nmos w=4u l=1u m=16
 
-* slave loads, 0.3 V swing at 0.8 mA
-xrs1 vcc outp vss rppd w=1u l=1.18u
-xrs2 vcc outn vss rppd w=1u l=1.18u
+* slave loads, 0.3 V swing at 0.6 mA
+xrs1 vcc outp vss rppd w=1u l=1.67u
+xrs2 vcc outn vss rppd w=1u l=1.67u
 
-* slave track pair, Nx=1 at 0.4 mA a side
+* slave track pair, Nx=1 at 0.3 mA a side
 xqs1 outn mp st vss npn13G2 Nx=1
 xqs2 outp mn st vss npn13G2 Nx=1
 
@@ -53,8 +53,8 @@ xqs4 outp outn sh vss npn13G2 Nx=1
 xqs5 st ckp stail vss npn13G2 Nx=1
 xqs6 sh ckn stail vss npn13G2 Nx=1
 
-* slave tail, 16 units
-xms stail vbn vss vss sg13_lv_nmos w=4u l=1u m=16
+* slave tail, 12 units
+xms stail vbn vss vss sg13_lv_nmos w=4u l=1u m=12
 
 * wire loads
 xw1 trimp vss cparasitic c=5f

@@ -1,7 +1,7 @@
 .subckt slicer_dac trimp trimn code0 code1 code2 code3 code4 code5 code6 vcc vdd vss vbn
-* cascode base at 0.74 vcc, 15 uA
-xrd1 vcc vbase vss rhigh w=0.5u l=14u
-xrd2 vbase vss vss rhigh w=0.5u l=40u
+* cascode base at 0.75 vcc, 15 uA: emitters 0.9 V at cold, idle emitter under 1.25 V at fast
+xrd1 vcc vbase vss rhigh w=0.5u l=13.4u
+xrd2 vbase vss vss rhigh w=0.5u l=40.5u
 * divider decoupling against kickback
 xcd vbase vss cap_cmim w=8u l=8u
 
@@ -13,9 +13,13 @@ xqn trimn vbase en vss npn13G2 Nx=1
 xmbp ep vbn vss vss sg13_lv_nmos w=0.5u l=1u
 xmbn en vbn vss vss sg13_lv_nmos w=0.5u l=1u
 
-* sign steering, 400 uA at full scale
-xmsp ep sign_n x vss sg13_lv_nmos w=8u l=0.13u
-xmsn en code6 x vss sg13_lv_nmos w=8u l=0.13u
+* sign steering, 0.1 V overdrive at 420 uA so x moves little with code
+xmsp ep sign_n x vss sg13_lv_nmos w=24u l=0.13u
+xmsn en code6 x vss sg13_lv_nmos w=24u l=0.13u
+
+* emitter caps absorb the steering gate charge, which lifted an idle emitter to 1.6 V
+xcp ep vss cap_cmim w=10u l=6u
+xcn en vss cap_cmim w=10u l=6u
 
 * sign inverter, minimum size
 xmip sign_n code6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u

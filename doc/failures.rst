@@ -60,3 +60,9 @@ Each entry is a failure met while the lane was designed, with its cause and the 
    * - ctle
      - The lower Vbe of the Nx=8 pair put the emitters at 1.20 V at fast, over the 1.15 V tail limit.
      - 150 ohm between each emitter and its tail, giving 1.075 V.
+   * - lane (clock path)
+     - The first lane run with transistor front-end blocks read an eye of -10 mV at the slicer clock crossing,
+       with no bit errors. The clock reached the slicers 33 ps after its pins, while the CTLE's peaking put the
+       data 18 ps ahead of its pins, so the crossing sat 55 ps after the eye centre.
+     - clk_rx's input stage was given split tails with an RC degeneration (zero near 1.75 GHz), which leads the
+       5 GHz clock by 17 ps. The eye read at the crossing rose to 51 mV at typical.

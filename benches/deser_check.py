@@ -1,0 +1,244 @@
+#!/usr/bin/env python3
+"""Checks the deserialiser bench: bit order of line0..31 and mon, and the timing windows at every boundary.
+
+python3 benches/deser_check.py --sources   prints the PWL sources of benches/deser.sp
+python3 benches/deser_check.py [DIR]       reads DIR/deser_start0.txt and DIR/deser_start1.txt (ngspice wrdata)
+"""
+import os
+import sys
+
+import numpy as np
+
+UI = 100e-12
+CK5_FIRST_RISE = 100e-12
+DATA_DELAY = 35e-12
+MON_DELAY = 15e-12
+EDGE = 37.5e-12
+PERIOD = 127
+START_FILES = ['deser_start0.txt', 'deser_start1.txt']
+WORD = 32
+WORD_PERIOD = 32 * UI
+SETTLE_WORDS = 3
+
+
+def prbs7(count, state=0x7F):
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return bits
+
+
+SEQUENCE = prbs7(PERIOD)
+
+
+def sent_bit(n):
+    return SEQUENCE[n % PERIOD]
+
+
+def monitor_bit(n):
+    return 1 - SEQUENCE[n % PERIOD]
+
+
+def pwl_line(name, node, bits, first_edge, high, low, sign):
+    # one source per side: slot k holds bits[k] from first_edge + 2 UI k on, repeated every 127 slots
+    level = lambda b: high if (b ^ (sign < 0)) else low
+    points = [(0.0, level(bits[-1]))]
+    for k, b in enumerate(bits):
+        t = first_edge + 2 * UI * k
+        points.append((t - EDGE / 2, level(bits[k - 1])))
+        points.append((t + EDGE / 2, level(b)))
+    points.append((2 * UI * len(bits), level(bits[-1])))
+    text = ' '.join('%.2fp %s' % (t * 1e12, v) for t, v in points)
+    return '%s %s 0 pwl(%s) r=0' % (name, node, text)
+
+
+def print_sources():
+    even = [sent_bit(2 * k) for k in range(PERIOD)]
+    odd = [sent_bit(2 * k + 1) for k in range(PERIOD)]
+    monitor = [monitor_bit(2 * k) for k in range(PERIOD)]
+    high, low = '{vcc}', '{vcc-0.3}'
+    rise = CK5_FIRST_RISE
+    fall = CK5_FIRST_RISE + UI
+    for name, bits, first in (('e', even, rise + DATA_DELAY), ('o', odd, fall + DATA_DELAY),
+                              ('m', monitor, rise + MON_DELAY)):
+        print(pwl_line('vs%sp' % name, 's%sp' % name, bits, first, high, low, 1))
+        print(pwl_line('vs%sn' % name, 's%sn' % name, bits, first, high, low, -1))
+
+
+def read_wrdata(path):
+    with open(path) as f:
+        header = f.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[0] < 100:
+        raise ValueError('%s holds no waveform' % path)
+    names = [h.lower() for h in header]
+    names = [n[2:-1] if n.startswith('v(') and n.endswith(')') else n for n in names]
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def crossings(t, x, level, rising):
+    above = x > level
+    if rising:
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    x0, x1 = x[idx], x[idx + 1]
+    return t[idx] + (level - x0) / (x1 - x0) * (t[idx + 1] - t[idx])
+
+
+def all_crossings(t, x, level):
+    return np.sort(np.concatenate([crossings(t, x, level, True), crossings(t, x, level, False)]))
+
+
+def check_bits(w, vdd, t_reset):
+    t = w['time']
+    edges = crossings(t, w['clk_word'], vdd / 2, True)
+    edges = edges[edges > t_reset]
+    words = []
+    for e in edges[SETTLE_WORDS:]:
+        ts = e + WORD_PERIOD / 2
+        if ts > t[-1]:
+            break
+        i = np.searchsorted(t, ts)
+        line = [int(w['line%d' % k][i] > vdd / 2) for k in range(WORD)]
+        words.append((line, int(w['mon'][i] > vdd / 2)))
+    if len(words) < 4:
+        raise ValueError('only %d words after reset' % len(words))
+    best = None
+    for n0 in range(PERIOD):
+        errors = 0
+        mon_errors = 0
+        for k, (line, mon) in enumerate(words):
+            base = n0 + WORD * k
+            errors += sum(line[i] != sent_bit(base + i) for i in range(WORD))
+            mon_errors += mon != monitor_bit(base)
+        if best is None or errors + mon_errors < best[0] + best[1]:
+            best = (errors, mon_errors, n0)
+    errors, mon_errors, n0 = best
+    # bit 0 must be an even bit; an odd offset means the even and odd lines were swapped
+    if n0 % 2:
+        errors += WORD * len(words)
+    return errors, mon_errors, len(words), n0
+
+
+def boundaries():
+    """(boundary, element, data nets, clock nets as connected (transparent while first > second), bit period)."""
+    b = []
+    cml = lambda name, el, d, ck, period: b.append((name, el, (d + 'p', d + 'n'), ck, period))
+    cmos = lambda name, el, d, ck, period: b.append((name, el, (d,), (ck,), period))
+    cml('b0', 'xeven', 'de', ('ck5n', 'ck5p'), 2 * UI)
+    cml('b0', 'xmon_mux', 'dm', ('ck5p', 'ck5n'), 2 * UI)
+    cml('b0', 'xmon_even', 'xdeser.m5a', ('ck5n', 'ck5p'), 2 * UI)
+    c2 = ('xdeser.c2p', 'xdeser.c2n')
+    c2b = ('xdeser.c2bp', 'xdeser.c2bn')
+    swap = lambda ck: (ck[1], ck[0])
+    for tag, d, ck in (('s2e', 'xdeser.e5', c2), ('s2o', 'do', c2b), ('s2m', 'xdeser.m5', c2)):
+        cml('b1', tag + '_e1', d, ck, 2 * UI)
+        if tag != 's2m':
+            cml('b1', tag + '_l1', d, swap(ck), 2 * UI)
+    c1 = ('xdeser.c1p', 'xdeser.c1n')
+    c1b = ('xdeser.c1bp', 'xdeser.c1bn')
+    for r, ck in enumerate((c1, c1, c1b, c1b)):
+        cml('b2', 's1_%d_e1' % r, 'xdeser.l%d' % r, ck, 4 * UI)
+        cml('b2', 's1_%d_l1' % r, 'xdeser.l%d' % r, swap(ck), 4 * UI)
+    cml('b2', 's1m_e1', 'xdeser.mq2', c1, 4 * UI)
+    for r in range(8):
+        cmos('b3', 't6_%d_e1' % r, 'xdeser.cn%d' % r, 'xdeser.k625n', 8 * UI)
+        cmos('b3', 't6_%d_l1' % r, 'xdeser.cn%d' % r, 'xdeser.k625', 8 * UI)
+        cmos('b3r', 't6_%d_e2' % r, 'xdeser.t6_%d_e1' % r, 'xdeser.k625', 16 * UI)
+    cmos('b3', 't6m_e1', 'xdeser.cnm', 'xdeser.k625n', 8 * UI)
+    cmos('b3r', 't6m_e2', 'xdeser.t6m_e1', 'xdeser.k625', 16 * UI)
+    for s in range(16):
+        cmos('b4', 't3_%d_e1' % s, 'xdeser.p%d' % s, 'xdeser.k312n', 16 * UI)
+        cmos('b4', 't3_%d_l1' % s, 'xdeser.p%d' % s, 'xdeser.k312', 16 * UI)
+        cmos('b4r', 't3_%d_e2' % s, 'xdeser.t3_%d_e1' % s, 'xdeser.k312', 32 * UI)
+    cmos('b4', 't3m_e1', 'xdeser.pm', 'xdeser.k312n', 16 * UI)
+    cmos('b4r', 't3m_e2', 'xdeser.t3m_e1', 'xdeser.k312', 32 * UI)
+    for k in range(32):
+        cmos('b5', 'rank%d' % k, 'xdeser.q%d' % k, 'clk_word', 32 * UI)
+    cmos('b5', 'rankm', 'xdeser.qm', 'clk_word', 32 * UI)
+    return b
+
+
+def windows(w, vdd, t_from):
+    """Smallest set-up and hold window of each boundary: closing clock edge to the nearest data edge."""
+    t = w['time']
+    result = {}
+    for name, element, data, clock, period in boundaries():
+        if len(data) == 2:
+            x = w[data[0]] - w[data[1]]
+            d_edges = all_crossings(t, x, 0.0)
+            # a CML latch closes when its transparent-phase input falls below the other
+            c_edges = crossings(t, w[clock[0]] - w[clock[1]], 0.0, False)
+        else:
+            d_edges = all_crossings(t, w[data[0]], vdd / 2)
+            c_edges = crossings(t, w[clock[0]], vdd / 2, True)
+        c_edges = c_edges[c_edges > t_from]
+        setup = hold = None
+        for c in c_edges:
+            before = d_edges[d_edges <= c]
+            after = d_edges[d_edges > c]
+            if len(before) == 0 or len(after) == 0:
+                continue
+            s, h = c - before[-1], after[0] - c
+            setup = s if setup is None else min(setup, s)
+            hold = h if hold is None else min(hold, h)
+        if setup is None:
+            raise ValueError('no data edge around the clock of %s' % element)
+        old = result.get(name)
+        if old is None:
+            result[name] = [setup, hold, period, element, element]
+        else:
+            if setup < old[0]:
+                old[0], old[3] = setup, element
+            if hold < old[1]:
+                old[1], old[4] = hold, element
+    return result
+
+
+def main():
+    if '--sources' in sys.argv:
+        print_sources()
+        return 0
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get('SIGNOFF_DIR', '.')
+    vdd = float(os.environ.get('SIGNOFF_VDD', '1.2'))
+    t_reset = float(os.environ.get('DESER_RESET', '6e-9'))
+    failed = False
+    worst = {}
+    for phase, name in enumerate(START_FILES):
+        path = os.path.join(folder, name)
+        try:
+            w = read_wrdata(path)
+            errors, mon_errors, count, n0 = check_bits(w, vdd, t_reset)
+            win = windows(w, vdd, t_reset + 4 * WORD_PERIOD)
+        except (OSError, ValueError, KeyError) as e:
+            print('deser_check: start %d: %s' % (phase, e), file=sys.stderr)
+            failed = True
+            continue
+        print('errors_start%d = %d' % (phase, errors))
+        print('mon_errors_start%d = %d' % (phase, mon_errors))
+        print('words_start%d = %d' % (phase, count))
+        print('bit_offset_start%d = %d' % (phase, n0 % PERIOD))
+        for b, (s, h, period, es, eh) in win.items():
+            old = worst.get(b)
+            if old is None:
+                worst[b] = [s, h, period, es, eh]
+            else:
+                if s < old[0]:
+                    old[0], old[3] = s, es
+                if h < old[1]:
+                    old[1], old[4] = h, eh
+    for b in sorted(worst):
+        s, h, period, es, eh = worst[b]
+        print('setup_ps_%s = %.1f' % (b, s * 1e12))
+        print('hold_ps_%s = %.1f' % (b, h * 1e12))
+        print('setup_pct_%s = %.1f' % (b, 100 * s / period))
+        print('hold_pct_%s = %.1f' % (b, 100 * h / period))
+        print('# %s worst set-up at %s, worst hold at %s' % (b, es, eh))
+    return 1 if failed else 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

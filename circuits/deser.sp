@@ -1,0 +1,282 @@
+.subckt deser dep den dop don dmp dmn ck5p ck5n rst_n
++ line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 line10 line11 line12 line13 line14 line15
++ line16 line17 line18 line19 line20 line21 line22 line23 line24 line25 line26 line27 line28 line29 line30 line31
++ mon clk_word vcc vdd vss vbn
+
+* even line re-timed on the low phase, so both lines change after the falling edge of ck5
+xeven dep den ck5n ck5p e5p e5n vcc vss vbn cml_latch
+* monitor: a copy of the mux latch, then the even re-timing latch
+xmon_mux dmp dmn ck5p ck5n m5ap m5an vcc vss vbn cml_latch
+xmon_even m5ap m5an ck5n ck5p m5p m5n vcc vss vbn cml_latch
+
+* 5 to 2.5 GHz divider, c2 follows the rising edges of ck5 to sample mid-bit
+xdiv1a div1bn div1bp ck5p ck5n div1ap div1an vcc vss vbn cml_latch
+xdiv1b div1ap div1an ck5n ck5p div1bp div1bn vcc vss vbn cml_latch
+xbuf_c2a div1ap div1an c2p c2n vcc vss vbn clk_buf units=4
+xbuf_c2b div1ap div1an c2bp c2bn vcc vss vbn clk_buf units=4
+
+* 1:2 at 2.5 GHz: the earlier bit takes three latches, the later two, both change after the rising edge of c2
+xs2e_e1 e5p e5n c2p c2n s2e_e1p s2e_e1n vcc vss vbn cml_latch
+xs2e_e2 s2e_e1p s2e_e1n c2n c2p s2e_e2p s2e_e2n vcc vss vbn cml_latch
+xs2e_e3 s2e_e2p s2e_e2n c2p c2n l0p l0n vcc vss vbn cml_latch
+xs2e_l1 e5p e5n c2n c2p s2e_l1p s2e_l1n vcc vss vbn cml_latch
+xs2e_l2 s2e_l1p s2e_l1n c2p c2n l2p l2n vcc vss vbn cml_latch
+xs2o_e1 dop don c2bp c2bn s2o_e1p s2o_e1n vcc vss vbn cml_latch
+xs2o_e2 s2o_e1p s2o_e1n c2bn c2bp s2o_e2p s2o_e2n vcc vss vbn cml_latch
+xs2o_e3 s2o_e2p s2o_e2n c2bp c2bn l1p l1n vcc vss vbn cml_latch
+xs2o_l1 dop don c2bn c2bp s2o_l1p s2o_l1n vcc vss vbn cml_latch
+xs2o_l2 s2o_l1p s2o_l1n c2bp c2bn l3p l3n vcc vss vbn cml_latch
+* monitor: earlier-bit path only, as line0
+xs2m_e1 m5p m5n c2p c2n s2m_e1p s2m_e1n vcc vss vbn cml_latch
+xs2m_e2 s2m_e1p s2m_e1n c2n c2p s2m_e2p s2m_e2n vcc vss vbn cml_latch
+xs2m_e3 s2m_e2p s2m_e2n c2p c2n mq2p mq2n vcc vss vbn cml_latch
+
+* 2.5 to 1.25 GHz divider; c1 from the latch that follows the falling edges of c2, so it samples the 2.5 Gb/s lines mid-bit
+xdiv2a div2bn div2bp c2bp c2bn div2ap div2an vcc vss vbn cml_latch
+xdiv2b div2ap div2an c2bn c2bp div2bp div2bn vcc vss vbn cml_latch
+xbuf_c1a div2bp div2bn c1p c1n vcc vss vbn clk_buf units=4
+xbuf_c1b div2bp div2bn c1bp c1bn vcc vss vbn clk_buf units=4
+
+* 1:2 at 1.25 GHz, latches at 0.25 mA
+xs1_0_e1 l0p l0n c1p c1n s1_0_e1p s1_0_e1n vcc vss vbn cml_latch units=5
+xs1_0_e2 s1_0_e1p s1_0_e1n c1n c1p s1_0_e2p s1_0_e2n vcc vss vbn cml_latch units=5
+xs1_0_e3 s1_0_e2p s1_0_e2n c1p c1n n0p n0n vcc vss vbn cml_latch units=5
+xs1_0_l1 l0p l0n c1n c1p s1_0_l1p s1_0_l1n vcc vss vbn cml_latch units=5
+xs1_0_l2 s1_0_l1p s1_0_l1n c1p c1n n4p n4n vcc vss vbn cml_latch units=5
+xs1_1_e1 l1p l1n c1p c1n s1_1_e1p s1_1_e1n vcc vss vbn cml_latch units=5
+xs1_1_e2 s1_1_e1p s1_1_e1n c1n c1p s1_1_e2p s1_1_e2n vcc vss vbn cml_latch units=5
+xs1_1_e3 s1_1_e2p s1_1_e2n c1p c1n n1p n1n vcc vss vbn cml_latch units=5
+xs1_1_l1 l1p l1n c1n c1p s1_1_l1p s1_1_l1n vcc vss vbn cml_latch units=5
+xs1_1_l2 s1_1_l1p s1_1_l1n c1p c1n n5p n5n vcc vss vbn cml_latch units=5
+xs1_2_e1 l2p l2n c1bp c1bn s1_2_e1p s1_2_e1n vcc vss vbn cml_latch units=5
+xs1_2_e2 s1_2_e1p s1_2_e1n c1bn c1bp s1_2_e2p s1_2_e2n vcc vss vbn cml_latch units=5
+xs1_2_e3 s1_2_e2p s1_2_e2n c1bp c1bn n2p n2n vcc vss vbn cml_latch units=5
+xs1_2_l1 l2p l2n c1bn c1bp s1_2_l1p s1_2_l1n vcc vss vbn cml_latch units=5
+xs1_2_l2 s1_2_l1p s1_2_l1n c1bp c1bn n6p n6n vcc vss vbn cml_latch units=5
+xs1_3_e1 l3p l3n c1bp c1bn s1_3_e1p s1_3_e1n vcc vss vbn cml_latch units=5
+xs1_3_e2 s1_3_e1p s1_3_e1n c1bn c1bp s1_3_e2p s1_3_e2n vcc vss vbn cml_latch units=5
+xs1_3_e3 s1_3_e2p s1_3_e2n c1bp c1bn n3p n3n vcc vss vbn cml_latch units=5
+xs1_3_l1 l3p l3n c1bn c1bp s1_3_l1p s1_3_l1n vcc vss vbn cml_latch units=5
+xs1_3_l2 s1_3_l1p s1_3_l1n c1bp c1bn n7p n7n vcc vss vbn cml_latch units=5
+xs1m_e1 mq2p mq2n c1p c1n s1m_e1p s1m_e1n vcc vss vbn cml_latch units=5
+xs1m_e2 s1m_e1p s1m_e1n c1n c1p s1m_e2p s1m_e2n vcc vss vbn cml_latch units=5
+xs1m_e3 s1m_e2p s1m_e2n c1p c1n mq1p mq1n vcc vss vbn cml_latch units=5
+
+* converters; the clock takes the quadrature divider output so that the 625 MHz edges land mid-bit
+xc2c0 n0p n0n cn0 vcc vdd vss vbn cml2cmos
+xc2c1 n1p n1n cn1 vcc vdd vss vbn cml2cmos
+xc2c2 n2p n2n cn2 vcc vdd vss vbn cml2cmos
+xc2c3 n3p n3n cn3 vcc vdd vss vbn cml2cmos
+xc2c4 n4p n4n cn4 vcc vdd vss vbn cml2cmos
+xc2c5 n5p n5n cn5 vcc vdd vss vbn cml2cmos
+xc2c6 n6p n6n cn6 vcc vdd vss vbn cml2cmos
+xc2c7 n7p n7n cn7 vcc vdd vss vbn cml2cmos
+xc2cm mq1p mq1n cnm vcc vdd vss vbn cml2cmos
+xc2ck div2ap div2an k1 vcc vdd vss vbn cml2cmos
+
+* 1.25 GHz to 625 MHz divider and its clock drivers
+xdiv625 div625_b k1 rst_n div625 vdd vss div625_b tspc_dff
+xmk625ap k625x div625 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmk625an k625x div625 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmk625bp k625 k625x vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmk625bn k625 k625x vss vss sg13_lv_nmos w=2u l=0.13u
+xmk625cp k625y div625 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmk625cn k625y div625 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmk625dp k625z k625y vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmk625dn k625z k625y vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmk625ep k625n k625z vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmk625en k625n k625z vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* 1:2 at 625 MHz: earlier bit on k625n then k625, later bit on k625
+xt6_0_e1 cn0 k625n vdd t6_0_e1 vdd vss t6_0_e1_b tspc_dff
+xt6_0_e2 t6_0_e1 k625 vdd p0 vdd vss p0_b tspc_dff
+xt6_0_l1 cn0 k625 vdd p8 vdd vss p8_b tspc_dff
+xt6_1_e1 cn1 k625n vdd t6_1_e1 vdd vss t6_1_e1_b tspc_dff
+xt6_1_e2 t6_1_e1 k625 vdd p1 vdd vss p1_b tspc_dff
+xt6_1_l1 cn1 k625 vdd p9 vdd vss p9_b tspc_dff
+xt6_2_e1 cn2 k625n vdd t6_2_e1 vdd vss t6_2_e1_b tspc_dff
+xt6_2_e2 t6_2_e1 k625 vdd p2 vdd vss p2_b tspc_dff
+xt6_2_l1 cn2 k625 vdd p10 vdd vss p10_b tspc_dff
+xt6_3_e1 cn3 k625n vdd t6_3_e1 vdd vss t6_3_e1_b tspc_dff
+xt6_3_e2 t6_3_e1 k625 vdd p3 vdd vss p3_b tspc_dff
+xt6_3_l1 cn3 k625 vdd p11 vdd vss p11_b tspc_dff
+xt6_4_e1 cn4 k625n vdd t6_4_e1 vdd vss t6_4_e1_b tspc_dff
+xt6_4_e2 t6_4_e1 k625 vdd p4 vdd vss p4_b tspc_dff
+xt6_4_l1 cn4 k625 vdd p12 vdd vss p12_b tspc_dff
+xt6_5_e1 cn5 k625n vdd t6_5_e1 vdd vss t6_5_e1_b tspc_dff
+xt6_5_e2 t6_5_e1 k625 vdd p5 vdd vss p5_b tspc_dff
+xt6_5_l1 cn5 k625 vdd p13 vdd vss p13_b tspc_dff
+xt6_6_e1 cn6 k625n vdd t6_6_e1 vdd vss t6_6_e1_b tspc_dff
+xt6_6_e2 t6_6_e1 k625 vdd p6 vdd vss p6_b tspc_dff
+xt6_6_l1 cn6 k625 vdd p14 vdd vss p14_b tspc_dff
+xt6_7_e1 cn7 k625n vdd t6_7_e1 vdd vss t6_7_e1_b tspc_dff
+xt6_7_e2 t6_7_e1 k625 vdd p7 vdd vss p7_b tspc_dff
+xt6_7_l1 cn7 k625 vdd p15 vdd vss p15_b tspc_dff
+xt6m_e1 cnm k625n vdd t6m_e1 vdd vss t6m_e1_b tspc_dff
+xt6m_e2 t6m_e1 k625 vdd pm vdd vss pm_b tspc_dff
+
+* 625 to 312.5 MHz divider on k625n, so 312.5 MHz edges fall mid-bit of the 625 Mb/s lines
+xdiv312 div312_b k625n rst_n div312 vdd vss div312_b tspc_dff
+xmk312ap k312x div312 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmk312an k312x div312 vss vss sg13_lv_nmos w=1u l=0.13u
+xmk312bp k312 k312x vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmk312bn k312 k312x vss vss sg13_lv_nmos w=4u l=0.13u
+xmk312cp k312y div312 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmk312cn k312y div312 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmk312dp k312z k312y vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xmk312dn k312z k312y vss vss sg13_lv_nmos w=0.8u l=0.13u
+xmk312ep k312n k312z vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmk312en k312n k312z vss vss sg13_lv_nmos w=2u l=0.13u
+xmkwap kwx div312 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmkwan kwx div312 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmkwbp kwy kwx vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmkwbn kwy kwx vss vss sg13_lv_nmos w=1u l=0.13u
+xmkwcp clk_word kwy vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmkwcn clk_word kwy vss vss sg13_lv_nmos w=4u l=0.13u
+
+* 1:2 at 312.5 MHz
+xt3_0_e1 p0 k312n vdd t3_0_e1 vdd vss t3_0_e1_b tspc_dff
+xt3_0_e2 t3_0_e1 k312 vdd q0 vdd vss q0_b tspc_dff
+xt3_0_l1 p0 k312 vdd q16 vdd vss q16_b tspc_dff
+xt3_1_e1 p1 k312n vdd t3_1_e1 vdd vss t3_1_e1_b tspc_dff
+xt3_1_e2 t3_1_e1 k312 vdd q1 vdd vss q1_b tspc_dff
+xt3_1_l1 p1 k312 vdd q17 vdd vss q17_b tspc_dff
+xt3_2_e1 p2 k312n vdd t3_2_e1 vdd vss t3_2_e1_b tspc_dff
+xt3_2_e2 t3_2_e1 k312 vdd q2 vdd vss q2_b tspc_dff
+xt3_2_l1 p2 k312 vdd q18 vdd vss q18_b tspc_dff
+xt3_3_e1 p3 k312n vdd t3_3_e1 vdd vss t3_3_e1_b tspc_dff
+xt3_3_e2 t3_3_e1 k312 vdd q3 vdd vss q3_b tspc_dff
+xt3_3_l1 p3 k312 vdd q19 vdd vss q19_b tspc_dff
+xt3_4_e1 p4 k312n vdd t3_4_e1 vdd vss t3_4_e1_b tspc_dff
+xt3_4_e2 t3_4_e1 k312 vdd q4 vdd vss q4_b tspc_dff
+xt3_4_l1 p4 k312 vdd q20 vdd vss q20_b tspc_dff
+xt3_5_e1 p5 k312n vdd t3_5_e1 vdd vss t3_5_e1_b tspc_dff
+xt3_5_e2 t3_5_e1 k312 vdd q5 vdd vss q5_b tspc_dff
+xt3_5_l1 p5 k312 vdd q21 vdd vss q21_b tspc_dff
+xt3_6_e1 p6 k312n vdd t3_6_e1 vdd vss t3_6_e1_b tspc_dff
+xt3_6_e2 t3_6_e1 k312 vdd q6 vdd vss q6_b tspc_dff
+xt3_6_l1 p6 k312 vdd q22 vdd vss q22_b tspc_dff
+xt3_7_e1 p7 k312n vdd t3_7_e1 vdd vss t3_7_e1_b tspc_dff
+xt3_7_e2 t3_7_e1 k312 vdd q7 vdd vss q7_b tspc_dff
+xt3_7_l1 p7 k312 vdd q23 vdd vss q23_b tspc_dff
+xt3_8_e1 p8 k312n vdd t3_8_e1 vdd vss t3_8_e1_b tspc_dff
+xt3_8_e2 t3_8_e1 k312 vdd q8 vdd vss q8_b tspc_dff
+xt3_8_l1 p8 k312 vdd q24 vdd vss q24_b tspc_dff
+xt3_9_e1 p9 k312n vdd t3_9_e1 vdd vss t3_9_e1_b tspc_dff
+xt3_9_e2 t3_9_e1 k312 vdd q9 vdd vss q9_b tspc_dff
+xt3_9_l1 p9 k312 vdd q25 vdd vss q25_b tspc_dff
+xt3_10_e1 p10 k312n vdd t3_10_e1 vdd vss t3_10_e1_b tspc_dff
+xt3_10_e2 t3_10_e1 k312 vdd q10 vdd vss q10_b tspc_dff
+xt3_10_l1 p10 k312 vdd q26 vdd vss q26_b tspc_dff
+xt3_11_e1 p11 k312n vdd t3_11_e1 vdd vss t3_11_e1_b tspc_dff
+xt3_11_e2 t3_11_e1 k312 vdd q11 vdd vss q11_b tspc_dff
+xt3_11_l1 p11 k312 vdd q27 vdd vss q27_b tspc_dff
+xt3_12_e1 p12 k312n vdd t3_12_e1 vdd vss t3_12_e1_b tspc_dff
+xt3_12_e2 t3_12_e1 k312 vdd q12 vdd vss q12_b tspc_dff
+xt3_12_l1 p12 k312 vdd q28 vdd vss q28_b tspc_dff
+xt3_13_e1 p13 k312n vdd t3_13_e1 vdd vss t3_13_e1_b tspc_dff
+xt3_13_e2 t3_13_e1 k312 vdd q13 vdd vss q13_b tspc_dff
+xt3_13_l1 p13 k312 vdd q29 vdd vss q29_b tspc_dff
+xt3_14_e1 p14 k312n vdd t3_14_e1 vdd vss t3_14_e1_b tspc_dff
+xt3_14_e2 t3_14_e1 k312 vdd q14 vdd vss q14_b tspc_dff
+xt3_14_l1 p14 k312 vdd q30 vdd vss q30_b tspc_dff
+xt3_15_e1 p15 k312n vdd t3_15_e1 vdd vss t3_15_e1_b tspc_dff
+xt3_15_e2 t3_15_e1 k312 vdd q15 vdd vss q15_b tspc_dff
+xt3_15_l1 p15 k312 vdd q31 vdd vss q31_b tspc_dff
+xt3m_e1 pm k312n vdd t3m_e1 vdd vss t3m_e1_b tspc_dff
+xt3m_e2 t3m_e1 k312 vdd qm vdd vss qm_b tspc_dff
+
+* output rank on clk_word, held low in reset
+xrank0 q0 clk_word rst_n line0 vdd vss line0_b tspc_dff
+xrank1 q1 clk_word rst_n line1 vdd vss line1_b tspc_dff
+xrank2 q2 clk_word rst_n line2 vdd vss line2_b tspc_dff
+xrank3 q3 clk_word rst_n line3 vdd vss line3_b tspc_dff
+xrank4 q4 clk_word rst_n line4 vdd vss line4_b tspc_dff
+xrank5 q5 clk_word rst_n line5 vdd vss line5_b tspc_dff
+xrank6 q6 clk_word rst_n line6 vdd vss line6_b tspc_dff
+xrank7 q7 clk_word rst_n line7 vdd vss line7_b tspc_dff
+xrank8 q8 clk_word rst_n line8 vdd vss line8_b tspc_dff
+xrank9 q9 clk_word rst_n line9 vdd vss line9_b tspc_dff
+xrank10 q10 clk_word rst_n line10 vdd vss line10_b tspc_dff
+xrank11 q11 clk_word rst_n line11 vdd vss line11_b tspc_dff
+xrank12 q12 clk_word rst_n line12 vdd vss line12_b tspc_dff
+xrank13 q13 clk_word rst_n line13 vdd vss line13_b tspc_dff
+xrank14 q14 clk_word rst_n line14 vdd vss line14_b tspc_dff
+xrank15 q15 clk_word rst_n line15 vdd vss line15_b tspc_dff
+xrank16 q16 clk_word rst_n line16 vdd vss line16_b tspc_dff
+xrank17 q17 clk_word rst_n line17 vdd vss line17_b tspc_dff
+xrank18 q18 clk_word rst_n line18 vdd vss line18_b tspc_dff
+xrank19 q19 clk_word rst_n line19 vdd vss line19_b tspc_dff
+xrank20 q20 clk_word rst_n line20 vdd vss line20_b tspc_dff
+xrank21 q21 clk_word rst_n line21 vdd vss line21_b tspc_dff
+xrank22 q22 clk_word rst_n line22 vdd vss line22_b tspc_dff
+xrank23 q23 clk_word rst_n line23 vdd vss line23_b tspc_dff
+xrank24 q24 clk_word rst_n line24 vdd vss line24_b tspc_dff
+xrank25 q25 clk_word rst_n line25 vdd vss line25_b tspc_dff
+xrank26 q26 clk_word rst_n line26 vdd vss line26_b tspc_dff
+xrank27 q27 clk_word rst_n line27 vdd vss line27_b tspc_dff
+xrank28 q28 clk_word rst_n line28 vdd vss line28_b tspc_dff
+xrank29 q29 clk_word rst_n line29 vdd vss line29_b tspc_dff
+xrank30 q30 clk_word rst_n line30 vdd vss line30_b tspc_dff
+xrank31 q31 clk_word rst_n line31 vdd vss line31_b tspc_dff
+xrankm qm clk_word rst_n mon vdd vss mon_b tspc_dff
+
+* wire loads
+xw_e5p e5p vss cparasitic c=5f
+xw_e5n e5n vss cparasitic c=5f
+xw_m5p m5p vss cparasitic c=5f
+xw_m5n m5n vss cparasitic c=5f
+xw_div1ap div1ap vss cparasitic c=5f
+xw_div1an div1an vss cparasitic c=5f
+xw_div2ap div2ap vss cparasitic c=5f
+xw_div2an div2an vss cparasitic c=5f
+xw_div2bp div2bp vss cparasitic c=5f
+xw_div2bn div2bn vss cparasitic c=5f
+xw_c2p c2p vss cparasitic c=30f
+xw_c2n c2n vss cparasitic c=30f
+xw_c2bp c2bp vss cparasitic c=30f
+xw_c2bn c2bn vss cparasitic c=30f
+xw_c1p c1p vss cparasitic c=30f
+xw_c1n c1n vss cparasitic c=30f
+xw_c1bp c1bp vss cparasitic c=30f
+xw_c1bn c1bn vss cparasitic c=30f
+xw_l0p l0p vss cparasitic c=5f
+xw_l0n l0n vss cparasitic c=5f
+xw_l1p l1p vss cparasitic c=5f
+xw_l1n l1n vss cparasitic c=5f
+xw_l2p l2p vss cparasitic c=5f
+xw_l2n l2n vss cparasitic c=5f
+xw_l3p l3p vss cparasitic c=5f
+xw_l3n l3n vss cparasitic c=5f
+xw_n0p n0p vss cparasitic c=10f
+xw_n0n n0n vss cparasitic c=10f
+xw_cn0 cn0 vss cparasitic c=5f
+xw_n1p n1p vss cparasitic c=10f
+xw_n1n n1n vss cparasitic c=10f
+xw_cn1 cn1 vss cparasitic c=5f
+xw_n2p n2p vss cparasitic c=10f
+xw_n2n n2n vss cparasitic c=10f
+xw_cn2 cn2 vss cparasitic c=5f
+xw_n3p n3p vss cparasitic c=10f
+xw_n3n n3n vss cparasitic c=10f
+xw_cn3 cn3 vss cparasitic c=5f
+xw_n4p n4p vss cparasitic c=10f
+xw_n4n n4n vss cparasitic c=10f
+xw_cn4 cn4 vss cparasitic c=5f
+xw_n5p n5p vss cparasitic c=10f
+xw_n5n n5n vss cparasitic c=10f
+xw_cn5 cn5 vss cparasitic c=5f
+xw_n6p n6p vss cparasitic c=10f
+xw_n6n n6n vss cparasitic c=10f
+xw_cn6 cn6 vss cparasitic c=5f
+xw_n7p n7p vss cparasitic c=10f
+xw_n7n n7n vss cparasitic c=10f
+xw_cn7 cn7 vss cparasitic c=5f
+xw_k1 k1 vss cparasitic c=5f
+xw_cnm cnm vss cparasitic c=5f
+xw_k625 k625 vss cparasitic c=40f
+xw_k625n k625n vss cparasitic c=40f
+xw_k312 k312 vss cparasitic c=40f
+xw_k312n k312n vss cparasitic c=40f
+xw_clk_word clk_word vss cparasitic c=40f
+.ends
