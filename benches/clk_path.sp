@@ -97,17 +97,17 @@ let icc_rx_ma = irx*1e3
 let icc_buf_ma = ibuf*1e3
 meas tran k_mid avg v(k1p) from=1800p to=2400p
 meas tran vcm_in avg v(ckacp) from=1800p to=2400p
-meas tran rx_tail_max max v(xrx.t1)
-meas tran rx_tail2_max max v(xrx.t2)
+meas tran rx_tail_max max v(xrx.t1p)
+meas tran rx_tail2_max max v(xrx.t2p)
 meas tran buf_tail_max max v(xbuf1.t)
 meas tran buf_sink_max max v(xbuf1.sp)
-meas tran rx_tail_min min v(xrx.t1) from=1800p
-meas tran rx_tail2_min min v(xrx.t2) from=1800p
+meas tran rx_tail_min min v(xrx.t1p) from=1800p
+meas tran rx_tail2_min min v(xrx.t2p) from=1800p
 meas tran buf_tail_min min v(xbuf1.t) from=1800p
 meas tran buf_sink_min min v(xbuf1.sp) from=1800p
 meas tran latch_tail_min min v(xl1.tail) from=1800p
-let vce_rx1 = v(xrx.mn)-v(xrx.e1)
-let vce_rx2 = v(rxn)-v(xrx.e2)
+let vce_rx1 = v(xrx.mn)-v(xrx.e1p)
+let vce_rx2 = v(rxn)-v(xrx.e2p)
 let vce_buf = v(xbuf1.an)-v(xbuf1.e)
 let vce_ef = v(vcc)-v(k1p)
 meas tran vce_rx1_max max vce_rx1

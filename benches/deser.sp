@@ -87,71 +87,71 @@ vsen sen 0 pwl(0.00p {vcc-0.3} 116.25p {vcc-0.3} 153.75p {vcc} 316.25p {vcc} 353
 + 23953.75p {vcc-0.3} 24116.25p {vcc-0.3} 24153.75p {vcc} 24316.25p {vcc} 24353.75p {vcc} 24516.25p {vcc} 24553.75p {vcc} 24716.25p {vcc}
 + 24753.75p {vcc} 24916.25p {vcc} 24953.75p {vcc-0.3} 25116.25p {vcc-0.3} 25153.75p {vcc-0.3} 25316.25p {vcc-0.3} 25353.75p {vcc-0.3} 25400.00p {vcc-0.3}
 + ) r=0
-vsop sop 0 pwl(0.00p {vcc} 216.25p {vcc} 253.75p {vcc-0.3} 416.25p {vcc-0.3} 453.75p {vcc-0.3} 616.25p {vcc-0.3} 653.75p {vcc-0.3} 816.25p {vcc-0.3}
-+ 853.75p {vcc-0.3} 1016.25p {vcc-0.3} 1053.75p {vcc-0.3} 1216.25p {vcc-0.3} 1253.75p {vcc-0.3} 1416.25p {vcc-0.3} 1453.75p {vcc} 1616.25p {vcc}
-+ 1653.75p {vcc-0.3} 1816.25p {vcc-0.3} 1853.75p {vcc-0.3} 2016.25p {vcc-0.3} 2053.75p {vcc-0.3} 2216.25p {vcc-0.3} 2253.75p {vcc-0.3} 2416.25p {vcc-0.3}
-+ 2453.75p {vcc-0.3} 2616.25p {vcc-0.3} 2653.75p {vcc} 2816.25p {vcc} 2853.75p {vcc} 3016.25p {vcc} 3053.75p {vcc-0.3} 3216.25p {vcc-0.3}
-+ 3253.75p {vcc-0.3} 3416.25p {vcc-0.3} 3453.75p {vcc-0.3} 3616.25p {vcc-0.3} 3653.75p {vcc-0.3} 3816.25p {vcc-0.3} 3853.75p {vcc} 4016.25p {vcc}
-+ 4053.75p {vcc-0.3} 4216.25p {vcc-0.3} 4253.75p {vcc} 4416.25p {vcc} 4453.75p {vcc-0.3} 4616.25p {vcc-0.3} 4653.75p {vcc-0.3} 4816.25p {vcc-0.3}
-+ 4853.75p {vcc-0.3} 5016.25p {vcc-0.3} 5053.75p {vcc} 5216.25p {vcc} 5253.75p {vcc} 5416.25p {vcc} 5453.75p {vcc} 5616.25p {vcc}
-+ 5653.75p {vcc} 5816.25p {vcc} 5853.75p {vcc-0.3} 6016.25p {vcc-0.3} 6053.75p {vcc-0.3} 6216.25p {vcc-0.3} 6253.75p {vcc} 6416.25p {vcc}
-+ 6453.75p {vcc-0.3} 6616.25p {vcc-0.3} 6653.75p {vcc-0.3} 6816.25p {vcc-0.3} 6853.75p {vcc-0.3} 7016.25p {vcc-0.3} 7053.75p {vcc} 7216.25p {vcc}
-+ 7253.75p {vcc-0.3} 7416.25p {vcc-0.3} 7453.75p {vcc} 7616.25p {vcc} 7653.75p {vcc} 7816.25p {vcc} 7853.75p {vcc-0.3} 8016.25p {vcc-0.3}
-+ 8053.75p {vcc-0.3} 8216.25p {vcc-0.3} 8253.75p {vcc} 8416.25p {vcc} 8453.75p {vcc} 8616.25p {vcc} 8653.75p {vcc} 8816.25p {vcc}
-+ 8853.75p {vcc-0.3} 9016.25p {vcc-0.3} 9053.75p {vcc} 9216.25p {vcc} 9253.75p {vcc-0.3} 9416.25p {vcc-0.3} 9453.75p {vcc} 9616.25p {vcc}
-+ 9653.75p {vcc-0.3} 9816.25p {vcc-0.3} 9853.75p {vcc-0.3} 10016.25p {vcc-0.3} 10053.75p {vcc} 10216.25p {vcc} 10253.75p {vcc} 10416.25p {vcc}
-+ 10453.75p {vcc} 10616.25p {vcc} 10653.75p {vcc} 10816.25p {vcc} 10853.75p {vcc} 11016.25p {vcc} 11053.75p {vcc-0.3} 11216.25p {vcc-0.3}
-+ 11253.75p {vcc} 11416.25p {vcc} 11453.75p {vcc-0.3} 11616.25p {vcc-0.3} 11653.75p {vcc-0.3} 11816.25p {vcc-0.3} 11853.75p {vcc-0.3} 12016.25p {vcc-0.3}
-+ 12053.75p {vcc-0.3} 12216.25p {vcc-0.3} 12253.75p {vcc} 12416.25p {vcc} 12453.75p {vcc} 12616.25p {vcc} 12653.75p {vcc} 12816.25p {vcc}
-+ 12853.75p {vcc-0.3} 13016.25p {vcc-0.3} 13053.75p {vcc-0.3} 13216.25p {vcc-0.3} 13253.75p {vcc-0.3} 13416.25p {vcc-0.3} 13453.75p {vcc} 13616.25p {vcc}
-+ 13653.75p {vcc-0.3} 13816.25p {vcc-0.3} 13853.75p {vcc-0.3} 14016.25p {vcc-0.3} 14053.75p {vcc} 14216.25p {vcc} 14253.75p {vcc-0.3} 14416.25p {vcc-0.3}
-+ 14453.75p {vcc-0.3} 14616.25p {vcc-0.3} 14653.75p {vcc} 14816.25p {vcc} 14853.75p {vcc} 15016.25p {vcc} 15053.75p {vcc-0.3} 15216.25p {vcc-0.3}
-+ 15253.75p {vcc} 15416.25p {vcc} 15453.75p {vcc} 15616.25p {vcc} 15653.75p {vcc-0.3} 15816.25p {vcc-0.3} 15853.75p {vcc} 16016.25p {vcc}
-+ 16053.75p {vcc-0.3} 16216.25p {vcc-0.3} 16253.75p {vcc} 16416.25p {vcc} 16453.75p {vcc} 16616.25p {vcc} 16653.75p {vcc-0.3} 16816.25p {vcc-0.3}
-+ 16853.75p {vcc} 17016.25p {vcc} 17053.75p {vcc} 17216.25p {vcc} 17253.75p {vcc} 17416.25p {vcc} 17453.75p {vcc} 17616.25p {vcc}
-+ 17653.75p {vcc-0.3} 17816.25p {vcc-0.3} 17853.75p {vcc} 18016.25p {vcc} 18053.75p {vcc} 18216.25p {vcc} 18253.75p {vcc-0.3} 18416.25p {vcc-0.3}
-+ 18453.75p {vcc-0.3} 18616.25p {vcc-0.3} 18653.75p {vcc-0.3} 18816.25p {vcc-0.3} 18853.75p {vcc} 19016.25p {vcc} 19053.75p {vcc} 19216.25p {vcc}
-+ 19253.75p {vcc-0.3} 19416.25p {vcc-0.3} 19453.75p {vcc} 19616.25p {vcc} 19653.75p {vcc-0.3} 19816.25p {vcc-0.3} 19853.75p {vcc-0.3} 20016.25p {vcc-0.3}
-+ 20053.75p {vcc} 20216.25p {vcc} 20253.75p {vcc-0.3} 20416.25p {vcc-0.3} 20453.75p {vcc} 20616.25p {vcc} 20653.75p {vcc} 20816.25p {vcc}
-+ 20853.75p {vcc} 21016.25p {vcc} 21053.75p {vcc-0.3} 21216.25p {vcc-0.3} 21253.75p {vcc} 21416.25p {vcc} 21453.75p {vcc} 21616.25p {vcc}
-+ 21653.75p {vcc} 21816.25p {vcc} 21853.75p {vcc-0.3} 22016.25p {vcc-0.3} 22053.75p {vcc-0.3} 22216.25p {vcc-0.3} 22253.75p {vcc} 22416.25p {vcc}
-+ 22453.75p {vcc} 22616.25p {vcc} 22653.75p {vcc-0.3} 22816.25p {vcc-0.3} 22853.75p {vcc-0.3} 23016.25p {vcc-0.3} 23053.75p {vcc} 23216.25p {vcc}
-+ 23253.75p {vcc-0.3} 23416.25p {vcc-0.3} 23453.75p {vcc} 23616.25p {vcc} 23653.75p {vcc-0.3} 23816.25p {vcc-0.3} 23853.75p {vcc} 24016.25p {vcc}
-+ 24053.75p {vcc-0.3} 24216.25p {vcc-0.3} 24253.75p {vcc} 24416.25p {vcc} 24453.75p {vcc} 24616.25p {vcc} 24653.75p {vcc} 24816.25p {vcc}
-+ 24853.75p {vcc} 25016.25p {vcc} 25053.75p {vcc} 25216.25p {vcc} 25253.75p {vcc} 25416.25p {vcc} 25453.75p {vcc} 25400.00p {vcc}
+vsop sop 0 pwl(0.00p {vcc} 16.25p {vcc} 53.75p {vcc} 216.25p {vcc} 253.75p {vcc-0.3} 416.25p {vcc-0.3} 453.75p {vcc-0.3} 616.25p {vcc-0.3}
++ 653.75p {vcc-0.3} 816.25p {vcc-0.3} 853.75p {vcc-0.3} 1016.25p {vcc-0.3} 1053.75p {vcc-0.3} 1216.25p {vcc-0.3} 1253.75p {vcc-0.3} 1416.25p {vcc-0.3}
++ 1453.75p {vcc} 1616.25p {vcc} 1653.75p {vcc-0.3} 1816.25p {vcc-0.3} 1853.75p {vcc-0.3} 2016.25p {vcc-0.3} 2053.75p {vcc-0.3} 2216.25p {vcc-0.3}
++ 2253.75p {vcc-0.3} 2416.25p {vcc-0.3} 2453.75p {vcc-0.3} 2616.25p {vcc-0.3} 2653.75p {vcc} 2816.25p {vcc} 2853.75p {vcc} 3016.25p {vcc}
++ 3053.75p {vcc-0.3} 3216.25p {vcc-0.3} 3253.75p {vcc-0.3} 3416.25p {vcc-0.3} 3453.75p {vcc-0.3} 3616.25p {vcc-0.3} 3653.75p {vcc-0.3} 3816.25p {vcc-0.3}
++ 3853.75p {vcc} 4016.25p {vcc} 4053.75p {vcc-0.3} 4216.25p {vcc-0.3} 4253.75p {vcc} 4416.25p {vcc} 4453.75p {vcc-0.3} 4616.25p {vcc-0.3}
++ 4653.75p {vcc-0.3} 4816.25p {vcc-0.3} 4853.75p {vcc-0.3} 5016.25p {vcc-0.3} 5053.75p {vcc} 5216.25p {vcc} 5253.75p {vcc} 5416.25p {vcc}
++ 5453.75p {vcc} 5616.25p {vcc} 5653.75p {vcc} 5816.25p {vcc} 5853.75p {vcc-0.3} 6016.25p {vcc-0.3} 6053.75p {vcc-0.3} 6216.25p {vcc-0.3}
++ 6253.75p {vcc} 6416.25p {vcc} 6453.75p {vcc-0.3} 6616.25p {vcc-0.3} 6653.75p {vcc-0.3} 6816.25p {vcc-0.3} 6853.75p {vcc-0.3} 7016.25p {vcc-0.3}
++ 7053.75p {vcc} 7216.25p {vcc} 7253.75p {vcc-0.3} 7416.25p {vcc-0.3} 7453.75p {vcc} 7616.25p {vcc} 7653.75p {vcc} 7816.25p {vcc}
++ 7853.75p {vcc-0.3} 8016.25p {vcc-0.3} 8053.75p {vcc-0.3} 8216.25p {vcc-0.3} 8253.75p {vcc} 8416.25p {vcc} 8453.75p {vcc} 8616.25p {vcc}
++ 8653.75p {vcc} 8816.25p {vcc} 8853.75p {vcc-0.3} 9016.25p {vcc-0.3} 9053.75p {vcc} 9216.25p {vcc} 9253.75p {vcc-0.3} 9416.25p {vcc-0.3}
++ 9453.75p {vcc} 9616.25p {vcc} 9653.75p {vcc-0.3} 9816.25p {vcc-0.3} 9853.75p {vcc-0.3} 10016.25p {vcc-0.3} 10053.75p {vcc} 10216.25p {vcc}
++ 10253.75p {vcc} 10416.25p {vcc} 10453.75p {vcc} 10616.25p {vcc} 10653.75p {vcc} 10816.25p {vcc} 10853.75p {vcc} 11016.25p {vcc}
++ 11053.75p {vcc-0.3} 11216.25p {vcc-0.3} 11253.75p {vcc} 11416.25p {vcc} 11453.75p {vcc-0.3} 11616.25p {vcc-0.3} 11653.75p {vcc-0.3} 11816.25p {vcc-0.3}
++ 11853.75p {vcc-0.3} 12016.25p {vcc-0.3} 12053.75p {vcc-0.3} 12216.25p {vcc-0.3} 12253.75p {vcc} 12416.25p {vcc} 12453.75p {vcc} 12616.25p {vcc}
++ 12653.75p {vcc} 12816.25p {vcc} 12853.75p {vcc-0.3} 13016.25p {vcc-0.3} 13053.75p {vcc-0.3} 13216.25p {vcc-0.3} 13253.75p {vcc-0.3} 13416.25p {vcc-0.3}
++ 13453.75p {vcc} 13616.25p {vcc} 13653.75p {vcc-0.3} 13816.25p {vcc-0.3} 13853.75p {vcc-0.3} 14016.25p {vcc-0.3} 14053.75p {vcc} 14216.25p {vcc}
++ 14253.75p {vcc-0.3} 14416.25p {vcc-0.3} 14453.75p {vcc-0.3} 14616.25p {vcc-0.3} 14653.75p {vcc} 14816.25p {vcc} 14853.75p {vcc} 15016.25p {vcc}
++ 15053.75p {vcc-0.3} 15216.25p {vcc-0.3} 15253.75p {vcc} 15416.25p {vcc} 15453.75p {vcc} 15616.25p {vcc} 15653.75p {vcc-0.3} 15816.25p {vcc-0.3}
++ 15853.75p {vcc} 16016.25p {vcc} 16053.75p {vcc-0.3} 16216.25p {vcc-0.3} 16253.75p {vcc} 16416.25p {vcc} 16453.75p {vcc} 16616.25p {vcc}
++ 16653.75p {vcc-0.3} 16816.25p {vcc-0.3} 16853.75p {vcc} 17016.25p {vcc} 17053.75p {vcc} 17216.25p {vcc} 17253.75p {vcc} 17416.25p {vcc}
++ 17453.75p {vcc} 17616.25p {vcc} 17653.75p {vcc-0.3} 17816.25p {vcc-0.3} 17853.75p {vcc} 18016.25p {vcc} 18053.75p {vcc} 18216.25p {vcc}
++ 18253.75p {vcc-0.3} 18416.25p {vcc-0.3} 18453.75p {vcc-0.3} 18616.25p {vcc-0.3} 18653.75p {vcc-0.3} 18816.25p {vcc-0.3} 18853.75p {vcc} 19016.25p {vcc}
++ 19053.75p {vcc} 19216.25p {vcc} 19253.75p {vcc-0.3} 19416.25p {vcc-0.3} 19453.75p {vcc} 19616.25p {vcc} 19653.75p {vcc-0.3} 19816.25p {vcc-0.3}
++ 19853.75p {vcc-0.3} 20016.25p {vcc-0.3} 20053.75p {vcc} 20216.25p {vcc} 20253.75p {vcc-0.3} 20416.25p {vcc-0.3} 20453.75p {vcc} 20616.25p {vcc}
++ 20653.75p {vcc} 20816.25p {vcc} 20853.75p {vcc} 21016.25p {vcc} 21053.75p {vcc-0.3} 21216.25p {vcc-0.3} 21253.75p {vcc} 21416.25p {vcc}
++ 21453.75p {vcc} 21616.25p {vcc} 21653.75p {vcc} 21816.25p {vcc} 21853.75p {vcc-0.3} 22016.25p {vcc-0.3} 22053.75p {vcc-0.3} 22216.25p {vcc-0.3}
++ 22253.75p {vcc} 22416.25p {vcc} 22453.75p {vcc} 22616.25p {vcc} 22653.75p {vcc-0.3} 22816.25p {vcc-0.3} 22853.75p {vcc-0.3} 23016.25p {vcc-0.3}
++ 23053.75p {vcc} 23216.25p {vcc} 23253.75p {vcc-0.3} 23416.25p {vcc-0.3} 23453.75p {vcc} 23616.25p {vcc} 23653.75p {vcc-0.3} 23816.25p {vcc-0.3}
++ 23853.75p {vcc} 24016.25p {vcc} 24053.75p {vcc-0.3} 24216.25p {vcc-0.3} 24253.75p {vcc} 24416.25p {vcc} 24453.75p {vcc} 24616.25p {vcc}
++ 24653.75p {vcc} 24816.25p {vcc} 24853.75p {vcc} 25016.25p {vcc} 25053.75p {vcc} 25216.25p {vcc} 25253.75p {vcc} 25400.00p {vcc}
 + ) r=0
-vson son 0 pwl(0.00p {vcc-0.3} 216.25p {vcc-0.3} 253.75p {vcc} 416.25p {vcc} 453.75p {vcc} 616.25p {vcc} 653.75p {vcc} 816.25p {vcc}
-+ 853.75p {vcc} 1016.25p {vcc} 1053.75p {vcc} 1216.25p {vcc} 1253.75p {vcc} 1416.25p {vcc} 1453.75p {vcc-0.3} 1616.25p {vcc-0.3}
-+ 1653.75p {vcc} 1816.25p {vcc} 1853.75p {vcc} 2016.25p {vcc} 2053.75p {vcc} 2216.25p {vcc} 2253.75p {vcc} 2416.25p {vcc}
-+ 2453.75p {vcc} 2616.25p {vcc} 2653.75p {vcc-0.3} 2816.25p {vcc-0.3} 2853.75p {vcc-0.3} 3016.25p {vcc-0.3} 3053.75p {vcc} 3216.25p {vcc}
-+ 3253.75p {vcc} 3416.25p {vcc} 3453.75p {vcc} 3616.25p {vcc} 3653.75p {vcc} 3816.25p {vcc} 3853.75p {vcc-0.3} 4016.25p {vcc-0.3}
-+ 4053.75p {vcc} 4216.25p {vcc} 4253.75p {vcc-0.3} 4416.25p {vcc-0.3} 4453.75p {vcc} 4616.25p {vcc} 4653.75p {vcc} 4816.25p {vcc}
-+ 4853.75p {vcc} 5016.25p {vcc} 5053.75p {vcc-0.3} 5216.25p {vcc-0.3} 5253.75p {vcc-0.3} 5416.25p {vcc-0.3} 5453.75p {vcc-0.3} 5616.25p {vcc-0.3}
-+ 5653.75p {vcc-0.3} 5816.25p {vcc-0.3} 5853.75p {vcc} 6016.25p {vcc} 6053.75p {vcc} 6216.25p {vcc} 6253.75p {vcc-0.3} 6416.25p {vcc-0.3}
-+ 6453.75p {vcc} 6616.25p {vcc} 6653.75p {vcc} 6816.25p {vcc} 6853.75p {vcc} 7016.25p {vcc} 7053.75p {vcc-0.3} 7216.25p {vcc-0.3}
-+ 7253.75p {vcc} 7416.25p {vcc} 7453.75p {vcc-0.3} 7616.25p {vcc-0.3} 7653.75p {vcc-0.3} 7816.25p {vcc-0.3} 7853.75p {vcc} 8016.25p {vcc}
-+ 8053.75p {vcc} 8216.25p {vcc} 8253.75p {vcc-0.3} 8416.25p {vcc-0.3} 8453.75p {vcc-0.3} 8616.25p {vcc-0.3} 8653.75p {vcc-0.3} 8816.25p {vcc-0.3}
-+ 8853.75p {vcc} 9016.25p {vcc} 9053.75p {vcc-0.3} 9216.25p {vcc-0.3} 9253.75p {vcc} 9416.25p {vcc} 9453.75p {vcc-0.3} 9616.25p {vcc-0.3}
-+ 9653.75p {vcc} 9816.25p {vcc} 9853.75p {vcc} 10016.25p {vcc} 10053.75p {vcc-0.3} 10216.25p {vcc-0.3} 10253.75p {vcc-0.3} 10416.25p {vcc-0.3}
-+ 10453.75p {vcc-0.3} 10616.25p {vcc-0.3} 10653.75p {vcc-0.3} 10816.25p {vcc-0.3} 10853.75p {vcc-0.3} 11016.25p {vcc-0.3} 11053.75p {vcc} 11216.25p {vcc}
-+ 11253.75p {vcc-0.3} 11416.25p {vcc-0.3} 11453.75p {vcc} 11616.25p {vcc} 11653.75p {vcc} 11816.25p {vcc} 11853.75p {vcc} 12016.25p {vcc}
-+ 12053.75p {vcc} 12216.25p {vcc} 12253.75p {vcc-0.3} 12416.25p {vcc-0.3} 12453.75p {vcc-0.3} 12616.25p {vcc-0.3} 12653.75p {vcc-0.3} 12816.25p {vcc-0.3}
-+ 12853.75p {vcc} 13016.25p {vcc} 13053.75p {vcc} 13216.25p {vcc} 13253.75p {vcc} 13416.25p {vcc} 13453.75p {vcc-0.3} 13616.25p {vcc-0.3}
-+ 13653.75p {vcc} 13816.25p {vcc} 13853.75p {vcc} 14016.25p {vcc} 14053.75p {vcc-0.3} 14216.25p {vcc-0.3} 14253.75p {vcc} 14416.25p {vcc}
-+ 14453.75p {vcc} 14616.25p {vcc} 14653.75p {vcc-0.3} 14816.25p {vcc-0.3} 14853.75p {vcc-0.3} 15016.25p {vcc-0.3} 15053.75p {vcc} 15216.25p {vcc}
-+ 15253.75p {vcc-0.3} 15416.25p {vcc-0.3} 15453.75p {vcc-0.3} 15616.25p {vcc-0.3} 15653.75p {vcc} 15816.25p {vcc} 15853.75p {vcc-0.3} 16016.25p {vcc-0.3}
-+ 16053.75p {vcc} 16216.25p {vcc} 16253.75p {vcc-0.3} 16416.25p {vcc-0.3} 16453.75p {vcc-0.3} 16616.25p {vcc-0.3} 16653.75p {vcc} 16816.25p {vcc}
-+ 16853.75p {vcc-0.3} 17016.25p {vcc-0.3} 17053.75p {vcc-0.3} 17216.25p {vcc-0.3} 17253.75p {vcc-0.3} 17416.25p {vcc-0.3} 17453.75p {vcc-0.3} 17616.25p {vcc-0.3}
-+ 17653.75p {vcc} 17816.25p {vcc} 17853.75p {vcc-0.3} 18016.25p {vcc-0.3} 18053.75p {vcc-0.3} 18216.25p {vcc-0.3} 18253.75p {vcc} 18416.25p {vcc}
-+ 18453.75p {vcc} 18616.25p {vcc} 18653.75p {vcc} 18816.25p {vcc} 18853.75p {vcc-0.3} 19016.25p {vcc-0.3} 19053.75p {vcc-0.3} 19216.25p {vcc-0.3}
-+ 19253.75p {vcc} 19416.25p {vcc} 19453.75p {vcc-0.3} 19616.25p {vcc-0.3} 19653.75p {vcc} 19816.25p {vcc} 19853.75p {vcc} 20016.25p {vcc}
-+ 20053.75p {vcc-0.3} 20216.25p {vcc-0.3} 20253.75p {vcc} 20416.25p {vcc} 20453.75p {vcc-0.3} 20616.25p {vcc-0.3} 20653.75p {vcc-0.3} 20816.25p {vcc-0.3}
-+ 20853.75p {vcc-0.3} 21016.25p {vcc-0.3} 21053.75p {vcc} 21216.25p {vcc} 21253.75p {vcc-0.3} 21416.25p {vcc-0.3} 21453.75p {vcc-0.3} 21616.25p {vcc-0.3}
-+ 21653.75p {vcc-0.3} 21816.25p {vcc-0.3} 21853.75p {vcc} 22016.25p {vcc} 22053.75p {vcc} 22216.25p {vcc} 22253.75p {vcc-0.3} 22416.25p {vcc-0.3}
-+ 22453.75p {vcc-0.3} 22616.25p {vcc-0.3} 22653.75p {vcc} 22816.25p {vcc} 22853.75p {vcc} 23016.25p {vcc} 23053.75p {vcc-0.3} 23216.25p {vcc-0.3}
-+ 23253.75p {vcc} 23416.25p {vcc} 23453.75p {vcc-0.3} 23616.25p {vcc-0.3} 23653.75p {vcc} 23816.25p {vcc} 23853.75p {vcc-0.3} 24016.25p {vcc-0.3}
-+ 24053.75p {vcc} 24216.25p {vcc} 24253.75p {vcc-0.3} 24416.25p {vcc-0.3} 24453.75p {vcc-0.3} 24616.25p {vcc-0.3} 24653.75p {vcc-0.3} 24816.25p {vcc-0.3}
-+ 24853.75p {vcc-0.3} 25016.25p {vcc-0.3} 25053.75p {vcc-0.3} 25216.25p {vcc-0.3} 25253.75p {vcc-0.3} 25416.25p {vcc-0.3} 25453.75p {vcc-0.3} 25400.00p {vcc-0.3}
+vson son 0 pwl(0.00p {vcc-0.3} 16.25p {vcc-0.3} 53.75p {vcc-0.3} 216.25p {vcc-0.3} 253.75p {vcc} 416.25p {vcc} 453.75p {vcc} 616.25p {vcc}
++ 653.75p {vcc} 816.25p {vcc} 853.75p {vcc} 1016.25p {vcc} 1053.75p {vcc} 1216.25p {vcc} 1253.75p {vcc} 1416.25p {vcc}
++ 1453.75p {vcc-0.3} 1616.25p {vcc-0.3} 1653.75p {vcc} 1816.25p {vcc} 1853.75p {vcc} 2016.25p {vcc} 2053.75p {vcc} 2216.25p {vcc}
++ 2253.75p {vcc} 2416.25p {vcc} 2453.75p {vcc} 2616.25p {vcc} 2653.75p {vcc-0.3} 2816.25p {vcc-0.3} 2853.75p {vcc-0.3} 3016.25p {vcc-0.3}
++ 3053.75p {vcc} 3216.25p {vcc} 3253.75p {vcc} 3416.25p {vcc} 3453.75p {vcc} 3616.25p {vcc} 3653.75p {vcc} 3816.25p {vcc}
++ 3853.75p {vcc-0.3} 4016.25p {vcc-0.3} 4053.75p {vcc} 4216.25p {vcc} 4253.75p {vcc-0.3} 4416.25p {vcc-0.3} 4453.75p {vcc} 4616.25p {vcc}
++ 4653.75p {vcc} 4816.25p {vcc} 4853.75p {vcc} 5016.25p {vcc} 5053.75p {vcc-0.3} 5216.25p {vcc-0.3} 5253.75p {vcc-0.3} 5416.25p {vcc-0.3}
++ 5453.75p {vcc-0.3} 5616.25p {vcc-0.3} 5653.75p {vcc-0.3} 5816.25p {vcc-0.3} 5853.75p {vcc} 6016.25p {vcc} 6053.75p {vcc} 6216.25p {vcc}
++ 6253.75p {vcc-0.3} 6416.25p {vcc-0.3} 6453.75p {vcc} 6616.25p {vcc} 6653.75p {vcc} 6816.25p {vcc} 6853.75p {vcc} 7016.25p {vcc}
++ 7053.75p {vcc-0.3} 7216.25p {vcc-0.3} 7253.75p {vcc} 7416.25p {vcc} 7453.75p {vcc-0.3} 7616.25p {vcc-0.3} 7653.75p {vcc-0.3} 7816.25p {vcc-0.3}
++ 7853.75p {vcc} 8016.25p {vcc} 8053.75p {vcc} 8216.25p {vcc} 8253.75p {vcc-0.3} 8416.25p {vcc-0.3} 8453.75p {vcc-0.3} 8616.25p {vcc-0.3}
++ 8653.75p {vcc-0.3} 8816.25p {vcc-0.3} 8853.75p {vcc} 9016.25p {vcc} 9053.75p {vcc-0.3} 9216.25p {vcc-0.3} 9253.75p {vcc} 9416.25p {vcc}
++ 9453.75p {vcc-0.3} 9616.25p {vcc-0.3} 9653.75p {vcc} 9816.25p {vcc} 9853.75p {vcc} 10016.25p {vcc} 10053.75p {vcc-0.3} 10216.25p {vcc-0.3}
++ 10253.75p {vcc-0.3} 10416.25p {vcc-0.3} 10453.75p {vcc-0.3} 10616.25p {vcc-0.3} 10653.75p {vcc-0.3} 10816.25p {vcc-0.3} 10853.75p {vcc-0.3} 11016.25p {vcc-0.3}
++ 11053.75p {vcc} 11216.25p {vcc} 11253.75p {vcc-0.3} 11416.25p {vcc-0.3} 11453.75p {vcc} 11616.25p {vcc} 11653.75p {vcc} 11816.25p {vcc}
++ 11853.75p {vcc} 12016.25p {vcc} 12053.75p {vcc} 12216.25p {vcc} 12253.75p {vcc-0.3} 12416.25p {vcc-0.3} 12453.75p {vcc-0.3} 12616.25p {vcc-0.3}
++ 12653.75p {vcc-0.3} 12816.25p {vcc-0.3} 12853.75p {vcc} 13016.25p {vcc} 13053.75p {vcc} 13216.25p {vcc} 13253.75p {vcc} 13416.25p {vcc}
++ 13453.75p {vcc-0.3} 13616.25p {vcc-0.3} 13653.75p {vcc} 13816.25p {vcc} 13853.75p {vcc} 14016.25p {vcc} 14053.75p {vcc-0.3} 14216.25p {vcc-0.3}
++ 14253.75p {vcc} 14416.25p {vcc} 14453.75p {vcc} 14616.25p {vcc} 14653.75p {vcc-0.3} 14816.25p {vcc-0.3} 14853.75p {vcc-0.3} 15016.25p {vcc-0.3}
++ 15053.75p {vcc} 15216.25p {vcc} 15253.75p {vcc-0.3} 15416.25p {vcc-0.3} 15453.75p {vcc-0.3} 15616.25p {vcc-0.3} 15653.75p {vcc} 15816.25p {vcc}
++ 15853.75p {vcc-0.3} 16016.25p {vcc-0.3} 16053.75p {vcc} 16216.25p {vcc} 16253.75p {vcc-0.3} 16416.25p {vcc-0.3} 16453.75p {vcc-0.3} 16616.25p {vcc-0.3}
++ 16653.75p {vcc} 16816.25p {vcc} 16853.75p {vcc-0.3} 17016.25p {vcc-0.3} 17053.75p {vcc-0.3} 17216.25p {vcc-0.3} 17253.75p {vcc-0.3} 17416.25p {vcc-0.3}
++ 17453.75p {vcc-0.3} 17616.25p {vcc-0.3} 17653.75p {vcc} 17816.25p {vcc} 17853.75p {vcc-0.3} 18016.25p {vcc-0.3} 18053.75p {vcc-0.3} 18216.25p {vcc-0.3}
++ 18253.75p {vcc} 18416.25p {vcc} 18453.75p {vcc} 18616.25p {vcc} 18653.75p {vcc} 18816.25p {vcc} 18853.75p {vcc-0.3} 19016.25p {vcc-0.3}
++ 19053.75p {vcc-0.3} 19216.25p {vcc-0.3} 19253.75p {vcc} 19416.25p {vcc} 19453.75p {vcc-0.3} 19616.25p {vcc-0.3} 19653.75p {vcc} 19816.25p {vcc}
++ 19853.75p {vcc} 20016.25p {vcc} 20053.75p {vcc-0.3} 20216.25p {vcc-0.3} 20253.75p {vcc} 20416.25p {vcc} 20453.75p {vcc-0.3} 20616.25p {vcc-0.3}
++ 20653.75p {vcc-0.3} 20816.25p {vcc-0.3} 20853.75p {vcc-0.3} 21016.25p {vcc-0.3} 21053.75p {vcc} 21216.25p {vcc} 21253.75p {vcc-0.3} 21416.25p {vcc-0.3}
++ 21453.75p {vcc-0.3} 21616.25p {vcc-0.3} 21653.75p {vcc-0.3} 21816.25p {vcc-0.3} 21853.75p {vcc} 22016.25p {vcc} 22053.75p {vcc} 22216.25p {vcc}
++ 22253.75p {vcc-0.3} 22416.25p {vcc-0.3} 22453.75p {vcc-0.3} 22616.25p {vcc-0.3} 22653.75p {vcc} 22816.25p {vcc} 22853.75p {vcc} 23016.25p {vcc}
++ 23053.75p {vcc-0.3} 23216.25p {vcc-0.3} 23253.75p {vcc} 23416.25p {vcc} 23453.75p {vcc-0.3} 23616.25p {vcc-0.3} 23653.75p {vcc} 23816.25p {vcc}
++ 23853.75p {vcc-0.3} 24016.25p {vcc-0.3} 24053.75p {vcc} 24216.25p {vcc} 24253.75p {vcc-0.3} 24416.25p {vcc-0.3} 24453.75p {vcc-0.3} 24616.25p {vcc-0.3}
++ 24653.75p {vcc-0.3} 24816.25p {vcc-0.3} 24853.75p {vcc-0.3} 25016.25p {vcc-0.3} 25053.75p {vcc-0.3} 25216.25p {vcc-0.3} 25253.75p {vcc-0.3} 25400.00p {vcc-0.3}
 + ) r=0
 vsmp smp 0 pwl(0.00p {vcc-0.3} 96.25p {vcc-0.3} 133.75p {vcc} 296.25p {vcc} 333.75p {vcc} 496.25p {vcc} 533.75p {vcc} 696.25p {vcc}
 + 733.75p {vcc-0.3} 896.25p {vcc-0.3} 933.75p {vcc} 1096.25p {vcc} 1133.75p {vcc} 1296.25p {vcc} 1333.75p {vcc-0.3} 1496.25p {vcc-0.3}

@@ -44,12 +44,13 @@ def monitor_bit(n):
 def pwl_line(name, node, bits, first_edge, high, low, sign):
     # one source per side: slot k holds bits[k] from first_edge + 2 UI k on, repeated every 127 slots
     level = lambda b: high if (b ^ (sign < 0)) else low
-    points = [(0.0, level(bits[-1]))]
-    for k, b in enumerate(bits):
-        t = first_edge + 2 * UI * k
-        points.append((t - EDGE / 2, level(bits[k - 1])))
-        points.append((t + EDGE / 2, level(b)))
-    points.append((2 * UI * len(bits), level(bits[-1])))
+    span = 2 * UI * len(bits)
+    edges = sorted(((first_edge + 2 * UI * k) % span, bits[k - 1], bits[k]) for k in range(len(bits)))
+    points = [(0.0, level(edges[0][1]))]
+    for t, old, new in edges:
+        points.append((t - EDGE / 2, level(old)))
+        points.append((t + EDGE / 2, level(new)))
+    points.append((span, level(edges[0][1])))
     text = ' '.join('%.2fp %s' % (t * 1e12, v) for t, v in points)
     return '%s %s 0 pwl(%s) r=0' % (name, node, text)
 

@@ -10,11 +10,15 @@ vddd vdd 0 {vdd}
 vcasd vcas 0 {vcc-0.3}
 ibn vccb vbn 50u
 xbn vbn vbn 0 0 sg13_lv_nmos w=4u l=1u
+* a start for the operating point, which otherwise diverged now and then
+.nodeset v(vbn)=0.52
 
-* data common mode from a ctle follower replica, vcc - 0.2 V - vbe
+* data common mode from a ctle follower replica, vcc - 0.2 V - vbe; read once, then copied to vcmd
+* and the replica turned off, because its operating point failed now and then in the searches
 vfb fb 0 {vcc-0.2}
 xqf vccb fb fe 0 npn13G2 Nx=1
 rfe fe 0 700
+vcmd dcm 0 {vcc-1.1}
 
 * differential data, 100 ps bits centred on 78.75 ps + n 100 ps, the slicer samples the even bits.
 * threshold runs (800 ps period): bit 2 forced to thr + frc, bits 3-5 at thr + dlt, bit 6 forced to thr - frc,
@@ -30,7 +34,6 @@ vpf pf 0 pwl(0 0 210p 0 247.5p 1 310p 1 347.5p 0 610p 0 647.5p -1 710p -1 747.5p
 vpat1 pat1 0 pwl(0 0 10p 0 47.5p 1 110p 1 147.5p 0 210p 0 247.5p -1 310p -1 347.5p 0 400p 0) r=0
 vpat2 pat2 0 pwl(0 -1 10p -1 47.5p 0 110p 0 147.5p 1 210p 1 247.5p 0 310p 0 347.5p -1 400p -1) r=0
 bvd vd 0 v = v(thr) + v(dlt)*v(pab) + v(frc)*v(pf) + v(ovr)*v(pat1) + v(amp)*v(pat2)
-ecm dcm 0 fe 0 1
 edp sp dcm vd 0 0.5
 edn sn dcm vd 0 -0.5
 rsp sp inp 25
@@ -75,23 +78,35 @@ xlw2 outn 0 cparasitic c=10f
 set num_threads=1
 let t = @vddd[dc]
 set vddv = "$&t"
+op
+let t = v(fe)
+set vcm = "$&t"
+echo "input_cm_v = $vcm"
+destroy all
+* every step starts from reset, so that its operating point does not start from the last run's end
+* (which diverged now and then); the sources are set again after each reset
+set thr = 0
+set dlt = 0
+set frc = 0.1
+set ovr = 0
+set amp = 0
 
 * thresholds: two bisections on a dc level, one tested after a one, one after a zero,
 * a fresh operating point (and thermal state) each step
 set codes = ( 0 10 -10 63 -63 )
 set names = ( vth_code0_mv vth_p10_mv vth_m10_mv vth_p63_mv vth_m63_mv )
 set vths = ( )
-alter vfrc dc = 0.1
 foreach code $codes
   let mag = abs($code)
+  set cb = ( )
   foreach bit 0 1 2 3 4 5
     let bv = $vddv*(floor(mag/2^$bit) - 2*floor(mag/2^($bit+1)))
-    alter vc$bit dc = $&bv
+    set cb = ( $cb "$&bv" )
   end
   if $code < 0
-    alter vc6 dc = $vddv
+    set cb = ( $cb $vddv )
   else
-    alter vc6 dc = 0
+    set cb = ( $cb 0 )
   end
   set loa = -0.16
   set hia = 0.16
@@ -101,11 +116,25 @@ foreach code $codes
     let ma = ($loa+$hia)/2
     let mb = ($lob+$hib)/2
     let t = (ma+mb)/2
-    alter vthr dc = $&t
+    set thr = "$&t"
     let t = (ma-mb)/2
-    alter vdlt dc = $&t
+    set dlt = "$&t"
     set ma = "$&ma"
     set mb = "$&mb"
+  reset
+  set k = 1
+  foreach bit 0 1 2 3 4 5 6
+    alter vc$bit dc = $cb[$k]
+    let t = $k + 1
+    set k = "$&t"
+  end
+  alter vthr dc = $thr
+  alter vdlt dc = $dlt
+  alter vfrc dc = $frc
+  alter vovr dc = $ovr
+  alter vamp dc = $amp
+  alter vcmd dc = $vcm
+  alter vfb dc = 0
     tran 1p 1n
     let dd = v(outp)-v(outn)
     meas tran da find dd at=0.6n
@@ -129,9 +158,6 @@ foreach code $codes
     set hyst = "$&t"
   end
 end
-alter vthr dc = 0
-alter vdlt dc = 0
-alter vfrc dc = 0
 set k = 1
 foreach n $names
   echo "$n = $vths[$k]"
@@ -144,24 +170,33 @@ echo "dac_step_mv = $&step"
 
 * pattern runs at code +10 around its threshold: sampled bits +-ov, each after a 150 mV bit of the other sign,
 * sampled edges at 78.75 ps + i 200 ps, positive for even i
-alter vc0 dc = 0
-alter vc1 dc = $vddv
-alter vc2 dc = 0
-alter vc3 dc = $vddv
-alter vc4 dc = 0
-alter vc5 dc = 0
-alter vc6 dc = 0
+set cb = ( 0 $vddv 0 $vddv 0 0 0 )
 let t = $vths[2]/1000
-alter vthr dc = $&t
-alter vamp dc = 0.15
+set thr = "$&t"
+set dlt = 0
+set frc = 0
+set amp = 0.15
 
 * sensitivity: smallest overdrive whose decisions all reach 0.15 V by the end of their clock phase
 set lo = 0
 set hi = 0.04
-set ovtry = 0.04
+set ovr = 0.04
 set top = 0
 repeat 9
-  alter vovr dc = $ovtry
+  reset
+  set k = 1
+  foreach bit 0 1 2 3 4 5 6
+    alter vc$bit dc = $cb[$k]
+    let t = $k + 1
+    set k = "$&t"
+  end
+  alter vthr dc = $thr
+  alter vdlt dc = $dlt
+  alter vfrc dc = $frc
+  alter vovr dc = $ovr
+  alter vamp dc = $amp
+  alter vcmd dc = $vcm
+  alter vfb dc = 0
   tran 1p 2n
   let dd = v(outp)-v(outn)
   set ok = 1
@@ -173,17 +208,17 @@ repeat 9
       set ok = 0
     end
   end
-  if $ovtry = 0.04
+  if $ovr = 0.04
     set top = $ok
   else
     if $ok = 1
-      set hi = $ovtry
+      set hi = $ovr
     else
-      set lo = $ovtry
+      set lo = $ovr
     end
   end
   let t = ($lo+$hi)/2
-  set ovtry = "$&t"
+  set ovr = "$&t"
   destroy all
 end
 if $top = 1
@@ -194,7 +229,21 @@ else
 end
 
 * clock to output at the half-eye overdrive, and the supply current of slicer and dac at code +10
-alter vovr dc = 0.035
+set ovr = 0.035
+reset
+set k = 1
+foreach bit 0 1 2 3 4 5 6
+  alter vc$bit dc = $cb[$k]
+  let t = $k + 1
+  set k = "$&t"
+end
+alter vthr dc = $thr
+alter vdlt dc = $dlt
+alter vfrc dc = $frc
+alter vovr dc = $ovr
+alter vamp dc = $amp
+alter vcmd dc = $vcm
+alter vfb dc = 0
 tran 1p 2n
 let dd = v(outp)-v(outn)
 let ckd = v(ckp)-v(ckn)
@@ -220,13 +269,27 @@ echo "clk_to_q_mean_ps = $&t"
 destroy all
 
 * ratings: code +63, then -63 at 2 ns, 0 at 4 ns, +63 at 5 ns, input swinging 150 mV either side
+set cb = ( $vddv $vddv $vddv $vddv $vddv $vddv 0 )
+set thr = 0
+set ovr = 0.15
+reset
+set k = 1
+foreach bit 0 1 2 3 4 5 6
+  alter vc$bit dc = $cb[$k]
+  let t = $k + 1
+  set k = "$&t"
+end
+alter vthr dc = $thr
+alter vdlt dc = $dlt
+alter vfrc dc = $frc
+alter vovr dc = $ovr
+alter vamp dc = $amp
+alter vcmd dc = $vcm
+alter vfb dc = 0
 foreach bit 0 1 2 3 4 5
-  alter vc$bit dc = $vddv
   alter @vs$bit[pwl] = [ 0 0 4n 0 4.05n -$vddv 5n -$vddv 5.05n 0 ]
 end
 alter @vs6[pwl] = [ 0 0 2n 0 2.05n $vddv 4n $vddv 4.05n 0 ]
-alter vthr dc = 0
-alter vovr dc = 0.15
 tran 1p 7n
 set cl = ( xs.c1 xs.c2 trimn trimp xs.mn xs.mp xs.mn xs.mp xs.mt xs.mh outn outp outn outp xs.st xs.sh trimp trimn )
 set el = ( xs.e1 xs.e2 xs.c1 xs.c2 xs.mt xs.mt xs.mh xs.mh xs.mtail xs.mtail xs.st xs.st xs.sh xs.sh xs.stail xs.stail xd.ep xd.en )

@@ -18,17 +18,22 @@ xr1tn e1n t1n vss rppd w=1u l=1.36u
 xm1p t1p vbn vss vss sg13_lv_nmos w=4u l=1u m=9
 xm1n t1n vbn vss vss sg13_lv_nmos w=4u l=1u m=9
 
-* limiting stage, D level into the clock buffers
+* limiting stage with a second lead, D level into the clock buffers
 * 215 ohm loads, 0.3 V at 1.4 mA
 xr2p vcc outp vss rppd w=2u l=1.4u
 xr2n vcc outn vss rppd w=2u l=1.4u
 * Nx=1, 270 GHz fT at 0.7 mA a side
-xq3 outn mp e2 vss npn13G2 Nx=1
-xq4 outp mn e2 vss npn13G2 Nx=1
-* 0.65 V drop, D-level bases put the emitters near 1.8 V at fast
-xr2t e2 t2 vss rppd w=2u l=3.35u
-* 26 units, 1.4 mA
-xm2 t2 vbn vss vss sg13_lv_nmos w=4u l=1u m=26
+xq3 outn mp e2p vss npn13G2 Nx=1
+xq4 outp mn e2n vss npn13G2 Nx=1
+* 500 ohm and 182 fF, zero at 1.75 GHz
+xre2 e2p e2n vss rppd w=1u l=1.67u
+xce2 e2p e2n cap_cmim w=11.05u l=11.05u
+* 0.65 V drop each, D-level bases put the emitters near 1.8 V at fast
+xr2tp e2p t2p vss rppd w=1u l=3.34u
+xr2tn e2n t2n vss rppd w=1u l=3.34u
+* 13 units a side, 1.3 mA in all
+xm2p t2p vbn vss vss sg13_lv_nmos w=4u l=1u m=13
+xm2n t2n vbn vss vss sg13_lv_nmos w=4u l=1u m=13
 
 * wire loads, outputs run to both 5 GHz buffers
 xw1 mp vss cparasitic c=2f
