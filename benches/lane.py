@@ -28,8 +28,10 @@ SOURCE_OHM = 50.0
 SETTLING_BITS = 150
 NEIGHBOUR_LEAD_BITS = 64
 NEIGHBOUR_DELAY = 0.4 * UI
-DATA_START = 0.2e-9
-CLOCK_START = 0.1e-9
+# vdd powers up first (see coupling_start), then the clock and the data start
+VDD_RAMP = (0.1e-9, 0.6e-9)
+DATA_START = 2.0e-9
+CLOCK_START = 1.5e-9
 CENTRING_BITS = 200
 CENTRING_CLOCK = 0.5e-9
 CHANNEL_MAX_DELAY_BITS = 100
@@ -46,7 +48,8 @@ COUPLING_CAPS = {
 }
 PROBES = ["v(xlane.sinp)", "v(xlane.sinn)", "v(xlane.ck5p)", "v(xlane.ck5n)", "v(ckp)", "v(ckn)",
           "v(rxp)", "v(rxn)", "v(xlane.acp)", "v(xlane.acn)", "v(xlane.ckacp)", "v(xlane.ckacn)"]
-LINES = [f"v(line{i})" for i in range(32)]
+LINE_NETS = [f"line{i}" for i in range(32)]
+LINES = [f"v({net})" for net in LINE_NETS]
 SOA = re.compile(r"exceeded\s+V(ce|be|bc)_max", re.IGNORECASE)
 NGSPICE_FAILURE = re.compile(
     r"^\s*(\S*-)?(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
@@ -208,6 +211,65 @@ def run_ngspice(deck, text, run_dir, env, raw, tstop):
     if data["time"][-1] < tstop * (1 - 1e-6):
         raise Failure(f"error: ngspice stopped at {data['time'][-1]:.4e} s of {tstop:.4e} s (log {log})")
     return data, text
+
+
+def run_op(deck, text, run_dir, env, table):
+    """Node voltages of an operating point, as {'v(node)': volts}."""
+    deck.write_text(text)
+    log = deck.with_suffix(".log")
+    table.unlink(missing_ok=True)
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, env=env, stdout=output,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    problems = [line.strip() for line in text.splitlines() if NGSPICE_FAILURE.search(line)]
+    if result.returncode != 0 or problems or not table.exists():
+        shown = "; ".join(problems[:5]) or f"exit status {result.returncode}, no table"
+        raise Failure(f"error: ngspice failed on {deck} (log {log}): {shown}")
+    voltages = {}
+    for line in table.read_text().splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip().lower()
+        # device-internal nodes and branch currents carry a '#'
+        if equals and name and "#" not in name and not name.startswith(("a.", "n.", "q.")):
+            voltages[f"v({name})"] = float(value)
+    if not voltages:
+        raise Failure(f"error: no node voltages in {table}")
+    return voltages
+
+
+def coupling_start(args, env, paths, includes, codes, port_nets):
+    """.ic lines that start the coupling capacitors' inner nodes where the powered lane holds them.
+
+    ngspice cannot solve the whole lane's operating point: its balanced CML and TSPC stages leave gmin and
+    source stepping singular. The lane therefore starts with vdd at zero, where the operating point converges,
+    and powers up in the first nanosecond. The tails then draw base current through the ac coupling's
+    bias resistors, which would move the capacitors for hundreds of nanoseconds, so their inner nodes start
+    at the levels of a powered front end, solved here with an ideal deserialiser in place of the real one.
+    """
+    stand_in = ROOT / "benches" / "behav" / "deser_behav.sp"
+    front = run_op(args.dir / "op_front.sp", "\n".join([
+        f"* lane front end at {args.corner}, operating point",
+        f".include {paths['header']}",
+        f".include {paths['netlist']}",
+        f".include {paths['channel']}",
+        f".include {stand_in}",
+        *[f".include {path}" for path in includes if path != args.deser.resolve()],
+        "vvcc vcc 0 {vcc}",
+        "vvdd vdd 0 {vdd}",
+        "iiref 0 iref 100u",
+        "vrst_n rst_n 0 0",
+        deck_codes(codes),
+        port_nets,
+        ".option warn=1 maxwarns=100000",
+        ".control", "set num_threads=1", "op", "print all > op_front.txt", "quit", ".endc", ".end", "",
+    ]), args.dir, env, args.dir / "op_front.txt")
+    levels = []
+    for _, inner in COUPLING_CAPS.values():
+        if inner not in front:
+            raise Failure(f"error: the front end's operating point has no {inner}")
+        levels.append(f"{inner}={front[inner]:.6f}")
+    return [".ic " + " ".join(levels)]
 
 
 def circular_phase(times, period):
@@ -504,6 +566,8 @@ def main():
         first_rising = (DATA_START + data_delay + UI / 2 - clock_delay) % (2 * UI)
         tstop = DATA_START + data_delay + simulated_bits * UI
         raw = args.dir / "lane.raw"
+        port_nets = sources(sent, neighbour, first_rising, tstop) + "\n" + wrap(lane_ports(), "xlane") + " lane"
+        starts = coupling_start(args, env, paths, includes, codes, port_nets) if args.lane is None else []
         supplies = [f"i({source})" for source in SUPPLY_SOURCES.values()]
         vectors = ["time", *PROBES, *LINES, "v(mon)", "v(clk_word)", *supplies]
         text = "\n".join([
@@ -512,12 +576,12 @@ def main():
             f".include {paths['netlist']}",
             *[f".include {path}" for path in includes],
             "vvcc vcc 0 {vcc}",
-            "vvdd vdd 0 {vdd}",
+            f"vvdd vdd 0 pwl(0 0 {VDD_RAMP[0]:g} 0 {VDD_RAMP[1]:g} {{vdd}})",
             "iiref 0 iref 100u",
             "vrst_n rst_n 0 pwl(0 0 2n 0 2.05n {vdd})",
             deck_codes(codes),
-            sources(sent, neighbour, first_rising, tstop),
-            wrap(lane_ports(), "xlane") + " lane",
+            port_nets,
+            *starts,
             ".option warn=1 maxwarns=100000",
             control(raw.name, tstop, args.max_step, vectors, vectors[1:]),
             ".end",
