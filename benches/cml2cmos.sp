@@ -34,6 +34,9 @@ xld2 out out vdd ld2 vdd 0 ld2b tspc_dff
 .control
 set num_threads=1
 let vh = 0.5*vsupply
+let fmax = 0
+let failed = 0
+let k = 0
 tran 2p 12n
 let t1 = -1
 let t2 = -1
@@ -78,5 +81,41 @@ echo "gate_max_v = $&lpmax"
 echo "gate_min_v = $&lpmin"
 echo "gate_max_n_v = $&lnmax"
 echo "tail_min_v = $&tailmin"
+destroy all
+
+* highest clock rate with full swing and the duty cycle inside 40 to 60 %, 1.25 to 5 GHz ascending
+let fmax = 0
+let failed = 0
+let k = 0
+repeat 7
+  let f = 1.25e9 + 0.625e9*k
+  alterparam fck = $&f
+  reset
+  let tstop = 4n + 8/f
+  tran 1p $&tstop
+  let u1 = -1
+  let u2 = -1
+  let u3 = -1
+  let vlow = 1
+  let vhigh = 0
+  meas tran u1 when v(out)=$&vh rise=1 from=4n
+  meas tran u2 when v(out)=$&vh fall=1 from=$&u1
+  meas tran u3 when v(out)=$&vh rise=2 from=4n
+  meas tran vlow min v(out) from=4n
+  meas tran vhigh max v(out) from=4n
+  let ratio = (u3 - u1)*f
+  let high = (u2 - u1)*f
+  if ratio > 0.97 & ratio < 1.03 & high > 0.4 & high < 0.6 & vlow < 0.1*vsupply & vhigh > 0.9*vsupply & failed = 0
+    let const.fmax = f
+  else
+    let const.failed = 1
+  end
+  let const.k = k + 1
+  destroy all
+end
+let fmax_ghz = fmax/1e9
+let fmax_margin = fmax/1.25e9
+echo "fmax_ghz = $&fmax_ghz"
+echo "fmax_over_1g25 = $&fmax_margin"
 .endc
 .end

@@ -139,12 +139,18 @@ def boundaries():
         cml('b1', tag + '_e1', d, ck, 2 * UI)
         if tag != 's2m':
             cml('b1', tag + '_l1', d, swap(ck), 2 * UI)
+    # added latch on the earlier line: opens as the latch before it closes, a race of one clock-to-output
+    for tag, ck in (('s2e', c2), ('s2o', c2b), ('s2m', c2)):
+        cml('r1', tag + '_e2', 'xdeser.%s_e1' % tag, swap(ck), 4 * UI)
     c1 = ('xdeser.c1p', 'xdeser.c1n')
     c1b = ('xdeser.c1bp', 'xdeser.c1bn')
     for r, ck in enumerate((c1, c1, c1b, c1b)):
         cml('b2', 's1_%d_e1' % r, 'xdeser.l%d' % r, ck, 4 * UI)
         cml('b2', 's1_%d_l1' % r, 'xdeser.l%d' % r, swap(ck), 4 * UI)
     cml('b2', 's1m_e1', 'xdeser.mq2', c1, 4 * UI)
+    for r, ck in enumerate((c1, c1, c1b, c1b)):
+        cml('r2', 's1_%d_e2' % r, 'xdeser.s1_%d_e1' % r, swap(ck), 8 * UI)
+    cml('r2', 's1m_e2', 'xdeser.s1m_e1', swap(c1), 8 * UI)
     for r in range(8):
         cmos('b3', 't6_%d_e1' % r, 'xdeser.cn%d' % r, 'xdeser.k625n', 8 * UI)
         cmos('b3', 't6_%d_l1' % r, 'xdeser.cn%d' % r, 'xdeser.k625', 8 * UI)
@@ -205,9 +211,11 @@ def main():
         return 0
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get('SIGNOFF_DIR', '.')
     vdd = float(os.environ.get('SIGNOFF_VDD', '1.2'))
-    t_reset = float(os.environ.get('DESER_RESET', '6e-9'))
+    t_reset = float(os.environ.get('DESER_RESET', '3e-9'))
     failed = False
     worst = {}
+    total_errors = 0
+    words = []
     for phase, name in enumerate(START_FILES):
         path = os.path.join(folder, name)
         try:
@@ -218,6 +226,8 @@ def main():
             print('deser_check: start %d: %s' % (phase, e), file=sys.stderr)
             failed = True
             continue
+        total_errors += errors + mon_errors
+        words.append(count)
         print('errors_start%d = %d' % (phase, errors))
         print('mon_errors_start%d = %d' % (phase, mon_errors))
         print('words_start%d = %d' % (phase, count))
@@ -231,14 +241,22 @@ def main():
                     old[0], old[3] = s, es
                 if h < old[1]:
                     old[1], old[4] = h, eh
+    if failed:
+        return 1
+    print('errors = %d' % total_errors)
+    print('words = %d' % min(words))
     for b in sorted(worst):
         s, h, period, es, eh = worst[b]
-        print('setup_ps_%s = %.1f' % (b, s * 1e12))
-        print('hold_ps_%s = %.1f' % (b, h * 1e12))
-        print('setup_pct_%s = %.1f' % (b, 100 * s / period))
-        print('hold_pct_%s = %.1f' % (b, 100 * h / period))
+        if b.startswith('r'):
+            print('race_setup_ps_%s = %.1f' % (b, s * 1e12))
+            print('race_hold_ps_%s = %.1f' % (b, h * 1e12))
+        else:
+            print('setup_ps_%s = %.1f' % (b, s * 1e12))
+            print('hold_ps_%s = %.1f' % (b, h * 1e12))
+            print('setup_pct_%s = %.1f' % (b, 100 * s / period))
+            print('hold_pct_%s = %.1f' % (b, 100 * h / period))
         print('# %s worst set-up at %s, worst hold at %s' % (b, es, eh))
-    return 1 if failed else 0
+    return 0
 
 
 if __name__ == '__main__':

@@ -264,7 +264,8 @@ def coupling_start(args, env, paths, includes, codes, port_nets):
         ".option warn=1 maxwarns=100000",
         ".control", "set num_threads=1", "op", "print all > op_front.txt", "quit", ".endc", ".end", "",
     ]), args.dir, env, args.dir / "op_front.txt")
-    levels = []
+    # the bias block's mirror and its decoupling would take tens of nanoseconds to come up from zero
+    levels = [f"v(xlane.vbn)={front['v(xlane.vbn)']:.6f}"]
     for _, inner in COUPLING_CAPS.values():
         if inner not in front:
             raise Failure(f"error: the front end's operating point has no {inner}")

@@ -5,8 +5,9 @@
 
 * even line re-timed on the low phase, so both lines change after the falling edge of ck5
 xeven dep den ck5n ck5p e5p e5n vcc vss vbn cml_latch
-* monitor: a copy of the mux latch, then the even re-timing latch
-xmon_mux dmp dmn ck5p ck5n m5ap m5an vcc vss vbn cml_latch
+* monitor: a copy of the mux latch, then the even re-timing latch; 3 units make its data-to-output
+* delay stand in for the mux select stage, so the re-timing latch keeps the same hold as on the even line
+xmon_mux dmp dmn ck5p ck5n m5ap m5an vcc vss vbn cml_latch units=3
 xmon_even m5ap m5an ck5n ck5p m5p m5n vcc vss vbn cml_latch
 
 * 5 to 2.5 GHz divider, c2 follows the rising edges of ck5 to sample mid-bit
@@ -72,20 +73,20 @@ xc2c5 n5p n5n cn5 vcc vdd vss vbn cml2cmos
 xc2c6 n6p n6n cn6 vcc vdd vss vbn cml2cmos
 xc2c7 n7p n7n cn7 vcc vdd vss vbn cml2cmos
 xc2cm mq1p mq1n cnm vcc vdd vss vbn cml2cmos
-xc2ck div2ap div2an k1 vcc vdd vss vbn cml2cmos
+xc2ck div2an div2ap k1 vcc vdd vss vbn cml2cmos
 
 * 1.25 GHz to 625 MHz divider and its clock drivers
 xdiv625 div625_b k1 rst_n div625 vdd vss div625_b tspc_dff
-xmk625ap k625x div625 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmk625an k625x div625 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmk625bp k625 k625x vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmk625bn k625 k625x vss vss sg13_lv_nmos w=2u l=0.13u
+xmk625ap k625x div625 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xmk625an k625x div625 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xmk625bp k625 k625x vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmk625bn k625 k625x vss vss sg13_lv_nmos w=3u l=0.13u
 xmk625cp k625y div625 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmk625cn k625y div625 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmk625dp k625z k625y vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xmk625dn k625z k625y vss vss sg13_lv_nmos w=0.6u l=0.13u
-xmk625ep k625n k625z vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmk625en k625n k625z vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmk625dp k625z k625y vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xmk625dn k625z k625y vss vss sg13_lv_nmos w=0.8u l=0.13u
+xmk625ep k625n k625z vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmk625en k625n k625z vss vss sg13_lv_nmos w=2u l=0.13u
 
 * 1:2 at 625 MHz: earlier bit on k625n then k625, later bit on k625
 xt6_0_e1 cn0 k625n vdd t6_0_e1 vdd vss t6_0_e1_b tspc_dff
@@ -123,14 +124,14 @@ xmk312bp k312 k312x vdd vdd sg13_lv_pmos w=8u l=0.13u
 xmk312bn k312 k312x vss vss sg13_lv_nmos w=4u l=0.13u
 xmk312cp k312y div312 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmk312cn k312y div312 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmk312dp k312z k312y vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xmk312dn k312z k312y vss vss sg13_lv_nmos w=0.8u l=0.13u
-xmk312ep k312n k312z vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmk312en k312n k312z vss vss sg13_lv_nmos w=2u l=0.13u
+xmk312dp k312z k312y vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmk312dn k312z k312y vss vss sg13_lv_nmos w=1u l=0.13u
+xmk312ep k312n k312z vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmk312en k312n k312z vss vss sg13_lv_nmos w=3u l=0.13u
 xmkwap kwx div312 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmkwan kwx div312 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmkwbp kwy kwx vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmkwbn kwy kwx vss vss sg13_lv_nmos w=1u l=0.13u
+xmkwbp kwy kwx vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xmkwbn kwy kwx vss vss sg13_lv_nmos w=1.2u l=0.13u
 xmkwcp clk_word kwy vdd vdd sg13_lv_pmos w=8u l=0.13u
 xmkwcn clk_word kwy vss vss sg13_lv_nmos w=4u l=0.13u
 

@@ -66,3 +66,11 @@ Each entry is a failure met while the lane was designed, with its cause and the 
        data 18 ps ahead of its pins, so the crossing sat 55 ps after the eye centre.
      - clk_rx's input stage was given split tails with an RC degeneration (zero near 1.75 GHz), which leads the
        5 GHz clock by 17 ps. The eye read at the crossing rose to 51 mV at typical.
+   * - lane bench
+     - ngspice could not solve the whole lane's operating point. With every source at zero differential the CML
+       and TSPC stages sit balanced, and gmin stepping, source stepping and the transient fallback all failed,
+       also with nodesets taken from the front end alone.
+     - The lane bench starts with vdd at zero, where the operating point converges, and powers vdd up in the
+       first nanosecond. The coupling capacitors' inner nodes start, by .ic, at the levels of a powered front
+       end that is solved first with an ideal deserialiser, so the capacitors hold their start while the tails
+       come up.

@@ -1,0 +1,216 @@
+kadri-eye datasheet
+===================
+
+kadri-eye is a 10 Gb/s forwarded-clock receiver data lane in IHP SG13G2. Figures below name the run that made
+them and say whether they come from the schematic (transistor-level netlists with estimated wire loads, no layout),
+the model or an extracted layout. No layout is drawn yet, so every figure here is from the schematic. A transistor
+run in ngspice is noiseless, so a count of errors states only the bits that were simulated, never an error rate.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vcc (V)
+     - vdd (V)
+     - Temperature (C)
+     - Resistors, capacitors, HBT
+   * - tt
+     - tt
+     - 2.5
+     - 1.2
+     - 27
+     - typical
+   * - slow
+     - ss
+     - 2.375
+     - 1.14
+     - 85
+     - wcs
+   * - cold
+     - ss
+     - 2.375
+     - 1.14
+     - -20
+     - wcs
+   * - fast
+     - ff
+     - 2.625
+     - 1.26
+     - -20
+     - bcs
+
+Lane ports
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - rxp, rxn
+     - in
+     - analog
+     - Data pins, 100 ohm differential
+   * - ckp, ckn
+     - in
+     - analog
+     - 5 GHz forwarded clock pins
+   * - iref
+     - in
+     - 100 uA
+     - Reference current into the lane
+   * - vcc, vdd, vss
+     - supply
+     - 2.5 V, 1.2 V, 0 V
+     - Supplies, each +-5 %
+   * - rst_n
+     - in
+     - vdd CMOS
+     - Holds the TSPC dividers and the retiming rank
+   * - boost0 to boost2
+     - in
+     - vdd CMOS
+     - CTLE boost code
+   * - code_ep, code_em, code_op, code_om, code_mon (7 bits each)
+     - in
+     - vdd CMOS
+     - Slicer DAC codes, bit 6 the sign, 2 mV a step at the slicer input
+   * - line0 to line31
+     - out
+     - vdd CMOS
+     - Deserialised data, launched by the rising edge of clk_word
+   * - mon
+     - out
+     - vdd CMOS
+     - Monitor decision on the bit that line0 carries
+   * - clk_word
+     - out
+     - vdd CMOS
+     - 312.5 MHz word clock
+
+Channel and input network
+-------------------------
+
+From ``signoff run signoff/lane.toml`` (benches channel and termination), schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Where
+   * - Sdd21 loss at 5 GHz
+     - 14.63 dB
+     - at least 14 dB
+     - channel bench, tt
+   * - Far-end crosstalk at 5 GHz
+     - -28.32 dB
+     - at least -30 dB
+     - channel bench, tt
+   * - Launched amplitude of the 200 mVppd, 100 ohm source
+     - 103.0 mVppd
+     -
+     - channel bench, tt
+   * - Differential termination
+     - 91.55 to 108.31 ohm
+     - 80 to 125 ohm
+     - termination bench, every corner at -20 and 85 C
+   * - Pad capacitance
+     - 218.0 to 259.4 fF
+     - at least 200 fF
+     - termination bench, every corner at -20 and 85 C
+
+.. image:: plots/channel_loss.png
+
+The plot comes from ``python3 tools/plots.py channel``, an ngspice .ac run of ``channel/channel.sp`` alone.
+
+CTLE
+----
+
+From ``benches/ctle.sp`` (.ac, the five slicers as load), schematic. Boost 0 peaks least.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Boost
+     - DC gain tt (dB)
+     - Peaking tt (dB)
+     - DC gain slow (dB)
+     - Peaking slow (dB)
+     - DC gain fast (dB)
+     - Peaking fast (dB)
+   * - 0
+     - 8.64
+     - 7.07
+     - 8.13
+     - 6.69
+     - 9.07
+     - 7.11
+   * - 2
+     - 7.52
+     - 8.32
+     - 7.06
+     - 7.86
+     - 7.92
+     - 8.45
+   * - 4
+     - 6.06
+     - 9.94
+     - 5.65
+     - 9.37
+     - 6.41
+     - 10.15
+   * - 7
+     - 2.55
+     - 13.69
+     - 2.25
+     - 12.92
+     - 2.80
+     - 14.11
+
+Through the channel (``benches/ctle_pulse.sp``, schematic) the best code at tt is boost 2, with a main cursor of
+76.7 mV, h1 of 13.9 mV and 7.9 mV of other ISI at the slicer input. The best codes at slow, cold and fast are 1, 1
+and 3.
+
+Clock path
+----------
+
+From ``benches/clk_path.sp`` (clk_rx and two clk_buf, 100 mVppd at the pins), schematic. The clock receiver's two
+stages carry an RC degeneration zero near 1.75 GHz, so the 5 GHz clock leads its pins, which makes up for the
+CTLE's own lead on the data.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - cold
+     - fast
+   * - Pins to buffer output (ps)
+     - -5.4
+     - 5.8
+     - -1.5
+     - -23.1
+   * - Swing at K level (mV)
+     - 335
+     - 333
+     - 350
+     - 334
+
+Supply currents
+---------------
+
+BLOCK_CURRENTS
+
+Lane at typical
+---------------
+
+LANE_TYPICAL

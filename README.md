@@ -1,0 +1,64 @@
+# kadri-eye
+
+kadri-eye is the high-speed receive path of one data lane of a camera bridge chip, in the style of a D-PHY
+high-speed receiver with equalisation, in IHP SG13G2. It takes 10 Gb/s NRZ from a lossy flex and board trace with
+a 5 GHz forwarded DDR clock, equalises it with one CTLE stage and a loop-unrolled one-tap DFE, and hands 32 lines
+at 312.5 MHz to the logic. The fast path is npn13G2 current-mode logic on the 2.5 V supply (vcc). Bias, trim, the
+deserialiser below 1.25 GHz and the logic are sg13_lv CMOS on the 1.2 V supply (vdd). Everything above 312.5 MHz is
+transistors. The channel is the project's own model, and no compliance with a standard is claimed.
+
+## Block diagram
+
+```
+rxp,rxn -> rx_pad -> rx_term -> ac_couple -> ctle -+-> slicer ep --+
+                                                   +-> slicer em --+-> dfe_mux e --+
+                                                   +-> slicer op --+               +-> deser -> line[31:0]
+                                                   +-> slicer om --+-> dfe_mux o --+
+                                                   +-> slicer mon -----------------+-> deser -> mon
+ckp,ckn -> rx_pad -> rx_term -> ac_couple -> clk_rx -+-> clk_buf -> slicers
+                                                     +-> clk_buf -> dfe_mux, deser -> clk_word
+iref -> bias -> every block            slicer_dac (x5, one per slicer) <- codes
+```
+
+Each leaf block is one hand-written SPICE subcircuit in `circuits/`. The levels above, `circuits/deser.sp` and
+`circuits/lane.sp`, are included by the benches and are not cells.
+
+## Results
+
+RESULTS_TABLE
+
+The codes of the typical run are fixed until the logic trains them: boost 2, h1 7 DAC steps and trim 0. They come
+from the CTLE pulse bench through the channel at the typical corner (`benches/ctle_pulse.sp`), which puts the main
+cursor at 76.7 mV and h1 at 13.9 mV.
+
+## Set-up and use
+
+The project needs the `signoff` command (sign-off of the configurations in `signoff/`), ngspice 45 and the IHP
+SG13G2 kit under `$PDK_ROOT`, as the chip machine has them, and Python 3 with numpy and pytest. Only a run of
+`signoff run` whose last line is `SIGNOFF PASS` is signed off. Rows not met yet stand in `signoff/pending`, which CI
+prints on every run.
+
+| Command | What it does |
+|---|---|
+| `make lane` | installs the Python packages, then runs the transistor lane at the typical corner (`CORNER=slow` and so on for the others) |
+| `make test` | installs the Python packages, then runs the unit tests of the measurements, the channel and the lane bench |
+| `make bench BENCH=ctle CORNER=tt` | one block bench at one corner |
+| `make signoff` | `signoff run signoff/lane.toml`, every row at every corner |
+| `make tables` | regenerates the device tables in `doc/tables/` |
+| `make plots` | regenerates the plots in `doc/plots/` |
+
+CI (`.ci/run`) installs what it uses, runs `make test`, and runs `signoff run` on each configuration in
+`signoff/`.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | One leaf block a file, and the levels above (deser, lane) |
+| channel/ | The coupled RLGC channel model |
+| benches/ | ngspice decks, the lane bench `lane.py`, and the behavioural stand-ins in `benches/behav/` |
+| model/ | The eye, error, rate, energy and coupling measurements |
+| tools/ | Device-table and plot generators |
+| signoff/ | The lane configuration, the locked limits and the pending list |
+| doc/ | Datasheet, design review, design failures, device tables and plots |
+| tests/ | Unit tests, cases/ and fixtures/, and faults/ for planted patches |
