@@ -208,9 +208,72 @@ CTLE's own lead on the data.
 Supply currents
 ---------------
 
-BLOCK_CURRENTS
+Currents at tt from each block's own bench (schematic), against the plan's budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - vcc (mA)
+     - vdd (mA)
+     - Budget (mA)
+   * - ctle
+     - ``benches/ctle.sp``
+     - 3.62
+     -
+     - 4.5
+   * - slicer with its DAC, code +10
+     - ``benches/slicer.sp``
+     - 2.57
+     - 0.35
+     - 2.6 + 0.25
+   * - dfe_mux
+     - ``benches/dfe_mux.sp``
+     - 1.17
+     -
+     - 1.2
+   * - cml_latch, 2.5 GHz
+     - ``benches/cml_latch.sp``
+     - 0.372
+     -
+     - 0.35
+   * - cml_latch, 1.25 GHz
+     - ``benches/cml_latch.sp``
+     - 0.267
+     -
+     - 0.25
+   * - clk_rx
+     - ``benches/clk_path.sp``
+     - 2.38
+     -
+     - 2.5
+   * - clk_buf, 5 GHz, two instances
+     - ``benches/clk_path.sp``
+     - 2.71
+     -
+     - 3.0
+   * - bias
+     - ``benches/bias.sp``
+     - 0.345
+     - 0.252
+     - 0.5 + 0.3
+
+The slicer's DAC steers unused units to vdd, about 0.35 mA a DAC, which the plan's vdd budget did not count.
+The whole lane draws 10.15 pJ/bit at tt (next section).
 
 Lane at typical
 ---------------
 
-LANE_TYPICAL
+From one hand run of ``benches/lane.py --bits 256 --max-step 5`` at tt (schematic), with boost 2, h1 7 steps
+and trim 0: 256 PRBS7 bits compared with the neighbour active and no error, a DFE-conditioned eye of 89.7 mVppd
+and 0.83 UI at the slicer input, 10.15 pJ/bit from both supplies, no safe-operating-area warning, and 1.93 mV of
+coupling-capacitor drift at the first compared bit. The count of bits is all that the run shows: its devices are
+noiseless.
+
+.. image:: plots/eye_tt.png
+
+The lane bench powers vdd up from zero in the first nanosecond, because ngspice cannot solve the whole lane's
+operating point with every source at zero differential. vbn and the coupling capacitors' inner nodes start at the
+levels of a powered front end solved first with an ideal deserialiser. The clock starts at 1.5 ns and the data at
+2 ns.

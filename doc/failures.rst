@@ -74,3 +74,22 @@ Each entry is a failure met while the lane was designed, with its cause and the 
        first nanosecond. The coupling capacitors' inner nodes start, by .ic, at the levels of a powered front
        end that is solved first with an ideal deserialiser, so the capacitors hold their start while the tails
        come up.
+   * - slicer_dac
+     - A w=0.5 um, l=1 um DAC unit lost 17 % of its current at cold against the tail unit, so the step spread
+       from 1.65 to 1.92 mV.
+     - Units of w=1 um, l=2 um, which stay within 4 % of the tail unit.
+   * - slicer_dac
+     - Switching units off and on kicked vbn through their gate-drain capacitance, and every tail moved, so
+       thresholds drifted by about 20 mV for 10 ns after a code change.
+     - Every unit always conducts, and an unused unit is steered to vdd.
+   * - slicer_dac
+     - A shared steering node floated at code 0, and on a sign change gate charge lifted an idle cascode emitter
+       until the cascode saw 1.65 V collector to emitter.
+     - Per-bit steering straight to the cascode emitters, each with 90 fF.
+   * - slicer
+     - The master recovered too slowly from a 150 mV neighbouring bit, giving 13.8 mV sensitivity at tt.
+     - Master at 0.8 mA with a 0.25 V swing, slave at 0.6 mA.
+   * - slicer
+     - The slave track pair's base-collector capacitance pushed its swing back into the master, giving 3.6 to
+       5.4 mV of hysteresis towards the last decision.
+     - Cross-coupled Nx=1 neutralisation devices, which leave 0.16 mV or less.

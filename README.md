@@ -25,7 +25,32 @@ Each leaf block is one hand-written SPICE subcircuit in `circuits/`. The levels 
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (transistor netlists with estimated wire loads, no layout). The lane figures come
+from one hand run of the lane bench at the typical corner, `python3 benches/lane.py --bits 256 --max-step 5` with
+the typical header, which compared 256 PRBS7 bits with the neighbour active. ngspice's devices are noiseless in
+transient, so the count of bits is stated and no error rate is claimed. The 1024-bit sign-off run at every corner
+is made by `signoff run signoff/lane.toml`; its rows stand in `signoff/pending` until they have passed.
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| PRBS7 errors at 10 Gb/s, aggressor active, tt | 0 in 256 bits | 0 | schematic, lane hand run |
+| Data rate from the clock pins | 10.000 Gb/s | at least 10 | schematic, lane hand run |
+| DFE-conditioned eye height at the slicer input, tt | 89.7 mVppd | at least 30 (row read at slow on the extracted layout) | schematic, lane hand run |
+| DFE-conditioned eye width, tt | 0.83 UI | at least 0.35 | schematic, lane hand run |
+| Energy per bit, both supplies, tt | 10.15 pJ/bit | at most 12 | schematic, lane hand run |
+| npn13G2 safe-operating-area warnings, tt | 0 | 0 | schematic, lane hand run |
+| Coupling capacitor drift at the first compared bit | 1.93 mV | at most 2 | schematic, lane hand run |
+| CPU time of the lane run | 3.1 s a simulated bit (1881 s for 598 bits) | | lane hand run, one core |
+| Channel loss at 5 GHz | 14.63 dB | at least 14 | channel bench, `signoff run` |
+| Far-end crosstalk at 5 GHz | -28.32 dB | at least -30 | channel bench, `signoff run` |
+| Differential termination | 91.6 to 108.3 ohm | 80 to 125 | termination bench, `signoff run`, every corner at -20 and 85 C |
+| Pad capacitance | 218.0 to 259.4 fF | at least 200 | termination bench, `signoff run`, every corner at -20 and 85 C |
+
+![Eye at the slicer input, typical corner](doc/plots/eye_tt.png)
+
+The eye above is from the same hand run, the schematic lane at tt, drawn by `python3 tools/plots.py eye`.
+The lane costs about 3 CPU seconds a simulated bit at typical, three times the plan's one second, because of the
+111 TSPC flip-flops and 43 CML latches of the deserialiser.
 
 The codes of the typical run are fixed until the logic trains them: boost 2, h1 7 DAC steps and trim 0. They come
 from the CTLE pulse bench through the channel at the typical corner (`benches/ctle_pulse.sp`), which puts the main
