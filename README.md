@@ -29,15 +29,17 @@ Figures from the schematic (transistor netlists with estimated wire loads, no la
 from one hand run of the lane bench at the typical corner, `python3 benches/lane.py --bits 256 --max-step 5` with
 the typical header, which compared 256 PRBS7 bits with the neighbour active. ngspice's devices are noiseless in
 transient, so the count of bits is stated and no error rate is claimed. The 1024-bit sign-off run at every corner
-is made by `signoff run signoff/lane.toml`; its rows stand in `signoff/pending` until they have passed.
+is made by `signoff run signoff/lane.toml`. Its run at tt on a clean clone compared 1024 bits with no error, an eye
+of 89.7 mVppd and 0.83 UI, 10.55 pJ/bit, no safe-operating-area warning and 1.93 mV of drift, in 4117 CPU seconds
+(3.0 s a simulated bit). Rows not met at the other corners stand in `signoff/pending`.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| PRBS7 errors at 10 Gb/s, aggressor active, tt | 0 in 256 bits | 0 | schematic, lane hand run |
+| PRBS7 errors at 10 Gb/s, aggressor active, tt | 0 in 1024 bits | 0 | schematic, `signoff run`, tt |
 | Data rate from the clock pins | 10.000 Gb/s | at least 10 | schematic, lane hand run |
 | DFE-conditioned eye height at the slicer input, tt | 89.7 mVppd | at least 30 (row read at slow on the extracted layout) | schematic, lane hand run |
 | DFE-conditioned eye width, tt | 0.83 UI | at least 0.35 | schematic, lane hand run |
-| Energy per bit, both supplies, tt | 10.15 pJ/bit | at most 12 | schematic, lane hand run |
+| Energy per bit, both supplies, tt | 10.55 pJ/bit | at most 12 | schematic, `signoff run`, tt |
 | npn13G2 safe-operating-area warnings, tt | 0 | 0 | schematic, lane hand run |
 | Coupling capacitor drift at the first compared bit | 1.93 mV | at most 2 | schematic, lane hand run |
 | CPU time of the lane run | 3.1 s a simulated bit (1881 s for 598 bits) | | lane hand run, one core |
