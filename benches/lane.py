@@ -11,14 +11,14 @@ import numpy
 ROOT = Path.cwd().resolve()
 sys.path.insert(0, str(ROOT))
 
-from model.coupling import check_coupling, coupling_drift_mv  # noqa: E402
-from model.crossings import crossings  # noqa: E402
-from model.energy import energy_pj_bit  # noqa: E402
-from model.eye import conditioned_eye  # noqa: E402
-from model.prbs import align, prbs7  # noqa: E402
-from model.rate import data_rate_gbps  # noqa: E402
-from model.rawfile import read_raw  # noqa: E402
-from model.words import sample_words  # noqa: E402
+from measure.coupling import check_coupling, coupling_drift_mv  # noqa: E402
+from measure.crossings import crossings  # noqa: E402
+from measure.energy import energy_pj_bit  # noqa: E402
+from measure.eye import conditioned_eye  # noqa: E402
+from measure.prbs import align, prbs7  # noqa: E402
+from measure.rate import data_rate_gbps  # noqa: E402
+from measure.rawfile import read_raw  # noqa: E402
+from measure.words import sample_words  # noqa: E402
 
 UI = 100e-12
 EDGE = 30e-12  # 10-90 %

@@ -49,7 +49,7 @@ Plan review
      - A self-synchronising PRBS7 checker counts one flipped bit three times.
      - Self-synchronising form only to gain lock, then a local generator.
      - Logic bench cases with one and five isolated errors. Not built yet. The lane bench's own comparison
-       (``model/prbs.py``) counts bit by bit, tested with one and five flipped bits.
+       (``measure/prbs.py``) counts bit by bit, tested with one and five flipped bits.
    * - 6
      - high
      - The budget took 200 mVppd as the launched swing, which halves every signal term.

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from model.coupling import check_coupling, coupling_drift_mv
+from measure.coupling import check_coupling, coupling_drift_mv
 
 T_FIRST = 15.025e-9  # on a ripple peak
 WINDOW = 1e-9

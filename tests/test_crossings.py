@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from model.crossings import crossings
+from measure.crossings import crossings
 
 FREQUENCY = 1e9
 PHASE = 0.3

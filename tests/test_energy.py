@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from model.energy import energy_pj_bit
+from measure.energy import energy_pj_bit
 
 TIME = numpy.linspace(0, 10e-9, 10001)
 

@@ -1,8 +1,8 @@
 import numpy
 import pytest
 
-from model.eye import conditioned_eye
-from model.prbs import prbs7
+from measure.eye import conditioned_eye
+from measure.prbs import prbs7
 
 UI = 100e-12
 A = 0.060

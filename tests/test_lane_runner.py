@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from model.crossings import crossings
-from model.prbs import prbs7
+from measure.crossings import crossings
+from measure.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from model.prbs import align, prbs7
+from measure.prbs import align, prbs7
 
 
 def test_prbs7_sequence():

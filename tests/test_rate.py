@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from model.rate import data_rate_gbps
+from measure.rate import data_rate_gbps
 
 SWING = 0.3
 EDGE_10_90 = 30e-12

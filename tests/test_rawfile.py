@@ -3,7 +3,7 @@ import subprocess
 import numpy
 import pytest
 
-from model.rawfile import read_raw
+from measure.rawfile import read_raw
 
 DECK = """rc step
 v1 a 0 pwl(0 0 1p 1)

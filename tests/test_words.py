@@ -1,8 +1,8 @@
 import numpy
 import pytest
 
-from model.prbs import prbs7
-from model.words import sample_words
+from measure.prbs import prbs7
+from measure.words import sample_words
 
 VDD = 1.2
 PERIOD = 3.2e-9

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model.rawfile import read_raw
+from measure.rawfile import read_raw
 
 CHANNEL_SWEEP = """channel sweep
 .include {channel}

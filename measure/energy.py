@@ -1,6 +1,6 @@
 import numpy
 
-from model.crossings import waveform
+from measure.crossings import waveform
 
 
 def window_mean(time, value, t0, t1):

@@ -1,7 +1,7 @@
 import numpy
 
-from model.crossings import waveform
-from model.energy import window_mean
+from measure.crossings import waveform
+from measure.energy import window_mean
 
 
 def coupling_drift_mv(time, cap_voltage, t_first, window):

@@ -1,6 +1,6 @@
 import numpy
 
-from model.crossings import waveform
+from measure.crossings import waveform
 
 
 def conditioned_eye(time, signal, sample_times, decisions, ui, offsets=None):

@@ -1,6 +1,6 @@
 import numpy
 
-from model.crossings import crossings
+from measure.crossings import crossings
 
 
 def data_rate_gbps(time, clock_diff):

@@ -1,6 +1,6 @@
 import numpy
 
-from model.crossings import crossings, waveform
+from measure.crossings import crossings, waveform
 
 
 def sample_words(time, lines, clk_word, vdd):

@@ -84,7 +84,8 @@ CI (`.ci/run`) installs what it uses, runs `make test`, and runs `signoff run` o
 | circuits/ | One leaf block a file, and the levels above (deser, lane) |
 | channel/ | The coupled RLGC channel model |
 | benches/ | ngspice decks, the lane bench `lane.py`, and the behavioural stand-ins in `benches/behav/` |
-| model/ | The eye, error, rate, energy and coupling measurements |
+| model/ | The bit-by-bit model, its equations only |
+| measure/ | The eye, error, rate, energy and coupling measurements shared by the model and the lane bench |
 | tools/ | Device-table and plot generators |
 | signoff/ | The lane configuration, the locked limits and the pending list |
 | doc/ | Datasheet, design review, design failures, device tables and plots |
