@@ -157,3 +157,25 @@ def test_deck_supply_use():
     assert crossed.uses('vcc vcc 0 {vcc}\n', 'vcc')
     assert not crossed.uses('vcc vcc 0 {vcc}\n', 'vdd')
     assert crossed.uses('vd d 0 pwl(0 0 1n {vdd})', 'vdd')
+
+
+# result tables
+
+def test_collect_marks_a_missing_run(tmp_path):
+    found = crossed.crossings(crossed.load_config())[:1]
+    folder = tmp_path / found[0].name / 'bias'
+    folder.mkdir(parents=True)
+    (folder / 'result.json').write_text('{"crossing": "%s", "bench": "bias", "status": "miss", '
+                                        '"why": ["max_lv_v = 1.4"], "source": "abc"}' % found[0].name)
+    results = crossed.collect(tmp_path, found, ('bias', 'ctle'))
+    assert [r['status'] for r in results] == ['miss', 'not run']
+
+
+def test_rst_lists_each_run_that_did_not_pass():
+    results = [{'crossing': 'cold', 'bench': 'bias', 'status': 'pass', 'why': []},
+               {'crossing': 'cold', 'bench': 'ctle', 'status': 'miss', 'why': ['hbt_vce_max_v = 1.7 (<= 1.6)']},
+               {'crossing': 'cold', 'bench': 'deser', 'status': 'fail', 'why': ['no figure setup_pct_*']}]
+    text = crossed.rst_tables(results, ['cold', 'cold_high'])
+    assert '     - hbt_vce_max_v = 1.7 (<= 1.6)' in text
+    assert 'no figure setup_pct_\\*' in text
+    assert text.count('not run') == 3

@@ -399,6 +399,28 @@ def collect(out, chosen, benches):
     return results
 
 
+def rst_tables(results, names):
+    """The status matrix, benches against crossings, and a table of every run that did not pass."""
+    lines = ['.. list-table::', '   :header-rows: 1', '', '   * - Bench']
+    lines += ['     - %s' % n for n in names]
+    for bench in BENCHES:
+        row = {r['crossing']: r['status'] for r in results if r['bench'] == bench}
+        if not row:
+            continue
+        lines.append('   * - %s' % bench)
+        lines += ['     - %s' % row.get(n, 'not run') for n in names]
+    lines += ['', '.. list-table::', '   :header-rows: 1', '   :widths: 14 12 8 66', '',
+              '   * - Crossing', '     - Bench', '     - Result', '     - Figure or reason']
+    for r in results:
+        if r['status'] in ('pass', 'not run'):
+            continue
+        why = sorted(set(r['why']), key=r['why'].index)
+        text = '; '.join(why[:4]) + ('; and %d more' % (len(why) - 4) if len(why) > 4 else '')
+        lines += ['   * - %s' % r['crossing'], '     - %s' % r['bench'], '     - %s' % r['status'],
+                  '     - %s' % text.replace('*', '\\*')]
+    return '\n'.join(lines) + '\n'
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description='block benches at the crossed corners')
     parser.add_argument('--out', default='build/crossed')
@@ -406,6 +428,7 @@ def main(argv=None):
     parser.add_argument('--bench', action='append', help='this bench only (repeatable)')
     parser.add_argument('-j', '--jobs', type=int, default=1, help='simultaneous simulations')
     parser.add_argument('--collect', action='store_true', help='run nothing, gather the results in OUT')
+    parser.add_argument('--rst', help='also write the result tables in reStructuredText to this file')
     args = parser.parse_args(argv)
 
     config = load_config()
@@ -436,6 +459,8 @@ def main(argv=None):
         writer.writerow(['crossing', 'bench', 'status', 'why', 'source'])
         for r in results:
             writer.writerow([r['crossing'], r['bench'], r['status'], '; '.join(r['why']), r['source']])
+    if args.rst:
+        Path(args.rst).write_text(rst_tables(results, [c.name for c in every]))
     counts = {s: sum(r['status'] == s for r in results) for s in ('pass', 'miss', 'fail', 'not run')}
     print('%d pass, %d miss, %d fail, %d not run' % tuple(counts.values()))
     return 0 if counts['pass'] == len(results) else 1
