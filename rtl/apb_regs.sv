@@ -93,6 +93,22 @@ module apb_regs
       pending_prbs_clear || pending_control || (pending_mask != '0);
   assign launch = command_valid && command_ready;
 
+  // the handshake's holding register takes this at launch
+  always_comb begin
+    command.sequence_id = sequence_id + 4'd1;
+    command.cal_start = pending_cal_start;
+    command.cal_abort = pending_cal_abort;
+    command.scan_start = pending_scan_start;
+    command.prbs_clear = pending_prbs_clear;
+    command.adapt_en = adapt_en;
+    command.write_mask = pending_mask;
+    command.trim = trim_written;
+    command.h1 = h1_written;
+    command.scan_low = scan_low;
+    command.scan_high = scan_high;
+    command.scan_samples = scan_samples;
+  end
+
   // calibration, time-out and scan state
   logic cal_busy;
   logic cal_done;
@@ -125,24 +141,11 @@ module apb_regs
       pending_mask <= '0;
       flight_mask <= '0;
       sequence_id <= '0;
-      command <= '0;
       cal_sequence <= '0;
       scan_sequence <= '0;
     end else begin
       if (status_update && status.command_ack == sequence_id) flight_mask <= '0;
       if (launch) begin
-        command.sequence_id <= sequence_id + 4'd1;
-        command.cal_start <= pending_cal_start;
-        command.cal_abort <= pending_cal_abort;
-        command.scan_start <= pending_scan_start;
-        command.prbs_clear <= pending_prbs_clear;
-        command.adapt_en <= adapt_en;
-        command.write_mask <= pending_mask;
-        command.trim <= trim_written;
-        command.h1 <= h1_written;
-        command.scan_low <= scan_low;
-        command.scan_high <= scan_high;
-        command.scan_samples <= scan_samples;
         sequence_id <= sequence_id + 4'd1;
         if (pending_cal_start) cal_sequence <= sequence_id + 4'd1;
         if (pending_scan_start) scan_sequence <= sequence_id + 4'd1;

@@ -58,7 +58,6 @@ module lane_engine
   logic prbs_clear;
   logic adapt_en;
   logic [3:0] command_ack;
-  logic signed [8:0] scan_low;
   logic signed [8:0] scan_high;
   logic [15:0] scan_samples;
 
@@ -72,13 +71,11 @@ module lane_engine
     if (!rst_n) begin
       adapt_en <= 1'b0;
       command_ack <= '0;
-      scan_low <= -9'sd63;
       scan_high <= 9'sd63;
       scan_samples <= 16'd256;
     end else if (command_update) begin
       adapt_en <= command.adapt_en;
       command_ack <= command.sequence_id;
-      scan_low <= code_value(command.scan_low);
       scan_high <= code_value(command.scan_high);
       scan_samples <= command.scan_samples;
     end
@@ -141,6 +138,7 @@ module lane_engine
   );
 
   // margin scan
+  // the low code comes from the transfer itself, because the start travels in the same transfer
   logic signed [8:0] scan_level;
   logic scan_finish;
   logic [3:0][8:0] scan_edges;
@@ -153,7 +151,7 @@ module lane_engine
       .rst_n     (rst_n),
       .start     (scan_start && !cal_busy && !cal_start),
       .cancel    (cal_start),
-      .low       (scan_low),
+      .low       (code_value(command.scan_low)),
       .high      (scan_high),
       .samples   (scan_samples),
       .monitor   (monitor),

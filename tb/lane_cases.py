@@ -1,0 +1,517 @@
+import importlib
+import json
+import os
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Lock, RisingEdge, Timer
+
+CTRL = 0x00
+STATUS = 0x04
+BOOST = 0x08
+TRIM = (0x0C, 0x10, 0x14, 0x18, 0x1C)
+H1 = 0x20
+SCAN = 0x24
+SCAN_EDGES = 0x28
+PRBS_ERRORS = 0x2C
+PRBS_BITS = 0x30
+
+CAL_START = 1 << 0
+ADAPT_EN = 1 << 1
+SCAN_START = 1 << 2
+PRBS_CLEAR = 1 << 3
+
+SLICERS = ("ep", "em", "op", "om", "mon")
+PATTERNS = ((1, 1), (1, 0), (0, 1), (0, 0))
+STEP_MV = 2.0
+WORD_PERIOD_PS = 3200
+LAUNCH_PS = 150
+CAL_TIMEOUT_CYCLES = 65536
+
+
+def make_lane(seed=1):
+    """The lane model under the logic: the test double unless LOGIC_LANE_MODULE names another."""
+    module = importlib.import_module(os.environ.get("LOGIC_LANE_MODULE", "tb.fake_lane"))
+    parameters = None
+    path = os.environ.get("LOGIC_LANE_PARAMETERS")
+    if path:
+        with open(path) as handle:
+            parameters = json.load(handle)
+    return module.LaneModel(parameters, seed=seed)
+
+
+def to_code(value):
+    if not -63 <= value <= 63:
+        raise ValueError(f"{value} is outside the code range")
+    return (0x40 | -value) if value < 0 else value
+
+
+def from_code(code):
+    magnitude = code & 0x3F
+    return -magnitude if code & 0x40 else magnitude
+
+
+def status_fields(value):
+    return {
+        "alive": value & 1,
+        "cal_busy": (value >> 1) & 1,
+        "cal_done": (value >> 2) & 1,
+        "cal_timeout": (value >> 3) & 1,
+        "cal_fail": (value >> 4) & 0x1F,
+        "adapt_locked": (value >> 9) & 1,
+        "scan_done": (value >> 10) & 1,
+        "scan_edge_missing": (value >> 11) & 0xF,
+        "prbs_lock": (value >> 15) & 1,
+    }
+
+
+class Bench:
+    def __init__(self, dut, seed=1):
+        self.dut = dut
+        self.lane = make_lane(seed)
+        self.period_ps = WORD_PERIOD_PS
+        self.running = False
+        self.quiet = False
+        self.zeros = False
+        self.flips = {}
+        self.groups = 0
+        self.lock_falls = 0
+        self.bus = Lock()
+
+    # clocks, reset and the lane
+    async def start(self, word_clock=True):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        dut.paddr.value = 0
+        dut.pwdata.value = 0
+        dut.clk_word.value = 0
+        dut.line.value = 0
+        dut.mon.value = 0
+        Clock(dut.pclk, 10, unit="ns").start()
+        cocotb.start_soon(self._word_clock())
+        await Timer(100, unit="ns")
+        dut.rst_n.value = 1
+        cocotb.start_soon(self._watch_lock())
+        self.running = word_clock
+        await self.pclk_cycles(4)
+
+    async def _word_clock(self):
+        dut = self.dut
+        while True:
+            if not self.running:
+                await Timer(self.period_ps // 2, unit="ps")
+                continue
+            codes = self.codes()
+            if self.zeros:
+                lines, mon = [0] * 32, 0
+            else:
+                lines, mon = self.lane.group(codes, quiet=self.quiet)
+            for index in self.flips.pop(self.groups, ()):
+                lines[index] ^= 1
+            self.groups += 1
+            dut.clk_word.value = 1
+            await Timer(LAUNCH_PS, unit="ps")
+            dut.line.value = sum(bit << index for index, bit in enumerate(lines))
+            dut.mon.value = mon
+            await Timer(self.period_ps // 2 - LAUNCH_PS, unit="ps")
+            dut.clk_word.value = 0
+            await Timer(self.period_ps - self.period_ps // 2, unit="ps")
+
+    async def _watch_lock(self):
+        lock = self.dut.engine.prbs.lock
+        while True:
+            await FallingEdge(lock)
+            self.lock_falls += 1
+
+    def codes(self):
+        values = {}
+        for name in SLICERS:
+            signal = getattr(self.dut, "code_" + name).value
+            if not signal.is_resolvable:
+                raise AssertionError(f"code_{name} is {signal}")
+            values[name] = from_code(signal.to_unsigned())
+        return values
+
+    async def word_cycles(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.clk_word)
+
+    async def pclk_cycles(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.pclk)
+
+    def flip(self, after_groups, indices):
+        self.flips.setdefault(self.groups + after_groups, []).extend(indices)
+
+    # apb
+    async def write(self, address, data):
+        dut = self.dut
+        async with self.bus:
+            await RisingEdge(dut.pclk)
+            dut.psel.value = 1
+            dut.penable.value = 0
+            dut.pwrite.value = 1
+            dut.paddr.value = address
+            dut.pwdata.value = data
+            await RisingEdge(dut.pclk)
+            dut.penable.value = 1
+            await RisingEdge(dut.pclk)
+            dut.psel.value = 0
+            dut.penable.value = 0
+            dut.pwrite.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        async with self.bus:
+            await RisingEdge(dut.pclk)
+            dut.psel.value = 1
+            dut.penable.value = 0
+            dut.pwrite.value = 0
+            dut.paddr.value = address
+            await RisingEdge(dut.pclk)
+            dut.penable.value = 1
+            await RisingEdge(dut.pclk)
+            value = dut.prdata.value
+            error = dut.pslverr.value
+            dut.psel.value = 0
+            dut.penable.value = 0
+        if not value.is_resolvable or not error.is_resolvable:
+            raise AssertionError(f"read of {address:#04x} gave {value}, pslverr {error}")
+        if int(error):
+            raise AssertionError(f"read of {address:#04x} gave pslverr")
+        return value.to_unsigned()
+
+    async def status(self):
+        return status_fields(await self.read(STATUS))
+
+    async def wait_status(self, field, value, polls, gap=16):
+        for _ in range(polls):
+            fields = await self.status()
+            if fields[field] == value:
+                return fields
+            await self.pclk_cycles(gap)
+        raise AssertionError(f"{field} did not reach {value} in {polls} polls")
+
+    async def calibrate(self):
+        self.quiet = True
+        await self.write(CTRL, CAL_START)
+        fields = await self.wait_status("cal_busy", 0, polls=200, gap=32)
+        self.quiet = False
+        return fields
+
+    async def write_trims(self, values):
+        for address, value in zip(TRIM, values):
+            await self.write(address, to_code(value))
+
+    def expected_codes(self, trims, h1):
+        def clamp(value):
+            return max(-63, min(63, value))
+
+        return {
+            "ep": clamp(trims[0] + h1),
+            "em": clamp(trims[1] - h1),
+            "op": clamp(trims[2] + h1),
+            "om": clamp(trims[3] - h1),
+            "mon": trims[4],
+        }
+
+    def monitor_threshold_mv(self, trim, level):
+        code = max(-63, min(63, trim + level))
+        return code * STEP_MV + self.lane.offsets_mv["mon"]
+
+    async def check_edges(self, edges, missing, expected_missing, trim_mon):
+        levels = self.lane.conditioned_levels()
+        problems = []
+        for index, pattern in enumerate(PATTERNS):
+            absent = (missing >> index) & 1
+            if absent != (expected_missing >> index) & 1:
+                problems.append(f"pattern {pattern} missing bit {absent} (edge code {from_code(edges[index])})")
+                continue
+            if absent:
+                continue
+            threshold = self.monitor_threshold_mv(trim_mon, from_code(edges[index]))
+            error = threshold - levels[pattern]
+            self.dut._log.info(
+                "edge %s code %d threshold %.2f mV, conditioned level %.2f mV",
+                pattern, from_code(edges[index]), threshold, levels[pattern],
+            )
+            if abs(error) > STEP_MV + 0.5:
+                problems.append(f"pattern {pattern} edge {threshold:.2f} mV against {levels[pattern]:.2f} mV")
+        assert not problems, "; ".join(problems)
+
+
+def split_edges(value):
+    return [(value >> (8 * index)) & 0x7F for index in range(4)]
+
+
+async def wait_lock(bench, polls=100):
+    return await bench.wait_status("prbs_lock", 1, polls=polls, gap=16)
+
+
+async def count_errors(bench, flips):
+    await bench.write(CTRL, PRBS_CLEAR)
+    await bench.word_cycles(40)
+    before = await bench.read(PRBS_ERRORS)
+    assert before == 0, f"PRBS_ERRORS reads {before} after prbs_clear"
+    for offset in flips:
+        bench.flip(offset, [offset % 32])
+    await bench.word_cycles(max(flips) + 60)
+    return await bench.read(PRBS_ERRORS)
+
+
+@cocotb.test(timeout_time=2, timeout_unit="ms")
+async def registers_before_clock(dut):
+    bench = Bench(dut)
+    await bench.start(word_clock=False)
+    trims = [3, -2, 5, -4, 6]
+    await bench.write_trims(trims)
+    await bench.write(H1, to_code(7))
+    await bench.write(BOOST, 5)
+    await bench.write(SCAN, (128 << 16) | (to_code(20) << 8) | to_code(-20))
+    readback = [from_code(await bench.read(address)) for address in TRIM]
+    assert readback == trims, f"TRIM reads {readback} before clk_word starts"
+    assert from_code(await bench.read(H1)) == 7
+    assert int(dut.boost.value) == 5, f"boost is {dut.boost.value}"
+    await bench.pclk_cycles(200)
+    bench.running = True
+    await bench.word_cycles(200)
+    expected = bench.expected_codes(trims, 7)
+    assert bench.codes() == expected, f"codes {bench.codes()} after clk_word starts, expected {expected}"
+    readback = [from_code(await bench.read(address)) for address in TRIM]
+    assert readback == trims, f"TRIM reads {readback} after clk_word starts"
+    assert from_code(await bench.read(H1)) == 7
+    assert await bench.read(SCAN) == (128 << 16) | (to_code(20) << 8) | to_code(-20)
+
+
+@cocotb.test(timeout_time=4, timeout_unit="ms")
+async def clock_stopped_in_calibration(dut):
+    bench = Bench(dut)
+    bench.lane.offsets_mv.update(ep=6.0, em=-5.0, op=9.0, om=-7.0, mon=4.0)
+    await bench.start()
+    trims = [2, -3, 4, -1, 5]
+    await bench.write_trims(trims)
+    await bench.wait_status("alive", 1, polls=200, gap=32)
+    before = bench.codes()
+    assert before == bench.expected_codes(trims, 0), f"codes {before} before calibration"
+
+    bench.quiet = True
+    await bench.write(CTRL, CAL_START)
+    await bench.word_cycles(40)
+    forced = bench.codes()
+    assert forced["op"] in (-63, 63) and forced["om"] == forced["op"], f"odd phase not forced: {forced}"
+    bench.running = False
+
+    waited = 0
+    for _ in range(CAL_TIMEOUT_CYCLES // 64 + 8):
+        fields = await bench.status()
+        waited += 3
+        if fields["cal_timeout"]:
+            break
+        await bench.pclk_cycles(61)
+        waited += 61
+    assert fields["cal_timeout"] == 1, f"no cal_timeout within {waited} pclk cycles"
+    assert waited <= CAL_TIMEOUT_CYCLES, f"cal_timeout after {waited} pclk cycles"
+    assert fields["cal_busy"] == 0 and fields["cal_done"] == 0, f"status {fields}"
+    dut._log.info("cal_timeout after %d pclk cycles with clk_word stopped", waited)
+
+    bench.quiet = False
+    bench.running = True
+    await bench.word_cycles(40)
+    after = bench.codes()
+    assert after == before, f"codes {after} after clk_word returns, before the run {before}"
+    readback = [from_code(await bench.read(address)) for address in TRIM]
+    assert readback == trims, f"TRIM reads {readback}"
+
+
+@cocotb.test(timeout_time=2, timeout_unit="ms")
+async def clock_fast_clears_alive(dut):
+    bench = Bench(dut)
+    await bench.start()
+    await bench.wait_status("alive", 1, polls=200, gap=32)
+    bench.period_ps = round(WORD_PERIOD_PS / 1.2)
+    fields = await bench.wait_status("alive", 0, polls=200, gap=32)
+    assert fields["alive"] == 0
+    bench.period_ps = WORD_PERIOD_PS
+    await bench.wait_status("alive", 1, polls=200, gap=32)
+
+
+@cocotb.test(timeout_time=3, timeout_unit="ms")
+async def offset_beyond_range(dut):
+    bench = Bench(dut)
+    bench.lane.offsets_mv.update(ep=4.0, em=-6.0, op=3.0, om=-2.0, mon=140.0)
+    await bench.start()
+    trims = [-1, 2, -3, 1, 4]
+    await bench.write_trims(trims)
+    await bench.wait_status("alive", 1, polls=200, gap=32)
+    before = bench.codes()
+
+    fields = await bench.calibrate()
+    assert fields["cal_done"] == 1 and fields["cal_timeout"] == 0, f"status {fields}"
+    assert fields["cal_fail"] == 0b10000, f"cal_fail {fields['cal_fail']:05b}, expected 10000"
+    await bench.word_cycles(20)
+    after = bench.codes()
+    assert after == before, f"codes {after} after cal_fail, before the run {before}"
+    readback = [from_code(await bench.read(address)) for address in TRIM]
+    assert readback == trims, f"TRIM reads {readback}"
+
+    await wait_lock(bench)
+    await bench.write(CTRL, PRBS_CLEAR)
+    await bench.word_cycles(1000)
+    errors = await bench.read(PRBS_ERRORS)
+    compared = await bench.read(PRBS_BITS)
+    assert errors == 0 and compared >= 25000, f"{errors} errors in {compared} bits"
+
+
+@cocotb.test(timeout_time=2, timeout_unit="ms")
+async def one_error_counted(dut):
+    bench = Bench(dut)
+    await bench.start()
+    await wait_lock(bench)
+    errors = await count_errors(bench, [25])
+    assert errors == 1, f"PRBS_ERRORS {errors} for one flipped bit"
+    assert (await bench.status())["prbs_lock"] == 1
+
+
+@cocotb.test(timeout_time=2, timeout_unit="ms")
+async def five_errors_counted(dut):
+    bench = Bench(dut)
+    await bench.start()
+    await wait_lock(bench)
+    errors = await count_errors(bench, [21, 34, 47, 60, 73])
+    assert errors == 5, f"PRBS_ERRORS {errors} for five flipped bits"
+    assert (await bench.status())["prbs_lock"] == 1
+
+
+@cocotb.test(timeout_time=2, timeout_unit="ms")
+async def eight_errors_drop_lock(dut):
+    bench = Bench(dut)
+    await bench.start()
+    await wait_lock(bench)
+    await bench.write(CTRL, PRBS_CLEAR)
+    await bench.word_cycles(40)
+    falls = bench.lock_falls
+    bench.flip(6, [1, 5, 9, 13, 17, 21, 25])
+    await bench.word_cycles(40)
+    assert bench.lock_falls == falls, "lock dropped on seven errors in one word"
+    bench.flip(6, [1, 5, 9, 13, 17, 21, 25, 29])
+    await bench.word_cycles(40)
+    assert bench.lock_falls == falls + 1, "lock held through eight errors in one word"
+    errors = await bench.read(PRBS_ERRORS)
+    assert errors == 15, f"PRBS_ERRORS {errors} for seven and eight flipped bits"
+
+
+@cocotb.test(timeout_time=2, timeout_unit="ms")
+async def constant_zero_never_locks(dut):
+    bench = Bench(dut)
+    bench.zeros = True
+    await bench.start()
+    await bench.wait_status("alive", 1, polls=200, gap=32)
+    await bench.word_cycles(2000)
+    assert (await bench.status())["prbs_lock"] == 0
+    assert int(dut.engine.prbs.lock.value) == 0 and bench.lock_falls == 0, "lock seen on zeros"
+
+    bench.zeros = False
+    await wait_lock(bench)
+    bench.zeros = True
+    await bench.word_cycles(20)
+    assert bench.lock_falls == 1, "lock held on an all-zero word"
+    await bench.word_cycles(500)
+    assert (await bench.status())["prbs_lock"] == 0
+
+
+@cocotb.test(timeout_time=2, timeout_unit="ms")
+async def counter_read_not_torn(dut):
+    bench = Bench(dut)
+    await bench.start()
+    await wait_lock(bench)
+    await bench.write(CTRL, PRBS_CLEAR)
+    await bench.word_cycles(40)
+    total = 0x110
+    for count in range(total):
+        bench.flip(10 + 16 * count, [7])
+
+    reads = []
+    for _ in range(2000):
+        reads.append(await bench.read(PRBS_ERRORS))
+        if reads[-1] >= total:
+            break
+    assert reads[-1] == total, f"PRBS_ERRORS ends at {reads[-1]:#x}, expected {total:#x}"
+    bad = [(a, b) for a, b in zip(reads, reads[1:]) if b < a or b - a > 2]
+    assert not bad, f"torn reads {[(hex(a), hex(b)) for a, b in bad[:4]]}"
+    assert 0xFF in reads or 0x100 in reads, "no read near the 0xFF to 0x100 step"
+
+
+@cocotb.test(timeout_time=4, timeout_unit="ms")
+async def scan_edges_match_eye(dut):
+    bench = Bench(dut)
+    bench.lane.offsets_mv.update(ep=5.0, em=-7.0, op=9.0, om=-3.0, mon=11.0)
+    await bench.start()
+    await bench.wait_status("alive", 1, polls=200, gap=32)
+    fields = await bench.calibrate()
+    assert fields["cal_done"] == 1 and fields["cal_fail"] == 0, f"status {fields}"
+    await bench.write(H1, to_code(8))
+    await wait_lock(bench)
+    await bench.write(CTRL, SCAN_START)
+    fields = await bench.wait_status("scan_done", 1, polls=400, gap=128)
+    edges = split_edges(await bench.read(SCAN_EDGES))
+    trim_mon = from_code(await bench.read(TRIM[4]))
+    await bench.check_edges(edges, fields["scan_edge_missing"], 0, trim_mon)
+
+
+@cocotb.test(timeout_time=2, timeout_unit="ms")
+async def scan_edge_outside_range(dut):
+    bench = Bench(dut)
+    await bench.start()
+    await bench.wait_status("alive", 1, polls=200, gap=32)
+    await bench.write(H1, to_code(8))
+    await bench.write(SCAN, (256 << 16) | (to_code(35) << 8) | to_code(0))
+    await wait_lock(bench)
+    await bench.write(CTRL, SCAN_START)
+    fields = await bench.wait_status("scan_done", 1, polls=200, gap=128)
+    edges = split_edges(await bench.read(SCAN_EDGES))
+    await bench.check_edges(edges, fields["scan_edge_missing"], 0b1101, 0)
+
+
+@cocotb.test(timeout_time=8, timeout_unit="ms")
+async def normal_training(dut):
+    bench = Bench(dut)
+    offsets = dict(ep=5.0, em=-7.0, op=9.0, om=-3.0, mon=11.0)
+    bench.lane.offsets_mv.update(offsets)
+    await bench.start()
+    await bench.wait_status("alive", 1, polls=200, gap=32)
+
+    # calibration
+    fields = await bench.calibrate()
+    assert fields["cal_done"] == 1 and fields["cal_fail"] == 0 and fields["cal_timeout"] == 0, f"status {fields}"
+    trims = [from_code(await bench.read(address)) for address in TRIM]
+    residuals = [trim * STEP_MV + offsets[name] for trim, name in zip(trims, SLICERS)]
+    dut._log.info("trims %s, residual offsets %s mV", trims, residuals)
+    assert all(abs(value) <= STEP_MV for value in residuals), f"residual offsets {residuals} mV"
+
+    # adaptation
+    await bench.write(CTRL, ADAPT_EN)
+    await bench.wait_status("adapt_locked", 1, polls=400, gap=256)
+    h1 = from_code(await bench.read(H1))
+    levels = bench.lane.conditioned_levels()
+    lane_h1_mv = (levels[(1, 1)] - levels[(1, 0)]) / 2
+    dut._log.info("h1 %d steps against the lane's %.1f mV", h1, lane_h1_mv)
+    assert abs(h1 * STEP_MV - lane_h1_mv) <= 2 * STEP_MV, f"h1 {h1} steps against {lane_h1_mv} mV"
+    await bench.write(CTRL, 0)
+
+    # margin scan
+    await bench.write(CTRL, SCAN_START)
+    fields = await bench.wait_status("scan_done", 1, polls=400, gap=128)
+    edges = split_edges(await bench.read(SCAN_EDGES))
+    await bench.check_edges(edges, fields["scan_edge_missing"], 0, trims[4])
+
+    # prbs check
+    await bench.write(CTRL, PRBS_CLEAR)
+    await bench.word_cycles(2000)
+    fields = await bench.status()
+    errors = await bench.read(PRBS_ERRORS)
+    compared = await bench.read(PRBS_BITS)
+    dut._log.info("prbs %d errors in %d bits", errors, compared)
+    assert fields["prbs_lock"] == 1 and errors == 0 and compared >= 60000, f"{errors} errors in {compared} bits"
