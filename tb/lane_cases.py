@@ -238,7 +238,7 @@ class Bench:
                 "edge %s code %d threshold %.2f mV, conditioned level %.2f mV",
                 pattern, from_code(edges[index]), threshold, levels[pattern],
             )
-            if abs(error) > STEP_MV + 0.5:
+            if abs(error) > STEP_MV:
                 problems.append(f"pattern {pattern} edge {threshold:.2f} mV against {levels[pattern]:.2f} mV")
         assert not problems, "; ".join(problems)
 

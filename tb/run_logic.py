@@ -112,8 +112,8 @@ def run_cases(out, cases):
     sources = [ROOT / path for path in RTL]
     path = os.pathsep.join([str(ROOT), str(ROOT / "tb"), os.environ.get("PYTHONPATH", "")])
     try:
-        runner.build(sources=sources, hdl_toplevel="lane_ctrl", build_dir=build, timescale=("1ns", "1ps"), always=True,
-                     log_file=out / "cocotb_build.log")
+        runner.build(sources=sources, hdl_toplevel="lane_ctrl", build_dir=build, timescale=("1ns", "1ps"),
+                     always=True, log_file=out / "cocotb_build.log")
         runner.test(test_module="lane_cases", hdl_toplevel="lane_ctrl", build_dir=build, test_dir=build,
                     testcase=cases, seed=1, results_xml=str(results), extra_env={"PYTHONPATH": path},
                     timescale=("1ns", "1ps"), log_file=out / "cocotb.log")
