@@ -69,6 +69,7 @@ class Bench:
     def __init__(self, dut, seed=1):
         self.dut = dut
         self.lane = make_lane(seed)
+        self.step_mv = getattr(self.lane, "step_mv", STEP_MV)
         self.period_ps = WORD_PERIOD_PS
         self.running = False
         self.quiet = False
@@ -220,7 +221,7 @@ class Bench:
 
     def monitor_threshold_mv(self, trim, level):
         code = max(-63, min(63, trim + level))
-        return code * STEP_MV + self.lane.offsets_mv["mon"]
+        return code * self.step_mv + self.lane.offsets_mv["mon"]
 
     async def check_edges(self, edges, missing, expected_missing, trim_mon):
         levels = self.lane.conditioned_levels()
@@ -238,7 +239,7 @@ class Bench:
                 "edge %s code %d threshold %.2f mV, conditioned level %.2f mV",
                 pattern, from_code(edges[index]), threshold, levels[pattern],
             )
-            if abs(error) > STEP_MV:
+            if abs(error) > self.step_mv:
                 problems.append(f"pattern {pattern} edge {threshold:.2f} mV against {levels[pattern]:.2f} mV")
         assert not problems, "; ".join(problems)
 
@@ -331,9 +332,18 @@ async def clock_fast_clears_alive(dut):
     bench = Bench(dut)
     await bench.start()
     await bench.wait_status("alive", 1, polls=200, gap=32)
+    await bench.write(CTRL, ADAPT_EN)
     bench.period_ps = round(WORD_PERIOD_PS / 1.2)
     fields = await bench.wait_status("alive", 0, polls=200, gap=32)
     assert fields["alive"] == 0
+
+    # adaptation holds while the rate is wrong
+    await bench.word_cycles(10)
+    adaptation = dut.engine.adaptation
+    held = [int(adaptation.track_high.value), int(adaptation.track_low.value), int(adaptation.match_count.value)]
+    await bench.word_cycles(4000)
+    now = [int(adaptation.track_high.value), int(adaptation.track_low.value), int(adaptation.match_count.value)]
+    assert now == held, f"adaptation moved from {held} to {now} with clk_word_alive low"
     bench.period_ps = WORD_PERIOD_PS
     await bench.wait_status("alive", 1, polls=200, gap=32)
 
@@ -487,9 +497,9 @@ async def normal_training(dut):
     fields = await bench.calibrate()
     assert fields["cal_done"] == 1 and fields["cal_fail"] == 0 and fields["cal_timeout"] == 0, f"status {fields}"
     trims = [from_code(await bench.read(address)) for address in TRIM]
-    residuals = [trim * STEP_MV + offsets[name] for trim, name in zip(trims, SLICERS)]
+    residuals = [trim * bench.step_mv + offsets[name] for trim, name in zip(trims, SLICERS)]
     dut._log.info("trims %s, residual offsets %s mV", trims, residuals)
-    assert all(abs(value) <= STEP_MV for value in residuals), f"residual offsets {residuals} mV"
+    assert all(abs(value) <= bench.step_mv for value in residuals), f"residual offsets {residuals} mV"
 
     # adaptation
     await bench.write(CTRL, ADAPT_EN)
@@ -498,7 +508,7 @@ async def normal_training(dut):
     levels = bench.lane.conditioned_levels()
     lane_h1_mv = (levels[(1, 1)] - levels[(1, 0)]) / 2
     dut._log.info("h1 %d steps against the lane's %.1f mV", h1, lane_h1_mv)
-    assert abs(h1 * STEP_MV - lane_h1_mv) <= 2 * STEP_MV, f"h1 {h1} steps against {lane_h1_mv} mV"
+    assert abs(h1 * bench.step_mv - lane_h1_mv) <= 2 * bench.step_mv, f"h1 {h1} steps against {lane_h1_mv} mV"
     await bench.write(CTRL, 0)
 
     # margin scan

@@ -78,6 +78,16 @@ def parse_results(text, cases):
     return {name: outcome[name] for name in cases}
 
 
+def check_lane():
+    sys.path[:0] = [str(ROOT), str(ROOT / "tb")]
+    try:
+        from lane_cases import make_lane
+
+        make_lane()
+    except Exception as error:
+        raise BenchError(f"lane model could not be built: {error!r}") from None
+
+
 def run_reset_test(out):
     image = out / "reset_test.vvp"
     compiled = subprocess.run(
@@ -124,6 +134,12 @@ def run_cases(out, cases):
     return parse_results(results.read_text(), cases)
 
 
+def report(name, value):
+    # signoff reads the bare name under the bench's own name, and people look for the full one
+    print(f"{name} = {value}")
+    print(f"logic.{name} = {value}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Icarus reset test and cocotb cases of lane_ctrl")
     parser.add_argument("--out", help="run folder (default: $SIGNOFF_DIR, else build/logic_work/run)")
@@ -134,8 +150,9 @@ def main():
     cases = arguments.case or CASES
 
     try:
+        check_lane()
         unknown = run_reset_test(out)
-        print(f"logic.unknown_outputs = {unknown}")
+        report("unknown_outputs", unknown)
         outcome = run_cases(out, cases)
     except BenchError as error:
         print(f"logic bench could not run: {error}", file=sys.stderr)
@@ -144,7 +161,7 @@ def main():
     for name, result in outcome.items():
         print(f"case {name}: {result}")
     failures = sum(result == "miss" for result in outcome.values())
-    print(f"logic.failures = {failures}")
+    report("failures", failures)
     return 0
 
 
