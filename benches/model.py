@@ -1,0 +1,331 @@
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.crossings import crossings  # noqa: E402
+from measure.slicer_timing import crossing_delay, metastable_band, triangle_threshold  # noqa: E402
+from measure.table import read_wrdata  # noqa: E402
+from model.lane import LaneModel, PHASE_STEPS, SLICERS, sweep_aggressor, worst_alignment  # noqa: E402
+from model.channel import PRBS_PERIOD  # noqa: E402
+from model.slicer import CODE_LIMIT  # noqa: E402
+
+UI = 100e-12
+EDGE = 30e-12
+SOURCE_LEVEL = 0.1  # V, half the 200 mVppd open-circuit swing
+BOOSTS = range(8)
+FRONTEND_VECTORS = ["pins", "victim", "neighbour", "slicer_input"]
+CLOCK_VECTORS = ["pins_clock", "slicer_clock", "slicer_input", "preamp_em", "out_ep", "out_op", "out_om",
+                 "out_mon"]
+# the triangles of slicer_sweep.sp, one code each
+SWEEP_WINDOWS = {0: (1e-9, 9e-9), 63: (10e-9, 18e-9), -63: (19e-9, 27e-9)}
+# slicer_clock.sp: data from 1 ns, the ramp from 4 to 20 ns at the source, band slicers at code +2
+RAMP_WINDOW = (6.5e-9, 20.9e-9)
+BAND_SLICERS = {"out_ep": "rising", "out_mon": "rising", "out_op": "falling", "out_om": "falling"}
+NGSPICE_FAILURE = re.compile(
+    r"^\s*(\S*-)?(error|fatal)\b|simulation\(s\) aborted|timestep too small|no simulations run|"
+    r"not available or has zero length|there aren't any circuits loaded",
+    re.IGNORECASE)
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class Failure(Exception):
+    """A block deck or a measurement that could not be completed."""
+
+
+def deck_text(name, header, netlist):
+    source = (ROOT / "benches" / "model" / f"{name}.sp").read_text().splitlines()
+    body = [line.replace("$ROOT", str(ROOT)) for line in source[1:]]
+    return "\n".join([source[0], f".include {header}", f".include {netlist}", *body, ""])
+
+
+def run_deck(name, header, netlist, run_dir, env, outputs):
+    deck = run_dir / f"{name}.sp"
+    deck.write_text(deck_text(name, header, netlist))
+    log = run_dir / f"{name}.log"
+    for output in outputs:
+        (run_dir / output).unlink(missing_ok=True)
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, env=env, stdout=stream,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    problems = [line.strip() for line in text.splitlines() if NGSPICE_FAILURE.search(line)]
+    missing = [output for output in outputs if not (run_dir / output).exists()]
+    if result.returncode != 0 or problems or missing:
+        shown = "; ".join(problems[:4]) or f"exit status {result.returncode}, missing {', '.join(missing)}"
+        raise Failure(f"error: ngspice failed on {deck} (log {log}): {shown}")
+    return text
+
+
+def echoed(text, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise Failure(f"error: {len(found)} lines of {name} in the log")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise Failure(f"error: {name} = {found[0]!r} is not a number") from None
+
+
+def spice_environment(run_dir):
+    env = dict(os.environ)
+    if "SPICE_USERINIT_DIR" in env:
+        return env
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    pdk = env.get("PDK_ROOT")
+    if pdk:
+        lines += [f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}" for name in OSDI]
+    (run_dir / ".spiceinit").write_text("\n".join(lines) + "\n")
+    env["SPICE_USERINIT_DIR"] = str(run_dir)
+    return env
+
+
+def run_decks(header, netlist, run_dir, jobs=2):
+    env = spice_environment(run_dir)
+    work = {
+        "frontend_ac": [f"frontend_b_{boost}" for boost in BOOSTS],
+        "slicer_sweep": ["slicer_sweep"],
+        "slicer_clock": ["slicer_clock"],
+    }
+    # the longest deck first, so two processes finish together
+    order = ["slicer_clock", "frontend_ac", "slicer_sweep"]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(run_deck, name, header, netlist, run_dir, env, work[name]) for name in order}
+        logs, failures = {}, []
+        for name in order:
+            try:
+                logs[name] = futures[name].result()
+            except Failure as failure:
+                failures.append(str(failure))
+    if failures:
+        raise Failure("\n".join(failures))
+    return logs
+
+
+def frontend(run_dir):
+    """Transfer functions per boost: pins, victim and neighbour at the ctle input, and the ctle itself."""
+    boosts = {}
+    frequency = None
+    for boost in BOOSTS:
+        data = read_wrdata(run_dir / f"frontend_b_{boost}", FRONTEND_VECTORS, complex_values=True)
+        if frequency is not None and not numpy.array_equal(frequency, data["scale"]):
+            raise Failure(f"error: boost {boost} has its own frequency grid")
+        frequency = data["scale"]
+        boosts[boost] = data
+    return frequency, boosts
+
+
+def as_table(values):
+    return {"re": [float(value) for value in values.real], "im": [float(value) for value in values.imag]}
+
+
+def slicer_sweep(run_dir):
+    data = read_wrdata(run_dir / "slicer_sweep", ["slicer_input", "preamp"])
+    thresholds = {code: 1e3 * triangle_threshold(data["scale"], data["slicer_input"], data["preamp"], *window)
+                  for code, window in SWEEP_WINDOWS.items()}
+    step = (thresholds[63] - thresholds[-63]) / 126
+    return {"step_mv": step, "offset_mv": thresholds[0], "thresholds_mv": thresholds}
+
+
+def slicer_clock(run_dir):
+    data = read_wrdata(run_dir / "slicer_clock", CLOCK_VECTORS)
+    time = data["scale"]
+    clock = {edge: crossing_delay(time, data["pins_clock"], data["slicer_clock"], edge, 1e-9, 20e-9, 2 * UI)
+             for edge in ("rising", "falling")}
+
+    # preamp delay on the 1010 bits, from their arrival at the slicer input
+    arrived = numpy.nonzero(numpy.abs(data["slicer_input"]) > 0.02)[0]
+    if arrived.size == 0:
+        raise Failure("error: the data never reaches the slicer input")
+    start = time[arrived[0]] + 2 * UI
+    delays = [crossing_delay(time, data["slicer_input"], data["preamp_em"], edge, start, start + 16 * UI, UI / 2)
+              for edge in ("rising", "falling")]
+    preamp = float(numpy.mean(delays))
+
+    # decisions on the ramp: input held a preamp delay before the clock edge, output at the next clock edge
+    inputs, outputs = [], []
+    for name, edge in BAND_SLICERS.items():
+        other = "falling" if edge == "rising" else "rising"
+        instants = crossings(time, data["slicer_clock"], 0.0, edge)
+        ends = crossings(time, data["slicer_clock"], 0.0, other)
+        instants = instants[(instants > RAMP_WINDOW[0]) & (instants < RAMP_WINDOW[1])]
+        for instant in instants:
+            later = ends[ends > instant]
+            if not later.size:
+                continue
+            inputs.append(numpy.interp(instant - preamp, time, data["slicer_input"]))
+            outputs.append(numpy.interp(later[0] - 2e-12, time, data[name]))
+    outputs = numpy.array(outputs)
+    swing = float(numpy.median(numpy.abs(outputs)))
+    band = 1e3 * metastable_band(inputs, outputs, swing)
+    return {"rising_delay_s": clock["rising"], "falling_delay_s": clock["falling"]}, preamp, band, len(inputs)
+
+
+def parameters_at(boost, frequency, boosts, clock, slicer, corner):
+    data = boosts[boost]
+    return {
+        "corner": corner,
+        "ui_s": UI,
+        "edge_s": EDGE,
+        "source_level_v": SOURCE_LEVEL,
+        "frequency_hz": [float(value) for value in frequency],
+        "channel": {name: as_table(data[name]) for name in ("pins", "victim", "neighbour")},
+        "ctle": {"boost": boost, **as_table(data["slicer_input"] / data["victim"])},
+        "clock": clock,
+        "slicer": slicer,
+        "offsets_mv": {name: slicer["offset_mv"] for name in SLICERS},
+    }
+
+
+def choose_boost(frequency, boosts, clock, slicer, corner):
+    """The boost with the widest-open quiet conditioned eye, and every boost's height."""
+    heights = {}
+    for boost in BOOSTS:
+        model = LaneModel(parameters_at(boost, frequency, boosts, clock, slicer, corner))
+        heights[boost] = model.eye(active=False)["height_mv"]
+    best = max(BOOSTS, key=lambda boost: (heights[boost], -boost))
+    return best, heights
+
+
+def model_codes(model):
+    """Codes from the model's own h1 and offsets, until the logic's training runs around the model."""
+    h1_mv = model.cursors_mv()[1]
+    h1 = round(h1_mv / model.step_mv)
+    codes = {}
+    for name in SLICERS:
+        trim = round(-model.offsets_mv[name] / model.step_mv)
+        tap = {"ep": h1, "op": h1, "em": -h1, "om": -h1, "mon": 0}[name]
+        codes[name] = max(-CODE_LIMIT, min(CODE_LIMIT, tap + trim))
+    return codes
+
+
+def count_errors(model, codes, groups=8):
+    """Decisions that differ from the sent bits over groups of 32, from a known previous bit."""
+    model.bit = 0
+    model.previous = int(model.pattern[-1])
+    errors = 0
+    for _ in range(groups):
+        first = model.bit
+        lines, _ = model.group(codes)
+        sent = [int(model.pattern[(first + index) % PRBS_PERIOD]) for index in range(len(lines))]
+        errors += sum(line != bit for line, bit in zip(lines, sent))
+    return errors
+
+
+def model_figures(parameters):
+    """Eye with the aggressor at its worst alignment and without it, cursors, sampling instant and errors."""
+    model = LaneModel(parameters)
+    results = sweep_aggressor(model)
+    offset, phase, _ = worst_alignment(results)
+    worst = model.eye(offset, phase)
+    quiet = model.eye(active=False)
+    early = model.eye(offset, phase, offsets=numpy.arange(-50, 1) / 100)["width_ui"]
+    late = model.eye(offset, phase, offsets=numpy.arange(0, 51) / 100)["width_ui"]
+    cursors = model.cursors_mv()
+    codes = model_codes(model)
+    errors = 0
+    for result in results:
+        model.set_aggressor(result[0], result[1], True)
+        errors += count_errors(model, codes)
+    figures = {
+        "eye_height_mv": worst["height_mv"],
+        "eye_quiet_mv": quiet["height_mv"],
+        "xtalk_loss_pct": 100 * (quiet["height_mv"] - worst["height_mv"]) / quiet["height_mv"],
+        "eye_width_ui": worst["width_ui"],
+        "eye_early_ui": early,
+        "eye_late_ui": late,
+        "margin_step_mv": abs(model.step_mv),
+        "worst_offset_bits": offset,
+        "worst_phase_ui": phase,
+        "main_cursor_mv": cursors[0],
+        "h1_mv": cursors[1],
+        "sample_ps": (early - late) / 2 * UI * 1e12,
+        "errors": errors,
+        "bits": 8 * 32 * len(results),
+    }
+    return figures, codes
+
+
+def run(header, netlist, run_dir, corner="hand", jobs=2):
+    """Block decks at the corner of header and netlist, then the model: (parameters, figures, notes).
+
+    Raises Failure when a deck or a measurement fails. The lane bench calls this in its own process.
+    """
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for path in (header, netlist):
+        if not Path(path).exists():
+            raise Failure(f"error: {path} does not exist")
+    run_decks(Path(header).resolve(), Path(netlist).resolve(), run_dir, jobs)
+    try:
+        frequency, boosts = frontend(run_dir)
+        sweep = slicer_sweep(run_dir)
+        clock, preamp, band, decisions = slicer_clock(run_dir)
+    except ValueError as problem:
+        raise Failure(f"error: block deck results not measured: {problem}") from None
+    slicer = {"step_mv": sweep["step_mv"], "offset_mv": sweep["offset_mv"], "band_mv": band,
+              "preamp_delay_s": preamp}
+    boost, heights = choose_boost(frequency, boosts, clock, slicer, corner)
+    parameters = parameters_at(boost, frequency, boosts, clock, slicer, corner)
+    figures, codes = model_figures(parameters)
+    figures.update({
+        "boost": boost,
+        "dac_offset_mv": sweep["offset_mv"],
+        "band_mv": band,
+        "preamp_delay_ps": preamp * 1e12,
+        "clock_rise_delay_ps": clock["rising_delay_s"] * 1e12,
+        "clock_fall_delay_ps": clock["falling_delay_s"] * 1e12,
+    })
+    notes = [
+        "quiet eye by boost: " + ", ".join(f"{boost} {height:.1f} mV" for boost, height in heights.items()),
+        "codes from the model's own h1, the logic's training is not run yet: "
+        + ", ".join(f"{name} {code:+d}" for name, code in codes.items()),
+        f"band from {decisions} ramp decisions; a band without an unclean decision is the ramp's step, a bound",
+        f"eye at the worst alignment spans {-figures['eye_early_ui']:.2f} to +{figures['eye_late_ui']:.2f} UI "
+        "about the sampling instant",
+    ]
+    parameters["codes"] = codes
+    return parameters, figures, notes
+
+
+FORMATS = {"worst_offset_bits": "{:d}", "boost": "{:d}", "errors": "{:d}", "bits": "{:d}",
+           "worst_phase_ui": "{:.1f}"}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="block decks and the bit-by-bit model at one corner")
+    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR", "build/model"))
+    parser.add_argument("--parameters-out", type=Path, default=None,
+                        help="write the corner's parameter set as JSON, for the logic bench")
+    args = parser.parse_args()
+    if args.header is None or args.netlist is None:
+        parser.error("no header or netlist: set SIGNOFF_HEADER and SIGNOFF_NETLIST or give --header, --netlist")
+    corner = os.environ.get("SIGNOFF_CORNER", "hand")
+    try:
+        parameters, figures, notes = run(args.header, args.netlist, args.dir, corner)
+    except Failure as failure:
+        sys.stdout.flush()
+        sys.exit(str(failure))
+    for note in notes:
+        print(f"note: {note}")
+    for name, value in figures.items():
+        print(f"{name} = " + FORMATS.get(name, "{:.4g}").format(value))
+    if args.parameters_out:
+        parameters["made_by"] = ("python3 benches/model.py --parameters-out " + str(args.parameters_out)
+                                 + f", at the {corner} corner of signoff/lane.toml's model bench")
+        args.parameters_out.write_text(json.dumps(parameters, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main()
