@@ -69,7 +69,7 @@ def test_pad_capacitance_is_a_floor():
 
 @pytest.mark.parametrize('values, worst', [((1.2, 1.7), 1.7), ((1.7, 1.2), 1.7)])
 def test_worst_of_a_max_in_both_orders(values, worst):
-    lines = ['vce_max_v = %g' % v for v in values] + ['tail_max_v = 0.8', 'setup_ps = 11.2']
+    lines = ['vce_max_v = %g' % v for v in values] + ['tail_max_v = 0.8', 'tail_min_v = 0.7', 'setup_ps = 11.2']
     status, _, picked = judged('cml_latch', lines)
     assert (status, picked['vce_max_v']) == ('miss', worst)
 
@@ -161,14 +161,37 @@ def test_deck_supply_use():
 
 # result tables
 
-def test_collect_marks_a_missing_run(tmp_path):
+def test_collect_judges_again_and_marks_a_missing_run(tmp_path):
     found = crossed.crossings(crossed.load_config())[:1]
     folder = tmp_path / found[0].name / 'bias'
     folder.mkdir(parents=True)
-    (folder / 'result.json').write_text('{"crossing": "%s", "bench": "bias", "status": "miss", '
-                                        '"why": ["max_lv_v = 1.4"], "source": "abc"}' % found[0].name)
+    (folder / 'run.json').write_text('{"crossing": "%s", "bench": "bias", "command": "", "source": "abc", '
+                                     '"not_set": [], "void": []}' % found[0].name)
+    (folder / 'run.log').write_text('max_lv_v = 1.4\n')
     results = crossed.collect(tmp_path, found, ('bias', 'ctle'))
     assert [r['status'] for r in results] == ['miss', 'not run']
+    assert results[0]['worst']['max_lv_v'] == 1.4
+
+
+def test_collect_fails_a_run_whose_log_is_gone(tmp_path):
+    found = crossed.crossings(crossed.load_config())[:1]
+    folder = tmp_path / found[0].name / 'bias'
+    folder.mkdir(parents=True)
+    (folder / 'run.json').write_text('{"crossing": "%s", "bench": "bias", "command": "", "source": "abc", '
+                                     '"not_set": [], "void": []}' % found[0].name)
+    result = crossed.collect(tmp_path, found, ('bias',))[0]
+    assert result['status'] == 'fail' and 'no run.log' in result['why']
+
+
+def test_a_void_run_stays_failed(tmp_path):
+    found = crossed.crossings(crossed.load_config())[:1]
+    folder = tmp_path / found[0].name / 'bias'
+    folder.mkdir(parents=True)
+    (folder / 'run.json').write_text('{"crossing": "%s", "bench": "bias", "command": "", "source": "abc", '
+                                     '"not_set": [], "void": ["time-out after 1800 s"]}' % found[0].name)
+    (folder / 'run.log').write_text('max_lv_v = 0.9\n')
+    result = crossed.collect(tmp_path, found, ('bias',))[0]
+    assert result['status'] == 'fail' and 'time-out after 1800 s' in result['why']
 
 
 def test_rst_lists_each_run_that_did_not_pass():

@@ -27,6 +27,8 @@ DEFAULT_MINUTES = 30
 
 LV_MAX = 1.32
 NPN_VCE_MAX = 1.6
+TAIL_MIN = 0.25
+DFE_LOOP_MAX = 60
 
 
 @dataclass(frozen=True)
@@ -58,15 +60,20 @@ def npn(*names):
     return [Budget(n, high=NPN_VCE_MAX, source='npn13G2 rating') for n in names]
 
 
+def tail(*names):
+    return [Budget(n, low=TAIL_MIN, source='sg13_lv tail headroom') for n in names]
+
+
 # figures held to a budget; a pattern ending in * covers every figure that starts so
 BUDGETS = {
     'bias': lv('max_lv_v'),
     'clk_path': npn('vce_rx1_max', 'vce_rx2_max', 'vce_buf_max', 'vce_ef_max')
-    + lv('rx_tail_max', 'rx_tail2_max', 'buf_tail_max', 'buf_sink_max', 'div_sink_max', 'div_tail_max'),
+    + lv('rx_tail_max', 'rx_tail2_max', 'buf_tail_max', 'buf_sink_max', 'div_sink_max', 'div_tail_max')
+    + tail('rx_tail_min', 'rx_tail2_min', 'buf_tail_min', 'latch_tail_min'),
     'cml2cmos': lv('gate_max_v', 'gate_max_n_v')
     + [Budget('duty_pct', 45, 55, 'duty cycle at 1.25 GHz'),
        Budget('fmax_over_1g25', low=1, source='full swing at 1.25 GHz')],
-    'cml_latch': npn('vce_max_v') + lv('tail_max_v') + [Budget('setup_ps', source='measured')],
+    'cml_latch': npn('vce_max_v') + lv('tail_max_v') + tail('tail_min_v') + [Budget('setup_ps', source='measured')],
     'ctle': npn('hbt_vce_max_v') + lv('lv_vmax_v'),
     'ctle_pulse': lv('tail_v') + [Budget('boost_merit_mv', source='measured')],
     'deser': [Budget('errors', high=0, source='bit order'),
@@ -74,7 +81,8 @@ BUDGETS = {
               Budget('setup_pct_*', low=20, source='20 % of the incoming bit'),
               Budget('hold_pct_*', low=20, source='20 % of the incoming bit')],
     'dfe_mux': npn('vce_a_max', 'vce_b_max', 'vce_sel_max', 'vce_ck_max', 'vce_ef_max')
-    + lv('tail_max', 'tail_latch_max', 'sink_max') + [Budget('loop_ps', source='measured')],
+    + lv('tail_max', 'tail_latch_max', 'sink_max') + tail('tail_sel_min', 'tail_latch_min')
+    + [Budget('loop_ps', high=DFE_LOOP_MAX, source='DFE loop')],
     'slicer': npn('npn_vce_max_v') + lv('lv_node_max_v')
     + [Budget('sensitivity_mv', high=999, source='search found a level')],
     'termination': [Budget('rdiff_ohm', 80, 125, 'termination row'),
@@ -318,18 +326,11 @@ def run_signoff(crossing, bench, out, toml, timeout):
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
-        return [], ['time-out after %d s' % timeout], ' '.join(command), skipped
-    logs = sorted(folder.glob('spec/%s/*/run.log' % bench))
-    text = '\n'.join(p.read_text(errors='replace') for p in logs)
-    post_logs = sorted(folder.glob('spec/%s/*/post.log' % bench))
-    text += '\n'.join(p.read_text(errors='replace') for p in post_logs)
-    reasons = []
-    if done.returncode != 0:
-        reasons.append('signoff sim exit %d: %s' % (done.returncode, done.stderr.strip()[-200:]))
-    if not logs:
-        reasons.append('no run.log')
+        return ['time-out after %d s' % timeout], ' '.join(command), skipped
     (folder / 'signoff.out').write_text(done.stdout + done.stderr)
-    return text, reasons, ' '.join(command), skipped
+    if done.returncode != 0:
+        return ['signoff sim exit %d: %s' % (done.returncode, done.stdout.strip()[-200:])], ' '.join(command), skipped
+    return [], ' '.join(command), skipped
 
 
 def run_own(crossing, bench, out, options, timeout):
@@ -350,49 +351,57 @@ def run_own(crossing, bench, out, options, timeout):
                SIGNOFF_PROCESS=crossing.process, SIGNOFF_VDD='%g' % crossing.vdd,
                SIGNOFF_TEMP='%g' % crossing.temp, SIGNOFF_SEED='1', ROOT=str(ROOT),
                **{'SIGNOFF_%s' % k.upper(): '%g' % v for k, v in crossing.params.items()})
-    reasons = []
+    where = 'ngspice -b run.sp in %s' % folder.relative_to(ROOT)
     try:
         done = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True, timeout=timeout)
-        text = done.stdout + done.stderr
-        if done.returncode != 0:
-            reasons.append('ngspice exit %d' % done.returncode)
     except subprocess.TimeoutExpired:
-        return '', ['time-out after %d s' % timeout], ' '.join(command), []
-    (folder / 'run.log').write_text(text)
-    if bench in POST and not reasons:
+        return ['time-out after %d s' % timeout], where, []
+    (folder / 'run.log').write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        return ['ngspice exit %d' % done.returncode], where, []
+    if bench in POST:
         post = subprocess.run(POST[bench].split() + [str(folder)], cwd=ROOT, env=env, capture_output=True,
                               text=True, timeout=timeout)
         (folder / 'post.log').write_text(post.stdout + post.stderr)
-        text += '\n' + post.stdout
         if post.returncode != 0:
-            reasons.append('%s exit %d: %s' % (POST[bench], post.returncode, post.stderr.strip()[-200:]))
-    return text, reasons, 'ngspice -b run.sp in %s' % folder.relative_to(ROOT), []
+            return ['%s exit %d' % (POST[bench], post.returncode)], where, []
+    return [], where, []
 
 
 def run_one(crossing, bench, out, toml, options):
     timeout = 60 * MINUTES.get(bench, DEFAULT_MINUTES)
     state = source_state(bench)
     if crossing.own_header():
-        text, reasons, command, skipped = run_own(crossing, bench, out, options, timeout)
+        void, command, skipped = run_own(crossing, bench, out, options, timeout)
     else:
-        text, reasons, command, skipped = run_signoff(crossing, bench, out, toml, timeout)
-    figures, log_reasons = parse_log(text or '', MAY_FAIL.get(bench, ()))
-    status, why, worst = judge(bench, figures, reasons + log_reasons)
-    result = {'crossing': crossing.name, 'bench': bench, 'status': status, 'why': why, 'worst': worst,
-              'figures': {k: v[-1] for k, v in figures.items()}, 'command': command, 'source': state,
-              'not_set': skipped}
-    (out / crossing.name / bench / 'result.json').write_text(json.dumps(result, indent=1))
-    print('%-13s %-12s %-5s %s' % (crossing.name, bench, status, '; '.join(why)[:160]), flush=True)
+        void, command, skipped = run_signoff(crossing, bench, out, toml, timeout)
+    record = {'crossing': crossing.name, 'bench': bench, 'command': command, 'source': state,
+              'not_set': skipped, 'void': void}
+    (out / crossing.name / bench / 'run.json').write_text(json.dumps(record, indent=1))
+    result = judged(record, out)
+    print('%-13s %-12s %-5s %s' % (crossing.name, bench, result['status'], '; '.join(result['why'])[:160]),
+          flush=True)
     return result
+
+
+def judged(record, out):
+    """The record of a run, judged again from its logs with the budgets as they stand."""
+    folder = out / record['crossing'] / record['bench']
+    logs = sorted(folder.rglob('run.log')) + sorted(folder.rglob('post.log'))
+    void = list(record['void']) + ([] if logs else ['no run.log'])
+    text = '\n'.join(p.read_text(errors='replace') for p in logs)
+    figures, log_void = parse_log(text, MAY_FAIL.get(record['bench'], ()))
+    status, why, worst = judge(record['bench'], figures, void + log_void)
+    return dict(record, status=status, why=why, worst=worst, figures={k: v[-1] for k, v in figures.items()})
 
 
 def collect(out, chosen, benches):
     results = []
     for crossing in chosen:
         for bench in benches:
-            path = out / crossing.name / bench / 'result.json'
+            path = out / crossing.name / bench / 'run.json'
             if path.exists():
-                results.append(json.loads(path.read_text()))
+                results.append(judged(json.loads(path.read_text()), out))
             else:
                 results.append({'crossing': crossing.name, 'bench': bench, 'status': 'not run', 'why': [],
                                 'source': ''})
