@@ -4,6 +4,7 @@ import os
 
 import cocotb
 from cocotb.clock import Clock
+from cocotb.handle import Force, Release
 from cocotb.triggers import FallingEdge, Lock, RisingEdge, Timer
 
 CTRL = 0x00
@@ -325,6 +326,47 @@ async def clock_stopped_in_calibration(dut):
     assert after == before, f"codes {after} after clk_word returns, before the run {before}"
     readback = [from_code(await bench.read(address)) for address in TRIM]
     assert readback == trims, f"TRIM reads {readback}"
+
+
+@cocotb.test(timeout_time=3, timeout_unit="ms")
+async def calibration_times_out_with_clock_running(dut):
+    bench = Bench(dut)
+    await bench.start()
+    trims = [-3, 1, -2, 3, -4]
+    await bench.write_trims(trims)
+    await bench.wait_status("alive", 1, polls=200, gap=32)
+    before = bench.codes()
+
+    # hold the search in its settling wait so that only the pclk time-out can end the run
+    settle = dut.engine.calibration.settle_count
+    settle.value = Force(0)
+    bench.quiet = True
+    await bench.write(CTRL, CAL_START)
+    await bench.word_cycles(20)
+
+    # a free-running clk_word without data keeps the long wait short
+    bench.running = False
+    await Timer(WORD_PERIOD_PS, unit="ps")
+    free_clock = Clock(dut.clk_word, WORD_PERIOD_PS, unit="ps").start(start_high=False)
+    waited = 20 * WORD_PERIOD_PS // 10000
+    for _ in range(CAL_TIMEOUT_CYCLES // 64 + 64):
+        fields = await bench.status()
+        waited += 3
+        if fields["cal_timeout"]:
+            break
+        await bench.pclk_cycles(61)
+        waited += 61
+    free_clock.cancel()
+    settle.value = Release()
+    bench.quiet = False
+    bench.running = True
+    assert fields["cal_timeout"] == 1, f"no cal_timeout within {waited} pclk cycles"
+    dut._log.info("cal_timeout after %d pclk cycles with clk_word running", waited)
+    assert CAL_TIMEOUT_CYCLES - 64 <= waited <= CAL_TIMEOUT_CYCLES + 64, f"cal_timeout after {waited} pclk cycles"
+
+    await bench.word_cycles(40)
+    after = bench.codes()
+    assert after == before, f"codes {after} after the time-out, before the run {before}"
 
 
 @cocotb.test(timeout_time=2, timeout_unit="ms")

@@ -25,6 +25,7 @@ RTL = [
 CASES = [
     "registers_before_clock",
     "clock_stopped_in_calibration",
+    "calibration_times_out_with_clock_running",
     "clock_fast_clears_alive",
     "offset_beyond_range",
     "one_error_counted",
