@@ -495,6 +495,14 @@ async def counter_read_not_torn(dut):
     assert not bad, f"torn reads {[(hex(a), hex(b)) for a, b in bad[:4]]}"
     assert 0xFF in reads or 0x100 in reads, "no read near the 0xFF to 0x100 step"
 
+    # the last complete copy stays readable with clk_word stopped
+    bench.running = False
+    await bench.pclk_cycles(100)
+    stopped = [(await bench.read(PRBS_ERRORS), await bench.read(PRBS_BITS)) for _ in range(2)]
+    await bench.pclk_cycles(1000)
+    stopped.append((await bench.read(PRBS_ERRORS), await bench.read(PRBS_BITS)))
+    assert len(set(stopped)) == 1 and stopped[0][0] == total and stopped[0][1] > 0, f"reads {stopped} while stopped"
+
 
 @cocotb.test(timeout_time=4, timeout_unit="ms")
 async def scan_edges_match_eye(dut):
