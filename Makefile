@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG ?= signoff/lane.toml
 
-.PHONY: deps test lane channel termination bench tables plots signoff clean
+.PHONY: deps test lane channel termination bench logic tables plots signoff clean
 
 deps: build/.deps
 
@@ -12,7 +12,11 @@ build/.deps: requirements.txt
 	touch $@
 
 test: deps
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q
+
+# reset test and cocotb cases of the logic
+logic: deps
+	$(PYTHON) tb/run_logic.py
 
 lane: deps
 	signoff sim $(CONFIG) lane --corner $(CORNER)
