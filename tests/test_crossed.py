@@ -202,3 +202,10 @@ def test_rst_lists_each_run_that_did_not_pass():
     assert '     - hbt_vce_max_v = 1.7 (<= 1.6)' in text
     assert 'no figure setup_pct_\\*' in text
     assert text.count('not run') == 3
+
+
+def test_crossing_table_names_the_route():
+    found = crossed.crossings(crossed.load_config())
+    text = crossed.crossing_table(found)
+    assert text.count('own header') == sum(c.own_header() for c in found) == 4
+    assert text.count('signoff sim') == 3

@@ -408,6 +408,18 @@ def collect(out, chosen, benches):
     return results
 
 
+def crossing_table(chosen):
+    lines = ['.. list-table::', '   :header-rows: 1', '', '   * - Crossing', '     - From', '     - MOS',
+             '     - Resistors', '     - Capacitors', '     - HBT', '     - Temperature', '     - vdd',
+             '     - vcc', '     - Run by']
+    for c in chosen:
+        lines += ['   * - %s' % c.name, '     - %s' % c.base, '     - %s' % c.process, '     - %s' % c.res,
+                  '     - %s' % c.cap, '     - %s' % c.hbt, '     - %g C' % c.temp, '     - %g V' % c.vdd,
+                  '     - %g V' % c.params.get('vcc', 0),
+                  '     - %s' % ('own header' if c.own_header() else 'signoff sim')]
+    return '\n'.join(lines) + '\n'
+
+
 def rst_tables(results, names):
     """The status matrix, benches against crossings, and a table of every run that did not pass."""
     lines = ['.. list-table::', '   :header-rows: 1', '', '   * - Bench']
@@ -469,7 +481,7 @@ def main(argv=None):
         for r in results:
             writer.writerow([r['crossing'], r['bench'], r['status'], '; '.join(r['why']), r['source']])
     if args.rst:
-        Path(args.rst).write_text(rst_tables(results, [c.name for c in every]))
+        Path(args.rst).write_text(crossing_table(every) + '\n' + rst_tables(results, [c.name for c in every]))
     counts = {s: sum(r['status'] == s for r in results) for s in ('pass', 'miss', 'fail', 'not run')}
     print('%d pass, %d miss, %d fail, %d not run' % tuple(counts.values()))
     return 0 if counts['pass'] == len(results) else 1
