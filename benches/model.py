@@ -13,9 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.crossings import crossings  # noqa: E402
-from measure.slicer_timing import crossing_delay, metastable_band, triangle_threshold  # noqa: E402
+from measure.clocking import crossing_delay, eye_span  # noqa: E402
+from measure.slicer_timing import metastable_band, triangle_threshold  # noqa: E402
 from measure.table import read_wrdata  # noqa: E402
-from model.lane import LaneModel, PHASE_STEPS, SLICERS, sweep_aggressor, worst_alignment  # noqa: E402
+from model.lane import LaneModel, SLICERS, sweep_aggressor, worst_alignment  # noqa: E402
 from model.channel import PRBS_PERIOD  # noqa: E402
 from model.slicer import CODE_LIMIT  # noqa: E402
 
@@ -30,6 +31,7 @@ CLOCK_VECTORS = ["pins_clock", "slicer_clock", "slicer_input", "preamp_em", "out
 SWEEP_WINDOWS = {0: (1e-9, 9e-9), 63: (10e-9, 18e-9), -63: (19e-9, 27e-9)}
 # slicer_clock.sp: data from 1 ns, the ramp from 4 to 20 ns at the source, band slicers at code +2
 RAMP_WINDOW = (6.5e-9, 20.9e-9)
+CLOCK_WINDOW = (2e-9, 20.8e-9)
 BAND_SLICERS = {"out_ep": "rising", "out_mon": "rising", "out_op": "falling", "out_om": "falling"}
 NGSPICE_FAILURE = re.compile(
     r"^\s*(\S*-)?(error|fatal)\b|simulation\(s\) aborted|timestep too small|no simulations run|"
@@ -51,9 +53,13 @@ def deck_text(name, header, netlist):
 def run_deck(name, header, netlist, run_dir, env, outputs):
     deck = run_dir / f"{name}.sp"
     deck.write_text(deck_text(name, header, netlist))
-    log = run_dir / f"{name}.log"
     for output in outputs:
         (run_dir / output).unlink(missing_ok=True)
+    return run_deck_text(deck, run_dir, env, outputs)
+
+
+def run_deck_text(deck, run_dir, env, outputs=()):
+    log = deck.with_suffix(".log")
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, env=env, stdout=stream,
                                 stderr=subprocess.STDOUT)
@@ -64,16 +70,6 @@ def run_deck(name, header, netlist, run_dir, env, outputs):
         shown = "; ".join(problems[:4]) or f"exit status {result.returncode}, missing {', '.join(missing)}"
         raise Failure(f"error: ngspice failed on {deck} (log {log}): {shown}")
     return text
-
-
-def echoed(text, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise Failure(f"error: {len(found)} lines of {name} in the log")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise Failure(f"error: {name} = {found[0]!r} is not a number") from None
 
 
 def spice_environment(run_dir):
@@ -96,8 +92,8 @@ def run_decks(header, netlist, run_dir, jobs=2):
         "slicer_sweep": ["slicer_sweep"],
         "slicer_clock": ["slicer_clock"],
     }
-    # the longest deck first, so two processes finish together
-    order = ["slicer_clock", "frontend_ac", "slicer_sweep"]
+    # the two transients first, so two processes finish together
+    order = ["slicer_clock", "slicer_sweep", "frontend_ac"]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {name: pool.submit(run_deck, name, header, netlist, run_dir, env, work[name]) for name in order}
         logs, failures = {}, []
@@ -139,7 +135,7 @@ def slicer_sweep(run_dir):
 def slicer_clock(run_dir):
     data = read_wrdata(run_dir / "slicer_clock", CLOCK_VECTORS)
     time = data["scale"]
-    clock = {edge: crossing_delay(time, data["pins_clock"], data["slicer_clock"], edge, 1e-9, 20e-9, 2 * UI)
+    clock = {edge: crossing_delay(time, data["pins_clock"], data["slicer_clock"], *CLOCK_WINDOW, edge=edge)
              for edge in ("rising", "falling")}
 
     # preamp delay on the 1010 bits, from their arrival at the slicer input
@@ -147,27 +143,27 @@ def slicer_clock(run_dir):
     if arrived.size == 0:
         raise Failure("error: the data never reaches the slicer input")
     start = time[arrived[0]] + 2 * UI
-    delays = [crossing_delay(time, data["slicer_input"], data["preamp_em"], edge, start, start + 16 * UI, UI / 2)
-              for edge in ("rising", "falling")]
-    preamp = float(numpy.mean(delays))
+    preamp = crossing_delay(time, data["slicer_input"], data["preamp_em"], start, start + 16 * UI)
 
-    # decisions on the ramp: input held a preamp delay before the clock edge, output at the next clock edge
-    inputs, outputs = [], []
+    # decisions on the ramp: input held a preamp delay before the clock edge, output at the next clock edge;
+    # each slicer on its own, since their loads give them thresholds a fraction of a step apart
+    bands, decisions = [], 0
     for name, edge in BAND_SLICERS.items():
         other = "falling" if edge == "rising" else "rising"
         instants = crossings(time, data["slicer_clock"], 0.0, edge)
         ends = crossings(time, data["slicer_clock"], 0.0, other)
         instants = instants[(instants > RAMP_WINDOW[0]) & (instants < RAMP_WINDOW[1])]
+        inputs, outputs = [], []
         for instant in instants:
             later = ends[ends > instant]
-            if not later.size:
-                continue
-            inputs.append(numpy.interp(instant - preamp, time, data["slicer_input"]))
-            outputs.append(numpy.interp(later[0] - 2e-12, time, data[name]))
-    outputs = numpy.array(outputs)
-    swing = float(numpy.median(numpy.abs(outputs)))
-    band = 1e3 * metastable_band(inputs, outputs, swing)
-    return {"rising_delay_s": clock["rising"], "falling_delay_s": clock["falling"]}, preamp, band, len(inputs)
+            if later.size:
+                inputs.append(numpy.interp(instant - preamp, time, data["slicer_input"]))
+                outputs.append(numpy.interp(later[0] - 2e-12, time, data[name]))
+        swing = float(numpy.median(numpy.abs(outputs)))
+        bands.append(1e3 * metastable_band(inputs, outputs, swing))
+        decisions += len(inputs)
+    band = max(bands)
+    return {"rising_delay_s": clock["rising"], "falling_delay_s": clock["falling"]}, preamp, band, decisions
 
 
 def parameters_at(boost, frequency, boosts, clock, slicer, corner):
@@ -228,8 +224,7 @@ def model_figures(parameters):
     offset, phase, _ = worst_alignment(results)
     worst = model.eye(offset, phase)
     quiet = model.eye(active=False)
-    early = model.eye(offset, phase, offsets=numpy.arange(-50, 1) / 100)["width_ui"]
-    late = model.eye(offset, phase, offsets=numpy.arange(0, 51) / 100)["width_ui"]
+    span = eye_span(*model.eye_inputs(offset, phase, True), UI)
     cursors = model.cursors_mv()
     codes = model_codes(model)
     errors = 0
@@ -241,14 +236,14 @@ def model_figures(parameters):
         "eye_quiet_mv": quiet["height_mv"],
         "xtalk_loss_pct": 100 * (quiet["height_mv"] - worst["height_mv"]) / quiet["height_mv"],
         "eye_width_ui": worst["width_ui"],
-        "eye_early_ui": early,
-        "eye_late_ui": late,
+        "eye_low_ui": span["low_ui"],
+        "eye_high_ui": span["high_ui"],
         "margin_step_mv": abs(model.step_mv),
         "worst_offset_bits": offset,
         "worst_phase_ui": phase,
         "main_cursor_mv": cursors[0],
         "h1_mv": cursors[1],
-        "sample_ps": (early - late) / 2 * UI * 1e12,
+        "sample_ps": -span["centre_ui"] * UI * 1e12,
         "errors": errors,
         "bits": 8 * 32 * len(results),
     }
@@ -266,11 +261,16 @@ def run(header, netlist, run_dir, corner="hand", jobs=2):
         if not Path(path).exists():
             raise Failure(f"error: {path} does not exist")
     run_decks(Path(header).resolve(), Path(netlist).resolve(), run_dir, jobs)
+    return evaluate(run_dir, corner)
+
+
+def evaluate(run_dir, corner):
+    """Parameters and figures from the block decks' results in run_dir."""
     try:
         frequency, boosts = frontend(run_dir)
         sweep = slicer_sweep(run_dir)
         clock, preamp, band, decisions = slicer_clock(run_dir)
-    except ValueError as problem:
+    except (ValueError, OSError) as problem:
         raise Failure(f"error: block deck results not measured: {problem}") from None
     slicer = {"step_mv": sweep["step_mv"], "offset_mv": sweep["offset_mv"], "band_mv": band,
               "preamp_delay_s": preamp}
@@ -290,8 +290,7 @@ def run(header, netlist, run_dir, corner="hand", jobs=2):
         "codes from the model's own h1, the logic's training is not run yet: "
         + ", ".join(f"{name} {code:+d}" for name, code in codes.items()),
         f"band from {decisions} ramp decisions; a band without an unclean decision is the ramp's step, a bound",
-        f"eye at the worst alignment spans {-figures['eye_early_ui']:.2f} to +{figures['eye_late_ui']:.2f} UI "
-        "about the sampling instant",
+        "sample_ps is the sampling instant less the centre of the conditioned eye at the worst alignment",
     ]
     parameters["codes"] = codes
     return parameters, figures, notes

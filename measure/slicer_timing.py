@@ -3,24 +3,6 @@ import numpy
 from measure.crossings import crossings, waveform
 
 
-def crossing_delay(time, reference, delayed, edge, start, stop, limit):
-    """Mean delay from each crossing of reference in [start, stop] to the next crossing of delayed, same edge.
-
-    A reference crossing with no delayed crossing within limit is skipped; fewer than three matches fail.
-    """
-    first = crossings(time, reference, 0.0, edge)
-    second = crossings(time, delayed, 0.0, edge)
-    first = first[(first >= start) & (first <= stop)]
-    delays = []
-    for instant in first:
-        later = second[second >= instant]
-        if later.size and later[0] - instant <= limit:
-            delays.append(later[0] - instant)
-    if len(delays) < 3:
-        raise ValueError(f"{len(delays)} matched {edge} crossings between {start:.3e} and {stop:.3e} s")
-    return float(numpy.mean(delays))
-
-
 def triangle_threshold(time, inp, out, start, stop):
     """Input at which out crosses zero on a slow triangle in [start, stop], the mean of the rising and falling
     crossings, so the delay from inp to out cancels."""
@@ -38,9 +20,10 @@ def triangle_threshold(time, inp, out, start, stop):
 def metastable_band(inputs, outputs, swing):
     """Input span over which decisions on a slow ramp are not clean, in the unit of inputs.
 
-    A clean decision has |output| of at least half the full swing and the sign of the ramp's side.
-    The span runs from the lowest input that is not a clean zero to the highest that is not a clean one.
-    When every decision is clean, it is the gap between the last zero and the first one, a bound.
+    A clean decision has |output| of at least half the full swing, and a clean one is positive.
+    The span runs from the clean zero next below the lowest decision that is not a clean zero to the
+    clean one next above the highest decision that is not a clean one. When every decision is clean,
+    it is the gap between the last zero and the first one, a bound set by the ramp's step.
     """
     inputs = numpy.asarray(inputs, dtype=float)
     outputs = numpy.asarray(outputs, dtype=float)
@@ -54,4 +37,8 @@ def metastable_band(inputs, outputs, swing):
         raise ValueError("the ramp does not reach clean decisions of both signs")
     lowest = inputs[~clean_zero].min()
     highest = inputs[~clean_one].max()
-    return float(abs(highest - lowest))
+    below = inputs[clean_zero & (inputs <= lowest)]
+    above = inputs[clean_one & (inputs >= highest)]
+    low = below.max() if below.size else lowest
+    high = above.min() if above.size else highest
+    return float(high - low)

@@ -147,7 +147,7 @@ class LaneModel:
             self.bit += 1
         return lines, mon
 
-    def slicer_input(self, offset_bits=0, phase_ui=0.0, active=True, periods=5):
+    def slicer_input(self, offset_bits=0, phase_ui=0.0, active=True, periods=6):
         """Slicer input waveform in mV on the 1 ps grid over periods of 127 bits, the first period before t = 0."""
         wave = self.victim_wave
         if active:
@@ -156,12 +156,16 @@ class LaneModel:
         time = (numpy.arange(periods * wave.size) - wave.size) * GRID_STEP
         return time, numpy.tile(wave, periods)
 
-    def eye(self, offset_bits=0, phase_ui=0.0, active=True, offsets=None):
-        """DFE-conditioned eye of two PRBS7 periods at the sampling instants, by the lane's own measurement."""
+    def eye_inputs(self, offset_bits=0, phase_ui=0.0, active=True):
+        """Waveform in V, sampling instants and sent bits of two PRBS7 periods, for the eye measurements."""
         time, wave = self.slicer_input(offset_bits, phase_ui, active)
         bits = numpy.arange(-1, 2 * PRBS_PERIOD)
         instants = numpy.concatenate([[self.instants[-1] - 2 * self.period], self.instants])
-        return conditioned_eye(time, wave / 1e3, instants, self.pattern[bits % PRBS_PERIOD], self.ui, offsets)
+        return time, wave / 1e3, instants, self.pattern[bits % PRBS_PERIOD]
+
+    def eye(self, offset_bits=0, phase_ui=0.0, active=True, offsets=None):
+        """DFE-conditioned eye at the sampling instants, by the lane's own measurement."""
+        return conditioned_eye(*self.eye_inputs(offset_bits, phase_ui, active), self.ui, offsets)
 
     def cursors_mv(self, count=3):
         """Victim pulse at the sampling instants of its own bit (main) and of the bits after it (h1, h2, ...)."""

@@ -1,22 +1,9 @@
 import numpy
 import pytest
 
-from measure.slicer_timing import crossing_delay, metastable_band, triangle_threshold
+from measure.slicer_timing import metastable_band, triangle_threshold
 
 TIME = numpy.arange(0, 4e-9, 1e-12)
-
-
-def test_delay_of_a_delayed_clock():
-    clock = numpy.sin(2 * numpy.pi * 5e9 * TIME)
-    late = numpy.sin(2 * numpy.pi * 5e9 * (TIME - 37e-12))
-    assert crossing_delay(TIME, clock, late, "rising", 0.5e-9, 3.5e-9, 100e-12) == pytest.approx(37e-12, abs=0.2e-12)
-    assert crossing_delay(TIME, clock, late, "falling", 0.5e-9, 3.5e-9, 100e-12) == pytest.approx(37e-12, abs=0.2e-12)
-    # the other way round the next crossing is a period less the delay away
-    assert crossing_delay(TIME, late, clock, "rising", 0.5e-9, 3.5e-9, 200e-12) == pytest.approx(163e-12, abs=0.2e-12)
-    with pytest.raises(ValueError):
-        crossing_delay(TIME, late, clock, "rising", 0.5e-9, 3.5e-9, 100e-12)
-    with pytest.raises(ValueError):
-        crossing_delay(TIME, clock, late, "up", 0.5e-9, 3.5e-9, 100e-12)
 
 
 def test_triangle_threshold_cancels_the_delay():
@@ -43,8 +30,15 @@ def test_unclean_decisions_widen_the_band():
     outputs = numpy.where(inputs > 0.95, 0.3, -0.3)
     outputs[8] = 0.3
     outputs[12] = 0.05
-    assert metastable_band(inputs, outputs, 0.3) == pytest.approx(0.4)
-    assert metastable_band(inputs[::-1], outputs[::-1], 0.3) == pytest.approx(0.4)
+    assert metastable_band(inputs, outputs, 0.3) == pytest.approx(0.6)
+    assert metastable_band(inputs[::-1], outputs[::-1], 0.3) == pytest.approx(0.6)
+
+
+def test_one_unresolved_decision_spans_its_neighbours():
+    inputs = numpy.arange(20) * 0.1
+    outputs = numpy.where(inputs > 0.95, 0.3, -0.3)
+    outputs[10] = 0.02
+    assert metastable_band(inputs, outputs, 0.3) == pytest.approx(0.2)
 
 
 @pytest.mark.parametrize("inputs, outputs, swing", [

@@ -4,10 +4,7 @@ model clock path and slicers, clock delay to the slicer clock inputs, preamp del
 .param amp=0.05
 
 vvcc vcc 0 {vcc}
-* vdd powers up from zero, since the operating point of the clocked stages with vdd up did not converge;
-* vbn starts near its level, as the bias mirror and its decoupling take tens of ns to come up from zero
-vvdd vdd 0 pwl(0 0 0.1n 0 0.6n {vdd})
-.ic v(vbn)=0.52
+vvdd vdd 0 {vdd}
 iiref 0 iref 100u
 xbias iref vbn vcm vcas vcc vdd 0 bias
 
@@ -77,9 +74,12 @@ xdac_op trim_opp trim_opn lo hi lo lo lo lo lo vcc vdd 0 vbn slicer_dac
 xdac_om trim_omp trim_omn lo hi lo lo lo lo lo vcc vdd 0 vbn slicer_dac
 xdac_mon trim_monp trim_monn lo hi lo lo lo lo lo vcc vdd 0 vbn slicer_dac
 
-* unrolled tap and the deser's first latches as the slicers' and the clock's loads
-xmux_e epp epn emp emn lop lon ckdp ckdn dep den lep len vcc 0 vbn dfe_mux
-xmux_o opp opn omp omn lep len ckdn ckdp dop don lop lon vcc 0 vbn dfe_mux
+* the dfe_mux pair and the deser's first latches as the slicers' and the clock's loads; the selects are
+* static, as the closed tap loop at a balanced clock left the operating point without a solution
+vsel_a sel_a 0 {vcc-0.85}
+vsel_b sel_b 0 {vcc-1.15}
+xmux_e epp epn emp emn sel_a sel_b ckdp ckdn dep den lep len vcc 0 vbn dfe_mux
+xmux_o opp opn omp omn sel_b sel_a ckdn ckdp dop don lop lon vcc 0 vbn dfe_mux
 xeven dep den ckdn ckdp e5p e5n vcc 0 vbn cml_latch
 xodd dop don ckdp ckdn o5p o5n vcc 0 vbn cml_latch
 xmon_mux dmp dmn ckdp ckdn m5ap m5an vcc 0 vbn cml_latch units=3
