@@ -127,8 +127,8 @@ def check_bits(w, vdd, t_reset):
 def boundaries():
     """(boundary, element, data nets, clock nets as connected (transparent while first > second), bit period)."""
     b = []
-    cml = lambda name, el, d, ck, period: b.append((name, el, (d + 'p', d + 'n'), ck, period))
-    cmos = lambda name, el, d, ck, period: b.append((name, el, (d,), (ck,), period))
+    cml = lambda name, el, d, ck, period: b.append((name, el, (d + 'p', d + 'n'), ck, period, False))
+    cmos = lambda name, el, d, ck, period, rising=True: b.append((name, el, (d,), (ck,), period, rising))
     cml('b0', 'xeven', 'de', ('ck5n', 'ck5p'), 2 * UI)
     cml('b0', 'xmon_mux', 'dm', ('ck5p', 'ck5n'), 2 * UI)
     cml('b0', 'xmon_even', 'xdeser.m5a', ('ck5n', 'ck5p'), 2 * UI)
@@ -163,9 +163,10 @@ def boundaries():
         cmos('b4r', 't3_%d_e2' % s, 'xdeser.t3_%d_e1' % s, 'xdeser.k312', 32 * UI)
     cmos('b4', 't3m_e1', 'xdeser.pm', 'xdeser.k312n', 16 * UI)
     cmos('b4r', 't3m_e2', 'xdeser.t3m_e1', 'xdeser.k312', 32 * UI)
+    # the logic captures line and mon on the falling edge of clk_word
     for k in range(32):
-        cmos('b5', 'rank%d' % k, 'xdeser.q%d' % k, 'clk_word', 32 * UI)
-    cmos('b5', 'rankm', 'xdeser.qm', 'clk_word', 32 * UI)
+        cmos('b5', 'line%d' % k, 'line%d' % k, 'clk_word', 32 * UI, False)
+    cmos('b5', 'mon', 'mon', 'clk_word', 32 * UI, False)
     return b
 
 
@@ -173,7 +174,7 @@ def windows(w, vdd, t_from):
     """Smallest set-up and hold window of each boundary: closing clock edge to the nearest data edge."""
     t = w['time']
     result = {}
-    for name, element, data, clock, period in boundaries():
+    for name, element, data, clock, period, rising in boundaries():
         if len(data) == 2:
             x = w[data[0]] - w[data[1]]
             d_edges = all_crossings(t, x, 0.0)
@@ -181,7 +182,7 @@ def windows(w, vdd, t_from):
             c_edges = crossings(t, w[clock[0]] - w[clock[1]], 0.0, False)
         else:
             d_edges = all_crossings(t, w[data[0]], vdd / 2)
-            c_edges = crossings(t, w[clock[0]], vdd / 2, True)
+            c_edges = crossings(t, w[clock[0]], vdd / 2, rising)
         c_edges = c_edges[c_edges > t_from]
         setup = hold = None
         for c in c_edges:
@@ -205,6 +206,27 @@ def windows(w, vdd, t_from):
     return result
 
 
+def launch_delays(w, vdd, t_from):
+    """Shortest and longest delay from a rising clk_word edge to the next change of line[31:0], and of mon."""
+    t = w['time']
+    edges = crossings(t, w['clk_word'], vdd / 2, True)
+    edges = edges[edges > t_from]
+    if len(edges) < 2:
+        raise ValueError('fewer than two clk_word edges to time the launch from')
+    result = {}
+    for group, nets in (('line', ['line%d' % k for k in range(WORD)]), ('mon', ['mon'])):
+        delays = []
+        for net in nets:
+            changes = all_crossings(t, w[net], vdd / 2)
+            changes = changes[changes > edges[0]]
+            launch = edges[np.searchsorted(edges, changes) - 1]
+            delays.extend(changes - launch)
+        if not delays:
+            raise ValueError('%s never changes after %.3e s' % (group, edges[0]))
+        result[group] = (min(delays), max(delays))
+    return result
+
+
 def main():
     if '--sources' in sys.argv:
         print_sources()
@@ -222,6 +244,7 @@ def main():
             w = read_wrdata(path)
             errors, mon_errors, count, n0 = check_bits(w, vdd, t_reset)
             win = windows(w, vdd, t_reset + 4 * WORD_PERIOD)
+            launch = launch_delays(w, vdd, t_reset + 4 * WORD_PERIOD)
         except (OSError, ValueError, KeyError) as e:
             print('deser_check: start %d: %s' % (phase, e), file=sys.stderr)
             failed = True
@@ -232,6 +255,9 @@ def main():
         print('mon_errors_start%d = %d' % (phase, mon_errors))
         print('words_start%d = %d' % (phase, count))
         print('bit_offset_start%d = %d' % (phase, n0 % PERIOD))
+        for group, (shortest, longest) in launch.items():
+            print('%s_launch_min_ps_start%d = %.1f' % (group, phase, shortest * 1e12))
+            print('%s_launch_max_ps_start%d = %.1f' % (group, phase, longest * 1e12))
         for b, (s, h, period, es, eh) in win.items():
             old = worst.get(b)
             if old is None:

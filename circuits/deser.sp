@@ -128,99 +128,66 @@ xmk312dp k312z k312y vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmk312dn k312z k312y vss vss sg13_lv_nmos w=1u l=0.13u
 xmk312ep k312n k312z vdd vdd sg13_lv_pmos w=6u l=0.13u
 xmk312en k312n k312z vss vss sg13_lv_nmos w=3u l=0.13u
-xmkwap kwx div312 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmkwan kwx div312 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmkwbp kwy kwx vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-xmkwbn kwy kwx vss vss sg13_lv_nmos w=1.2u l=0.13u
-xmkwcp clk_word kwy vdd vdd sg13_lv_pmos w=8u l=0.13u
-xmkwcn clk_word kwy vss vss sg13_lv_nmos w=4u l=0.13u
 
-* 1:2 at 312.5 MHz
+* clk_word buffer, two stages from div312 like k312, so clk_word rises with the launch edge
+* first stage as the k312 chain's, fanout 4
+xmkwap kwx div312 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmkwan kwx div312 vss vss sg13_lv_nmos w=1u l=0.13u
+* drives the route and the logic's clock input
+xmkwbp clk_word kwx vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmkwbn clk_word kwx vss vss sg13_lv_nmos w=4u l=0.13u
+
+* 1:2 at 312.5 MHz, the last stage; k312 rises as clk_word does and launches line[31:0] and mon
 xt3_0_e1 p0 k312n vdd t3_0_e1 vdd vss t3_0_e1_b tspc_dff
-xt3_0_e2 t3_0_e1 k312 vdd q0 vdd vss q0_b tspc_dff
-xt3_0_l1 p0 k312 vdd q16 vdd vss q16_b tspc_dff
+xt3_0_e2 t3_0_e1 k312 vdd line0 vdd vss line0_b tspc_dff
+xt3_0_l1 p0 k312 vdd line16 vdd vss line16_b tspc_dff
 xt3_1_e1 p1 k312n vdd t3_1_e1 vdd vss t3_1_e1_b tspc_dff
-xt3_1_e2 t3_1_e1 k312 vdd q1 vdd vss q1_b tspc_dff
-xt3_1_l1 p1 k312 vdd q17 vdd vss q17_b tspc_dff
+xt3_1_e2 t3_1_e1 k312 vdd line1 vdd vss line1_b tspc_dff
+xt3_1_l1 p1 k312 vdd line17 vdd vss line17_b tspc_dff
 xt3_2_e1 p2 k312n vdd t3_2_e1 vdd vss t3_2_e1_b tspc_dff
-xt3_2_e2 t3_2_e1 k312 vdd q2 vdd vss q2_b tspc_dff
-xt3_2_l1 p2 k312 vdd q18 vdd vss q18_b tspc_dff
+xt3_2_e2 t3_2_e1 k312 vdd line2 vdd vss line2_b tspc_dff
+xt3_2_l1 p2 k312 vdd line18 vdd vss line18_b tspc_dff
 xt3_3_e1 p3 k312n vdd t3_3_e1 vdd vss t3_3_e1_b tspc_dff
-xt3_3_e2 t3_3_e1 k312 vdd q3 vdd vss q3_b tspc_dff
-xt3_3_l1 p3 k312 vdd q19 vdd vss q19_b tspc_dff
+xt3_3_e2 t3_3_e1 k312 vdd line3 vdd vss line3_b tspc_dff
+xt3_3_l1 p3 k312 vdd line19 vdd vss line19_b tspc_dff
 xt3_4_e1 p4 k312n vdd t3_4_e1 vdd vss t3_4_e1_b tspc_dff
-xt3_4_e2 t3_4_e1 k312 vdd q4 vdd vss q4_b tspc_dff
-xt3_4_l1 p4 k312 vdd q20 vdd vss q20_b tspc_dff
+xt3_4_e2 t3_4_e1 k312 vdd line4 vdd vss line4_b tspc_dff
+xt3_4_l1 p4 k312 vdd line20 vdd vss line20_b tspc_dff
 xt3_5_e1 p5 k312n vdd t3_5_e1 vdd vss t3_5_e1_b tspc_dff
-xt3_5_e2 t3_5_e1 k312 vdd q5 vdd vss q5_b tspc_dff
-xt3_5_l1 p5 k312 vdd q21 vdd vss q21_b tspc_dff
+xt3_5_e2 t3_5_e1 k312 vdd line5 vdd vss line5_b tspc_dff
+xt3_5_l1 p5 k312 vdd line21 vdd vss line21_b tspc_dff
 xt3_6_e1 p6 k312n vdd t3_6_e1 vdd vss t3_6_e1_b tspc_dff
-xt3_6_e2 t3_6_e1 k312 vdd q6 vdd vss q6_b tspc_dff
-xt3_6_l1 p6 k312 vdd q22 vdd vss q22_b tspc_dff
+xt3_6_e2 t3_6_e1 k312 vdd line6 vdd vss line6_b tspc_dff
+xt3_6_l1 p6 k312 vdd line22 vdd vss line22_b tspc_dff
 xt3_7_e1 p7 k312n vdd t3_7_e1 vdd vss t3_7_e1_b tspc_dff
-xt3_7_e2 t3_7_e1 k312 vdd q7 vdd vss q7_b tspc_dff
-xt3_7_l1 p7 k312 vdd q23 vdd vss q23_b tspc_dff
+xt3_7_e2 t3_7_e1 k312 vdd line7 vdd vss line7_b tspc_dff
+xt3_7_l1 p7 k312 vdd line23 vdd vss line23_b tspc_dff
 xt3_8_e1 p8 k312n vdd t3_8_e1 vdd vss t3_8_e1_b tspc_dff
-xt3_8_e2 t3_8_e1 k312 vdd q8 vdd vss q8_b tspc_dff
-xt3_8_l1 p8 k312 vdd q24 vdd vss q24_b tspc_dff
+xt3_8_e2 t3_8_e1 k312 vdd line8 vdd vss line8_b tspc_dff
+xt3_8_l1 p8 k312 vdd line24 vdd vss line24_b tspc_dff
 xt3_9_e1 p9 k312n vdd t3_9_e1 vdd vss t3_9_e1_b tspc_dff
-xt3_9_e2 t3_9_e1 k312 vdd q9 vdd vss q9_b tspc_dff
-xt3_9_l1 p9 k312 vdd q25 vdd vss q25_b tspc_dff
+xt3_9_e2 t3_9_e1 k312 vdd line9 vdd vss line9_b tspc_dff
+xt3_9_l1 p9 k312 vdd line25 vdd vss line25_b tspc_dff
 xt3_10_e1 p10 k312n vdd t3_10_e1 vdd vss t3_10_e1_b tspc_dff
-xt3_10_e2 t3_10_e1 k312 vdd q10 vdd vss q10_b tspc_dff
-xt3_10_l1 p10 k312 vdd q26 vdd vss q26_b tspc_dff
+xt3_10_e2 t3_10_e1 k312 vdd line10 vdd vss line10_b tspc_dff
+xt3_10_l1 p10 k312 vdd line26 vdd vss line26_b tspc_dff
 xt3_11_e1 p11 k312n vdd t3_11_e1 vdd vss t3_11_e1_b tspc_dff
-xt3_11_e2 t3_11_e1 k312 vdd q11 vdd vss q11_b tspc_dff
-xt3_11_l1 p11 k312 vdd q27 vdd vss q27_b tspc_dff
+xt3_11_e2 t3_11_e1 k312 vdd line11 vdd vss line11_b tspc_dff
+xt3_11_l1 p11 k312 vdd line27 vdd vss line27_b tspc_dff
 xt3_12_e1 p12 k312n vdd t3_12_e1 vdd vss t3_12_e1_b tspc_dff
-xt3_12_e2 t3_12_e1 k312 vdd q12 vdd vss q12_b tspc_dff
-xt3_12_l1 p12 k312 vdd q28 vdd vss q28_b tspc_dff
+xt3_12_e2 t3_12_e1 k312 vdd line12 vdd vss line12_b tspc_dff
+xt3_12_l1 p12 k312 vdd line28 vdd vss line28_b tspc_dff
 xt3_13_e1 p13 k312n vdd t3_13_e1 vdd vss t3_13_e1_b tspc_dff
-xt3_13_e2 t3_13_e1 k312 vdd q13 vdd vss q13_b tspc_dff
-xt3_13_l1 p13 k312 vdd q29 vdd vss q29_b tspc_dff
+xt3_13_e2 t3_13_e1 k312 vdd line13 vdd vss line13_b tspc_dff
+xt3_13_l1 p13 k312 vdd line29 vdd vss line29_b tspc_dff
 xt3_14_e1 p14 k312n vdd t3_14_e1 vdd vss t3_14_e1_b tspc_dff
-xt3_14_e2 t3_14_e1 k312 vdd q14 vdd vss q14_b tspc_dff
-xt3_14_l1 p14 k312 vdd q30 vdd vss q30_b tspc_dff
+xt3_14_e2 t3_14_e1 k312 vdd line14 vdd vss line14_b tspc_dff
+xt3_14_l1 p14 k312 vdd line30 vdd vss line30_b tspc_dff
 xt3_15_e1 p15 k312n vdd t3_15_e1 vdd vss t3_15_e1_b tspc_dff
-xt3_15_e2 t3_15_e1 k312 vdd q15 vdd vss q15_b tspc_dff
-xt3_15_l1 p15 k312 vdd q31 vdd vss q31_b tspc_dff
+xt3_15_e2 t3_15_e1 k312 vdd line15 vdd vss line15_b tspc_dff
+xt3_15_l1 p15 k312 vdd line31 vdd vss line31_b tspc_dff
 xt3m_e1 pm k312n vdd t3m_e1 vdd vss t3m_e1_b tspc_dff
-xt3m_e2 t3m_e1 k312 vdd qm vdd vss qm_b tspc_dff
-
-* output rank on clk_word, held low in reset
-xrank0 q0 clk_word rst_n line0 vdd vss line0_b tspc_dff
-xrank1 q1 clk_word rst_n line1 vdd vss line1_b tspc_dff
-xrank2 q2 clk_word rst_n line2 vdd vss line2_b tspc_dff
-xrank3 q3 clk_word rst_n line3 vdd vss line3_b tspc_dff
-xrank4 q4 clk_word rst_n line4 vdd vss line4_b tspc_dff
-xrank5 q5 clk_word rst_n line5 vdd vss line5_b tspc_dff
-xrank6 q6 clk_word rst_n line6 vdd vss line6_b tspc_dff
-xrank7 q7 clk_word rst_n line7 vdd vss line7_b tspc_dff
-xrank8 q8 clk_word rst_n line8 vdd vss line8_b tspc_dff
-xrank9 q9 clk_word rst_n line9 vdd vss line9_b tspc_dff
-xrank10 q10 clk_word rst_n line10 vdd vss line10_b tspc_dff
-xrank11 q11 clk_word rst_n line11 vdd vss line11_b tspc_dff
-xrank12 q12 clk_word rst_n line12 vdd vss line12_b tspc_dff
-xrank13 q13 clk_word rst_n line13 vdd vss line13_b tspc_dff
-xrank14 q14 clk_word rst_n line14 vdd vss line14_b tspc_dff
-xrank15 q15 clk_word rst_n line15 vdd vss line15_b tspc_dff
-xrank16 q16 clk_word rst_n line16 vdd vss line16_b tspc_dff
-xrank17 q17 clk_word rst_n line17 vdd vss line17_b tspc_dff
-xrank18 q18 clk_word rst_n line18 vdd vss line18_b tspc_dff
-xrank19 q19 clk_word rst_n line19 vdd vss line19_b tspc_dff
-xrank20 q20 clk_word rst_n line20 vdd vss line20_b tspc_dff
-xrank21 q21 clk_word rst_n line21 vdd vss line21_b tspc_dff
-xrank22 q22 clk_word rst_n line22 vdd vss line22_b tspc_dff
-xrank23 q23 clk_word rst_n line23 vdd vss line23_b tspc_dff
-xrank24 q24 clk_word rst_n line24 vdd vss line24_b tspc_dff
-xrank25 q25 clk_word rst_n line25 vdd vss line25_b tspc_dff
-xrank26 q26 clk_word rst_n line26 vdd vss line26_b tspc_dff
-xrank27 q27 clk_word rst_n line27 vdd vss line27_b tspc_dff
-xrank28 q28 clk_word rst_n line28 vdd vss line28_b tspc_dff
-xrank29 q29 clk_word rst_n line29 vdd vss line29_b tspc_dff
-xrank30 q30 clk_word rst_n line30 vdd vss line30_b tspc_dff
-xrank31 q31 clk_word rst_n line31 vdd vss line31_b tspc_dff
-xrankm qm clk_word rst_n mon vdd vss mon_b tspc_dff
+xt3m_e2 t3m_e1 k312 vdd mon vdd vss mon_b tspc_dff
 
 * wire loads
 xw_e5p e5p vss cparasitic c=5f
@@ -280,4 +247,38 @@ xw_k625n k625n vss cparasitic c=40f
 xw_k312 k312 vss cparasitic c=40f
 xw_k312n k312n vss cparasitic c=40f
 xw_clk_word clk_word vss cparasitic c=40f
+* outputs, route to the logic
+xw_line0 line0 vss cparasitic c=10f
+xw_line1 line1 vss cparasitic c=10f
+xw_line2 line2 vss cparasitic c=10f
+xw_line3 line3 vss cparasitic c=10f
+xw_line4 line4 vss cparasitic c=10f
+xw_line5 line5 vss cparasitic c=10f
+xw_line6 line6 vss cparasitic c=10f
+xw_line7 line7 vss cparasitic c=10f
+xw_line8 line8 vss cparasitic c=10f
+xw_line9 line9 vss cparasitic c=10f
+xw_line10 line10 vss cparasitic c=10f
+xw_line11 line11 vss cparasitic c=10f
+xw_line12 line12 vss cparasitic c=10f
+xw_line13 line13 vss cparasitic c=10f
+xw_line14 line14 vss cparasitic c=10f
+xw_line15 line15 vss cparasitic c=10f
+xw_line16 line16 vss cparasitic c=10f
+xw_line17 line17 vss cparasitic c=10f
+xw_line18 line18 vss cparasitic c=10f
+xw_line19 line19 vss cparasitic c=10f
+xw_line20 line20 vss cparasitic c=10f
+xw_line21 line21 vss cparasitic c=10f
+xw_line22 line22 vss cparasitic c=10f
+xw_line23 line23 vss cparasitic c=10f
+xw_line24 line24 vss cparasitic c=10f
+xw_line25 line25 vss cparasitic c=10f
+xw_line26 line26 vss cparasitic c=10f
+xw_line27 line27 vss cparasitic c=10f
+xw_line28 line28 vss cparasitic c=10f
+xw_line29 line29 vss cparasitic c=10f
+xw_line30 line30 vss cparasitic c=10f
+xw_line31 line31 vss cparasitic c=10f
+xw_mon mon vss cparasitic c=10f
 .ends
