@@ -42,10 +42,16 @@ def test_error_lines_void_the_run(line):
     assert crossed.parse_log(LOG + line + '\n')[1]
 
 
-def test_soa_warnings_are_counted():
-    warn = 'Instance xq1: |Vce|=1.6128 has exceeded Vce_max=1.6\n'
-    figures, _ = crossed.parse_log(LOG + warn * 3)
-    assert figures['soa_warnings'] == ['3']
+def test_soa_warnings_are_counted_apart_for_bench_devices():
+    block = 'Instance: q.xdut.xq1.qnpn13g2 Model: xdut.xq1:npn13g2 Time: 1e-10 |Vce|=1.6128 has exceeded Vce_max=1.6\n'
+    bench = 'Instance: q.xqf.qnpn13g2 Model: xqf:npn13g2 Time: 9e-10 |Vce|=2.375 has exceeded Vce_max=1.6\n'
+    figures, _ = crossed.parse_log(LOG + block * 3 + bench * 2)
+    assert (figures['soa_warnings'], figures['soa_bench_warnings']) == (['3'], ['2'])
+
+
+def test_soa_warning_without_instance_counts_against_the_block():
+    figures, _ = crossed.parse_log(LOG + '|Vce|=1.6128 has exceeded Vce_max=1.6\n')
+    assert (figures['soa_warnings'], figures['soa_bench_warnings']) == (['1'], ['0'])
 
 
 # budgets
@@ -197,11 +203,14 @@ def test_a_void_run_stays_failed(tmp_path):
 def test_rst_lists_each_run_that_did_not_pass():
     results = [{'crossing': 'cold', 'bench': 'bias', 'status': 'pass', 'why': []},
                {'crossing': 'cold', 'bench': 'ctle', 'status': 'miss', 'why': ['hbt_vce_max_v = 1.7 (<= 1.6)']},
-               {'crossing': 'cold', 'bench': 'deser', 'status': 'fail', 'why': ['no figure setup_pct_*']}]
+               {'crossing': 'cold', 'bench': 'deser', 'status': 'fail', 'why': ['no figure setup_pct_*']},
+               {'crossing': 'cold', 'bench': 'slicer', 'status': 'pass', 'why': [],
+                'notes': ['5 SOA warnings on devices of the bench']}]
     text = crossed.rst_tables(results, ['cold', 'cold_high'])
+    assert '     - 5 SOA warnings on devices of the bench' in text
     assert '     - hbt_vce_max_v = 1.7 (<= 1.6)' in text
     assert 'no figure setup_pct_\\*' in text
-    assert text.count('not run') == 3
+    assert text.count('not run') == 4
 
 
 def test_crossing_table_names_the_route():

@@ -112,7 +112,8 @@ ERRORS = (
     re.compile(r'Traceback'),
 )
 MEASURE_ERROR = re.compile(r'^\s*Error: measure\s+(\w+)\b')
-SOA_WARNING = re.compile(r'has exceeded Vce_max')
+SOA_WARNING = re.compile(r'^.*has exceeded Vce_max.*$', re.MULTILINE)
+INSTANCE = re.compile(r'Instance:\s*(\S+)')
 
 
 @dataclass
@@ -238,7 +239,16 @@ def parse_log(text, may_fail=()):
             figures.setdefault(m.group(1), []).append(m.group(2))
     for name in sorted(failed - set(may_fail)):
         reasons.append('failed measure %s' % name)
-    figures['soa_warnings'] = [str(len(SOA_WARNING.findall(text)))]
+    # a device placed by the bench itself (q.xname.qnpn13g2) is no part of the block under test
+    block = bench = 0
+    for line in SOA_WARNING.findall(text):
+        m = INSTANCE.search(line)
+        if m and m.group(1).count('.') <= 2:
+            bench += 1
+        else:
+            block += 1
+    figures['soa_warnings'] = [str(block)]
+    figures['soa_bench_warnings'] = [str(bench)]
     return figures, reasons
 
 
@@ -392,7 +402,10 @@ def judged(record, out):
     text = '\n'.join(p.read_text(errors='replace') for p in logs)
     figures, log_void = parse_log(text, MAY_FAIL.get(record['bench'], ()))
     status, why, worst = judge(record['bench'], figures, void + log_void)
-    return dict(record, status=status, why=why, worst=worst, figures={k: v[-1] for k, v in figures.items()})
+    bench_warnings = figures['soa_bench_warnings'][0]
+    notes = [] if bench_warnings == '0' else ['%s SOA warnings on devices of the bench' % bench_warnings]
+    return dict(record, status=status, why=why, worst=worst, notes=notes,
+                figures={k: v[-1] for k, v in figures.items()})
 
 
 def collect(out, chosen, benches):
@@ -433,9 +446,9 @@ def rst_tables(results, names):
     lines += ['', '.. list-table::', '   :header-rows: 1', '   :widths: 14 12 8 66', '',
               '   * - Crossing', '     - Bench', '     - Result', '     - Figure or reason']
     for r in results:
-        if r['status'] in ('pass', 'not run'):
+        if r['status'] == 'not run' or not (r['why'] or r.get('notes')):
             continue
-        why = sorted(set(r['why']), key=r['why'].index)
+        why = sorted(set(r['why']), key=r['why'].index) + r.get('notes', [])
         text = '; '.join(why[:4]) + ('; and %d more' % (len(why) - 4) if len(why) > 4 else '')
         lines += ['   * - %s' % r['crossing'], '     - %s' % r['bench'], '     - %s' % r['status'],
                   '     - %s' % text.replace('*', '\\*')]
