@@ -218,3 +218,10 @@ def test_crossing_table_names_the_route():
     text = crossed.crossing_table(found)
     assert text.count('own header') == sum(c.own_header() for c in found) == 4
     assert text.count('signoff sim') == 3
+
+
+def test_bench_files_follow_includes_and_post():
+    files = crossed.bench_files('deser', crossed.load_config())
+    assert files[0] == 'benches/deser.sp'
+    assert 'circuits/deser.sp' in files and 'benches/deser_check.py' in files and 'circuits/ctle.sp' in files
+    assert 'channel/channel.sp' in crossed.bench_files('ctle_pulse', crossed.load_config())

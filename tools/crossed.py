@@ -292,15 +292,23 @@ def uses(deck_text, name):
     return re.search(r'\{[^}]*\b%s\b[^}]*\}' % re.escape(name), deck_text) is not None
 
 
-def source_state(bench):
-    paths = ['benches/%s.sp' % bench, 'circuits/']
+def bench_files(bench, config):
+    deck = 'benches/%s.sp' % bench
+    paths = [deck] + [config['library']['schematic'].format(cell=c) for c in config['library']['cells']]
+    paths += re.findall(r'^\s*\.include\s+\$ROOT/(\S+)', (ROOT / deck).read_text(), re.MULTILINE)
     if bench in POST:
         paths.append(POST[bench].split()[-1])
+    return paths
+
+
+def source_state(bench, config):
+    """The last commit of the files a bench reads, and those of them changed since."""
+    paths = bench_files(bench, config)
     commit = subprocess.run(['git', 'log', '-1', '--format=%h', '--'] + paths, cwd=ROOT,
                             capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(['git', 'status', '--porcelain', '--'] + paths, cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return commit + (' with uncommitted changes' if dirty else '')
+                           capture_output=True, text=True).stdout.split()[1::2]
+    return commit + (' with %s changed' % ', '.join(dirty) if dirty else '')
 
 
 def write_config(out, config):
@@ -380,7 +388,7 @@ def run_own(crossing, bench, out, options, timeout):
 
 def run_one(crossing, bench, out, toml, options):
     timeout = 60 * MINUTES.get(bench, DEFAULT_MINUTES)
-    state = source_state(bench)
+    state = source_state(bench, load_config())
     if crossing.own_header():
         void, command, skipped = run_own(crossing, bench, out, options, timeout)
     else:
