@@ -347,7 +347,7 @@ def run_signoff(crossing, bench, out, toml, timeout):
         return ['time-out after %d s' % timeout], ' '.join(command), skipped
     (folder / 'signoff.out').write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        return ['signoff sim exit %d: %s' % (done.returncode, done.stdout.strip()[-200:])], ' '.join(command), skipped
+        return ['signoff sim exit %d' % done.returncode], ' '.join(command), skipped
     return [], ' '.join(command), skipped
 
 
