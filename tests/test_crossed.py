@@ -225,3 +225,14 @@ def test_bench_files_follow_includes_and_post():
     assert files[0] == 'benches/deser.sp'
     assert 'circuits/deser.sp' in files and 'benches/deser_check.py' in files and 'circuits/ctle.sp' in files
     assert 'channel/channel.sp' in crossed.bench_files('ctle_pulse', crossed.load_config())
+
+
+def test_figure_cell_takes_the_worst_of_judged_runs_only():
+    results = [{'crossing': 'cold', 'bench': 'dfe_mux', 'status': 'pass', 'figures': {}, 'worst': {'vce_ck_max': 1.3}},
+               {'crossing': 'cold', 'bench': 'ctle', 'status': 'miss', 'figures': {}, 'worst': {'hbt_vce_max_v': 1.7}},
+               {'crossing': 'cold', 'bench': 'cml_latch', 'status': 'fail', 'figures': {}, 'worst': {'vce_max_v': 9.0}}]
+    benches, patterns = ('dfe_mux', 'ctle', 'cml_latch'), ('vce_*', 'hbt_vce_max_v')
+    assert crossed.figure_cell(results, 'cold', benches, patterns, max) == '1.7'
+    assert crossed.figure_cell(results[::-1], 'cold', benches, patterns, max) == '1.7'
+    assert crossed.figure_cell(results, 'cold', benches, patterns, min) == '1.3'
+    assert crossed.figure_cell(results, 'cold_high', benches, patterns, max) == '..'

@@ -441,6 +441,54 @@ def crossing_table(chosen):
     return '\n'.join(lines) + '\n'
 
 
+# rows of the figure table: label, benches, figure names (a trailing * as in BUDGETS), worst is max or min
+FIGURE_ROWS = (
+    ('highest npn13G2 Vce, V', ('clk_path', 'cml_latch', 'ctle', 'dfe_mux', 'slicer'),
+     ('vce_*', 'hbt_vce_max_v', 'npn_vce_max_v'), max),
+    ('highest sg13_lv voltage, V', ('bias', 'clk_path', 'cml2cmos', 'ctle_pulse', 'dfe_mux', 'slicer'),
+     ('max_lv_v', '*_tail_max', 'tail_max', 'tail_latch_max', '*sink_max', 'gate_max*', 'tail_v',
+      'lv_node_max_v'), max),
+    ('lowest CML tail voltage, V', ('clk_path', 'cml_latch', 'dfe_mux'), ('*tail_min*', 'tail_sel_min'), min),
+    ('termination, ohm (worst)', ('termination',), ('rdiff_ohm',), None),
+    ('pad capacitance, fF (least)', ('termination',), ('cpad_ff',), min),
+    ('DFE loop, ps', ('dfe_mux',), ('loop_ps',), max),
+    ('CML latch set-up, ps', ('cml_latch',), ('setup_ps',), max),
+    ('cml2cmos duty cycle, %', ('cml2cmos',), ('duty_pct',), None),
+    ('cml2cmos top rate over 1.25 GHz', ('cml2cmos',), ('fmax_over_1g25',), min),
+    ('TSPC divider top rate over 1.25 GHz', ('tspc',), ('div_fmax_over_1g25',), min),
+    ('TSPC set-up and hold, ps', ('tspc',), ('flop_setup_ps', 'flop_hold_ps'), 'pair'),
+    ('CTLE pulse boost code, main cursor and h1 (mV)', ('ctle_pulse',), ('boost', 'boost_main_mv', 'boost_h1_mv'),
+     'pair'),
+    ('slicer sensitivity, mV', ('slicer',), ('sensitivity_mv',), max),
+)
+
+
+def figure_cell(results, crossing, benches, patterns, worst):
+    values = []
+    for r in results:
+        if r['crossing'] != crossing or r['bench'] not in benches or r['status'] in ('fail', 'not run'):
+            continue
+        pool = dict(r['figures'], **{k: v for k, v in r['worst'].items()})
+        for pattern in patterns:
+            for name in matching(pool, pattern):
+                if NUMBER.match(str(pool[name])):
+                    values.append(float(pool[name]))
+    if not values:
+        return '..'
+    if worst == 'pair' or worst is None:
+        return ' / '.join('%.4g' % v for v in values)
+    return '%.4g' % worst(values)
+
+
+def figure_table(results, names):
+    lines = ['.. list-table::', '   :header-rows: 1', '', '   * - Figure']
+    lines += ['     - %s' % n for n in names]
+    for label, benches, patterns, worst in FIGURE_ROWS:
+        lines.append('   * - %s' % label)
+        lines += ['     - %s' % figure_cell(results, n, benches, patterns, worst) for n in names]
+    return '\n'.join(lines) + '\n'
+
+
 def rst_tables(results, names):
     """The status matrix, benches against crossings, and a table of every run that did not pass."""
     lines = ['.. list-table::', '   :header-rows: 1', '', '   * - Bench']
@@ -502,7 +550,9 @@ def main(argv=None):
         for r in results:
             writer.writerow([r['crossing'], r['bench'], r['status'], '; '.join(r['why']), r['source']])
     if args.rst:
-        Path(args.rst).write_text(crossing_table(every) + '\n' + rst_tables(results, [c.name for c in every]))
+        names = [c.name for c in every]
+        Path(args.rst).write_text(crossing_table(every) + '\n' + rst_tables(results, names) + '\n'
+                                  + figure_table(results, names))
     counts = {s: sum(r['status'] == s for r in results) for s in ('pass', 'miss', 'fail', 'not run')}
     print('%d pass, %d miss, %d fail, %d not run' % tuple(counts.values()))
     return 0 if counts['pass'] == len(results) else 1
