@@ -236,3 +236,10 @@ def test_figure_cell_takes_the_worst_of_judged_runs_only():
     assert crossed.figure_cell(results[::-1], 'cold', benches, patterns, max) == '1.7'
     assert crossed.figure_cell(results, 'cold', benches, patterns, min) == '1.3'
     assert crossed.figure_cell(results, 'cold_high', benches, patterns, max) == '..'
+
+
+def test_patterns_match_inside_names():
+    figures = {'rx_tail_min': 1, 'latch_tail_min': 2, 'tail_min_v': 3, 'tail_max': 4}
+    assert crossed.matching(figures, '*tail*_min*') == ['latch_tail_min', 'rx_tail_min', 'tail_min_v']
+    assert crossed.matching(figures, 'tail_max') == ['tail_max']
+    assert crossed.matching(figures, 'tail') == []

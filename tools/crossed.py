@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import fnmatch
 import json
 import os
 import re
@@ -64,7 +65,7 @@ def tail(*names):
     return [Budget(n, low=TAIL_MIN, source='sg13_lv tail headroom') for n in names]
 
 
-# figures held to a budget; a pattern ending in * covers every figure that starts so
+# figures held to a budget; a name may hold * as in a file pattern
 BUDGETS = {
     'bias': lv('max_lv_v'),
     'clk_path': npn('vce_rx1_max', 'vce_rx2_max', 'vce_buf_max', 'vce_ef_max')
@@ -253,9 +254,7 @@ def parse_log(text, may_fail=()):
 
 
 def matching(figures, pattern):
-    if pattern.endswith('*'):
-        return sorted(n for n in figures if n.startswith(pattern[:-1]))
-    return [pattern] if pattern in figures else []
+    return sorted(n for n in figures if fnmatch.fnmatchcase(n, pattern))
 
 
 def judge(bench, figures, reasons):
@@ -441,14 +440,14 @@ def crossing_table(chosen):
     return '\n'.join(lines) + '\n'
 
 
-# rows of the figure table: label, benches, figure names (a trailing * as in BUDGETS), worst is max or min
+# rows of the figure table: label, benches, figure names (patterns as in BUDGETS), worst is max or min
 FIGURE_ROWS = (
     ('highest npn13G2 Vce, V', ('clk_path', 'cml_latch', 'ctle', 'dfe_mux', 'slicer'),
      ('vce_*', 'hbt_vce_max_v', 'npn_vce_max_v'), max),
     ('highest sg13_lv voltage, V', ('bias', 'clk_path', 'cml2cmos', 'ctle_pulse', 'dfe_mux', 'slicer'),
      ('max_lv_v', '*_tail_max', 'tail_max', 'tail_latch_max', '*sink_max', 'gate_max*', 'tail_v',
       'lv_node_max_v'), max),
-    ('lowest CML tail voltage, V', ('clk_path', 'cml_latch', 'dfe_mux'), ('*tail_min*', 'tail_sel_min'), min),
+    ('lowest CML tail voltage, V', ('clk_path', 'cml_latch', 'dfe_mux'), ('*tail*_min*',), min),
     ('termination, ohm (worst)', ('termination',), ('rdiff_ohm',), None),
     ('pad capacitance, fF (least)', ('termination',), ('cpad_ff',), min),
     ('DFE loop, ps', ('dfe_mux',), ('loop_ps',), max),
