@@ -94,7 +94,8 @@ def test_worst_of_a_range_is_the_furthest_out(values):
 
 
 def test_wildcard_budget_reaches_every_boundary():
-    lines = ['errors = 0', 'mon_errors_start0 = 0', 'setup_pct_a = 35.0', 'setup_pct_b = 19.5', 'hold_pct_a = 40.0']
+    lines = ['errors = 0', 'words = 12', 'mon_errors_start0 = 0', 'setup_pct_a = 35.0', 'setup_pct_b = 19.5',
+             'hold_pct_a = 40.0']
     status, why, _ = judged('deser', lines)
     assert status == 'miss'
     assert len(why) == 1 and 'setup_pct_b = 19.5' in why[0]
@@ -243,3 +244,9 @@ def test_patterns_match_inside_names():
     assert crossed.matching(figures, '*tail*_min*') == ['latch_tail_min', 'rx_tail_min', 'tail_min_v']
     assert crossed.matching(figures, 'tail_max') == ['tail_max']
     assert crossed.matching(figures, 'tail') == []
+
+
+def test_deser_with_no_words_compared_misses():
+    lines = ['errors = 0', 'words = 0', 'mon_errors_start0 = 0', 'setup_pct_a = 35.0', 'hold_pct_a = 40.0']
+    status, why, _ = judged('deser', lines)
+    assert status == 'miss' and 'words = 0' in why[0]

@@ -77,7 +77,7 @@ BUDGETS = {
     'cml_latch': npn('vce_max_v') + lv('tail_max_v') + tail('tail_min_v') + [Budget('setup_ps', source='measured')],
     'ctle': npn('hbt_vce_max_v') + lv('lv_vmax_v'),
     'ctle_pulse': lv('tail_v') + [Budget('boost_merit_mv', source='measured')],
-    'deser': [Budget('errors', high=0, source='bit order'),
+    'deser': [Budget('errors', high=0, source='bit order'), Budget('words', low=1, source='words compared'),
               Budget('mon_errors_start*', high=0, source='bit order'),
               Budget('setup_pct_*', low=20, source='20 % of the incoming bit'),
               Budget('hold_pct_*', low=20, source='20 % of the incoming bit')],
