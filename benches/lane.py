@@ -13,11 +13,13 @@ sys.path.insert(0, str(ROOT))
 
 from measure.coupling import check_coupling, coupling_drift_mv  # noqa: E402
 from measure.crossings import crossings  # noqa: E402
+from measure.device_voltage import flatten, node_voltages, parse_subckts, worst_terminal_voltage  # noqa: E402
 from measure.energy import energy_pj_bit  # noqa: E402
 from measure.eye import conditioned_eye  # noqa: E402
 from measure.prbs import align, prbs7  # noqa: E402
 from measure.rate import data_rate_gbps  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
+from measure.settling import check_settled, supply_drift_pct  # noqa: E402
 from measure.words import sample_words  # noqa: E402
 
 UI = 100e-12
@@ -26,10 +28,7 @@ SWING = 0.2  # V peak to peak differential, open circuit
 SOURCE_CM = 0.2
 SOURCE_OHM = 50.0
 SETTLING_BITS = 150
-NEIGHBOUR_LEAD_BITS = 64
-NEIGHBOUR_DELAY = 0.4 * UI
-# vdd powers up first (see coupling_start), then the clock and the data start
-VDD_RAMP = (0.1e-9, 0.6e-9)
+# the lane starts from its settled operating point (see start_state), then the clock and the data start
 DATA_START = 2.0e-9
 CLOCK_START = 1.5e-9
 CENTRING_BITS = 200
@@ -38,6 +37,17 @@ CHANNEL_MAX_DELAY_BITS = 100
 LANE_MAX_DELAY_BITS = 60
 # deser latency (3 words) and a margin of 3 words
 TAIL_WORDS = 6
+WORD = 32 * UI
+# the deserialiser settles alone: vdd ramps, then five thermal time constants of the npn13G2 pass
+DESER_VDD_RAMP = (0.2e-9, 1.2e-9)
+DESER_SETTLE = 25e-9
+# static offsets on its clock and data inputs, so that no CML or CMOS latch settles balanced
+DESER_OFFSET = 0.15
+SETTLE_LIMIT_PCT = 1.0
+# four words hold one PRBS7 period to a bit, so the deserialiser's data-dependent vdd current averages out
+CURRENT_PATTERN = 4 * WORD
+LV_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
+LV_LIMIT_V = 1.32
 PRBS_PERIOD = 127
 SUPPLY_SOURCES = {"vcc": "vvcc", "vdd": "vvdd"}
 COUPLING_CAPS = {
@@ -179,9 +189,9 @@ def control(raw, tstop, max_step, vectors, saves):
     ])
 
 
-def sources(bits, neighbour, first_rising, tstop):
+def sources(bits, neighbour, first_rising, tstop, aggressor_phase):
     victim = nrz_pwl(bits, DATA_START)
-    aggressor = nrz_pwl(neighbour, DATA_START + NEIGHBOUR_DELAY)
+    aggressor = nrz_pwl(neighbour, DATA_START + aggressor_phase * UI)
     clock_start, clock = clock_bits(first_rising, CLOCK_START, int(tstop / UI) + 2)
     clock_wave = nrz_pwl(clock, clock_start)
     return "\n".join([
@@ -238,17 +248,16 @@ def run_op(deck, text, run_dir, env, table):
     return voltages
 
 
-def coupling_start(args, env, paths, includes, codes, port_nets):
-    """.ic lines that start the coupling capacitors' inner nodes where the powered lane holds them.
+def front_end_op(args, env, paths, includes, codes, port_nets):
+    """Node voltages of the powered lane with an ideal deserialiser in place of the real one.
 
     ngspice cannot solve the whole lane's operating point: its balanced CML and TSPC stages leave gmin and
-    source stepping singular. The lane therefore starts with vdd at zero, where the operating point converges,
-    and powers up in the first nanosecond. The tails then draw base current through the ac coupling's
-    bias resistors, which would move the capacitors for hundreds of nanoseconds, so their inner nodes start
-    at the levels of a powered front end, solved here with an ideal deserialiser in place of the real one.
+    source stepping singular. Without the real deserialiser the operating point converges, and it holds the
+    bias block, the coupling capacitors and every front-end node at their settled levels.
     """
     stand_in = ROOT / "benches" / "behav" / "deser_behav.sp"
-    front = run_op(args.dir / "op_front.sp", "\n".join([
+    # no klu here, an npn13G2 operating point may not converge under it
+    return run_op(args.dir / "op_front.sp", "\n".join([
         f"* lane front end at {args.corner}, operating point",
         f".include {paths['header']}",
         f".include {paths['netlist']}",
@@ -262,15 +271,96 @@ def coupling_start(args, env, paths, includes, codes, port_nets):
         deck_codes(codes),
         port_nets,
         ".option warn=1 maxwarns=100000",
-        ".control", "set num_threads=1", "op", "print all > op_front.txt", "quit", ".endc", ".end", "",
+        ".control", "set num_threads=1", "op", "print all > op_front.txt", "rusage", "quit", ".endc", ".end", "",
     ]), args.dir, env, args.dir / "op_front.txt")
-    # the bias block's mirror and its decoupling would take tens of nanoseconds to come up from zero
-    levels = [f"v(xlane.vbn)={front['v(xlane.vbn)']:.6f}"]
+
+
+def deser_settle(args, env, paths, front):
+    """Node voltages of the deserialiser alone once settled, as the lane's nets, and the run's log.
+
+    Its inputs and vbn sit at the front end's levels, each pair with a static offset. Its operating point
+    converges with vdd at zero, and vdd then ramps up as in benches/deser.sp. The CML dividers have no
+    reset, so one node of each is set for the operating point.
+    """
+    ports = {"dep": "dep", "den": "den", "dop": "dop", "don": "don", "dmp": "dmp", "dmn": "dmn",
+             "ckdp": "ckdp", "ckdn": "ckdn", "vbn": "vbn"}
+    levels = {}
+    for port, net in ports.items():
+        name = f"v(xlane.{net})"
+        if name not in front:
+            raise Failure(f"error: the front end's operating point has no {name}")
+        levels[port] = front[name]
+    for positive, negative in [("dep", "den"), ("dop", "don"), ("dmp", "dmn"), ("ckdp", "ckdn")]:
+        middle = (levels[positive] + levels[negative]) / 2
+        levels[positive], levels[negative] = middle + DESER_OFFSET / 2, middle - DESER_OFFSET / 2
+    outputs = [f"line{i}" for i in range(32)] + ["mon", "clk_word"]
+    raw = args.dir / "deser_settle.raw"
+    text = "\n".join([
+        f"* deserialiser at {args.corner}, settling alone",
+        f".include {paths['header']}",
+        f".include {paths['netlist']}",
+        f".include {args.deser.resolve()}",
+        "vvcc vcc 0 {vcc}",
+        f"vvdd vdd 0 pwl(0 0 {DESER_VDD_RAMP[0]:g} 0 {DESER_VDD_RAMP[1]:g} {{vdd}})",
+        "vrst_n rst_n 0 0",
+        *[f"v{port} {port} 0 {level:.6f}" for port, level in levels.items()],
+        wrap(["dep", "den", "dop", "don", "dmp", "dmn", "ckdp", "ckdn", "rst_n", *outputs, "vcc", "vdd", "0",
+              "vbn"], "xdeser") + " deser",
+        ".ic v(xdeser.div1ap)={vcc} v(xdeser.div2ap)={vcc}",
+        ".option klu",
+        ".option warn=1 maxwarns=100000",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        # keep only the last points; every node is written
+        f"tran 1p {DESER_SETTLE * 1e9:g}n {(DESER_SETTLE - 0.2e-9) * 1e9:g}n 10p",
+        f"write {raw.name}",
+        "rusage",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+    data, log = run_ngspice(args.dir / "deser_settle.sp", text, args.dir, env, raw, DESER_SETTLE)
+    settled = {}
+    for name, values in data.items():
+        inner = re.fullmatch(r"v\(xdeser\.([^#()]+)\)", name)
+        if inner:
+            settled[f"v(xlane.xdeser.{inner.group(1)})"] = float(values[-1])
+        elif name in [f"v({net})" for net in outputs]:
+            settled[name] = float(values[-1])
+    if len(settled) < 100:
+        raise Failure(f"error: {len(settled)} deserialiser nodes in {raw}")
+    return settled, log
+
+
+def start_state(front, deser):
+    """.ic lines that hold every lane node at its settled level for the operating point.
+
+    The front end, the bias block and the coupling capacitors come from the front end's operating point, the
+    deserialiser from its own settled run. With every node held the operating point converges at once, and
+    the transient starts with no power-up.
+    """
+    levels = {name: value for name, value in front.items()
+              if name.startswith("v(xlane.") and not name.startswith("v(xlane.xdeser.")}
+    levels.update(deser)
     for _, inner in COUPLING_CAPS.values():
-        if inner not in front:
+        if inner not in levels:
             raise Failure(f"error: the front end's operating point has no {inner}")
-        levels.append(f"{inner}={front[inner]:.6f}")
-    return [".ic " + " ".join(levels)]
+    return [wrap([f"{name}={value:.6f}" for name, value in levels.items()], ".ic")]
+
+
+def lv_check(paths, includes, front, deser):
+    """Largest voltage across two terminals of any sg13_lv device at the lane's start, and the device."""
+    texts = [path.read_text() for path in [paths["netlist"], *includes]]
+    try:
+        devices = flatten(parse_subckts(texts), "lane", lane_ports(), "xlane", LV_DEVICES)
+        volts, device, nets = worst_terminal_voltage(devices, node_voltages({**front, **deser}))
+    except (ValueError, KeyError) as problem:
+        raise Failure(f"error: sg13_lv voltage check: {problem}") from None
+    print(f"note: {len(devices)} sg13_lv devices, the largest stress is {volts:.3f} V on {device} "
+          f"between {nets[0]} and {nets[1]}")
+    return volts
 
 
 def circular_phase(times, period):
@@ -292,7 +382,7 @@ def centre_clock(args, env, bits, neighbour, paths):
         f".include {paths['channel']}",
         "vvcc vcc 0 {vcc}",
         "vvdd vdd 0 {vdd}",
-        sources(bits[:count], neighbour[:count], CENTRING_CLOCK, tstop),
+        sources(bits[:count], neighbour[:count], CENTRING_CLOCK, tstop, args.aggressor_phase),
         pin_loads(paths["netlist"], "rxp", "rxn", "rx"),
         pin_loads(paths["netlist"], "ckp", "ckn", "ck"),
         ".option warn=1 maxwarns=100000",
@@ -408,7 +498,7 @@ def resolve_latency(rx, edges, instants, bit_index, sent):
     return shift, latency_ui
 
 
-def measure(args, data, log, sent, data_delay, vdd, vcc, simulated_bits):
+def measure(args, data, logs, sent, data_delay, vdd, vcc, simulated_bits):
     figures, failures, drifts = {}, [], {}
     time = data["time"]
     # the compared bits as they pass the pins and the coupling capacitors
@@ -435,17 +525,30 @@ def measure(args, data, log, sent, data_delay, vdd, vcc, simulated_bits):
             raise Failure("no data rate to divide by")
         return energy_pj_bit(time, currents, pins_first, pins_last, figures["rate_gbps"])
 
+    def supply_drift():
+        for name in SUPPLY_SOURCES:
+            current = -data[f"i({SUPPLY_SOURCES[name]})"]
+            drift = supply_drift_pct(time, current, pins_first, pins_last, CURRENT_PATTERN)
+            figures[f"supply_drift_{name}_pct"] = drift
+        return max(abs(figures[f"supply_drift_{name}_pct"]) for name in SUPPLY_SOURCES)
+
     def cpu():
-        found = CPU.findall(log)
-        if not found:
-            raise Failure("ngspice printed no analysis time")
-        figures["cpu_s_per_bit"] = float(found[-1]) / simulated_bits
-        return float(found[-1])
+        seconds = {}
+        for name, log in logs.items():
+            found = CPU.findall(log)
+            if not found:
+                raise Failure(f"ngspice printed no analysis time in {name}")
+            seconds[name] = float(found[-1])
+        figures["cpu_s_lane"] = seconds["lane.log"]
+        total = sum(seconds.values())
+        figures["cpu_s_per_bit"] = total / simulated_bits
+        return total
 
     attempt("cap_drift_mv", drift)
     attempt("rate_gbps", lambda: data_rate_gbps(time[pins], (data["v(ckp)"] - data["v(ckn)"])[pins]))
     attempt("energy_pj_bit", energy)
-    figures["soa_warnings"] = sum(1 for line in log.splitlines() if SOA.search(line))
+    attempt("supply_drift_pct", supply_drift)
+    figures["soa_warnings"] = sum(1 for log in logs.values() for line in log.splitlines() if SOA.search(line))
     attempt("cpu_s", cpu)
 
     signal = data["v(xlane.sinp)"] - data["v(xlane.sinn)"]
@@ -474,6 +577,8 @@ def measure(args, data, log, sent, data_delay, vdd, vcc, simulated_bits):
         if start < 0 or start + args.bits > rx.size:
             raise Failure(f"received bits {start} to {start + args.bits} are outside the {rx.size} read")
         offset, count = align(rx[start:start + args.bits], sent)
+        # the compared decisions, for comparing runs at different steps
+        (args.dir / "decisions.txt").write_text("".join(str(bit) for bit in rx[start:start + args.bits]) + "\n")
         if (offset - SETTLING_BITS) % PRBS_PERIOD:
             print(f"note: the compared words align at sent bit {offset}, not at {SETTLING_BITS}")
         figures["bits"] = args.bits
@@ -514,8 +619,16 @@ def arguments():
     parser.add_argument("--boost", type=int, default=2)
     parser.add_argument("--h1", type=int, default=7, help="DFE tap in DAC steps")
     parser.add_argument("--trim", type=int, default=0, help="data slicer trim in DAC steps")
+    parser.add_argument("--aggressor-offset", type=int, default=64,
+                        help="bits by which the neighbour's PRBS7 leads the victim's, 0 to 126")
+    parser.add_argument("--aggressor-phase", type=float, default=0.4,
+                        help="delay of the neighbour's edges after the victim's, UI, 0 to 1")
     parser.add_argument("--max-step", type=float, default=2.0, help="transient maximum step, ps")
     args = parser.parse_args()
+    if not 0 <= args.aggressor_offset < PRBS_PERIOD:
+        parser.error(f"aggressor offset {args.aggressor_offset} is outside 0 to {PRBS_PERIOD - 1}")
+    if not 0 <= args.aggressor_phase < 1:
+        parser.error(f"aggressor phase {args.aggressor_phase} is outside 0 to 1 UI")
     if args.header is None or args.netlist is None:
         parser.error("no header or netlist: set SIGNOFF_HEADER and SIGNOFF_NETLIST or give --header, --netlist")
     args.max_step *= 1e-12
@@ -557,7 +670,8 @@ def main():
 
     simulated_bits = SETTLING_BITS + args.bits + 32 * TAIL_WORDS
     sent = prbs7(simulated_bits)
-    neighbour = prbs7(simulated_bits + NEIGHBOUR_LEAD_BITS)[NEIGHBOUR_LEAD_BITS:]
+    neighbour = prbs7(simulated_bits + args.aggressor_offset)[args.aggressor_offset:]
+    print(f"note: aggressor {args.aggressor_offset} bits ahead, {args.aggressor_phase:.2f} UI late")
 
     try:
         data_delay, clock_delay = centre_clock(args, env, sent, neighbour, paths)
@@ -567,8 +681,15 @@ def main():
         first_rising = (DATA_START + data_delay + UI / 2 - clock_delay) % (2 * UI)
         tstop = DATA_START + data_delay + simulated_bits * UI
         raw = args.dir / "lane.raw"
-        port_nets = sources(sent, neighbour, first_rising, tstop) + "\n" + wrap(lane_ports(), "xlane") + " lane"
-        starts = coupling_start(args, env, paths, includes, codes, port_nets) if args.lane is None else []
+        port_nets = (sources(sent, neighbour, first_rising, tstop, args.aggressor_phase) + "\n"
+                     + wrap(lane_ports(), "xlane") + " lane")
+        starts, logs, lv_volts = [], ["centring.log"], None
+        if args.lane is None:
+            front = front_end_op(args, env, paths, includes, codes, port_nets)
+            deser, _ = deser_settle(args, env, paths, front)
+            starts = start_state(front, deser)
+            logs += ["op_front.log", "deser_settle.log"]
+            lv_volts = lv_check(paths, includes, front, deser)
         supplies = [f"i({source})" for source in SUPPLY_SOURCES.values()]
         vectors = ["time", *PROBES, *LINES, "v(mon)", "v(clk_word)", *supplies]
         text = "\n".join([
@@ -577,26 +698,31 @@ def main():
             f".include {paths['netlist']}",
             *[f".include {path}" for path in includes],
             "vvcc vcc 0 {vcc}",
-            f"vvdd vdd 0 pwl(0 0 {VDD_RAMP[0]:g} 0 {VDD_RAMP[1]:g} {{vdd}})",
+            "vvdd vdd 0 {vdd}",
             "iiref 0 iref 100u",
             "vrst_n rst_n 0 pwl(0 0 2n 0 2.05n {vdd})",
             deck_codes(codes),
             port_nets,
             *starts,
+            ".option klu",
             ".option warn=1 maxwarns=100000",
             control(raw.name, tstop, args.max_step, vectors, vectors[1:]),
             ".end",
             "",
         ])
-        data, log = run_ngspice(args.dir / "lane.sp", text, args.dir, env, raw, tstop)
-        figures, failures, drifts = measure(args, data, log, sent, data_delay, vdd, vcc, simulated_bits)
+        data, _ = run_ngspice(args.dir / "lane.sp", text, args.dir, env, raw, tstop)
+        logs = {name: (args.dir / name).read_text(errors="replace") for name in [*logs, "lane.log"]}
+        figures, failures, drifts = measure(args, data, logs, sent, data_delay, vdd, vcc, simulated_bits)
+        if lv_volts is not None:
+            figures["lv_max_v"] = lv_volts
     except Failure as failure:
         sys.stdout.flush()
         sys.exit(str(failure))
 
     formats = {"rate_gbps": "{:.3f}", "errors": "{:d}", "bits": "{:d}", "soa_warnings": "{:d}"}
     for name in ["errors", "bits", "rate_gbps", "eye_height_mv", "eye_width_ui", "energy_pj_bit",
-                 "soa_warnings", "cap_drift_mv", "cpu_s", "cpu_s_per_bit"]:
+                 "soa_warnings", "cap_drift_mv", "supply_drift_vcc_pct", "supply_drift_vdd_pct", "cpu_s",
+                 "cpu_s_lane", "cpu_s_per_bit", "lv_max_v"]:
         if name in figures:
             print(f"{name} = " + formats.get(name, "{:.4g}").format(figures[name]))
     sys.stdout.flush()
@@ -608,6 +734,13 @@ def main():
             check_coupling(drifts)
         except RuntimeError as problem:
             verdicts.append(f"coupling check failed: {problem}")
+    try:
+        check_settled({name: figures.get(f"supply_drift_{name}_pct", math.nan) for name in SUPPLY_SOURCES},
+                      SETTLE_LIMIT_PCT)
+    except RuntimeError as problem:
+        verdicts.append(f"settling check failed: {problem}")
+    if figures.get("lv_max_v", 0) > LV_LIMIT_V:
+        verdicts.append(f"sg13_lv voltage check failed: {figures['lv_max_v']:.3f} V, limit {LV_LIMIT_V} V")
     if verdicts:
         sys.exit("\n".join(verdicts))
 

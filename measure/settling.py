@@ -8,17 +8,17 @@ from measure.energy import window_mean
 def supply_drift_pct(time, current, t_first, t_last, period):
     """Change of a supply current's mean from the first to the last tenth of [t_first, t_last], in %.
 
-    Each tenth is cut to a whole number of periods of the slowest clock, so that a part cycle of
-    switching current does not bias either mean. The sign follows the current.
+    Each tenth is rounded to a whole number of periods of the switching pattern, at least one, so that a
+    part of the pattern does not bias either mean. The sign follows the current.
     """
     if not t_last > t_first:
         raise ValueError(f"window {t_first:.4e} to {t_last:.4e} s is empty")
     if not period > 0:
         raise ValueError(f"period {period} s is not positive")
-    cycles = math.floor((t_last - t_first) / 10 / period + 1e-9)
-    if cycles < 1:
-        raise ValueError(f"a tenth of the window is shorter than one period of {period:.4e} s")
+    cycles = max(1, round((t_last - t_first) / 10 / period))
     span = cycles * period
+    if 2 * span > t_last - t_first:
+        raise ValueError(f"the window of {t_last - t_first:.4e} s holds fewer than two periods of {period:.4e} s")
     first = window_mean(time, current, t_first, t_first + span)
     last = window_mean(time, current, t_last - span, t_last)
     if not first > 0:

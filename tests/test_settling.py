@@ -42,6 +42,15 @@ def test_falling_current_is_negative():
         check_settled({"vdd": drift})
 
 
+def test_pattern_period_cancels():
+    # word currents repeat every four words, and a tenth of 1024 bits rounds to one such pattern
+    time, current = supply(0.0)
+    word = (time // PERIOD) % 4
+    current = current * (1 + 0.15 * (word == 3))
+    assert abs(supply_drift_pct(time, current, T_FIRST, T_LAST, 4 * PERIOD)) < 0.05
+    assert abs(supply_drift_pct(time, current, T_FIRST, T_LAST, PERIOD)) > 1
+
+
 def test_part_cycle_is_left_out():
     # the window starts inside a spike, and a tenth with its part cycle would read -1 %
     time, current = supply(0.0, spike=40e-3)
@@ -75,7 +84,7 @@ def test_missing_or_garbled_fails():
     with pytest.raises(ValueError):
         supply_drift_pct(time, current, T_LAST, T_FIRST, PERIOD)
     with pytest.raises(ValueError):
-        supply_drift_pct(time, current, T_FIRST, T_FIRST + 20e-9, PERIOD)
+        supply_drift_pct(time, current, T_FIRST, T_FIRST + 6e-9, PERIOD)
     with pytest.raises(ValueError):
         supply_drift_pct(time, current[:-1], T_FIRST, T_LAST, PERIOD)
     with pytest.raises(ValueError):
