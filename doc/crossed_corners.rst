@@ -1,16 +1,17 @@
 Crossed corners of the block benches
 ====================================
 
-Each block bench of the lane was run once, outside CI, at seven crossings of process, supply, temperature
-and the kit's separate resistor, capacitor and HBT corners, all inside the specification's ranges (2.5 V and
-1.2 V, each within 5 %, over -20 to 85 C). The runs were made by ``python3 tools/crossed.py --out
+Each block bench of the lane was run once, outside CI, at seven crossings of process, supply, temperature and
+the kit's separate resistor, capacitor and HBT corners, all inside the specification's ranges (2.5 V and 1.2
+V, each within 5 %, over -20 to 85 C). The runs were made by ``python3 tools/crossed.py --out
 build/crossed_work/run`` with one simulation at a time, and the deserialiser by ``--bench deser`` at the
 crossings that time allowed. The benches ran as they stood in the work tree. The leaf cells and every bench
-except the deserialiser's were at commit 231ca7d, and none of those files had uncommitted changes. The
-deserialiser bench and its check ran at commit 06e33fd, the version without the retiming rank. The runner
-started at commit 3722612, and the tables below were judged again from the stored logs, with the budgets
-below, by the runner as committed with this document (``python3 tools/crossed.py --collect --rst FILE``
-writes them).
+except the deserialiser's were at commit 231ca7d. During some of those runs the runner saw uncommitted changes
+under circuits/, and the only file there committed since is circuits/deser.sp, which none of those benches
+reads. The deserialiser bench and its check ran at commit 06e33fd, the version without the retiming rank. The
+runner started at commit 3722612, and the tables below were judged again from the stored logs, with the
+budgets below, by the runner as committed with this document (``python3 tools/crossed.py --collect --rst
+FILE`` writes them).
 
 Crossings
 ---------
@@ -107,20 +108,20 @@ benches.
      - 2.625 V
      - own header
 
-The locked corner cold is included because no block bench runs at it in CI. A deck that does not use a
-supply gets no ``--at`` for it, because ``signoff sim`` refuses one (vdd for termination, cml_latch, clk_path
-and dfe_mux, vcc for tspc). On the ``signoff sim`` route the termination bench runs at -20 and 85 C at cold and
+The locked corner cold is included because no block bench runs at it in CI. A deck that does not use a supply
+gets no ``--at`` for it, because ``signoff sim`` refuses one (vdd for termination, cml_latch, clk_path and
+dfe_mux, vcc for tspc). On the ``signoff sim`` route the termination bench runs at -20 and 85 C at cold and
 cold_high, since its rows sweep temperature. On the header route every bench runs at the crossing's
 temperature only.
 
 How a run is judged
 -------------------
 
-A run fails when it could not be judged. That is so when ngspice or ``signoff sim`` exits non-zero, when a
-run times out, when the log shows an ngspice error, a failed operating point, a step too small or a failed
-measure outside the bench's own searches, and when a budgeted figure is missing or is no number. A run
-misses when it was judged and a figure lies outside its budget. Each budget is stated by the bench, the
-block's file, the specification or the Budgets section of the lane architecture.
+A run fails when it could not be judged. That is so when ngspice or ``signoff sim`` exits non-zero, when a run
+times out, when the log shows an ngspice error, a failed operating point, a step too small or a failed measure
+outside the bench's own searches, and when a budgeted figure is missing or is no number. A run misses when it
+was judged and a figure lies outside its budget. Each budget is stated by the bench, the block's file, the
+specification or the Budgets section of the lane architecture.
 
 .. list-table::
    :header-rows: 1
@@ -157,8 +158,8 @@ block's file, the specification or the Budgets section of the lane architecture.
      - sensitivity_mv
      - found by the search
    * - deser
-     - errors, mon_errors_start0 and 1, every setup_pct and hold_pct
-     - 0, 0, 20 % at least
+     - errors, mon_errors_start0 and 1, words, every setup_pct and hold_pct
+     - 0, 0, 1 at least, 20 % at least
 
 Warnings on devices that the bench itself places (a two-level instance name such as ``q.xqf.qnpn13g2``) are
 counted apart and listed as a note, since they are no part of the block.
@@ -166,8 +167,8 @@ counted apart and listed as a note, since they are no part of the block.
 Results
 -------
 
-The first table gives each run's result. The second lists every run that did not pass, with the figure
-against its budget or the reason it could not be judged, and every run that carries a note.
+The first table gives each run's result. The second lists every run that did not pass, with the figure against
+its budget or the reason it could not be judged, and every run that carries a note.
 
 .. list-table::
    :header-rows: 1
@@ -309,24 +310,24 @@ against its budget or the reason it could not be judged, and every run that carr
 Every run of termination, bias, cml_latch, ctle, clk_path, dfe_mux, cml2cmos, ctle_pulse and tspc passed, 63
 runs in all.
 
-The slicer bench fails at fast_hot_low, ss_rc_bcs and ss_hbt_bcs. In each, the operating point at the
-first time point of a search step fails ("Transient op failed, timestep too small"), and every one of the
-135 such failures in these runs names the same device, ``q.xqf.qnpn13g2``. That device is the bench's own
-ctle follower replica. The bench reads the data common mode from it once and then turns it off by taking its
-base to zero, which leaves vcc from collector to emitter. The same device gives every safe-operating-area
-warning of the slicer runs (102375 at cold, each at ``|Vce|`` = 2.375 V), and none comes from the slicer or its DAC.
-The same bench at the typical corner, run by ``signoff sim`` with a configuration that lists the block
-benches, failed the same way, with 52 failed operating points that all name that device. So the failure belongs to the bench, not to the crossings. The
-fix for the bench is to drop the replica from the searched deck once the common mode is read, or to leave it
-on. A run with failed steps goes on to print figures that cannot be right, such as ``icc_ma = 8`` and
-``clk_to_q_ps = 0`` at fast_hot_low and at typical, which is why such a run counts as failed and not as
-judged.
+The slicer bench fails at fast_hot_low, ss_rc_bcs and ss_hbt_bcs. In each, the operating point at the first
+time point of a search step fails ("Transient op failed, timestep too small"), and every one of the 135 such
+failures in these runs names the same device, ``q.xqf.qnpn13g2``. That device is the bench's own ctle follower
+replica. The bench reads the data common mode from it once and then turns it off by taking its base to zero,
+which leaves vcc from collector to emitter. The same device gives every safe-operating-area warning of the
+slicer runs (102375 at cold, each at ``|Vce|`` = 2.375 V), and none comes from the slicer or its DAC. The same
+bench at the typical corner, run by ``signoff sim`` with a configuration that lists the block benches, failed
+the same way, with 52 failed operating points that all name that device. So the failure belongs to the bench,
+not to the crossings. The fix for the bench is to drop the replica from the searched deck once the common mode
+is read, or to leave it on. A run with failed steps goes on to print figures that cannot be right, such as
+``icc_ma = 8`` and ``clk_to_q_ps = 0`` at fast_hot_low and at typical, which is why such a run counts as
+failed and not as judged.
 
-The slicer misses the sg13_lv rating at ff_rc_wcs and at ff_hbt_wcs, with ``lv_node_max_v`` = 1.329 V
-against 1.32 V. Both crossings keep the fast corner's -20 C, 1.26 V and 2.625 V and differ from it in the
-resistor and capacitor corner or in the HBT corner, and both give the same figure. The bench prints only the
-highest of its listed nodes (preamp and latch tails, DAC outputs, DAC switch nodes and vdd), so the node was
-not traced, and the locked fast corner was not run here for comparison.
+The slicer misses the sg13_lv rating at ff_rc_wcs and at ff_hbt_wcs, with ``lv_node_max_v`` = 1.329 V against
+1.32 V. Both crossings keep the fast corner's -20 C, 1.26 V and 2.625 V and differ from it in the resistor and
+capacitor corner or in the HBT corner, and both give the same figure. The bench prints only the highest of its
+listed nodes (preamp and latch tails, DAC outputs, DAC switch nodes and vdd), so the node was not traced, and
+the locked fast corner was not run here for comparison.
 
 The cml2cmos bench finds its top rate at exactly 1.25 GHz wherever the MOS corner is ss (cold, cold_high,
 ss_rc_bcs and ss_hbt_bcs), since its search steps by 0.625 GHz and 1.875 GHz already fails there. The
@@ -336,8 +337,8 @@ known more closely.
 Figures at the crossings
 ------------------------
 
-Each entry is the worst value over the runs of that crossing that were judged, so a failed run adds nothing
-to it. Pairs and triples are given in the order of the row's name.
+Each entry is the worst value over the runs of that crossing that were judged, so a failed run adds nothing to
+it. Pairs and triples are given in the order of the row's name.
 
 .. list-table::
    :header-rows: 1
@@ -455,19 +456,22 @@ to it. Pairs and triples are given in the order of the row's name.
      - ..
      - 12.5
 
-The device ratings hold with margin outside the slicer: the highest npn13G2 collector to emitter voltage is
-1.461 V (clock receiver input stage at ff_hbt_wcs), and the lowest CML tail voltage is 0.453 V (the
-latches that load the clock buffer in clk_path, at cold) against the 0.25 V that an sg13_lv tail needs. The
-CTLE pulse through the channel moves the most with the passive corners. Its main cursor at the best boost
-falls to 56.9 mV at ss_rc_bcs and 60.3 mV at fast_hot_low, against 99.7 mV at ff_rc_wcs, and the best boost
-code ranges from 0 to 4.
+Outside the slicer the device ratings hold with margin. The highest npn13G2 collector to emitter voltage is
+1.461 V (clock receiver input stage at ff_hbt_wcs), and the lowest CML tail voltage is 0.453 V (the latches
+that load the clock buffer in clk_path, at cold) against the 0.25 V that an sg13_lv tail needs.
+
+The CTLE pulse through the channel follows the passive corner most. With bcs resistors and capacitors the main
+cursor at the best boost is 56.9 to 69.2 mV, and with wcs it is 80.8 to 99.7 mV. The best boost code moves
+between 0 and 4. The model takes its parameters from these benches at its own corner, so the model bench at
+the crossings would show what this does to the eye. It was not run here.
 
 Not run
 -------
 
 The lane and the channel bench were left out, since no corner bears on the channel and the lane has its own
-runs at the locked corners. The locked corners tt, slow and fast were not run by the runner, as they are
-not crossings. Each run is one nominal sample, with no mismatch. The deserialiser bench takes about 35 minutes a run at tt (two start phases of 40 ns each), and it has no result at any crossing yet.
+runs at the locked corners. The locked corners tt, slow and fast were not run by the runner, as they are not
+crossings. Each run is one nominal sample, with no mismatch. The deserialiser bench takes about 35 minutes a
+run at tt (two start phases of 40 ns each), and it has no result at any crossing yet.
 
 Before the crossings, ten of the benches were run once at tt with ``signoff sim`` to time them and to read the
 header that it writes. The termination, bias, cml_latch, dfe_mux, ctle, clk_path and ctle_pulse runs gave
