@@ -470,8 +470,8 @@ Not run
 
 The lane and the channel bench were left out, since no corner bears on the channel and the lane has its own
 runs at the locked corners. The locked corners tt, slow and fast were not run by the runner, as they are not
-crossings. Each run is one nominal sample, with no mismatch. The deserialiser bench takes about 35 minutes a
-run at tt (two start phases of 40 ns each), and it has no result at any crossing yet.
+crossings. Each run is one nominal sample, with no mismatch. The deserialiser bench has no result at any
+crossing yet.
 
 Before the crossings, ten of the benches were run once at tt with ``signoff sim`` to time them and to read the
 header that it writes. The termination, bias, cml_latch, dfe_mux, ctle, clk_path and ctle_pulse runs gave
