@@ -321,8 +321,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = " + FORMATS.get(name, "{:.4g}").format(value))
     if args.parameters_out:
-        parameters["made_by"] = ("python3 benches/model.py --parameters-out " + str(args.parameters_out)
-                                 + f", at the {corner} corner of signoff/lane.toml's model bench")
+        parameters["made_by"] = (f"python3 benches/model.py --parameters-out {args.parameters_out}, "
+                                 f"run by signoff sim as the model bench at the {corner} corner")
         args.parameters_out.write_text(json.dumps(parameters, indent=1) + "\n")
 
 

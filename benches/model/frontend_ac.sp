@@ -75,6 +75,13 @@ xad3 a_t3p a_t3n lo lo lo lo lo lo lo vcc vdd 0 a_vbn slicer_dac
 xad4 a_t4p a_t4n lo lo lo lo lo lo lo vcc vdd 0 a_vbn slicer_dac
 xad5 a_t5p a_t5n lo lo lo lo lo lo lo vcc vdd 0 a_vbn slicer_dac
 
+* every holding latch starts on one side, since a balanced latch left gmin and source stepping
+* without an operating point at fast; the reset in the loop applies them again for every code
+.nodeset v(v_q1p)={vcc} v(v_q1n)={vcc-0.3} v(v_q2p)={vcc} v(v_q2n)={vcc-0.3} v(v_q5p)={vcc} v(v_q5n)={vcc-0.3}
+.nodeset v(xvs3.mp)={vcc} v(xvs3.mn)={vcc-0.25} v(xvs4.mp)={vcc} v(xvs4.mn)={vcc-0.25}
+.nodeset v(a_q1p)={vcc} v(a_q1n)={vcc-0.3} v(a_q2p)={vcc} v(a_q2n)={vcc-0.3} v(a_q5p)={vcc} v(a_q5n)={vcc-0.3}
+.nodeset v(xas3.mp)={vcc} v(xas3.mn)={vcc-0.25} v(xas4.mp)={vcc} v(xas4.mn)={vcc-0.25}
+
 * the harmonics of the 127-bit PRBS7 period (12.7 ns) up to 30 GHz, so the model's periodic
 * responses need no interpolation; the 30 ps source edge leaves nothing above 30 GHz
 .control

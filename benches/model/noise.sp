@@ -47,8 +47,8 @@ xmux qp qn q2p q2n selp seln ckn ckp mp mn lp ln vcc 0 vbn dfe_mux
 .control
 set num_threads=1
 ac dec 20 10meg 30g
-let preamp = (v(trimp)-v(trimn))/(v(sinp)-v(sinn))
-meas ac preamp_gain find mag(preamp) at=1g
+let preamp = mag((v(trimp)-v(trimn))/(v(sinp)-v(sinn)))
+meas ac preamp_gain find preamp at=1g
 echo "preamp_gain = $&preamp_gain"
 noise v(trimp,trimn) vsp dec 20 10meg 30g
 setplot noise2
