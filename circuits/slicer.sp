@@ -49,6 +49,11 @@ xqs2 outp mn st vss npn13G2 Nx=1
 xqs3 outn outp sh vss npn13G2 Nx=1
 xqs4 outp outn sh vss npn13G2 Nx=1
 
+* slave neutralisation, off devices (emitter on base) whose base-collector capacitance from the
+* opposite output cancels that of the track pair, which otherwise pulled the master towards the last decision
+xqn1 outp mp mp vss npn13G2 Nx=1
+xqn2 outn mn mn vss npn13G2 Nx=1
+
 * slave clock pair, tracks while ck is high
 xqs5 st ckp stail vss npn13G2 Nx=1
 xqs6 sh ckn stail vss npn13G2 Nx=1
