@@ -323,6 +323,7 @@ def main():
     if args.parameters_out:
         parameters["made_by"] = (f"python3 benches/model.py --parameters-out {args.parameters_out}, "
                                  f"run by signoff sim as the model bench at the {corner} corner")
+        args.parameters_out.parent.mkdir(parents=True, exist_ok=True)
         args.parameters_out.write_text(json.dumps(parameters, indent=1) + "\n")
 
 
