@@ -1,0 +1,232 @@
+Lane start-up, simulation step and deserialiser timing
+=======================================================
+
+Start-up
+--------
+
+The lane bench (``benches/lane.py``) starts the transistor lane from its settled operating point. ngspice does
+not solve the whole lane's operating point, so the bench builds it from two parts. The front end is solved by
+an operating point with the ideal deserialiser of ``benches/behav/deser_behav.sp`` in place of the real one,
+which holds the bias block, the coupling capacitors and every front-end node at their DC levels. The
+deserialiser is then run alone for 25 ns with its inputs and vbn at the front end's levels. Each input pair
+carries a static offset of 150 mV so that no CML or CMOS latch settles balanced, and one node of each CML
+divider is set for its operating point, which converges with vdd at zero before vdd ramps up. Every lane node
+is then held at these levels by ``.ic`` for the lane's operating point, so the transient starts with both
+supplies at their full value and no power-up. The sources hold zero differential until the clock starts at 1.5
+ns and the data at 2 ns, and rst_n rises at 2 ns.
+
+The earlier bench powered vdd up in the first nanosecond from an operating point with vdd at zero, and that
+operating point failed at slow. The bias block is also slow to start. Its PMOS mirror's gate node pg carries
+about 5 pF of gate, by the devices' area, on a 50 uA diode, and in a power-up run from zero supplies at tt vbn
+had reached only 0.42 V of its settled 0.515 V after 80 ns. A lane run that powers up inside its own transient
+therefore compares bits while the tail currents still move.
+
+The runs below used ``python3 benches/lane.py --bits N --max-step S`` with the header and netlist of ``signoff
+sim`` at each corner, the default codes (boost 2, h1 7, trim 0) and the aggressor 64 bits ahead and 0.4 UI
+late. Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - Bits
+     - Result
+     - Eye
+     - Energy
+     - SOA warnings
+     - Coupling drift
+   * - tt
+     - 2 ps
+     - 200
+     - no error
+     - 95.63 mVppd, 0.83 UI
+     - 10.92 pJ/bit
+     - 0
+     - 0.23 mV
+   * - tt
+     - 5 ps
+     - 200
+     - no error
+     - 96.05 mVppd, 0.83 UI
+     - 10.92 pJ/bit
+     - 0
+     - 0.23 mV
+   * - slow
+     - 5 ps
+     - 120
+     - no error
+     - 82.67 mVppd, 0.77 UI
+     - 9.88 pJ/bit
+     - 0
+     - 0.27 mV
+   * - fast
+     - 5 ps
+     - 120
+     - no error
+     - 93.54 mVppd, 0.87 UI
+     - 12.17 pJ/bit
+     - 0
+     - 0.23 mV
+
+At tt the transient stopped with "timestep too small" at 2.38 ns with a 10 ps step and at 0.14 ns with a 20 ps
+step, and with a 20 ps step it stopped at 0.16 ns at slow and at 0.23 ns at fast. Each stop follows ngspice's
+message that the temperature limiting function received NaN, so an npn13G2 self-heating node has gone to NaN
+in a Newton step. The instance that ngspice names in the stop is only the first npn13G2 that it checks. It
+moved from ``xc2ck.xq2`` to ``xs1m_e3.xq6`` when the cml2cmos devices had self-heating switched off in a copy
+of the deck. With ``selft=0`` on every npn13G2 the 20 ps deck reached 3.4 ns without a stop and was not run
+further, while switching it off in one group of blocks (cml2cmos, clk_buf, cml_latch, or the front end) did
+not remove the stop. The same stop came with Sparse in place of KLU, with Gear integration and with 100
+iterations a time point. The cause is not removed, and the lane bench keeps a 5 ps step.
+
+The vcc current read word by word from 3 ns to 48 ns moved from 39.84 to 39.70 mA at slow and from 44.44 to
+44.22 mA at fast. The vdd current follows the data pattern, with one low word in four, and its mean over four
+words (one PRBS7 period to a bit) is steady. The bench now fails if either supply's mean moves by more than 1
+% between the first and the last tenth of the compared bits, each tenth rounded to whole four-word periods.
+The check needs at least 256 compared bits, so the short runs above print it as not measured, and no run of
+1024 bits has been made since the change.
+
+Maximum step
+------------
+
+The step is the largest at which the eye height stays within 2 mV of a 2 ps run over 200 bits and every
+decision is the same. At tt the 5 ps run read an eye 0.42 mV above the 2 ps run with the same width, and its
+200 decisions (``decisions.txt`` in each run folder) were identical. The 10 and 20 ps runs stopped before
+their first compared bit, as above, so 5 ps is the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Eye height
+     - Difference
+     - Decisions
+     - CPU a simulated bit
+   * - 2 ps
+     - 95.63 mVppd
+     - reference
+     - reference
+     - 6.24 s
+   * - 5 ps
+     - 96.05 mVppd
+     - +0.42 mV
+     - 200 of 200 the same
+     - 3.82 s
+   * - 10 ps
+     - stopped at 2.38 ns
+     -
+     -
+     -
+   * - 20 ps
+     - stopped at 0.14 ns
+     -
+     -
+     -
+
+The CPU time counts every ngspice run of the bench (centring, front-end operating point, deserialiser settling
+and the lane) over the simulated bits, including settling and tail. The runs shared 8 cores with a load of
+about 9, so the figures are higher than on an idle machine. The 5 ps step misses the 1 s a bit of the plan at
+every corner run (3.70 s at slow and 4.32 s at fast on 120 bits).
+
+Deserialiser timing
+-------------------
+
+The deserialiser has no retiming rank. Its last 1:2 stage launches line[31:0] and mon on the rising edge of
+k312, and clk_word is div312 behind its own two-stage buffer, matched to the k312 chain, so clk_word rises
+with the launch edge. The logic captures line and mon on the falling edge of clk_word. ``benches/deser.sp``
+with ``benches/deser_check.py`` ran at each corner below through ``signoff sim`` with the deck as a bench and
+the check as its post script, over 40 ns at both divider start phases. Every line and mon matched the sent
+PRBS7 at both phases. Each window is the time from the nearest data edge to the closing clock edge, without
+the element's own set-up or hold time, as a share of the boundary's incoming bit period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Boundary
+     - Bit period
+     - Set-up slow
+     - Hold slow
+     - Set-up fast
+     - Hold fast
+   * - b0, 5 Gb/s into the deserialiser
+     - 200 ps
+     - 43.1 %
+     - 16.9 % (xeven)
+     - 43.0 %
+     - 14.5 % (xmon_even)
+   * - b1, 2.5 GHz 1:2
+     - 200 ps
+     - 72.0 %
+     - 19.0 % (s2e_l1)
+     - 56.5 %
+     - 31.3 %
+   * - b2, 1.25 GHz 1:2
+     - 400 ps
+     - 64.6 %
+     - 32.6 %
+     - 58.9 %
+     - 39.3 %
+   * - b3, 625 MHz 1:2
+     - 800 ps
+     - 65.6 %
+     - 20.5 %
+     - 42.2 %
+     - 49.1 %
+   * - b3r, 625 MHz added flop
+     - 1.6 ns
+     - 29.9 %
+     - 67.6 %
+     - 40.6 %
+     - 58.2 %
+   * - b4, 312.5 MHz 1:2
+     - 1.6 ns
+     - 74.2 %
+     - 18.1 % (t3m_e1)
+     - 62.4 %
+     - 34.2 %
+   * - b4r, 312.5 MHz added flop
+     - 3.2 ns
+     - 40.3 %
+     - 58.4 %
+     - 45.5 %
+     - 53.9 %
+   * - b5, line and mon into the logic
+     - 3.2 ns
+     - 39.3 %
+     - 59.3 %
+     - 44.8 %
+     - 54.7 %
+
+Four holds miss the 20 % rule, b0, b1 and b4 at slow and b0 at fast, and they are open. The b0 hold of the
+even line is set by the bench's sources, which change the data 35 ps after the clock edge, and that of the
+monitor by the 3-unit copy of the mux latch ahead of xmon_even. The b4 hold at slow is on the monitor's 312.5
+MHz stage (t3m_e1). The latch sizes were not changed here.
+
+The launch delay of line and mon after the rising edge of clk_word, at the deserialiser's outputs with a logic
+input and 10 fF on each, is the input delay that the logic's constraints need.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - line[31:0]
+     - mon
+   * - slow
+     - 313.4 to 358.8 ps
+     - 313.4 to 356.4 ps
+   * - fast
+     - 152.6 to 170.6 ps
+     - 152.6 to 170.2 ps
+
+sg13_lv voltage check
+---------------------
+
+The lane bench flattens the lane's netlist, finds its 1546 sg13_lv devices and reports the largest voltage
+across any two terminals of any of them at the state that starts the transient, with a limit of 1.32 V. It
+read 1.318 V at tt, 1.305 V at slow, 1.393 V at cold and 1.357 V at fast, so the check fails at cold and fast.
+Each worst case is a TSPC flip-flop of the deserialiser (``xt6_4_e1`` at fast), across the PMOS between its
+dynamic node x and node s1. At fast, s1 sits at vdd and x 0.10 V below ground, where the settling run leaves
+it while the clocks stand still. Outside the TSPC flip-flops the largest is 1.260 V at fast, which is vdd, and
+no sg13_lv device of the front end sees more. A true operating point of the deserialiser with these levels as
+nodesets did not converge at fast (gmin and source stepping failed), so the check is read on the settling
+run's last point.
