@@ -95,12 +95,6 @@ xw_len len 0 cparasitic c=8f
 xw_lop lop 0 cparasitic c=8f
 xw_lon lon 0 cparasitic c=8f
 
-* the clock chain starts on one side, since its balanced stages left the operating point at tt without
-* a solution once the slicer gained its neutralisation devices
-.nodeset v(xclk_rx.mp)={vcc-0.1} v(xclk_rx.mn)={vcc-0.25} v(ckrxp)={vcc-0.05} v(ckrxn)={vcc-0.3}
-.nodeset v(xclk_buf_s.ap)={vcc-0.05} v(xclk_buf_s.an)={vcc-0.3} v(ck5p)={vcc-0.9} v(ck5n)={vcc-1.15}
-.nodeset v(xclk_buf_d.ap)={vcc-0.05} v(xclk_buf_d.an)={vcc-0.3} v(ckdp)={vcc-0.9} v(ckdn)={vcc-1.15}
-
 .control
 set num_threads=1
 tran 1p 21n 0 2p
