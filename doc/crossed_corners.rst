@@ -267,8 +267,8 @@ its budget or the reason it could not be judged, and every run that carries a no
      - not run
      - not run
      - not run
-     - not run
-     - not run
+     - miss
+     - miss
 
 .. list-table::
    :header-rows: 1
@@ -302,10 +302,18 @@ its budget or the reason it could not be judged, and every run that carries a no
      - slicer
      - fail
      - ngspice exit 1; Error: Transient op failed, timestep too small; Error: The operating point could not be simulated successfully.; doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xqf:npn13g2_nx_vbic-instance q.xqf.qnpn13g2; and 46 more
+   * - ss_hbt_bcs
+     - deser
+     - miss
+     - hold_pct_b0 = 17 (>= 20, 20 % of the incoming bit); hold_pct_b3 = 18.8 (>= 20, 20 % of the incoming bit); hold_pct_b4 = 18.1 (>= 20, 20 % of the incoming bit)
    * - ff_hbt_wcs
      - slicer
      - miss
      - lv_node_max_v = 1.329 (<= 1.32, sg13_lv rating); 102375 SOA warnings on devices of the bench
+   * - ff_hbt_wcs
+     - deser
+     - miss
+     - hold_pct_b0 = 15.9 (>= 20, 20 % of the incoming bit)
 
 Every run of termination, bias, cml_latch, ctle, clk_path, dfe_mux, cml2cmos, ctle_pulse and tspc passed, 63
 runs in all.
@@ -327,7 +335,22 @@ The slicer misses the sg13_lv rating at ff_rc_wcs and at ff_hbt_wcs, with ``lv_n
 1.32 V. Both crossings keep the fast corner's -20 C, 1.26 V and 2.625 V and differ from it in the resistor and
 capacitor corner or in the HBT corner, and both give the same figure. The bench prints only the highest of its
 listed nodes (preamp and latch tails, DAC outputs, DAC switch nodes and vdd), so the node was not traced, and
-the locked fast corner was not run here for comparison.
+the locked fast corner was not run here for comparison. The likeliest node is the DAC output on its idle side.
+At the start of the ratings step xd.en already sat at 1.193 V, and an idle output has little but leakage to
+hold it below vcas less one base-emitter drop, which at vcc = 2.625 V and -20 C is about 1.3 V.
+
+The deserialiser ran at ss_hbt_bcs and ff_hbt_wcs, the crossings that set the HBT corner against the MOS
+corner, where the CML dividers and latches and the CMOS ranks behind cml2cmos move apart the most. Each run
+compared at least 8 words in each start phase without error, and every set-up margin was 29.9 % of the
+incoming bit or more. The hold margin at the first boundary, b0, is 17.0 % (34.0 ps, worst at xeven) at
+ss_hbt_bcs and 15.9 % (31.8 ps, worst at xmon_even) at ff_hbt_wcs, against 20 %. At ss_hbt_bcs b3 and b4 keep
+18.8 % (150.5 ps, worst at t6m_e1) and 18.1 % (290.3 ps, worst at t3m_e1), while at ff_hbt_wcs they keep 50.5
+% and 34.2 %. The misses at b3 and b4 come only with ss MOS, which points to the capture clocks of the CMOS
+ranks, which pass cml2cmos and so arrive latest at ss, against data launched by the fast CML at bcs. The miss
+at b0 comes at both crossings. The bench launches its data at fixed delays after the clock crossing (35 ps for
+the data, 15 ps for the monitor) rather than through a slicer, so b0's hold margin may rest on those delays
+more than on the corner. Neither cause was traced further, and the locked corners were not run here for
+comparison.
 
 The cml2cmos bench finds its top rate at exactly 1.25 GHz wherever the MOS corner is ss (cold, cold_high,
 ss_rc_bcs and ss_hbt_bcs), since its search steps by 0.625 GHz and 1.875 GHz already fails there. The
@@ -470,8 +493,12 @@ Not run
 
 The lane and the channel bench were left out, since no corner bears on the channel and the lane has its own
 runs at the locked corners. The locked corners tt, slow and fast were not run by the runner, as they are not
-crossings. Each run is one nominal sample, with no mismatch. The deserialiser bench has no result at any
-crossing yet.
+crossings. Each run is one nominal sample, with no mismatch. The deserialiser ran at two crossings only, since
+a run takes about 30 minutes (863 and 883 s of analysis for the two start phases at ss_hbt_bcs, 971 and 815 s
+at ff_hbt_wcs). A run started at cold was stopped to leave time for those two, and cold, cold_high,
+fast_hot_low, ss_rc_bcs and ff_rc_wcs have no deserialiser result. The run at ff_hbt_wcs started at commit
+70216cf, whose changes since 06e33fd (the slicer, and a clk_buf parameter whose default keeps the old sizes)
+leave the deserialiser's netlist as it was.
 
 Before the crossings, ten of the benches were run once at tt with ``signoff sim`` to time them and to read the
 header that it writes. The termination, bias, cml_latch, dfe_mux, ctle, clk_path and ctle_pulse runs gave
