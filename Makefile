@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG ?= signoff/lane.toml
 
-.PHONY: deps test lane channel termination bench logic tables plots signoff clean
+.PHONY: deps test lane channel termination bench logic crossed tables plots signoff clean
 
 deps: build/.deps
 
@@ -27,6 +27,10 @@ channel termination: deps
 # one block bench, e.g. make bench BENCH=ctle CORNER=slow
 bench: deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# block benches at the crossed corners, about 2 h, outside CI
+crossed: deps
+	$(PYTHON) tools/crossed.py --rst build/crossed/tables.rst
 
 tables:
 	$(PYTHON) tools/devtables.py
