@@ -68,6 +68,14 @@ late. Every figure is from the schematic.
      - 12.17 pJ/bit
      - 0
      - 0.23 mV
+   * - cold
+     - 5 ps
+     - 120
+     - no error
+     - 102.8 mVppd, 0.79 UI
+     - 9.53 pJ/bit
+     - 0
+     - 0.19 mV
 
 At tt the transient stopped with "timestep too small" at 2.38 ns with a 10 ps step and at 0.14 ns with a 20 ps
 step, and with a 20 ps step it stopped at 0.16 ns at slow and at 0.23 ns at fast. Each stop follows ngspice's
@@ -126,7 +134,7 @@ their first compared bit, as above, so 5 ps is the step.
 The CPU time counts every ngspice run of the bench (centring, front-end operating point, deserialiser settling
 and the lane) over the simulated bits, including settling and tail. The runs shared 8 cores with a load of
 about 9, so the figures are higher than on an idle machine. The 5 ps step misses the 1 s a bit of the plan at
-every corner run (3.70 s at slow and 4.32 s at fast on 120 bits).
+every corner run (3.70 s at slow, 3.42 s at cold and 4.32 s at fast on 120 bits).
 
 Deserialiser timing
 -------------------
