@@ -312,7 +312,8 @@ def deser_settle(args, env, paths, front):
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        # keep only the last points; every node is written
+        # only the last points are kept, with every node; at a 50 ps step the npn13G2 self-heating
+        # nodes went to NaN and the run stopped at slow
         f"tran 1p {DESER_SETTLE * 1e9:g}n {(DESER_SETTLE - 0.2e-9) * 1e9:g}n 10p",
         f"write {raw.name}",
         "rusage",
