@@ -68,6 +68,22 @@ late. Every figure is from the schematic.
      - 12.17 pJ/bit
      - 0
      - 0.23 mV
+   * - slow
+     - 2 ps
+     - 100
+     - no error
+     - 85.39 mVppd, 0.77 UI
+     - 9.88 pJ/bit
+     - 0
+     - 0.27 mV
+   * - fast
+     - 2 ps
+     - 100
+     - no error
+     - 106.0 mVppd, 0.88 UI
+     - 12.17 pJ/bit
+     - 0
+     - 0.23 mV
    * - cold
      - 5 ps
      - 120
@@ -134,7 +150,9 @@ their first compared bit, as above, so 5 ps is the step.
 The CPU time counts every ngspice run of the bench (centring, front-end operating point, deserialiser settling
 and the lane) over the simulated bits, including settling and tail. The runs shared 8 cores with a load of
 about 9, so the figures are higher than on an idle machine. The 5 ps step misses the 1 s a bit of the plan at
-every corner run (3.70 s at slow, 3.42 s at cold and 4.32 s at fast on 120 bits).
+every corner run (3.70 s at slow, 3.42 s at cold and 4.32 s at fast on 120 bits). At slow the 2 ps run cost
+3.66 s a bit, about the same as the 5 ps run, so the edges rather than the maximum step set most time steps,
+and a longer step alone would not reach the plan's figure.
 
 Deserialiser timing
 -------------------
