@@ -151,8 +151,8 @@ The CPU time counts every ngspice run of the bench (centring, front-end operatin
 and the lane) over the simulated bits, including settling and tail. The runs shared 8 cores with a load of
 about 9, so the figures are higher than on an idle machine. The 5 ps step misses the 1 s a bit of the plan at
 every corner run (3.70 s at slow, 3.42 s at cold and 4.32 s at fast on 120 bits). At slow the 2 ps run cost
-3.66 s a bit, about the same as the 5 ps run, so the edges rather than the maximum step set most time steps,
-and a longer step alone would not reach the plan's figure.
+3.66 s a bit, about the same as the 5 ps run, which suggests that the edges rather than the maximum step set
+most time steps and that a longer step alone would not reach the plan's figure.
 
 Deserialiser timing
 -------------------
