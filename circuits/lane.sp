@@ -37,8 +37,8 @@ xmux_o opp opn omp omn lep len ckdn ckdp dop don lop lon vcc vss vbn dfe_mux
 xac_ck ckp ckn ckacp ckacn vcm vss ac_couple
 xclk_rx ckacp ckacn ckrxp ckrxn vcc vss vbn clk_rx
 * two matched buffers, slicers on one, muxes and deser on the other
-xclk_buf_s ckrxp ckrxn ck5p ck5n vcc vss vbn clk_buf
-xclk_buf_d ckrxp ckrxn ckdp ckdn vcc vss vbn clk_buf
+xclk_buf_s ckrxp ckrxn ck5p ck5n vcc vss vbn clk_buf stage=1
+xclk_buf_d ckrxp ckrxn ckdp ckdn vcc vss vbn clk_buf stage=1
 
 * estimated wire loads between blocks
 xw_sinp sinp vss cparasitic c=20f
