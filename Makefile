@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG ?= signoff/lane.toml
 
-.PHONY: deps test lane channel termination bench logic crossed tables plots signoff clean
+.PHONY: deps test lane channel termination bench logic crossed clk_path deser_timing tables plots signoff clean
 
 deps: build/.deps
 
@@ -27,6 +27,13 @@ channel termination: deps
 # one block bench, e.g. make bench BENCH=ctle CORNER=slow
 bench: deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# clock-to-data skew and a 20 ns clock stop, then the deserialiser's margins, at every corner, outside CI
+clk_path: deps
+	signoff sim benches/design.toml clk_path --out build/clk_path
+
+deser_timing: deps
+	signoff sim benches/design.toml deser --out build/deser_timing
 
 # block benches at the crossed corners, about 2 h, outside CI
 crossed: deps

@@ -30,37 +30,40 @@ Plan review
      - An uncascoded slicer preamp sees about 1.8 V collector to emitter at cold, over the model's 1.6 V, and the
        CTLE pair reaches 1.65 V at fast with vcm one Vbe below vcc.
      - Cascoded preamp with bases at vcc - 0.3 V, vcm at vcc - 0.6 V.
-     - Row ``hbt_soa`` (ngspice's warnings over the lane run). Operating-point test of the largest voltage across
-       any sg13_lv device at the fast corner.
+     - Row ``hbt_soa`` (ngspice's warnings over the lane run). The lane bench's check of the largest voltage
+       across any sg13_lv device, at every corner.
    * - 3
      - high
      - Registers and the calibration time-out on clk_word never act while the far end sends no clock.
      - Registers and time-out on pclk, handshake into clk_word, clk_word_alive status.
-     - Logic bench cases (registers written before clk_word starts, clk_word stopped in calibration). Not built
-       yet.
+     - Logic bench cases registers_before_clock, clock_stopped_in_calibration and
+       calibration_times_out_with_clock_running.
    * - 4
      - high
      - An upward margin scan that records the first disagreeing code for every pattern reads both zero edges at
        the bottom of the range.
      - First disagreeing code for the ones, last for the zeros, scan_edge_missing for an edge out of range.
-     - Logic bench cases against the model's conditioned eye. Not built yet.
+     - Logic bench cases scan_edges_match_eye (the four edges against the model's conditioned levels within one
+       step) and scan_edge_outside_range.
    * - 5
      - high
      - A self-synchronising PRBS7 checker counts one flipped bit three times.
      - Self-synchronising form only to gain lock, then a local generator.
-     - Logic bench cases with one and five isolated errors. Not built yet. The lane bench's own comparison
+     - Logic bench cases one_error_counted and five_errors_counted. The lane bench's own comparison
        (``measure/prbs.py``) counts bit by bit, tested with one and five flipped bits.
    * - 6
      - high
      - The budget took 200 mVppd as the launched swing, which halves every signal term.
      - 200 mVppd is the open-circuit swing, the CTLE has a DC gain of about 2, and the budget gives a slow figure.
      - Channel bench prints ``launch_mvppd``. The CTLE's DC gain and peaking are in the datasheet from its bench.
-       The model bench's slow eye is not built yet.
+       The model bench's eye at slow is printed by the model bench, whose decks at slow still fail their
+       operating points (pending list).
    * - 7
      - high
      - A calibration time-out leaves the other phase forced to full scale, so PRBS never locks again.
      - Every slicer not under test returns to its previous code on cal_fail or time-out.
-     - Logic bench case. Not built yet.
+     - Logic bench case offset_beyond_range: cal_fail, every code restored, then PRBS lock without a new
+       calibration.
    * - 8
      - medium
      - An exact 5 GHz clock read through interpolated crossings fails a rate minimum of 10 at random.
@@ -81,7 +84,7 @@ Plan review
      - low
      - The DAC step referred to the slicer input grows to about 2.3 mV at slow.
      - DAC unit current from a replica of the preamp.
-     - Stretch row ``margin_step`` at every corner. Not built yet.
+     - Stretch row ``margin_step`` at every corner, printed by the model bench (2.08 to 2.36 mV, missed).
 
 Second review
 -------------
@@ -102,13 +105,115 @@ Second review
    * - R2
      - The PRBS checker locks to a dead lane that puts out only zeros.
      - Lock is refused or dropped on an all-zero word.
-     - Logic bench case with a constant-zero input. Not built yet. The lane bench's comparison refuses a dead
-       lane (``tests/test_prbs.py``).
+     - Logic bench case constant_zero_never_locks, and the planted fault ``tests/faults/logic_lock_on_zero.patch``.
+       The lane bench's comparison refuses a dead lane (``tests/test_prbs.py``).
    * - R3
      - Multi-bit counters read torn through per-bit synchronisers.
      - Holding register on clk_word, handshake to pclk, last complete copy while clk_word is stopped.
-     - Logic bench. Not built yet.
+     - Logic bench case counter_read_not_torn (PRBS_ERRORS stepping from 0x00FF to 0x0100).
    * - R4
      - A failed or timed-out calibration leaves the slicer under test at a trial code.
      - Restore the previous code of the slicer under test too, on return of clk_word if it was stopped.
-     - Logic bench checking all five codes. Not built yet.
+     - Logic bench cases offset_beyond_range and clock_stopped_in_calibration, each checking all five codes.
+
+Review of the typical lane and the revised plan
+-----------------------------------------------
+
+The lane that closed at the typical corner was read as at a design review and run in short windows of its own
+typical deck, and the revised plan (clock tracking, deserialiser without its retiming rank, logic, model,
+layout, flow, faults, CI time) was then worked through by hand by a reviewer with no part in it. No requirement
+was eased. Each case below gives the test or run that covers it. Where that part is not built yet, the row says
+so and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 22 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 12
+     - critical
+     - The lane's start-up is fragile. At slow the first point fails in the bias block, at tt the power-up stops
+       with "timestep too small" at 10 and 20 ps steps, and at fast every safe-operating-area warning and a
+       2.42 mV coupling drift come from the power-up alone.
+     - The lane starts from its settled operating point and runs to its end whatever the data. Each stop is
+       found and removed in the circuit or the bench, never by a tolerance.
+     - The lane bench at four corners in CI, which fails on any stop before its end time. It now starts from the settled operating point (doc/lane_step.rst): no error, no warning and 0.19 to 0.27 mV of drift in hand runs at all four corners at 5 ps. The stops at 10 and 20 ps, a NaN in the npn13G2 self-heating node, are not removed and stand in the pending list (lane-cost).
+   * - 13
+     - critical
+     - The lane costs 3.0 CPU s a simulated bit, so four corners with the model bench pass the CI bound.
+     - At most 1 CPU s a bit: KLU, no retiming rank, and the largest step that keeps the eye within 2 mV and
+       every decision the same as a 2 ps run.
+     - cpu_s_per_bit printed by the lane bench at each corner, and the step check of doc/lane_step.rst (5 ps against 2 ps at tt over 200 bits: +0.42 mV, every decision the same). The lane costs 3.4 to 4.3 CPU s a bit, over the 1 s of the plan, and stands in the pending list (lane-cost).
+   * - 14
+     - high
+     - The clock path moves from -23 ps (fast) to +6 ps (slow) against the data, so the lane samples a quarter of
+       the UI early at fast.
+     - The sampling instant stays within 10 ps of the conditioned eye's centre at every corner.
+     - Clock path bench ``benches/clk_path.py`` at four corners (``make clk_path``): -2.9 ps at tt, +7.7 at slow, +4.9 at cold, -12.7 at fast. Fast stands in the pending list (clock-data-match) with its attempts in doc/clock_path.rst. The lane bench prints the eye width at each corner.
+   * - 15
+     - high
+     - The revised slicer, DAC and offset bench were on a branch that never landed, and the binding offset row
+       had no bench.
+     - The bench is rebuilt on main.
+     - ``benches/slicer_offset.sp`` in the lane configuration, 20 mismatch samples at each of four corners: 3.125 mV worst.
+   * - 16
+     - medium
+     - A final rank of 33 TSPC flip-flops relaunches what the last 1:2 stage already launches.
+     - No retiming rank. clk_word is the last stage's 312.5 MHz clock behind its own buffer.
+     - ``circuits/deser.sp`` has no retiming rank. Deserialiser timing bench at tt, slow and fast (doc/lane_step.rst), and the lane at four corners.
+   * - 17
+     - medium
+     - The sg13_lv voltage check ran block by block, and the deserialiser's margins at slow and fast were not
+       recorded.
+     - As planned.
+     - The lane bench's sg13_lv check over every device of the lane, and the deserialiser's margins at slow and fast, both recorded in doc/lane_step.rst. The check reads 1.357 V at fast and 1.393 V at cold across TSPC flops, and four holds miss 20 %. Both stand in the pending list.
+   * - 18
+     - low
+     - ``make plots`` failed on a fresh machine, because matplotlib was not in the requirements.
+     - matplotlib added.
+     - ``tests/test_plots.py`` imports the plot tool. ``.ci/run`` installs the requirements on a fresh machine.
+   * - 19
+     - low
+     - The measurements lived in model/, where the model's equations must go.
+     - model/ holds the equations, measure/ the measurements.
+     - Structure: the lane bench, the model and the tests import the measurements from measure/.
+   * - 20
+     - critical
+     - The clock passes stages that the data does not, the model had no clock path, and the eye was read at the
+       clock crossing rather than at the instant whose input the latch holds.
+     - Skew within 10 ps, the eye sampled at the clock crossing less the preamp's measured delay, and the model
+       sampling at the measured instant of its corner.
+     - Clock path bench at four corners. The model samples at the clock crossing less the preamp's delay, both measured by its own decks at the corner (``benches/model.py``). The lane bench still reads its eye at the clock crossing, which the pending list states.
+   * - 21
+     - high
+     - Without a retiming rank, line and mon change 50 to 150 ps after the internal edge, and logic capturing on
+       the same edge of clk_word is torn at fast.
+     - The logic captures line and mon on the falling edge of clk_word, and the SDC gives them input delays from
+       the deserialiser's launch at slow and fast.
+     - The logic captures line and mon on the falling edge of clk_word (``rtl/lane_engine.sv``). The deserialiser timing bench prints the launch delays after the rising edge of clk_word (slow 313 to 359 ps, fast 153 to 171 ps) for the flow's input delays. The flow is not built yet.
+   * - 22
+     - high
+     - A DAC or follower sink of sg13_lv devices on the slicer's 2.5 V nodes would pass twice the 1.32 V rating.
+     - npn13G2 cascodes on the DAC outputs and rppd sinks under the followers.
+     - The lane bench's sg13_lv check (above) and hbt_soa at every corner.
+   * - 23
+     - high
+     - With the forwarded clock stopped, the CML dividers can free-run, so clk_word need not stop and a
+       calibration or adaptation would run on a dead lane.
+     - clk_word_alive only while clk_word's rate against pclk is within 10 % of 312.5 MHz. Calibration ends as on
+       a time-out and adaptation freezes when it drops.
+     - Logic bench cases clock_stopped_in_calibration and clock_fast_clears_alive. Clock path bench with a 20 ns stop: clk_word stops at tt and fast, so no clock-loss detector is built. The stop at slow and cold is not run yet.
+   * - 24
+     - medium
+     - Victim and aggressor share PRBS7's period, so a fixed offset exercises one alignment of 127.
+     - The model sweeps all 127 offsets and the UI in 0.1 UI steps, reports the worst, and the lane runs there.
+     - The model bench sweeps 127 offsets and ten phases and prints the worst (tt: 75 bits, 0.5 UI) with xtalk_loss_pct. The lane bench takes the offset and phase as arguments but does not run the model yet (pending list, lane-codes-from-logic).
+   * - 25
+     - medium
+     - The lane's bias was still settling while bits were compared (vcc current up 3 mA across the window).
+     - The lane starts from its settled operating point.
+     - The lane bench fails if either supply current moves more than 1 % between the first and last tenth of the compared bits (``measure/settling.py``, ``tests/test_settling.py`` with a synthetic drifting current).

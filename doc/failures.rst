@@ -92,4 +92,80 @@ Each entry is a failure met while the lane was designed, with its cause and the 
    * - slicer
      - The slave track pair's base-collector capacitance pushed its swing back into the master, giving 3.6 to
        5.4 mV of hysteresis towards the last decision.
-     - Cross-coupled Nx=1 neutralisation devices, which leave 0.16 mV or less.
+     - Cross-coupled Nx=1 neutralisation devices, held off, on the master outputs. The slicer_offset bench reads the
+       hysteresis within its 1 mV resolution at every corner.
+   * - lane bench
+     - At slow the operating point failed ("trouble with xbias.xd1"). The whole lane's operating point, with vdd at zero and vbn held, does not converge, and xd1 is only the first npn13G2 that ngspice checks.
+     - The front end is solved alone, the deserialiser is settled alone, and every lane node is held by .ic for the lane's operating point.
+   * - lane bench
+     - "timestep too small" at 10 and 20 ps maximum step, in the power-up and in the settled start alike. Each stop follows "temperature limiting function received NaN" in an npn13G2 self-heating node. Sparse, Gear and 100 iterations a point gave the same stop.
+     - Not removed. The bench keeps a 5 ps step, which matches a 2 ps run (doc/lane_step.rst).
+   * - lane bench
+     - At fast 75 safe-operating-area warnings and 2.42 mV of coupling drift came from the power-up itself.
+     - No power-up inside the lane run. The settled start gives no warning and 0.23 mV.
+   * - bias
+     - Supply currents rose while bits were compared. The PMOS mirror's gate node pg carries about 5 pF of gate on a 50 uA diode, and in a power-up from zero at tt vbn reached only 0.42 V of its 0.515 V after 80 ns.
+     - The lane starts from its settled state, and the bench fails if a supply current moves more than 1 % across the compared bits.
+   * - lane bench
+     - Settling the lane from zero supplies put the slicer and DAC cascodes at 2.32 V collector to emitter while vcas lagged (its follower's drive node slews on 40 uA into 2.4 pF).
+     - The deserialiser settles alone with vcc steady.
+   * - lane bench
+     - The deserialiser's settling run stopped at 1.7 to 2.1 ns with the dividers and the 1.25 GHz cml2cmos balanced.
+     - vcc steady, one node of each divider set, 150 mV offsets on its inputs, 10 ps step.
+   * - deser bench
+     - The operating point failed at slow under KLU.
+     - The deserialiser bench stays on the Sparse solver.
+   * - lane bench
+     - The vdd current follows the data pattern word by word (one low word in four, about 1.4 %), so a settling check over arbitrary windows failed on a steady lane.
+     - The check's windows are whole four-word periods.
+   * - apb_regs
+     - Each transfer carried the previous command, because the command was registered on the same edge that the handshake captured it, so the last write of a burst never landed.
+     - The command is formed from the pending state.
+   * - margin_scan
+     - scan_start and the SCAN range arrive in one transfer, and the scan read its low code on that same edge, so it swept the previous range.
+     - The low code is taken from the transfer itself.
+   * - reset test
+     - rst_n low from its declaration gives no falling edge, so with clk_word stopped the clk_word domain stayed unknown (21 unknown outputs).
+     - rst_n goes from unknown to low at 1 ns, as at power-up. The logic was not changed.
+   * - logic bench
+     - The lock watcher counted the change from unknown to 0 at reset as a lock drop.
+     - The watcher starts after reset.
+   * - model decks
+     - The slicer DAC's operating point did not converge at any code but 0.
+     - A slow triangle in a transient, codes stepped by PWL, threshold from the mean of the up and down crossings.
+   * - model decks
+     - A fast +-100 mV triangle read 3 mV of offset at code 0, from the preamp's recovery from saturation.
+     - Narrow 4 ns triangles around each threshold, which read 0.4 to 0.7 mV.
+   * - model decks
+     - The slicer clock deck's operating point failed with supplies up. The closed dfe_mux tap loop sat balanced at a balanced clock.
+     - The dfe_mux selects are static in that deck, so the pair is a load only.
+   * - model decks
+     - Boost 5's operating point failed at fast on balanced holding latches in the slicer loads.
+     - Latch nodesets, applied again for every boost code. Operating points at slow, cold and fast still fail on the current circuits and stand in the pending list.
+   * - model
+     - The clock delay matcher took the next crossing and read 197.5 ps for a 2.5 ps lead.
+     - The shared nearest-crossing measurement in measure/clocking.py.
+   * - model
+     - Four slicers pooled for the metastable band gave 0 mV, because their thresholds differ by a fraction of a step.
+     - Each slicer is measured alone and the largest band is taken.
+   * - slicer_offset bench
+     - The operating point failed in 10 of 20 tt samples, with "temperature limiting function received NaN" from the all-zero start. Gmin and source stepping failed, and a transient-started operating point still failed in 22 of 80 runs.
+     - Node guesses for every node, generated by benches/slicer_offset_nodeset.py, and one transient paused between the search steps.
+   * - slicer
+     - The residual offset after trim reached 6.6 mV at tt and 8.4 mV at slow. The slave track pair's base-collector capacitance gave 3 to 5 mV of hysteresis towards the last decision, and the quiet-input search stopped at an edge of that band.
+     - Neutralisation devices, held off, on mp and mn. The worst residual is 3.125 mV over 20 samples at every corner.
+   * - slicer_offset bench
+     - A disconnected slicer output still printed figures, read as an offset at the end of the range.
+     - At the trim code the forced bits must decide their own way, otherwise the bench prints no figure.
+   * - clk_rx, clk_buf
+     - The clock path sampled 21 to 32 ps late at every corner against the conditioned eye's centre. Every added lead moved fast more than slow, and faster buffers moved all corners together, so the spread stayed near 20.4 ps.
+     - Pole-zero ratios of 16 and 20 in the lead networks and stage=1 on the 5 GHz buffers: -2.9 to +7.7 ps at tt, cold and slow. Fast (-12.7 ps) stays open.
+   * - clk_path bench
+     - The whole deck's operating point failed at xbias.xd1, and holding the devices' thermal nodes by .ic stalled gmin stepping at slow with a NaN in the temperature limiting function.
+     - Block-level nets only are held, at the levels of the front end solved with the ideal deserialiser, and the bias block gets node guesses.
+   * - crossed-corner runner
+     - The slicer bench's own follower replica, switched off with vcc across it, gave 102,375 warnings counted against the block.
+     - Bench devices are counted apart from the block's. The replica stands in the pending list.
+   * - crossed-corner runner
+     - signoff sim refused --at vdd for decks that do not use vdd.
+     - The runner passes --at only for the supplies that the deck uses and records which it left out.

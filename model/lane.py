@@ -147,6 +147,22 @@ class LaneModel:
             self.bit += 1
         return lines, mon
 
+    def conditioned_levels(self):
+        """Lowest one and highest zero at the monitor's instants for each (d[k], d[k-1]), in mV."""
+        levels = {}
+        for bit in range(0, 2 * PRBS_PERIOD, 2):
+            current = int(self.pattern[bit % PRBS_PERIOD])
+            previous = int(self.pattern[(bit - 1) % PRBS_PERIOD])
+            value = self.value_mv(bit)
+            key = (current, previous)
+            if key not in levels:
+                levels[key] = value
+            else:
+                levels[key] = min(levels[key], value) if current else max(levels[key], value)
+        if len(levels) != 4:
+            raise ValueError(f"patterns {sorted(levels)} found, not all four")
+        return levels
+
     def slicer_input(self, offset_bits=0, phase_ui=0.0, active=True, periods=6):
         """Slicer input waveform in mV on the 1 ps grid over periods of 127 bits, the first period before t = 0."""
         wave = self.victim_wave

@@ -79,7 +79,15 @@ def parse_results(text, cases):
     return {name: outcome[name] for name in cases}
 
 
+def lane_environment():
+    """The bit-by-bit model with the typical corner's parameters, unless the caller names another lane."""
+    return {"LOGIC_LANE_MODULE": os.environ.get("LOGIC_LANE_MODULE", "model.lane"),
+            "LOGIC_LANE_PARAMETERS": os.environ.get("LOGIC_LANE_PARAMETERS",
+                                                    str(ROOT / "tests" / "cases" / "model_tt.json"))}
+
+
 def check_lane():
+    os.environ.update(lane_environment())
     sys.path[:0] = [str(ROOT), str(ROOT / "tb")]
     try:
         from lane_cases import make_lane
@@ -122,11 +130,12 @@ def run_cases(out, cases):
     runner = get_runner("icarus")
     sources = [ROOT / path for path in RTL]
     path = os.pathsep.join([str(ROOT), str(ROOT / "tb"), os.environ.get("PYTHONPATH", "")])
+    lane = {"PYTHONPATH": path, **lane_environment()}
     try:
         runner.build(sources=sources, hdl_toplevel="lane_ctrl", build_dir=build, timescale=("1ns", "1ps"),
                      always=True, log_file=out / "cocotb_build.log")
         runner.test(test_module="lane_cases", hdl_toplevel="lane_ctrl", build_dir=build, test_dir=build,
-                    testcase=cases, seed=1, results_xml=str(results), extra_env={"PYTHONPATH": path},
+                    testcase=cases, seed=1, results_xml=str(results), extra_env=lane,
                     timescale=("1ns", "1ps"), log_file=out / "cocotb.log")
     except Exception as error:
         raise BenchError(f"cocotb run failed: {error}") from None

@@ -154,3 +154,24 @@ def test_missing_or_garbled_parameters_fail(change):
 def test_garbled_codes_fail(codes):
     with pytest.raises(ValueError):
         LaneModel(parameters()).group(codes)
+
+
+def test_conditioned_levels_of_a_known_pulse():
+    model = LaneModel(parameters(h1=0.25))
+    model.set_aggressor(active=False)
+    levels = model.conditioned_levels()
+    assert levels[(1, 1)] == pytest.approx(125, abs=3)
+    assert levels[(1, 0)] == pytest.approx(75, abs=3)
+    assert levels[(0, 1)] == pytest.approx(-75, abs=3)
+    assert levels[(0, 0)] == pytest.approx(-125, abs=3)
+
+
+def test_conditioned_levels_take_the_lowest_one_and_the_highest_zero():
+    model = LaneModel(parameters(h1=0.25, neighbour=0.1))
+    model.set_aggressor(offset_bits=5, phase_ui=0.0, active=True)
+    levels = model.conditioned_levels()
+    ones = [model.value_mv(bit) for bit in range(0, 254, 2) if PATTERN[bit % 127] and PATTERN[(bit - 1) % 127]]
+    zeros = [model.value_mv(bit) for bit in range(0, 254, 2) if not PATTERN[bit % 127] and not PATTERN[(bit - 1) % 127]]
+    assert levels[(1, 1)] == pytest.approx(min(ones))
+    assert levels[(0, 0)] == pytest.approx(max(zeros))
+    assert levels[(1, 1)] < max(ones) and levels[(0, 0)] > min(zeros)
