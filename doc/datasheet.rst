@@ -72,7 +72,7 @@ Lane ports
    * - rst_n
      - in
      - vdd CMOS
-     - Holds the TSPC dividers and the retiming rank
+     - Holds the TSPC dividers
    * - boost0 to boost2
      - in
      - vdd CMOS
@@ -182,9 +182,13 @@ and 3.
 Clock path
 ----------
 
-From ``benches/clk_path.sp`` (clk_rx and two clk_buf, 100 mVppd at the pins), schematic. The clock receiver's two
-stages carry an RC degeneration zero near 1.75 GHz, so the 5 GHz clock leads its pins, which makes up for the
-CTLE's own lead on the data.
+From ``benches/clk_path.py`` (``make clk_path``), schematic: the lane's own pads, termination, coupling,
+CTLE with its slicer loads, bias, clk_rx and the two 5 GHz clk_buf, with PRBS7 through the channel, 254 bits
+after 150 bits of settling at a 2 ps step. The skew is the sampling instant (the clock crossing at the slicer
+clock inputs less the preamp's delay) less the centre of the DFE-conditioned eye at the slicer input, so a
+positive skew samples late. The clock receiver's two stages carry RC degeneration zeros that lead the 5 GHz
+clock, which makes up for the CTLE's own lead on the data. The fast corner misses the 10 ps window and stands in
+``signoff/pending``. doc/clock_path.rst records the attempts.
 
 .. list-table::
    :header-rows: 1
@@ -194,16 +198,24 @@ CTLE's own lead on the data.
      - slow
      - cold
      - fast
-   * - Pins to buffer output (ps)
-     - -5.4
-     - 5.8
-     - -1.5
-     - -23.1
-   * - Swing at K level (mV)
-     - 335
-     - 333
-     - 350
-     - 334
+   * - Skew at the slicer (ps)
+     - -2.9
+     - +7.7
+     - +4.9
+     - -12.7
+   * - Pins to slicer clock inputs (ps)
+     - -29.6
+     - -11.6
+     - -21.3
+     - -45.8
+   * - Swing at the slicer clock inputs (mV)
+     - 297
+     - 282
+     - 324
+     - 304
+
+With the forwarded clock stopped for 20 ns (its source at zero differential behind the same impedance), the
+divider chain stops and clk_word shows no edge, at tt and fast. The stop has not been run at slow and cold.
 
 Supply currents
 ---------------
@@ -244,13 +256,13 @@ Currents at tt from each block's own bench (schematic), against the plan's budge
      -
      - 0.25
    * - clk_rx
-     - ``benches/clk_path.sp``
+     - ``benches/clk_path.py``
      - 2.38
      -
      - 2.5
-   * - clk_buf, 5 GHz, two instances
-     - ``benches/clk_path.sp``
-     - 2.71
+   * - clk_buf, 5 GHz, two instances at stage=1
+     - ``benches/clk_path.py``
+     - 3.26
      -
      - 3.0
    * - bias
@@ -260,7 +272,8 @@ Currents at tt from each block's own bench (schematic), against the plan's budge
      - 0.5 + 0.3
 
 The slicer's DAC steers unused units to vdd, about 0.35 mA a DAC, which the plan's vdd budget did not count.
-The whole lane draws 10.15 pJ/bit at tt (next section).
+The two 5 GHz clock buffers run over their budget since the clock path was retuned for tracking, which the
+pending list states. The whole lane's energy at tt is in the next section.
 
 Lane at typical
 ---------------
