@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG ?= signoff/lane.toml
 
-.PHONY: deps test lane channel termination bench logic crossed clk_path deser_timing tables plots signoff clean
+.PHONY: deps test lane channel termination bench logic crossed clk_path deser_timing ber tables plots signoff clean
 
 deps: build/.deps
 
@@ -34,6 +34,10 @@ clk_path: deps
 
 deser_timing: deps
 	signoff sim benches/design.toml deser --out build/deser_timing
+
+# error-rate estimate from the typical model, outside CI
+ber: deps
+	signoff sim benches/design.toml ber --corner tt --out build/ber
 
 # block benches at the crossed corners, about 2 h, outside CI
 crossed: deps
