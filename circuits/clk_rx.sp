@@ -27,7 +27,7 @@ xr2n vcc outn vss rppd w=2u l=1.4u
 xq3 outn mp e2p vss npn13G2 Nx=1
 xq4 outp mn e2n vss npn13G2 Nx=1
 * 1.25 kohm and 113 fF, zero at 1.1 GHz and pole near 19 GHz
-* a ratio of 20 led by 1.7 ps more at fast than at slow, which left fast 12.7 ps early
+* the ratio of 17 splits the skew's spread evenly between fast (early) and slow (late)
 xre2 e2p e2n vss rppd w=1u l=4.59u
 xce2 e2p e2n cap_cmim w=8.65u l=8.65u
 * 0.65 V drop each, D-level bases put the emitters near 1.8 V at fast
