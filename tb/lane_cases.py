@@ -1,3 +1,4 @@
+import csv
 import importlib
 import json
 import os
@@ -6,6 +7,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.handle import Force, Release
 from cocotb.triggers import FallingEdge, Lock, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 CTRL = 0x00
 STATUS = 0x04
@@ -28,6 +30,9 @@ STEP_MV = 2.0
 WORD_PERIOD_PS = 3200
 LAUNCH_PS = 150
 CAL_TIMEOUT_CYCLES = 65536
+TRACE_CYCLES = 4
+TRACE_FLAGS = ("cal_busy", "adapt_en", "adapt_locked", "scan_busy", "prbs_lock")
+TRACE_COLUMNS = ("time_us", "phase", *("code_" + name for name in SLICERS), "h1", *TRACE_FLAGS)
 
 
 def make_lane(seed=1):
@@ -78,6 +83,7 @@ class Bench:
         self.flips = {}
         self.groups = 0
         self.lock_falls = 0
+        self.phase = "start"
         self.bus = Lock()
 
     # clocks, reset and the lane
@@ -243,6 +249,50 @@ class Bench:
             if abs(error) > self.step_mv:
                 problems.append(f"pattern {pattern} edge {threshold:.2f} mV against {levels[pattern]:.2f} mV")
         assert not problems, "; ".join(problems)
+
+
+class TraceWriter:
+    """CSV rows of the codes, h1 in steps and the engine's flags, at strictly rising times."""
+
+    def __init__(self, handle):
+        self.writer = csv.writer(handle, lineterminator="\n")
+        self.writer.writerow(TRACE_COLUMNS)
+        self.last_us = None
+
+    def row(self, time_us, phase, codes, h1, flags):
+        if self.last_us is not None and not time_us > self.last_us:
+            raise ValueError(f"trace time {time_us} us after {self.last_us} us")
+        self.last_us = time_us
+        values = [f"{time_us:.4f}", phase, *(int(codes[name]) for name in SLICERS), int(h1)]
+        self.writer.writerow(values + [int(flags[name]) for name in TRACE_FLAGS])
+
+
+async def write_trace(bench, writer):
+    engine = bench.dut.engine
+    while True:
+        await bench.word_cycles(TRACE_CYCLES)
+        h1 = engine.h1.value
+        flags = {name: getattr(engine, name).value for name in TRACE_FLAGS}
+        if not h1.is_resolvable or not all(value.is_resolvable for value in flags.values()):
+            raise AssertionError(f"trace read h1 {h1}, flags {flags}")
+        writer.row(get_sim_time(unit="us"), bench.phase, bench.codes(), h1.to_signed(),
+                   {name: int(value) for name, value in flags.items()})
+
+
+def start_trace(bench):
+    """A trace task writing to the CSV file LOGIC_TRACE names, or None when the variable is unset."""
+    path = os.environ.get("LOGIC_TRACE")
+    if not path:
+        return None
+    handle = open(path, "w", buffering=1)
+    return handle, cocotb.start_soon(write_trace(bench, TraceWriter(handle)))
+
+
+def stop_trace(trace):
+    if trace is not None:
+        handle, task = trace
+        task.cancel()
+        handle.close()
 
 
 def split_edges(value):
@@ -540,10 +590,12 @@ async def normal_training(dut):
     bench = Bench(dut)
     offsets = dict(ep=5.0, em=-7.0, op=9.0, om=-3.0, mon=11.0)
     bench.lane.offsets_mv.update(offsets)
+    trace = start_trace(bench)
     await bench.start()
     await bench.wait_status("alive", 1, polls=200, gap=32)
 
     # calibration
+    bench.phase = "calibration"
     fields = await bench.calibrate()
     assert fields["cal_done"] == 1 and fields["cal_fail"] == 0 and fields["cal_timeout"] == 0, f"status {fields}"
     trims = [from_code(await bench.read(address)) for address in TRIM]
@@ -552,6 +604,7 @@ async def normal_training(dut):
     assert all(abs(value) <= bench.step_mv for value in residuals), f"residual offsets {residuals} mV"
 
     # adaptation
+    bench.phase = "adaptation"
     await bench.write(CTRL, ADAPT_EN)
     await bench.wait_status("adapt_locked", 1, polls=400, gap=256)
     h1 = from_code(await bench.read(H1))
@@ -562,12 +615,14 @@ async def normal_training(dut):
     await bench.write(CTRL, 0)
 
     # margin scan
+    bench.phase = "scan"
     await bench.write(CTRL, SCAN_START)
     fields = await bench.wait_status("scan_done", 1, polls=400, gap=128)
     edges = split_edges(await bench.read(SCAN_EDGES))
     await bench.check_edges(edges, fields["scan_edge_missing"], 0, trims[4])
 
     # prbs check
+    bench.phase = "prbs"
     await bench.write(CTRL, PRBS_CLEAR)
     await bench.word_cycles(2000)
     fields = await bench.status()
@@ -575,3 +630,4 @@ async def normal_training(dut):
     compared = await bench.read(PRBS_BITS)
     dut._log.info("prbs %d errors in %d bits", errors, compared)
     assert fields["prbs_lock"] == 1 and errors == 0 and compared >= 60000, f"{errors} errors in {compared} bits"
+    stop_trace(trace)
