@@ -46,6 +46,7 @@ crossed: deps
 tables:
 	$(PYTHON) tools/devtables.py
 
+# channel loss and training trace into doc/plots, about 80 s
 plots: deps
 	$(PYTHON) tools/plots.py
 

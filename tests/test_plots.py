@@ -42,6 +42,14 @@ def test_eye_plot_refuses_a_missing_run(tmp_path):
     assert not (tmp_path / "eye.png").exists()
 
 
+def test_eye_plot_refuses_a_garbled_run(tmp_path):
+    plots = load_plots()
+    (tmp_path / "lane.raw").write_text("Title: not a raw file\n")
+    with pytest.raises(plots.PlotError, match="lane.raw"):
+        plots.eye_plot(tmp_path, tmp_path / "eye.png", "garbled")
+    assert not (tmp_path / "eye.png").exists()
+
+
 @pytest.mark.parametrize("arguments", [["eye", "{run}", "{out}", "missing"],
                                        ["eye", "--run", "{run}", "--output", "{out}"]])
 def test_eye_command_fails_on_a_missing_run(tmp_path, monkeypatch, capsys, arguments):

@@ -100,11 +100,16 @@ def eye_plot(run_dir, output, title):
     raw = Path(run_dir) / "lane.raw"
     if not raw.exists():
         raise PlotError(f"the eye needs a lane run folder with lane.raw in it, and {raw} is missing")
-    data = read_raw(raw)
-    time = data["time"]
-    signal = (data["v(xlane.sinp)"] - data["v(xlane.sinn)"]) * 1e3
-    clock = data["v(xlane.ck5p)"] - data["v(xlane.ck5n)"]
-    instants, _ = lane.sampling_instants(time, clock)
+    try:
+        data = read_raw(raw)
+        time = data["time"]
+        signal = (data["v(xlane.sinp)"] - data["v(xlane.sinn)"]) * 1e3
+        clock = data["v(xlane.ck5p)"] - data["v(xlane.ck5n)"]
+        instants, _ = lane.sampling_instants(time, clock)
+    except KeyError as error:
+        raise PlotError(f"{raw} has no trace {error}, which the eye needs") from None
+    except (ValueError, lane.Failure) as error:
+        raise PlotError(f"the eye can't be drawn from {raw}: {error}") from None
     start = lane.DATA_START + lane.SETTLING_BITS * lane.UI + 1.1e-9
     instants = instants[instants > start]
     if len(instants) < 3:
