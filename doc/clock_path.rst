@@ -1,0 +1,152 @@
+Clock path and its skew against the data eye
+============================================
+
+Design
+------
+
+The forwarded 5 GHz clock enters at ckp and ckn through the same pad, termination and coupling cells as the
+data. clk_rx has two degenerated CML stages on the shared tail bias vbn. Each stage puts an RC lead in its
+emitter degeneration, with the zero near 1.1 to 1.3 GHz and the pole near 20 GHz, and the second stage drives
+both 5 GHz clk_buf instances. One clk_buf drives the slicer clock inputs (ck5) and the other the DFE muxes and
+the deserialiser's first rank (ckd). Both buffers run at stage=1.
+
+The bench centres the clock on the data eye at the pins, so the clock path must match the data path's delay
+from the pins to the slicer input. The leads cancel the delay that the two clk_rx stages and clk_buf add over
+the ctle. The clock path uses the ctle's resistor and capacitor kinds (rppd and cap_cmim) and its tail bias, so
+both paths move in the same direction over corners, but not by the same amount. The skew is the sampling
+instant (clock crossing at the slicer clock inputs less the monitor slicer's preamp delay) less the centre of
+the DFE-conditioned eye at the slicer input, positive when late. The specification allows 10 ps at every
+corner.
+
+Where the spread sits
+---------------------
+
+The stage delays below come from a 9 ns cut of the clock path bench's skew deck for the first attempt, each
+corner with its own held operating point, read from 5 to 8.8 ns (19 clock periods). Each figure is the mean
+delay between matching clock crossings of a stage's input and output. The data path's figure is the median
+delay of matching data crossings from the pins to the slicer input. A negative delay is a lead.
+
+.. list-table:: Stage delays of the first attempt, ps
+   :header-rows: 1
+
+   * - Corner
+     - clk_rx stage 1
+     - clk_rx stage 2
+     - clk_buf
+     - Clock path
+     - Data path
+   * - slow
+     - -13.5
+     - -21.8
+     - 29.9
+     - -5.4
+     - -13.4
+   * - tt
+     - -16.2
+     - -35.0
+     - 26.8
+     - -24.5
+     - -17.7
+   * - cold
+     - -15.2
+     - -28.3
+     - 29.1
+     - -14.3
+     - -15.7
+   * - fast
+     - -17.5
+     - -44.2
+     - 19.9
+     - -41.9
+     - -21.2
+
+From slow to fast the clock path gains 36.5 ps and the data path 7.8 ps. The second clk_rx stage holds 22.4
+ps of that, clk_buf 10.0 ps and the first stage 4.0 ps. Process moves it most. Cold and fast share the
+temperature, and the second stage gains 15.9 ps between them while the data path gains 5.5 ps. The fast
+corner lowers every rppd by 10 % and every cap_cmim and wire load by 10 %, so each RC falls by about 19 %. The
+second stage's zero lies far below 5 GHz, where its lead hardly changes with RC, so nothing in the clock
+path offsets its stages' faster edges. Replacing the degeneration rppd with rhigh, whose corner and
+temperature shifts are larger, moved cold 2 to 4 ps earlier and fast by less than 1 ps in the same cut.
+
+Attempts
+--------
+
+Every skew below comes from ``signoff sim CONFIG clk_path_skew --corner C --out DIR``, whose bench runs
+``python3 benches/clk_path.py --part skew`` with 254 PRBS7 bits read after 150 settling bits and a 2 ps
+maximum step. The vcc current is that of clk_rx and both 5 GHz buffers at tt. The clock stop part of the
+bench was not run for attempts 2 and 3.
+
+.. list-table:: Skew, ps (positive is late)
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt
+     - slow
+     - cold
+     - fast
+     - vcc current at tt, mA
+   * - 1 (commit 87dd3cd)
+     - lead ratios 16 and 20, 5 GHz buffers at stage=1
+     - -2.9
+     - 7.7
+     - 4.9
+     - -12.7
+     - 2.384 + 3.259
+   * - 2
+     - second stage's degeneration from 1.5 kohm and 94 fF to 1.25 kohm and 113 fF, same zero, ratio 17
+     - -0.2
+     - 10.0
+     - 7.6
+     - -11.0
+     - 2.385 + 3.260
+   * - 3
+     - from attempt 1, second stage's degeneration on rhigh at 0.75 kohm and 86 fF (zero at 2.5 GHz, ratio 10), first stage's at 3.2 kohm and 39 fF (same zero, ratio 30)
+     - -0.3
+     - 7.5
+     - 3.2
+     - -7.4
+     - 2.383 + 3.256
+
+Attempt 2 is kept in ``circuits/clk_rx.sp``. It moves every corner about 2 ps later and splits the spread
+between fast and slow, but slow sits at 9.98 ps and the spread over corners is still 21 ps.
+
+Attempt 3 moves the second stage's zero up to 2.5 GHz, where the lead grows with RC. The rhigh resistor falls
+by about 17 % at fast and rises by about 38 % at cold, so the lead now shrinks at fast and grows at slow and
+cold, against the stages' own speed. The first stage's higher ratio restores the lead lost at tt. It brings
+every corner within 10 ps and cuts the spread to 14.9 ps at no more vcc current, but the swing at the slicer
+clock inputs falls from 601 to 464 mVppd at tt (419 at slow, 483 at fast), because the second stage's gain at 5
+GHz fell with the smaller capacitor. It is therefore not kept, and limiting from 100 mVppd was not run for it.
+
+.. list-table:: Swing at the slicer clock inputs, mVppd
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - slow
+     - cold
+     - fast
+   * - 1
+     - 584
+     -
+     -
+     -
+   * - 2
+     - 601
+     - 561
+     - 632
+     - 612
+   * - 3
+     - 464
+     - 419
+     - 542
+     - 483
+
+Open
+----
+
+With the kept design, fast misses 10 ps by 1.0 ps and slow sits at its edge. The spread lies in the second
+clk_rx stage and clk_buf, whose delays scale with process RC while the lead in front of them does not. A lead
+zero near 2.5 GHz on rhigh closes the skew, as attempt 3 shows, and what remains is to recover its lost 5 GHz
+gain (a larger second-stage load or more clk_buf gain) within the first attempt's vcc current. The clock stop
+run and the limiting check at 100 mVppd have not been repeated on the kept design.
