@@ -111,12 +111,13 @@ bench was not run for attempts 2 and 3.
 Attempt 2 is kept in ``circuits/clk_rx.sp``. It moves every corner about 2 ps later and splits the spread
 between fast and slow, but slow sits at 9.98 ps and the spread over corners is still 21 ps.
 
-Attempt 3 moves the second stage's zero up to 2.5 GHz, where the lead grows with RC. The rhigh resistor falls
-by about 17 % at fast and rises by about 38 % at cold, so the lead now shrinks at fast and grows at slow and
+Attempt 3 moves the second stage's zero up to 2.5 GHz, where the lead grows with RC. By its model's sheet
+resistance and temperature coefficient the rhigh resistor falls by about 17 % at fast and rises by about 38 %
+at cold, so the lead now shrinks at fast and grows at slow and
 cold, against the stages' own speed. The first stage's higher ratio restores the lead lost at tt. It brings
 every corner within 10 ps and cuts the spread to 14.9 ps at no more vcc current, but the swing at the slicer
-clock inputs falls from 601 to 464 mVppd at tt (419 at slow, 483 at fast), because the second stage's gain at 5
-GHz fell with the smaller capacitor. It is therefore not kept, and limiting from 100 mVppd was not run for it.
+clock inputs falls from 601 to 464 mVppd at tt (419 at slow, 483 at fast), because halving the first stage's
+capacitor doubled its degeneration's impedance at 5 GHz and so about halved that stage's gain. It is therefore not kept, and limiting from 100 mVppd was not run for it.
 
 .. list-table:: Swing at the slicer clock inputs, mVppd
    :header-rows: 1
@@ -147,6 +148,7 @@ Open
 
 With the kept design, fast misses 10 ps by 1.0 ps and slow sits at its edge. The spread lies in the second
 clk_rx stage and clk_buf, whose delays scale with process RC while the lead in front of them does not. A lead
-zero near 2.5 GHz on rhigh closes the skew, as attempt 3 shows, and what remains is to recover its lost 5 GHz
-gain (a larger second-stage load or more clk_buf gain) within the first attempt's vcc current. The clock stop
+zero near 2.5 GHz on rhigh closes the skew, as attempt 3 shows, and what remains is to find the lead that
+attempt 3 took from the first stage's ratio without halving that stage's 5 GHz gain, within the first attempt's
+vcc current. The clock stop
 run and the limiting check at 100 mVppd have not been repeated on the kept design.
