@@ -173,9 +173,11 @@ so and the part stands in ``signoff/pending``.
      - The lane bench's sg13_lv check over every device of the lane, and the deserialiser's margins at slow and fast, both recorded in doc/lane_step.rst. The check reads 1.357 V at fast and 1.393 V at cold across TSPC flops, and four holds miss 20 %. Both stand in the pending list.
    * - 18
      - low
-     - ``make plots`` failed on a fresh machine, because matplotlib was not in the requirements.
-     - matplotlib added.
-     - ``tests/test_plots.py`` imports the plot tool. ``.ci/run`` installs the requirements on a fresh machine.
+     - ``make plots`` failed on a fresh machine, because matplotlib was not in the requirements, and the plot
+       tool also required a plot name that the make target did not give.
+     - matplotlib added. With no argument the tool draws the channel loss and the training trace.
+     - ``tests/test_plots.py`` imports the plot tool and checks its failures on missing input. ``python3
+       tools/plots.py`` with no argument ran at tt and wrote both plots. ``.ci/run`` installs the requirements.
    * - 19
      - low
      - The measurements lived in model/, where the model's equations must go.
