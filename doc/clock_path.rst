@@ -15,7 +15,7 @@ from the pins to the slicer input. The leads cancel the delay that the two clk_r
 the ctle. The clock path uses the ctle's resistor and capacitor kinds (rppd and cap_cmim) and its tail bias, so
 both paths move in the same direction over corners, but not by the same amount. The skew is the sampling
 instant (clock crossing at the slicer clock inputs less the monitor slicer's preamp delay) less the centre of
-the DFE-conditioned eye at the slicer input, positive when late. The specification allows 10 ps at every
+the DFE-conditioned eye at the slicer input, positive when late. The lane's timing budget allows 10 ps at every
 corner.
 
 Where the spread sits

@@ -121,7 +121,7 @@ A run fails when it could not be judged. That is so when ngspice or ``signoff si
 times out, when the log shows an ngspice error, a failed operating point, a step too small or a failed measure
 outside the bench's own searches, and when a budgeted figure is missing or is no number. A run misses when it
 was judged and a figure lies outside its budget. Each budget is stated by the bench, the block's file, the
-specification or the Budgets section of the lane architecture.
+specification or the lane's design budgets.
 
 .. list-table::
    :header-rows: 1

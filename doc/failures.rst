@@ -169,3 +169,12 @@ Each entry is a failure met while the lane was designed, with its cause and the 
    * - crossed-corner runner
      - signoff sim refused --at vdd for decks that do not use vdd.
      - The runner passes --at only for the supplies that the deck uses and records which it left out.
+   * - clk_rx
+     - After the first retune, fast still sampled 12.7 ps early, because the second stage and clk_buf speed up with the process's RC while the low lead zero does not move.
+     - A second stage of 1.25 kohm and 113 fF gives -11.0 ps at fast and +10.0 ps at slow. Still open.
+   * - clk_rx
+     - A rhigh lead zero near 2.5 GHz with a stage 1 ratio of 30 brought every corner within 10 ps, but halved the first stage's gain at 5 GHz and lost 21 % of the slicer clock swing.
+     - Not kept. The lead must come from a place that keeps the first stage's gain.
+   * - lane bench
+     - In the first sign-off run after the slicer and clock path changes, the front end's operating point stopped at slow and fast in the bias block's diode stack (xbias.xd1), as before the settled start.
+     - Starting guesses for the bias block. At tt the levels are unchanged to the printed digit, apart from the monitor latch's resting state.
