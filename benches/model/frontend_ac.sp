@@ -27,6 +27,9 @@ rvapo v_ap_out 0 50
 rvano v_an_out 0 50
 iviref 0 v_iref 100u
 xvbias v_iref v_vbn v_vcm v_vcas vcc vdd 0 bias
+* bias block guesses: its diode stack stopped the operating point at cold and fast
+.nodeset v(v_vbn)=0.57 v(v_vcas)={vcc-0.29} v(v_vcm)={vcc-0.56} v(xvbias.bin)=0.58 v(xvbias.cin)=0.31 v(xvbias.cout)=0.31 v(xvbias.pg)={vdd-0.57} v(xvbias.drive)={vcc-0.69} v(xvbias.q)=1.47 v(xvbias.r)={vcc-0.29}
+.nodeset v(xvbias.top)=1.48 v(xvbias.mid)=0.74 v(xvbias.eb)=0.815 v(xvbias.ec)=0.815 v(xvbias.eg)=0.815 v(xvbias.comp)={vcc}
 xvpadp v_rxp vcc 0 rx_pad
 xvpadn v_rxn vcc 0 rx_pad
 xvterm v_rxp v_rxn 0 rx_term
@@ -57,6 +60,9 @@ raapo a_ap_out 0 50
 raano a_an_out 0 50
 iairef 0 a_iref 100u
 xabias a_iref a_vbn a_vcm a_vcas vcc vdd 0 bias
+* bias block guesses: its diode stack stopped the operating point at cold and fast
+.nodeset v(a_vbn)=0.57 v(a_vcas)={vcc-0.29} v(a_vcm)={vcc-0.56} v(xabias.bin)=0.58 v(xabias.cin)=0.31 v(xabias.cout)=0.31 v(xabias.pg)={vdd-0.57} v(xabias.drive)={vcc-0.69} v(xabias.q)=1.47 v(xabias.r)={vcc-0.29}
+.nodeset v(xabias.top)=1.48 v(xabias.mid)=0.74 v(xabias.eb)=0.815 v(xabias.ec)=0.815 v(xabias.eg)=0.815 v(xabias.comp)={vcc}
 xapadp a_rxp vcc 0 rx_pad
 xapadn a_rxn vcc 0 rx_pad
 xaterm a_rxp a_rxn 0 rx_term

@@ -3,6 +3,9 @@ vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 iiref 0 iref 100u
 xbias iref vbn vcm vcas vcc vdd 0 bias
+* bias block guesses: its diode stack stopped the operating point at cold and fast
+.nodeset v(vbn)=0.57 v(vcas)={vcc-0.29} v(vcm)={vcc-0.56} v(xbias.bin)=0.58 v(xbias.cin)=0.31 v(xbias.cout)=0.31 v(xbias.pg)={vdd-0.57} v(xbias.drive)={vcc-0.69} v(xbias.q)=1.47 v(xbias.r)={vcc-0.29}
+.nodeset v(xbias.top)=1.48 v(xbias.mid)=0.74 v(xbias.eb)=0.815 v(xbias.ec)=0.815 v(xbias.eg)=0.815 v(xbias.comp)={vcc}
 vlo lo 0 0
 
 * boost bits, cmos levels

@@ -7,6 +7,9 @@ vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 iiref 0 iref 100u
 xbias iref vbn vcm vcas vcc vdd 0 bias
+* bias block guesses: its diode stack stopped the operating point at cold and fast
+.nodeset v(vbn)=0.57 v(vcas)={vcc-0.29} v(vcm)={vcc-0.56} v(xbias.bin)=0.58 v(xbias.cin)=0.31 v(xbias.cout)=0.31 v(xbias.pg)={vdd-0.57} v(xbias.drive)={vcc-0.69} v(xbias.q)=1.47 v(xbias.r)={vcc-0.29}
+.nodeset v(xbias.top)=1.48 v(xbias.mid)=0.74 v(xbias.eb)=0.815 v(xbias.ec)=0.815 v(xbias.eg)=0.815 v(xbias.comp)={vcc}
 
 * forwarded clock, 200 mVppd open circuit behind 2 x 50 ohm, zero differential until 40 ps
 vcsp csp 0 pwl(0 0.2 40p 0.2 {40p+tr/2} {0.2+amp} 100p {0.2+amp} {140p-tr/2} {0.2+amp} {140p+tr/2} {0.2-amp} {240p-tr/2} {0.2-amp} {240p+tr/2} {0.2+amp} 300p {0.2+amp}) r=100p
@@ -18,8 +21,8 @@ xpad_ckn ckn vcc 0 rx_pad
 xterm_ck ckp ckn 0 rx_term
 xac_ck ckp ckn ckacp ckacn vcm 0 ac_couple
 xclk_rx ckacp ckacn ckrxp ckrxn vcc 0 vbn clk_rx
-xclk_buf_s ckrxp ckrxn ck5p ck5n vcc 0 vbn clk_buf
-xclk_buf_d ckrxp ckrxn ckdp ckdn vcc 0 vbn clk_buf
+xclk_buf_s ckrxp ckrxn ck5p ck5n vcc 0 vbn clk_buf stage=1
+xclk_buf_d ckrxp ckrxn ckdp ckdn vcc 0 vbn clk_buf stage=1
 xw_ck5p ck5p 0 cparasitic c=30f
 xw_ck5n ck5n 0 cparasitic c=30f
 xw_ckdp ckdp 0 cparasitic c=30f
