@@ -141,13 +141,13 @@ so and the part stands in ``signoff/pending``.
        2.42 mV coupling drift come from the power-up alone.
      - The lane starts from its settled operating point and runs to its end whatever the data. Each stop is
        found and removed in the circuit or the bench, never by a tolerance.
-     - The lane bench at four corners in CI, which fails on any stop before its end time. It now starts from the settled operating point (doc/lane_step.rst): no error, no warning and 0.19 to 0.27 mV of drift in hand runs at all four corners at 5 ps. The stops at 10 and 20 ps, a NaN in the npn13G2 self-heating node, are not removed and stand in the pending list (lane-cost).
+     - The lane bench at four corners in CI, which fails on any stop before its end time. It now starts from the settled operating point (doc/lane_step.rst). The clean-clone sign-off run compared 1024 bits without error at tt and cold, and a hand run of 256 bits at slow had no error. At fast a 256-bit hand run stopped at 46 ns in the deserialiser's cml2cmos, and the stops at 10 and 20 ps, a NaN in the npn13G2 self-heating node, are not removed. Both stand in the pending list.
    * - 13
      - critical
      - The lane costs 3.0 CPU s a simulated bit, so four corners with the model bench pass the CI bound.
      - At most 1 CPU s a bit: KLU, no retiming rank, and the largest step that keeps the eye within 2 mV and
        every decision the same as a 2 ps run.
-     - cpu_s_per_bit printed by the lane bench at each corner, and the step check of doc/lane_step.rst (5 ps against 2 ps at tt over 200 bits: +0.42 mV, every decision the same). The lane costs 3.4 to 4.3 CPU s a bit, over the 1 s of the plan, and stands in the pending list (lane-cost).
+     - cpu_s_per_bit printed by the lane bench at each corner, and the step check of doc/lane_step.rst (5 ps against 2 ps at tt over 200 bits: +0.42 mV, every decision the same). The lane costs 2.6 CPU s a bit at tt and 3.1 at cold in the clean-clone sign-off run, over the 1 s of the plan, and stands in the pending list (lane-cost). That run of .ci/run took 74 minutes on 8 cores.
    * - 14
      - high
      - The clock path moves from -23 ps (fast) to +6 ps (slow) against the data, so the lane samples a quarter of

@@ -178,3 +178,6 @@ Each entry is a failure met while the lane was designed, with its cause and the 
    * - lane bench
      - In the first sign-off run after the slicer and clock path changes, the front end's operating point stopped at slow and fast in the bias block's diode stack (xbias.xd1), as before the settled start.
      - Starting guesses for the bias block. At tt the levels are unchanged to the printed digit, apart from the monitor latch's resting state.
+   * - lane bench
+     - At fast a 256-bit hand run stopped at 46 ns with "timestep too small" in the deserialiser's 1.25 GHz cml2cmos (xdeser.xc2ck.xq2), at a 5 ps step, after the slicer and clock path changes.
+     - Not found yet. It stands in the pending list with the other stops of the self-heating node.

@@ -256,3 +256,62 @@ it while the clocks stand still. Outside the TSPC flip-flops the largest is 1.26
 no sg13_lv device of the front end sees more. A true operating point of the deserialiser with these levels as
 nodesets did not converge at fast (gmin and source stepping failed), so the check is read on the settling
 run's last point.
+
+Sign-off run and later hand runs
+--------------------------------
+
+``.ci/run`` on a clean clone at commit 7ec82e0 (``signoff run signoff/lane.toml``, 1024 bits after 150 bits of
+settling, 5 ps step, boost 2, h1 7, trim 0, the aggressor 64 bits ahead and 0.4 UI late) took 74 minutes on 8
+cores. The front end's operating point stopped at slow and fast in the bias block's diode stack (xbias.xd1),
+because the slicer and the clock path had changed since the runs above. Starting guesses for the bias block
+were then added to that operating point (commit e0677da), and the slow and fast lanes were run again by hand
+with the same bench and 256 compared bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - Errors
+     - Eye
+     - Energy
+     - Supply change (vcc, vdd)
+     - sg13_lv
+     - CPU a simulated bit
+   * - tt
+     - sign-off, 1024 bits
+     - 0
+     - 106.6 mVppd, 1.0 UI
+     - 11.02 pJ/bit
+     - -0.16 %, +0.16 %
+     - 1.318 V
+     - 2.60 s
+   * - cold
+     - sign-off, 1024 bits
+     - 0
+     - 128.1 mVppd, 1.0 UI
+     - 9.62 pJ/bit
+     - -0.22 %, +0.12 %
+     - 1.393 V (fails)
+     - 3.11 s
+   * - slow
+     - hand, 256 bits
+     - 0
+     - 109.9 mVppd, 0.96 UI
+     - 9.98 pJ/bit
+     - -0.06 %, -0.49 %
+     - 1.305 V
+     - 2.99 s
+   * - fast
+     - hand, 256 bits
+     - stopped at 46 ns, "timestep too small" in xdeser.xc2ck.xq2
+     -
+     -
+     -
+     - 1.389 V (fails)
+     -
+
+Every run had no safe-operating-area warning and less than 0.27 mV of coupling drift. An eye width of 1.0 UI
+means that the conditioned eye stays open over the whole -0.5 to 0.5 UI of offsets that the measurement scans.
+The clock receiver's second stage changed after the sign-off run (doc/clock_path.rst), and the slow and fast
+hand runs include that change.
