@@ -275,18 +275,50 @@ The slicer's DAC steers unused units to vdd, about 0.35 mA a DAC, which the plan
 The two 5 GHz clock buffers run over their budget since the clock path was retuned for tracking, which the
 pending list states. The whole lane's energy at tt is in the next section.
 
-Lane at typical
----------------
+Lane over corners
+-----------------
 
-From one hand run of ``benches/lane.py --bits 256 --max-step 5`` at tt (schematic), with boost 2, h1 7 steps
-and trim 0: 256 PRBS7 bits compared with the neighbour active and no error, a DFE-conditioned eye of 89.7 mVppd
-and 0.83 UI at the slicer input, 10.15 pJ/bit from both supplies, no safe-operating-area warning, and 1.93 mV of
-coupling-capacitor drift at the first compared bit. The count of bits is all that the run shows: its devices are
-noiseless.
+From the clean-clone sign-off run (``signoff run signoff/lane.toml`` at commit 7ec82e0) at tt and cold, and from
+hand runs of ``benches/lane.py --bits 256 --max-step 5`` at slow and fast after the front end's operating point
+was given starting guesses for the bias block, all schematic, with boost 2, h1 7 steps and trim 0 and the
+neighbour active 64 bits ahead and 0.4 UI late. The count of bits is all that a run shows: its devices are
+noiseless. doc/lane_step.rst gives every figure of these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - cold
+     - fast
+   * - Bits compared, errors
+     - 1024, 0
+     - 256, 0
+     - 1024, 0
+     - stopped at 46 ns
+   * - DFE-conditioned eye at the slicer input
+     - 106.6 mVppd, 1.0 UI
+     - 109.9 mVppd, 0.96 UI
+     - 128.1 mVppd, 1.0 UI
+     -
+   * - Energy, both supplies (pJ/bit)
+     - 11.02
+     - 9.98
+     - 9.62
+     -
+   * - Largest voltage across an sg13_lv device (V)
+     - 1.318
+     - 1.305
+     - 1.393
+     - 1.389
 
 .. image:: plots/eye_tt.png
 
-The lane bench powers vdd up from zero in the first nanosecond, because ngspice cannot solve the whole lane's
-operating point with every source at zero differential. vbn and the coupling capacitors' inner nodes start at the
-levels of a powered front end solved first with an ideal deserialiser. The clock starts at 1.5 ns and the data at
-2 ns.
+.. image:: plots/eye_slow.png
+
+The lane bench starts the lane from its settled operating point. The front end is solved with an ideal
+deserialiser in place of the real one, the deserialiser is settled alone, and every lane node is held at these
+levels by .ic for the lane's operating point, so the transient starts with both supplies at their full value.
+The clock starts at 1.5 ns and the data at 2 ns. The fast corner's stop and the sg13_lv check at cold and fast
+stand in ``signoff/pending``. No eye at fast is drawn yet.

@@ -66,7 +66,8 @@ the logic (`rtl/`) on the bit-by-bit model at tt. The transistor lane does not r
 
 The eye above is from the same sign-off run at tt, the schematic lane, drawn by `python3 tools/plots.py eye` from
 its run folder. The sampling instant (0 UI) sits about a third of a UI after the plain eye's crossing, near the
-centre of the DFE-conditioned eye.
+centre of the DFE-conditioned eye. `doc/plots/eye_slow.png` shows a 256-bit hand run at slow, and
+`doc/lane_step.rst` gives the lane's figures at every corner run.
 
 ## Set-up and use
 
