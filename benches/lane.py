@@ -248,20 +248,7 @@ def run_op(deck, text, run_dir, env, table):
     return voltages
 
 
-def bias_nodesets(vcc, vdd):
-    """Starting guesses for the bias block, near its settled levels at every corner.
-
-    Without them the front end's operating point at slow and fast stopped in the bias block's diode stack
-    (xbias.xd1) whenever a block elsewhere changed, although the solution itself is unique.
-    """
-    levels = {"vbn": 0.57, "vcas": vcc - 0.29, "vcm": vcc - 0.56, "xbias.bin": 0.58, "xbias.cin": 0.31,
-              "xbias.cout": 0.31, "xbias.pg": vdd - 0.57, "xbias.drive": vcc - 0.69, "xbias.q": 1.47,
-              "xbias.r": vcc - 0.29, "xbias.top": 1.48, "xbias.mid": 0.74, "xbias.eb": 0.815,
-              "xbias.ec": 0.815, "xbias.eg": 0.815, "xbias.comp": vcc}
-    return ".nodeset " + " ".join(f"v(xlane.{node})={volts:.4f}" for node, volts in levels.items())
-
-
-def front_end_op(args, env, paths, includes, codes, port_nets, vcc, vdd):
+def front_end_op(args, env, paths, includes, codes, port_nets):
     """Node voltages of the powered lane with an ideal deserialiser in place of the real one.
 
     ngspice cannot solve the whole lane's operating point: its balanced CML and TSPC stages leave gmin and
@@ -283,7 +270,6 @@ def front_end_op(args, env, paths, includes, codes, port_nets, vcc, vdd):
         "vrst_n rst_n 0 0",
         deck_codes(codes),
         port_nets,
-        bias_nodesets(vcc, vdd),
         ".option warn=1 maxwarns=100000",
         ".control", "set num_threads=1", "op", "print all > op_front.txt", "rusage", "quit", ".endc", ".end", "",
     ]), args.dir, env, args.dir / "op_front.txt")
@@ -700,7 +686,7 @@ def main():
                      + wrap(lane_ports(), "xlane") + " lane")
         starts, logs, lv_volts = [], ["centring.log"], None
         if args.lane is None:
-            front = front_end_op(args, env, paths, includes, codes, port_nets, vcc, vdd)
+            front = front_end_op(args, env, paths, includes, codes, port_nets)
             deser, _ = deser_settle(args, env, paths, front)
             starts = start_state(front, deser)
             logs += ["op_front.log", "deser_settle.log"]
