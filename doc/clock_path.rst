@@ -108,8 +108,11 @@ bench was not run for attempts 2 and 3.
      - -7.4
      - 2.383 + 3.256
 
-Attempt 2 is kept in ``circuits/clk_rx.sp``. It moves every corner about 2 ps later and splits the spread
-between fast and slow, but slow sits at 9.98 ps and the spread over corners is still 21 ps.
+Attempt 2 moves every corner about 2 ps later and splits the spread between fast and slow, but slow sits at
+9.98 ps and the spread over corners is still 21 ps. Its second stage is 1.25 kohm and 113 fF (rppd, cap_cmim),
+against attempt 1's 1.5 kohm and 94 fF. It is not in ``circuits/clk_rx.sp``, because a typical lane run with it
+and with new starting guesses in the lane bench stopped in the deserialiser's settling, and the lane has not run
+with it alone. Main holds attempt 1.
 
 Attempt 3 moves the second stage's zero up to 2.5 GHz, where the lead grows with RC. By its model's sheet
 resistance and temperature coefficient the rhigh resistor falls by about 17 % at fast and rises by about 38 %
@@ -117,7 +120,8 @@ at cold, so the lead now shrinks at fast and grows at slow and
 cold, against the stages' own speed. The first stage's higher ratio restores the lead lost at tt. It brings
 every corner within 10 ps and cuts the spread to 14.9 ps at no more vcc current, but the swing at the slicer
 clock inputs falls from 601 to 464 mVppd at tt (419 at slow, 483 at fast), because halving the first stage's
-capacitor doubled its degeneration's impedance at 5 GHz and so about halved that stage's gain. It is therefore not kept, and limiting from 100 mVppd was not run for it.
+capacitor doubled its degeneration's impedance at 5 GHz and so about halved that stage's gain. It is therefore
+not kept, and limiting from 100 mVppd was not run for it.
 
 .. list-table:: Swing at the slicer clock inputs, mVppd
    :header-rows: 1
@@ -146,9 +150,9 @@ capacitor doubled its degeneration's impedance at 5 GHz and so about halved that
 Open
 ----
 
-With the kept design, fast misses 10 ps by 1.0 ps and slow sits at its edge. The spread lies in the second
+With attempt 1, which main holds, fast misses 10 ps by 2.7 ps, and with attempt 2 by 1.0 ps with slow at its
+edge. The spread lies in the second
 clk_rx stage and clk_buf, whose delays scale with process RC while the lead in front of them does not. A lead
 zero near 2.5 GHz on rhigh closes the skew, as attempt 3 shows, and what remains is to find the lead that
 attempt 3 took from the first stage's ratio without halving that stage's 5 GHz gain, within the first attempt's
-vcc current. The clock stop
-run and the limiting check at 100 mVppd have not been repeated on the kept design.
+vcc current. The clock stop run was made with attempt 1 at tt and fast only.

@@ -279,8 +279,9 @@ Lane over corners
 -----------------
 
 From the clean-clone sign-off run (``signoff run signoff/lane.toml`` at commit 7ec82e0) at tt and cold, and from
-hand runs of ``benches/lane.py --bits 256 --max-step 5`` at slow and fast after the front end's operating point
-was given starting guesses for the bias block, all schematic, with boost 2, h1 7 steps and trim 0 and the
+hand runs of ``benches/lane.py --bits 256 --max-step 5`` at slow and fast at commit e0677da, whose starting
+guesses for the bias block and second clock receiver attempt main does not hold (doc/lane_step.rst), all
+schematic, with boost 2, h1 7 steps and trim 0 and the
 neighbour active 64 bits ahead and 0.4 UI late. The count of bits is all that a run shows: its devices are
 noiseless. doc/lane_step.rst gives every figure of these runs.
 
@@ -320,5 +321,5 @@ noiseless. doc/lane_step.rst gives every figure of these runs.
 The lane bench starts the lane from its settled operating point. The front end is solved with an ideal
 deserialiser in place of the real one, the deserialiser is settled alone, and every lane node is held at these
 levels by .ic for the lane's operating point, so the transient starts with both supplies at their full value.
-The clock starts at 1.5 ns and the data at 2 ns. The fast corner's stop and the sg13_lv check at cold and fast
+The clock starts at 1.5 ns and the data at 2 ns. The front end's operating point at slow and fast, the fast corner's stop and the sg13_lv check at cold and fast
 stand in ``signoff/pending``. No eye at fast is drawn yet.

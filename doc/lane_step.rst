@@ -265,7 +265,10 @@ settling, 5 ps step, boost 2, h1 7, trim 0, the aggressor 64 bits ahead and 0.4 
 cores. The front end's operating point stopped at slow and fast in the bias block's diode stack (xbias.xd1),
 because the slicer and the clock path had changed since the runs above. Starting guesses for the bias block
 were then added to that operating point (commit e0677da), and the slow and fast lanes were run again by hand
-with the same bench and 256 compared bits.
+with the same bench and 256 compared bits. A typical run of that bench with the second clock receiver attempt
+(doc/clock_path.rst) then stopped in the deserialiser's settling run (xdeser.xeven.xq1), so main holds the lane
+bench and clock receiver of the sign-off run, and the slow and fast rows below come from a bench that main does
+not hold.
 
 .. list-table::
    :header-rows: 1
@@ -313,5 +316,5 @@ with the same bench and 256 compared bits.
 
 Every run had no safe-operating-area warning and less than 0.27 mV of coupling drift. An eye width of 1.0 UI
 means that the conditioned eye stays open over the whole -0.5 to 0.5 UI of offsets that the measurement scans.
-The clock receiver's second stage changed after the sign-off run (doc/clock_path.rst), and the slow and fast
-hand runs include that change.
+The slow and fast hand runs include the clock receiver's second attempt and the bias guesses, neither of which
+main holds.

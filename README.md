@@ -51,7 +51,7 @@ jitter that it assumes. Rows not met, and every corner other than tt for the lan
 | Error-rate estimate, tt | 1.9e-224, with 1.43 mV rms input noise and 1 ps rms clock jitter | | model, `make ber` |
 | Logic bench failures | 0 of 13 cases | 0 | logic on the model at tt, `signoff run` |
 | Unknown outputs after reset | 0 | 0 | Icarus, `signoff run` |
-| Clock-to-data skew at the slicer | -0.2 (tt), +10.0 (slow), +7.6 (cold), -11.0 (fast) ps | within 10 | schematic, clock path bench by hand |
+| Clock-to-data skew at the slicer | -2.9 (tt), +7.7 (slow), +4.9 (cold), -12.7 (fast) ps | within 10 | schematic, clock path bench by hand |
 | Channel loss at 5 GHz | 14.63 dB | at least 14 | channel bench, `signoff run` |
 | Far-end crosstalk at 5 GHz | -28.32 dB | at least -30 | channel bench, `signoff run` |
 | Differential termination | 91.6 to 108.3 ohm | 80 to 125 | termination bench, `signoff run`, every corner at -20 and 85 C |
@@ -66,8 +66,9 @@ the logic (`rtl/`) on the bit-by-bit model at tt. The transistor lane does not r
 
 The eye above is from the same sign-off run at tt, the schematic lane, drawn by `python3 tools/plots.py eye` from
 its run folder. The sampling instant (0 UI) sits about a third of a UI after the plain eye's crossing, near the
-centre of the DFE-conditioned eye. `doc/plots/eye_slow.png` shows a 256-bit hand run at slow, and
-`doc/lane_step.rst` gives the lane's figures at every corner run.
+centre of the DFE-conditioned eye. `doc/plots/eye_slow.png` shows a 256-bit hand run at slow with a lane
+bench and clock receiver that main does not hold (its title names the commit), and `doc/lane_step.rst` gives the
+lane's figures at every corner run.
 
 ## Set-up and use
 
