@@ -110,8 +110,8 @@ bench was not run for attempts 2 and 3.
 
 Attempt 2 moves every corner about 2 ps later and splits the spread between fast and slow, but slow sits at
 9.98 ps and the spread over corners is still 21 ps. Its second stage is 1.25 kohm and 113 fF (rppd, cap_cmim),
-against attempt 1's 1.5 kohm and 94 fF. It is not in ``circuits/clk_rx.sp``, because a typical lane run with it
-and with new starting guesses in the lane bench stopped in the deserialiser's settling, and the lane has not run
+against attempt 1's 1.5 kohm and 94 fF. It is not in ``circuits/clk_rx.sp``, because a typical hand run of the lane bench
+with it and with new starting guesses stopped in the deserialiser's settling, and the lane has not run
 with it alone. Main holds attempt 1.
 
 Attempt 3 moves the second stage's zero up to 2.5 GHz, where the lead grows with RC. By its model's sheet

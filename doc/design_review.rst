@@ -141,7 +141,7 @@ so and the part stands in ``signoff/pending``.
        2.42 mV coupling drift come from the power-up alone.
      - The lane starts from its settled operating point and runs to its end whatever the data. Each stop is
        found and removed in the circuit or the bench, never by a tolerance.
-     - The lane bench at four corners in CI, which fails on any stop before its end time. It now starts from the settled operating point (doc/lane_step.rst). The clean-clone sign-off run compared 1024 bits without error at tt and cold, but the front end's operating point failed at slow and fast. With bias-block guesses, which main does not hold because the typical deserialiser settling then failed, a hand run of 256 bits at slow had no error and one at fast stopped at 46 ns in the deserialiser's cml2cmos, and the stops at 10 and 20 ps, a NaN in the npn13G2 self-heating node, are not removed. Both stand in the pending list.
+     - The lane bench at four corners in CI, which fails on any stop before its end time. It now starts from the settled operating point (doc/lane_step.rst). The clean-clone sign-off run compared 1024 bits without error at tt and cold, but the front end's operating point failed at slow and fast. With bias-block guesses, which main does not hold because a typical hand run's deserialiser settling then failed, a hand run of 256 bits at slow had no error and one at fast stopped at 46 ns in the deserialiser's cml2cmos, and the stops at 10 and 20 ps, a NaN in the npn13G2 self-heating node, are not removed. Both stand in the pending list.
    * - 13
      - critical
      - The lane costs 3.0 CPU s a simulated bit, so four corners with the model bench pass the CI bound.

@@ -177,7 +177,7 @@ Each entry is a failure met while the lane was designed, with its cause and the 
      - Not kept. The lead must come from a place that keeps the first stage's gain.
    * - lane bench
      - In the first sign-off run after the slicer and clock path changes, the front end's operating point stopped at slow and fast in the bias block's diode stack (xbias.xd1), as before the settled start.
-     - Starting guesses for the bias block let slow and fast start, and left the typical front end's levels unchanged apart from the monitor latch's resting state. With them and the clock receiver's second attempt, the typical deserialiser settling stopped in its operating point (xdeser.xeven.xq1), so both were taken back out and the case stays open.
+     - Starting guesses for the bias block let slow and fast start, and left the typical front end's levels unchanged apart from the monitor latch's resting state. With them and the clock receiver's second attempt, a typical hand run's deserialiser settling stopped in its operating point (xdeser.xeven.xq1), so both were taken back out and the case stays open.
    * - lane bench
      - At fast a 256-bit hand run stopped at 46 ns with "timestep too small" in the deserialiser's 1.25 GHz cml2cmos (xdeser.xc2ck.xq2), at a 5 ps step, after the slicer and clock path changes.
      - Not found yet. It stands in the pending list with the other stops of the self-heating node.

@@ -265,7 +265,7 @@ settling, 5 ps step, boost 2, h1 7, trim 0, the aggressor 64 bits ahead and 0.4 
 cores. The front end's operating point stopped at slow and fast in the bias block's diode stack (xbias.xd1),
 because the slicer and the clock path had changed since the runs above. Starting guesses for the bias block
 were then added to that operating point (commit e0677da), and the slow and fast lanes were run again by hand
-with the same bench and 256 compared bits. A typical run of that bench with the second clock receiver attempt
+with the same bench and 256 compared bits. A typical hand run of that bench (its own ngspice set-up, not signoff sim) with the second clock receiver attempt
 (doc/clock_path.rst) then stopped in the deserialiser's settling run (xdeser.xeven.xq1), so main holds the lane
 bench and clock receiver of the sign-off run, and the slow and fast rows below come from a bench that main does
 not hold.
