@@ -45,8 +45,8 @@ jitter that it assumes. Rows not met, and every corner other than tt for the lan
 | Largest voltage across an sg13_lv device, tt | 1.318 V | at most 1.32 | schematic, lane bench's settled start, tt |
 | CPU time of the lane, tt | 2.6 s a simulated bit (3547 s for 1366 bits) | | `signoff run`, one core |
 | Residual slicer offset after trim, worst of 20 samples | 3.125 mV over tt, slow, cold and fast | at most 6 | schematic, slicer_offset bench |
-| Model eye height with the aggressor at its worst alignment | 109.3 (tt), 130.5 (cold), 94.0 (fast) mVppd | at least 30 | model, model bench by hand |
-| Eye height lost to the aggressor | 19.6 % (tt), 19.1 % (cold), 22.1 % (fast) | at most 25 | model, model bench by hand |
+| Model eye height with the aggressor at its worst alignment | 107.7 (tt), 130.5 (cold), 94.0 (fast) mVppd | at least 30 | model, model bench by hand (cold and fast with the second clock receiver attempt, which main does not hold) |
+| Eye height lost to the aggressor | 19.7 % (tt), 19.1 % (cold), 22.1 % (fast) | at most 25 | model, model bench by hand (as above) |
 | Margin-scan step at the slicer input (stretch) | 2.08 to 2.23 mV | at most 2 | model, model bench by hand |
 | Error-rate estimate, tt | 1.9e-224, with 1.43 mV rms input noise and 1 ps rms clock jitter | | model, `make ber` |
 | Logic bench failures | 0 of 13 cases | 0 | logic on the model at tt, `signoff run` |
