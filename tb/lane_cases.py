@@ -203,6 +203,17 @@ class Bench:
             await self.pclk_cycles(gap)
         raise AssertionError(f"{field} did not reach {value} in {polls} polls")
 
+    async def poll_timeout(self, polls, waited=0):
+        """STATUS read every 64 pclk cycles until cal_timeout, with the pclk cycles counted from waited."""
+        for _ in range(polls):
+            fields = await self.status()
+            waited += 3
+            if fields["cal_timeout"]:
+                break
+            await self.pclk_cycles(61)
+            waited += 61
+        return fields, waited
+
     async def calibrate(self):
         self.quiet = True
         await self.write(CTRL, CAL_START)
@@ -356,14 +367,7 @@ async def clock_stopped_in_calibration(dut):
     assert forced["op"] in (-63, 63) and forced["om"] == forced["op"], f"odd phase not forced: {forced}"
     bench.running = False
 
-    waited = 0
-    for _ in range(CAL_TIMEOUT_CYCLES // 64 + 8):
-        fields = await bench.status()
-        waited += 3
-        if fields["cal_timeout"]:
-            break
-        await bench.pclk_cycles(61)
-        waited += 61
+    fields, waited = await bench.poll_timeout(CAL_TIMEOUT_CYCLES // 64 + 8)
     assert fields["cal_timeout"] == 1, f"no cal_timeout within {waited} pclk cycles"
     assert waited <= CAL_TIMEOUT_CYCLES, f"cal_timeout after {waited} pclk cycles"
     assert fields["cal_busy"] == 0 and fields["cal_done"] == 0, f"status {fields}"
@@ -398,14 +402,7 @@ async def calibration_times_out_with_clock_running(dut):
     bench.running = False
     await Timer(WORD_PERIOD_PS, unit="ps")
     free_clock = Clock(dut.clk_word, WORD_PERIOD_PS, unit="ps").start(start_high=False)
-    waited = 20 * WORD_PERIOD_PS // 10000
-    for _ in range(CAL_TIMEOUT_CYCLES // 64 + 64):
-        fields = await bench.status()
-        waited += 3
-        if fields["cal_timeout"]:
-            break
-        await bench.pclk_cycles(61)
-        waited += 61
+    fields, waited = await bench.poll_timeout(CAL_TIMEOUT_CYCLES // 64 + 64, 20 * WORD_PERIOD_PS // 10000)
     free_clock.cancel()
     settle.value = Release()
     bench.quiet = False
