@@ -18,7 +18,7 @@ from measure.slicer_timing import metastable_band, triangle_threshold  # noqa: E
 from measure.table import read_wrdata  # noqa: E402
 from model.lane import LaneModel, SLICERS, sweep_aggressor, worst_alignment  # noqa: E402
 from model.channel import PRBS_PERIOD  # noqa: E402
-from model.slicer import CODE_LIMIT  # noqa: E402
+from tb.train import TrainingError, train  # noqa: E402
 
 UI = 100e-12
 EDGE = 30e-12
@@ -192,18 +192,6 @@ def choose_boost(frequency, boosts, clock, slicer, corner):
     return best, heights
 
 
-def model_codes(model):
-    """Codes from the model's own h1 and offsets, until the logic's training runs around the model."""
-    h1_mv = model.cursors_mv()[1]
-    h1 = round(h1_mv / model.step_mv)
-    codes = {}
-    for name in SLICERS:
-        trim = round(-model.offsets_mv[name] / model.step_mv)
-        tap = {"ep": h1, "op": h1, "em": -h1, "om": -h1, "mon": 0}[name]
-        codes[name] = max(-CODE_LIMIT, min(CODE_LIMIT, tap + trim))
-    return codes
-
-
 def count_errors(model, codes, groups=8):
     """Decisions that differ from the sent bits over groups of 32, from a known previous bit."""
     model.bit = 0
@@ -217,21 +205,18 @@ def count_errors(model, codes, groups=8):
     return errors
 
 
-def model_figures(parameters):
+def model_figures(model, results, codes):
     """Eye with the aggressor at its worst alignment and without it, cursors, sampling instant and errors."""
-    model = LaneModel(parameters)
-    results = sweep_aggressor(model)
     offset, phase, _ = worst_alignment(results)
     worst = model.eye(offset, phase)
     quiet = model.eye(active=False)
     span = eye_span(*model.eye_inputs(offset, phase, True), UI)
     cursors = model.cursors_mv()
-    codes = model_codes(model)
     errors = 0
     for result in results:
         model.set_aggressor(result[0], result[1], True)
         errors += count_errors(model, codes)
-    figures = {
+    return {
         "eye_height_mv": worst["height_mv"],
         "eye_quiet_mv": quiet["height_mv"],
         "xtalk_loss_pct": 100 * (quiet["height_mv"] - worst["height_mv"]) / quiet["height_mv"],
@@ -247,7 +232,6 @@ def model_figures(parameters):
         "errors": errors,
         "bits": 8 * 32 * len(results),
     }
-    return figures, codes
 
 
 def run(header, netlist, run_dir, corner="hand", jobs=2):
@@ -276,8 +260,22 @@ def evaluate(run_dir, corner):
               "preamp_delay_s": preamp}
     boost, heights = choose_boost(frequency, boosts, clock, slicer, corner)
     parameters = parameters_at(boost, frequency, boosts, clock, slicer, corner)
-    figures, codes = model_figures(parameters)
+    model = LaneModel(parameters)
+    results = sweep_aggressor(model)
+    offset, phase, _ = worst_alignment(results)
+
+    # the logic trains with the aggressor where the lane bench will put it
+    try:
+        trained = train(parameters, run_dir / "train", boost, (offset, phase))
+    except TrainingError as error:
+        raise Failure(f"error: the logic's training around the model failed: {error}") from None
+    codes = trained["codes"]
+
+    figures = model_figures(model, results, codes)
+    figures.update({f"code_{name}": code for name, code in codes.items()})
     figures.update({
+        "train_errors": trained["prbs_errors"],
+        "train_bits": trained["prbs_bits"],
         "boost": boost,
         "dac_offset_mv": sweep["offset_mv"],
         "band_mv": band,
@@ -285,19 +283,30 @@ def evaluate(run_dir, corner):
         "clock_rise_delay_ps": clock["rising_delay_s"] * 1e12,
         "clock_fall_delay_ps": clock["falling_delay_s"] * 1e12,
     })
+    edges = ", ".join(f"{name} {'missing' if edge is None else edge}" for name, edge in trained["scan_edges"].items())
     notes = [
         "quiet eye by boost: " + ", ".join(f"{boost} {height:.1f} mV" for boost, height in heights.items()),
-        "codes from the model's own h1, the logic's training is not run yet: "
+        "codes from the logic's training around the model (cocotb on Icarus, aggressor at the worst alignment): "
         + ", ".join(f"{name} {code:+d}" for name, code in codes.items()),
+        "trims " + ", ".join(f"{name} {trim:+d}" for name, trim in trained["trims"].items())
+        + f"; h1 {trained['h1']} steps ({trained['h1'] * model.step_mv:.1f} mV) against the model's h1 cursor "
+        f"{figures['h1_mv']:.1f} mV",
+        f"scan edges in steps from the monitor's trim: {edges}",
+        f"training PRBS check: {trained['prbs_errors']} errors in {trained['prbs_bits']} bits, "
+        f"prbs_lock {trained['prbs_lock']}, trace {trained['trace']}",
+        "errors and bits are the model's own decisions with the trained codes over every aggressor alignment",
         f"band from {decisions} ramp decisions; a band without an unclean decision is the ramp's step, a bound",
         "sample_ps is the sampling instant less the centre of the conditioned eye at the worst alignment",
     ]
     parameters["codes"] = codes
+    parameters["training"] = {"aggressor": [offset, phase],
+                              **{name: value for name, value in trained.items() if name != "trace"}}
     return parameters, figures, notes
 
 
 FORMATS = {"worst_offset_bits": "{:d}", "boost": "{:d}", "errors": "{:d}", "bits": "{:d}",
-           "worst_phase_ui": "{:.1f}"}
+           "worst_phase_ui": "{:.1f}", "train_errors": "{:d}", "train_bits": "{:d}",
+           **{f"code_{name}": "{:d}" for name in SLICERS}}
 
 
 def main():

@@ -2,6 +2,7 @@ import csv
 import importlib
 import json
 import os
+import re
 
 import cocotb
 from cocotb.clock import Clock
@@ -33,6 +34,7 @@ CAL_TIMEOUT_CYCLES = 65536
 TRACE_CYCLES = 4
 TRACE_FLAGS = ("cal_busy", "adapt_en", "adapt_locked", "scan_busy", "prbs_lock")
 TRACE_COLUMNS = ("time_us", "phase", *("code_" + name for name in SLICERS), "h1", *TRACE_FLAGS)
+EDGE_NAMES = ("ones_after_one", "ones_after_zero", "zeros_after_one", "zeros_after_zero")
 
 
 def make_lane(seed=1):
@@ -308,6 +310,21 @@ def stop_trace(trace):
 
 def split_edges(value):
     return [(value >> (8 * index)) & 0x7F for index in range(4)]
+
+
+def training_settings(environment):
+    """Boost, aggressor (bit offset, phase in UI) and result file of corner_training, from its variables."""
+    boost = environment.get("LOGIC_TRAIN_BOOST", "")
+    if not re.fullmatch(r"[0-7]", boost):
+        raise ValueError(f"LOGIC_TRAIN_BOOST {boost!r} is not a code 0 to 7")
+    aggressor = environment.get("LOGIC_TRAIN_AGGRESSOR", "")
+    match = re.fullmatch(r"(\d+),(\d(?:\.\d+)?)", aggressor)
+    if not match:
+        raise ValueError(f"LOGIC_TRAIN_AGGRESSOR {aggressor!r} is not 'offset,phase'")
+    result = environment.get("LOGIC_TRAIN_RESULT", "")
+    if not result:
+        raise ValueError("LOGIC_TRAIN_RESULT names no file")
+    return int(boost), (int(match[1]), float(match[2])), result
 
 
 async def wait_lock(bench, polls=100):
@@ -628,3 +645,59 @@ async def normal_training(dut):
     dut._log.info("prbs %d errors in %d bits", errors, compared)
     assert fields["prbs_lock"] == 1 and errors == 0 and compared >= 60000, f"{errors} errors in {compared} bits"
     stop_trace(trace)
+
+
+# left out of run_logic's list: tb/train.py runs it at one corner and reads the codes it writes
+@cocotb.test(timeout_time=10, timeout_unit="ms")
+async def corner_training(dut):
+    boost, aggressor, result_path = training_settings(os.environ)
+    bench = Bench(dut)
+    bench.lane.set_aggressor(*aggressor, active=True)
+    trace = start_trace(bench)
+    await bench.start()
+    await bench.wait_status("alive", 1, polls=200, gap=32)
+    await bench.write(BOOST, boost)
+    await bench.word_cycles(8)
+    written = await bench.read(BOOST)
+    assert written == boost and int(dut.boost.value) == boost, f"BOOST reads {written}, port {dut.boost.value}"
+
+    # calibration
+    bench.phase = "calibration"
+    fields = await bench.calibrate()
+    assert fields["cal_done"] == 1 and fields["cal_fail"] == 0 and fields["cal_timeout"] == 0, f"status {fields}"
+    trims = [from_code(await bench.read(address)) for address in TRIM]
+
+    # adaptation
+    bench.phase = "adaptation"
+    await bench.write(CTRL, ADAPT_EN)
+    await bench.wait_status("adapt_locked", 1, polls=400, gap=256)
+    await bench.write(CTRL, 0)
+    await bench.word_cycles(40)
+    h1 = from_code(await bench.read(H1))
+
+    # margin scan
+    bench.phase = "scan"
+    await bench.write(CTRL, SCAN_START)
+    fields = await bench.wait_status("scan_done", 1, polls=400, gap=128)
+    edges = split_edges(await bench.read(SCAN_EDGES))
+    missing = fields["scan_edge_missing"]
+    scan = {name: None if (missing >> index) & 1 else from_code(edges[index])
+            for index, name in enumerate(EDGE_NAMES)}
+
+    # prbs check
+    bench.phase = "prbs"
+    await bench.write(CTRL, PRBS_CLEAR)
+    await bench.word_cycles(2000)
+    fields = await bench.status()
+    errors = await bench.read(PRBS_ERRORS)
+    compared = await bench.read(PRBS_BITS)
+    codes = bench.codes()
+    stop_trace(trace)
+    dut._log.info("codes %s, trims %s, h1 %d, scan %s, prbs %d errors in %d bits", codes, trims, h1, scan,
+                  errors, compared)
+    assert codes == bench.expected_codes(trims, h1), f"codes {codes} from trims {trims} and h1 {h1}"
+
+    result = {"boost": boost, "codes": codes, "trims": dict(zip(SLICERS, trims)), "h1": h1, "scan_edges": scan,
+              "prbs_lock": fields["prbs_lock"], "prbs_errors": errors, "prbs_bits": compared}
+    with open(result_path, "w") as handle:
+        json.dump(result, handle, indent=1)

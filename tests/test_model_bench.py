@@ -11,19 +11,33 @@ bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
 
-def test_codes_from_h1_and_offsets():
-    model = bench.LaneModel(parameters())
-    assert bench.model_codes(model) == {"ep": 10, "em": -10, "op": 10, "om": -10, "mon": 0}
-    model.offsets_mv.update({"ep": 5.0, "mon": -5.0})
-    assert bench.model_codes(model) == {"ep": 8, "em": -10, "op": 10, "om": -10, "mon": 2}
+RIGHT = {"ep": 10, "em": -10, "op": 10, "om": -10, "mon": 0}
+WRONG = {"ep": 63, "em": -63, "op": 63, "om": -63, "mon": 0}
 
 
 def test_error_count_of_right_and_wrong_codes():
     model = bench.LaneModel(parameters())
-    assert bench.count_errors(model, bench.model_codes(model)) == 0
+    assert bench.count_errors(model, RIGHT) == 0
     # every +h1 decision forced to 0 and every -h1 decision to 1: the output alternates
-    wrong = bench.count_errors(model, {"ep": 63, "em": -63, "op": 63, "om": -63, "mon": 0})
+    wrong = bench.count_errors(model, WRONG)
     assert 64 < wrong < 192
+
+
+def test_figures_count_errors_with_the_codes_given():
+    model = bench.LaneModel(parameters(neighbour=0.1))
+    results = bench.sweep_aggressor(model, offsets=[3, 40], phases=[0, 5])
+    right = bench.model_figures(model, results, RIGHT)
+    assert right["errors"] == 0 and right["bits"] == 4 * 8 * 32
+    assert right["h1_mv"] == pytest.approx(25, abs=2) and right["margin_step_mv"] == 2.5
+    assert (right["worst_offset_bits"], right["worst_phase_ui"]) == bench.worst_alignment(results)[:2]
+    assert bench.model_figures(model, results, WRONG)["errors"] > 4 * 64
+
+
+def test_trained_figures_print_as_integers():
+    assert bench.FORMATS["code_em"].format(-10) == "-10"
+    assert bench.FORMATS["train_bits"].format(63936) == "63936"
+    with pytest.raises(ValueError):
+        bench.FORMATS["train_errors"].format(1.5)
 
 
 def test_deck_takes_the_corner_header_and_cells(tmp_path):
