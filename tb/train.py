@@ -118,7 +118,8 @@ def train(parameters, run_dir, boost, aggressor=(0, 0.0)):
     environment.update(PYTHONPATH=path, LOGIC_LANE_MODULE="model.lane", LOGIC_LANE_PARAMETERS=str(lane),
                        LOGIC_TRAIN_RESULT=str(result), LOGIC_TRACE=str(trace))
     log = run_dir / "cocotb.log"
-    # the runner calls sys.exit when the simulator fails, so SystemExit is caught with the rest
+    # the runner calls sys.exit on a missed case under pytest, so SystemExit is caught with the rest
+    failure = None
     try:
         from cocotb_tools.runner import get_runner
 
@@ -129,15 +130,17 @@ def train(parameters, run_dir, boost, aggressor=(0, 0.0)):
                     testcase=[CASE], seed=1, results_xml=str(results), extra_env=environment,
                     timescale=("1ns", "1ps"), log_file=log)
     except (Exception, SystemExit) as error:
-        raise TrainingError(f"cocotb run failed ({error!r}), see {log}") from None
+        failure = error
     if not results.exists():
-        raise TrainingError(f"no results file, see {log}")
+        raise TrainingError(f"no results file ({failure!r}), see {log}")
     try:
         outcome = parse_results(results.read_text(), [CASE])
     except BenchError as error:
         raise TrainingError(str(error)) from None
     if outcome[CASE] != "pass":
         raise TrainingError(f"{CASE} missed, see {log}")
+    if failure is not None:
+        raise TrainingError(f"cocotb run failed ({failure!r}), see {log}")
     if not result.exists():
         raise TrainingError(f"{CASE} passed without writing {result}")
     trained = read_result(result.read_text(), boost)
