@@ -3,7 +3,6 @@ import argparse
 import csv
 import json
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -114,12 +113,14 @@ def train(parameters, run_dir, boost, aggressor=(0, 0.0)):
     lane = run_dir / "parameters.json"
     lane.write_text(json.dumps(parameters, indent=1) + "\n")
 
-    path = os.pathsep.join([str(ROOT), str(ROOT / "tb"), os.environ.get("PYTHONPATH", "")])
-    environment.update(PYTHONPATH=path, LOGIC_LANE_MODULE="model.lane", LOGIC_LANE_PARAMETERS=str(lane),
+    environment.update(LOGIC_LANE_MODULE="model.lane", LOGIC_LANE_PARAMETERS=str(lane),
                        LOGIC_TRAIN_RESULT=str(result), LOGIC_TRACE=str(trace))
     log = run_dir / "cocotb.log"
-    # the runner calls sys.exit on a missed case under pytest, so SystemExit is caught with the rest
+    # the runner hands this process's sys.path to the simulator as its PYTHONPATH, so the root goes first for
+    # model to be the package and not benches/model.py; it calls sys.exit on a missed case under pytest
     failure = None
+    saved = list(sys.path)
+    sys.path[:0] = [str(ROOT), str(ROOT / "tb")]
     try:
         from cocotb_tools.runner import get_runner
 
@@ -131,6 +132,8 @@ def train(parameters, run_dir, boost, aggressor=(0, 0.0)):
                     timescale=("1ns", "1ps"), log_file=log)
     except (Exception, SystemExit) as error:
         failure = error
+    finally:
+        sys.path[:] = saved
     if not results.exists():
         raise TrainingError(f"no results file ({failure!r}), see {log}")
     try:
