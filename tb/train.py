@@ -87,8 +87,9 @@ def settings(boost, aggressor):
     offset, phase = aggressor
     if isinstance(offset, bool) or not isinstance(offset, int) or not 0 <= offset <= 126:
         raise TrainingError(f"aggressor offset {offset!r} is not 0 to 126 bits")
-    if not (isinstance(phase, (int, float)) and math.isfinite(phase) and 0 <= phase < 1):
-        raise TrainingError(f"aggressor phase {phase!r} is not 0 to 0.9 UI")
+    if (isinstance(phase, bool) or not isinstance(phase, (int, float)) or not math.isfinite(phase)
+            or not 0 <= phase < 1 or abs(10 * phase - round(10 * phase)) > 1e-6):
+        raise TrainingError(f"aggressor phase {phase!r} is not 0 to 0.9 UI in 0.1 UI steps")
     return {"LOGIC_TRAIN_BOOST": str(boost), "LOGIC_TRAIN_AGGRESSOR": f"{offset},{phase:.1f}"}
 
 

@@ -107,7 +107,7 @@ def test_settings_reach_the_case_unchanged():
 
 @pytest.mark.parametrize("boost, aggressor", [(8, (0, 0.0)), (-1, (0, 0.0)), (True, (0, 0.0)), (3, (127, 0.0)),
                                               (3, (-1, 0.0)), (3, (2.0, 0.0)), (3, (0, 1.0)),
-                                              (3, (0, float("nan")))])
+                                              (3, (0, 0.45)), (3, (0, float("nan")))])
 def test_settings_out_of_range(boost, aggressor):
     with pytest.raises(TrainingError):
         settings(boost, aggressor)
