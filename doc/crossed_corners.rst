@@ -500,6 +500,11 @@ fast_hot_low, ss_rc_bcs and ff_rc_wcs have no deserialiser result. The run at ff
 70216cf, whose changes since 06e33fd (the slicer, and a clk_buf parameter whose default keeps the old sizes)
 leave the deserialiser's netlist as it was.
 
+The clock path rows above come from its short deck, benches/clk_path.sp at commit 231ca7d, which has since been
+replaced by the command bench benches/clk_path.py on the lane's real blocks. The runner drives decks only, so
+``make crossed`` no longer runs the clock path, and the clock path at the crossings stays open on the pending
+list until the runner can drive a command bench.
+
 Before the crossings, ten of the benches were run once at tt with ``signoff sim`` to time them and to read the
 header that it writes. The termination, bias, cml_latch, dfe_mux, ctle, clk_path and ctle_pulse runs gave
 figures without error. cml2cmos and tspc were refused there because that configuration listed none of the

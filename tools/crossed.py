@@ -20,7 +20,7 @@ KIT_CORNERS = {'process': ('tt', 'ss', 'ff', 'sf', 'fs'), 'res': ('typ', 'wcs', 
 OSDI = ('mosvar.osdi', 'psp103.osdi', 'psp103_nqs.osdi', 'r3_cmc.osdi')
 
 # shortest first, so a stopped run leaves the long benches out, not the short ones
-BENCHES = ('termination', 'bias', 'cml_latch', 'ctle', 'clk_path', 'dfe_mux', 'cml2cmos', 'ctle_pulse', 'tspc',
+BENCHES = ('termination', 'bias', 'cml_latch', 'ctle', 'dfe_mux', 'cml2cmos', 'ctle_pulse', 'tspc',
            'slicer', 'deser')
 POST = {'deser': 'python3 benches/deser_check.py'}
 MINUTES = {'deser': 90, 'slicer': 60}
