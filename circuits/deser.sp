@@ -13,7 +13,8 @@ xmon_even m5ap m5an ck5n ck5p m5p m5n vcc vss vbn cml_latch
 * 5 to 2.5 GHz divider, c2 follows the rising edges of ck5 to sample mid-bit
 xdiv1a div1bn div1bp ck5p ck5n div1ap div1an vcc vss vbn cml_latch
 xdiv1b div1ap div1an ck5n ck5p div1bp div1bn vcc vss vbn cml_latch
-xbuf_c2a div1ap div1an c2p c2n vcc vss vbn clk_buf units=4
+* c2 at full stage current, which moves it about 10 ps ahead of c2b and gives the e5 latches their hold
+xbuf_c2a div1ap div1an c2p c2n vcc vss vbn clk_buf units=4 stage=1
 xbuf_c2b div1ap div1an c2bp c2bn vcc vss vbn clk_buf units=4
 
 * 1:2 at 2.5 GHz: the earlier bit takes three latches, the later two, both change after the rising edge of c2
@@ -77,16 +78,17 @@ xc2ck div2an div2ap k1 vcc vdd vss vbn cml2cmos
 
 * 1.25 GHz to 625 MHz divider and its clock drivers
 xdiv625 div625_b k1 rst_n div625 vdd vss div625_b tspc_dff
-xmk625ap k625x div625 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xmk625an k625x div625 vss vss sg13_lv_nmos w=0.8u l=0.13u
+* k625x drives k625's and k625n's drivers and div312's clock, fanout near 6
+xmk625ap k625x div625 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xmk625an k625x div625 vss vss sg13_lv_nmos w=1.2u l=0.13u
 xmk625bp k625 k625x vdd vdd sg13_lv_pmos w=6u l=0.13u
 xmk625bn k625 k625x vss vss sg13_lv_nmos w=3u l=0.13u
-xmk625cp k625y div625 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmk625cn k625y div625 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmk625dp k625z k625y vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xmk625dn k625z k625y vss vss sg13_lv_nmos w=0.8u l=0.13u
-xmk625ep k625n k625z vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmk625en k625n k625z vss vss sg13_lv_nmos w=2u l=0.13u
+* k625n branches off k625x, one stage behind k625; three small stages from div625 made it trail k625
+* by about 125 ps at slow and cut the hold of the flops it clocks to 17 % of a 1.25 Gb/s bit
+xmk625cp k625y k625x vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmk625cn k625y k625x vss vss sg13_lv_nmos w=1u l=0.13u
+xmk625ep k625n k625y vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmk625en k625n k625y vss vss sg13_lv_nmos w=3u l=0.13u
 
 * 1:2 at 625 MHz: earlier bit on k625n then k625, later bit on k625
 xt6_0_e1 cn0 k625n vdd t6_0_e1 vdd vss t6_0_e1_b tspc_dff
@@ -116,8 +118,9 @@ xt6_7_l1 cn7 k625 vdd p15 vdd vss p15_b tspc_dff
 xt6m_e1 cnm k625n vdd t6m_e1 vdd vss t6m_e1_b tspc_dff
 xt6m_e2 t6m_e1 k625 vdd pm vdd vss pm_b tspc_dff
 
-* 625 to 312.5 MHz divider on k625n, so 312.5 MHz edges fall mid-bit of the 625 Mb/s lines
-xdiv312 div312_b k625n rst_n div312 vdd vss div312_b tspc_dff
+* 625 to 312.5 MHz divider on k625x, which has k625n's sense two stages earlier, so the 312.5 MHz
+* edges fall mid-bit of the 625 Mb/s lines after the k312 and k312n drivers
+xdiv312 div312_b k625x rst_n div312 vdd vss div312_b tspc_dff
 xmk312ap k312x div312 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmk312an k312x div312 vss vss sg13_lv_nmos w=1u l=0.13u
 xmk312bp k312 k312x vdd vdd sg13_lv_pmos w=8u l=0.13u
