@@ -19,6 +19,16 @@ xmbn vbn vbn vss vss sg13_lv_nmos w=4u l=1u m=4
 * 3.7 pf against tail kickback
 xcbn vbn vss cap_cmim w=50u l=50u
 
+* start-up
+* pg follows vdd up at power-up, and xcout's 50 ua alone takes some 100 ns to pull the gates of xpin and
+* xpout back down, while vbn holds every tail in the lane off; this branch pulls pg down until vbn nears 0.4 v
+* long channel, 2 to 4 ua over corners, the branch's whole current once the mirror runs
+xstart_pull start vss vdd vdd sg13_lv_pmos w=1u l=10u
+* one tail unit, sinks 50 ua at vbn, so start sits near vss once the mirror runs
+xstart_sense start vbn vss vss sg13_lv_nmos w=4u l=1u
+* 0.15 to 0.33 ma at full gate drive, three times xcout and more
+xstart_drop pg start vss vss sg13_lv_nmos w=2u l=1u
+
 * vbe reference: the followers put vbe + vt ln 10 on their emitter resistors, so every drop
 * below vcc is a rppd ratio times that voltage and ignores the rppd corner
 * about 100 ua into the diodes
