@@ -1,4 +1,5 @@
 import argparse
+import importlib.util
 import math
 import os
 import re
@@ -19,15 +20,17 @@ from measure.eye import conditioned_eye  # noqa: E402
 from measure.prbs import align, prbs7  # noqa: E402
 from measure.rate import data_rate_gbps  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
+from measure.self_heating import hold_temperatures, temperature_rises  # noqa: E402
 from measure.settling import check_settled, supply_drift_pct  # noqa: E402
 from measure.words import sample_words  # noqa: E402
+from benches.spice_setup import spice_environment  # noqa: E402
 
 UI = 100e-12
 EDGE = 30e-12  # 10-90 %
 SWING = 0.2  # V peak to peak differential, open circuit
 SOURCE_CM = 0.2
 SOURCE_OHM = 50.0
-SETTLING_BITS = 150
+SETTLING_BITS = 64
 # the lane starts from its settled operating point (see start_state), then the clock and the data start
 DATA_START = 2.0e-9
 CLOCK_START = 1.5e-9
@@ -35,8 +38,8 @@ CENTRING_BITS = 200
 CENTRING_CLOCK = 0.5e-9
 CHANNEL_MAX_DELAY_BITS = 100
 LANE_MAX_DELAY_BITS = 60
-# deser latency (3 words) and a margin of 3 words
-TAIL_WORDS = 6
+# the deser launches a word 25 UI after its newest bit is sampled; one word of margin
+TAIL_WORDS = 3
 WORD = 32 * UI
 # the deserialiser settles alone: vdd ramps, then five thermal time constants of the npn13G2 pass
 DESER_VDD_RAMP = (0.2e-9, 1.2e-9)
@@ -50,6 +53,8 @@ LV_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
 LV_LIMIT_V = 1.32
 PRBS_PERIOD = 127
 SUPPLY_SOURCES = {"vcc": "vvcc", "vdd": "vvdd"}
+SLICERS = ("ep", "em", "op", "om", "mon")
+MODEL_JOBS = 2
 COUPLING_CAPS = {
     "rxp": ("v(rxp)", "v(xlane.acp)"),
     "rxn": ("v(rxn)", "v(xlane.acn)"),
@@ -66,7 +71,6 @@ NGSPICE_FAILURE = re.compile(
     r"not available or has zero length|there aren't any circuits loaded",
     re.IGNORECASE)
 CPU = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
 class Failure(Exception):
@@ -133,15 +137,41 @@ def sign_magnitude(value, name):
     return [(magnitude >> bit) & 1 for bit in range(6)] + [1 if value < 0 else 0]
 
 
-def code_table(boost, h1, trim):
+def fixed_codes(h1, trim):
+    return {"ep": h1 + trim, "em": -h1 + trim, "op": h1 + trim, "om": -h1 + trim, "mon": 0}
+
+
+def code_table(boost, slicer_codes):
     if not 0 <= boost <= 7:
         raise SystemExit(f"boost {boost} is outside 0 to 7")
+    if sorted(slicer_codes) != sorted(SLICERS):
+        raise SystemExit(f"codes for {sorted(slicer_codes)}, not for {list(SLICERS)}")
     codes = {f"boost{bit}": (boost >> bit) & 1 for bit in range(3)}
-    for slicer, value in [("ep", h1 + trim), ("em", -h1 + trim), ("op", h1 + trim), ("om", -h1 + trim),
-                          ("mon", 0)]:
-        for bit, level in enumerate(sign_magnitude(value, slicer)):
+    for slicer in SLICERS:
+        for bit, level in enumerate(sign_magnitude(int(slicer_codes[slicer]), slicer)):
             codes[f"code_{slicer}{bit}"] = level
     return codes
+
+
+def trained_codes(args, paths):
+    """The model at this corner and the logic's training around it: (boost, codes, aggressor, figures).
+
+    benches/model.py runs the block decks, builds the model and trains the real logic on it; the lane then
+    runs with those codes and with the aggressor at the model's worst alignment.
+    """
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    try:
+        parameters, figures, notes = bench.run(paths["header"], paths["netlist"], args.dir / "model", args.corner,
+                                               jobs=MODEL_JOBS)
+    except bench.Failure as failure:
+        raise Failure(f"error: the model bench failed at {args.corner}: {failure}") from None
+    for note in notes:
+        print(f"note: model: {note}")
+    codes = {name: int(parameters["codes"][name]) for name in SLICERS}
+    offset, phase = int(figures["worst_offset_bits"]), float(figures["worst_phase_ui"])
+    return int(figures["boost"]), codes, (offset, round(phase, 1)), figures
 
 
 def lane_ports():
@@ -364,6 +394,32 @@ def lv_check(paths, includes, front, deser):
     return volts
 
 
+def held_netlist(args, paths, includes, front, deser):
+    """The netlist with every npn13G2 at its settled temperature and its self-heating node removed.
+
+    The thermal time constant of an npn13G2 is about 5 ns, fifty bits, and the settled rises are a few kelvin,
+    so the transient holds each device at its mean rise. With the node in place, steps of 10 and 20 ps stop
+    on a NaN in the temperature limiting function (doc/lane_step.rst).
+    """
+    texts = [paths["netlist"].read_text(), *[path.read_text() for path in includes]]
+    try:
+        rises = temperature_rises(texts, "lane", "xlane", {**front, **deser})
+        text, held = hold_temperatures(texts[0], rises)
+    except ValueError as problem:
+        raise Failure(f"error: held temperatures: {problem}") from None
+    missing = sorted(set(rises) - held)
+    if missing:
+        raise Failure(f"error: npn13G2 outside the netlist's cells: {missing[:5]}")
+    hottest = max(rises.items(), key=lambda item: item[1][0])
+    widest = max(rises.items(), key=lambda item: item[1][1])
+    print(f"note: {len(rises)} npn13G2 held at their settled rise, the highest {hottest[1][0]:.2f} K "
+          f"({'.'.join(hottest[0])}), the widest spread over a cell's instances {widest[1][1]:.2f} K "
+          f"({'.'.join(widest[0])})")
+    path = args.dir / "cells_held.spice"
+    path.write_text(text)
+    return path
+
+
 def circular_phase(times, period):
     angle = numpy.angle(numpy.mean(numpy.exp(2j * numpy.pi * numpy.asarray(times) / period)))
     return (angle / (2 * numpy.pi)) % 1.0 * period
@@ -516,7 +572,8 @@ def measure(args, data, logs, sent, data_delay, vdd, vcc, simulated_bits):
     def drift():
         for name, (pin, inner) in COUPLING_CAPS.items():
             span = (PRBS_PERIOD if name.startswith("rx") else 128) * UI
-            drifts[name] = coupling_drift_mv(time, data[pin] - data[inner], pins_first, span)
+            # over the first PRBS period of the compared bits
+            drifts[name] = coupling_drift_mv(time, data[pin] - data[inner], pins_first + span, span)
         return max(drifts.values())
 
     def energy():
@@ -595,6 +652,13 @@ def measure(args, data, logs, sent, data_delay, vdd, vcc, simulated_bits):
     return figures, failures, drifts
 
 
+def eye_error_pct(model_mv, lane_mv):
+    """Model eye height against the transistor lane's, as a share of the lane's."""
+    if not lane_mv > 0 or model_mv != model_mv:
+        raise Failure(f"error: eye_error_pct from a lane eye of {lane_mv} mV and a model eye of {model_mv} mV")
+    return 100 * abs(model_mv - lane_mv) / lane_mv
+
+
 def supply(name, header):
     value = os.environ.get(f"SIGNOFF_{name.upper()}")
     if value:
@@ -617,14 +681,18 @@ def arguments():
                         help="deserialiser level file, for a stand-in while the deser is designed")
     parser.add_argument("--channel", type=Path, default=ROOT / "channel" / "channel.sp")
     parser.add_argument("--bits", type=int, default=1024, help="compared bits after the settling")
-    parser.add_argument("--boost", type=int, default=2)
-    parser.add_argument("--h1", type=int, default=7, help="DFE tap in DAC steps")
-    parser.add_argument("--trim", type=int, default=0, help="data slicer trim in DAC steps")
+    parser.add_argument("--model", action=argparse.BooleanOptionalAction, default=True,
+                        help="run the model and the logic's training for the codes and the aggressor's alignment")
+    parser.add_argument("--boost", type=int, default=2, help="with --no-model")
+    parser.add_argument("--h1", type=int, default=7, help="DFE tap in DAC steps, with --no-model")
+    parser.add_argument("--trim", type=int, default=0, help="data slicer trim in DAC steps, with --no-model")
     parser.add_argument("--aggressor-offset", type=int, default=64,
-                        help="bits by which the neighbour's PRBS7 leads the victim's, 0 to 126")
+                        help="bits by which the neighbour's PRBS7 leads the victim's, 0 to 126, with --no-model")
     parser.add_argument("--aggressor-phase", type=float, default=0.4,
-                        help="delay of the neighbour's edges after the victim's, UI, 0 to 1")
-    parser.add_argument("--max-step", type=float, default=2.0, help="transient maximum step, ps")
+                        help="delay of the neighbour's edges after the victim's, UI, 0 to 1, with --no-model")
+    parser.add_argument("--max-step", type=float, default=10.0, help="transient maximum step, ps")
+    parser.add_argument("--self-heating", choices=["held", "full"], default="held",
+                        help="npn13G2 temperature in the lane transient: held at the settled rise, or simulated")
     args = parser.parse_args()
     if not 0 <= args.aggressor_offset < PRBS_PERIOD:
         parser.error(f"aggressor offset {args.aggressor_offset} is outside 0 to {PRBS_PERIOD - 1}")
@@ -635,20 +703,6 @@ def arguments():
     args.max_step *= 1e-12
     args.corner = os.environ.get("SIGNOFF_CORNER", "hand")
     return args
-
-
-def spice_environment(run_dir):
-    env = dict(os.environ)
-    if "SPICE_USERINIT_DIR" in env:
-        return env
-    # by hand: the kit's device models as signoff loads them
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    pdk = env.get("PDK_ROOT")
-    if pdk:
-        lines += [f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}" for name in OSDI]
-    (run_dir / ".spiceinit").write_text("\n".join(lines) + "\n")
-    env["SPICE_USERINIT_DIR"] = str(run_dir)
-    return env
 
 
 def main():
@@ -667,7 +721,18 @@ def main():
         if not path.exists():
             raise SystemExit(f"error: {path} does not exist")
     vdd, vcc = supply("vdd", paths["header"]), supply("vcc", paths["header"])
-    codes = code_table(args.boost, args.h1, args.trim)
+    model_figures = None
+    if args.model:
+        try:
+            args.boost, slicer_codes, alignment, model_figures = trained_codes(args, paths)
+        except Failure as failure:
+            sys.exit(str(failure))
+        args.aggressor_offset, args.aggressor_phase = alignment
+    else:
+        slicer_codes = fixed_codes(args.h1, args.trim)
+    print(f"note: boost {args.boost}, codes " + ", ".join(f"{name} {slicer_codes[name]:+d}" for name in SLICERS)
+          + (" from the logic's training on the model" if args.model else " as given"))
+    codes = code_table(args.boost, slicer_codes)
 
     simulated_bits = SETTLING_BITS + args.bits + 32 * TAIL_WORDS
     sent = prbs7(simulated_bits)
@@ -684,19 +749,21 @@ def main():
         raw = args.dir / "lane.raw"
         port_nets = (sources(sent, neighbour, first_rising, tstop, args.aggressor_phase) + "\n"
                      + wrap(lane_ports(), "xlane") + " lane")
-        starts, logs, lv_volts = [], ["centring.log"], None
+        starts, logs, lv_volts, netlist = [], ["centring.log"], None, paths["netlist"]
         if args.lane is None:
             front = front_end_op(args, env, paths, includes, codes, port_nets)
             deser, _ = deser_settle(args, env, paths, front)
             starts = start_state(front, deser)
             logs += ["op_front.log", "deser_settle.log"]
             lv_volts = lv_check(paths, includes, front, deser)
+            if args.self_heating == "held":
+                netlist = held_netlist(args, paths, includes, front, deser)
         supplies = [f"i({source})" for source in SUPPLY_SOURCES.values()]
         vectors = ["time", *PROBES, *LINES, "v(mon)", "v(clk_word)", *supplies]
         text = "\n".join([
             f"* lane at {args.corner}, PRBS7 with the neighbour active",
             f".include {paths['header']}",
-            f".include {paths['netlist']}",
+            f".include {netlist}",
             *[f".include {path}" for path in includes],
             "vvcc vcc 0 {vcc}",
             "vvdd vdd 0 {vdd}",
@@ -716,14 +783,31 @@ def main():
         figures, failures, drifts = measure(args, data, logs, sent, data_delay, vdd, vcc, simulated_bits)
         if lv_volts is not None:
             figures["lv_max_v"] = lv_volts
+        if model_figures is not None:
+            figures["model_eye_height_mv"] = model_figures["eye_height_mv"]
+            if "eye_height_mv" in figures:
+                try:
+                    figures["eye_error_pct"] = eye_error_pct(model_figures["eye_height_mv"],
+                                                             figures["eye_height_mv"])
+                except Failure as problem:
+                    failures.append(str(problem))
+            else:
+                failures.append("eye_error_pct: no lane eye height")
+        figures["boost"] = args.boost
+        figures.update({f"code_{name}": slicer_codes[name] for name in SLICERS})
+        figures["aggressor_offset_bits"] = args.aggressor_offset
+        figures["aggressor_phase_ui"] = args.aggressor_phase
     except Failure as failure:
         sys.stdout.flush()
         sys.exit(str(failure))
 
-    formats = {"rate_gbps": "{:.3f}", "errors": "{:d}", "bits": "{:d}", "soa_warnings": "{:d}"}
-    for name in ["errors", "bits", "rate_gbps", "eye_height_mv", "eye_width_ui", "energy_pj_bit",
-                 "soa_warnings", "cap_drift_mv", "supply_drift_vcc_pct", "supply_drift_vdd_pct", "cpu_s",
-                 "cpu_s_lane", "cpu_s_per_bit", "lv_max_v"]:
+    formats = {"rate_gbps": "{:.3f}", "errors": "{:d}", "bits": "{:d}", "soa_warnings": "{:d}", "boost": "{:d}",
+               "aggressor_offset_bits": "{:d}", "aggressor_phase_ui": "{:.1f}",
+               **{f"code_{name}": "{:d}" for name in SLICERS}}
+    for name in ["errors", "bits", "rate_gbps", "eye_height_mv", "eye_width_ui", "model_eye_height_mv",
+                 "eye_error_pct", "energy_pj_bit", "soa_warnings", "cap_drift_mv", "supply_drift_vcc_pct",
+                 "supply_drift_vdd_pct", "cpu_s", "cpu_s_lane", "cpu_s_per_bit", "lv_max_v", "boost",
+                 *[f"code_{name}" for name in SLICERS], "aggressor_offset_bits", "aggressor_phase_ui"]:
         if name in figures:
             print(f"{name} = " + formats.get(name, "{:.4g}").format(figures[name]))
     sys.stdout.flush()

@@ -16,6 +16,7 @@ from measure.crossings import crossings  # noqa: E402
 from measure.clocking import crossing_delay, eye_span  # noqa: E402
 from measure.slicer_timing import metastable_band, triangle_threshold  # noqa: E402
 from measure.table import read_wrdata  # noqa: E402
+from benches.spice_setup import spice_environment  # noqa: E402
 from model.lane import LaneModel, SLICERS, sweep_aggressor, worst_alignment  # noqa: E402
 from model.channel import PRBS_PERIOD  # noqa: E402
 from tb.train import TrainingError, train  # noqa: E402
@@ -37,7 +38,6 @@ NGSPICE_FAILURE = re.compile(
     r"^\s*(\S*-)?(error|fatal)\b|simulation\(s\) aborted|timestep too small|no simulations run|"
     r"not available or has zero length|there aren't any circuits loaded",
     re.IGNORECASE)
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
 class Failure(Exception):
@@ -70,19 +70,6 @@ def run_deck_text(deck, run_dir, env, outputs=()):
         shown = "; ".join(problems[:4]) or f"exit status {result.returncode}, missing {', '.join(missing)}"
         raise Failure(f"error: ngspice failed on {deck} (log {log}): {shown}")
     return text
-
-
-def spice_environment(run_dir):
-    env = dict(os.environ)
-    if "SPICE_USERINIT_DIR" in env:
-        return env
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    pdk = env.get("PDK_ROOT")
-    if pdk:
-        lines += [f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}" for name in OSDI]
-    (run_dir / ".spiceinit").write_text("\n".join(lines) + "\n")
-    env["SPICE_USERINIT_DIR"] = str(run_dir)
-    return env
 
 
 def run_decks(header, netlist, run_dir, jobs=2):

@@ -107,52 +107,91 @@ The vcc current read word by word from 3 ns to 48 ns moved from 39.84 to 39.70 m
 44.22 mA at fast. The vdd current follows the data pattern, with one low word in four, and its mean over four
 words (one PRBS7 period to a bit) is steady. The bench now fails if either supply's mean moves by more than 1
 % between the first and the last tenth of the compared bits, each tenth rounded to whole four-word periods.
-The check needs at least 256 compared bits, so the short runs above print it as not measured, and no run of
-1024 bits has been made since the change.
+The check needs at least 256 compared bits, so the short runs above print it as not measured. In the
+1024-bit sign-off run at tt at commit 7ec82e0 the two supplies moved by -0.16 % and +0.16 %.
 
 Maximum step
 ------------
 
 The step is the largest at which the eye height stays within 2 mV of a 2 ps run over 200 bits and every
-decision is the same. At tt the 5 ps run read an eye 0.42 mV above the 2 ps run with the same width, and its
-200 decisions (``decisions.txt`` in each run folder) were identical. The 10 and 20 ps runs stopped before
-their first compared bit, as above, so 5 ps is the step.
+decision is the same. The runs below were made at tt on the circuits of commit f458473, before the
+deserialiser's static flop, with ``python3 benches/lane.py --bits 200 --max-step S`` and the fixed codes
+(boost 2, h1 7, trim 0, aggressor 64 bits ahead and 0.4 UI late), the header and netlist of ``signoff sim``,
+and 64 settling bits and a 3-word tail. With every npn13G2 held at its settled temperature (below), the 10 ps
+run reads an eye 1.4 mV below the 2 ps run, and its 200 decisions are the same, so the lane bench runs at 10
+ps with held temperatures.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
+     - npn13G2 temperature
      - Eye height
      - Difference
      - Decisions
-     - CPU a simulated bit
+     - CPU of the lane run
    * - 2 ps
-     - 95.63 mVppd
+     - simulated
+     - 108.3 mVppd
      - reference
      - reference
-     - 6.24 s
+     - 2274 s
    * - 5 ps
-     - 96.05 mVppd
-     - +0.42 mV
+     - simulated
+     - 107.5 mVppd
+     - -0.8 mV
      - 200 of 200 the same
-     - 3.82 s
+     - 1518 s
    * - 10 ps
-     - stopped at 2.38 ns
-     -
-     -
-     -
+     - held
+     - 106.9 mVppd
+     - -1.4 mV
+     - 200 of 200 the same
+     - 1276 s
+   * - 10 ps
+     - no self-heating
+     - 106.9 mVppd
+     - -1.4 mV
+     - 200 of 200 the same
+     - 1314 s
    * - 20 ps
+     - held
      - stopped at 0.14 ns
      -
      -
      -
+   * - 20 ps
+     - no self-heating
+     - stopped at 0.70 ns
+     -
+     -
+     -
 
-The CPU time counts every ngspice run of the bench (centring, front-end operating point, deserialiser settling
-and the lane) over the simulated bits, including settling and tail. The runs shared 8 cores with a load of
-about 9, so the figures are higher than on an idle machine. The 5 ps step misses the 1 s a bit of the plan at
-every corner run (3.70 s at slow, 3.42 s at cold and 4.32 s at fast on 120 bits). At slow the 2 ps run cost
-3.66 s a bit, about the same as the 5 ps run, which suggests that the edges rather than the maximum step set
-most time steps and that a longer step alone would not reach the plan's figure.
+With the thermal node simulated, the 10 ps run stopped at 2.38 ns after ngspice's message that the
+temperature limiting function received NaN. The npn13G2 thermal time constant, from the kit's rth and cth, is
+about 5 ns (fifty bits), and the settled rises are small: 2.0 K at the median device and 7.1 K at the
+highest (clk_rx.xq1). The bench therefore takes each device's rise from the settled start (the front end's
+operating point and the deserialiser's settling) and runs the lane with ``selft=0`` and ``dtemp`` set to that
+rise on every npn13G2 instance line (``measure/self_heating.py``). A device line in a cell used more than once
+gets the mean rise of its instances; the widest spread is 4.2 K, on clk_buf.xq3, where the 5 GHz buffers run
+at stage=1 and the deserialiser's at the default. ``--self-heating full`` keeps the thermal node.
+
+The 20 ps runs stopped with "timestep too small" before the clock started, with no NaN message, whether the
+temperatures were held or self-heating was off, so that stop has another cause, which is not found. 10 ps is
+the step.
+
+Cost
+----
+
+The plan's 1 CPU second a simulated bit is not reached. ngspice's ``rusage all`` over the first 5 ns of the
+5 ps deck at tt (the circuits of f458473) counts 12231 equations, 1406 time points, 3.7 Newton iterations a
+point and one rejected point. Of the 138 s of transient analysis, 118 s went to loading the devices and 10 s
+to factoring and solving the matrix. A larger step therefore gains little. In the 1024-bit sign-off run at
+tt at 5 ps, 41 % of the time points sat at the maximum step and the rest were shorter, set by the edges, and
+the 10 ps run above saved 16 % of the lane's CPU against 5 ps. The device load is mostly the sg13_lv
+transistors, 1546 of them against 443 npn13G2, and the deserialiser holds 1014 of the transistors in its
+flops. The operating point with every node held by ``.ic`` took a further 284 s of that 5 ns run, in dynamic
+gmin stepping. A transient with ``uic`` in its place stopped at its first time point.
 
 Deserialiser timing
 -------------------

@@ -1,0 +1,68 @@
+import re
+
+from measure.device_voltage import parse_subckts
+
+HBT = "npn13g2"
+
+
+def hbt_paths(subckts, cell, path):
+    """Every npn13G2 under cell as {(parent cell, device): [instance paths]}."""
+    found = {}
+    for instance, _, child in subckts[cell][1]:
+        where = f"{path}.{instance}"
+        if child == HBT:
+            found.setdefault((cell, instance), []).append(where)
+        elif child in subckts:
+            for key, paths in hbt_paths(subckts, child, where).items():
+                found.setdefault(key, []).extend(paths)
+    return found
+
+
+def temperature_rises(texts, cell, path, voltages):
+    """Mean self-heating rise of each npn13G2 of each cell, and its spread over the cell's instances, in K.
+
+    voltages holds 'v(path.device.t)', the thermal node of the kit's npn13G2, whose voltage is the rise in K.
+    """
+    subckts = parse_subckts(texts)
+    if cell not in subckts:
+        raise ValueError(f"no subcircuit {cell}")
+    rises = {}
+    for key, paths in hbt_paths(subckts, cell, path).items():
+        values = []
+        for where in paths:
+            name = f"v({where}.t)"
+            if name not in voltages:
+                raise ValueError(f"no thermal node voltage {name}")
+            values.append(float(voltages[name]))
+        if any(value != value or value < 0 for value in values):
+            raise ValueError(f"{key[0]}.{key[1]}: rise {values} K")
+        rises[key] = (sum(values) / len(values), max(values) - min(values))
+    if not rises:
+        raise ValueError(f"no npn13G2 under {cell}")
+    return rises
+
+
+def hold_temperatures(text, rises):
+    """The netlist text with each npn13G2's self-heating off and its temperature raised by its mean rise."""
+    out, current, held = [], None, set()
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        words = line.split(";")[0].lower().split()
+        if words and words[0] == ".subckt":
+            current = words[1]
+        elif words and words[0] == ".ends":
+            current = None
+        elif words and current and words[0].startswith("x") and HBT in words[1:]:
+            key = (current, words[0])
+            if key not in rises:
+                raise ValueError(f"no rise for {current}.{words[0]}")
+            following = lines[number + 1].strip() if number + 1 < len(lines) else ""
+            if following.startswith("+"):
+                raise ValueError(f"{current}.{words[0]} continues on the next line")
+            if re.search(r"\b(selft|dtemp)\s*=", line, re.IGNORECASE):
+                raise ValueError(f"{current}.{words[0]} already sets selft or dtemp")
+            line = f"{line.split(';')[0].rstrip()} selft=0 dtemp={rises[key][0]:.4f}"
+            held.add(key)
+        out.append(line)
+    return "\n".join(out) + "\n", held
+
