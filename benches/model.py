@@ -40,22 +40,51 @@ NGSPICE_FAILURE = re.compile(
     re.IGNORECASE)
 
 
+GUESSES = "* bias block guesses"
+
+
 class Failure(Exception):
     """A block deck or a measurement that could not be completed."""
 
 
-def deck_text(name, header, netlist):
+def deck_text(name, header, netlist, guesses=True):
     source = (ROOT / "benches" / "model" / f"{name}.sp").read_text().splitlines()
-    body = [line.replace("$ROOT", str(ROOT)) for line in source[1:]]
+    body, skip = [], 0
+    for line in source[1:]:
+        if line.startswith(GUESSES):
+            skip = 0 if guesses else 2
+        elif skip and line.startswith(".nodeset"):
+            skip -= 1
+            continue
+        body.append(line.replace("$ROOT", str(ROOT)))
     return "\n".join([source[0], f".include {header}", f".include {netlist}", *body, ""])
 
 
 def run_deck(name, header, netlist, run_dir, env, outputs):
+    """The deck with the bias block's guesses, and once more without them if its operating point fails.
+
+    ngspice's first Newton step from zero can turn the npn13G2 self-heating nodes to NaN, and whether gmin
+    and source stepping then recover depends on the starting guesses: the slicer_clock deck failed at slow
+    with them and at tt without them.
+    """
     deck = run_dir / f"{name}.sp"
     deck.write_text(deck_text(name, header, netlist))
     for output in outputs:
         (run_dir / output).unlink(missing_ok=True)
-    return run_deck_text(deck, run_dir, env, outputs)
+    try:
+        return run_deck_text(deck, run_dir, env, outputs)
+    except Failure as first:
+        if GUESSES not in deck.read_text():
+            raise
+        bare = run_dir / f"{name}_no_guesses.sp"
+        bare.write_text(deck_text(name, header, netlist, guesses=False))
+        try:
+            text = run_deck_text(bare, run_dir, env, outputs)
+        except Failure as second:
+            raise Failure(f"{first}\n{second}") from None
+        print(f"note: {name}: the operating point with the bias guesses failed, and without them converged",
+              flush=True)
+        return text
 
 
 def run_deck_text(deck, run_dir, env, outputs=()):

@@ -181,3 +181,15 @@ Each entry is a failure met while the lane was designed, with its cause and the 
    * - lane bench
      - At fast a 256-bit hand run stopped at 46 ns with "timestep too small" in the deserialiser's 1.25 GHz cml2cmos (xdeser.xc2ck.xq2), at a 5 ps step, after the slicer and clock path changes.
      - Not found yet. It stands in the pending list with the other stops of the self-heating node.
+   * - lane bench
+     - With the thermal node simulated, a 10 ps step stopped at 2.38 ns on a NaN in the temperature limiting function. The settled rises are 2 K at the median npn13G2 and 7.1 K at the highest, against a thermal time constant of about 5 ns.
+     - Each npn13G2 is held at its settled rise (``selft=0`` and ``dtemp`` on its line). The 10 ps run then reads an eye 1.4 mV below a 2 ps run with self-heating and the same 200 decisions.
+   * - lane bench
+     - At a 20 ps step the lane stopped with "timestep too small" at 0.14 ns with held temperatures and at 0.70 ns with self-heating off, before the clock started and with no NaN message.
+     - Not found. The lane bench runs at 10 ps.
+   * - lane bench
+     - With ``uic`` in place of the operating point held by ``.ic`` (284 s of dynamic gmin stepping), the transient stopped at its first time point, since the devices' internal nodes start at zero.
+     - Not kept. The operating point with ``.ic`` stays.
+   * - lane bench
+     - With 64 settling bits in place of 150, the coupling capacitor check's window, one PRBS period before the first compared bit, began before the run.
+     - The window is the first PRBS period of the compared bits.

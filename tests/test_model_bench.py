@@ -60,3 +60,12 @@ def test_missing_deck_outputs_fail(tmp_path):
 def test_missing_header_fails(tmp_path):
     with pytest.raises(bench.Failure):
         bench.run(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
+
+
+def test_deck_without_guesses_drops_only_the_bias_guesses():
+    kept = bench.deck_text("slicer_sweep", "h.spice", "c.spice")
+    bare = bench.deck_text("slicer_sweep", "h.spice", "c.spice", guesses=False)
+    assert "v(xbias.top)" in kept and "v(xbias.top)" not in bare
+    assert "v(xbias.pg)" in kept and "v(xbias.pg)" not in bare
+    assert "v(xs3.mp)" in bare
+    assert len(kept.splitlines()) - len(bare.splitlines()) == 2
