@@ -20,7 +20,7 @@ from measure.eye import conditioned_eye  # noqa: E402
 from measure.prbs import align, prbs7  # noqa: E402
 from measure.rate import data_rate_gbps  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
-from measure.self_heating import hold_temperatures, temperature_rises  # noqa: E402
+from measure.self_heating import hold_temperatures, temperature_rises, without_self_heating  # noqa: E402
 from measure.settling import check_settled, supply_drift_pct  # noqa: E402
 from measure.words import sample_words  # noqa: E402
 from benches.spice_setup import spice_environment  # noqa: E402
@@ -278,6 +278,35 @@ def run_op(deck, text, run_dir, env, table):
     return voltages
 
 
+def first_guess(args, env, paths, text, name):
+    """.nodeset lines from the deck's operating point with every npn13G2's self-heating removed.
+
+    ngspice's first Newton step from zero can turn the npn13G2 self-heating nodes to NaN, after which gmin and
+    source stepping recover or not by chance (doc/failures.rst). Without the thermal nodes the operating point
+    converges, and from that guess the full one does.
+    """
+    netlist = args.dir / "cells_no_self_heating.spice"
+    if not netlist.exists():
+        try:
+            netlist.write_text(without_self_heating(paths["netlist"].read_text()))
+        except ValueError as problem:
+            raise Failure(f"error: first guess: {problem}") from None
+    circuit = text[:text.index(".control")].replace(f".include {paths['netlist']}\n", f".include {netlist}\n")
+    table = args.dir / f"{name}_guess.txt"
+    voltages = run_op(args.dir / f"{name}_guess.sp", circuit + "\n".join([
+        ".control", "set num_threads=1", "op", f"print all > {table.name}", "rusage", "quit", ".endc", ".end", "",
+    ]), args.dir, env, table)
+    levels = [f"{node}={value:.6f}" for node, value in voltages.items() if math.isfinite(value)]
+    print(f"note: {name}: the operating point failed from zero, and runs again from the levels without "
+          f"self-heating ({len(levels)} nodes)", flush=True)
+    return wrap(levels, ".nodeset")
+
+
+def with_guess(text, guess):
+    at = text.index(".control")
+    return text[:at] + guess + "\n" + text[at:]
+
+
 def front_end_op(args, env, paths, includes, codes, port_nets):
     """Node voltages of the powered lane with an ideal deserialiser in place of the real one.
 
@@ -287,7 +316,7 @@ def front_end_op(args, env, paths, includes, codes, port_nets):
     """
     stand_in = ROOT / "benches" / "behav" / "deser_behav.sp"
     # no klu here, an npn13G2 operating point may not converge under it
-    return run_op(args.dir / "op_front.sp", "\n".join([
+    text = "\n".join([
         f"* lane front end at {args.corner}, operating point",
         f".include {paths['header']}",
         f".include {paths['netlist']}",
@@ -302,7 +331,13 @@ def front_end_op(args, env, paths, includes, codes, port_nets):
         port_nets,
         ".option warn=1 maxwarns=100000",
         ".control", "set num_threads=1", "op", "print all > op_front.txt", "rusage", "quit", ".endc", ".end", "",
-    ]), args.dir, env, args.dir / "op_front.txt")
+    ])
+    try:
+        return run_op(args.dir / "op_front.sp", text, args.dir, env, args.dir / "op_front.txt")
+    except Failure as failure:
+        print(f"note: {failure}", flush=True)
+        guess = first_guess(args, env, paths, text, "op_front")
+        return run_op(args.dir / "op_front.sp", with_guess(text, guess), args.dir, env, args.dir / "op_front.txt")
 
 
 def deser_settle(args, env, paths, front):
@@ -352,7 +387,13 @@ def deser_settle(args, env, paths, front):
         ".end",
         "",
     ])
-    data, log = run_ngspice(args.dir / "deser_settle.sp", text, args.dir, env, raw, DESER_SETTLE)
+    try:
+        data, log = run_ngspice(args.dir / "deser_settle.sp", text, args.dir, env, raw, DESER_SETTLE)
+    except Failure as failure:
+        print(f"note: {failure}", flush=True)
+        guess = first_guess(args, env, paths, text, "deser_settle")
+        data, log = run_ngspice(args.dir / "deser_settle.sp", with_guess(text, guess), args.dir, env, raw,
+                                DESER_SETTLE)
     settled = {}
     for name, values in data.items():
         inner = re.fullmatch(r"v\(xdeser\.([^#()]+)\)", name)

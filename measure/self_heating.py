@@ -66,3 +66,22 @@ def hold_temperatures(text, rises):
         out.append(line)
     return "\n".join(out) + "\n", held
 
+
+
+def without_self_heating(text):
+    """The netlist text with every npn13G2's self-heating node removed, for a first guess of an operating point."""
+    out, lines, count = [], text.splitlines(), 0
+    for number, line in enumerate(lines):
+        words = line.split(";")[0].lower().split()
+        if words and words[0].startswith("x") and HBT in words[1:]:
+            following = lines[number + 1].strip() if number + 1 < len(lines) else ""
+            if following.startswith("+"):
+                raise ValueError(f"{words[0]} continues on the next line")
+            if re.search(r"\bselft\s*=", line, re.IGNORECASE):
+                raise ValueError(f"{words[0]} already sets selft")
+            line = f"{line.split(';')[0].rstrip()} selft=0"
+            count += 1
+        out.append(line)
+    if not count:
+        raise ValueError("no npn13G2 in the netlist")
+    return "\n".join(out) + "\n"

@@ -60,3 +60,13 @@ def test_hold_refuses_continued_or_set_lines():
     with pytest.raises(ValueError):
         hold_temperatures(CELLS.replace("xq1 a b e vss npn13G2 nx=2", "xq1 a b e vss npn13G2 nx=2 dtemp=1"),
                           {("pair", "xq1"): (1, 0), ("pair", "xq2"): (1, 0)})
+
+
+def test_without_self_heating_marks_every_device():
+    from measure.self_heating import without_self_heating
+
+    text = without_self_heating(CELLS)
+    assert text.count("selft=0") == 2
+    assert "dtemp" not in text
+    with pytest.raises(ValueError):
+        without_self_heating(".subckt r a b\nr1 a b 1k\n.ends\n")
