@@ -193,3 +193,21 @@ Each entry is a failure met while the lane was designed, with its cause and the 
    * - lane bench
      - With 64 settling bits in place of 150, the coupling capacitor check's window, one PRBS period before the first compared bit, began before the run.
      - The window is the first PRBS period of the compared bits.
+   * - bias
+     - The lane's front-end operating point failed at slow and fast. ngspice's first Newton step from zero turns most nodes to NaN through the npn13G2 self-heating node (a single diode-connected npn13G2 on a resistor does the same at 85 C), and whether gmin and source stepping recover then depends on small changes, such as iref 0.2 % higher.
+     - A start-up branch that pulls pg down until vbn nears 0.4 V lets the operating point converge at the four corners and at 15 of 16 slow and fast starts with iref moved by up to 0.4 %. The lane bench also runs a failed operating point again from the levels of the same deck without self-heating.
+   * - bias
+     - At power-up pg follows vdd, and xcout's 50 uA alone took about 100 ns to pull the PMOS mirror's gates back, so vbn settled at 136 ns at slow.
+     - The same start-up branch: vbn within 5 mV from 100 ns at slow and 82 ns at fast.
+   * - deser
+     - With the same NaN start, the deserialiser's settling run stopped in its operating point at tt (xdeser.xeven.xq1) after the static flop and the bias start-up went in.
+     - The lane bench solves the same deck with self-heating removed and gives that solution as .nodeset to the full operating point, which then converges.
+   * - model bench
+     - The slicer_clock deck's operating point failed at slow with the bias block guesses and at tt without them, from the same NaN start.
+     - A deck that fails with the guesses runs once more without them.
+   * - tb/train.py
+     - Under pytest the simulator imported benches/model.py as ``model``, because the cocotb runner takes the simulator's Python path from the caller's, over the one given to it, and another test had put benches/ first.
+     - The project root and tb/ head the path for the runner's calls.
+   * - tb/train.py
+     - A missed case under pytest came back as SystemExit, which is not an Exception, in place of a miss.
+     - SystemExit is caught and the results file is read before the outcome is decided.
