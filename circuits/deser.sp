@@ -13,7 +13,8 @@ xmon_even m5ap m5an ck5n ck5p m5p m5n vcc vss vbn cml_latch
 * 5 to 2.5 GHz divider, c2 follows the rising edges of ck5 to sample mid-bit
 xdiv1a div1bn div1bp ck5p ck5n div1ap div1an vcc vss vbn cml_latch
 xdiv1b div1ap div1an ck5n ck5p div1bp div1bn vcc vss vbn cml_latch
-xbuf_c2a div1ap div1an c2p c2n vcc vss vbn clk_buf units=4
+* c2 at full stage current, which moves it 10 to 16 ps ahead of c2b and gives the e5 latches their hold
+xbuf_c2a div1ap div1an c2p c2n vcc vss vbn clk_buf units=4 stage=1
 xbuf_c2b div1ap div1an c2bp c2bn vcc vss vbn clk_buf units=4
 
 * 1:2 at 2.5 GHz: the earlier bit takes three latches, the later two, both change after the rising edge of c2
