@@ -219,3 +219,66 @@ so and the part stands in ``signoff/pending``.
      - The lane's bias was still settling while bits were compared (vcc current up 3 mA across the window).
      - The lane starts from its settled operating point.
      - The lane bench fails if either supply current moves more than 1 % between the first and last tenth of the compared bits (``measure/settling.py``, ``tests/test_settling.py`` with a synthetic drifting current).
+
+Deserialiser flop review
+------------------------
+
+The deserialiser's CMOS flop (cell tspc_dff, name kept) became a static master-slave flop of 22 devices,
+because the single-phase flop's stacked and precharged nodes passed the rails by about 0.2 V at each clock edge
+and floated while the clock was held (1.393 V across an sg13_lv device at cold). Three clock drivers moved with
+it: c2 at full stage current, k625n off k625x, and div312 on k625x. A reviewer with no part in the design read
+only the specification and the changed plan, sized a flop of that description by hand and ran it in ngspice
+at ss, tt and ff. The findings are against that hand-sized flop, not the project's cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 22 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - The static flop still passes the 1.32 V rating in clocked operation at ff, -20 C and 625 MHz: 1.45 V
+       across a keeper's clock device, 1.39 V at a forward gate's output. Any sg13_lv gate overshoots by more
+       than the 60 mV between vdd and the rating at fast.
+     - Open. The rule needs to say whether it bounds a peak or a sustained voltage before the flop is chosen
+       again.
+     - The lane bench's sg13_lv check reads the settled start only (tt 1.200, slow 1.140, cold 1.140, fast
+       1.260 V in the sign-off run). A clocked run of the project's deserialiser at fast read 1.368 V
+       (master node of div625). Pending list, lv-clocked.
+   * - D2
+     - medium
+     - Master and slave reset to opposite values, so q falls at the release of rst_n with no clock edge when
+       the clock is held high, and a running clock can give div625 a runt at release.
+     - Open. Master and slave to reset to the same value.
+     - Not covered yet: a reset-release deck with the clock held high, held low and running. Pending list,
+       deser-flop-reset.
+   * - D3
+     - medium
+     - At the 1.25 Gb/s to 625 MHz boundary the sampling edge depends on which edge div625 toggles on, which
+       the plan does not state. On the wrong edge the sample lands more than 578 ps after the data change at
+       ss.
+     - The deserialiser timing bench reads the margin at each boundary.
+     - ``make deser_timing`` at slow and fast on the new flop (doc/lane_step.rst): b2 hold 28.3 % slow,
+       36.6 % fast; every line matched the sent PRBS7 at both divider phases.
+   * - D4
+     - medium
+     - Which k625x edge clocks div312 is not stated; on the launch edge the 312.5 MHz sample falls a few tens
+       of ps after the data change.
+     - div312 on k625x with the 312.5 MHz edges mid-bit of the 625 Mb/s lines.
+     - ``make deser_timing``: b4 hold 24.2 % slow, 37.4 % fast.
+   * - D5
+     - medium
+     - The plan's Verification table has no deserialiser timing bench, though the 20 % rule and the SDC's input
+       delays depend on one.
+     - The bench exists outside CI (``benches/deser.sp`` with ``benches/deser_check.py``).
+     - ``make deser_timing``. b3 hold 15.5 % at slow, and b0 (16.9 % slow, 14.5 % fast, set by the bench's own source timing), stand in the pending list (deser-timing).
+   * - D6
+     - high
+     - 2249 sg13_lv devices in the lane against 1546 raise the cost of a lane bit by about 1.45 times,
+       against the 1 CPU s a bit of the plan.
+     - Open. Reset only in the dividers would save four devices a data flop.
+     - cpu_s_per_bit printed by the lane bench at each corner (lane-cost in the pending list).

@@ -180,6 +180,13 @@ The 20 ps runs stopped with "timestep too small" before the clock started, with 
 temperatures were held or self-heating was off, so that stop has another cause, which is not found. 10 ps is
 the step.
 
+In the clean-clone sign-off run at d502fde, on the static deserialiser flop, the slow lane stopped at 5.87 ns
+with "timestep too small" at the 10 ps step. The same deck stopped at the same instant with the thermal nodes
+simulated (after the NaN message), and ran past 8 ns at a 5 ps step with held temperatures. The cause is not
+found. With ``--retry-half-step`` the lane bench runs the transient once more at half the step after such a
+stop, prints the step it used (``step_ps``) and counts both runs' CPU. The sign-off configuration does not
+use it, because the slow lane at 5 ps would take the CI run past its time, so the slow rows stay open.
+
 Cost
 ----
 
@@ -189,8 +196,8 @@ point and one rejected point. Of the 138 s of transient analysis, 118 s went to 
 to factoring and solving the matrix. A larger step therefore gains little. In the 1024-bit sign-off run at
 tt at 5 ps, 41 % of the time points sat at the maximum step and the rest were shorter, set by the edges, and
 the 10 ps run above saved 16 % of the lane's CPU against 5 ps. The device load is mostly the sg13_lv
-transistors, 1546 of them against 443 npn13G2, and the deserialiser holds 1014 of the transistors in its
-flops. The operating point with every node held by ``.ic`` took a further 284 s of that 5 ns run, in dynamic
+transistors, 1546 of them against 443 npn13G2 in that run, and the deserialiser held 1014 of the transistors
+in its flops. The static flop (22 devices against 13) raised the lane to 2249 sg13_lv devices. The operating point with every node held by ``.ic`` took a further 284 s of that 5 ns run, in dynamic
 gmin stepping. A transient with ``uic`` in its place stopped at its first time point.
 
 Deserialiser timing
@@ -199,73 +206,49 @@ Deserialiser timing
 The deserialiser has no retiming rank. Its last 1:2 stage launches line[31:0] and mon on the rising edge of
 k312, and clk_word is div312 behind its own two-stage buffer, matched to the k312 chain, so clk_word rises
 with the launch edge. The logic captures line and mon on the falling edge of clk_word. ``benches/deser.sp``
-with ``benches/deser_check.py`` ran at each corner below through ``signoff sim`` with the deck as a bench and
-the check as its post script, over 40 ns at both divider start phases. Every line and mon matched the sent
-PRBS7 at both phases. Each window is the time from the nearest data edge to the closing clock edge, without
-the element's own set-up or hold time, as a share of the boundary's incoming bit period.
+with ``benches/deser_check.py`` ran at slow and fast through ``signoff sim benches/design.toml deser`` (``make
+deser_timing``) over 40 ns at both divider start phases, on the static master-slave flop, with c2 at full
+stage current, k625n off k625x and div312 on k625x (commit 75dbb68). Every line and mon matched the sent PRBS7
+at both phases. Each window is the time from the nearest data edge to the closing clock edge, without the
+element's own set-up or hold time, as a share of the boundary's incoming bit period. The figures in brackets
+are those of the single-phase flop before the change.
 
 .. list-table::
    :header-rows: 1
 
    * - Boundary
      - Bit period
-     - Set-up slow
      - Hold slow
-     - Set-up fast
      - Hold fast
    * - b0, 5 Gb/s into the deserialiser
      - 200 ps
-     - 43.1 %
-     - 16.9 % (xeven)
-     - 43.0 %
-     - 14.5 % (xmon_even)
+     - 16.9 % (16.9 %)
+     - 14.5 % (14.5 %)
    * - b1, 2.5 GHz 1:2
      - 200 ps
-     - 72.0 %
-     - 19.0 % (s2e_l1)
-     - 56.5 %
-     - 31.3 %
+     - 27.5 % (19.0 %)
+     - 36.9 % (31.3 %)
    * - b2, 1.25 GHz 1:2
      - 400 ps
-     - 64.6 %
-     - 32.6 %
-     - 58.9 %
-     - 39.3 %
+     - 28.3 % (32.6 %)
+     - 36.6 % (49.1 %)
    * - b3, 625 MHz 1:2
      - 800 ps
-     - 65.6 %
-     - 20.5 %
-     - 42.2 %
-     - 49.1 %
-   * - b3r, 625 MHz added flop
-     - 1.6 ns
-     - 29.9 %
-     - 67.6 %
-     - 40.6 %
-     - 58.2 %
+     - 15.5 % (20.5 %)
+     - 46.8 % (49.1 %)
    * - b4, 312.5 MHz 1:2
      - 1.6 ns
-     - 74.2 %
-     - 18.1 % (t3m_e1)
-     - 62.4 %
-     - 34.2 %
-   * - b4r, 312.5 MHz added flop
-     - 3.2 ns
-     - 40.3 %
-     - 58.4 %
-     - 45.5 %
-     - 53.9 %
-   * - b5, line and mon into the logic
-     - 3.2 ns
-     - 39.3 %
-     - 59.3 %
-     - 44.8 %
-     - 54.7 %
+     - 24.2 % (18.1 %)
+     - 37.4 % (34.2 %)
 
-Four holds miss the 20 % rule, b0, b1 and b4 at slow and b0 at fast, and they are open. The b0 hold of the
-even line is set by the bench's sources, which change the data 35 ps after the clock edge, and that of the
-monitor by the 3-unit copy of the mux latch ahead of xmon_even. The b4 hold at slow is on the monitor's 312.5
-MHz stage (t3m_e1). The latch sizes were not changed here.
+Set-up at slow is 62.5 % at b3 and 59.7 % at b4, and 24.2 % for the added flop of b3, and b5 (line and mon
+into the logic) reads 39.7 % set-up and 57.0 % hold at slow and 45.0 % and 53.5 % at fast. Two holds miss the
+20 % rule and are open. The b0 hold is set by the bench's sources, which change the even data 35 ps after the
+ck5 rising crossing, when xeven closes; the bench should drive it from a mux latch on the same ck5. The b3 hold
+at slow fell with the new flop, whose q falls 262 ps after k1 but rises after 178 ps, because its slave keeper
+holds against the pass gate until the local inverted clock falls. A wider clock inverter with weaker keepers
+made it 13.3 % in a short run and was not kept. The deserialiser's vdd current rose from 1.739 to 1.954 mA at
+slow and from 1.988 to 2.247 mA at fast.
 
 The launch delay of line and mon after the rising edge of clk_word, at the deserialiser's outputs with a logic
 input and 10 fF on each, is the input delay that the logic's constraints need.
@@ -277,24 +260,25 @@ input and 10 fF on each, is the input delay that the logic's constraints need.
      - line[31:0]
      - mon
    * - slow
-     - 313.4 to 358.8 ps
-     - 313.4 to 356.4 ps
+     - 312 to 418 ps
+     - not read on the new flop
    * - fast
-     - 152.6 to 170.6 ps
-     - 152.6 to 170.2 ps
+     - 151 to 197 ps
+     - not read on the new flop
 
 sg13_lv voltage check
 ---------------------
 
-The lane bench flattens the lane's netlist, finds its 1546 sg13_lv devices and reports the largest voltage
-across any two terminals of any of them at the state that starts the transient, with a limit of 1.32 V. It
-read 1.318 V at tt, 1.305 V at slow, 1.393 V at cold and 1.357 V at fast, so the check fails at cold and fast.
-Each worst case is a TSPC flip-flop of the deserialiser (``xt6_4_e1`` at fast), across the PMOS between its
-dynamic node x and node s1. At fast, s1 sits at vdd and x 0.10 V below ground, where the settling run leaves
-it while the clocks stand still. Outside the TSPC flip-flops the largest is 1.260 V at fast, which is vdd, and
-no sg13_lv device of the front end sees more. A true operating point of the deserialiser with these levels as
-nodesets did not converge at fast (gmin and source stepping failed), so the check is read on the settling
-run's last point.
+The lane bench flattens the lane's netlist, finds its sg13_lv devices (2249 with the static flop) and reports
+the largest voltage across any two terminals of any of them at the state that starts the transient, with a
+limit of 1.32 V. With the single-phase flop it read 1.393 V at cold and 1.357 V at fast, across the PMOS
+between a flop's dynamic node and its stack node, which floated while the clocks stood still and had been
+pushed past the rails by the input's edges. A clocked run of the deserialiser alone showed the same push at
+every clock edge, 1.487 V at fast, so the flop became a static master-slave flop whose every node is driven
+in both phases. The settled start then reads vdd at every corner: 1.200 V at tt, 1.140 V at slow and cold and
+1.260 V at fast. In clocked operation at fast the deserialiser still reaches 1.368 V, on the master node of
+div625, from charge injection at the pass gates and overshoot in the keepers, which the lane bench's check
+does not see. That stands in the pending list (lv-clocked) with the review's finding D1.
 
 Sign-off run and later hand runs
 --------------------------------
