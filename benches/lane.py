@@ -54,6 +54,7 @@ LV_LIMIT_V = 1.32
 PRBS_PERIOD = 127
 SUPPLY_SOURCES = {"vcc": "vvcc", "vdd": "vvdd"}
 SLICERS = ("ep", "em", "op", "om", "mon")
+MIN_STEP = 2e-12
 MODEL_JOBS = 2
 COUPLING_CAPS = {
     "rxp": ("v(rxp)", "v(xlane.acp)"),
@@ -297,8 +298,8 @@ def first_guess(args, env, paths, text, name):
         ".control", "set num_threads=1", "op", f"print all > {table.name}", "rusage", "quit", ".endc", ".end", "",
     ]), args.dir, env, table)
     levels = [f"{node}={value:.6f}" for node, value in voltages.items() if math.isfinite(value)]
-    print(f"note: {name}: the operating point failed from zero, and runs again from the levels without "
-          f"self-heating ({len(levels)} nodes)", flush=True)
+    print(f"note: {name}: the operating point did not converge from zero, and runs again from the levels "
+          f"without self-heating ({len(levels)} nodes)", flush=True)
     return wrap(levels, ".nodeset")
 
 
@@ -334,8 +335,7 @@ def front_end_op(args, env, paths, includes, codes, port_nets):
     ])
     try:
         return run_op(args.dir / "op_front.sp", text, args.dir, env, args.dir / "op_front.txt")
-    except Failure as failure:
-        print(f"note: {failure}", flush=True)
+    except Failure:
         guess = first_guess(args, env, paths, text, "op_front")
         return run_op(args.dir / "op_front.sp", with_guess(text, guess), args.dir, env, args.dir / "op_front.txt")
 
@@ -389,8 +389,7 @@ def deser_settle(args, env, paths, front):
     ])
     try:
         data, log = run_ngspice(args.dir / "deser_settle.sp", text, args.dir, env, raw, DESER_SETTLE)
-    except Failure as failure:
-        print(f"note: {failure}", flush=True)
+    except Failure:
         guess = first_guess(args, env, paths, text, "deser_settle")
         data, log = run_ngspice(args.dir / "deser_settle.sp", with_guess(text, guess), args.dir, env, raw,
                                 DESER_SETTLE)
@@ -732,6 +731,8 @@ def arguments():
     parser.add_argument("--aggressor-phase", type=float, default=0.4,
                         help="delay of the neighbour's edges after the victim's, UI, 0 to 1, with --no-model")
     parser.add_argument("--max-step", type=float, default=10.0, help="transient maximum step, ps")
+    parser.add_argument("--retry-half-step", action="store_true",
+                        help="after a 'timestep too small' stop, run the lane once more at half the step")
     parser.add_argument("--self-heating", choices=["held", "full"], default="held",
                         help="npn13G2 temperature in the lane transient: held at the settled rise, or simulated")
     args = parser.parse_args()
@@ -750,6 +751,8 @@ def main():
     args = arguments()
     args.dir = args.dir.resolve()
     args.dir.mkdir(parents=True, exist_ok=True)
+    for stale in ["op_front_guess.log", "deser_settle_guess.log", "lane_stopped.log"]:
+        (args.dir / stale).unlink(missing_ok=True)
     env = spice_environment(args.dir)
     paths = {"header": args.header.resolve(), "netlist": args.netlist.resolve(),
              "channel": args.channel.resolve()}
@@ -819,7 +822,24 @@ def main():
             ".end",
             "",
         ])
-        data, _ = run_ngspice(args.dir / "lane.sp", text, args.dir, env, raw, tstop)
+        step = args.max_step
+        try:
+            data, _ = run_ngspice(args.dir / "lane.sp", text, args.dir, env, raw, tstop)
+        except Failure as failure:
+            # at slow the 10 ps run stopped at 5.87 ns, and the 5 ps run did not (doc/lane_step.rst)
+            if not args.retry_half_step or "timestep too small" not in str(failure).lower() or step / 2 < MIN_STEP:
+                raise
+            (args.dir / "lane.log").replace(args.dir / "lane_stopped.log")
+            logs.append("lane_stopped.log")
+            step /= 2
+            print(f"note: the lane stopped before its end (lane_stopped.log) and runs again at a {step * 1e12:g} ps "
+                  "step", flush=True)
+            first = control(raw.name, tstop, args.max_step, vectors, vectors[1:])
+            if first not in text:
+                raise Failure("error: the lane deck's control section was not found for the second run")
+            text = text.replace(first, control(raw.name, tstop, step, vectors, vectors[1:]))
+            data, _ = run_ngspice(args.dir / "lane.sp", text, args.dir, env, raw, tstop)
+        logs += [name for name in ["op_front_guess.log", "deser_settle_guess.log"] if (args.dir / name).exists()]
         logs = {name: (args.dir / name).read_text(errors="replace") for name in [*logs, "lane.log"]}
         figures, failures, drifts = measure(args, data, logs, sent, data_delay, vdd, vcc, simulated_bits)
         if lv_volts is not None:
@@ -835,6 +855,7 @@ def main():
             else:
                 failures.append("eye_error_pct: no lane eye height")
         figures["boost"] = args.boost
+        figures["step_ps"] = step * 1e12
         figures.update({f"code_{name}": slicer_codes[name] for name in SLICERS})
         figures["aggressor_offset_bits"] = args.aggressor_offset
         figures["aggressor_phase_ui"] = args.aggressor_phase
@@ -847,7 +868,7 @@ def main():
                **{f"code_{name}": "{:d}" for name in SLICERS}}
     for name in ["errors", "bits", "rate_gbps", "eye_height_mv", "eye_width_ui", "model_eye_height_mv",
                  "eye_error_pct", "energy_pj_bit", "soa_warnings", "cap_drift_mv", "supply_drift_vcc_pct",
-                 "supply_drift_vdd_pct", "cpu_s", "cpu_s_lane", "cpu_s_per_bit", "lv_max_v", "boost",
+                 "supply_drift_vdd_pct", "cpu_s", "cpu_s_lane", "cpu_s_per_bit", "lv_max_v", "step_ps", "boost",
                  *[f"code_{name}" for name in SLICERS], "aggressor_offset_bits", "aggressor_phase_ui"]:
         if name in figures:
             print(f"{name} = " + formats.get(name, "{:.4g}").format(figures[name]))
