@@ -72,7 +72,7 @@ Lane ports
    * - rst_n
      - in
      - vdd CMOS
-     - Holds the TSPC dividers
+     - Holds the CMOS dividers
    * - boost0 to boost2
      - in
      - vdd CMOS
@@ -265,25 +265,31 @@ Currents at tt from each block's own bench (schematic), against the plan's budge
      - 3.26
      -
      - 3.0
-   * - bias
+   * - bias, with its start-up branch
      - ``benches/bias.sp``
      - 0.345
-     - 0.252
+     - 0.255
      - 0.5 + 0.3
+   * - deserialiser flops (static), at slow and fast
+     - ``benches/deser.sp``
+     -
+     - 1.954 and 2.247, the whole deserialiser
+     - 2.0 for the flops
 
 The slicer's DAC steers unused units to vdd, about 0.35 mA a DAC, which the plan's vdd budget did not count.
 The two 5 GHz clock buffers run over their budget since the clock path was retuned for tracking, which the
-pending list states. The whole lane's energy at tt is in the next section.
+pending list states. The deserialiser's vdd current covers its flops, clock drivers and cml2cmos converters
+together, so it does not show the flops' share alone. The whole lane's energy at tt is in the next section.
 
 Lane over corners
 -----------------
 
-From the clean-clone sign-off run (``signoff run signoff/lane.toml`` at commit 7ec82e0) at tt and cold, and from
-hand runs of ``benches/lane.py --bits 256 --max-step 5`` at slow and fast at commit e0677da, whose starting
-guesses for the bias block and second clock receiver attempt main does not hold (doc/lane_step.rst), all
-schematic, with boost 2, h1 7 steps and trim 0 and the
-neighbour active 64 bits ahead and 0.4 UI late. The count of bits is all that a run shows: its devices are
-noiseless. doc/lane_step.rst gives every figure of these runs.
+From ``.ci/run`` on a clean clone at commit d502fde (``signoff run signoff/lane.toml``), schematic. At each
+corner the lane bench runs the model bench's block decks, builds the bit-by-bit model, lets the logic train
+its codes on it, and runs the transistor lane with those codes and the neighbour at the model's worst
+alignment, 1024 compared bits after 64 settling bits at a 10 ps step with each npn13G2 held at its settled
+temperature. The count of bits is all that a run shows: its devices are noiseless. doc/lane_step.rst gives the
+runs' records.
 
 .. list-table::
    :header-rows: 1
@@ -293,33 +299,58 @@ noiseless. doc/lane_step.rst gives every figure of these runs.
      - slow
      - cold
      - fast
+   * - Boost, slicer thresholds (DAC steps)
+     - 2, ±11
+     - 1, ±9
+     - 0, ±11
+     - 4, ±10
+   * - Neighbour's alignment (bits ahead, UI late)
+     - 99, 0.4
+     - 69, 0.5
+     - 75, 0.5
+     - 75, 0.3
    * - Bits compared, errors
      - 1024, 0
-     - 256, 0
+     - stopped at 5.87 ns
      - 1024, 0
-     - stopped at 46 ns
+     - 1024, 0
    * - DFE-conditioned eye at the slicer input
-     - 106.6 mVppd, 1.0 UI
-     - 109.9 mVppd, 0.96 UI
-     - 128.1 mVppd, 1.0 UI
+     - 103.9 mVppd, 1.0 UI
      -
+     - 127.5 mVppd, 1.0 UI
+     - 90.8 mVppd, 1.0 UI
+   * - Model eye, and its difference from the lane's
+     - 107.7 mVppd, 3.7 %
+     - 109.0 mVppd
+     - 130.6 mVppd, 2.5 %
+     - 92.3 mVppd, 1.7 %
    * - Energy, both supplies (pJ/bit)
-     - 11.02
-     - 9.98
-     - 9.62
+     - 11.10
      -
-   * - Largest voltage across an sg13_lv device (V)
-     - 1.318
-     - 1.305
-     - 1.393
-     - 1.389
+     - 9.68
+     - 12.36
+   * - Largest voltage across an sg13_lv device at the settled start (V)
+     - 1.200
+     - 1.140
+     - 1.140
+     - 1.260
+   * - CPU of the lane bench's simulations (s a simulated bit)
+     - 3.07
+     -
+     - 3.50
+     - 3.96
 
 .. image:: plots/eye_tt.png
 
-.. image:: plots/eye_slow.png
+.. image:: plots/eye_cold.png
+
+.. image:: plots/eye_fast.png
 
 The lane bench starts the lane from its settled operating point. The front end is solved with an ideal
 deserialiser in place of the real one, the deserialiser is settled alone, and every lane node is held at these
 levels by .ic for the lane's operating point, so the transient starts with both supplies at their full value.
-The clock starts at 1.5 ns and the data at 2 ns. The front end's operating point at slow and fast, the fast corner's stop and the sg13_lv check at cold and fast
-stand in ``signoff/pending``. No eye at fast is drawn yet.
+An operating point that fails from zero (the npn13G2 self-heating node turns to NaN in ngspice's first Newton
+step) runs again from the levels of the same deck without self-heating. The slow lane stopped at 5.87 ns with
+"timestep too small" at the 10 ps step, and runs past that point at 5 ps. That row stands in
+``signoff/pending``, with the sg13_lv peak of the deserialiser's flops in clocked operation at fast (1.368 V).
+

@@ -141,13 +141,13 @@ so and the part stands in ``signoff/pending``.
        2.42 mV coupling drift come from the power-up alone.
      - The lane starts from its settled operating point and runs to its end whatever the data. Each stop is
        found and removed in the circuit or the bench, never by a tolerance.
-     - The lane bench at four corners in CI, which fails on any stop before its end time. It now starts from the settled operating point (doc/lane_step.rst). The clean-clone sign-off run compared 1024 bits without error at tt and cold, but the front end's operating point failed at slow and fast. With bias-block guesses, which main does not hold because a typical hand run's deserialiser settling then failed, a hand run of 256 bits at slow had no error and one at fast stopped at 46 ns in the deserialiser's cml2cmos, and the stops at 10 and 20 ps, a NaN in the npn13G2 self-heating node, are not removed. Both stand in the pending list.
+     - The lane bench at four corners in CI, which fails on any stop before its end time. It starts from the settled operating point, and an operating point that fails from zero runs again from the same deck's levels without self-heating (doc/lane_step.rst). In the clean-clone sign-off run at d502fde tt and cold compared 1024 bits without error, and the slow lane stopped at 5.87 ns at the 10 ps step, a stop not yet found, which runs past at 5 ps. The slow rows stand in the pending list.
    * - 13
      - critical
      - The lane costs 3.0 CPU s a simulated bit, so four corners with the model bench pass the CI bound.
      - At most 1 CPU s a bit: KLU, no retiming rank, and the largest step that keeps the eye within 2 mV and
        every decision the same as a 2 ps run.
-     - cpu_s_per_bit printed by the lane bench at each corner, and the step check of doc/lane_step.rst (5 ps against 2 ps at tt over 200 bits: +0.42 mV, every decision the same). The lane costs 2.6 CPU s a bit at tt and 3.1 at cold in the clean-clone sign-off run, over the 1 s of the plan, and stands in the pending list (lane-cost). That run of .ci/run took 74 minutes on 8 cores.
+     - cpu_s_per_bit printed by the lane bench at each corner, and the step check of doc/lane_step.rst (10 ps with held temperatures against a 2 ps run with self-heating at tt over 200 bits: -1.4 mV, every decision the same). Device loading takes 85 % of the lane's CPU, and with the static deserialiser flop the lane costs 3.07 CPU s a bit at tt and 3.50 at cold in the clean-clone sign-off run, over the 1 s of the plan (pending list, lane-cost).
    * - 14
      - high
      - The clock path moves from -23 ps (fast) to +6 ps (slow) against the data, so the lane samples a quarter of
@@ -170,7 +170,7 @@ so and the part stands in ``signoff/pending``.
      - The sg13_lv voltage check ran block by block, and the deserialiser's margins at slow and fast were not
        recorded.
      - As planned.
-     - The lane bench's sg13_lv check over every device of the lane, and the deserialiser's margins at slow and fast, both recorded in doc/lane_step.rst. The check reads 1.357 V at fast and 1.393 V at cold across TSPC flops, and four holds miss 20 %. Both stand in the pending list.
+     - The lane bench's sg13_lv check over every device of the lane at its settled start, and the deserialiser's margins at slow and fast, both in doc/lane_step.rst. With the static flop the settled start reads vdd at every corner, but a clocked run at fast reads 1.368 V (finding D1), and two holds miss 20 % (b0 set by the bench, b3 at slow). All stand in the pending list.
    * - 18
      - low
      - ``make plots`` failed on a fresh machine, because matplotlib was not in the requirements, and the plot
@@ -196,7 +196,7 @@ so and the part stands in ``signoff/pending``.
        the same edge of clk_word is torn at fast.
      - The logic captures line and mon on the falling edge of clk_word, and the SDC gives them input delays from
        the deserialiser's launch at slow and fast.
-     - The logic captures line and mon on the falling edge of clk_word (``rtl/lane_engine.sv``). The deserialiser timing bench prints the launch delays after the rising edge of clk_word (slow 313 to 359 ps, fast 153 to 171 ps) for the flow's input delays. The flow is not built yet.
+     - The logic captures line and mon on the falling edge of clk_word (``rtl/lane_engine.sv``). The deserialiser timing bench prints the launch delays after the rising edge of clk_word (static flop: slow 312 to 418 ps, fast 151 to 197 ps) for the flow's input delays. The flow is not built yet.
    * - 22
      - high
      - A DAC or follower sink of sg13_lv devices on the slicer's 2.5 V nodes would pass twice the 1.32 V rating.
@@ -213,7 +213,7 @@ so and the part stands in ``signoff/pending``.
      - medium
      - Victim and aggressor share PRBS7's period, so a fixed offset exercises one alignment of 127.
      - The model sweeps all 127 offsets and the UI in 0.1 UI steps, reports the worst, and the lane runs there.
-     - The model bench sweeps 127 offsets and ten phases and prints the worst (tt: 75 bits, 0.5 UI) with xtalk_loss_pct. The lane bench takes the offset and phase as arguments but does not run the model yet (pending list, lane-codes-from-logic).
+     - The model bench sweeps 127 offsets and ten phases and prints the worst with xtalk_loss_pct (met at every corner, 18.7 to 22.4 %). The lane bench runs the model and the logic's training at its corner and puts the neighbour at the model's worst alignment (tt 99 bits and 0.4 UI, cold 75 and 0.5).
    * - 25
      - medium
      - The lane's bias was still settling while bits were compared (vcc current up 3 mA across the window).

@@ -280,64 +280,63 @@ in both phases. The settled start then reads vdd at every corner: 1.200 V at tt,
 div625, from charge injection at the pass gates and overshoot in the keepers, which the lane bench's check
 does not see. That stands in the pending list (lv-clocked) with the review's finding D1.
 
-Sign-off run and later hand runs
---------------------------------
+Sign-off run
+------------
 
-``.ci/run`` on a clean clone at commit 7ec82e0 (``signoff run signoff/lane.toml``, 1024 bits after 150 bits of
-settling, 5 ps step, boost 2, h1 7, trim 0, the aggressor 64 bits ahead and 0.4 UI late) took 74 minutes on 8
-cores. The front end's operating point stopped at slow and fast in the bias block's diode stack (xbias.xd1),
-because the slicer and the clock path had changed since the runs above. Starting guesses for the bias block
-were then added to that operating point (commit e0677da), and the slow and fast lanes were run again by hand
-with the same bench and 256 compared bits. A typical hand run of that bench (its own ngspice set-up, not signoff sim) with the second clock receiver attempt
-(doc/clock_path.rst) then stopped in the deserialiser's settling run (xdeser.xeven.xq1), so main holds the lane
-bench and clock receiver of the sign-off run, and the slow and fast rows below come from a bench that main does
-not hold.
+``.ci/run`` on a clean clone at commit d502fde, with HOME empty, took 97 minutes on 8 cores and ended in
+SIGNOFF FAIL. The lane bench ran the model and the logic's training at each corner and then the transistor lane
+with the trained codes and the neighbour at the model's worst alignment, 1024 compared bits after 64 settling
+bits, at a 10 ps step with held temperatures. At tt the deserialiser's settling run needed its second start
+(from the levels without self-heating), and the bench printed ngspice's failure text of the first start in a
+note. ``signoff`` read that line as the run's error and took none of the tt figures, so prbs_errors_typical and
+energy failed there although the run itself compared its bits without error. The note no longer carries that
+text (commit 5c90f43). At slow the settling run also needed its second start, and the lane stopped at 5.87 ns.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Run
+     - Codes (boost, thresholds)
      - Errors
-     - Eye
+     - Eye, model eye
      - Energy
      - Supply change (vcc, vdd)
-     - sg13_lv
+     - sg13_lv at start
      - CPU a simulated bit
    * - tt
-     - sign-off, 1024 bits
-     - 0
-     - 106.6 mVppd, 1.0 UI
-     - 11.02 pJ/bit
-     - -0.16 %, +0.16 %
-     - 1.318 V
-     - 2.60 s
-   * - cold
-     - sign-off, 1024 bits
-     - 0
-     - 128.1 mVppd, 1.0 UI
-     - 9.62 pJ/bit
-     - -0.22 %, +0.12 %
-     - 1.393 V (fails)
-     - 3.11 s
+     - 2, ±11
+     - 0 in 1024
+     - 103.9 mVppd 1.0 UI, 107.7 mVppd (3.7 %)
+     - 11.10 pJ/bit
+     - -0.23 %, +0.05 %
+     - 1.200 V
+     - 3.07 s
    * - slow
-     - hand, 256 bits
-     - 0
-     - 109.9 mVppd, 0.96 UI
-     - 9.98 pJ/bit
-     - -0.06 %, -0.49 %
-     - 1.305 V
-     - 2.99 s
+     - 1, ±9
+     - stopped at 5.87 ns
+     - none, 109.0 mVppd
+     -
+     -
+     - 1.140 V
+     -
+   * - cold
+     - 0, ±11
+     - 0 in 1024
+     - 127.5 mVppd 1.0 UI, 130.6 mVppd (2.5 %)
+     - 9.68 pJ/bit
+     - -0.33 %, -0.05 %
+     - 1.140 V
+     - 3.50 s
    * - fast
-     - hand, 256 bits
-     - stopped at 46 ns, "timestep too small" in xdeser.xc2ck.xq2
-     -
-     -
-     -
-     - 1.389 V (fails)
-     -
+     - 4, ±10
+     - 0 in 1024
+     - 90.8 mVppd 1.0 UI, 92.3 mVppd (1.7 %)
+     - 12.36 pJ/bit
+     - -0.23 %, -0.27 %
+     - 1.260 V
+     - 3.96 s
 
-Every run had no safe-operating-area warning and less than 0.27 mV of coupling drift. An eye width of 1.0 UI
+Every run had no safe-operating-area warning and at most 0.22 mV of coupling drift. An eye width of 1.0 UI
 means that the conditioned eye stays open over the whole -0.5 to 0.5 UI of offsets that the measurement scans.
-The slow and fast hand runs include the clock receiver's second attempt and the bias guesses, neither of which
-main holds.
+The CPU figure counts the lane bench's own ngspice runs (centring, operating points, settling and the lane),
+not the model's decks.

@@ -26,49 +26,66 @@ Each leaf block is one hand-written SPICE subcircuit in `circuits/`. The levels 
 ## Results
 
 Figures from the schematic (transistor netlists with estimated wire loads, no layout) unless the source says
-model. The lane figures at tt come from the sign-off run on a clean clone, `signoff run signoff/lane.toml` at
-commit 7ec82e0, which compared 1024 PRBS7 bits after 150 bits of settling with the neighbour active, with boost 2,
-h1 7 DAC steps and trim 0, at a 5 ps maximum step. ngspice's devices are noiseless in transient, so the count of
-bits is stated and no error rate is claimed. The error-rate estimate below is the model's, with the noise and
-jitter that it assumes. Rows not met, and every corner other than tt for the lane, stand in `signoff/pending`.
+model. The lane and model figures come from `.ci/run` on a clean clone at commit d502fde (`signoff run
+signoff/lane.toml`). At each corner the lane bench runs the model bench's block decks, builds the bit-by-bit
+model, lets the logic (`rtl/`, cocotb on Icarus) train every code on it, and then runs the transistor lane with
+those codes and with the neighbour at the model's worst alignment, comparing 1024 PRBS7 bits after 64 bits of
+settling at a 10 ps maximum step with each npn13G2 held at its settled temperature. ngspice's devices are
+noiseless in transient, so the count of bits is stated and no error rate is claimed. The error-rate estimate
+below is the model's, with the noise and jitter that it assumes. Rows not met stand in `signoff/pending`, and
+only a last line of SIGNOFF PASS from `signoff` is signed off.
+
+| Figure | tt | slow | cold | fast | Limit | Source |
+|---|---|---|---|---|---|---|
+| PRBS7 errors at 10 Gb/s, aggressor active | 0 in 1024 bits | stopped at 5.87 ns | 0 in 1024 bits | 0 in 1024 bits | 0 | schematic, lane bench |
+| Data rate from the clock pins (Gb/s) | 10.000 | | 10.000 | 10.000 | at least 10 | schematic, lane bench |
+| DFE-conditioned eye height at the slicer input (mVppd) | 103.9 | | 127.5 | 90.8 | at least 30, read at slow on the extracted layout | schematic, lane bench |
+| DFE-conditioned eye width (UI) | 1.0, the measurement's whole range | | 1.0 | 1.0 | at least 0.35 | schematic, lane bench |
+| Model eye height against the lane's | 3.7 % | | 2.5 % | 1.7 % | at most 20 | model and schematic, lane bench |
+| Energy per bit, both supplies (pJ/bit) | 11.10 | | 9.68 | 12.36 | at most 12, at tt | schematic, lane bench |
+| npn13G2 safe-operating-area warnings | 0 | | 0 | 0 | 0 | schematic, lane bench |
+| Trained codes: boost, slicer thresholds (DAC steps) | 2, ±11 | 1, ±9 | 0, ±11 | 4, ±10 | | logic on the model, lane bench |
+| Neighbour's worst alignment (bits ahead, UI late) | 99, 0.4 | 69, 0.5 | 75, 0.5 | 75, 0.3 | | model |
+| Coupling capacitor drift over the first compared PRBS period (mV) | 0.21 | | 0.19 | 0.22 | at most 2 | schematic, lane bench |
+| Supply current change across the compared bits (vcc, vdd) | -0.23 %, +0.05 % | | -0.33 %, -0.05 % | -0.23 %, -0.27 % | within 1 % | schematic, lane bench |
+| Largest voltage across an sg13_lv device at the settled start (V) | 1.200 | 1.140 | 1.140 | 1.260 | at most 1.32 | schematic, lane bench |
+| CPU time of the lane (s a simulated bit) | 3.07 | | 3.50 | 3.96 | plan: 1 | lane bench, one core |
+| Model eye height, aggressor at its worst alignment (mVppd) | 107.7 | 109.0 | 130.6 | 92.3 | at least 30 | model, model bench |
+| Eye height lost to the aggressor | 19.7 % | 18.7 % | 19.2 % | 22.4 % | at most 25 | model, model bench |
+| Margin-scan step at the slicer input (mV, stretch) | 2.21 | 2.36 | 2.23 | 2.08 | at most 2 | model, model bench |
+| Residual slicer offset after trim, worst of 20 samples (mV) | 3.875, at slow, over 80 samples of the four corners | | | | at most 6 | schematic, slicer_offset bench, every corner |
+| Logic bench failures | 0 of 13 cases | | | | 0 | logic on the model at tt |
+| Unknown outputs after reset | 0 | | | | 0 | Icarus |
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| PRBS7 errors at 10 Gb/s, aggressor active, tt | 0 in 1024 bits | 0 | schematic, `signoff run`, tt |
-| Data rate from the clock pins, tt | 10.000 Gb/s | at least 10 | schematic, `signoff run`, tt |
-| DFE-conditioned eye height at the slicer input, tt | 106.6 mVppd | at least 30 (row read at slow on the extracted layout) | schematic, `signoff run`, tt |
-| DFE-conditioned eye width, tt | 1.0 UI, the measurement's whole range | at least 0.35 | schematic, `signoff run`, tt |
-| Energy per bit, both supplies, tt | 11.02 pJ/bit | at most 12 | schematic, `signoff run`, tt |
-| npn13G2 safe-operating-area warnings, tt | 0 | 0 | schematic, `signoff run`, tt |
-| Coupling capacitor drift at the first compared bit, tt | 0.22 mV | at most 2 | schematic, `signoff run`, tt |
-| Supply current change across the compared bits, tt | -0.16 % (vcc), +0.16 % (vdd) | within 1 % | schematic, `signoff run`, tt |
-| Largest voltage across an sg13_lv device, tt | 1.318 V | at most 1.32 | schematic, lane bench's settled start, tt |
-| CPU time of the lane, tt | 2.6 s a simulated bit (3547 s for 1366 bits) | | `signoff run`, one core |
-| Residual slicer offset after trim, worst of 20 samples | 3.125 mV over tt, slow, cold and fast | at most 6 | schematic, slicer_offset bench |
-| Model eye height with the aggressor at its worst alignment | 107.7 (tt), 130.5 (cold), 94.0 (fast) mVppd | at least 30 | model, model bench by hand (cold and fast with the second clock receiver attempt, which main does not hold) |
-| Eye height lost to the aggressor | 19.7 % (tt), 19.1 % (cold), 22.1 % (fast) | at most 25 | model, model bench by hand (as above) |
-| Margin-scan step at the slicer input (stretch) | 2.08 to 2.23 mV | at most 2 | model, model bench by hand |
-| Error-rate estimate, tt | 1.9e-224, with 1.43 mV rms input noise and 1 ps rms clock jitter | | model, `make ber` |
-| Logic bench failures | 0 of 13 cases | 0 | logic on the model at tt, `signoff run` |
-| Unknown outputs after reset | 0 | 0 | Icarus, `signoff run` |
+| Error-rate estimate, tt | 1.9e-224, with 1.43 mV rms input noise and 1 ps rms clock jitter | | model, `make ber`, before the static flop |
 | Clock-to-data skew at the slicer | -2.9 (tt), +7.7 (slow), +4.9 (cold), -12.7 (fast) ps | within 10 | schematic, clock path bench by hand |
-| Channel loss at 5 GHz | 14.63 dB | at least 14 | channel bench, `signoff run` |
-| Far-end crosstalk at 5 GHz | -28.32 dB | at least -30 | channel bench, `signoff run` |
-| Differential termination | 91.6 to 108.3 ohm | 80 to 125 | termination bench, `signoff run`, every corner at -20 and 85 C |
-| Pad capacitance | 218.0 to 259.4 fF | at least 200 | termination bench, `signoff run`, every corner at -20 and 85 C |
+| Channel loss at 5 GHz | 14.63 dB | at least 14 | channel bench |
+| Far-end crosstalk at 5 GHz | -28.32 dB | at least -30 | channel bench |
+| Differential termination | 91.6 to 108.3 ohm | 80 to 125 | termination bench, every corner at -20 and 85 C |
+| Pad capacitance | 218.0 to 259.4 fF | at least 200 | termination bench, every corner at -20 and 85 C |
+
+The slow lane stopped at 5.87 ns with "timestep too small" at the 10 ps step, and the same deck ran past that
+point at 5 ps. A 1024-bit slow run at 5 ps through `signoff sim` was started after the sign-off run. `doc/lane_step.rst` gives the records. That run of `.ci/run` took 97 minutes on 8
+cores, against the 45 of the plan, and ended in SIGNOFF FAIL: at tt the deserialiser's settling needed its
+second start, and the lane bench printed ngspice's failure text of the first in a note, which `signoff` read
+as the run's error, so the tt figures above, printed by that run, were not taken. The note no longer carries
+that text (commit 5c90f43).
 
 ![Training of the logic on the model at tt](doc/plots/training_tt.png)
 
 The training trace is drawn by `python3 tools/plots.py training` from the logic bench's normal_training case,
-the logic (`rtl/`) on the bit-by-bit model at tt. The transistor lane does not run with the trained codes yet.
+the logic on the bit-by-bit model at tt with offsets put on each slicer.
 
 ![Eye at the slicer input, typical corner](doc/plots/eye_tt.png)
 
-The eye above is from the same sign-off run at tt, the schematic lane, drawn by `python3 tools/plots.py eye` from
-its run folder. The sampling instant (0 UI) sits about a third of a UI after the plain eye's crossing, near the
-centre of the DFE-conditioned eye. `doc/plots/eye_slow.png` shows a 256-bit hand run at slow with a lane
-bench and clock receiver that main does not hold (its title names the commit), and `doc/lane_step.rst` gives the
-lane's figures at every corner run.
+The eyes at tt, cold (`doc/plots/eye_cold.png`) and fast (`doc/plots/eye_fast.png`) come from the lane runs of
+the same sign-off run, drawn by `python3 tools/plots.py eye` from their run folders. The sampling instant (0 UI)
+sits about a third of a UI after the plain eye's crossing, near the centre of the DFE-conditioned eye.
+`doc/plots/eye_slow.png` is an earlier 256-bit hand run at slow, with a lane bench, clock receiver and
+deserialiser flop that main no longer holds (its title names the commit).
+
 
 ## Set-up and use
 
