@@ -141,7 +141,7 @@ so and the part stands in ``signoff/pending``.
        2.42 mV coupling drift come from the power-up alone.
      - The lane starts from its settled operating point and runs to its end whatever the data. Each stop is
        found and removed in the circuit or the bench, never by a tolerance.
-     - The lane bench at four corners in CI, which fails on any stop before its end time. It starts from the settled operating point, and an operating point that fails from zero runs again from the same deck's levels without self-heating (doc/lane_step.rst). In the clean-clone sign-off run at d502fde tt and cold compared 1024 bits without error, and the slow lane stopped at 5.87 ns at the 10 ps step, a stop not yet found, which runs past at 5 ps. The slow rows stand in the pending list.
+     - The lane bench at four corners in CI, which fails on any stop before its end time. It starts from the settled operating point, and an operating point that fails from zero runs again from the same deck's levels without self-heating (doc/lane_step.rst). In the clean-clone sign-off run at d502fde tt, cold and fast compared 1024 bits without error, and the slow lane stopped at 5.87 ns at the 10 ps step, a stop not yet found, which runs past at 5 ps. The slow rows stand in the pending list.
    * - 13
      - critical
      - The lane costs 3.0 CPU s a simulated bit, so four corners with the model bench pass the CI bound.
