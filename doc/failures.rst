@@ -211,3 +211,9 @@ Each entry is a failure met while the lane was designed, with its cause and the 
    * - tb/train.py
      - A missed case under pytest came back as SystemExit, which is not an Exception, in place of a miss.
      - SystemExit is caught and the results file is read before the outcome is decided.
+   * - lane bench
+     - In the clean-clone sign-off run, at tt the deserialiser's settling run converged only at its second start, and the bench printed ngspice's failure text of the first start in a note. signoff read that line as the run's error and took none of the run's figures, though the lane compared 1024 bits without error.
+     - A failed first start leaves a note without the failure text.
+   * - lane bench
+     - At slow the lane stopped at 5.87 ns with "timestep too small" at the 10 ps step, with held temperatures and with the thermal nodes simulated alike, and ran past that point at 5 ps.
+     - Not found. ``--retry-half-step`` reruns a stopped lane at half the step (a 256-bit hand run at slow stopped at 5.87 ns and ran again at 5 ps), but the sign-off configuration does not use it, because a 5 ps slow lane takes the CI run past its time.
