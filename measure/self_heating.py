@@ -42,9 +42,9 @@ def temperature_rises(texts, cell, path, voltages):
     return rises
 
 
-def hold_temperatures(text, rises):
-    """The netlist text with each npn13G2's self-heating off and its temperature raised by its mean rise."""
-    out, current, held = [], None, set()
+def _extend_hbt_lines(text, suffix):
+    """text with suffix((cell, device)) appended to each npn13G2 instance line, and the keys of those lines."""
+    out, current, keys = [], None, []
     lines = text.splitlines()
     for number, line in enumerate(lines):
         words = line.split(";")[0].lower().split()
@@ -52,36 +52,33 @@ def hold_temperatures(text, rises):
             current = words[1]
         elif words and words[0] == ".ends":
             current = None
-        elif words and current and words[0].startswith("x") and HBT in words[1:]:
+        elif words and words[0].startswith("x") and HBT in words[1:]:
             key = (current, words[0])
-            if key not in rises:
-                raise ValueError(f"no rise for {current}.{words[0]}")
             following = lines[number + 1].strip() if number + 1 < len(lines) else ""
             if following.startswith("+"):
                 raise ValueError(f"{current}.{words[0]} continues on the next line")
             if re.search(r"\b(selft|dtemp)\s*=", line, re.IGNORECASE):
                 raise ValueError(f"{current}.{words[0]} already sets selft or dtemp")
-            line = f"{line.split(';')[0].rstrip()} selft=0 dtemp={rises[key][0]:.4f}"
-            held.add(key)
+            line = f"{line.split(';')[0].rstrip()} {suffix(key)}"
+            keys.append(key)
         out.append(line)
-    return "\n".join(out) + "\n", held
+    return "\n".join(out) + "\n", keys
 
+
+def hold_temperatures(text, rises):
+    """The netlist text with each npn13G2's self-heating off and its temperature raised by its mean rise."""
+    def suffix(key):
+        if key not in rises:
+            raise ValueError(f"no rise for {key[0]}.{key[1]}")
+        return f"selft=0 dtemp={rises[key][0]:.4f}"
+
+    held, keys = _extend_hbt_lines(text, suffix)
+    return held, set(keys)
 
 
 def without_self_heating(text):
     """The netlist text with every npn13G2's self-heating node removed, for a first guess of an operating point."""
-    out, lines, count = [], text.splitlines(), 0
-    for number, line in enumerate(lines):
-        words = line.split(";")[0].lower().split()
-        if words and words[0].startswith("x") and HBT in words[1:]:
-            following = lines[number + 1].strip() if number + 1 < len(lines) else ""
-            if following.startswith("+"):
-                raise ValueError(f"{words[0]} continues on the next line")
-            if re.search(r"\bselft\s*=", line, re.IGNORECASE):
-                raise ValueError(f"{words[0]} already sets selft")
-            line = f"{line.split(';')[0].rstrip()} selft=0"
-            count += 1
-        out.append(line)
-    if not count:
+    bare, keys = _extend_hbt_lines(text, lambda key: "selft=0")
+    if not keys:
         raise ValueError("no npn13G2 in the netlist")
-    return "\n".join(out) + "\n"
+    return bare
