@@ -287,11 +287,10 @@ def first_guess(args, env, paths, text, name):
     converges, and from that guess the full one does.
     """
     netlist = args.dir / "cells_no_self_heating.spice"
-    if not netlist.exists():
-        try:
-            netlist.write_text(without_self_heating(paths["netlist"].read_text()))
-        except ValueError as problem:
-            raise Failure(f"error: first guess: {problem}") from None
+    try:
+        netlist.write_text(without_self_heating(paths["netlist"].read_text()))
+    except ValueError as problem:
+        raise Failure(f"error: first guess: {problem}") from None
     circuit = text[:text.index(".control")].replace(f".include {paths['netlist']}\n", f".include {netlist}\n")
     table = args.dir / f"{name}_guess.txt"
     voltages = run_op(args.dir / f"{name}_guess.sp", circuit + "\n".join([

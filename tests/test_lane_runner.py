@@ -74,3 +74,31 @@ def test_ngspice_failure_exits_nonzero(tmp_path):
     assert "no_such_cell" in result.stderr
     assert "errors =" not in result.stdout
     assert time.monotonic() - started < 30
+
+
+def test_eye_error_against_the_lane_either_side():
+    from lane import eye_error_pct
+
+    assert eye_error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert eye_error_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert eye_error_pct(100.0, 50.0) == pytest.approx(100.0)
+
+
+def test_eye_error_without_a_lane_eye_fails():
+    from lane import Failure, eye_error_pct
+
+    for model, lane_eye in [(100.0, 0.0), (100.0, float("nan")), (float("nan"), 100.0), (100.0, -5.0)]:
+        with pytest.raises(Failure):
+            eye_error_pct(model, lane_eye)
+
+
+def test_code_table_takes_each_slicer_code():
+    from lane import code_table
+
+    codes = code_table(4, {"ep": 11, "em": -11, "op": 10, "om": -9, "mon": 0})
+    assert [codes[f"boost{bit}"] for bit in range(3)] == [0, 0, 1]
+    assert [codes[f"code_ep{bit}"] for bit in range(7)] == [1, 1, 0, 1, 0, 0, 0]
+    assert [codes[f"code_em{bit}"] for bit in range(7)] == [1, 1, 0, 1, 0, 0, 1]
+    assert [codes[f"code_om{bit}"] for bit in range(7)] == [1, 0, 0, 1, 0, 0, 1]
+    with pytest.raises(SystemExit):
+        code_table(2, {"ep": 1, "em": -1, "op": 1, "om": -1})
