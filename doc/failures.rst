@@ -216,4 +216,4 @@ Each entry is a failure met while the lane was designed, with its cause and the 
      - A failed first start leaves a note without the failure text.
    * - lane bench
      - At slow the lane stopped at 5.87 ns with "timestep too small" at the 10 ps step, with held temperatures and with the thermal nodes simulated alike, and ran past that point at 5 ps.
-     - Not found. ``--retry-half-step`` reruns a stopped lane at half the step (a 256-bit hand run at slow with the trained codes stopped at 5.87 ns, then compared 256 bits without error at 5 ps, 108.1 mVppd), but the sign-off configuration does not use it, because a 5 ps slow lane takes the CI run past its time.
+     - Not found. ``--retry-half-step`` reruns a stopped lane at half the step (a 256-bit hand run at slow with the trained codes stopped at 5.87 ns, then compared 256 bits without error at 5 ps, 108.1 mVppd), but the sign-off configuration does not use it yet, since no whole sign-off run has shown that path. A 1024-bit slow lane at 5 ps through signoff sim compared every bit without error.

@@ -185,7 +185,8 @@ with "timestep too small" at the 10 ps step. The same deck stopped at the same i
 simulated (after the NaN message), and ran past 8 ns at a 5 ps step with held temperatures. The cause is not
 found. With ``--retry-half-step`` the lane bench runs the transient once more at half the step after such a
 stop, prints the step it used (``step_ps``) and counts both runs' CPU. The sign-off configuration does not
-use it, because the slow lane at 5 ps would take the CI run past its time, so the slow rows stay open.
+use it yet: with it the slow lane would first stop and then run at 5 ps, a path that no whole sign-off run has
+shown, so the slow rows stay open.
 
 Cost
 ----
@@ -340,3 +341,10 @@ Every run had no safe-operating-area warning and at most 0.22 mV of coupling dri
 means that the conditioned eye stays open over the whole -0.5 to 0.5 UI of offsets that the measurement scans.
 The CPU figure counts the lane bench's own ngspice runs (centring, operating points, settling and the lane),
 not the model's decks.
+
+After the sign-off run, the same bench at slow with ``--max-step 5`` (``signoff sim`` at d502fde, 1024 bits)
+compared every bit without error: 106.8 mVppd and 1.0 UI against the model's 109.0 mVppd (2.1 %), 10.03
+pJ/bit, no SOA warning, -0.20 % and +0.06 % supply change, 0.23 mV coupling drift, 3.06 CPU s a simulated
+bit. ``signoff sim`` took none of its figures, for the note described above. A 256-bit hand run with
+``--retry-half-step`` stopped at 5.87 ns at 10 ps and then compared its bits without error at 5 ps (108.1
+mVppd). The sign-off configuration keeps the 10 ps step without the retry, so the slow rows stay open.
