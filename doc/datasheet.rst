@@ -351,6 +351,6 @@ deserialiser in place of the real one, the deserialiser is settled alone, and ev
 levels by .ic for the lane's operating point, so the transient starts with both supplies at their full value.
 An operating point that fails from zero (the npn13G2 self-heating node turns to NaN in ngspice's first Newton
 step) runs again from the levels of the same deck without self-heating. The slow lane stopped at 5.87 ns with
-"timestep too small" at the 10 ps step, and runs past that point at 5 ps. That row stands in
+"timestep too small" at the 10 ps step. The same bench at slow with a 5 ps step, through ``signoff sim`` at d502fde, compared 1024 bits without error with boost 1 and ±9: 106.8 mVppd and 1.0 UI, model 109.0 mVppd (2.1 %), 10.03 pJ/bit, no SOA warning. That row stands in
 ``signoff/pending``, with the sg13_lv peak of the deserialiser's flops in clocked operation at fast (1.368 V).
 
