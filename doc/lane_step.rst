@@ -291,7 +291,9 @@ bits, at a 10 ps step with held temperatures. At tt the deserialiser's settling 
 (from the levels without self-heating), and the bench printed ngspice's failure text of the first start in a
 note. ``signoff`` read that line as the run's error and took none of the tt figures, so prbs_errors_typical and
 energy failed there although the run itself compared its bits without error. The note no longer carries that
-text (commit 5c90f43). At slow the settling run also needed its second start, and the lane stopped at 5.87 ns.
+text (commit 5c90f43). The lane bench at tt through ``signoff sim signoff/lane.toml lane --corner tt`` on a
+clean clone of 5c90f43 then gave the same figures, and every row it feeds was met there. At slow the settling
+run also needed its second start, and the lane stopped at 5.87 ns.
 
 .. list-table::
    :header-rows: 1

@@ -71,7 +71,8 @@ point at 5 ps. A 1024-bit slow lane at 5 ps, through `signoff sim` at d502fde wi
 cores, against the 45 of the plan, and ended in SIGNOFF FAIL: at tt the deserialiser's settling needed its
 second start, and the lane bench printed ngspice's failure text of the first in a note, which `signoff` read
 as the run's error, so the tt figures above, printed by that run, were not taken. The note no longer carries
-that text (commit 5c90f43).
+that text (commit 5c90f43), and the lane bench at tt through `signoff sim signoff/lane.toml lane --corner tt`
+on a clean clone of that commit gave the same figures and met each of its rows there.
 
 ![Training of the logic on the model at tt](doc/plots/training_tt.png)
 
