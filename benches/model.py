@@ -38,8 +38,6 @@ NGSPICE_FAILURE = re.compile(
     r"^\s*(\S*-)?(error|fatal)\b|simulation\(s\) aborted|timestep too small|no simulations run|"
     r"not available or has zero length|there aren't any circuits loaded",
     re.IGNORECASE)
-
-
 GUESSES = "* bias block guesses"
 
 
