@@ -217,3 +217,15 @@ Each entry is a failure met while the lane was designed, with its cause and the 
    * - lane bench
      - At slow the lane stopped at 5.87 ns with "timestep too small" at the 10 ps step, with held temperatures and with the thermal nodes simulated alike, and ran past that point at 5 ps.
      - Not found. ``--retry-half-step`` reruns a stopped lane at half the step (a 256-bit hand run at slow with the trained codes stopped at 5.87 ns, then compared 256 bits without error at 5 ps, 108.1 mVppd), but the sign-off configuration does not use it yet, since no whole sign-off run has shown that path. A 1024-bit slow lane at 5 ps through signoff sim compared every bit without error.
+   * - tspc_dff
+     - The single-phase flop's stacked and precharged nodes went about 0.2 V past the rails at each clock edge, from charge injection and coupling, and its stack node floated while the clock was held: 1.393 V across an sg13_lv device at cold with the clock held, 1.487 V at fast while clocked.
+     - A static master-slave flop whose every node is driven in both phases. The held state reads vdd at every corner, but a clocked run at fast still reads 1.368 V, which stays open (design review D1).
+   * - deser, b4
+     - The 312.5 MHz stage's hold was 18.1 % at slow, because div312 was clocked late, from k625n.
+     - div312 on k625x: 24.2 % at slow.
+   * - deser, b3
+     - With the static flop the 625 MHz hold fell to 15.5 % at slow, because the flop's q falls 262 ps after k1 but rises after 178 ps while its slave keeper holds against the pass gate. A wider clock inverter with weaker keepers made it 13.3 %.
+     - Open.
+   * - deser, b1
+     - With c2 at full stage current the b1 hold rose to 27.5 % at slow, but a deserialiser settling run of a hand copy then failed its operating point at slow and stopped at 70 ps at fast (xdeser.xeven.xq1), so the change was taken out.
+     - Put back after the clean-clone sign-off run at d502fde, whose lane bench settled the deserialiser at every corner with it (at tt and slow through the start without self-heating).
