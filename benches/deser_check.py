@@ -124,6 +124,15 @@ def check_bits(w, vdd, t_reset):
     return errors, mon_errors, len(words), n0
 
 
+def cmos_latch(name, element, data, ck, ckn, period):
+    """Boundaries of a CMOS latch open while ck is high.
+
+    It closes on the falling edge of ck and the rising edge of ckn; both are timed, so a skew between them
+    counts against the window.
+    """
+    return [(name, element, (data,), (ck,), period, False), (name, element, (data,), (ckn,), period, True)]
+
+
 def boundaries():
     """(boundary, element, data nets, clock nets as connected (transparent while first > second), bit period)."""
     b = []
@@ -151,18 +160,22 @@ def boundaries():
     for r, ck in enumerate((c1, c1, c1b, c1b)):
         cml('r2', 's1_%d_e2' % r, 'xdeser.s1_%d_e1' % r, swap(ck), 8 * UI)
     cml('r2', 's1m_e2', 'xdeser.s1m_e1', swap(c1), 8 * UI)
-    for r in range(8):
-        cmos('b3', 't6_%d_e1' % r, 'xdeser.cn%d' % r, 'xdeser.k625n', 8 * UI)
-        cmos('b3', 't6_%d_l1' % r, 'xdeser.cn%d' % r, 'xdeser.k625', 8 * UI)
-        cmos('b3r', 't6_%d_e2' % r, 'xdeser.t6_%d_e1' % r, 'xdeser.k625', 16 * UI)
-    cmos('b3', 't6m_e1', 'xdeser.cnm', 'xdeser.k625n', 8 * UI)
-    cmos('b3r', 't6m_e2', 'xdeser.t6m_e1', 'xdeser.k625', 16 * UI)
-    for s in range(16):
-        cmos('b4', 't3_%d_e1' % s, 'xdeser.p%d' % s, 'xdeser.k312n', 16 * UI)
-        cmos('b4', 't3_%d_l1' % s, 'xdeser.p%d' % s, 'xdeser.k312', 16 * UI)
-        cmos('b4r', 't3_%d_e2' % s, 'xdeser.t3_%d_e1' % s, 'xdeser.k312', 32 * UI)
-    cmos('b4', 't3m_e1', 'xdeser.pm', 'xdeser.k312n', 16 * UI)
-    cmos('b4r', 't3m_e2', 'xdeser.t3m_e1', 'xdeser.k312', 32 * UI)
+    period = {'b3': 8 * UI, 'r3': 16 * UI, 'b4': 16 * UI, 'r4': 32 * UI}
+    latch = lambda name, element, d, ck, ckn: b.extend(cmos_latch(name, element, d, ck, ckn, period[name]))
+    for stage, tag, ins, ck, ckn in (('3', 't6', ['cn%d' % r for r in range(8)], 'k625', 'k625n'),
+                                     ('4', 't3', ['p%d' % s for s in range(16)], 'k312', 'k312n')):
+        ck, ckn = 'xdeser.' + ck, 'xdeser.' + ckn
+        mon_in = 'cnm' if tag == 't6' else 'pm'
+        for r, d in list(enumerate(ins)) + [('m', mon_in)]:
+            unit = '%s_%s' % (tag, r) if r != 'm' else tag + 'm'
+            latch('b' + stage, unit + '_e1', 'xdeser.' + d, ck, ckn)
+            if r != 'm':
+                latch('b' + stage, unit + '_l1', 'xdeser.' + d, ckn, ck)
+            # the later latches open as the one before them closes, a race of one clock-to-output
+            latch('r' + stage, unit + '_e2', 'xdeser.%s_e1' % unit, ckn, ck)
+            latch('r' + stage, unit + '_e3', 'xdeser.%s_e2' % unit, ck, ckn)
+            if r != 'm':
+                latch('r' + stage, unit + '_l2', 'xdeser.%s_l1' % unit, ck, ckn)
     # the logic captures line and mon on the falling edge of clk_word
     for k in range(32):
         cmos('b5', 'line%d' % k, 'line%d' % k, 'clk_word', 32 * UI, False)
@@ -170,11 +183,11 @@ def boundaries():
     return b
 
 
-def windows(w, vdd, t_from):
+def windows(w, vdd, t_from, bounds=None):
     """Smallest set-up and hold window of each boundary: closing clock edge to the nearest data edge."""
     t = w['time']
     result = {}
-    for name, element, data, clock, period, rising in boundaries():
+    for name, element, data, clock, period, rising in (boundaries() if bounds is None else bounds):
         if len(data) == 2:
             x = w[data[0]] - w[data[1]]
             d_edges = all_crossings(t, x, 0.0)

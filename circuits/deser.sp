@@ -78,119 +78,184 @@ xc2ck div2an div2ap k1 vcc vdd vss vbn cml2cmos
 
 * 1.25 GHz to 625 MHz divider and its clock drivers
 xdiv625 div625_b k1 rst_n div625 vdd vss div625_b tspc_dff
-* k625x drives k625's and k625n's drivers and div312's clock, fanout near 6
-xmk625ap k625x div625 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-xmk625an k625x div625 vss vss sg13_lv_nmos w=1.2u l=0.13u
-xmk625bp k625 k625x vdd vdd sg13_lv_pmos w=6u l=0.13u
-xmk625bn k625 k625x vss vss sg13_lv_nmos w=3u l=0.13u
-* k625n branches off k625x, one stage behind k625; three small stages from div625 made it trail k625
-* by about 125 ps at slow and cut the hold of the flops it clocks to 17 % of a 1.25 Gb/s bit
-xmk625cp k625y k625x vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmk625cn k625y k625x vss vss sg13_lv_nmos w=1u l=0.13u
-xmk625ep k625n k625y vdd vdd sg13_lv_pmos w=6u l=0.13u
-xmk625en k625n k625y vss vss sg13_lv_nmos w=3u l=0.13u
+* k625x feeds both drivers and clocks div312, fanout near 4
+xmk625ap k625x div625 vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmk625an k625x div625 vss vss sg13_lv_nmos w=1.5u l=0.13u
+* k625 takes k625x through a pass gate that is always open, k625n through an inverter, so that neither is a
+* stage behind; the pass gate is sized for the inverter's delay, within 8 ps at slow and fast
+xmk625tn k625x vdd k625t vss sg13_lv_nmos w=1u l=0.13u
+xmk625tp k625x vss k625t vdd sg13_lv_pmos w=1.5u l=0.13u
+xmk625cp k625c k625x vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmk625cn k625c k625x vss vss sg13_lv_nmos w=1u l=0.13u
+* small cross-coupled pair, pulls k625t and k625c to cross together
+xmk625fp k625t k625c vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmk625fn k625t k625c vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmk625gp k625c k625t vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmk625gn k625c k625t vss vss sg13_lv_nmos w=0.3u l=0.13u
+* drivers, 43 latches on each
+xmk625bp k625 k625t vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmk625bn k625 k625t vss vss sg13_lv_nmos w=4u l=0.13u
+xmk625ep k625n k625c vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmk625en k625n k625c vss vss sg13_lv_nmos w=4u l=0.13u
 
-* 1:2 at 625 MHz: earlier bit on k625n then k625, later bit on k625
-xt6_0_e1 cn0 k625n vdd t6_0_e1 vdd vss t6_0_e1_b tspc_dff
-xt6_0_e2 t6_0_e1 k625 vdd p0 vdd vss p0_b tspc_dff
-xt6_0_l1 cn0 k625 vdd p8 vdd vss p8_b tspc_dff
-xt6_1_e1 cn1 k625n vdd t6_1_e1 vdd vss t6_1_e1_b tspc_dff
-xt6_1_e2 t6_1_e1 k625 vdd p1 vdd vss p1_b tspc_dff
-xt6_1_l1 cn1 k625 vdd p9 vdd vss p9_b tspc_dff
-xt6_2_e1 cn2 k625n vdd t6_2_e1 vdd vss t6_2_e1_b tspc_dff
-xt6_2_e2 t6_2_e1 k625 vdd p2 vdd vss p2_b tspc_dff
-xt6_2_l1 cn2 k625 vdd p10 vdd vss p10_b tspc_dff
-xt6_3_e1 cn3 k625n vdd t6_3_e1 vdd vss t6_3_e1_b tspc_dff
-xt6_3_e2 t6_3_e1 k625 vdd p3 vdd vss p3_b tspc_dff
-xt6_3_l1 cn3 k625 vdd p11 vdd vss p11_b tspc_dff
-xt6_4_e1 cn4 k625n vdd t6_4_e1 vdd vss t6_4_e1_b tspc_dff
-xt6_4_e2 t6_4_e1 k625 vdd p4 vdd vss p4_b tspc_dff
-xt6_4_l1 cn4 k625 vdd p12 vdd vss p12_b tspc_dff
-xt6_5_e1 cn5 k625n vdd t6_5_e1 vdd vss t6_5_e1_b tspc_dff
-xt6_5_e2 t6_5_e1 k625 vdd p5 vdd vss p5_b tspc_dff
-xt6_5_l1 cn5 k625 vdd p13 vdd vss p13_b tspc_dff
-xt6_6_e1 cn6 k625n vdd t6_6_e1 vdd vss t6_6_e1_b tspc_dff
-xt6_6_e2 t6_6_e1 k625 vdd p6 vdd vss p6_b tspc_dff
-xt6_6_l1 cn6 k625 vdd p14 vdd vss p14_b tspc_dff
-xt6_7_e1 cn7 k625n vdd t6_7_e1 vdd vss t6_7_e1_b tspc_dff
-xt6_7_e2 t6_7_e1 k625 vdd p7 vdd vss p7_b tspc_dff
-xt6_7_l1 cn7 k625 vdd p15 vdd vss p15_b tspc_dff
-xt6m_e1 cnm k625n vdd t6m_e1 vdd vss t6m_e1_b tspc_dff
-xt6m_e2 t6m_e1 k625 vdd pm vdd vss pm_b tspc_dff
+* 1:2 at 625 MHz: the earlier bit through latches open high, low, high on k625, the later bit low, high
+xt6_0_e1 cn0 k625 k625n t6_0_e1 vdd vss cmos_latch
+xt6_0_e2 t6_0_e1 k625n k625 t6_0_e2 vdd vss cmos_latch
+xt6_0_e3 t6_0_e2 k625 k625n p0 vdd vss cmos_latch
+xt6_0_l1 cn0 k625n k625 t6_0_l1 vdd vss cmos_latch
+xt6_0_l2 t6_0_l1 k625 k625n p8 vdd vss cmos_latch
+xt6_1_e1 cn1 k625 k625n t6_1_e1 vdd vss cmos_latch
+xt6_1_e2 t6_1_e1 k625n k625 t6_1_e2 vdd vss cmos_latch
+xt6_1_e3 t6_1_e2 k625 k625n p1 vdd vss cmos_latch
+xt6_1_l1 cn1 k625n k625 t6_1_l1 vdd vss cmos_latch
+xt6_1_l2 t6_1_l1 k625 k625n p9 vdd vss cmos_latch
+xt6_2_e1 cn2 k625 k625n t6_2_e1 vdd vss cmos_latch
+xt6_2_e2 t6_2_e1 k625n k625 t6_2_e2 vdd vss cmos_latch
+xt6_2_e3 t6_2_e2 k625 k625n p2 vdd vss cmos_latch
+xt6_2_l1 cn2 k625n k625 t6_2_l1 vdd vss cmos_latch
+xt6_2_l2 t6_2_l1 k625 k625n p10 vdd vss cmos_latch
+xt6_3_e1 cn3 k625 k625n t6_3_e1 vdd vss cmos_latch
+xt6_3_e2 t6_3_e1 k625n k625 t6_3_e2 vdd vss cmos_latch
+xt6_3_e3 t6_3_e2 k625 k625n p3 vdd vss cmos_latch
+xt6_3_l1 cn3 k625n k625 t6_3_l1 vdd vss cmos_latch
+xt6_3_l2 t6_3_l1 k625 k625n p11 vdd vss cmos_latch
+xt6_4_e1 cn4 k625 k625n t6_4_e1 vdd vss cmos_latch
+xt6_4_e2 t6_4_e1 k625n k625 t6_4_e2 vdd vss cmos_latch
+xt6_4_e3 t6_4_e2 k625 k625n p4 vdd vss cmos_latch
+xt6_4_l1 cn4 k625n k625 t6_4_l1 vdd vss cmos_latch
+xt6_4_l2 t6_4_l1 k625 k625n p12 vdd vss cmos_latch
+xt6_5_e1 cn5 k625 k625n t6_5_e1 vdd vss cmos_latch
+xt6_5_e2 t6_5_e1 k625n k625 t6_5_e2 vdd vss cmos_latch
+xt6_5_e3 t6_5_e2 k625 k625n p5 vdd vss cmos_latch
+xt6_5_l1 cn5 k625n k625 t6_5_l1 vdd vss cmos_latch
+xt6_5_l2 t6_5_l1 k625 k625n p13 vdd vss cmos_latch
+xt6_6_e1 cn6 k625 k625n t6_6_e1 vdd vss cmos_latch
+xt6_6_e2 t6_6_e1 k625n k625 t6_6_e2 vdd vss cmos_latch
+xt6_6_e3 t6_6_e2 k625 k625n p6 vdd vss cmos_latch
+xt6_6_l1 cn6 k625n k625 t6_6_l1 vdd vss cmos_latch
+xt6_6_l2 t6_6_l1 k625 k625n p14 vdd vss cmos_latch
+xt6_7_e1 cn7 k625 k625n t6_7_e1 vdd vss cmos_latch
+xt6_7_e2 t6_7_e1 k625n k625 t6_7_e2 vdd vss cmos_latch
+xt6_7_e3 t6_7_e2 k625 k625n p7 vdd vss cmos_latch
+xt6_7_l1 cn7 k625n k625 t6_7_l1 vdd vss cmos_latch
+xt6_7_l2 t6_7_l1 k625 k625n p15 vdd vss cmos_latch
+* monitor: earlier-bit path only, as line 0
+xt6m_e1 cnm k625 k625n t6m_e1 vdd vss cmos_latch
+xt6m_e2 t6m_e1 k625n k625 t6m_e2 vdd vss cmos_latch
+xt6m_e3 t6m_e2 k625 k625n pm vdd vss cmos_latch
 
-* 625 to 312.5 MHz divider on k625x, which has k625n's sense two stages earlier, so the 312.5 MHz
+* 625 to 312.5 MHz divider on k625x, two stages ahead of k625n with its sense, so the 312.5 MHz
 * edges fall mid-bit of the 625 Mb/s lines after the k312 and k312n drivers
 xdiv312 div312_b k625x rst_n div312 vdd vss div312_b tspc_dff
-xmk312ap k312x div312 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmk312an k312x div312 vss vss sg13_lv_nmos w=1u l=0.13u
-xmk312bp k312 k312x vdd vdd sg13_lv_pmos w=8u l=0.13u
-xmk312bn k312 k312x vss vss sg13_lv_nmos w=4u l=0.13u
-xmk312cp k312y div312 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmk312cn k312y div312 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmk312dp k312z k312y vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmk312dn k312z k312y vss vss sg13_lv_nmos w=1u l=0.13u
-xmk312ep k312n k312z vdd vdd sg13_lv_pmos w=6u l=0.13u
-xmk312en k312n k312z vss vss sg13_lv_nmos w=3u l=0.13u
+* k312x feeds the k312, k312n and clk_word drivers, fanout near 5
+xmk312ap k312x div312 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmk312an k312x div312 vss vss sg13_lv_nmos w=2u l=0.13u
+* pass gate for k312 and inverter for k312n, as for k625
+xmk312tn k312x vdd k312t vss sg13_lv_nmos w=2u l=0.13u
+xmk312tp k312x vss k312t vdd sg13_lv_pmos w=3u l=0.13u
+xmk312cp k312c k312x vdd vdd sg13_lv_pmos w=2.8u l=0.13u
+xmk312cn k312c k312x vss vss sg13_lv_nmos w=1.4u l=0.13u
+* cross-coupled pair, as for k625
+xmk312fp k312t k312c vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xmk312fn k312t k312c vss vss sg13_lv_nmos w=0.4u l=0.13u
+xmk312gp k312c k312t vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xmk312gn k312c k312t vss vss sg13_lv_nmos w=0.4u l=0.13u
+* drivers, 83 latches on each
+xmk312bp k312 k312t vdd vdd sg13_lv_pmos w=12u l=0.13u
+xmk312bn k312 k312t vss vss sg13_lv_nmos w=6u l=0.13u
+xmk312ep k312n k312c vdd vdd sg13_lv_pmos w=12u l=0.13u
+xmk312en k312n k312c vss vss sg13_lv_nmos w=6u l=0.13u
 
-* clk_word buffer, two stages from div312 like k312, so clk_word rises with the launch edge
-* first stage as the k312 chain's, fanout 4
-xmkwap kwx div312 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmkwan kwx div312 vss vss sg13_lv_nmos w=1u l=0.13u
-* drives the route and the logic's clock input
-xmkwbp clk_word kwx vdd vdd sg13_lv_pmos w=8u l=0.13u
-xmkwbn clk_word kwx vss vss sg13_lv_nmos w=4u l=0.13u
+* clk_word off k312t, its driver scaled to its load against k312's, so that it rises with the launch edge
+* of k312 at every corner
+xmkwbp clk_word k312t vdd vdd sg13_lv_pmos w=4.8u l=0.13u
+xmkwbn clk_word k312t vss vss sg13_lv_nmos w=2.4u l=0.13u
 
 * 1:2 at 312.5 MHz, the last stage; k312 rises as clk_word does and launches line[31:0] and mon
-xt3_0_e1 p0 k312n vdd t3_0_e1 vdd vss t3_0_e1_b tspc_dff
-xt3_0_e2 t3_0_e1 k312 vdd line0 vdd vss line0_b tspc_dff
-xt3_0_l1 p0 k312 vdd line16 vdd vss line16_b tspc_dff
-xt3_1_e1 p1 k312n vdd t3_1_e1 vdd vss t3_1_e1_b tspc_dff
-xt3_1_e2 t3_1_e1 k312 vdd line1 vdd vss line1_b tspc_dff
-xt3_1_l1 p1 k312 vdd line17 vdd vss line17_b tspc_dff
-xt3_2_e1 p2 k312n vdd t3_2_e1 vdd vss t3_2_e1_b tspc_dff
-xt3_2_e2 t3_2_e1 k312 vdd line2 vdd vss line2_b tspc_dff
-xt3_2_l1 p2 k312 vdd line18 vdd vss line18_b tspc_dff
-xt3_3_e1 p3 k312n vdd t3_3_e1 vdd vss t3_3_e1_b tspc_dff
-xt3_3_e2 t3_3_e1 k312 vdd line3 vdd vss line3_b tspc_dff
-xt3_3_l1 p3 k312 vdd line19 vdd vss line19_b tspc_dff
-xt3_4_e1 p4 k312n vdd t3_4_e1 vdd vss t3_4_e1_b tspc_dff
-xt3_4_e2 t3_4_e1 k312 vdd line4 vdd vss line4_b tspc_dff
-xt3_4_l1 p4 k312 vdd line20 vdd vss line20_b tspc_dff
-xt3_5_e1 p5 k312n vdd t3_5_e1 vdd vss t3_5_e1_b tspc_dff
-xt3_5_e2 t3_5_e1 k312 vdd line5 vdd vss line5_b tspc_dff
-xt3_5_l1 p5 k312 vdd line21 vdd vss line21_b tspc_dff
-xt3_6_e1 p6 k312n vdd t3_6_e1 vdd vss t3_6_e1_b tspc_dff
-xt3_6_e2 t3_6_e1 k312 vdd line6 vdd vss line6_b tspc_dff
-xt3_6_l1 p6 k312 vdd line22 vdd vss line22_b tspc_dff
-xt3_7_e1 p7 k312n vdd t3_7_e1 vdd vss t3_7_e1_b tspc_dff
-xt3_7_e2 t3_7_e1 k312 vdd line7 vdd vss line7_b tspc_dff
-xt3_7_l1 p7 k312 vdd line23 vdd vss line23_b tspc_dff
-xt3_8_e1 p8 k312n vdd t3_8_e1 vdd vss t3_8_e1_b tspc_dff
-xt3_8_e2 t3_8_e1 k312 vdd line8 vdd vss line8_b tspc_dff
-xt3_8_l1 p8 k312 vdd line24 vdd vss line24_b tspc_dff
-xt3_9_e1 p9 k312n vdd t3_9_e1 vdd vss t3_9_e1_b tspc_dff
-xt3_9_e2 t3_9_e1 k312 vdd line9 vdd vss line9_b tspc_dff
-xt3_9_l1 p9 k312 vdd line25 vdd vss line25_b tspc_dff
-xt3_10_e1 p10 k312n vdd t3_10_e1 vdd vss t3_10_e1_b tspc_dff
-xt3_10_e2 t3_10_e1 k312 vdd line10 vdd vss line10_b tspc_dff
-xt3_10_l1 p10 k312 vdd line26 vdd vss line26_b tspc_dff
-xt3_11_e1 p11 k312n vdd t3_11_e1 vdd vss t3_11_e1_b tspc_dff
-xt3_11_e2 t3_11_e1 k312 vdd line11 vdd vss line11_b tspc_dff
-xt3_11_l1 p11 k312 vdd line27 vdd vss line27_b tspc_dff
-xt3_12_e1 p12 k312n vdd t3_12_e1 vdd vss t3_12_e1_b tspc_dff
-xt3_12_e2 t3_12_e1 k312 vdd line12 vdd vss line12_b tspc_dff
-xt3_12_l1 p12 k312 vdd line28 vdd vss line28_b tspc_dff
-xt3_13_e1 p13 k312n vdd t3_13_e1 vdd vss t3_13_e1_b tspc_dff
-xt3_13_e2 t3_13_e1 k312 vdd line13 vdd vss line13_b tspc_dff
-xt3_13_l1 p13 k312 vdd line29 vdd vss line29_b tspc_dff
-xt3_14_e1 p14 k312n vdd t3_14_e1 vdd vss t3_14_e1_b tspc_dff
-xt3_14_e2 t3_14_e1 k312 vdd line14 vdd vss line14_b tspc_dff
-xt3_14_l1 p14 k312 vdd line30 vdd vss line30_b tspc_dff
-xt3_15_e1 p15 k312n vdd t3_15_e1 vdd vss t3_15_e1_b tspc_dff
-xt3_15_e2 t3_15_e1 k312 vdd line15 vdd vss line15_b tspc_dff
-xt3_15_l1 p15 k312 vdd line31 vdd vss line31_b tspc_dff
-xt3m_e1 pm k312n vdd t3m_e1 vdd vss t3m_e1_b tspc_dff
-xt3m_e2 t3m_e1 k312 vdd mon vdd vss mon_b tspc_dff
+xt3_0_e1 p0 k312 k312n t3_0_e1 vdd vss cmos_latch
+xt3_0_e2 t3_0_e1 k312n k312 t3_0_e2 vdd vss cmos_latch
+xt3_0_e3 t3_0_e2 k312 k312n line0 vdd vss cmos_latch
+xt3_0_l1 p0 k312n k312 t3_0_l1 vdd vss cmos_latch
+xt3_0_l2 t3_0_l1 k312 k312n line16 vdd vss cmos_latch
+xt3_1_e1 p1 k312 k312n t3_1_e1 vdd vss cmos_latch
+xt3_1_e2 t3_1_e1 k312n k312 t3_1_e2 vdd vss cmos_latch
+xt3_1_e3 t3_1_e2 k312 k312n line1 vdd vss cmos_latch
+xt3_1_l1 p1 k312n k312 t3_1_l1 vdd vss cmos_latch
+xt3_1_l2 t3_1_l1 k312 k312n line17 vdd vss cmos_latch
+xt3_2_e1 p2 k312 k312n t3_2_e1 vdd vss cmos_latch
+xt3_2_e2 t3_2_e1 k312n k312 t3_2_e2 vdd vss cmos_latch
+xt3_2_e3 t3_2_e2 k312 k312n line2 vdd vss cmos_latch
+xt3_2_l1 p2 k312n k312 t3_2_l1 vdd vss cmos_latch
+xt3_2_l2 t3_2_l1 k312 k312n line18 vdd vss cmos_latch
+xt3_3_e1 p3 k312 k312n t3_3_e1 vdd vss cmos_latch
+xt3_3_e2 t3_3_e1 k312n k312 t3_3_e2 vdd vss cmos_latch
+xt3_3_e3 t3_3_e2 k312 k312n line3 vdd vss cmos_latch
+xt3_3_l1 p3 k312n k312 t3_3_l1 vdd vss cmos_latch
+xt3_3_l2 t3_3_l1 k312 k312n line19 vdd vss cmos_latch
+xt3_4_e1 p4 k312 k312n t3_4_e1 vdd vss cmos_latch
+xt3_4_e2 t3_4_e1 k312n k312 t3_4_e2 vdd vss cmos_latch
+xt3_4_e3 t3_4_e2 k312 k312n line4 vdd vss cmos_latch
+xt3_4_l1 p4 k312n k312 t3_4_l1 vdd vss cmos_latch
+xt3_4_l2 t3_4_l1 k312 k312n line20 vdd vss cmos_latch
+xt3_5_e1 p5 k312 k312n t3_5_e1 vdd vss cmos_latch
+xt3_5_e2 t3_5_e1 k312n k312 t3_5_e2 vdd vss cmos_latch
+xt3_5_e3 t3_5_e2 k312 k312n line5 vdd vss cmos_latch
+xt3_5_l1 p5 k312n k312 t3_5_l1 vdd vss cmos_latch
+xt3_5_l2 t3_5_l1 k312 k312n line21 vdd vss cmos_latch
+xt3_6_e1 p6 k312 k312n t3_6_e1 vdd vss cmos_latch
+xt3_6_e2 t3_6_e1 k312n k312 t3_6_e2 vdd vss cmos_latch
+xt3_6_e3 t3_6_e2 k312 k312n line6 vdd vss cmos_latch
+xt3_6_l1 p6 k312n k312 t3_6_l1 vdd vss cmos_latch
+xt3_6_l2 t3_6_l1 k312 k312n line22 vdd vss cmos_latch
+xt3_7_e1 p7 k312 k312n t3_7_e1 vdd vss cmos_latch
+xt3_7_e2 t3_7_e1 k312n k312 t3_7_e2 vdd vss cmos_latch
+xt3_7_e3 t3_7_e2 k312 k312n line7 vdd vss cmos_latch
+xt3_7_l1 p7 k312n k312 t3_7_l1 vdd vss cmos_latch
+xt3_7_l2 t3_7_l1 k312 k312n line23 vdd vss cmos_latch
+xt3_8_e1 p8 k312 k312n t3_8_e1 vdd vss cmos_latch
+xt3_8_e2 t3_8_e1 k312n k312 t3_8_e2 vdd vss cmos_latch
+xt3_8_e3 t3_8_e2 k312 k312n line8 vdd vss cmos_latch
+xt3_8_l1 p8 k312n k312 t3_8_l1 vdd vss cmos_latch
+xt3_8_l2 t3_8_l1 k312 k312n line24 vdd vss cmos_latch
+xt3_9_e1 p9 k312 k312n t3_9_e1 vdd vss cmos_latch
+xt3_9_e2 t3_9_e1 k312n k312 t3_9_e2 vdd vss cmos_latch
+xt3_9_e3 t3_9_e2 k312 k312n line9 vdd vss cmos_latch
+xt3_9_l1 p9 k312n k312 t3_9_l1 vdd vss cmos_latch
+xt3_9_l2 t3_9_l1 k312 k312n line25 vdd vss cmos_latch
+xt3_10_e1 p10 k312 k312n t3_10_e1 vdd vss cmos_latch
+xt3_10_e2 t3_10_e1 k312n k312 t3_10_e2 vdd vss cmos_latch
+xt3_10_e3 t3_10_e2 k312 k312n line10 vdd vss cmos_latch
+xt3_10_l1 p10 k312n k312 t3_10_l1 vdd vss cmos_latch
+xt3_10_l2 t3_10_l1 k312 k312n line26 vdd vss cmos_latch
+xt3_11_e1 p11 k312 k312n t3_11_e1 vdd vss cmos_latch
+xt3_11_e2 t3_11_e1 k312n k312 t3_11_e2 vdd vss cmos_latch
+xt3_11_e3 t3_11_e2 k312 k312n line11 vdd vss cmos_latch
+xt3_11_l1 p11 k312n k312 t3_11_l1 vdd vss cmos_latch
+xt3_11_l2 t3_11_l1 k312 k312n line27 vdd vss cmos_latch
+xt3_12_e1 p12 k312 k312n t3_12_e1 vdd vss cmos_latch
+xt3_12_e2 t3_12_e1 k312n k312 t3_12_e2 vdd vss cmos_latch
+xt3_12_e3 t3_12_e2 k312 k312n line12 vdd vss cmos_latch
+xt3_12_l1 p12 k312n k312 t3_12_l1 vdd vss cmos_latch
+xt3_12_l2 t3_12_l1 k312 k312n line28 vdd vss cmos_latch
+xt3_13_e1 p13 k312 k312n t3_13_e1 vdd vss cmos_latch
+xt3_13_e2 t3_13_e1 k312n k312 t3_13_e2 vdd vss cmos_latch
+xt3_13_e3 t3_13_e2 k312 k312n line13 vdd vss cmos_latch
+xt3_13_l1 p13 k312n k312 t3_13_l1 vdd vss cmos_latch
+xt3_13_l2 t3_13_l1 k312 k312n line29 vdd vss cmos_latch
+xt3_14_e1 p14 k312 k312n t3_14_e1 vdd vss cmos_latch
+xt3_14_e2 t3_14_e1 k312n k312 t3_14_e2 vdd vss cmos_latch
+xt3_14_e3 t3_14_e2 k312 k312n line14 vdd vss cmos_latch
+xt3_14_l1 p14 k312n k312 t3_14_l1 vdd vss cmos_latch
+xt3_14_l2 t3_14_l1 k312 k312n line30 vdd vss cmos_latch
+xt3_15_e1 p15 k312 k312n t3_15_e1 vdd vss cmos_latch
+xt3_15_e2 t3_15_e1 k312n k312 t3_15_e2 vdd vss cmos_latch
+xt3_15_e3 t3_15_e2 k312 k312n line15 vdd vss cmos_latch
+xt3_15_l1 p15 k312n k312 t3_15_l1 vdd vss cmos_latch
+xt3_15_l2 t3_15_l1 k312 k312n line31 vdd vss cmos_latch
+* monitor: earlier-bit path only, as line 0
+xt3m_e1 pm k312 k312n t3m_e1 vdd vss cmos_latch
+xt3m_e2 t3m_e1 k312n k312 t3m_e2 vdd vss cmos_latch
+xt3m_e3 t3m_e2 k312 k312n mon vdd vss cmos_latch
 
 * wire loads
 xw_e5p e5p vss cparasitic c=5f
