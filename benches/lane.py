@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy
@@ -50,6 +51,8 @@ SETTLE_LIMIT_PCT = 1.0
 # four words hold one PRBS7 period to a bit, so the deserialiser's data-dependent vdd current averages out
 CURRENT_PATTERN = 4 * WORD
 LV_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
+# kit cells whose inner nodes (substrate, thermal) follow their terminals
+KIT_INNER = {"npn13g2", "rppd"}
 LV_LIMIT_V = 1.32
 PRBS_PERIOD = 127
 SUPPLY_SOURCES = {"vcc": "vvcc", "vdd": "vvdd"}
@@ -286,7 +289,7 @@ def first_guess(args, env, paths, text, name):
     source stepping recover or not by chance (doc/failures.rst). Without the thermal nodes the operating point
     converges, and from that guess the full one does.
     """
-    netlist = args.dir / "cells_no_self_heating.spice"
+    netlist = args.dir / f"{name}_cells_no_self_heating.spice"
     try:
         netlist.write_text(without_self_heating(paths["netlist"].read_text()))
     except ValueError as problem:
@@ -307,7 +310,7 @@ def with_guess(text, guess):
     return text[:at] + guess + "\n" + text[at:]
 
 
-def front_end_op(args, env, paths, includes, codes, port_nets):
+def front_end_op(args, env, paths, includes, codes, port_nets, name="op_front"):
     """Node voltages of the powered lane with an ideal deserialiser in place of the real one.
 
     ngspice cannot solve the whole lane's operating point: its balanced CML and TSPC stages leave gmin and
@@ -330,13 +333,13 @@ def front_end_op(args, env, paths, includes, codes, port_nets):
         deck_codes(codes),
         port_nets,
         ".option warn=1 maxwarns=100000",
-        ".control", "set num_threads=1", "op", "print all > op_front.txt", "rusage", "quit", ".endc", ".end", "",
+        ".control", "set num_threads=1", "op", f"print all > {name}.txt", "rusage", "quit", ".endc", ".end", "",
     ])
     try:
-        return run_op(args.dir / "op_front.sp", text, args.dir, env, args.dir / "op_front.txt")
+        return run_op(args.dir / f"{name}.sp", text, args.dir, env, args.dir / f"{name}.txt")
     except Failure:
-        guess = first_guess(args, env, paths, text, "op_front")
-        return run_op(args.dir / "op_front.sp", with_guess(text, guess), args.dir, env, args.dir / "op_front.txt")
+        guess = first_guess(args, env, paths, text, name)
+        return run_op(args.dir / f"{name}.sp", with_guess(text, guess), args.dir, env, args.dir / f"{name}.txt")
 
 
 def deser_settle(args, env, paths, front):
@@ -404,20 +407,61 @@ def deser_settle(args, env, paths, front):
     return settled, log
 
 
-def start_state(front, deser):
+def settle_ahead(args, env, paths, includes, codes, sent, tstop):
+    """The deserialiser settled behind a front end at the given codes, started while the model trains.
+
+    The deserialiser's levels (its inputs' common mode, the clock buffer's and vbn) do not move with the codes,
+    so the settling need not wait for the trained ones. The result is kept as (state, failure).
+    """
+    result = {}
+
+    def work():
+        try:
+            port_nets = sources(sent, sent, 0.0, tstop, 0.0) + "\n" + wrap(lane_ports(), "xlane") + " lane"
+            front = front_end_op(args, env, paths, includes, codes, port_nets, name="op_start")
+            result["state"], _ = deser_settle(args, env, paths, front)
+        except Failure as failure:
+            result["failure"] = failure
+        except Exception as problem:
+            result["failure"] = Failure(f"error: deserialiser settling: {problem!r}")
+
+    thread = threading.Thread(target=work, daemon=True)
+    thread.start()
+
+    def wait():
+        thread.join()
+        if "failure" in result:
+            raise result["failure"]
+        return result["state"]
+    return wait
+
+
+def start_state(front, deser, inner=()):
     """.ic lines that hold every lane node at its settled level for the operating point.
 
     The front end, the bias block and the coupling capacitors come from the front end's operating point, the
-    deserialiser from its own settled run. With every node held the operating point converges at once, and
-    the transient starts with no power-up.
+    deserialiser from its own settled run. The inner nodes of the kit's npn13G2 and rppd cells (paths in
+    inner) are left to the operating point, because ngspice's cost of a held node in each iteration of
+    that operating point grows with the circuit's size.
     """
+    prefixes = tuple(f"v({path}." for path in inner)
     levels = {name: value for name, value in front.items()
               if name.startswith("v(xlane.") and not name.startswith("v(xlane.xdeser.")}
     levels.update(deser)
-    for _, inner in COUPLING_CAPS.values():
-        if inner not in levels:
-            raise Failure(f"error: the front end's operating point has no {inner}")
+    levels = {name: value for name, value in levels.items() if not name.startswith(prefixes)}
+    for _, node in COUPLING_CAPS.values():
+        if node not in levels:
+            raise Failure(f"error: the front end's operating point has no {node}")
     return [wrap([f"{name}={value:.6f}" for name, value in levels.items()], ".ic")]
+
+
+def kit_inner(paths, includes):
+    """Instance paths of the lane's npn13G2 and rppd cells."""
+    texts = [path.read_text() for path in [paths["netlist"], *includes]]
+    try:
+        return [path for path, _, _ in flatten(parse_subckts(texts), "lane", lane_ports(), "xlane", KIT_INNER)]
+    except (ValueError, KeyError) as problem:
+        raise Failure(f"error: kit cells of the lane: {problem}") from None
 
 
 def lv_check(paths, includes, front, deser):
@@ -750,7 +794,7 @@ def main():
     args = arguments()
     args.dir = args.dir.resolve()
     args.dir.mkdir(parents=True, exist_ok=True)
-    for stale in ["op_front_guess.log", "deser_settle_guess.log", "lane_stopped.log"]:
+    for stale in ["op_front_guess.log", "op_start_guess.log", "deser_settle_guess.log", "lane_stopped.log"]:
         (args.dir / stale).unlink(missing_ok=True)
     env = spice_environment(args.dir)
     paths = {"header": args.header.resolve(), "netlist": args.netlist.resolve(),
@@ -764,6 +808,13 @@ def main():
         if not path.exists():
             raise SystemExit(f"error: {path} does not exist")
     vdd, vcc = supply("vdd", paths["header"]), supply("vcc", paths["header"])
+    simulated_bits = SETTLING_BITS + args.bits + 32 * TAIL_WORDS
+    sent = prbs7(simulated_bits)
+    settled = None
+    if args.lane is None:
+        start_codes = code_table(args.boost, fixed_codes(args.h1, args.trim))
+        settled = settle_ahead(args, env, paths, includes, start_codes, sent,
+                               DATA_START + (simulated_bits + CHANNEL_MAX_DELAY_BITS) * UI)
     model_figures = None
     if args.model:
         try:
@@ -777,8 +828,6 @@ def main():
           + (" from the logic's training on the model" if args.model else " as given"))
     codes = code_table(args.boost, slicer_codes)
 
-    simulated_bits = SETTLING_BITS + args.bits + 32 * TAIL_WORDS
-    sent = prbs7(simulated_bits)
     neighbour = prbs7(simulated_bits + args.aggressor_offset)[args.aggressor_offset:]
     print(f"note: aggressor {args.aggressor_offset} bits ahead, {args.aggressor_phase:.2f} UI late")
 
@@ -795,9 +844,9 @@ def main():
         starts, logs, lv_volts, netlist = [], ["centring.log"], None, paths["netlist"]
         if args.lane is None:
             front = front_end_op(args, env, paths, includes, codes, port_nets)
-            deser, _ = deser_settle(args, env, paths, front)
-            starts = start_state(front, deser)
-            logs += ["op_front.log", "deser_settle.log"]
+            deser = settled()
+            starts = start_state(front, deser, kit_inner(paths, includes))
+            logs += ["op_start.log", "op_front.log", "deser_settle.log"]
             lv_volts = lv_check(paths, includes, front, deser)
             if args.self_heating == "held":
                 netlist = held_netlist(args, paths, includes, front, deser)
@@ -816,6 +865,8 @@ def main():
             port_nets,
             *starts,
             ".option klu",
+            # every state node is held, and the direct iteration from the held levels never converged here
+            ".option noopiter",
             ".option warn=1 maxwarns=100000",
             control(raw.name, tstop, args.max_step, vectors, vectors[1:]),
             ".end",
@@ -838,7 +889,8 @@ def main():
                 raise Failure("error: the lane deck's control section was not found for the second run")
             text = text.replace(first, control(raw.name, tstop, step, vectors, vectors[1:]))
             data, _ = run_ngspice(args.dir / "lane.sp", text, args.dir, env, raw, tstop)
-        logs += [name for name in ["op_front_guess.log", "deser_settle_guess.log"] if (args.dir / name).exists()]
+        logs += [name for name in ["op_start_guess.log", "op_front_guess.log", "deser_settle_guess.log"]
+                 if (args.dir / name).exists()]
         logs = {name: (args.dir / name).read_text(errors="replace") for name in [*logs, "lane.log"]}
         figures, failures, drifts = measure(args, data, logs, sent, data_delay, vdd, vcc, simulated_bits)
         if lv_volts is not None:

@@ -102,3 +102,23 @@ def test_code_table_takes_each_slicer_code():
     assert [codes[f"code_om{bit}"] for bit in range(7)] == [1, 0, 0, 1, 0, 0, 1]
     with pytest.raises(SystemExit):
         code_table(2, {"ep": 1, "em": -1, "op": 1, "om": -1})
+
+
+def test_start_state_leaves_kit_inner_nodes_to_the_operating_point():
+    from lane import COUPLING_CAPS, start_state
+
+    front = {inner: 1.0 for _, inner in COUPLING_CAPS.values()}
+    front.update({"v(xlane.xbias.top)": 1.48, "v(xlane.xbias.xd1.t)": 0.74, "v(xlane.xbias.xd1.s1)": 0.0,
+                  "v(xlane.xbias.xd10.t)": 0.5, "v(xlane.xdeser.k1)": 9.0})
+    deser = {"v(xlane.xdeser.k1)": 0.22, "v(xlane.xdeser.xrp.dt)": 0.0}
+    text = " ".join(start_state(front, deser, ["xlane.xbias.xd1", "xlane.xdeser.xrp"]))
+    assert "v(xlane.xbias.top)=1.480000" in text and "v(xlane.xbias.xd10.t)=0.500000" in text
+    assert "v(xlane.xdeser.k1)=0.220000" in text and "9.000000" not in text
+    assert "xd1.t" not in text and "xd1.s1" not in text and "xrp.dt" not in text
+
+
+def test_start_state_without_a_coupling_node_fails():
+    from lane import Failure, start_state
+
+    with pytest.raises(Failure):
+        start_state({"v(xlane.xbias.top)": 1.48}, {})
