@@ -51,6 +51,8 @@ SETTLE_LIMIT_PCT = 1.0
 # four words hold one PRBS7 period to a bit, so the deserialiser's data-dependent vdd current averages out
 CURRENT_PATTERN = 4 * WORD
 LV_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
+# one node of each CML divider, set for the deserialiser's operating point
+DIVIDER_NODES = ["v(xdeser.div1ap)", "v(xdeser.div2ap)"]
 # kit cells whose inner nodes (substrate, thermal) follow their terminals
 KIT_INNER = {"npn13g2", "rppd"}
 LV_LIMIT_V = 1.32
@@ -299,10 +301,19 @@ def first_guess(args, env, paths, text, name):
     voltages = run_op(args.dir / f"{name}_guess.sp", circuit + "\n".join([
         ".control", "set num_threads=1", "op", f"print all > {table.name}", "rusage", "quit", ".endc", ".end", "",
     ]), args.dir, env, table)
-    levels = [f"{node}={value:.6f}" for node, value in voltages.items() if math.isfinite(value)]
+    levels = {node: value for node, value in voltages.items() if math.isfinite(value)}
     print(f"note: {name}: the operating point did not converge from zero, and runs again from the levels "
           f"without self-heating ({len(levels)} nodes)", flush=True)
-    return wrap(levels, ".nodeset")
+    return levels
+
+
+def guess_lines(levels, card, leave=(), inner=()):
+    """The guessed levels as .nodeset or .ic lines, without the nodes in leave and those inside the instances
+    whose paths are in inner."""
+    prefixes = tuple(f"v({path}." for path in inner)
+    kept = [f"{node}={value:.6f}" for node, value in levels.items()
+            if node not in leave and not node.startswith(prefixes)]
+    return wrap(kept, card)
 
 
 def with_guess(text, guess):
@@ -338,7 +349,7 @@ def front_end_op(args, env, paths, includes, codes, port_nets, name="op_front"):
     try:
         return run_op(args.dir / f"{name}.sp", text, args.dir, env, args.dir / f"{name}.txt")
     except Failure:
-        guess = first_guess(args, env, paths, text, name)
+        guess = guess_lines(first_guess(args, env, paths, text, name), ".nodeset")
         return run_op(args.dir / f"{name}.sp", with_guess(text, guess), args.dir, env, args.dir / f"{name}.txt")
 
 
@@ -361,6 +372,8 @@ def deser_settle(args, env, paths, front):
         middle = (levels[positive] + levels[negative]) / 2
         levels[positive], levels[negative] = middle + DESER_OFFSET / 2, middle - DESER_OFFSET / 2
     outputs = [f"line{i}" for i in range(32)] + ["mon", "clk_word"]
+    deser_nets = ["dep", "den", "dop", "don", "dmp", "dmn", "ckdp", "ckdn", "rst_n", *outputs, "vcc", "vdd", "0",
+                  "vbn"]
     raw = args.dir / "deser_settle.raw"
     text = "\n".join([
         f"* deserialiser at {args.corner}, settling alone",
@@ -371,9 +384,8 @@ def deser_settle(args, env, paths, front):
         f"vvdd vdd 0 pwl(0 0 {DESER_VDD_RAMP[0]:g} 0 {DESER_VDD_RAMP[1]:g} {{vdd}})",
         "vrst_n rst_n 0 0",
         *[f"v{port} {port} 0 {level:.6f}" for port, level in levels.items()],
-        wrap(["dep", "den", "dop", "don", "dmp", "dmn", "ckdp", "ckdn", "rst_n", *outputs, "vcc", "vdd", "0",
-              "vbn"], "xdeser") + " deser",
-        ".ic v(xdeser.div1ap)={vcc} v(xdeser.div2ap)={vcc}",
+        wrap(deser_nets, "xdeser") + " deser",
+        ".ic " + " ".join(f"{node}={{vcc}}" for node in DIVIDER_NODES),
         ".option klu",
         ".option warn=1 maxwarns=100000",
         ".control",
@@ -392,9 +404,25 @@ def deser_settle(args, env, paths, front):
     try:
         data, log = run_ngspice(args.dir / "deser_settle.sp", text, args.dir, env, raw, DESER_SETTLE)
     except Failure:
-        guess = first_guess(args, env, paths, text, "deser_settle")
-        data, log = run_ngspice(args.dir / "deser_settle.sp", with_guess(text, guess), args.dir, env, raw,
-                                DESER_SETTLE)
+        levels = first_guess(args, env, paths, text, "deser_settle")
+        try:
+            data, log = run_ngspice(args.dir / "deser_settle.sp", with_guess(text, guess_lines(levels, ".nodeset")),
+                                    args.dir, env, raw, DESER_SETTLE)
+        except Failure:
+            # at slow the latch deserialiser's operating point failed from the guess too; held at the guess,
+            # with the dividers set as above, it converges
+            (args.dir / "deser_settle.log").replace(args.dir / "deser_settle_nodeset.log")
+            print("note: deser_settle: the operating point did not converge from the guess either, and runs "
+                  "again held at it", flush=True)
+            try:
+                inner = [path for path, _, _ in flatten(parse_subckts([paths["netlist"].read_text(),
+                                                                       args.deser.resolve().read_text()]),
+                                                        "deser", deser_nets, "xdeser", KIT_INNER)]
+            except (ValueError, KeyError) as problem:
+                raise Failure(f"error: kit cells of the deserialiser: {problem}") from None
+            held = guess_lines(levels, ".ic", DIVIDER_NODES, inner)
+            data, log = run_ngspice(args.dir / "deser_settle.sp", with_guess(text, held), args.dir, env, raw,
+                                    DESER_SETTLE)
     settled = {}
     for name, values in data.items():
         inner = re.fullmatch(r"v\(xdeser\.([^#()]+)\)", name)
@@ -794,7 +822,8 @@ def main():
     args = arguments()
     args.dir = args.dir.resolve()
     args.dir.mkdir(parents=True, exist_ok=True)
-    for stale in ["op_front_guess.log", "op_start_guess.log", "deser_settle_guess.log", "lane_stopped.log"]:
+    for stale in ["op_front_guess.log", "op_start_guess.log", "deser_settle_guess.log", "deser_settle_nodeset.log",
+                  "lane_stopped.log"]:
         (args.dir / stale).unlink(missing_ok=True)
     env = spice_environment(args.dir)
     paths = {"header": args.header.resolve(), "netlist": args.netlist.resolve(),
@@ -889,8 +918,8 @@ def main():
                 raise Failure("error: the lane deck's control section was not found for the second run")
             text = text.replace(first, control(raw.name, tstop, step, vectors, vectors[1:]))
             data, _ = run_ngspice(args.dir / "lane.sp", text, args.dir, env, raw, tstop)
-        logs += [name for name in ["op_start_guess.log", "op_front_guess.log", "deser_settle_guess.log"]
-                 if (args.dir / name).exists()]
+        logs += [name for name in ["op_start_guess.log", "op_front_guess.log", "deser_settle_guess.log",
+                                   "deser_settle_nodeset.log"] if (args.dir / name).exists()]
         logs = {name: (args.dir / name).read_text(errors="replace") for name in [*logs, "lane.log"]}
         figures, failures, drifts = measure(args, data, logs, sent, data_delay, vdd, vcc, simulated_bits)
         if lv_volts is not None:

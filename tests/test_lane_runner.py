@@ -122,3 +122,15 @@ def test_start_state_without_a_coupling_node_fails():
 
     with pytest.raises(Failure):
         start_state({"v(xlane.xbias.top)": 1.48}, {})
+
+
+def test_guess_lines_drop_the_left_and_inner_nodes_only():
+    from lane import guess_lines
+
+    levels = {"v(xdeser.xeven.xq1.t)": 1.0, "v(xdeser.xbuf_c2a.t)": 0.5, "v(xdeser.div1ap)": 2.2,
+              "v(xdeser.xeven.xq10.t)": 0.25}
+    held = guess_lines(levels, ".ic", ["v(xdeser.div1ap)"], ["xdeser.xeven.xq1"])
+    assert held.startswith(".ic ")
+    assert "xq1.t" not in held and "div1ap" not in held
+    assert "v(xdeser.xbuf_c2a.t)=0.500000" in held and "v(xdeser.xeven.xq10.t)=0.250000" in held
+    assert guess_lines(levels, ".nodeset").count("=") == 4
