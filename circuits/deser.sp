@@ -76,45 +76,46 @@ xc2c7 n7p n7n cc7 vcc vdd vss vbn cml2cmos
 xc2cm mq1p mq1n ccm vcc vdd vss vbn cml2cmos
 xc2ck div2an div2ap k1 vcc vdd vss vbn cml2cmos
 
-* data delay on each 1.25 Gb/s line, a long-channel inverter and a normal one; the divider and drivers
-* put k625 about 150 ps later at slow than at fast, and this delay of like devices tracks them, so the
-* 625 MHz edges stay near mid-bit at both corners (100 to 145 ps at fast, 215 to 275 ps at slow)
-xdl0ap cd0 cc0 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xdl0an cd0 cc0 vss vss sg13_lv_nmos w=0.15u l=0.5u
-xdl0bp cn0 cd0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xdl0bn cn0 cd0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xdl1ap cd1 cc1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xdl1an cd1 cc1 vss vss sg13_lv_nmos w=0.15u l=0.5u
-xdl1bp cn1 cd1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xdl1bn cn1 cd1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xdl2ap cd2 cc2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xdl2an cd2 cc2 vss vss sg13_lv_nmos w=0.15u l=0.5u
-xdl2bp cn2 cd2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xdl2bn cn2 cd2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xdl3ap cd3 cc3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xdl3an cd3 cc3 vss vss sg13_lv_nmos w=0.15u l=0.5u
-xdl3bp cn3 cd3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xdl3bn cn3 cd3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xdl4ap cd4 cc4 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xdl4an cd4 cc4 vss vss sg13_lv_nmos w=0.15u l=0.5u
-xdl4bp cn4 cd4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xdl4bn cn4 cd4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xdl5ap cd5 cc5 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xdl5an cd5 cc5 vss vss sg13_lv_nmos w=0.15u l=0.5u
-xdl5bp cn5 cd5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xdl5bn cn5 cd5 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xdl6ap cd6 cc6 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xdl6an cd6 cc6 vss vss sg13_lv_nmos w=0.15u l=0.5u
-xdl6bp cn6 cd6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xdl6bn cn6 cd6 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xdl7ap cd7 cc7 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xdl7an cd7 cc7 vss vss sg13_lv_nmos w=0.15u l=0.5u
-xdl7bp cn7 cd7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xdl7bn cn7 cd7 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xdlmap cdm ccm vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-xdlman cdm ccm vss vss sg13_lv_nmos w=0.15u l=0.5u
-xdlmbp cnm cdm vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xdlmbn cnm cdm vss vss sg13_lv_nmos w=0.3u l=0.13u
+* data delay on each 1.25 Gb/s line, a minimum inverter into a fanout of 12 and a second inverter; the divider
+* and drivers put k625 about 150 ps later at slow than at fast, and this delay of like devices tracks them, so
+* the 625 MHz edges stay near mid-bit at both corners (76 to 91 ps at fast, 160 to 173 ps at slow)
+* a first stage of 0.5 um channel was kicked 0.29 V below vss at fast by the converter's edge, so keep it short
+xdl0ap cd0 cc0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xdl0an cd0 cc0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdl0bp cn0 cd0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xdl0bn cn0 cd0 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xdl1ap cd1 cc1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xdl1an cd1 cc1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdl1bp cn1 cd1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xdl1bn cn1 cd1 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xdl2ap cd2 cc2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xdl2an cd2 cc2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdl2bp cn2 cd2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xdl2bn cn2 cd2 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xdl3ap cd3 cc3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xdl3an cd3 cc3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdl3bp cn3 cd3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xdl3bn cn3 cd3 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xdl4ap cd4 cc4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xdl4an cd4 cc4 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdl4bp cn4 cd4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xdl4bn cn4 cd4 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xdl5ap cd5 cc5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xdl5an cd5 cc5 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdl5bp cn5 cd5 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xdl5bn cn5 cd5 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xdl6ap cd6 cc6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xdl6an cd6 cc6 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdl6bp cn6 cd6 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xdl6bn cn6 cd6 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xdl7ap cd7 cc7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xdl7an cd7 cc7 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdl7bp cn7 cd7 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xdl7bn cn7 cd7 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xdlmap cdm ccm vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xdlman cdm ccm vss vss sg13_lv_nmos w=0.15u l=0.13u
+xdlmbp cnm cdm vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xdlmbn cnm cdm vss vss sg13_lv_nmos w=1.2u l=0.13u
 
 * 1.25 GHz to 625 MHz divider and its clock drivers
 xdiv625 div625_b k1 rst_n div625 vdd vss div625_b tspc_dff
