@@ -781,6 +781,22 @@ def supply(name, header):
     return float(found.group(1))
 
 
+def corner_step(items, corner, default):
+    """The maximum step at corner from CORNER=PS items, else default."""
+    step = default
+    for item in items:
+        name, equals, value = item.partition("=")
+        try:
+            value = float(value)
+        except ValueError:
+            value = math.nan
+        if not equals or not name or not value > 0:
+            raise ValueError(f"--step-at takes CORNER=PS, not {item!r}")
+        if name == corner:
+            step = value
+    return step
+
+
 def arguments():
     parser = argparse.ArgumentParser(description="PRBS7 lane run at one corner: errors, eye, rate, energy")
     parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
@@ -802,6 +818,8 @@ def arguments():
     parser.add_argument("--aggressor-phase", type=float, default=0.4,
                         help="delay of the neighbour's edges after the victim's, UI, 0 to 1, with --no-model")
     parser.add_argument("--max-step", type=float, default=10.0, help="transient maximum step, ps")
+    parser.add_argument("--step-at", action="append", default=[], metavar="CORNER=PS",
+                        help="maximum step at one corner in place of --max-step, ps")
     parser.add_argument("--retry-half-step", action="store_true",
                         help="after a 'timestep too small' stop, run the lane once more at half the step")
     parser.add_argument("--self-heating", choices=["held", "full"], default="held",
@@ -813,8 +831,11 @@ def arguments():
         parser.error(f"aggressor phase {args.aggressor_phase} is outside 0 to 1 UI")
     if args.header is None or args.netlist is None:
         parser.error("no header or netlist: set SIGNOFF_HEADER and SIGNOFF_NETLIST or give --header, --netlist")
-    args.max_step *= 1e-12
     args.corner = os.environ.get("SIGNOFF_CORNER", "hand")
+    try:
+        args.max_step = corner_step(args.step_at, args.corner, args.max_step) * 1e-12
+    except ValueError as problem:
+        parser.error(str(problem))
     return args
 
 

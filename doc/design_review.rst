@@ -282,3 +282,69 @@ at ss, tt and ff. The findings are against that hand-sized flop, not the project
        against the 1 CPU s a bit of the plan.
      - Open. Reset only in the dividers would save four devices a data flop.
      - cpu_s_per_bit printed by the lane bench at each corner (lane-cost in the pending list).
+
+Deserialiser latch review
+-------------------------
+
+The deserialiser's 625 MHz and 312.5 MHz 1:2 stages were rebuilt from a new cell, cmos_latch, a static D latch
+of 8 devices on shared true and complement clocks without reset, in place of the 76 data flops of 22 devices.
+The earlier bit passes three latches and the later two, as the plan's deserialiser paragraph states, and the
+two dividers stay reset flops. A reviewer with no part in the design read only the specification and the
+changed plan, sized a latch of that description by hand and ran it in ngspice at ss, tt and ff. The findings
+are against that hand-sized latch, not the project's cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 22 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D7
+     - high
+     - The change cuts the device evaluation a Newton iteration by about 26 %, so the lane still costs about
+       1.9 to 3 CPU s a simulated bit against 1, and about 35 to 57 minutes a corner.
+     - Open. The deserialiser fell from 2013 to 1393 sg13_lv devices and the lane from 2249 to 1629.
+     - cpu_s_per_bit printed by the lane bench at each corner (lane-cost in the pending list).
+   * - D8
+     - high
+     - The specification asks for TSPC CMOS below 1.25 GHz, and the latch is a static two-phase latch.
+     - Open. The single-phase flop's nodes passed the sg13_lv rating at every clock edge and floated with the
+       clock held (doc/failures.rst), so the static latch stays until a single-phase design meets the rating.
+     - Pending list, deser-tspc.
+   * - D9
+     - high
+     - At the 625 Mb/s to 312.5 MHz boundary neither plain choice of k312 edge keeps 20 % set-up and hold at
+       both slow and fast with the reviewer's sizes.
+     - div312 stays on k625x, and the k312 chain was matched.
+     - Deserialiser timing bench at slow and fast, start phase 0 (doc/lane_step.rst): b4 61.3 % set-up and
+       28.7 % hold at slow, 56.3 % and 39.4 % at fast.
+   * - D10
+     - medium
+     - Inside a stage one latch opens on the edge its neighbour closes, so the only hold there is one latch's
+       clock-to-output, and the 20 % rule of the stage's input period cannot apply.
+     - The timing check prints these races (r3, r4) apart from the boundaries.
+     - Deserialiser timing bench: r3 185 ps and r4 208 ps at slow, 81 and 93 ps at fast, against clock skews
+       of -10 to +10 ps between a stage's true and complement clocks.
+   * - D11
+     - high
+     - The latch's output overshoots to 1.32 to 1.33 V at ff, -20 C, and its storage node reaches 1.345 V with
+       120 ps of clock skew.
+     - Forward and output inverters and pass gates resized; the data delay built of minimum-length inverters.
+     - A clocked deserialiser run at fast (4 to 40 ns): every latch, clock driver and delay inverter at or
+       below 1.310 V; div625 1.368 V and div312 1.350 V, both on the unchanged reset flop (D1, lv-clocked).
+   * - D12
+     - medium
+     - The data latches have no reset, so line and mon carry no defined value until the first words have
+       passed; an unknown on them in a logic simulation would poison the checker's counters.
+     - None in the circuit. The PRBS checker takes lock only on a 64-bit word whose every bit obeys the PRBS7
+       recurrence with the word before, and in the lane bench every latch starts from its settled state.
+     - Not covered yet: a reset test that drives unknowns on line and mon for the first words.
+   * - D13
+     - low
+     - At the 1.25 Gb/s to 625 MHz boundary the set-up at slow is 25 %, which a 5 % cml2cmos duty error would
+       use up.
+     - A tracking data delay on each 1.25 Gb/s line, which moved the margins.
+     - Deserialiser timing bench: b3 51.0 % set-up and 24.9 % hold at slow, 35.5 % and 51.5 % at fast.

@@ -225,7 +225,34 @@ Each entry is a failure met while the lane was designed, with its cause and the 
      - div312 on k625x: 24.2 % at slow.
    * - deser, b3
      - With the static flop the 625 MHz hold fell to 15.5 % at slow, because the flop's q falls 262 ps after k1 but rises after 178 ps while its slave keeper holds against the pass gate. A wider clock inverter with weaker keepers made it 13.3 %.
-     - Open.
+     - The latch stages with a tracking data delay (below): 24.9 % at slow.
    * - deser, b1
      - With c2 at full stage current the b1 hold rose to 27.5 % at slow, but a deserialiser settling run of a hand copy then failed its operating point at slow and stopped at 70 ps at fast (xdeser.xeven.xq1), so the change was taken out.
      - Put back after the clean-clone sign-off run at d502fde, whose lane bench settled the deserialiser at every corner with it (at tt and slow through the start without self-heating).
+   * - lane bench
+     - The lane's operating point took 182 to 284 CPU s, 0.62 s an iteration against 14 ms in the transient,
+       because ngspice holds each of the 2528 ``.ic`` nodes in every iteration by a search over all the
+       circuit's nodes.
+     - The inner nodes of the kit's npn13G2 and rppd cells are left to the operating point and the direct
+       iteration is skipped: 54 s at tt.
+   * - lane bench, slow
+     - With the latch deserialiser the settling run's operating point failed at slow from zero and from the
+       levels without self-heating as .nodeset (singular matrix at the CML dividers, then "timestep too small"
+       at xdeser.xeven.xq1).
+     - A third start holds every node but the kit cells' inner ones at those levels by .ic, with the dividers
+       set: 116 s at slow.
+   * - cmos_latch
+     - q reached 1.333 V at fast: the forward inverter's fast edge kicked q through the output inverter's
+       gate-drain capacitance.
+     - Forward inverter 0.3/0.15 um, output inverter 0.4/0.2 um, pass gates 0.3 um: at most 1.31 V.
+   * - deser, clocks
+     - A pass gate alone, as the delay of the true clock against an inverter for the complement, left k312n 28
+       ps ahead of k312 at slow, and clk_word was 35 to 70 ps late.
+     - A small cross-coupled pair between the true and complement nets, the pass gate resized, and clk_word
+       driven from k312's pre-driver.
+   * - deser, b3
+     - With the latch clocks three stages after div625 the 625 MHz hold fell to 7.9 % at slow.
+     - A tracking delay of two inverters on each 1.25 Gb/s line: 24.9 % at slow.
+   * - deser, data delay
+     - A first delay stage of 0.5 um channel was kicked 0.29 V below vss at fast, 1.55 V across its devices.
+     - Minimum-length inverters at a fanout of 12: at most 1.31 V.

@@ -182,11 +182,44 @@ the step.
 
 In the clean-clone sign-off run at d502fde, on the static deserialiser flop, the slow lane stopped at 5.87 ns
 with "timestep too small" at the 10 ps step. The same deck stopped at the same instant with the thermal nodes
-simulated (after the NaN message), and ran past 8 ns at a 5 ps step with held temperatures. The cause is not
-found. With ``--retry-half-step`` the lane bench runs the transient once more at half the step after such a
-stop, prints the step it used (``step_ps``) and counts both runs' CPU. The sign-off configuration does not
-use it yet: with it the slow lane would first stop and then run at 5 ps, a path that no whole sign-off run has
-shown, so the slow rows stay open.
+simulated (after the NaN message), and ran past 8 ns at a 5 ps step with held temperatures. With ``--retry-half-step`` the lane bench runs the transient once more at half the step after such a
+stop, prints the step it used (``step_ps``) and counts both runs' CPU.
+
+The stopped deck was run again by hand to 6.2 ns with every node saved. It stopped at the same time point,
+5.86581 ns, with ngspice naming ``xlane.xbias.xd1``, the first npn13G2 that it checks. Every bias node was
+steady to 0.1 mV over the last points, and the largest moves were the ordinary edges of k1 and the div312
+clocks. With 40 Newton iterations a time point in place of 10 it stopped at the same instant, so the
+iteration limit is not the cause. The same deck, with the inner nodes of the kit's npn13G2 and rppd cells
+(thermal, substrate and resistor self-heating nodes) left to the operating point instead of held by ``.ic``,
+ran to 6.2 ns without a stop, whether each npn13G2's floating thermal node was kept or tied to its substrate
+terminal. Those nodes differ by microvolts between the two starts, so the stop hangs on the start state at that
+level, and its cause is still not found. The lane bench now starts that way (below).
+
+With the latch deserialiser (commit 9eca81d) and that start, the slow lane through ``signoff sim`` stopped
+again at the 10 ps step, at 32.77 ns, with ngspice naming ``xlane.xbias.xd2``. The two slow stops name the
+two diode-connected npn13G2 of the bias block's vbe reference, whose base and collector share a node, and no
+other device; that is a lead, not a cause found. The sign-off configuration therefore runs the slow corner at a
+5 ps maximum step (``--step-at slow=5``), at which the slow lane on the flops compared 1024 bits without error
+through ``signoff sim`` (d502fde), and halves the step after any "timestep too small" stop at any corner
+(``--retry-half-step``). The other corners stay at 10 ps.
+
+Operating point of the lane
+---------------------------
+
+ngspice holds each ``.ic`` node in every iteration of the operating point by a search over all the circuit's
+nodes, so the operating point's cost grows with the held nodes times the circuit's size. With 2528 held nodes
+the typical lane's operating point took 182 CPU s (292 iterations at 0.62 s each, in dynamic gmin stepping
+after the direct iteration failed) against 14 ms an iteration in the transient. The bench now leaves the 1144
+inner nodes of the kit's npn13G2 and rppd cells to the operating point (101 s) and skips the direct iteration,
+which never converged from the held levels (``.option noopiter``, 54 s). Holding only the deserialiser's,
+the slicers' and the muxes' nodes (1223) made gmin stepping run past 10 minutes, and that run was stopped.
+
+The deserialiser's settling does not depend on the codes, because its levels are the common mode of its
+inputs, the clock buffer's and vbn. The bench therefore settles it behind a front end at the default codes
+(``op_start``) while the model trains, and only the front end's operating point waits for the trained codes.
+A 256-bit typical run with the model (commit 6da87f9, the static flop) reached the lane's transient 6.6
+minutes after its start, against about 13 before, and compared its bits without error: 104.9 mVppd, 1.0 UI,
+model 107.7 mVppd (2.7 %), 11.11 pJ/bit, 2.97 CPU s a simulated bit over all its runs.
 
 Cost
 ----
@@ -201,55 +234,75 @@ transistors, 1546 of them against 443 npn13G2 in that run, and the deserialiser 
 in its flops. The static flop (22 devices against 13) raised the lane to 2249 sg13_lv devices. The operating point with every node held by ``.ic`` took a further 284 s of that 5 ns run, in dynamic
 gmin stepping. A transient with ``uic`` in its place stopped at its first time point.
 
+Two 5 ns decks at fast, with a 10 ps step, put the cost of a device in a Newton iteration at about 4.8 us for
+an sg13_lv PSP transistor (64 static flops, 1408 devices, 6.7 ms an iteration) and about 3 us for an npn13G2
+with its temperature held (64 CML latches, 1.64 ms an iteration). The 78 flops of the deserialiser therefore
+carried about 70 % of the lane's device loading. The 625 MHz and 312.5 MHz stages are now built of 8-device
+latches (below), and the lane holds 1629 sg13_lv devices in place of 2249. Through ``signoff sim
+signoff/lane.toml lane --corner tt`` on a clean clone of commit 17dc15d (the latch stages before their data
+delay), with three to five other simulations on the 8 cores, the typical lane compared 1024 bits without
+error, 103.9 mVppd and 1.0 UI, model 107.7 mVppd (3.7 %), 11.07 pJ/bit, and cost 1.91 CPU s a simulated bit
+over all the bench's own runs, against 2.75 in the same command on the flops at commit 5c90f43; the bench took
+41 minutes against 63.
+
 Deserialiser timing
 -------------------
 
-The deserialiser has no retiming rank. Its last 1:2 stage launches line[31:0] and mon on the rising edge of
-k312, and clk_word is div312 behind its own two-stage buffer, matched to the k312 chain, so clk_word rises
-with the launch edge. The logic captures line and mon on the falling edge of clk_word. ``benches/deser.sp``
-with ``benches/deser_check.py`` ran at slow and fast through ``signoff sim benches/design.toml deser`` (``make
-deser_timing``) over 40 ns at both divider start phases, on the static master-slave flop, with c2 at full
-stage current, k625n off k625x and div312 on k625x (commit 75dbb68). Every line and mon matched the sent PRBS7
-at both phases. Each window is the time from the nearest data edge to the closing clock edge, without the
-element's own set-up or hold time, as a share of the boundary's incoming bit period. The figures in brackets
-are those of the single-phase flop before the change.
+The deserialiser has no retiming rank. Its 625 MHz and 312.5 MHz 1:2 stages are built of cmos_latch, a static D
+latch of 8 devices on shared true and complement clocks: the earlier bit passes three latches (open high, low,
+high) and the later two (open low, high), so both change after the rising edge. The true and complement clock
+of each stage come from one driver chain, split by a pass gate against an inverter with a small cross-coupled
+pair between the two nets. Each 1.25 Gb/s line passes a tracking delay of two minimum-length inverters ahead of
+the 625 MHz latches. div625 and div312 stay reset flops (cell tspc_dff, a static master-slave flop). The last
+stage launches line[31:0] and mon on the rising edge of k312, and clk_word is driven from k312's pre-driver, so
+it rises with the launch edge. The logic captures line and mon on the falling edge of clk_word. The
+deserialiser fell from 2013 to 1393 sg13_lv devices and the lane from 2249 to 1629.
+
+``benches/deser.sp`` with ``benches/deser_check.py`` ran at slow and fast over 40 ns with a 5 ps step, at
+divider start phase 0, on the final latch stages (commit e4964a5), through ``signoff sim`` with a copy of the
+bench that runs that phase only. Start phase 1 and ``make deser_timing`` were not run on these stages. Every
+line and mon matched the sent PRBS7. The check times each latch on both of its clock nets, so the skew between
+them counts against the window. Each window is the time from the nearest data edge to the closing clock edge,
+without the element's own set-up or hold time, as a share of the boundary's incoming bit period.
 
 .. list-table::
    :header-rows: 1
 
    * - Boundary
      - Bit period
-     - Hold slow
-     - Hold fast
+     - Set-up and hold, slow
+     - Set-up and hold, fast
    * - b0, 5 Gb/s into the deserialiser
      - 200 ps
-     - 16.9 % (16.9 %)
-     - 14.5 % (14.5 %)
+     - 43.1 %, 16.9 %
+     - 43.0 %, 14.5 %
    * - b1, 2.5 GHz 1:2
      - 200 ps
-     - 27.5 % (19.0 %)
-     - 36.9 % (31.3 %)
+     - 71.5 %, 27.5 %
+     - 56.5 %, 37.0 %
    * - b2, 1.25 GHz 1:2
      - 400 ps
-     - 28.3 % (32.6 %)
-     - 36.6 % (49.1 %)
+     - 65.1 %, 28.3 %
+     - 59.3 %, 36.6 %
    * - b3, 625 MHz 1:2
      - 800 ps
-     - 15.5 % (20.5 %)
-     - 46.8 % (49.1 %)
+     - 51.0 %, 24.9 %
+     - 35.5 %, 51.5 %
    * - b4, 312.5 MHz 1:2
      - 1.6 ns
-     - 24.2 % (18.1 %)
-     - 37.4 % (34.2 %)
+     - 61.3 %, 28.7 %
+     - 56.3 %, 39.4 %
+   * - b5, line and mon into the logic
+     - 3.2 ns
+     - 43.6 %, 56.2 %
+     - 47.1 %, 52.9 %
 
-Set-up at slow is 62.5 % at b3 and 59.7 % at b4, and 24.2 % for the added flop of b3, and b5 (line and mon
-into the logic) reads 39.7 % set-up and 57.0 % hold at slow and 45.0 % and 53.5 % at fast. Two holds miss the
-20 % rule and are open. The b0 hold is set by the bench's sources, which change the even data 35 ps after the
-ck5 rising crossing, when xeven closes; the bench should drive it from a mux latch on the same ck5. The b3 hold
-at slow fell with the new flop, whose q falls 262 ps after k1 but rises after 178 ps, because its slave keeper
-holds against the pass gate until the local inverted clock falls. A wider clock inverter with weaker keepers
-made it 13.3 % in a short run and was not kept. The deserialiser's vdd current rose from 1.739 to 1.954 mA at
-slow and from 1.988 to 2.247 mA at fast.
+The b0 hold is set by the bench's sources, which change the even data 35 ps after the ck5 rising crossing, when
+xeven closes; the bench should drive it from a mux latch on the same ck5, and the row stays open. Inside each
+stage a latch opens on the edge that closes its neighbour, so the hold there is one latch's clock-to-output:
+185 ps (r3) and 208 ps (r4) at slow, 81 and 93 ps at fast, against -10 to +10 ps between a stage's true and
+complement clocks at slow and about 5 ps at fast. The deserialiser's vdd current is 1.82 mA at slow and 2.08
+mA at fast (2.25 mA with the flops, same bench).
 
 The launch delay of line and mon after the rising edge of clk_word, at the deserialiser's outputs with a logic
 input and 10 fF on each, is the input delay that the logic's constraints need.
@@ -261,16 +314,16 @@ input and 10 fF on each, is the input delay that the logic's constraints need.
      - line[31:0]
      - mon
    * - slow
-     - 312 to 418 ps
-     - not read on the new flop
+     - 341.6 to 348.3 ps
+     - 341.8 to 348.1 ps
    * - fast
-     - 151 to 197 ps
-     - not read on the new flop
+     - 151.5 to 154.2 ps
+     - 151.6 to 154.1 ps
 
 sg13_lv voltage check
 ---------------------
 
-The lane bench flattens the lane's netlist, finds its sg13_lv devices (2249 with the static flop) and reports
+The lane bench flattens the lane's netlist, finds its sg13_lv devices (1629 with the latch stages) and reports
 the largest voltage across any two terminals of any of them at the state that starts the transient, with a
 limit of 1.32 V. With the single-phase flop it read 1.393 V at cold and 1.357 V at fast, across the PMOS
 between a flop's dynamic node and its stack node, which floated while the clocks stood still and had been
@@ -278,8 +331,10 @@ pushed past the rails by the input's edges. A clocked run of the deserialiser al
 every clock edge, 1.487 V at fast, so the flop became a static master-slave flop whose every node is driven
 in both phases. The settled start then reads vdd at every corner: 1.200 V at tt, 1.140 V at slow and cold and
 1.260 V at fast. In clocked operation at fast the deserialiser still reaches 1.368 V, on the master node of
-div625, from charge injection at the pass gates and overshoot in the keepers, which the lane bench's check
-does not see. That stands in the pending list (lv-clocked) with the review's finding D1.
+div625, and 1.350 V in div312, from charge injection at the pass gates and overshoot in the keepers of the
+dividers' flop, which the lane bench's check does not see. Every latch, clock driver and delay inverter of the
+latch stages stays at or below 1.310 V in that run (fast, 4 to 40 ns, every node saved). The dividers stand in
+the pending list (lv-clocked) with the review's finding D1.
 
 Sign-off run
 ------------

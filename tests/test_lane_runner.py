@@ -134,3 +134,20 @@ def test_guess_lines_drop_the_left_and_inner_nodes_only():
     assert "xq1.t" not in held and "div1ap" not in held
     assert "v(xdeser.xbuf_c2a.t)=0.500000" in held and "v(xdeser.xeven.xq10.t)=0.250000" in held
     assert guess_lines(levels, ".nodeset").count("=") == 4
+
+
+def test_corner_step_takes_its_own_corner_only():
+    from lane import corner_step
+
+    assert corner_step(["slow=5", "fast=2"], "slow", 10.0) == 5.0
+    assert corner_step(["slow=5", "fast=2"], "fast", 10.0) == 2.0
+    assert corner_step(["slow=5"], "tt", 10.0) == 10.0
+    assert corner_step([], "slow", 10.0) == 10.0
+
+
+@pytest.mark.parametrize("item", ["slow", "slow=", "=5", "slow=five", "slow=-5", "slow=0"])
+def test_corner_step_garbled_fails(item):
+    from lane import corner_step
+
+    with pytest.raises(ValueError):
+        corner_step([item], "slow", 10.0)
