@@ -270,26 +270,26 @@ Currents at tt from each block's own bench (schematic), against the plan's budge
      - 0.345
      - 0.255
      - 0.5 + 0.3
-   * - deserialiser flops (static), at slow and fast
+   * - deserialiser latch stages and divider flops, at slow and fast
      - ``benches/deser.sp``
      -
-     - 1.954 and 2.247, the whole deserialiser
-     - 2.0 for the flops
+     - 1.82 and 2.08, the whole deserialiser
+     - 2.0 for the CMOS stages
 
 The slicer's DAC steers unused units to vdd, about 0.35 mA a DAC, which the plan's vdd budget did not count.
 The two 5 GHz clock buffers run over their budget since the clock path was retuned for tracking, which the
-pending list states. The deserialiser's vdd current covers its flops, clock drivers and cml2cmos converters
-together, so it does not show the flops' share alone. The whole lane's energy at tt is in the next section.
+pending list states. The deserialiser's vdd current covers its latches, divider flops, clock drivers, data
+delays and cml2cmos converters together, so it does not show the CMOS stages' share alone. The whole lane's energy at tt is in the next section.
 
 Lane over corners
 -----------------
 
-From ``.ci/run`` on a clean clone at commit d502fde (``signoff run signoff/lane.toml``), schematic. At each
+From ``.ci/run`` on a clean clone at commit caf8005 (``signoff run signoff/lane.toml``), schematic. At each
 corner the lane bench runs the model bench's block decks, builds the bit-by-bit model, lets the logic train
 its codes on it, and runs the transistor lane with those codes and the neighbour at the model's worst
-alignment, 1024 compared bits after 64 settling bits at a 10 ps step with each npn13G2 held at its settled
-temperature. The count of bits is all that a run shows: its devices are noiseless. doc/lane_step.rst gives the
-runs' records.
+alignment, 1024 compared bits after 64 settling bits with each npn13G2 held at its settled temperature, at a 10
+ps maximum step and at 5 ps at slow. The count of bits is all that a run shows: its devices are noiseless.
+doc/lane_step.rst gives the runs' records.
 
 .. list-table::
    :header-rows: 1
@@ -311,46 +311,55 @@ runs' records.
      - 75, 0.3
    * - Bits compared, errors
      - 1024, 0
-     - stopped at 5.87 ns
+     - 1024, 0
      - 1024, 0
      - 1024, 0
    * - DFE-conditioned eye at the slicer input
      - 103.9 mVppd, 1.0 UI
-     -
+     - 106.7 mVppd, 1.0 UI
      - 127.5 mVppd, 1.0 UI
-     - 90.8 mVppd, 1.0 UI
+     - 90.5 mVppd, 1.0 UI
    * - Model eye, and its difference from the lane's
      - 107.7 mVppd, 3.7 %
-     - 109.0 mVppd
+     - 109.0 mVppd, 2.1 %
      - 130.6 mVppd, 2.5 %
-     - 92.3 mVppd, 1.7 %
+     - 92.3 mVppd, 2.0 %
    * - Energy, both supplies (pJ/bit)
-     - 11.10
-     -
-     - 9.68
-     - 12.36
+     - 11.08
+     - 10.01
+     - 9.67
+     - 12.34
    * - Largest voltage across an sg13_lv device at the settled start (V)
      - 1.200
      - 1.140
      - 1.140
      - 1.260
+   * - Maximum step (ps)
+     - 10
+     - 5
+     - 10
+     - 10
    * - CPU of the lane bench's simulations (s a simulated bit)
-     - 3.07
-     -
-     - 3.50
-     - 3.96
+     - 2.17
+     - 2.45
+     - 2.56
+     - 2.99
 
 .. image:: plots/eye_tt.png
+
+.. image:: plots/eye_slow.png
 
 .. image:: plots/eye_cold.png
 
 .. image:: plots/eye_fast.png
 
 The lane bench starts the lane from its settled operating point. The front end is solved with an ideal
-deserialiser in place of the real one, the deserialiser is settled alone, and every lane node is held at these
-levels by .ic for the lane's operating point, so the transient starts with both supplies at their full value.
-An operating point that fails from zero (the npn13G2 self-heating node turns to NaN in ngspice's first Newton
-step) runs again from the levels of the same deck without self-heating. The slow lane stopped at 5.87 ns with
-"timestep too small" at the 10 ps step. The same bench at slow with a 5 ps step, through ``signoff sim`` at d502fde, compared 1024 bits without error with boost 1 and ±9: 106.8 mVppd and 1.0 UI, model 109.0 mVppd (2.1 %), 10.03 pJ/bit, no SOA warning. That row stands in
-``signoff/pending``, with the sg13_lv peak of the deserialiser's flops in clocked operation at fast (1.368 V).
+deserialiser in place of the real one, the deserialiser is settled alone while the model trains, and every
+lane node but the kit cells' inner ones is held at these levels by .ic for the lane's operating point, so the
+transient starts with both supplies at their full value. An operating point that fails from zero (the
+npn13G2 self-heating node turns to NaN in ngspice's first Newton step) runs again from the levels of the same
+deck without self-heating, and the deserialiser's settling, if it fails from those too, runs held at them. At
+slow the 10 ps step stopped twice with "timestep too small" (at 5.87 ns and at 32.77 ns), so the slow corner
+runs at 5 ps. The energy row is the specification's at tt. The sg13_lv peak of the dividers' flops in clocked
+operation at fast (1.368 V) stands in ``signoff/pending``.
 

@@ -336,8 +336,55 @@ dividers' flop, which the lane bench's check does not see. Every latch, clock dr
 latch stages stays at or below 1.310 V in that run (fast, 4 to 40 ns, every node saved). The dividers stand in
 the pending list (lv-clocked) with the review's finding D1.
 
-Sign-off run
-------------
+Sign-off run at caf8005
+-----------------------
+
+``.ci/run`` on a clean clone at commit caf8005, with HOME empty and nothing else on the 8 cores, took 66
+minutes (18199 CPU s) and exited with status 0. ``signoff run signoff/lane.toml`` ended in SIGNOFF OPEN: 18 of
+its 24 spec items passed, and the six that failed are the flow rows, all in the pending list. The logic fault
+was caught. The lane bench ran the latch deserialiser at a 10 ps step at tt, cold and fast and at 5 ps at slow
+(``--step-at slow=5``), and no corner needed the half-step retry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Eye, model eye
+     - Energy
+     - Supply change (vcc, vdd)
+     - CPU a simulated bit
+   * - tt
+     - 0 in 1024
+     - 103.9 mVppd 1.0 UI, 107.7 mVppd (3.7 %)
+     - 11.08 pJ/bit
+     - -0.23 %, -0.02 %
+     - 2.17 s
+   * - slow
+     - 0 in 1024
+     - 106.7 mVppd 1.0 UI, 109.0 mVppd (2.1 %)
+     - 10.01 pJ/bit
+     - -0.19 %, +0.10 %
+     - 2.45 s
+   * - cold
+     - 0 in 1024
+     - 127.5 mVppd 1.0 UI, 130.6 mVppd (2.5 %)
+     - 9.67 pJ/bit
+     - -0.33 %, -0.17 %
+     - 2.56 s
+   * - fast
+     - 0 in 1024
+     - 90.5 mVppd 1.0 UI, 92.3 mVppd (2.0 %)
+     - 12.34 pJ/bit
+     - -0.23 %, -0.04 %
+     - 2.99 s
+
+Every run had no safe-operating-area warning and at most 0.23 mV of coupling drift, and the settled start read
+vdd on every sg13_lv device. The lane benches took 47 (tt), 51 (slow), 55 (cold) and 63 minutes (fast), and
+the fast one set the run's length. The run stays above the plan's 45 minutes, and the lane above 1 CPU second a bit.
+
+Sign-off run at d502fde
+-----------------------
 
 ``.ci/run`` on a clean clone at commit d502fde, with HOME empty, took 97 minutes on 8 cores and ended in
 SIGNOFF FAIL. The lane bench ran the model and the logic's training at each corner and then the transistor lane

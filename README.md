@@ -26,30 +26,32 @@ Each leaf block is one hand-written SPICE subcircuit in `circuits/`. The levels 
 ## Results
 
 Figures from the schematic (transistor netlists with estimated wire loads, no layout) unless the source says
-model. The lane and model figures come from `.ci/run` on a clean clone at commit d502fde (`signoff run
-signoff/lane.toml`). At each corner the lane bench runs the model bench's block decks, builds the bit-by-bit
-model, lets the logic (`rtl/`, cocotb on Icarus) train every code on it, and then runs the transistor lane with
-those codes and with the neighbour at the model's worst alignment, comparing 1024 PRBS7 bits after 64 bits of
-settling at a 10 ps maximum step with each npn13G2 held at its settled temperature. ngspice's devices are
-noiseless in transient, so the count of bits is stated and no error rate is claimed. The error-rate estimate
-below is the model's, with the noise and jitter that it assumes. Rows not met stand in `signoff/pending`, and
-only a last line of SIGNOFF PASS from `signoff` is signed off.
+model. The lane and model figures come from `.ci/run` on a clean clone at commit caf8005 (`signoff run
+signoff/lane.toml`), which took 66 minutes on 8 cores and ended with every row met but the six flow rows, all
+of them in `signoff/pending`. At each corner the lane bench runs the model bench's block decks, builds the
+bit-by-bit model, lets the logic (`rtl/`, cocotb on Icarus) train every code on it, and then runs the
+transistor lane with those codes and with the neighbour at the model's worst alignment, comparing 1024 PRBS7
+bits after 64 bits of settling with each npn13G2 held at its settled temperature, at a 10 ps maximum step and
+at 5 ps at slow. ngspice's devices are noiseless in transient, so the count of bits is stated and no error rate
+is claimed. The error-rate estimate below is the model's, with the noise and jitter that it assumes. Rows not
+met stand in `signoff/pending`, and only a last line of SIGNOFF PASS from `signoff` is signed off.
 
 | Figure | tt | slow | cold | fast | Limit | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors at 10 Gb/s, aggressor active | 0 in 1024 bits | stopped at 5.87 ns | 0 in 1024 bits | 0 in 1024 bits | 0 | schematic, lane bench |
-| Data rate from the clock pins (Gb/s) | 10.000 | | 10.000 | 10.000 | at least 10 | schematic, lane bench |
-| DFE-conditioned eye height at the slicer input (mVppd) | 103.9 | | 127.5 | 90.8 | at least 30, read at slow on the extracted layout | schematic, lane bench |
-| DFE-conditioned eye width (UI) | 1.0, the measurement's whole range | | 1.0 | 1.0 | at least 0.35 | schematic, lane bench |
-| Model eye height against the lane's | 3.7 % | | 2.5 % | 1.7 % | at most 20 | model and schematic, lane bench |
-| Energy per bit, both supplies (pJ/bit) | 11.10 | | 9.68 | 12.36 | at most 12, at tt | schematic, lane bench |
-| npn13G2 safe-operating-area warnings | 0 | | 0 | 0 | 0 | schematic, lane bench |
+| PRBS7 errors at 10 Gb/s, aggressor active | 0 in 1024 bits | 0 in 1024 bits | 0 in 1024 bits | 0 in 1024 bits | 0 | schematic, lane bench |
+| Data rate from the clock pins (Gb/s) | 10.000 | 10.000 | 10.000 | 10.000 | at least 10 | schematic, lane bench |
+| DFE-conditioned eye height at the slicer input (mVppd) | 103.9 | 106.7 | 127.5 | 90.5 | at least 30 | schematic, lane bench |
+| DFE-conditioned eye width (UI) | 1.0, the measurement's whole range | 1.0 | 1.0 | 1.0 | at least 0.35 | schematic, lane bench |
+| Model eye height against the lane's | 3.7 % | 2.1 % | 2.5 % | 2.0 % | at most 20 | model and schematic, lane bench |
+| Energy per bit, both supplies (pJ/bit) | 11.08 | 10.01 | 9.67 | 12.34 | at most 12, at tt | schematic, lane bench |
+| npn13G2 safe-operating-area warnings | 0 | 0 | 0 | 0 | 0 | schematic, lane bench |
 | Trained codes: boost, slicer thresholds (DAC steps) | 2, ±11 | 1, ±9 | 0, ±11 | 4, ±10 | | logic on the model, lane bench |
 | Neighbour's worst alignment (bits ahead, UI late) | 99, 0.4 | 69, 0.5 | 75, 0.5 | 75, 0.3 | | model |
-| Coupling capacitor drift over the first compared PRBS period (mV) | 0.21 | | 0.19 | 0.22 | at most 2 | schematic, lane bench |
-| Supply current change across the compared bits (vcc, vdd) | -0.23 %, +0.05 % | | -0.33 %, -0.05 % | -0.23 %, -0.27 % | within 1 % | schematic, lane bench |
+| Coupling capacitor drift over the first compared PRBS period (mV) | 0.21 | 0.23 | 0.19 | 0.22 | at most 2 | schematic, lane bench |
+| Supply current change across the compared bits (vcc, vdd) | -0.23 %, -0.02 % | -0.19 %, +0.10 % | -0.33 %, -0.17 % | -0.23 %, -0.04 % | within 1 % | schematic, lane bench |
 | Largest voltage across an sg13_lv device at the settled start (V) | 1.200 | 1.140 | 1.140 | 1.260 | at most 1.32 | schematic, lane bench |
-| CPU time of the lane (s a simulated bit) | 3.07 | | 3.50 | 3.96 | plan: 1 | lane bench, one core |
+| Lane maximum step (ps) | 10 | 5 | 10 | 10 | | lane bench |
+| CPU time of the lane bench's simulations (s a simulated bit) | 2.17 | 2.45 | 2.56 | 2.99 | plan: 1 | lane bench, one core each, 8 cores shared |
 | Model eye height, aggressor at its worst alignment (mVppd) | 107.7 | 109.0 | 130.6 | 92.3 | at least 30 | model, model bench |
 | Eye height lost to the aggressor | 19.7 % | 18.7 % | 19.2 % | 22.4 % | at most 25 | model, model bench |
 | Margin-scan step at the slicer input (mV, stretch) | 2.21 | 2.36 | 2.23 | 2.08 | at most 2 | model, model bench |
@@ -66,13 +68,13 @@ only a last line of SIGNOFF PASS from `signoff` is signed off.
 | Differential termination | 91.6 to 108.3 ohm | 80 to 125 | termination bench, every corner at -20 and 85 C |
 | Pad capacitance | 218.0 to 259.4 fF | at least 200 | termination bench, every corner at -20 and 85 C |
 
-The slow lane stopped at 5.87 ns with "timestep too small" at the 10 ps step, and the same deck ran past that
-point at 5 ps. A 1024-bit slow lane at 5 ps, through `signoff sim` at d502fde with the same bench at `--max-step 5`, compared 1024 bits without error with the trained codes (boost 1, ±9), 106.8 mVppd and 1.0 UI against the model's 109.0 (2.1 %), 10.03 pJ/bit, no SOA warning, 3.06 CPU s a bit. `doc/lane_step.rst` gives the records. That run of `.ci/run` took 97 minutes on 8
-cores, against the 45 of the plan, and ended in SIGNOFF FAIL: at tt the deserialiser's settling needed its
-second start, and the lane bench printed ngspice's failure text of the first in a note, which `signoff` read
-as the run's error, so the tt figures above, printed by that run, were not taken. The note no longer carries
-that text (commit 5c90f43), and the lane bench at tt through `signoff sim signoff/lane.toml lane --corner tt`
-on a clean clone of that commit gave the same figures and met each of its rows there.
+The slow lane runs at a 5 ps step, because at 10 ps it stopped with "timestep too small" in two sign-off
+runs (at 5.87 ns on the deserialiser's flops and at 32.77 ns on its latch stages), each time naming a
+diode-connected npn13G2 of the bias block, whose cause is not found. The lane bench also runs a lane once more
+at half its step after such a stop, which no corner needed in this run. The plan asks for 1 CPU second a
+simulated bit and a CI run of at most 45 minutes: the deserialiser's 625 MHz and 312.5 MHz stages, rebuilt from
+8-device latches, cut the lane from 2249 to 1629 sg13_lv devices and the run from 97 to 66 minutes, and both
+stand in the pending list. `doc/lane_step.rst` gives the records.
 
 ![Training of the logic on the model at tt](doc/plots/training_tt.png)
 
@@ -81,11 +83,10 @@ the logic on the bit-by-bit model at tt with offsets put on each slicer.
 
 ![Eye at the slicer input, typical corner](doc/plots/eye_tt.png)
 
-The eyes at tt, cold (`doc/plots/eye_cold.png`) and fast (`doc/plots/eye_fast.png`) come from the lane runs of
-the same sign-off run, drawn by `python3 tools/plots.py eye` from their run folders. The sampling instant (0 UI)
-sits about a third of a UI after the plain eye's crossing, near the centre of the DFE-conditioned eye.
-`doc/plots/eye_slow.png` is an earlier 256-bit hand run at slow, with a lane bench, clock receiver and
-deserialiser flop that main no longer holds (its title names the commit).
+The eyes at tt, slow (`doc/plots/eye_slow.png`), cold (`doc/plots/eye_cold.png`) and fast
+(`doc/plots/eye_fast.png`) come from the lane runs of the same sign-off run, drawn by `python3 tools/plots.py
+eye` from their run folders. The sampling instant (0 UI) sits about a third of a UI after the plain eye's
+crossing, near the centre of the DFE-conditioned eye.
 
 
 ## Set-up and use
