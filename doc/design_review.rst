@@ -141,13 +141,13 @@ so and the part stands in ``signoff/pending``.
        2.42 mV coupling drift come from the power-up alone.
      - The lane starts from its settled operating point and runs to its end whatever the data. Each stop is
        found and removed in the circuit or the bench, never by a tolerance.
-     - The lane bench at four corners in CI, which fails on any stop before its end time. It starts from the settled operating point, and an operating point that fails from zero runs again from the same deck's levels without self-heating (doc/lane_step.rst). In the clean-clone sign-off run at d502fde tt, cold and fast compared 1024 bits without error, and the slow lane stopped at 5.87 ns at the 10 ps step, a stop not yet found, which runs past at 5 ps. The slow rows stand in the pending list.
+     - The lane bench at four corners in CI, which fails on any stop before its end time. It starts from the settled operating point, and an operating point that fails from zero runs again from the same deck's levels without self-heating (doc/lane_step.rst). In the clean-clone sign-off run at caf8005 every corner compared 1024 bits without error, the slow corner at a 5 ps step, because at 10 ps the slow lane stopped twice (5.87 ns on the flops, 32.77 ns on the latch stages), each time naming a diode-connected npn13G2 of the bias block, a cause not yet found. The 20 ps step stands in the pending list (lane-step-range).
    * - 13
      - critical
      - The lane costs 3.0 CPU s a simulated bit, so four corners with the model bench pass the CI bound.
      - At most 1 CPU s a bit: KLU, no retiming rank, and the largest step that keeps the eye within 2 mV and
        every decision the same as a 2 ps run.
-     - cpu_s_per_bit printed by the lane bench at each corner, and the step check of doc/lane_step.rst (10 ps with held temperatures against a 2 ps run with self-heating at tt over 200 bits: -1.4 mV, every decision the same). Device loading takes 85 % of the lane's CPU, and with the static deserialiser flop the lane costs 3.07 CPU s a bit at tt and 3.50 at cold in the clean-clone sign-off run, over the 1 s of the plan (pending list, lane-cost).
+     - cpu_s_per_bit printed by the lane bench at each corner, and the step check of doc/lane_step.rst (10 ps with held temperatures against a 2 ps run with self-heating at tt over 200 bits: -1.4 mV, every decision the same). Device loading takes 85 % of the lane's CPU. With the deserialiser's latch stages the lane costs 2.17 (tt), 2.45 (slow, 5 ps), 2.56 (cold) and 2.99 (fast) CPU s a bit in the clean-clone sign-off run at caf8005 (3.07 at tt on the flops), over the 1 s of the plan, and that run of .ci/run took 66 minutes (pending list, lane-cost).
    * - 14
      - high
      - The clock path moves from -23 ps (fast) to +6 ps (slow) against the data, so the lane samples a quarter of
