@@ -319,14 +319,14 @@ are against that hand-sized latch, not the project's cell.
      - At the 625 Mb/s to 312.5 MHz boundary neither plain choice of k312 edge keeps 20 % set-up and hold at
        both slow and fast with the reviewer's sizes.
      - div312 stays on k625x, and the k312 chain was matched.
-     - Deserialiser timing bench at slow and fast, start phase 0 (doc/lane_step.rst): b4 61.3 % set-up and
-       28.7 % hold at slow, 56.3 % and 39.4 % at fast.
+     - ``make deser_timing`` at every corner and both divider start phases (doc/lane_step.rst): b4 61.3 %
+       set-up and 28.7 % hold at slow, 56.3 % and 39.4 % at fast.
    * - D10
      - medium
      - Inside a stage one latch opens on the edge its neighbour closes, so the only hold there is one latch's
        clock-to-output, and the 20 % rule of the stage's input period cannot apply.
      - The timing check prints these races (r3, r4) apart from the boundaries.
-     - Deserialiser timing bench: r3 185 ps and r4 208 ps at slow, 81 and 93 ps at fast, against clock skews
+     - ``make deser_timing``: r3 184 ps and r4 208 ps at slow, 81 and 93 ps at fast, against clock skews
        of -10 to +10 ps between a stage's true and complement clocks.
    * - D11
      - high
@@ -347,4 +347,4 @@ are against that hand-sized latch, not the project's cell.
      - At the 1.25 Gb/s to 625 MHz boundary the set-up at slow is 25 %, which a 5 % cml2cmos duty error would
        use up.
      - A tracking data delay on each 1.25 Gb/s line, which moved the margins.
-     - Deserialiser timing bench: b3 51.0 % set-up and 24.9 % hold at slow, 35.5 % and 51.5 % at fast.
+     - ``make deser_timing``: b3 51.0 % set-up and 24.8 % hold at slow, 35.5 % and 51.4 % at fast.

@@ -258,10 +258,10 @@ stage launches line[31:0] and mon on the rising edge of k312, and clk_word is dr
 it rises with the launch edge. The logic captures line and mon on the falling edge of clk_word. The
 deserialiser fell from 2013 to 1393 sg13_lv devices and the lane from 2249 to 1629.
 
-``benches/deser.sp`` with ``benches/deser_check.py`` ran at slow and fast over 40 ns with a 5 ps step, at
-divider start phase 0, on the final latch stages (commit e4964a5), through ``signoff sim`` with a copy of the
-bench that runs that phase only. Start phase 1 and ``make deser_timing`` were not run on these stages. Every
-line and mon matched the sent PRBS7. The check times each latch on both of its clock nets, so the skew between
+``benches/deser.sp`` with ``benches/deser_check.py`` ran over 40 ns with a 5 ps step at both divider start
+phases and at all four corners, through ``make deser_timing`` on a clean clone of commit fb082b1 (the latch
+stages of e4964a5). Every line and mon matched the sent PRBS7 at every corner and phase. The table gives
+slow and fast, the worse of the two phases. The check times each latch on both of its clock nets, so the skew between
 them counts against the window. Each window is the time from the nearest data edge to the closing clock edge,
 without the element's own set-up or hold time, as a share of the boundary's incoming bit period.
 
@@ -279,15 +279,15 @@ without the element's own set-up or hold time, as a share of the boundary's inco
    * - b1, 2.5 GHz 1:2
      - 200 ps
      - 71.5 %, 27.5 %
-     - 56.5 %, 37.0 %
+     - 56.5 %, 36.9 %
    * - b2, 1.25 GHz 1:2
      - 400 ps
      - 65.1 %, 28.3 %
-     - 59.3 %, 36.6 %
+     - 59.2 %, 36.6 %
    * - b3, 625 MHz 1:2
      - 800 ps
-     - 51.0 %, 24.9 %
-     - 35.5 %, 51.5 %
+     - 51.0 %, 24.8 %
+     - 35.5 %, 51.4 %
    * - b4, 312.5 MHz 1:2
      - 1.6 ns
      - 61.3 %, 28.7 %
@@ -300,9 +300,10 @@ without the element's own set-up or hold time, as a share of the boundary's inco
 The b0 hold is set by the bench's sources, which change the even data 35 ps after the ck5 rising crossing, when
 xeven closes; the bench should drive it from a mux latch on the same ck5, and the row stays open. Inside each
 stage a latch opens on the edge that closes its neighbour, so the hold there is one latch's clock-to-output:
-185 ps (r3) and 208 ps (r4) at slow, 81 and 93 ps at fast, against -10 to +10 ps between a stage's true and
-complement clocks at slow and about 5 ps at fast. The deserialiser's vdd current is 1.82 mA at slow and 2.08
-mA at fast (2.25 mA with the flops, same bench).
+184 ps (r3) and 208 ps (r4) at slow, 81 and 93 ps at fast, against -10 to +10 ps between a stage's true and
+complement clocks at slow and about 5 ps at fast (measured by the design's own runs on c731a71). At tt every
+hold but b0 is at least 32.8 % and at cold at least 25.5 %. The deserialiser's vdd current is 1.82 mA at slow
+and 2.08 mA at fast (2.25 mA with the flops, same bench).
 
 The launch delay of line and mon after the rising edge of clk_word, at the deserialiser's outputs with a logic
 input and 10 fF on each, is the input delay that the logic's constraints need.
