@@ -510,3 +510,78 @@ header that it writes. The termination, bias, cml_latch, dfe_mux, ctle, clk_path
 figures without error. cml2cmos and tspc were refused there because that configuration listed none of the
 measures that their own searches expect to fail (u1 to u3 in cml2cmos, tq in tspc). The runner lists them,
 and those of cml_latch and dfe_mux, in its ``may_fail`` entries. The slicer failed at tt as described above.
+
+Latch deserialiser and bias start-up at the crossings
+-----------------------------------------------------
+
+After the deserialiser's 625 MHz and 312.5 MHz stages were rebuilt from latches and the bias block gained its
+start-up branch, the deserialiser and bias benches ran again at the seven crossings, by ``python3
+tools/crossed.py --bench deser --bench bias -j 3`` on a clean clone of commit fb082b1, three simulations at a
+time, both divider start phases in each deserialiser run. The other benches were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - bias
+     - Deserialiser errors
+     - b0 hold
+     - Lowest set-up
+     - Lowest hold, b1 to b5
+     - Latch race holds r3, r4
+   * - cold
+     - pass
+     - 0
+     - 16.9 %
+     - 43.1 % (b0)
+     - 25.5 % (b3)
+     - 177, 202 ps
+   * - cold_high
+     - pass
+     - 0
+     - 16.9 %
+     - 40.6 % (b3)
+     - 30.8 % (b2)
+     - 137, 154 ps
+   * - fast_hot_low
+     - pass
+     - 0
+     - 15.3 %
+     - 40.0 % (b3)
+     - 34.6 % (b2)
+     - 104, 117 ps
+   * - ff_rc_wcs
+     - pass
+     - 0
+     - 17.0 %
+     - 32.9 % (b3)
+     - 33.2 % (b2)
+     - 86, 98 ps
+   * - ss_rc_bcs
+     - pass
+     - 0
+     - 16.9 %
+     - 43.1 % (b0)
+     - 24.7 % (b3)
+     - 172, 196 ps
+   * - ss_hbt_bcs
+     - pass
+     - 0
+     - 17.0 %
+     - 43.0 % (b0)
+     - 23.1 % (b3)
+     - 183, 208 ps
+   * - ff_hbt_wcs
+     - pass
+     - not finished
+     -
+     -
+     -
+     -
+
+The deserialiser run at ff_hbt_wcs had finished its first start phase but not its second when the work
+stopped, so it has no result. Every line and mon matched the sent PRBS7 at each crossing and phase that
+finished, and the bias bench passed everywhere with
+its start-up branch. The runner marks each deserialiser run a miss, on the b0 hold alone, which is set by the
+bench's own sources as at the locked corners (pending list, deser-timing). The b3 and b4 holds that missed at
+ss_hbt_bcs on the flops now hold 23.1 % and 28.7 % there.
