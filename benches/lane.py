@@ -307,12 +307,16 @@ def first_guess(args, env, paths, text, name):
     return levels
 
 
+def outside(levels, inner):
+    """levels without the nodes inside the instances whose paths are in inner."""
+    prefixes = tuple(f"v({path}." for path in inner)
+    return {node: value for node, value in levels.items() if not node.startswith(prefixes)}
+
+
 def guess_lines(levels, card, leave=(), inner=()):
     """The guessed levels as .nodeset or .ic lines, without the nodes in leave and those inside the instances
     whose paths are in inner."""
-    prefixes = tuple(f"v({path}." for path in inner)
-    kept = [f"{node}={value:.6f}" for node, value in levels.items()
-            if node not in leave and not node.startswith(prefixes)]
+    kept = [f"{node}={value:.6f}" for node, value in outside(levels, inner).items() if node not in leave]
     return wrap(kept, card)
 
 
@@ -414,12 +418,7 @@ def deser_settle(args, env, paths, front):
             (args.dir / "deser_settle.log").replace(args.dir / "deser_settle_nodeset.log")
             print("note: deser_settle: the operating point did not converge from the guess either, and runs "
                   "again held at it", flush=True)
-            try:
-                inner = [path for path, _, _ in flatten(parse_subckts([paths["netlist"].read_text(),
-                                                                       args.deser.resolve().read_text()]),
-                                                        "deser", deser_nets, "xdeser", KIT_INNER)]
-            except (ValueError, KeyError) as problem:
-                raise Failure(f"error: kit cells of the deserialiser: {problem}") from None
+            inner = kit_inner([paths["netlist"], args.deser.resolve()], "deser", deser_nets, "xdeser")
             held = guess_lines(levels, ".ic", DIVIDER_NODES, inner)
             data, log = run_ngspice(args.dir / "deser_settle.sp", with_guess(text, held), args.dir, env, raw,
                                     DESER_SETTLE)
@@ -439,13 +438,14 @@ def settle_ahead(args, env, paths, includes, codes, sent, tstop):
     """The deserialiser settled behind a front end at the given codes, started while the model trains.
 
     The deserialiser's levels (its inputs' common mode, the clock buffer's and vbn) do not move with the codes,
-    so the settling need not wait for the trained ones. The result is kept as (state, failure).
+    so the settling need not wait for the trained ones. The returned call waits for the run and gives its
+    settled state, or raises its failure.
     """
     result = {}
 
     def work():
         try:
-            port_nets = sources(sent, sent, 0.0, tstop, 0.0) + "\n" + wrap(lane_ports(), "xlane") + " lane"
+            port_nets = with_lane(sources(sent, sent, 0.0, tstop, 0.0))
             front = front_end_op(args, env, paths, includes, codes, port_nets, name="op_start")
             result["state"], _ = deser_settle(args, env, paths, front)
         except Failure as failure:
@@ -472,24 +472,28 @@ def start_state(front, deser, inner=()):
     inner) are left to the operating point, because ngspice's cost of a held node in each iteration of
     that operating point grows with the circuit's size.
     """
-    prefixes = tuple(f"v({path}." for path in inner)
     levels = {name: value for name, value in front.items()
               if name.startswith("v(xlane.") and not name.startswith("v(xlane.xdeser.")}
     levels.update(deser)
-    levels = {name: value for name, value in levels.items() if not name.startswith(prefixes)}
+    levels = outside(levels, inner)
     for _, node in COUPLING_CAPS.values():
         if node not in levels:
             raise Failure(f"error: the front end's operating point has no {node}")
     return [wrap([f"{name}={value:.6f}" for name, value in levels.items()], ".ic")]
 
 
-def kit_inner(paths, includes):
-    """Instance paths of the lane's npn13G2 and rppd cells."""
-    texts = [path.read_text() for path in [paths["netlist"], *includes]]
+def kit_inner(files, cell, nets, path):
+    """Instance paths of the npn13G2 and rppd cells under cell, placed at path on nets."""
+    texts = [file.read_text() for file in files]
     try:
-        return [path for path, _, _ in flatten(parse_subckts(texts), "lane", lane_ports(), "xlane", KIT_INNER)]
+        return [where for where, _, _ in flatten(parse_subckts(texts), cell, nets, path, KIT_INNER)]
     except (ValueError, KeyError) as problem:
-        raise Failure(f"error: kit cells of the lane: {problem}") from None
+        raise Failure(f"error: kit cells of {cell}: {problem}") from None
+
+
+def with_lane(source_lines):
+    """The sources and the lane's instance, as the lane decks take them."""
+    return source_lines + "\n" + wrap(lane_ports(), "xlane") + " lane"
 
 
 def lv_check(paths, includes, front, deser):
@@ -889,13 +893,12 @@ def main():
         first_rising = (DATA_START + data_delay + UI / 2 - clock_delay) % (2 * UI)
         tstop = DATA_START + data_delay + simulated_bits * UI
         raw = args.dir / "lane.raw"
-        port_nets = (sources(sent, neighbour, first_rising, tstop, args.aggressor_phase) + "\n"
-                     + wrap(lane_ports(), "xlane") + " lane")
+        port_nets = with_lane(sources(sent, neighbour, first_rising, tstop, args.aggressor_phase))
         starts, logs, lv_volts, netlist = [], ["centring.log"], None, paths["netlist"]
         if args.lane is None:
             front = front_end_op(args, env, paths, includes, codes, port_nets)
             deser = settled()
-            starts = start_state(front, deser, kit_inner(paths, includes))
+            starts = start_state(front, deser, kit_inner([paths["netlist"], *includes], "lane", lane_ports(), "xlane"))
             logs += ["op_start.log", "op_front.log", "deser_settle.log"]
             lv_volts = lv_check(paths, includes, front, deser)
             if args.self_heating == "held":
@@ -915,7 +918,7 @@ def main():
             port_nets,
             *starts,
             ".option klu",
-            # every state node is held, and the direct iteration from the held levels never converged here
+            # the direct iteration from the held levels never converged here
             ".option noopiter",
             ".option warn=1 maxwarns=100000",
             control(raw.name, tstop, args.max_step, vectors, vectors[1:]),
