@@ -82,14 +82,16 @@ module apb_regs
   logic pending_cal_start;
   logic pending_cal_abort;
   logic pending_scan_start;
+  logic pending_scan_abort;
   logic pending_prbs_clear;
+  logic pending_adapt_restart;
   logic pending_control;
   logic [5:0] pending_mask;
   logic [5:0] flight_mask;
   logic [3:0] sequence_id;
   logic launch;
 
-  assign command_valid = pending_cal_start || pending_cal_abort || pending_scan_start ||
+  assign command_valid = pending_cal_start || pending_cal_abort || pending_scan_start || pending_scan_abort ||
       pending_prbs_clear || pending_control || (pending_mask != '0);
   assign launch = command_valid && command_ready;
 
@@ -99,8 +101,10 @@ module apb_regs
     command.cal_start = pending_cal_start;
     command.cal_abort = pending_cal_abort;
     command.scan_start = pending_scan_start;
+    command.scan_abort = pending_scan_abort;
     command.prbs_clear = pending_prbs_clear;
     command.adapt_en = adapt_en;
+    command.adapt_restart = pending_adapt_restart;
     command.write_mask = pending_mask;
     command.trim = trim_written;
     command.h1 = h1_written;
@@ -126,18 +130,24 @@ module apb_regs
   logic cal_request;
   logic cal_end;
   logic scan_request;
+  logic scan_end;
+  logic adapt_request;
 
   assign cal_request = write && paddr == ADDR_CTRL && pwdata[0];
   assign scan_request = write && paddr == ADDR_CTRL && pwdata[2];
   // a stopped or mistimed clk_word ends a calibration as the time-out does
   assign cal_end = cal_busy && (cal_timer == CAL_TIMEOUT_CYCLES || !alive);
+  assign scan_end = scan_busy && !alive;
+  assign adapt_request = write && paddr == ADDR_CTRL && pwdata[1] && !adapt_en;
 
   always_ff @(posedge pclk or negedge rst_n)
     if (!rst_n) begin
       pending_cal_start <= 1'b0;
       pending_cal_abort <= 1'b0;
       pending_scan_start <= 1'b0;
+      pending_scan_abort <= 1'b0;
       pending_prbs_clear <= 1'b0;
+      pending_adapt_restart <= 1'b0;
       pending_control <= 1'b0;
       pending_mask <= '0;
       flight_mask <= '0;
@@ -154,7 +164,9 @@ module apb_regs
         pending_cal_start <= 1'b0;
         pending_cal_abort <= 1'b0;
         pending_scan_start <= 1'b0;
+        pending_scan_abort <= 1'b0;
         pending_prbs_clear <= 1'b0;
+        pending_adapt_restart <= 1'b0;
         pending_control <= 1'b0;
         pending_mask <= '0;
       end
@@ -165,6 +177,11 @@ module apb_regs
         else pending_cal_abort <= 1'b1;
       end
       if (scan_request) pending_scan_start <= 1'b1;
+      if (scan_end) begin
+        if (pending_scan_start && !launch) pending_scan_start <= 1'b0;
+        else pending_scan_abort <= 1'b1;
+      end
+      if (adapt_request) pending_adapt_restart <= 1'b1;
       if (write && paddr == ADDR_CTRL) begin
         pending_control <= 1'b1;
         if (pwdata[3]) pending_prbs_clear <= 1'b1;
@@ -197,8 +214,8 @@ module apb_regs
           cal_done <= 1'b1;
           cal_fail <= status.cal_fail;
         end
-        if (status.scan_done_toggle != scan_seen_toggle && status.scan_sequence == scan_sequence &&
-            !pending_scan_start) begin
+        if (scan_busy && !scan_end && status.scan_done_toggle != scan_seen_toggle &&
+            status.scan_sequence == scan_sequence && !pending_scan_start) begin
           scan_busy <= 1'b0;
           scan_done <= 1'b1;
           scan_edges <= status.scan_edges;
@@ -208,6 +225,13 @@ module apb_regs
       if (cal_end) begin
         cal_busy <= 1'b0;
         cal_timeout <= 1'b1;
+      end
+      // a scan cut short reports every edge missing
+      if (scan_end) begin
+        scan_busy <= 1'b0;
+        scan_done <= 1'b1;
+        scan_edges <= '0;
+        scan_edge_missing <= '1;
       end
       if (cal_request) begin
         cal_busy <= 1'b1;

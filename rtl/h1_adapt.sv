@@ -2,6 +2,7 @@ module h1_adapt (
     input  logic              clk,
     input  logic              rst_n,
     input  logic              enable,
+    input  logic              restart,
     input  logic              run,
     input  logic              monitor,
     input  logic              bit_now,
@@ -56,7 +57,14 @@ module h1_adapt (
       locked <= 1'b0;
     end else begin
       update <= 1'b0;
-      if (!enable) begin
+      // a new run starts from the reset medians, not from where the last run left them
+      if (restart) begin
+        track_high <= '0;
+        track_low <= '0;
+        tracking_low <= 1'b0;
+        match_count <= '0;
+        locked <= 1'b0;
+      end else if (!enable) begin
         locked <= 1'b0;
       end else if (run && match) begin
         if (tracking_low) track_low <= track_step;
@@ -67,7 +75,7 @@ module h1_adapt (
           update <= tracking_low;
         end
       end
-      if (update) locked <= (h1_change >= -9'sd1) && (h1_change <= 9'sd1);
+      if (update && !restart) locked <= (h1_change >= -9'sd1) && (h1_change <= 9'sd1);
     end
 
 endmodule

@@ -59,14 +59,18 @@ module lane_engine
   logic cal_start;
   logic cal_abort;
   logic scan_start;
+  logic scan_abort;
   logic prbs_clear;
   logic adapt_en;
+  logic adapt_restart;
   logic [3:0] command_ack;
 
   assign cal_start = command_update && command.cal_start;
   assign cal_abort = command_update && command.cal_abort;
   assign scan_start = command_update && command.scan_start;
+  assign scan_abort = command_update && command.scan_abort;
   assign prbs_clear = command_update && command.prbs_clear;
+  assign adapt_restart = command_update && command.adapt_restart;
 
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin
@@ -123,6 +127,7 @@ module lane_engine
       .clk       (clk_word),
       .rst_n     (rst_n),
       .enable    (adapt_en),
+      .restart   (adapt_restart),
       .run       (alive && !cal_busy && !scan_busy),
       .monitor   (monitor),
       .bit_now   (group[0]),
@@ -147,6 +152,7 @@ module lane_engine
       .rst_n     (rst_n),
       // a start can travel with the abort of a calibration that timed out
       .start     (scan_start && (!cal_busy || cal_abort)),
+      .abort     (scan_abort || (scan_busy && !alive)),
       .low       (code_value(command.scan_low)),
       .high      (code_value(command.scan_high)),
       .samples   (command.scan_samples),

@@ -898,6 +898,159 @@ async def calibration_withdrawn_in_crossing(dut):
     assert readback == trims, f"TRIM reads {readback}"
 
 
+
+@cocotb.test(timeout_time=3, timeout_unit="ms")
+async def scan_ends_on_clock_loss(dut):
+    bench = Bench(dut)
+    await bench.start()
+    await bench.wait_status("alive", 1, polls=200, gap=32)
+    await bench.write(H1, to_code(8))
+    await bench.write(SCAN, scan_setting(-35, 35, 256))
+    await wait_lock(bench)
+    await bench.write(CTRL, SCAN_START)
+    await bench.word_cycles(20 * 264)
+    engine = dut.engine
+    assert int(engine.scan_busy.value) == 1 and bench.codes()["mon"] != 0, "scan not under way"
+    toggle = int(engine.scan_done_toggle.value)
+
+    # clk_word stops mid-scan
+    bench.running = False
+    await bench.wait_status("alive", 0, polls=100, gap=64)
+    fields = await bench.status()
+    assert fields["scan_busy"] == 0 and fields["scan_done"] == 1, f"status {fields} with clk_word stopped"
+    assert fields["scan_edge_missing"] == 0b1111, f"scan_edge_missing {fields['scan_edge_missing']:04b}"
+    assert await bench.read(SCAN_EDGES) == 0, "SCAN_EDGES not cleared by the cut-short scan"
+    setting = scan_setting(0, 35, 256)
+    await bench.write(SCAN, setting)
+    assert await bench.read(SCAN) == setting, "SCAN write not taken after the scan ended"
+
+    # the engine ends its own scan on clk_word_alive, and the monitor goes back to its trim
+    bench.running = True
+    await bench.wait_status("alive", 1, polls=200, gap=32)
+    assert int(engine.scan_busy.value) == 0, "engine still scanning after clk_word returned"
+    assert int(engine.scan_done_toggle.value) == toggle, "the cut-short scan finished in the engine"
+    assert bench.codes() == bench.expected_codes([0] * 5, 8), f"codes {bench.codes()} after clk_word returned"
+
+    # a new scan runs on the settings written while clk_word was stopped
+    await wait_lock(bench)
+    await bench.write(CTRL, SCAN_START)
+    fields = await bench.wait_status("scan_done", 1, polls=200, gap=128)
+    edges = split_edges(await bench.read(SCAN_EDGES))
+    await bench.check_edges(edges, fields["scan_edge_missing"], 0b1101, 0)
+
+
+@cocotb.test(timeout_time=2, timeout_unit="ms")
+async def adaptation_restarts_clean(dut):
+    bench = Bench(dut)
+    await bench.start()
+    trims = [1, -1, 2, -2, 3]
+    await bench.write_trims(trims)
+    await bench.wait_status("alive", 1, polls=200, gap=32)
+    adaptation = dut.engine.adaptation
+
+    # the first run leaves the (1,1) median well above zero
+    await bench.write(CTRL, ADAPT_EN)
+    await bench.word_cycles(3000)
+    stale = adaptation.track_high.value.to_signed()
+    dut._log.info("first run left the (1,1) median at %.2f steps", stale / 16)
+    assert stale >= 10 * 16, f"(1,1) median at {stale / 16:.2f} steps after the first run"
+    await bench.write(CTRL, 0)
+    await bench.word_cycles(40)
+    assert bench.codes()["mon"] == trims[4], f"code_mon {bench.codes()['mon']} with adaptation off"
+
+    # the second run starts from the reset medians
+    await bench.write(CTRL, ADAPT_EN)
+    engine = dut.engine
+    for _ in range(100):
+        await FallingEdge(dut.clk_word)
+        if int(engine.adapt_en.value):
+            break
+    assert int(engine.adapt_en.value), "adapt_en did not reach the engine"
+    state = {name: int(getattr(adaptation, name).value)
+             for name in ("track_high", "track_low", "tracking_low", "match_count", "locked")}
+    assert all(value == 0 for value in state.values()), f"second run starts from {state}"
+    monitor = []
+    for _ in range(16):
+        await bench.word_cycles(1)
+        monitor.append(bench.codes()["mon"])
+    assert all(abs(code - trims[4]) <= 1 for code in monitor), f"code_mon {monitor} at the second start"
+    await bench.word_cycles(3000)
+    again = adaptation.track_high.value.to_signed()
+    assert abs(again - stale) <= 2 * 16, f"(1,1) median at {again / 16:.2f} steps, first run {stale / 16:.2f}"
+
+
+async def control_write_at_falling_edges(dut, data):
+    """A CTRL write driven from the falling edges of pclk, so that it is taken two rising edges later."""
+    for signal, value in ((dut.psel, 1), (dut.penable, 0), (dut.pwrite, 1), (dut.paddr, CTRL), (dut.pwdata, data)):
+        signal.value = value
+    await FallingEdge(dut.pclk)
+    dut.penable.value = 1
+    await FallingEdge(dut.pclk)
+    assert int(dut.pslverr.value) == 0, f"CTRL write of {data:#x} refused"
+    dut.psel.value = 0
+    dut.penable.value = 0
+    dut.pwrite.value = 0
+
+
+async def watch_calibration_commands(dut, transfers):
+    engine = dut.engine
+    while True:
+        await FallingEdge(dut.clk_word)
+        command = (int(engine.cal_abort.value), int(engine.cal_start.value))
+        if any(command):
+            transfers.append(command)
+
+
+@cocotb.test(timeout_time=3, timeout_unit="ms")
+async def calibration_abort_and_start_together(dut):
+    bench = Bench(dut)
+    offsets = dict(ep=5.0, em=-7.0, op=9.0, om=-3.0, mon=11.0)
+    bench.lane.offsets_mv.update(offsets)
+    await bench.start()
+    trims = [-3, 1, -2, 3, -4]
+    await bench.write_trims(trims)
+    await bench.wait_status("alive", 1, polls=200, gap=32)
+    transfers = []
+    cocotb.start_soon(watch_calibration_commands(dut, transfers))
+
+    # hold the search in its settling wait so that only the pclk time-out can end the run
+    settle = dut.engine.calibration.settle_count
+    settle.value = Force(0)
+    bench.quiet = True
+    await bench.write(CTRL, CAL_START)
+    await bench.word_cycles(20)
+    bench.running = False
+    await Timer(WORD_PERIOD_PS, unit="ps")
+    free_clock = Clock(dut.clk_word, WORD_PERIOD_PS, unit="ps").start(start_high=False)
+    timer = dut.registers.cal_timer
+    await FallingEdge(dut.pclk)
+    await bench.pclk_cycles(CAL_TIMEOUT_CYCLES - 1 - 300 - int(timer.value))
+    free_clock.cancel()
+    bench.running = True
+
+    # a CTRL write launched on the time-out's edge keeps the crossing busy, so the abort waits for cal_start
+    async with bench.bus:
+        while True:
+            await FallingEdge(dut.pclk)
+            if int(timer.value) == CAL_TIMEOUT_CYCLES - 3:
+                break
+        await control_write_at_falling_edges(dut, 0)
+        await FallingEdge(dut.pclk)
+        await control_write_at_falling_edges(dut, CAL_START)
+    settle.value = Release()
+
+    fields = await bench.wait_status("cal_busy", 0, polls=200, gap=32)
+    bench.quiet = False
+    dut._log.info("abort and start transfers seen by the engine: %s", transfers)
+    assert transfers[:2] == [(0, 1), (1, 1)], f"transfers {transfers}, expected a start, then abort with start"
+    assert fields["cal_done"] == 1 and fields["cal_fail"] == 0 and fields["cal_timeout"] == 0, f"status {fields}"
+
+    found = [from_code(await bench.read(address)) for address in TRIM]
+    residuals = [trim * bench.step_mv + offsets[name] for trim, name in zip(found, SLICERS)]
+    assert all(abs(value) <= bench.step_mv for value in residuals), f"residual offsets {residuals} mV"
+    await bench.word_cycles(20)
+    assert bench.codes() == bench.expected_codes(found, 0), f"codes {bench.codes()} from trims {found}"
+
 # left out of run_logic's list: tb/train.py runs it at one corner and reads the codes it writes
 @cocotb.test(timeout_time=10, timeout_unit="ms")
 async def corner_training(dut):

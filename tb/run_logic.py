@@ -43,6 +43,9 @@ CASES = [
     "codes_out_of_range",
     "writes_kept_after_timeout",
     "calibration_withdrawn_in_crossing",
+    "scan_ends_on_clock_loss",
+    "adaptation_restarts_clean",
+    "calibration_abort_and_start_together",
 ]
 RESET_SECONDS = 120
 
