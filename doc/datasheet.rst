@@ -121,7 +121,8 @@ is.
    * - 0x04
      - STATUS
      - 0 clk_word_alive, 1 cal_busy, 2 cal_done, 3 cal_timeout, 8:4 cal_fail (ep, em, op, om, mon), 9
-       adapt_locked, 10 scan_done, 14:11 scan_edge_missing, 15 prbs_lock, 16 write_refused, 17 scan_busy
+       adapt_locked, 10 scan_done, 14:11 scan_edge_missing (all four set by a scan that clk_word_alive ended), 15
+       prbs_lock, 16 write_refused, 17 scan_busy
      - none
      - none (a one in bit 16 clears write_refused, and the other bits are ignored)
    * - 0x08
@@ -155,16 +156,17 @@ is.
      - none
      - every write
 
-Calibration runs while cal_busy is set, a scan while scan_busy is set, and adaptation while adapt_en is high.
-Each takes its settings when it starts, so a SCAN write taken between scans is used by the next scan. Adaptation
-enabled during a calibration or a scan starts when that run ends. A scan may start while adaptation runs, and
-adaptation holds until the scan ends. A scan whose clk_word stops keeps SCAN owned until clk_word returns and the
-scan ends, or until ``rst_n``. The deserialiser's latches have no reset, so the logic offers no word (word_valid
-stays low) for the first 15 clk_word cycles after its reset.
+Calibration runs while cal_busy is set, a scan while scan_busy is set, and adaptation while adapt_en is high. Each
+takes its settings when it starts, so a SCAN write taken between scans is used by the next scan. Adaptation enabled
+during a calibration or a scan starts when that run ends, and each rise of adapt_en starts it from reset medians. A
+scan may start while adaptation runs, and adaptation holds until the scan ends. When clk_word_alive drops, a
+calibration ends as on a time-out, adaptation freezes and a scan ends at once. STATUS then shows scan_done with all
+four scan_edge_missing bits set, SCAN_EDGES reads zero, and SCAN is writable again. The deserialiser's latches have
+no reset, so the logic offers no word (word_valid stays low) for the first 15 clk_word cycles after its reset.
 
-At commit 79ea347 the logic bench (``signoff sim signoff/lane.toml logic``, a logic simulation in Icarus around
-the bit-by-bit model at tt) passed all 20 of its cases, among them the seven that check these rules, and its
-reset test found no unknown output or status. The cases are listed under Cases in Logic testbenches.
+At commit d3a32dd the logic bench (``python3 tb/run_logic.py``, a logic simulation in Icarus around the
+bit-by-bit model at tt) passed all 23 of its cases, among them the ten that check these rules, and its reset
+test found no unknown output or status. The cases are listed under Cases in Logic testbenches.
 
 Channel and input network
 -------------------------

@@ -207,8 +207,8 @@ so and the part stands in ``signoff/pending``.
      - With the forwarded clock stopped, the CML dividers can free-run, so clk_word need not stop and a
        calibration or adaptation would run on a dead lane.
      - clk_word_alive only while clk_word's rate against pclk is within 10 % of 312.5 MHz. Calibration ends as on
-       a time-out and adaptation freezes when it drops.
-     - Logic bench cases clock_stopped_in_calibration and clock_fast_clears_alive. Clock path bench with a 20 ns stop: clk_word stops at tt and fast, so no clock-loss detector is built. The stop at slow and cold is not run yet.
+       a time-out, a margin scan ends and adaptation freezes when it drops.
+     - Logic bench cases clock_stopped_in_calibration, clock_fast_clears_alive and scan_ends_on_clock_loss. Clock path bench with a 20 ns stop: clk_word stops at tt and fast, so no clock-loss detector is built. The stop at slow and cold is not run yet.
    * - 24
      - medium
      - Victim and aggressor share PRBS7's period, so a fixed offset exercises one alignment of 127.
@@ -414,7 +414,7 @@ own, and timed windows of the typical lane deck. Each finding gives the test or 
        settings out of range, are refused with pslverr and the sticky STATUS bit write_refused.
      - Logic bench cases calibration_owns_codes, adaptation_owns_codes, scan_owns_settings,
        scan_settings_out_of_range, codes_out_of_range, writes_kept_after_timeout and
-       calibration_withdrawn_in_crossing (20 cases in all).
+       calibration_withdrawn_in_crossing (23 cases in all).
    * - 32
      - medium
      - The PRBS7 eye is optimistic against longer patterns.
