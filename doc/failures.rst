@@ -343,3 +343,9 @@ Each entry is a failure met while the lane was designed, with its cause and the 
        The neighbour's crosstalk moves the victim's crossings at that alignment.
      - The centring run keeps the neighbour quiet: every crossing matched, and the delay read 25.7 ps against
        31.6 ps.
+   * - lane bench, sources
+     - With the sources written as B sources on the same pwl table (a trial, not kept), the centring run matched
+       only 0.60 of the crossings and its pin swing grew by a quarter. The pwl function extrapolates its last
+       segment, and the quiet neighbour's table ended on its first edge, so it ramped without end.
+     - A flat point far past the end closes each table. The trial itself was dropped, because each time point
+       took twice the iterations (doc/lane_step.rst).

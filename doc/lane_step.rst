@@ -290,6 +290,74 @@ error, 103.9 mVppd and 1.0 UI, model 107.7 mVppd (3.7 %), 11.07 pJ/bit, and cost
 over all the bench's own runs, against 2.75 in the same command on the flops at commit 5c90f43; the bench took
 41 minutes against 63.
 
+Points and iterations
+~~~~~~~~~~~~~~~~~~~~~
+
+The lane deck of a 200-bit typical run (commit c6c6dff, fixed codes, ``--no-model``, held start) was cut to a
+4 ns window and run by hand with ngspice's ``rusage all``, each variant once, with six to nine other simulations
+on the 8 cores, so the CPU figures carry about 15 % of noise and the counts do not. The window starts from the
+held operating point, whose cost (about 216 CPU s here, 144 iterations in gmin stepping at 1.5 s each) is left
+out of the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant, 10 ps maximum step
+     - Time points
+     - Newton iterations
+     - Rejected points
+     - Transient CPU
+   * - PWL sources, trapezoidal (the bench as it is)
+     - 746
+     - 3114
+     - 5
+     - 154 s
+   * - reltol 2e-3
+     - 747
+     - 3382
+     - 5
+     - 142 s
+   * - trtol 14
+     - 736
+     - 3067
+     - 2
+     - 129 s
+   * - reltol 2e-3 and trtol 14
+     - 755
+     - 3699
+     - 7
+     - 146 s
+   * - Gear, order 2
+     - 799
+     - 3599
+     - 25
+     - 183 s
+   * - sources as B sources with the same pwl table
+     - 522
+     - 4870
+     - 34
+     - 212 s
+   * - B sources, Gear
+     - 559
+     - 4586
+     - 55
+     - 191 s
+
+Neither tolerance moves the time points, because they follow the sources' corners. ngspice cuts the step to a
+tenth of the gap at each breakpoint of a PWL source and restarts there at first order, and the victim, the
+neighbour and the clock put four to six corners in every 100 ps. A B source with the same table sets no
+breakpoints, and the points fell by 30 %, but each point then took 9.3 iterations against 4.2, so the window
+cost more. Over the whole 200 bits that deck stopped with "timestep too small" at 9.35 ns (xlane.xbias.xd1), and
+at a 20 ps step at 3.95 ns (xlane.xbias.xqg). Note that the pwl function of a B source extrapolates its last
+segment, so a table must end on a flat point (doc/failures.rst). None of these variants is in the bench.
+
+In the first 1.1 ns of the window, before the clock reaches the lane, no node outside the deserialiser moved
+by more than 0.3 mV, yet ngspice took 4.7 iterations a point at the 10 ps step (989 in 209 points to 1.8 ns). The
+iterations a point are therefore not set by the signal, and their cause is not found. At 1.1 to 1.4 ns, still
+before the first clock edge, the 1.25 GHz clock's cml2cmos outputs (cc0 to cc6, cn0 to cn6) and the 625 MHz
+stage's first latches (t6_0_l1 to t6_6_l1) fall from 1.2 V to 0 V, because the settled start is a snapshot of
+the clocked deserialiser and the clock source holds zero differential until it starts.
+
 Deserialiser timing
 -------------------
 
