@@ -351,12 +351,12 @@ cost more. Over the whole 200 bits that deck stopped with "timestep too small" a
 at a 20 ps step at 3.95 ns (xlane.xbias.xqg). Note that the pwl function of a B source extrapolates its last
 segment, so a table must end on a flat point (doc/failures.rst). None of these variants is in the bench.
 
-In the first 1.1 ns of the window, before the clock reaches the lane, no node outside the deserialiser moved
-by more than 0.3 mV, yet ngspice took 4.7 iterations a point at the 10 ps step (989 in 209 points to 1.8 ns). The
-iterations a point are therefore not set by the signal, and their cause is not found. At 1.1 to 1.4 ns, still
-before the first clock edge, the 1.25 GHz clock's cml2cmos outputs (cc0 to cc6, cn0 to cn6) and the 625 MHz
-stage's first latches (t6_0_l1 to t6_6_l1) fall from 1.2 V to 0 V, because the settled start is a snapshot of
-the clocked deserialiser and the clock source holds zero differential until it starts.
+The window before the first clock edge is not quiet either. The held start is a snapshot of the clocked lane,
+and the clock source holds zero differential until 1.5 ns, so with their clocks balanced the CML latches of the
+muxes and the deserialiser relax from the held levels, and 1332 nodes move by more than 10 mV from them before
+the first edge (a 1.8 ns run with every node saved). Between 0.7 and 1.2 ns the 1.25 GHz clock's cml2cmos outputs
+(cc0 to cc6, cn0 to cn6) and the 625 MHz stage's first latches (t6_0_l1 to t6_6_l1) fall from 1.2 V to 0 V. That
+run took 4.7 iterations a point (989 in 209 points).
 
 Deserialiser timing
 -------------------
