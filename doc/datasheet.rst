@@ -127,7 +127,7 @@ is.
      - none (a one in bit 16 clears write_refused, and the other bits are ignored)
    * - 0x08
      - BOOST
-     - 2:0 CTLE boost, reset value 2
+     - 2:0 CTLE boost, reset value 3 (the typical model's boost)
      - calibration, adaptation, scan
      - bits above 2
    * - 0x0C to 0x1C

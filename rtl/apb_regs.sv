@@ -57,8 +57,8 @@ module apb_regs
   always_ff @(posedge pclk or negedge rst_n)
     if (!rst_n) begin
       adapt_en <= 1'b0;
-      // until the typical corner's model gives the trained boost
-      boost <= 3'd2;
+      // the boost the typical model picks (ctle.boost in tests/cases/model_tt.json)
+      boost <= 3'd3;
       trim_written <= '0;
       h1_written <= '0;
       scan_low <= 7'h7F;

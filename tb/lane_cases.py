@@ -13,6 +13,7 @@ from cocotb.utils import get_sim_time
 CTRL = 0x00
 STATUS = 0x04
 BOOST = 0x08
+BOOST_RESET = 3
 TRIM = (0x0C, 0x10, 0x14, 0x18, 0x1C)
 H1 = 0x20
 SCAN = 0x24
@@ -373,6 +374,8 @@ async def count_errors(bench, flips):
 async def registers_before_clock(dut):
     bench = Bench(dut)
     await bench.start(word_clock=False)
+    reset = await bench.read(BOOST)
+    assert reset == BOOST_RESET and int(dut.boost.value) == BOOST_RESET, f"BOOST reads {reset} after reset"
     trims = [3, -2, 5, -4, 6]
     await bench.write_trims(trims)
     await bench.write(H1, to_code(7))
@@ -705,7 +708,7 @@ async def calibration_owns_codes(dut):
     trims = [from_code(await bench.read(address)) for address in TRIM]
     residuals = [trim * bench.step_mv + offsets[name] for trim, name in zip(trims, SLICERS)]
     assert all(abs(value) <= bench.step_mv for value in residuals), f"residual offsets {residuals} mV"
-    assert from_code(await bench.read(H1)) == 0 and int(dut.boost.value) == 2, "H1 or BOOST moved"
+    assert from_code(await bench.read(H1)) == 0 and int(dut.boost.value) == BOOST_RESET, "H1 or BOOST moved"
     await bench.word_cycles(20)
     assert bench.codes() == bench.expected_codes(trims, 0), f"codes {bench.codes()} from trims {trims}"
     assert await bench.read(SCAN) == scan_setting(-10, 10, 64)
@@ -735,7 +738,7 @@ async def adaptation_owns_codes(dut):
     assert await bench.read(CTRL) == ADAPT_EN, "adapt_en changed by a refused write"
     assert dut.engine.h1.value.to_signed() == 4, f"h1 {dut.engine.h1.value.to_signed()} after refused writes"
     assert bench.codes() == {**bench.expected_codes(trims, 4), "mon": bench.codes()["mon"]}, f"codes {bench.codes()}"
-    assert int(dut.boost.value) == 2 and (await bench.status())["cal_busy"] == 0
+    assert int(dut.boost.value) == BOOST_RESET and (await bench.status())["cal_busy"] == 0
     assert int(adaptation.match_count.value) > matches, "adaptation stopped"
 
     # with adaptation off H1 is the host's again
@@ -832,7 +835,7 @@ async def codes_out_of_range(dut):
     assert fields["cal_busy"] == 0 and fields["scan_busy"] == 0 and await bench.read(CTRL) == 0, f"status {fields}"
     await bench.word_cycles(40)
     assert bench.codes() == bench.expected_codes(trims, 7), f"codes {bench.codes()}"
-    assert int(dut.boost.value) == 2
+    assert int(dut.boost.value) == BOOST_RESET
 
     # reads and other STATUS bits leave write_refused set
     assert await bench.transfer_write(BOOST, 9)

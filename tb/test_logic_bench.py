@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -6,9 +7,10 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from fake_lane import LaneModel  # noqa: E402
-from lane_cases import from_code, scan_setting, split_edges, status_fields, to_code  # noqa: E402
+from lane_cases import BOOST_RESET, from_code, scan_setting, split_edges, status_fields, to_code  # noqa: E402
 from run_logic import BenchError, parse_figure, parse_results  # noqa: E402
 
+TYPICAL_MODEL = Path(__file__).resolve().parents[1] / "tests" / "cases" / "model_tt.json"
 RESULTS = """<testsuites><testsuite name="all">
 <testcase name="{first}" classname="lane_cases"/>
 <testcase name="{second}" classname="lane_cases"><failure message="AssertionError"/></testcase>
@@ -111,3 +113,8 @@ def test_double_refuses_bad_codes():
         lane.group(dict.fromkeys(("ep", "em", "op", "om", "mon"), 64))
     with pytest.raises(ValueError):
         LaneModel({"cursor": 70})
+
+
+def test_boost_reset_is_the_typical_models():
+    parameters = json.loads(TYPICAL_MODEL.read_text())
+    assert BOOST_RESET == parameters["ctle"]["boost"] == parameters["training"]["boost"]
