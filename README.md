@@ -65,8 +65,8 @@ is signed off.
 | Preamp delay, em's clock held (ps) | 4.16 | 5.63 | 4.70 | 2.88 | | schematic, model bench's slicer_clock deck (cold at dbda456, others at 9dedb6d) |
 | vbn within 1 % after power-up from zero (ns) | 95.5 | 112.3 | 98.0 | 84.5 | at most 115 | schematic, bias_start bench at dbda456 |
 | Residual slicer offset after trim, worst of 20 samples (mV) | 3.875, over 80 samples of the four corners | | | | at most 6 | schematic, slicer_offset bench, every corner, at dbda456 |
-| Logic bench failures | 0 of 23 cases | | | | 0 | logic on the model at tt, at d3a32dd |
-| Unknown outputs after reset | 0 | | | | 0 | Icarus, at d3a32dd |
+| Logic bench failures | 0 of 23 cases | | | | 0 | logic on the model at tt, at 510621d |
+| Unknown outputs after reset | 0 | | | | 0 | Icarus, at 510621d |
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
