@@ -38,6 +38,9 @@ TRACE_CYCLES = 4
 TRACE_FLAGS = ("cal_busy", "adapt_en", "adapt_locked", "scan_busy", "prbs_lock")
 TRACE_COLUMNS = ("time_us", "phase", *("code_" + name for name in SLICERS), "h1", *TRACE_FLAGS)
 EDGE_NAMES = ("ones_after_one", "ones_after_zero", "zeros_after_one", "zeros_after_zero")
+CALIBRATION_OFFSETS_MV = dict(ep=5.0, em=-7.0, op=9.0, om=-3.0, mon=11.0)
+SCAN_H1 = 8
+ONLY_ONES_AFTER_ZERO = 0b1101
 
 
 def make_lane(seed=1):
@@ -83,9 +86,11 @@ def scan_setting(low, high, samples):
 
 
 class Bench:
-    def __init__(self, dut, seed=1):
+    def __init__(self, dut, seed=1, offsets=None):
         self.dut = dut
         self.lane = make_lane(seed)
+        if offsets:
+            self.lane.offsets_mv.update(offsets)
         self.step_mv = getattr(self.lane, "step_mv", STEP_MV)
         self.period_ps = WORD_PERIOD_PS
         self.running = False
@@ -116,6 +121,18 @@ class Bench:
         cocotb.start_soon(self._watch_lock())
         self.running = word_clock
         await self.pclk_cycles(4)
+
+    async def start_running(self, trims=None, h1=None):
+        await self.start()
+        if trims is not None:
+            await self.write_trims(trims)
+        if h1 is not None:
+            await self.write(H1, to_code(h1))
+        return await self.wait_status("alive", 1, polls=200, gap=32)
+
+    async def start_locked(self):
+        await self.start()
+        return await self.wait_lock()
 
     async def _word_clock(self):
         dut = self.dut
@@ -166,23 +183,30 @@ class Bench:
         self.flips.setdefault(self.groups + after_groups, []).extend(indices)
 
     # apb
-    async def transfer_write(self, address, data):
-        """One APB write, returning pslverr as the access phase shows it."""
+    async def transfer(self, address, data=None):
+        """One APB transfer, a write when data is given, returning prdata and pslverr as the access phase shows them."""
         dut = self.dut
         async with self.bus:
             await RisingEdge(dut.pclk)
             dut.psel.value = 1
             dut.penable.value = 0
-            dut.pwrite.value = 1
+            dut.pwrite.value = int(data is not None)
             dut.paddr.value = address
-            dut.pwdata.value = data
+            if data is not None:
+                dut.pwdata.value = data
             await RisingEdge(dut.pclk)
             dut.penable.value = 1
             await RisingEdge(dut.pclk)
+            value = dut.prdata.value
             error = dut.pslverr.value
             dut.psel.value = 0
             dut.penable.value = 0
             dut.pwrite.value = 0
+        return value, error
+
+    async def transfer_write(self, address, data):
+        """One APB write, returning pslverr."""
+        _, error = await self.transfer(address, data)
         if not error.is_resolvable:
             raise AssertionError(f"write of {data:#x} to {address:#04x} gave pslverr {error}")
         return int(error)
@@ -202,20 +226,7 @@ class Bench:
             raise AssertionError("write_refused still set after a one was written to it")
 
     async def read(self, address):
-        dut = self.dut
-        async with self.bus:
-            await RisingEdge(dut.pclk)
-            dut.psel.value = 1
-            dut.penable.value = 0
-            dut.pwrite.value = 0
-            dut.paddr.value = address
-            await RisingEdge(dut.pclk)
-            dut.penable.value = 1
-            await RisingEdge(dut.pclk)
-            value = dut.prdata.value
-            error = dut.pslverr.value
-            dut.psel.value = 0
-            dut.penable.value = 0
+        value, error = await self.transfer(address)
         if not value.is_resolvable or not error.is_resolvable:
             raise AssertionError(f"read of {address:#04x} gave {value}, pslverr {error}")
         if int(error):
@@ -244,16 +255,57 @@ class Bench:
             waited += 61
         return fields, waited
 
-    async def calibrate(self):
+    # calibration
+    async def start_calibration(self):
         self.quiet = True
         await self.write(CTRL, CAL_START)
+
+    async def end_calibration(self):
         fields = await self.wait_status("cal_busy", 0, polls=200, gap=32)
         self.quiet = False
         return fields
 
+    async def calibrate(self):
+        await self.start_calibration()
+        return await self.end_calibration()
+
+    async def hold_calibration(self):
+        """A calibration that only the pclk time-out can end, with clk_word running free and without data.
+
+        The search is held in its settling wait by a forced counter, and the free clock keeps the long wait
+        short. The caller cancels the clock and releases the counter."""
+        settle = self.dut.engine.calibration.settle_count
+        settle.value = Force(0)
+        await self.start_calibration()
+        await self.word_cycles(20)
+        self.running = False
+        await Timer(WORD_PERIOD_PS, unit="ps")
+        free_clock = Clock(self.dut.clk_word, WORD_PERIOD_PS, unit="ps").start(start_high=False)
+        return settle, free_clock
+
+    async def wait_timeout(self):
+        """cal_timeout with clk_word stopped, polled a little past the 65536 pclk cycles of the time-out."""
+        fields, waited = await self.poll_timeout(CAL_TIMEOUT_CYCLES // 64 + 8)
+        assert fields["cal_timeout"] == 1, f"no cal_timeout within {waited} pclk cycles"
+        return fields, waited
+
+    def check_residuals(self, trims):
+        offsets = self.lane.offsets_mv
+        residuals = [trim * self.step_mv + offsets[name] for trim, name in zip(trims, SLICERS)]
+        self.dut._log.info("trims %s, residual offsets %s mV", trims, residuals)
+        assert all(abs(value) <= self.step_mv for value in residuals), f"residual offsets {residuals} mV"
+
+    # codes
     async def write_trims(self, values):
         for address, value in zip(TRIM, values):
             await self.write(address, to_code(value))
+
+    async def read_trims(self):
+        return [from_code(await self.read(address)) for address in TRIM]
+
+    async def check_trims(self, trims, when="read back"):
+        readback = await self.read_trims()
+        assert readback == trims, f"TRIM reads {readback} {when}, written {trims}"
 
     def expected_codes(self, trims, h1):
         def clamp(value):
@@ -266,6 +318,42 @@ class Bench:
             "om": clamp(trims[3] - h1),
             "mon": trims[4],
         }
+
+    def check_codes(self, trims, h1, when, adapting=False):
+        """The five codes from the trims and h1, leaving out code_mon while adaptation moves it."""
+        codes = self.codes()
+        expected = self.expected_codes(trims, h1)
+        if adapting:
+            expected["mon"] = codes["mon"]
+        assert codes == expected, f"codes {codes} {when}, expected {expected}"
+
+    # prbs
+    async def wait_lock(self, polls=100):
+        return await self.wait_status("prbs_lock", 1, polls=polls, gap=16)
+
+    async def clear_prbs(self, words=40):
+        await self.write(CTRL, PRBS_CLEAR)
+        await self.word_cycles(words)
+
+    async def prbs_counts(self):
+        return await self.read(PRBS_ERRORS), await self.read(PRBS_BITS)
+
+    # margin scan
+    async def set_up_scan(self, setting):
+        await self.write(H1, to_code(SCAN_H1))
+        await self.write(SCAN, setting)
+
+    async def start_scan(self):
+        await self.wait_lock()
+        await self.write(CTRL, SCAN_START)
+
+    async def read_edges(self):
+        return split_edges(await self.read(SCAN_EDGES))
+
+    async def finish_scan(self, expected_missing, trim_mon, polls=200, gap=128):
+        fields = await self.wait_status("scan_done", 1, polls=polls, gap=gap)
+        await self.check_edges(await self.read_edges(), fields["scan_edge_missing"], expected_missing, trim_mon)
+        return fields
 
     def monitor_threshold_mv(self, trim, level):
         code = max(-63, min(63, trim + level))
@@ -336,6 +424,10 @@ def stop_trace(trace):
         handle.close()
 
 
+def calibration_clean(fields):
+    return fields["cal_done"] == 1 and fields["cal_fail"] == 0 and fields["cal_timeout"] == 0
+
+
 def split_edges(value):
     return [(value >> (8 * index)) & 0x7F for index in range(4)]
 
@@ -355,19 +447,16 @@ def training_settings(environment):
     return int(boost), (int(match[1]), float(match[2])), result
 
 
-async def wait_lock(bench, polls=100):
-    return await bench.wait_status("prbs_lock", 1, polls=polls, gap=16)
-
-
-async def count_errors(bench, flips):
-    await bench.write(CTRL, PRBS_CLEAR)
-    await bench.word_cycles(40)
+async def check_isolated_errors(bench, flips):
+    await bench.clear_prbs()
     before = await bench.read(PRBS_ERRORS)
     assert before == 0, f"PRBS_ERRORS reads {before} after prbs_clear"
     for offset in flips:
         bench.flip(offset, [offset % 32])
     await bench.word_cycles(max(flips) + 60)
-    return await bench.read(PRBS_ERRORS)
+    errors = await bench.read(PRBS_ERRORS)
+    assert errors == len(flips), f"PRBS_ERRORS {errors} for {len(flips)} flipped bits"
+    assert (await bench.status())["prbs_lock"] == 1
 
 
 @cocotb.test(timeout_time=2, timeout_unit="ms")
@@ -377,45 +466,39 @@ async def registers_before_clock(dut):
     reset = await bench.read(BOOST)
     assert reset == BOOST_RESET and int(dut.boost.value) == BOOST_RESET, f"BOOST reads {reset} after reset"
     trims = [3, -2, 5, -4, 6]
+    setting = scan_setting(-20, 20, 128)
     await bench.write_trims(trims)
     await bench.write(H1, to_code(7))
     await bench.write(BOOST, 5)
-    await bench.write(SCAN, (128 << 16) | (to_code(20) << 8) | to_code(-20))
-    readback = [from_code(await bench.read(address)) for address in TRIM]
-    assert readback == trims, f"TRIM reads {readback} before clk_word starts"
+    await bench.write(SCAN, setting)
+    await bench.check_trims(trims, "before clk_word starts")
     assert from_code(await bench.read(H1)) == 7
     assert int(dut.boost.value) == 5, f"boost is {dut.boost.value}"
+
     await bench.pclk_cycles(200)
     bench.running = True
     await bench.word_cycles(200)
-    expected = bench.expected_codes(trims, 7)
-    assert bench.codes() == expected, f"codes {bench.codes()} after clk_word starts, expected {expected}"
-    readback = [from_code(await bench.read(address)) for address in TRIM]
-    assert readback == trims, f"TRIM reads {readback} after clk_word starts"
+    bench.check_codes(trims, 7, "after clk_word starts")
+    await bench.check_trims(trims, "after clk_word starts")
     assert from_code(await bench.read(H1)) == 7
-    assert await bench.read(SCAN) == (128 << 16) | (to_code(20) << 8) | to_code(-20)
+    assert await bench.read(SCAN) == setting
 
 
 @cocotb.test(timeout_time=4, timeout_unit="ms")
 async def clock_stopped_in_calibration(dut):
-    bench = Bench(dut)
-    bench.lane.offsets_mv.update(ep=6.0, em=-5.0, op=9.0, om=-7.0, mon=4.0)
-    await bench.start()
+    bench = Bench(dut, offsets=dict(ep=6.0, em=-5.0, op=9.0, om=-7.0, mon=4.0))
     trims = [2, -3, 4, -1, 5]
-    await bench.write_trims(trims)
-    await bench.wait_status("alive", 1, polls=200, gap=32)
+    await bench.start_running(trims)
     before = bench.codes()
     assert before == bench.expected_codes(trims, 0), f"codes {before} before calibration"
 
-    bench.quiet = True
-    await bench.write(CTRL, CAL_START)
+    await bench.start_calibration()
     await bench.word_cycles(40)
     forced = bench.codes()
     assert forced["op"] in (-63, 63) and forced["om"] == forced["op"], f"odd phase not forced: {forced}"
     bench.running = False
 
-    fields, waited = await bench.poll_timeout(CAL_TIMEOUT_CYCLES // 64 + 8)
-    assert fields["cal_timeout"] == 1, f"no cal_timeout within {waited} pclk cycles"
+    fields, waited = await bench.wait_timeout()
     assert waited <= CAL_TIMEOUT_CYCLES, f"cal_timeout after {waited} pclk cycles"
     assert fields["cal_busy"] == 0 and fields["cal_done"] == 0, f"status {fields}"
     dut._log.info("cal_timeout after %d pclk cycles with clk_word stopped", waited)
@@ -425,30 +508,16 @@ async def clock_stopped_in_calibration(dut):
     await bench.word_cycles(40)
     after = bench.codes()
     assert after == before, f"codes {after} after clk_word returns, before the run {before}"
-    readback = [from_code(await bench.read(address)) for address in TRIM]
-    assert readback == trims, f"TRIM reads {readback}"
+    await bench.check_trims(trims)
 
 
 @cocotb.test(timeout_time=3, timeout_unit="ms")
 async def calibration_times_out_with_clock_running(dut):
     bench = Bench(dut)
-    await bench.start()
-    trims = [-3, 1, -2, 3, -4]
-    await bench.write_trims(trims)
-    await bench.wait_status("alive", 1, polls=200, gap=32)
+    await bench.start_running([-3, 1, -2, 3, -4])
     before = bench.codes()
 
-    # hold the search in its settling wait so that only the pclk time-out can end the run
-    settle = dut.engine.calibration.settle_count
-    settle.value = Force(0)
-    bench.quiet = True
-    await bench.write(CTRL, CAL_START)
-    await bench.word_cycles(20)
-
-    # a free-running clk_word without data keeps the long wait short
-    bench.running = False
-    await Timer(WORD_PERIOD_PS, unit="ps")
-    free_clock = Clock(dut.clk_word, WORD_PERIOD_PS, unit="ps").start(start_high=False)
+    settle, free_clock = await bench.hold_calibration()
     fields, waited = await bench.poll_timeout(CAL_TIMEOUT_CYCLES // 64 + 64, 20 * WORD_PERIOD_PS // 10000)
     free_clock.cancel()
     settle.value = Release()
@@ -466,8 +535,7 @@ async def calibration_times_out_with_clock_running(dut):
 @cocotb.test(timeout_time=2, timeout_unit="ms")
 async def clock_fast_clears_alive(dut):
     bench = Bench(dut)
-    await bench.start()
-    await bench.wait_status("alive", 1, polls=200, gap=32)
+    await bench.start_running()
     await bench.write(CTRL, ADAPT_EN)
     bench.period_ps = round(WORD_PERIOD_PS / 1.2)
     fields = await bench.wait_status("alive", 0, polls=200, gap=32)
@@ -486,12 +554,9 @@ async def clock_fast_clears_alive(dut):
 
 @cocotb.test(timeout_time=3, timeout_unit="ms")
 async def offset_beyond_range(dut):
-    bench = Bench(dut)
-    bench.lane.offsets_mv.update(ep=4.0, em=-6.0, op=3.0, om=-2.0, mon=140.0)
-    await bench.start()
+    bench = Bench(dut, offsets=dict(ep=4.0, em=-6.0, op=3.0, om=-2.0, mon=140.0))
     trims = [-1, 2, -3, 1, 4]
-    await bench.write_trims(trims)
-    await bench.wait_status("alive", 1, polls=200, gap=32)
+    await bench.start_running(trims)
     before = bench.codes()
 
     fields = await bench.calibrate()
@@ -500,44 +565,33 @@ async def offset_beyond_range(dut):
     await bench.word_cycles(20)
     after = bench.codes()
     assert after == before, f"codes {after} after cal_fail, before the run {before}"
-    readback = [from_code(await bench.read(address)) for address in TRIM]
-    assert readback == trims, f"TRIM reads {readback}"
+    await bench.check_trims(trims)
 
-    await wait_lock(bench)
-    await bench.write(CTRL, PRBS_CLEAR)
-    await bench.word_cycles(1000)
-    errors = await bench.read(PRBS_ERRORS)
-    compared = await bench.read(PRBS_BITS)
+    await bench.wait_lock()
+    await bench.clear_prbs(1000)
+    errors, compared = await bench.prbs_counts()
     assert errors == 0 and compared >= 25000, f"{errors} errors in {compared} bits"
 
 
 @cocotb.test(timeout_time=2, timeout_unit="ms")
 async def one_error_counted(dut):
     bench = Bench(dut)
-    await bench.start()
-    await wait_lock(bench)
-    errors = await count_errors(bench, [25])
-    assert errors == 1, f"PRBS_ERRORS {errors} for one flipped bit"
-    assert (await bench.status())["prbs_lock"] == 1
+    await bench.start_locked()
+    await check_isolated_errors(bench, [25])
 
 
 @cocotb.test(timeout_time=2, timeout_unit="ms")
 async def five_errors_counted(dut):
     bench = Bench(dut)
-    await bench.start()
-    await wait_lock(bench)
-    errors = await count_errors(bench, [21, 34, 47, 60, 73])
-    assert errors == 5, f"PRBS_ERRORS {errors} for five flipped bits"
-    assert (await bench.status())["prbs_lock"] == 1
+    await bench.start_locked()
+    await check_isolated_errors(bench, [21, 34, 47, 60, 73])
 
 
 @cocotb.test(timeout_time=2, timeout_unit="ms")
 async def eight_errors_drop_lock(dut):
     bench = Bench(dut)
-    await bench.start()
-    await wait_lock(bench)
-    await bench.write(CTRL, PRBS_CLEAR)
-    await bench.word_cycles(40)
+    await bench.start_locked()
+    await bench.clear_prbs()
     falls = bench.lock_falls
     bench.flip(6, [1, 5, 9, 13, 17, 21, 25])
     await bench.word_cycles(40)
@@ -553,14 +607,13 @@ async def eight_errors_drop_lock(dut):
 async def constant_zero_never_locks(dut):
     bench = Bench(dut)
     bench.zeros = True
-    await bench.start()
-    await bench.wait_status("alive", 1, polls=200, gap=32)
+    await bench.start_running()
     await bench.word_cycles(2000)
     assert (await bench.status())["prbs_lock"] == 0
     assert int(dut.engine.prbs.lock.value) == 0 and bench.lock_falls == 0, "lock seen on zeros"
 
     bench.zeros = False
-    await wait_lock(bench)
+    await bench.wait_lock()
     bench.zeros = True
     await bench.word_cycles(20)
     assert bench.lock_falls == 1, "lock held on an all-zero word"
@@ -571,10 +624,8 @@ async def constant_zero_never_locks(dut):
 @cocotb.test(timeout_time=2, timeout_unit="ms")
 async def counter_read_not_torn(dut):
     bench = Bench(dut)
-    await bench.start()
-    await wait_lock(bench)
-    await bench.write(CTRL, PRBS_CLEAR)
-    await bench.word_cycles(40)
+    await bench.start_locked()
+    await bench.clear_prbs()
     total = 0x110
     for count in range(total):
         bench.flip(10 + 16 * count, [7])
@@ -592,25 +643,22 @@ async def counter_read_not_torn(dut):
     # the last complete copy stays readable with clk_word stopped
     bench.running = False
     await bench.pclk_cycles(100)
-    stopped = [(await bench.read(PRBS_ERRORS), await bench.read(PRBS_BITS)) for _ in range(2)]
+    stopped = [await bench.prbs_counts() for _ in range(2)]
     await bench.pclk_cycles(1000)
-    stopped.append((await bench.read(PRBS_ERRORS), await bench.read(PRBS_BITS)))
+    stopped.append(await bench.prbs_counts())
     assert len(set(stopped)) == 1 and stopped[0][0] == total and stopped[0][1] > 0, f"reads {stopped} while stopped"
 
 
 @cocotb.test(timeout_time=4, timeout_unit="ms")
 async def scan_edges_match_eye(dut):
-    bench = Bench(dut)
-    bench.lane.offsets_mv.update(ep=5.0, em=-7.0, op=9.0, om=-3.0, mon=11.0)
-    await bench.start()
-    await bench.wait_status("alive", 1, polls=200, gap=32)
+    bench = Bench(dut, offsets=CALIBRATION_OFFSETS_MV)
+    await bench.start_running()
     fields = await bench.calibrate()
     assert fields["cal_done"] == 1 and fields["cal_fail"] == 0, f"status {fields}"
-    await bench.write(H1, to_code(8))
-    await wait_lock(bench)
-    await bench.write(CTRL, SCAN_START)
+    await bench.write(H1, to_code(SCAN_H1))
+    await bench.start_scan()
     fields = await bench.wait_status("scan_done", 1, polls=400, gap=128)
-    edges = split_edges(await bench.read(SCAN_EDGES))
+    edges = await bench.read_edges()
     trim_mon = from_code(await bench.read(TRIM[4]))
     await bench.check_edges(edges, fields["scan_edge_missing"], 0, trim_mon)
 
@@ -618,34 +666,24 @@ async def scan_edges_match_eye(dut):
 @cocotb.test(timeout_time=2, timeout_unit="ms")
 async def scan_edge_outside_range(dut):
     bench = Bench(dut)
-    await bench.start()
-    await bench.wait_status("alive", 1, polls=200, gap=32)
-    await bench.write(H1, to_code(8))
-    await bench.write(SCAN, (256 << 16) | (to_code(35) << 8) | to_code(0))
-    await wait_lock(bench)
-    await bench.write(CTRL, SCAN_START)
-    fields = await bench.wait_status("scan_done", 1, polls=200, gap=128)
-    edges = split_edges(await bench.read(SCAN_EDGES))
-    await bench.check_edges(edges, fields["scan_edge_missing"], 0b1101, 0)
+    await bench.start_running()
+    await bench.set_up_scan(scan_setting(0, 35, 256))
+    await bench.start_scan()
+    await bench.finish_scan(ONLY_ONES_AFTER_ZERO, 0)
 
 
 @cocotb.test(timeout_time=8, timeout_unit="ms")
 async def normal_training(dut):
-    bench = Bench(dut)
-    offsets = dict(ep=5.0, em=-7.0, op=9.0, om=-3.0, mon=11.0)
-    bench.lane.offsets_mv.update(offsets)
+    bench = Bench(dut, offsets=CALIBRATION_OFFSETS_MV)
     trace = start_trace(bench)
-    await bench.start()
-    await bench.wait_status("alive", 1, polls=200, gap=32)
+    await bench.start_running()
 
     # calibration
     bench.phase = "calibration"
     fields = await bench.calibrate()
-    assert fields["cal_done"] == 1 and fields["cal_fail"] == 0 and fields["cal_timeout"] == 0, f"status {fields}"
-    trims = [from_code(await bench.read(address)) for address in TRIM]
-    residuals = [trim * bench.step_mv + offsets[name] for trim, name in zip(trims, SLICERS)]
-    dut._log.info("trims %s, residual offsets %s mV", trims, residuals)
-    assert all(abs(value) <= bench.step_mv for value in residuals), f"residual offsets {residuals} mV"
+    assert calibration_clean(fields), f"status {fields}"
+    trims = await bench.read_trims()
+    bench.check_residuals(trims)
 
     # adaptation
     bench.phase = "adaptation"
@@ -661,17 +699,13 @@ async def normal_training(dut):
     # margin scan
     bench.phase = "scan"
     await bench.write(CTRL, SCAN_START)
-    fields = await bench.wait_status("scan_done", 1, polls=400, gap=128)
-    edges = split_edges(await bench.read(SCAN_EDGES))
-    await bench.check_edges(edges, fields["scan_edge_missing"], 0, trims[4])
+    await bench.finish_scan(0, trims[4], polls=400)
 
     # prbs check
     bench.phase = "prbs"
-    await bench.write(CTRL, PRBS_CLEAR)
-    await bench.word_cycles(2000)
+    await bench.clear_prbs(2000)
     fields = await bench.status()
-    errors = await bench.read(PRBS_ERRORS)
-    compared = await bench.read(PRBS_BITS)
+    errors, compared = await bench.prbs_counts()
     dut._log.info("prbs %d errors in %d bits", errors, compared)
     assert fields["prbs_lock"] == 1 and errors == 0 and compared >= 60000, f"{errors} errors in {compared} bits"
     stop_trace(trace)
@@ -679,13 +713,9 @@ async def normal_training(dut):
 
 @cocotb.test(timeout_time=3, timeout_unit="ms")
 async def calibration_owns_codes(dut):
-    bench = Bench(dut)
-    offsets = dict(ep=5.0, em=-7.0, op=9.0, om=-3.0, mon=11.0)
-    bench.lane.offsets_mv.update(offsets)
-    await bench.start()
-    await bench.wait_status("alive", 1, polls=200, gap=32)
-    bench.quiet = True
-    await bench.write(CTRL, CAL_START)
+    bench = Bench(dut, offsets=CALIBRATION_OFFSETS_MV)
+    await bench.start_running()
+    await bench.start_calibration()
     await bench.word_cycles(20)
 
     # owned while it runs
@@ -701,27 +731,22 @@ async def calibration_owns_codes(dut):
     await bench.write(SCAN, scan_setting(-10, 10, 64))
     assert (await bench.status())["write_refused"] == 0, "write_refused set by a SCAN write"
 
-    fields = await bench.wait_status("cal_busy", 0, polls=200, gap=32)
-    bench.quiet = False
-    assert fields["cal_done"] == 1 and fields["cal_fail"] == 0 and fields["cal_timeout"] == 0, f"status {fields}"
+    fields = await bench.end_calibration()
+    assert calibration_clean(fields), f"status {fields}"
     assert fields["scan_busy"] == 0 and fields["scan_done"] == 0, f"the refused scan_start left {fields}"
-    trims = [from_code(await bench.read(address)) for address in TRIM]
-    residuals = [trim * bench.step_mv + offsets[name] for trim, name in zip(trims, SLICERS)]
-    assert all(abs(value) <= bench.step_mv for value in residuals), f"residual offsets {residuals} mV"
+    trims = await bench.read_trims()
+    bench.check_residuals(trims)
     assert from_code(await bench.read(H1)) == 0 and int(dut.boost.value) == BOOST_RESET, "H1 or BOOST moved"
     await bench.word_cycles(20)
-    assert bench.codes() == bench.expected_codes(trims, 0), f"codes {bench.codes()} from trims {trims}"
+    bench.check_codes(trims, 0, "after the calibration")
     assert await bench.read(SCAN) == scan_setting(-10, 10, 64)
 
 
 @cocotb.test(timeout_time=2, timeout_unit="ms")
 async def adaptation_owns_codes(dut):
     bench = Bench(dut)
-    await bench.start()
     trims = [2, -1, 3, -2, 1]
-    await bench.write_trims(trims)
-    await bench.write(H1, to_code(4))
-    await bench.wait_status("alive", 1, polls=200, gap=32)
+    await bench.start_running(trims, h1=4)
     await bench.write(CTRL, ADAPT_EN)
     await bench.word_cycles(100)
     adaptation = dut.engine.adaptation
@@ -737,7 +762,7 @@ async def adaptation_owns_codes(dut):
     # h1 moves only at the end of a pair of medians, far beyond these writes
     assert await bench.read(CTRL) == ADAPT_EN, "adapt_en changed by a refused write"
     assert dut.engine.h1.value.to_signed() == 4, f"h1 {dut.engine.h1.value.to_signed()} after refused writes"
-    assert bench.codes() == {**bench.expected_codes(trims, 4), "mon": bench.codes()["mon"]}, f"codes {bench.codes()}"
+    bench.check_codes(trims, 4, "after refused writes", adapting=True)
     assert int(dut.boost.value) == BOOST_RESET and (await bench.status())["cal_busy"] == 0
     assert int(adaptation.match_count.value) > matches, "adaptation stopped"
 
@@ -745,19 +770,16 @@ async def adaptation_owns_codes(dut):
     await bench.write(CTRL, 0)
     await bench.write(H1, to_code(6))
     await bench.word_cycles(40)
-    assert bench.codes() == bench.expected_codes(trims, 6), f"codes {bench.codes()} after H1 = 6"
+    bench.check_codes(trims, 6, "after H1 = 6")
 
 
 @cocotb.test(timeout_time=3, timeout_unit="ms")
 async def scan_owns_settings(dut):
     bench = Bench(dut)
-    await bench.start()
-    await bench.wait_status("alive", 1, polls=200, gap=32)
-    await bench.write(H1, to_code(8))
+    await bench.start_running()
     setting = scan_setting(0, 35, 256)
-    await bench.write(SCAN, setting)
-    await wait_lock(bench)
-    await bench.write(CTRL, SCAN_START)
+    await bench.set_up_scan(setting)
+    await bench.start_scan()
     await bench.word_cycles(20)
 
     # a high code of 10 or one sample a step would have ended the scan early with every edge missing
@@ -774,19 +796,17 @@ async def scan_owns_settings(dut):
 
     fields = await bench.wait_status("scan_done", 1, polls=200, gap=128)
     assert fields["scan_busy"] == 0, f"scan_busy with scan_done, status {fields}"
-    edges = split_edges(await bench.read(SCAN_EDGES))
-    await bench.check_edges(edges, fields["scan_edge_missing"], 0b1101, 0)
-    assert bench.codes() == bench.expected_codes([0] * 5, 8), f"codes {bench.codes()} after the scan"
+    edges = await bench.read_edges()
+    await bench.check_edges(edges, fields["scan_edge_missing"], ONLY_ONES_AFTER_ZERO, 0)
+    bench.check_codes([0] * 5, SCAN_H1, "after the scan")
 
 
 @cocotb.test(timeout_time=2, timeout_unit="ms")
 async def scan_settings_out_of_range(dut):
     bench = Bench(dut)
-    await bench.start()
-    await bench.wait_status("alive", 1, polls=200, gap=32)
-    await bench.write(H1, to_code(8))
+    await bench.start_running()
     setting = scan_setting(20, 35, 256)
-    await bench.write(SCAN, setting)
+    await bench.set_up_scan(setting)
 
     # codes are sign-magnitude, so -5 above -10 is a low code above the high one
     for refused in (scan_setting(20, 35, 0), scan_setting(10, 5, 256), scan_setting(-5, -10, 256),
@@ -798,27 +818,21 @@ async def scan_settings_out_of_range(dut):
         assert await bench.read(SCAN) == taken, f"SCAN reads {await bench.read(SCAN):#010x} after {taken:#010x}"
 
     # 16 steps of 256 samples and 8 settling cycles, and the samples of a step must span the 127 bits of PRBS7
-    await wait_lock(bench)
-    await bench.write(CTRL, SCAN_START)
+    await bench.start_scan()
     cycles = 0
     while not int(dut.engine.scan_finish.value):
         await bench.word_cycles(1)
         cycles += 1
         assert cycles <= 16 * 264 + 40, f"scan still running after {cycles} clk_word cycles"
     assert cycles >= 16 * 264, f"scan ended after {cycles} clk_word cycles"
-    fields = await bench.wait_status("scan_done", 1, polls=20, gap=16)
-    edges = split_edges(await bench.read(SCAN_EDGES))
-    await bench.check_edges(edges, fields["scan_edge_missing"], 0b1101, 0)
+    await bench.finish_scan(ONLY_ONES_AFTER_ZERO, 0, polls=20, gap=16)
 
 
 @cocotb.test(timeout_time=2, timeout_unit="ms")
 async def codes_out_of_range(dut):
     bench = Bench(dut)
-    await bench.start()
     trims = [3, -2, 5, -4, 6]
-    await bench.write_trims(trims)
-    await bench.write(H1, to_code(7))
-    await bench.wait_status("alive", 1, polls=200, gap=32)
+    await bench.start_running(trims, h1=7)
 
     # a two's complement -3 would read as the code -61
     await bench.refuse(TRIM[0], 0xFFFFFFFD)
@@ -829,12 +843,12 @@ async def codes_out_of_range(dut):
     await bench.refuse(CTRL, ADAPT_EN | (1 << 4))
     for address in (SCAN_EDGES, PRBS_ERRORS, PRBS_BITS, UNMAPPED):
         await bench.refuse(address, 0)
-    readback = [from_code(await bench.read(address)) for address in TRIM]
-    assert readback == trims and from_code(await bench.read(H1)) == 7, f"TRIM reads {readback}"
+    await bench.check_trims(trims, "after the refused writes")
+    assert from_code(await bench.read(H1)) == 7
     fields = await bench.status()
     assert fields["cal_busy"] == 0 and fields["scan_busy"] == 0 and await bench.read(CTRL) == 0, f"status {fields}"
     await bench.word_cycles(40)
-    assert bench.codes() == bench.expected_codes(trims, 7), f"codes {bench.codes()}"
+    bench.check_codes(trims, 7, "after the refused writes")
     assert int(dut.boost.value) == BOOST_RESET
 
     # reads and other STATUS bits leave write_refused set
@@ -850,15 +864,12 @@ async def codes_out_of_range(dut):
 @cocotb.test(timeout_time=2, timeout_unit="ms")
 async def writes_kept_after_timeout(dut):
     bench = Bench(dut)
-    await bench.start()
     trims = [2, -3, 4, -1, 5]
-    await bench.write_trims(trims)
-    await bench.wait_status("alive", 1, polls=200, gap=32)
+    await bench.start_running(trims)
 
     bench.running = False
     await bench.write(CTRL, CAL_START)
-    fields, waited = await bench.poll_timeout(CAL_TIMEOUT_CYCLES // 64 + 8)
-    assert fields["cal_timeout"] == 1, f"no cal_timeout within {waited} pclk cycles"
+    await bench.wait_timeout()
 
     # these wait behind the abort in the stalled crossing and must travel after it
     await bench.write(TRIM[0], to_code(-6))
@@ -867,27 +878,23 @@ async def writes_kept_after_timeout(dut):
     bench.running = True
     await bench.word_cycles(200)
     trims[0] = -6
-    expected = {**bench.expected_codes(trims, 5), "mon": bench.codes()["mon"]}
-    assert bench.codes() == expected, f"codes {bench.codes()}, expected {expected}"
-    readback = [from_code(await bench.read(address)) for address in TRIM]
-    assert readback == trims and from_code(await bench.read(H1)) == 5, f"TRIM reads {readback}"
+    bench.check_codes(trims, 5, "after clk_word returns", adapting=True)
+    await bench.check_trims(trims)
+    assert from_code(await bench.read(H1)) == 5
     assert (await bench.status())["cal_busy"] == 0
 
 
 @cocotb.test(timeout_time=2, timeout_unit="ms")
 async def calibration_withdrawn_in_crossing(dut):
     bench = Bench(dut)
-    await bench.start()
     trims = [-2, 3, -4, 1, -5]
-    await bench.write_trims(trims)
-    await bench.wait_status("alive", 1, polls=200, gap=32)
+    await bench.start_running(trims)
 
     # the TRIM0 write holds the stopped crossing, so cal_start waits behind it until the calibration ends
     bench.running = False
     await bench.write(TRIM[0], to_code(6))
     await bench.write(CTRL, CAL_START)
-    fields, waited = await bench.poll_timeout(CAL_TIMEOUT_CYCLES // 64 + 8)
-    assert fields["cal_timeout"] == 1, f"no cal_timeout within {waited} pclk cycles"
+    await bench.wait_timeout()
 
     bench.running = True
     started = False
@@ -896,21 +903,16 @@ async def calibration_withdrawn_in_crossing(dut):
         started = started or bool(int(dut.engine.cal_busy.value))
     assert not started, "the calibration ran after it had ended on pclk"
     trims[0] = 6
-    assert bench.codes() == bench.expected_codes(trims, 0), f"codes {bench.codes()} from trims {trims}"
-    readback = [from_code(await bench.read(address)) for address in TRIM]
-    assert readback == trims, f"TRIM reads {readback}"
-
+    bench.check_codes(trims, 0, "after clk_word returns")
+    await bench.check_trims(trims)
 
 
 @cocotb.test(timeout_time=3, timeout_unit="ms")
 async def scan_ends_on_clock_loss(dut):
     bench = Bench(dut)
-    await bench.start()
-    await bench.wait_status("alive", 1, polls=200, gap=32)
-    await bench.write(H1, to_code(8))
-    await bench.write(SCAN, scan_setting(-35, 35, 256))
-    await wait_lock(bench)
-    await bench.write(CTRL, SCAN_START)
+    await bench.start_running()
+    await bench.set_up_scan(scan_setting(-35, 35, 256))
+    await bench.start_scan()
     await bench.word_cycles(20 * 264)
     engine = dut.engine
     assert int(engine.scan_busy.value) == 1 and bench.codes()["mon"] != 0, "scan not under way"
@@ -932,23 +934,18 @@ async def scan_ends_on_clock_loss(dut):
     await bench.wait_status("alive", 1, polls=200, gap=32)
     assert int(engine.scan_busy.value) == 0, "engine still scanning after clk_word returned"
     assert int(engine.scan_done_toggle.value) == toggle, "the cut-short scan finished in the engine"
-    assert bench.codes() == bench.expected_codes([0] * 5, 8), f"codes {bench.codes()} after clk_word returned"
+    bench.check_codes([0] * 5, SCAN_H1, "after clk_word returned")
 
     # a new scan runs on the settings written while clk_word was stopped
-    await wait_lock(bench)
-    await bench.write(CTRL, SCAN_START)
-    fields = await bench.wait_status("scan_done", 1, polls=200, gap=128)
-    edges = split_edges(await bench.read(SCAN_EDGES))
-    await bench.check_edges(edges, fields["scan_edge_missing"], 0b1101, 0)
+    await bench.start_scan()
+    await bench.finish_scan(ONLY_ONES_AFTER_ZERO, 0)
 
 
 @cocotb.test(timeout_time=2, timeout_unit="ms")
 async def adaptation_restarts_clean(dut):
     bench = Bench(dut)
-    await bench.start()
     trims = [1, -1, 2, -2, 3]
-    await bench.write_trims(trims)
-    await bench.wait_status("alive", 1, polls=200, gap=32)
+    await bench.start_running(trims)
     adaptation = dut.engine.adaptation
 
     # the first run leaves the (1,1) median well above zero
@@ -1006,25 +1003,12 @@ async def watch_calibration_commands(dut, transfers):
 
 @cocotb.test(timeout_time=3, timeout_unit="ms")
 async def calibration_abort_and_start_together(dut):
-    bench = Bench(dut)
-    offsets = dict(ep=5.0, em=-7.0, op=9.0, om=-3.0, mon=11.0)
-    bench.lane.offsets_mv.update(offsets)
-    await bench.start()
-    trims = [-3, 1, -2, 3, -4]
-    await bench.write_trims(trims)
-    await bench.wait_status("alive", 1, polls=200, gap=32)
+    bench = Bench(dut, offsets=CALIBRATION_OFFSETS_MV)
+    await bench.start_running([-3, 1, -2, 3, -4])
     transfers = []
     cocotb.start_soon(watch_calibration_commands(dut, transfers))
 
-    # hold the search in its settling wait so that only the pclk time-out can end the run
-    settle = dut.engine.calibration.settle_count
-    settle.value = Force(0)
-    bench.quiet = True
-    await bench.write(CTRL, CAL_START)
-    await bench.word_cycles(20)
-    bench.running = False
-    await Timer(WORD_PERIOD_PS, unit="ps")
-    free_clock = Clock(dut.clk_word, WORD_PERIOD_PS, unit="ps").start(start_high=False)
+    settle, free_clock = await bench.hold_calibration()
     timer = dut.registers.cal_timer
     await FallingEdge(dut.pclk)
     await bench.pclk_cycles(CAL_TIMEOUT_CYCLES - 1 - 300 - int(timer.value))
@@ -1042,17 +1026,16 @@ async def calibration_abort_and_start_together(dut):
         await control_write_at_falling_edges(dut, CAL_START)
     settle.value = Release()
 
-    fields = await bench.wait_status("cal_busy", 0, polls=200, gap=32)
-    bench.quiet = False
+    fields = await bench.end_calibration()
     dut._log.info("abort and start transfers seen by the engine: %s", transfers)
     assert transfers[:2] == [(0, 1), (1, 1)], f"transfers {transfers}, expected a start, then abort with start"
-    assert fields["cal_done"] == 1 and fields["cal_fail"] == 0 and fields["cal_timeout"] == 0, f"status {fields}"
+    assert calibration_clean(fields), f"status {fields}"
 
-    found = [from_code(await bench.read(address)) for address in TRIM]
-    residuals = [trim * bench.step_mv + offsets[name] for trim, name in zip(found, SLICERS)]
-    assert all(abs(value) <= bench.step_mv for value in residuals), f"residual offsets {residuals} mV"
+    found = await bench.read_trims()
+    bench.check_residuals(found)
     await bench.word_cycles(20)
-    assert bench.codes() == bench.expected_codes(found, 0), f"codes {bench.codes()} from trims {found}"
+    bench.check_codes(found, 0, "after the calibration")
+
 
 # left out of run_logic's list: tb/train.py runs it at one corner and reads the codes it writes
 @cocotb.test(timeout_time=10, timeout_unit="ms")
@@ -1061,8 +1044,7 @@ async def corner_training(dut):
     bench = Bench(dut)
     bench.lane.set_aggressor(*aggressor, active=True)
     trace = start_trace(bench)
-    await bench.start()
-    await bench.wait_status("alive", 1, polls=200, gap=32)
+    await bench.start_running()
     await bench.write(BOOST, boost)
     await bench.word_cycles(8)
     written = await bench.read(BOOST)
@@ -1071,8 +1053,8 @@ async def corner_training(dut):
     # calibration
     bench.phase = "calibration"
     fields = await bench.calibrate()
-    assert fields["cal_done"] == 1 and fields["cal_fail"] == 0 and fields["cal_timeout"] == 0, f"status {fields}"
-    trims = [from_code(await bench.read(address)) for address in TRIM]
+    assert calibration_clean(fields), f"status {fields}"
+    trims = await bench.read_trims()
 
     # adaptation
     bench.phase = "adaptation"
@@ -1086,18 +1068,16 @@ async def corner_training(dut):
     bench.phase = "scan"
     await bench.write(CTRL, SCAN_START)
     fields = await bench.wait_status("scan_done", 1, polls=400, gap=128)
-    edges = split_edges(await bench.read(SCAN_EDGES))
+    edges = await bench.read_edges()
     missing = fields["scan_edge_missing"]
     scan = {name: None if (missing >> index) & 1 else from_code(edges[index])
             for index, name in enumerate(EDGE_NAMES)}
 
     # prbs check
     bench.phase = "prbs"
-    await bench.write(CTRL, PRBS_CLEAR)
-    await bench.word_cycles(2000)
+    await bench.clear_prbs(2000)
     fields = await bench.status()
-    errors = await bench.read(PRBS_ERRORS)
-    compared = await bench.read(PRBS_BITS)
+    errors, compared = await bench.prbs_counts()
     codes = bench.codes()
     stop_trace(trace)
     dut._log.info("codes %s, trims %s, h1 %d, scan %s, prbs %d errors in %d bits", codes, trims, h1, scan,
