@@ -1,6 +1,6 @@
 .subckt slicer_dac trimp trimn code0 code1 code2 code3 code4 code5 code6 vcc vdd vss vbn
-* cascode base at 0.73 vcc, 16 uA: emitters 0.87 V at cold, idle emitter 1.14 V at fast, so that a
-* sign change kicks it no higher than 1.30 V
+* cascode base at 0.73 vcc, 16 uA: the idle emitter sits at 1.14 V at fast, so that the kick of a sign
+* change takes it no higher than 1.30 V
 xrd1 vcc vbase vss rhigh w=0.5u l=13.4u
 xrd2 vbase vss vss rhigh w=0.5u l=36.2u
 * divider decoupling against kickback
@@ -22,8 +22,9 @@ xmsn en code6 x vss sg13_lv_nmos w=24u l=0.13u
 xcp ep vss cap_cmim w=10u l=6u
 xcn en vss cap_cmim w=10u l=6u
 
-* steering node cap, about 100 fF against the bit switches' 63 gates: a step from code 0 to 63 lifted the
-* floating x to 1.52 V at fast through their gate to drain overlap
+* steering node cap, about 100 fF against the overlap of the 63 bit switch gates, which lifted the
+* floating x to 1.52 V at fast on a step from code 0 to 63. x must then discharge by about 0.4 V before
+* the cascode conducts, so a code settles about 1 ns later (3 ns at code 10)
 xcx x vss cap_cmim w=8u l=8u
 
 * sign inverter, minimum size
