@@ -629,13 +629,12 @@ of ff_rc_wcs leave the level within 2 mV and take 24 mV off the kick, through th
 wcs HBT of ff_hbt_wcs takes 15 mV off the level and 4 mV off the kick. The locked fast corner is therefore
 the worst of the three, and the runner never ran it.
 
-The fix below was run on a copy of ``circuits/slicer_dac.sp`` and is not in the repository's DAC yet, because the
-lane, the model and the slicer_offset bench at slow, cold and fast have not run with it (``signoff/pending``,
-slicer-dac-rating). It lowers the cascode base to 0.73 vcc (xrd2 from 40.5 to 36.2 um), which
-lowers every DAC emitter by about 57 mV at fast, and places an 8 by 8 um cmim capacitor on x to absorb the bit
-switches' gate charge. The slicer itself is unchanged. The first table gives the highest sg13_lv node voltage
-of the ratings run, from a copy of the bench cut down to that run, with each listed node's maximum printed, run
-with the runner's own header at each corner. The whole bench's figures at tt, fast and cold agree to the last
+The fix below is in ``circuits/slicer_dac.sp`` from commit a207fe4. It lowers the cascode base to 0.73 vcc
+(xrd2 from 40.5 to 36.2 um), which lowers every DAC emitter by about 57 mV at fast, and places an 8 by 8 um
+cmim capacitor on x to absorb the bit switches' gate charge. The slicer itself is unchanged. The first table
+gives the highest sg13_lv node voltage of the ratings run, from a copy of the bench cut down to that run, with
+each listed node's maximum printed, run with the runner's own header at each corner on a copy of the DAC
+before it was committed. The whole bench's figures at tt, fast and cold agree to the last
 digit. The present DAC was run by the cut-down run at fast and ff_rc_wcs, and by the whole bench at tt, fast,
 slow and cold.
 
@@ -843,22 +842,191 @@ in question. Each run had no failed operating point and no safe-operating-area w
 The preamp is unchanged, so its gain is too. The DAC step referred to the input moves by 0.1 % at tt and by
 0.25 % at most at the other corners, the offset at code 0 not at all, and the clock to output by 0.11 ps at
 most. The thresholds at small codes move more. The +10 threshold rises by 0.18 mV at tt, 0.62 mV at cold and
-1.64 mV at slow, and the sensitivity by 0.79 mV at slow. The bench reads each threshold 1.6 ns after the step
-from code 0, and the cap on x is charged by the DAC current alone, so a small code may settle more slowly with
-it. That was not checked with a longer settling time.
+1.64 mV at slow, and the sensitivity, which is searched about that threshold, by 0.79 mV at slow.
+
+Settling of the steering node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The move at +10 comes from the time at which the bench reads the threshold, and not from the DAC's step. At
+code 0 no current flows through the steering switch, so x floats at the level of the emitter on its side. At a
+step to a code, x has to fall by about 0.45 V to the level at which the steering switch carries the code's
+current, and the units draw that charge from the cap on x before the cascode conducts. The DAC output then
+starts about 0.8 ns later than without the cap, and the emitter, which falls by its own drop as the current
+starts, makes it overshoot. The bench reads the threshold 2.14 and 2.52 ns after the step, which with the fix
+falls on that overshoot.
+
+This was shown at slow on a copy of the slicer bench with a 0 V source in each DAC output, the input at zero
+and one transient from code 0 to +10 or to -10, run with the runner's own header at the locked slow corner
+(folder ``/work/exp/dac/diag``, outside the repository), with the DAC of commit c6c6dff (before) and the
+fixed DAC (after). The table gives the DAC's output current, the difference of its two sides, in uA, averaged
+over 0.2 ns about each time, which is counted from the end of the code step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after the code step
+     - +10 before
+     - +10 after
+     - -10 before
+     - -10 after
+   * - 1.14 ns
+     - 68.7
+     - 1.7
+     - -55.7
+     - 8.4
+   * - 1.54 ns
+     - 63.7
+     - 33.1
+     - -61.4
+     - -26.3
+   * - 2.14 ns (first read)
+     - 62.8
+     - 69.0
+     - -62.2
+     - -61.8
+   * - 2.54 ns (near the second read)
+     - 62.8
+     - 64.0
+     - -62.5
+     - -62.5
+   * - 4.94 ns
+     - 62.8
+     - 62.8
+     - -62.8
+     - -62.8
+
+At 4.94 ns the two DACs give the same current within 0.02 %, so the settled step is unchanged, and the model's
+slicer sweep, which holds each code for 9 ns and reads its thresholds at 0, +63 and -63 only, takes the step
+from the full-scale codes, whose thresholds move by 0.25 % at most. The overshoot at +10 explains the higher
++10 threshold at slow. At -10 the fixed DAC is still 0.6 % short at the first read, and its threshold moves by
+0.25 mV towards zero. Neither is an offset of the slicer, since the code-0 threshold does not move.
+
+In the lane the codes are set by the logic and held for at least 256 samples a step, so a code settles long
+before it is used, and the delay does not matter there. It does matter to the slicer_offset bench, whose trim
+search reads its decisions 0.64 ns after each code change. The current of a code of 1 is 6.3 uA, which by hand
+needs about 7 ns to pull x down, so in the search the small codes have not yet reached the slicer. This is the
+likely cause of the changed trim decisions below, but the search was not run with a longer wait.
 
 The slicer_offset bench ran by ``signoff sim signoff/lane.toml slicer_offset --corner tt`` with its 20
 samples before and after the fix. The worst residual offset went from 2.625 mV (sample 17) to 3.875 mV (sample
 2), against 6 mV. Samples 2 and 5, whose untrimmed offset is 3.5 mV, now trim to code 0 in place of -1 and keep
 3.875 and 3.625 mV, and sample 8 goes from 0.125 to 1.875 mV at the same code. The other 17 move by 0.25 mV at
-most. The cause of the changed trim decisions was not traced. The slicer_offset bench was not run at the other
-corners, and the lane and model benches were not run with the fixed DAC.
+most. The trim search also ends on the wrong side of 0 without the fix (sample 17, -0.5 mV untrimmed, trims to
++1 and keeps 2.625 mV), so the search's short wait costs some residual with either DAC.
+
+The fixed DAC through signoff sim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the fix committed, the slicer bench, the slicer_offset bench and the model bench ran by ``signoff sim``
+at the locked corners, one simulation a core on two cores (the model bench runs two of its decks at once). The
+slicer bench ran from ``benches/design.toml``, which now lists it. Every run below exited 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Commit
+     - Corners
+   * - slicer bench
+     - ``signoff sim benches/design.toml slicer --corner C -j 1``
+     - a207fe4 (tt, fast), 02366c2 (slow, cold)
+     - tt, slow, cold, fast
+   * - slicer_offset
+     - ``signoff sim signoff/lane.toml slicer_offset --corner C -j 1``
+     - a207fe4 (tt), 02366c2 (slow, fast)
+     - tt, slow, fast
+   * - model
+     - ``signoff sim signoff/lane.toml model --corner C -j 1``
+     - a207fe4
+     - tt, fast
+
+Commit 02366c2 changes only the comments of ``circuits/slicer_dac.sp``, so every run simulated the same DAC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - cold
+     - fast
+   * - Highest sg13_lv node, V
+     - 1.235
+     - 1.193
+     - 1.140
+     - 1.298
+   * - Highest npn13G2 Vce, V
+     - 1.343
+     - 1.275
+     - 1.369
+     - 1.431
+   * - Safe-operating-area warnings
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Threshold at +10 and -10, mV
+     - 20.00, -19.73
+     - 23.46, -21.33
+     - 20.82, -20.10
+     - 18.07, -18.03
+   * - DAC step, mV
+     - 2.0573
+     - 2.2343
+     - 2.0974
+     - 1.9102
+   * - Sensitivity, mV
+     - 10.16
+     - 11.41
+     - 11.41
+     - 10.00
+   * - slicer_offset worst residual, mV (sample)
+     - 3.875 (2)
+     - 3.875 (12)
+     - not run
+     - 3.375 (12)
+   * - model.eye_height_mv
+     - 104.4
+     - not run
+     - not run
+     - 86.24
+   * - model.xtalk_eye_loss_pct
+     - 20.43
+     - not run
+     - not run
+     - 23.55
+   * - model.margin_step_mv
+     - 2.21
+     - not run
+     - not run
+     - 2.081
+   * - Trained codes: boost, slicer thresholds
+     - 3, ±10
+     - not run
+     - not run
+     - 4, ±11
+
+The worst residual offset over the 60 samples is 3.875 mV, as it was over the 80 samples of the four corners
+before the fix (README, dbda456), against 6 mV. At slow, sample 12 (6 mV untrimmed) trims to -1 and keeps
+3.875 mV, where code -3 would leave about 0.3 mV, which fits the trim search's short wait after each code
+change. The slicer figures agree to the last printed digit with the fixed DAC's columns of the table above. The bench
+prints ``lv_node_max_at = none`` in every run, so the node that sets the highest sg13_lv voltage comes from the
+cut-down runs alone. In the model the DAC enters only through the slicer sweep and the slicer clock decks. The
+model's DAC step (margin_step_mv) is 2.21 mV at tt and 2.081 mV at fast, as the last whole sign-off run gave
+(2.21 and 2.08 mV at caf8005, README), and the stretch row margin_step stays missed as before. The model bench
+was not run before the fix on this revision, so its eye height, crosstalk loss and codes have no before figure
+here. The README's 107.7 and 92.3 mV and 19.7 and 22.4 % at tt and fast, with codes ±11 and ±10, come from
+older revisions whose model pulse had no zero-frequency term.
 
 Still open
 ~~~~~~~~~~
 
 The runner did not run the whole slicer bench at any crossing after the two fixes, so the slicer has no pass
-or miss in the runner's tables. The crossings above rest on the cut-down ratings run. The operating point of
+or miss in the runner's tables. The crossings above rest on the cut-down ratings run, on a copy of the DAC with
+the same devices as the committed one. The model bench at slow and cold, the slicer_offset bench at cold and
+the lane bench have not run with the fixed DAC, and the model has no figures before the fix on this revision.
+The slicer_offset trim search was not run with a longer wait after each code change. The operating point of
 the DAC at a non-zero code still fails from no guesses, which matters to any deck that starts there. The
 bench's ratings run checks node voltages to vss and not every pair of terminals, and the steering switches'
 drain to gate voltage was read only in the cut-down runs.
