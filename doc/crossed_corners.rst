@@ -1009,7 +1009,7 @@ Commit 02366c2 changes only the comments of ``circuits/slicer_dac.sp``, so every
 
 The worst residual offset over the 60 samples is 3.875 mV, as it was over the 80 samples of the four corners
 before the fix (README, dbda456), against 6 mV. At slow, sample 12 (6 mV untrimmed) trims to -1 and keeps
-3.875 mV, where code -3 would leave about 0.3 mV, which fits the trim search's short wait after each code
+3.875 mV, where by the 2.23 mV step code -3 would leave about 0.7 mV, which fits the trim search's short wait after each code
 change. The slicer figures agree to the last printed digit with the fixed DAC's columns of the table above. The bench
 prints ``lv_node_max_at = none`` in every run, so the node that sets the highest sg13_lv voltage comes from the
 cut-down runs alone. In the model the DAC enters only through the slicer sweep and the slicer clock decks. The
