@@ -248,7 +248,7 @@ other device; that is a lead, not a cause found. The sign-off configuration ther
 through ``signoff sim`` (d502fde), and halves the step after any "timestep too small" stop at any corner
 (``--retry-half-step``). The other corners stay at 10 ps.
 
-Two leads on these stops were tried at commit 9061f62, each from the lane bench's own held start (``python3
+Two leads on these stops were tried at commit 182d75d, each from the lane bench's own held start (``python3
 benches/lane.py --bits 256`` through ``signoff sim``, with the model). With 0.6 pF cap_cmim on the bias block's
 vbe reference nodes top and mid, whose only capacitance was the devices', the slow lane at 10 ps stopped at
 7.37 ns (xlane.xbias.xd1), and the typical lane at 20 ps at 0.27 ns (xlane.xctle.xq1). Without ``.option klu``
