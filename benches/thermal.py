@@ -1,0 +1,96 @@
+import functools
+import re
+from pathlib import Path
+
+from measure.self_heating import (hold_temperatures, kit_rth, power_probes, power_rises, read_powers,
+                                  temperature_rises)
+
+TOP = "deck"
+PASSES = 2
+
+
+@functools.cache
+def header_rth(header):
+    """npn13G2 rth against Nx from the HBT model file beside the header's cornerHBT.lib."""
+    text = Path(header).read_text()
+    found = re.search(r"^\s*\.lib\s+(\S*/)?cornerHBT\.lib\s", text, re.IGNORECASE | re.MULTILINE)
+    if not found:
+        raise ValueError(f"no cornerHBT.lib in {header}")
+    model = Path(found.group(1) or ".") / "sg13g2_hbt_mod.lib"
+    if not model.exists():
+        raise ValueError(f"no {model}")
+    return kit_rth(model.read_text(errors="replace"))
+
+
+def rth_of(header):
+    """header_rth, read at its first use, so that a deck that fails in ngspice shows that failure first."""
+    return functools.partial(_rth_at, Path(header))
+
+
+def _rth_at(header, nx):
+    return header_rth(header)(nx)
+
+
+def as_cell(circuit):
+    """The deck's own instances as a subcircuit, so that its npn13G2 paths can be found."""
+    body = [line for line in circuit.splitlines()[1:] if not line.lower().startswith((".include", ".lib"))]
+    return "\n".join([f".subckt {TOP}", *body, ".ends", ""])
+
+
+def power_deck(circuit, netlist, cells, probes, table):
+    """The circuit on cells in place of netlist, with an operating point that prints every npn13G2's power."""
+    include = f".include {netlist}\n"
+    if include not in circuit:
+        raise ValueError(f"the deck does not include {netlist}")
+    lines = [circuit.replace(include, f".include {cells}\n"), ".control", "set num_threads=1", "op",
+             "print all > voltages_" + table]
+    for number, probe in enumerate(probes.values()):
+        lines.append(f"print {probe} {'>' if number == 0 else '>>'} {table}")
+    return "\n".join([*lines, "rusage", "quit", ".endc", ".end", ""])
+
+
+def settle_temperatures(circuit, netlist, texts, rth, work, name, run, cell=TOP, path="", unused=0.0):
+    """A netlist with every npn13G2 held at its settled temperature for circuit's operating point.
+
+    The first operating point holds every device at the ambient, the next at the rise (power times rth) that
+    the first gave, and the rises of the last are kept. ngspice's own thermal node is never solved, because
+    its first Newton step from zero can turn it to NaN. run(deck, text, table) runs a deck and returns the
+    table's text; cell and path name the level whose devices are counted, the deck itself by default.
+    Returns the held netlist's path, the rises as {'v(PATH.t)': K}, the last pass's voltage table and the
+    largest change of a held rise between the last two passes. A latch may settle on its other side in the
+    second pass, so that change is not only the rises' own temperature dependence.
+    """
+    netlist = Path(netlist)
+    source = netlist.read_text()
+    if cell == TOP:
+        texts = [*texts, as_cell(circuit)]
+    try:
+        probes = power_probes(texts, cell, path)
+    except ValueError:
+        # run the deck all the same, so that a netlist that ngspice refuses shows that failure first
+        table = f"{name}_power_0.txt"
+        run(work / f"{name}_power_0.sp", power_deck(circuit, netlist, netlist, {}, table), work / f"voltages_{table}")
+        raise
+    held, _ = hold_temperatures(source, {}, unused)
+    change = None
+    for number in range(PASSES):
+        cells = work / f"{name}_cells_{number}.spice"
+        cells.write_text(held)
+        table = f"{name}_power_{number}.txt"
+        powers = read_powers(run(work / f"{name}_power_{number}.sp", power_deck(circuit, netlist, cells, probes,
+                                                                                  table), work / table))
+        missing = sorted(set(probes) - set(powers))
+        if missing:
+            raise ValueError(f"no power for {missing[:3]}")
+        rises = power_rises(texts, cell, path, powers, rth)
+        latest = temperature_rises(texts, cell, path, rises)
+        if number:
+            change = max(abs(latest[key][0] - averaged[key][0]) for key in latest)
+        averaged = latest
+        held, kept = hold_temperatures(source, averaged, unused)
+    outside = sorted(set(averaged) - kept)
+    if outside:
+        raise ValueError(f"npn13G2 outside the netlist's cells: {outside[:3]}")
+    cells = work / f"{name}_cells_held.spice"
+    cells.write_text(held)
+    return cells, rises, work / f"voltages_{name}_power_{PASSES - 1}.txt", change

@@ -1,0 +1,80 @@
+import pytest
+
+from benches.thermal import as_cell, header_rth, power_deck, rth_of, settle_temperatures
+
+CELLS = """.subckt pair a b vss
+xq1 a b e vss npn13G2 Nx=2
+xq2 b a e vss npn13G2 Nx=1
+re e vss 1k
+.ends
+"""
+CARD = ".subckt npn13G2 c b e bn\n+ rth = '1*selft*3.26E+03*(4/Nx)**0.9'\n.ends\n"
+
+
+def circuit(netlist):
+    return "\n".join(["title", f".include {netlist}", "vcc a 0 2.5", "x1 a b 0 pair", "x2 b a 0 pair", ""])
+
+
+def test_deck_instances_become_a_cell(tmp_path):
+    cell = as_cell(circuit(tmp_path / "cells.spice"))
+    assert cell.splitlines()[0] == ".subckt deck" and cell.splitlines()[-1] == ".ends"
+    assert "x1 a b 0 pair" in cell and ".include" not in cell and "title" not in cell
+
+
+def test_power_deck_swaps_the_cells_and_prints_each_power(tmp_path):
+    text = power_deck(circuit(tmp_path / "cells.spice"), tmp_path / "cells.spice", tmp_path / "held.spice",
+                      {"x1.xq1": "@q.x1.xq1.qnpn13g2[p]", "x2.xq1": "@q.x2.xq1.qnpn13g2[p]"}, "p.txt")
+    assert f".include {tmp_path / 'held.spice'}" in text and f".include {tmp_path / 'cells.spice'}" not in text
+    assert "print @q.x1.xq1.qnpn13g2[p] > p.txt" in text
+    assert "print @q.x2.xq1.qnpn13g2[p] >> p.txt" in text
+    with pytest.raises(ValueError):
+        power_deck(circuit(tmp_path / "other.spice"), tmp_path / "cells.spice", tmp_path / "held.spice", {}, "p.txt")
+
+
+def test_header_finds_the_hbt_card(tmp_path):
+    (tmp_path / "sg13g2_hbt_mod.lib").write_text(CARD)
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {tmp_path}/cornerHBT.lib hbt_typ\n")
+    assert header_rth(header)(4) == pytest.approx(3260)
+    bare = tmp_path / "bare.spice"
+    bare.write_text(".temp 27\n")
+    with pytest.raises(ValueError):
+        header_rth(bare)
+    with pytest.raises(ValueError):
+        rth_of(bare)(4)
+
+
+def test_settling_holds_the_second_pass_rises(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    seen = []
+
+    def run(deck, text, table):
+        seen.append(text)
+        (tmp_path / f"voltages_{table.name}").write_text("a = 2.5\n")
+        # the second pass runs 10 % hotter devices at 10 % more power
+        scale = 1.0 if len(seen) == 1 else 1.1
+        return "".join(f"@q.{path}.qnpn13g2[p] = {scale * power}\n" for path, power in
+                       [("x1.xq1", 1e-4), ("x2.xq1", 3e-4), ("x1.xq2", 2e-4), ("x2.xq2", 2e-4)])
+
+    cells, rises, voltages, change = settle_temperatures(circuit(netlist), netlist, [CELLS], lambda nx: 1e4 / nx,
+                                                         tmp_path, "try", run)
+    assert len(seen) == 2
+    assert "xq1 a b e vss npn13G2 Nx=2 selft=0 dtemp=0.0000" in (tmp_path / "try_cells_0.spice").read_text()
+    assert "xq1 a b e vss npn13G2 Nx=2 selft=0 dtemp=1.0000" in (tmp_path / "try_cells_1.spice").read_text()
+    assert "xq1 a b e vss npn13G2 Nx=2 selft=0 dtemp=1.1000" in cells.read_text()
+    assert "xq2 b a e vss npn13G2 Nx=1 selft=0 dtemp=2.2000" in cells.read_text()
+    assert rises["v(x2.xq1.t)"] == pytest.approx(1.65)
+    assert change == pytest.approx(0.2)
+    assert voltages.name == "voltages_try_power_1.txt"
+
+
+def test_settling_fails_on_a_missing_power(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+
+    def run(deck, text, table):
+        return "@q.x1.xq1.qnpn13g2[p] = 1e-4\n"
+
+    with pytest.raises(ValueError):
+        settle_temperatures(circuit(netlist), netlist, [CELLS], lambda nx: 1e4, tmp_path, "try", run)
