@@ -75,7 +75,7 @@ def run_deck(name, header, netlist, run_dir, env, outputs, rth, channel_length=1
     deck = run_dir / f"{name}.sp"
     deck.write_text(text.replace(f".include {netlist}\n", f".include {cells}\n"))
     log = run_deck_text(deck, run_dir, env, outputs)
-    print(f"note: {name}: every npn13G2 held at its settled rise, the last pass moved a rise by {change:.3f} K",
+    print(f"note: {name}: every npn13G2 held at its settled rise, the last pass moved a held rise by {change:.3f} K",
           flush=True)
     return log
 

@@ -49,29 +49,28 @@ def power_deck(circuit, netlist, cells, probes, table):
     return "\n".join([*lines, "rusage", "quit", ".endc", ".end", ""])
 
 
-def settle_temperatures(circuit, netlist, texts, rth, work, name, run, cell=TOP, path="", unused=0.0):
+def settle_temperatures(circuit, netlist, texts, rth, work, name, run):
     """A netlist with every npn13G2 held at its settled temperature for circuit's operating point.
 
     The first operating point holds every device at the ambient, the next at the rise (power times rth) that
     the first gave, and the rises of the last are kept. ngspice's own thermal node is never solved, because
     its first Newton step from zero can turn it to NaN. run(deck, text, table) runs a deck and returns the
-    table's text; cell and path name the level whose devices are counted, the deck itself by default.
-    Returns the held netlist's path, the rises as {'v(PATH.t)': K}, the last pass's voltage table and the
-    largest change of a held rise between the last two passes. A latch may settle on its other side in the
-    second pass, so that change is not only the rises' own temperature dependence.
+    table's text, and texts hold the subcircuits that the deck includes. Cells that the deck leaves out are
+    held at the ambient. Returns the held netlist's path, the rises as {'v(PATH.t)': K}, the last pass's
+    voltage table and the largest change of a held rise between the two passes. A latch may settle on its
+    other side in the second pass, so that change is not only the rises' own temperature dependence.
     """
     netlist = Path(netlist)
     source = netlist.read_text()
-    if cell == TOP:
-        texts = [*texts, as_cell(circuit)]
+    texts = [*texts, as_cell(circuit)]
     try:
-        probes = power_probes(texts, cell, path)
+        probes = power_probes(texts, TOP, "")
     except ValueError:
         # run the deck all the same, so that a netlist that ngspice refuses shows that failure first
         table = f"{name}_power_0.txt"
         run(work / f"{name}_power_0.sp", power_deck(circuit, netlist, netlist, {}, table), work / f"voltages_{table}")
         raise
-    held, _ = hold_temperatures(source, {}, unused)
+    held, _ = hold_temperatures(source, {}, 0.0)
     change = None
     for number in range(PASSES):
         cells = work / f"{name}_cells_{number}.spice"
@@ -82,12 +81,12 @@ def settle_temperatures(circuit, netlist, texts, rth, work, name, run, cell=TOP,
         missing = sorted(set(probes) - set(powers))
         if missing:
             raise ValueError(f"no power for {missing[:3]}")
-        rises = power_rises(texts, cell, path, powers, rth)
-        latest = temperature_rises(texts, cell, path, rises)
+        rises = power_rises(texts, TOP, "", powers, rth)
+        latest = temperature_rises(texts, TOP, "", rises)
         if number:
             change = max(abs(latest[key][0] - averaged[key][0]) for key in latest)
         averaged = latest
-        held, kept = hold_temperatures(source, averaged, unused)
+        held, kept = hold_temperatures(source, averaged, 0.0)
     outside = sorted(set(averaged) - kept)
     if outside:
         raise ValueError(f"npn13G2 outside the netlist's cells: {outside[:3]}")
