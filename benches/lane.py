@@ -326,8 +326,8 @@ def held_start(args, env, paths, circuit, texts, name):
         return run_table(deck, text, args.dir, env, table)
 
     try:
-        cells, rises, table, change = settle_temperatures(circuit, paths["netlist"], texts, args.rth, args.dir,
-                                                          name, run)
+        cells, rises, table, change, _ = settle_temperatures(circuit, paths["netlist"], texts, args.rth, args.dir,
+                                                             name, run)
         voltages = voltage_table(table)
     except ValueError as problem:
         raise Failure(f"error: {name}: held temperatures: {problem}") from None

@@ -68,12 +68,14 @@ def run_deck(name, header, netlist, run_dir, env, outputs, rth, channel_length=1
         return table.read_text()
 
     try:
-        cells, _, _, change = settle_temperatures(text[:text.index(".control")], netlist, [netlist.read_text()], rth,
-                                                  run_dir, name, run)
+        cells, _, _, change, start = settle_temperatures(text[:text.index(".control")], netlist,
+                                                         [netlist.read_text()], rth, run_dir, name, run)
     except ValueError as problem:
         raise Failure(f"error: {name}: held temperatures: {problem}") from None
     deck = run_dir / f"{name}.sp"
-    deck.write_text(text.replace(f".include {netlist}\n", f".include {cells}\n"))
+    held = text.replace(f".include {netlist}\n", f".include {cells}\n")
+    at = held.index(".control")
+    deck.write_text(held[:at] + start + "\n" + held[at:])
     log = run_deck_text(deck, run_dir, env, outputs)
     print(f"note: {name}: every npn13G2 held at its settled rise, the last pass moved a held rise by {change:.3f} K",
           flush=True)

@@ -37,12 +37,29 @@ def as_cell(circuit):
     return "\n".join([f".subckt {TOP}", *body, ".ends", ""])
 
 
-def power_deck(circuit, netlist, cells, probes, table):
+def levels(table):
+    """Node voltages that ngspice printed with 'print all', without branch currents and device nodes."""
+    found = {}
+    for line in table.splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip().lower()
+        if equals and name and "#" not in name and not name.startswith(("a.", "n.", "q.")):
+            found[name] = float(value)
+    return found
+
+
+def guess(voltages):
+    """.nodeset lines for the given node voltages, the finite ones only."""
+    words = [f"v({name})={value:.6f}" for name, value in voltages.items() if value == value and abs(value) < 1e3]
+    return "\n".join(".nodeset " + " ".join(words[start:start + 8]) for start in range(0, len(words), 8))
+
+
+def power_deck(circuit, netlist, cells, probes, table, start=""):
     """The circuit on cells in place of netlist, with an operating point that prints every npn13G2's power."""
     include = f".include {netlist}\n"
     if include not in circuit:
         raise ValueError(f"the deck does not include {netlist}")
-    lines = [circuit.replace(include, f".include {cells}\n"), ".control", "set num_threads=1", "op",
+    lines = [circuit.replace(include, f".include {cells}\n"), start, ".control", "set num_threads=1", "op",
              "print all > voltages_" + table]
     for number, probe in enumerate(probes.values()):
         lines.append(f"print {probe} {'>' if number == 0 else '>>'} {table}")
@@ -57,8 +74,9 @@ def settle_temperatures(circuit, netlist, texts, rth, work, name, run):
     its first Newton step from zero can turn it to NaN. run(deck, text, table) runs a deck and returns the
     table's text, and texts hold the subcircuits that the deck includes. Cells that the deck leaves out are
     held at the ambient. Returns the held netlist's path, the rises as {'v(PATH.t)': K}, the last pass's
-    voltage table and the largest change of a held rise between the two passes. A latch may settle on its
-    other side in the second pass, so that change is not only the rises' own temperature dependence.
+    voltage table, the largest change of a held rise between the two passes and .nodeset lines at the last
+    pass's levels. A latch may settle on its other side in the second pass, so that change is not only the
+    rises' own temperature dependence.
     """
     netlist = Path(netlist)
     source = netlist.read_text()
@@ -71,16 +89,21 @@ def settle_temperatures(circuit, netlist, texts, rth, work, name, run):
         run(work / f"{name}_power_0.sp", power_deck(circuit, netlist, netlist, {}, table), work / f"voltages_{table}")
         raise
     held, _ = hold_temperatures(source, {}, 0.0)
-    change = None
+    change, start = None, ""
     for number in range(PASSES):
         cells = work / f"{name}_cells_{number}.spice"
         cells.write_text(held)
         table = f"{name}_power_{number}.txt"
         powers = read_powers(run(work / f"{name}_power_{number}.sp", power_deck(circuit, netlist, cells, probes,
-                                                                                  table), work / table))
+                                                                                  table, start), work / table))
         missing = sorted(set(probes) - set(powers))
         if missing:
             raise ValueError(f"no power for {missing[:3]}")
+        voltages = work / f"voltages_{table}"
+        if not voltages.exists():
+            raise ValueError(f"no {voltages}")
+        # the next pass starts from these levels; at slow the slicer_clock deck's second pass failed from zero
+        start = guess(levels(voltages.read_text()))
         rises = power_rises(texts, TOP, "", powers, rth)
         latest = temperature_rises(texts, TOP, "", rises)
         if number:
@@ -92,4 +115,4 @@ def settle_temperatures(circuit, netlist, texts, rth, work, name, run):
         raise ValueError(f"npn13G2 outside the netlist's cells: {outside[:3]}")
     cells = work / f"{name}_cells_held.spice"
     cells.write_text(held)
-    return cells, rises, work / f"voltages_{name}_power_{PASSES - 1}.txt", change
+    return cells, rises, work / f"voltages_{name}_power_{PASSES - 1}.txt", change, start

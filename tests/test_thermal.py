@@ -51,13 +51,13 @@ def test_settling_holds_the_second_pass_rises(tmp_path):
 
     def run(deck, text, table):
         seen.append(text)
-        (tmp_path / f"voltages_{table.name}").write_text("a = 2.5\n")
+        (tmp_path / f"voltages_{table.name}").write_text("a = 2.5\nvcc#branch = -1e-3\nq.x1.xq1.qnpn13g2#b = 1\n")
         # the second pass runs 10 % hotter devices at 10 % more power
         scale = 1.0 if len(seen) == 1 else 1.1
         return "".join(f"@q.{path}.qnpn13g2[p] = {scale * power}\n" for path, power in
                        [("x1.xq1", 1e-4), ("x2.xq1", 3e-4), ("x1.xq2", 2e-4), ("x2.xq2", 2e-4)])
 
-    cells, rises, voltages, change = settle_temperatures(circuit(netlist), netlist, [CELLS], lambda nx: 1e4 / nx,
+    cells, rises, voltages, change, start = settle_temperatures(circuit(netlist), netlist, [CELLS], lambda nx: 1e4 / nx,
                                                          tmp_path, "try", run)
     assert len(seen) == 2
     assert "xq1 a b e vss npn13G2 Nx=2 selft=0 dtemp=0.0000" in (tmp_path / "try_cells_0.spice").read_text()
@@ -67,6 +67,8 @@ def test_settling_holds_the_second_pass_rises(tmp_path):
     assert rises["v(x2.xq1.t)"] == pytest.approx(1.65)
     assert change == pytest.approx(0.2)
     assert voltages.name == "voltages_try_power_1.txt"
+    assert ".nodeset" not in seen[0] and ".nodeset v(a)=2.500000" in seen[1]
+    assert start == ".nodeset v(a)=2.500000"
 
 
 def test_settling_fails_on_a_missing_power(tmp_path):
@@ -78,3 +80,11 @@ def test_settling_fails_on_a_missing_power(tmp_path):
 
     with pytest.raises(ValueError):
         settle_temperatures(circuit(netlist), netlist, [CELLS], lambda nx: 1e4, tmp_path, "try", run)
+
+
+def test_guess_keeps_node_levels_only():
+    from benches.thermal import guess, levels
+
+    found = levels("vbn = 0.515\nvvcc#branch = -0.04\nn.xbias.xrb.nr1#i1 = 0.3\nxbias.mid = 0.79\n")
+    assert found == {"vbn": 0.515, "xbias.mid": 0.79}
+    assert guess({**found, "bad": float("nan")}) == ".nodeset v(vbn)=0.515000 v(xbias.mid)=0.790000"
