@@ -6,6 +6,7 @@ from measure.self_heating import (hold_temperatures, kit_rth, power_probes, powe
                                   temperature_rises)
 
 TOP = "deck"
+NODESET = re.compile(r"\bv\(([^)]+)\)")
 PASSES = 2
 
 
@@ -48,9 +49,28 @@ def levels(table):
     return found
 
 
-def guess(voltages):
-    """.nodeset lines for the given node voltages, the finite ones only."""
-    words = [f"v({name})={value:.6f}" for name, value in voltages.items() if value == value and abs(value) < 1e3]
+def fixed_nodes(circuit):
+    """Nodes at a voltage source's terminals and nodes that the deck's own .nodeset lines guess."""
+    found = set()
+    for line in circuit.lower().splitlines()[1:]:
+        words = line.split()
+        if len(words) >= 3 and words[0].startswith("v"):
+            found.update(words[1:3])
+        elif words and words[0] == ".nodeset":
+            found.update(NODESET.findall(line))
+    return found
+
+
+def guess(voltages, circuit):
+    """.nodeset lines at the given levels of the deck's own nets, the finite ones only.
+
+    Nets inside a subcircuit, nets that a voltage source sets and nets that the deck already guesses are left
+    out, because ngspice's cost for an iteration grows with the count of nodesets (doc/lane_step.rst), and a
+    source's node held at another boost's level moves the start away from the solution.
+    """
+    fixed = fixed_nodes(circuit)
+    words = [f"v({name})={value:.6f}" for name, value in voltages.items()
+             if "." not in name and name not in fixed and value == value and abs(value) < 1e3]
     return "\n".join(".nodeset " + " ".join(words[start:start + 8]) for start in range(0, len(words), 8))
 
 
@@ -75,7 +95,7 @@ def settle_temperatures(circuit, netlist, texts, rth, work, name, run):
     table's text, and texts hold the subcircuits that the deck includes. Cells that the deck leaves out are
     held at the ambient. Returns the held netlist's path, the rises as {'v(PATH.t)': K}, the last pass's
     voltage table, the largest change of a held rise between the two passes and .nodeset lines at the last
-    pass's levels. A latch may settle on its other side in the second pass, so that change is not only the
+    pass's levels of the deck's own nets. A latch may settle on its other side in the second pass, so that change is not only the
     rises' own temperature dependence.
     """
     netlist = Path(netlist)
@@ -103,7 +123,7 @@ def settle_temperatures(circuit, netlist, texts, rth, work, name, run):
         if not voltages.exists():
             raise ValueError(f"no {voltages}")
         # the next pass starts from these levels; at slow the slicer_clock deck's second pass failed from zero
-        start = guess(levels(voltages.read_text()))
+        start = guess(levels(voltages.read_text()), circuit)
         rises = power_rises(texts, TOP, "", powers, rth)
         latest = temperature_rises(texts, TOP, "", rises)
         if number:

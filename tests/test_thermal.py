@@ -51,7 +51,8 @@ def test_settling_holds_the_second_pass_rises(tmp_path):
 
     def run(deck, text, table):
         seen.append(text)
-        (tmp_path / f"voltages_{table.name}").write_text("a = 2.5\nvcc#branch = -1e-3\nq.x1.xq1.qnpn13g2#b = 1\n")
+        (tmp_path / f"voltages_{table.name}").write_text("a = 2.5\nb = 1.7\nx1.e = 0.8\nvcc#branch = -1e-3\n"
+                                                        "q.x1.xq1.qnpn13g2#b = 1\n")
         # the second pass runs 10 % hotter devices at 10 % more power
         scale = 1.0 if len(seen) == 1 else 1.1
         return "".join(f"@q.{path}.qnpn13g2[p] = {scale * power}\n" for path, power in
@@ -67,8 +68,8 @@ def test_settling_holds_the_second_pass_rises(tmp_path):
     assert rises["v(x2.xq1.t)"] == pytest.approx(1.65)
     assert change == pytest.approx(0.2)
     assert voltages.name == "voltages_try_power_1.txt"
-    assert ".nodeset" not in seen[0] and ".nodeset v(a)=2.500000" in seen[1]
-    assert start == ".nodeset v(a)=2.500000"
+    assert ".nodeset" not in seen[0] and ".nodeset v(b)=1.700000" in seen[1]
+    assert start == ".nodeset v(b)=1.700000"
 
 
 def test_settling_fails_on_a_missing_power(tmp_path):
@@ -87,4 +88,23 @@ def test_guess_keeps_node_levels_only():
 
     found = levels("vbn = 0.515\nvvcc#branch = -0.04\nn.xbias.xrb.nr1#i1 = 0.3\nxbias.mid = 0.79\n")
     assert found == {"vbn": 0.515, "xbias.mid": 0.79}
-    assert guess({**found, "bad": float("nan")}) == ".nodeset v(vbn)=0.515000 v(xbias.mid)=0.790000"
+    assert guess({**found, "bad": float("nan")}, "title\n") == ".nodeset v(vbn)=0.515000"
+
+
+def test_guess_leaves_out_source_nodes_and_the_deck_own_guesses():
+    from benches.thermal import fixed_nodes, guess
+
+    deck = "\n".join(["vb0 title", "vb0 boost0 0 {b0*vdd}", "vvcc vcc 0 2.5", "rvsp vsp v_in 50",
+                       ".nodeset v(v_vbn)=0.57 v(xvbias.pg)={vdd-0.57}", ""])
+    assert fixed_nodes(deck) == {"boost0", "0", "vcc", "v_vbn", "xvbias.pg"}
+    levels = {"boost0": 0.0, "vcc": 2.5, "v_vbn": 0.515, "v_in": 1.1, "v_out": 1.2, "xvctle.s1a": 1.0}
+    assert guess(levels, deck) == ".nodeset v(v_in)=1.100000 v(v_out)=1.200000"
+    many = {f"n{index}": index / 10 for index in range(9)}
+    assert guess(many, deck).splitlines()[1] == ".nodeset v(n8)=0.800000"
+
+
+def test_levels_fail_on_a_garbled_value():
+    from benches.thermal import levels
+
+    with pytest.raises(ValueError):
+        levels("vbn = 0.5x15\n")
