@@ -36,10 +36,9 @@ clk_path: deps
 deser_timing: deps
 	signoff sim benches/design.toml deser --out build/deser_timing
 
-# model, training and a 256-bit lane at tt on the channel at 0.8 and 1.2 of its length, outside CI
+# model and a 256-bit lane with fixed codes at tt on the channel at 0.8 and 1.2 of its length, outside CI
 channel_length: deps
-	signoff sim benches/design.toml lane_short --corner tt --out build/channel_length/short
-	signoff sim benches/design.toml lane_long --corner tt --out build/channel_length/long
+	signoff sim benches/design.toml model_short model_long lane_short lane_long --corner tt -j 2 --out build/channel_length
 
 # error-rate estimate from the typical model, outside CI
 ber: deps

@@ -341,6 +341,7 @@ def main():
     parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR", "build/model"))
     parser.add_argument("--channel-length", type=float, default=1.0,
                         help="the project's channel scaled to this share of its length")
+    parser.add_argument("--jobs", type=int, default=2, help="block decks run side by side")
     parser.add_argument("--parameters-out", type=Path, default=None,
                         help="write the corner's parameter set as JSON, for the logic bench")
     args = parser.parse_args()
@@ -348,7 +349,7 @@ def main():
         parser.error("no header or netlist: set SIGNOFF_HEADER and SIGNOFF_NETLIST or give --header, --netlist")
     corner = os.environ.get("SIGNOFF_CORNER", "hand")
     try:
-        parameters, figures, notes = run(args.header, args.netlist, args.dir, corner,
+        parameters, figures, notes = run(args.header, args.netlist, args.dir, corner, args.jobs,
                                          channel_length=args.channel_length)
     except Failure as failure:
         sys.stdout.flush()
