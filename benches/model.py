@@ -17,7 +17,7 @@ from measure.clocking import crossing_delay  # noqa: E402
 from measure.slicer_timing import metastable_band, preamp_delay, triangle_threshold  # noqa: E402
 from measure.table import read_wrdata  # noqa: E402
 from benches.spice_setup import spice_environment  # noqa: E402
-from benches.thermal import rth_of, settle_temperatures  # noqa: E402
+from benches.thermal import rth_of, settle_temperatures, without_guesses  # noqa: E402
 from model.lane import LaneModel, SLICERS, sweep_aggressor, worst_alignment  # noqa: E402
 from model.channel import PRBS_PERIOD  # noqa: E402
 from tb.train import TrainingError, train  # noqa: E402
@@ -73,7 +73,7 @@ def run_deck(name, header, netlist, run_dir, env, outputs, rth, channel_length=1
     except ValueError as problem:
         raise Failure(f"error: {name}: held temperatures: {problem}") from None
     deck = run_dir / f"{name}.sp"
-    held = text.replace(f".include {netlist}\n", f".include {cells}\n")
+    held = (without_guesses(text) if start else text).replace(f".include {netlist}\n", f".include {cells}\n")
     at = held.index(".control")
     deck.write_text(held[:at] + start + "\n" + held[at:])
     log = run_deck_text(deck, run_dir, env, outputs)

@@ -49,28 +49,45 @@ def levels(table):
     return found
 
 
-def fixed_nodes(circuit):
-    """Nodes at a voltage source's terminals and nodes that the deck's own .nodeset lines guess."""
+def source_nodes(circuit):
+    """Nodes at a voltage source's terminals."""
     found = set()
     for line in circuit.lower().splitlines()[1:]:
         words = line.split()
         if len(words) >= 3 and words[0].startswith("v"):
             found.update(words[1:3])
-        elif words and words[0] == ".nodeset":
-            found.update(NODESET.findall(line))
     return found
 
 
-def guess(voltages, circuit):
-    """.nodeset lines at the given levels of the deck's own nets, the finite ones only.
+def guessed_nodes(circuit):
+    """Nodes that the deck's own .nodeset lines name."""
+    return {node for line in circuit.lower().splitlines() if line.startswith(".nodeset")
+            for node in NODESET.findall(line)}
 
-    Nets inside a subcircuit, nets that a voltage source sets and nets that the deck already guesses are left
-    out, because ngspice's cost for an iteration grows with the count of nodesets (doc/lane_step.rst), and a
-    source's node held at another boost's level moves the start away from the solution.
+
+def without_guesses(circuit):
+    """The circuit without its own .nodeset lines and their continuations."""
+    kept, skipping = [], False
+    for line in circuit.splitlines():
+        if line.lower().startswith(".nodeset") or (skipping and line.startswith("+")):
+            skipping = True
+            continue
+        skipping = False
+        kept.append(line)
+    return "\n".join(kept) + ("\n" if circuit.endswith("\n") else "")
+
+
+def guess(voltages, circuit):
+    """.nodeset lines at the given levels, in place of the deck's own guesses, the finite ones only.
+
+    They cover the deck's own nets and the nodes that it guesses, but no net inside a subcircuit and no node
+    that a voltage source sets. ngspice's cost for an iteration grows with the count of nodesets, and a source's
+    node held at another boost's level moves the start away from the solution (doc/lane_step.rst).
     """
-    fixed = fixed_nodes(circuit)
+    wanted = guessed_nodes(circuit)
+    sources = source_nodes(circuit)
     words = [f"v({name})={value:.6f}" for name, value in voltages.items()
-             if "." not in name and name not in fixed and value == value and abs(value) < 1e3]
+             if ("." not in name or name in wanted) and name not in sources and value == value and abs(value) < 1e3]
     return "\n".join(".nodeset " + " ".join(words[start:start + 8]) for start in range(0, len(words), 8))
 
 
@@ -79,6 +96,8 @@ def power_deck(circuit, netlist, cells, probes, table, start=""):
     include = f".include {netlist}\n"
     if include not in circuit:
         raise ValueError(f"the deck does not include {netlist}")
+    if start:
+        circuit = without_guesses(circuit)
     lines = [circuit.replace(include, f".include {cells}\n"), start, ".control", "set num_threads=1", "op",
              "print all > voltages_" + table]
     for number, probe in enumerate(probes.values()):
@@ -95,8 +114,9 @@ def settle_temperatures(circuit, netlist, texts, rth, work, name, run):
     table's text, and texts hold the subcircuits that the deck includes. Cells that the deck leaves out are
     held at the ambient. Returns the held netlist's path, the rises as {'v(PATH.t)': K}, the last pass's
     voltage table, the largest change of a held rise between the two passes and .nodeset lines at the last
-    pass's levels of the deck's own nets. A latch may settle on its other side in the second pass, so that change is not only the
-    rises' own temperature dependence.
+    pass's levels, which take the place of the deck's own guesses in the second pass and should in the deck's
+    own run. A latch may settle on its other side in the second pass, so that change is not only the rises'
+    own temperature dependence.
     """
     netlist = Path(netlist)
     source = netlist.read_text()

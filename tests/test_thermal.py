@@ -91,14 +91,18 @@ def test_guess_keeps_node_levels_only():
     assert guess({**found, "bad": float("nan")}, "title\n") == ".nodeset v(vbn)=0.515000"
 
 
-def test_guess_leaves_out_source_nodes_and_the_deck_own_guesses():
-    from benches.thermal import fixed_nodes, guess
+def test_guess_replaces_the_deck_guesses_and_leaves_out_source_nodes():
+    from benches.thermal import guess, guessed_nodes, source_nodes, without_guesses
 
     deck = "\n".join(["vb0 title", "vb0 boost0 0 {b0*vdd}", "vvcc vcc 0 2.5", "rvsp vsp v_in 50",
-                       ".nodeset v(v_vbn)=0.57 v(xvbias.pg)={vdd-0.57}", ""])
-    assert fixed_nodes(deck) == {"boost0", "0", "vcc", "v_vbn", "xvbias.pg"}
-    levels = {"boost0": 0.0, "vcc": 2.5, "v_vbn": 0.515, "v_in": 1.1, "v_out": 1.2, "xvctle.s1a": 1.0}
-    assert guess(levels, deck) == ".nodeset v(v_in)=1.100000 v(v_out)=1.200000"
+                       ".nodeset v(v_vbn)=0.57 v(xvbias.pg)={vdd-0.57} v(vcc)=2.5", "+ v(xs3.mp)={vcc}",
+                       "xs3 v_in v_out slicer", ""])
+    assert source_nodes(deck) == {"boost0", "0", "vcc"}
+    assert guessed_nodes(deck) == {"v_vbn", "xvbias.pg", "vcc"}
+    assert without_guesses(deck) == "vb0 title\nvb0 boost0 0 {b0*vdd}\nvvcc vcc 0 2.5\nrvsp vsp v_in 50\n" \
+                                    "xs3 v_in v_out slicer\n"
+    levels = {"boost0": 0.0, "vcc": 2.5, "v_vbn": 0.515, "xvbias.pg": 0.63, "v_in": 1.1, "xvctle.s1a": 1.0}
+    assert guess(levels, deck) == ".nodeset v(v_vbn)=0.515000 v(xvbias.pg)=0.630000 v(v_in)=1.100000"
     many = {f"n{index}": index / 10 for index in range(9)}
     assert guess(many, deck).splitlines()[1] == ".nodeset v(n8)=0.800000"
 
@@ -108,3 +112,20 @@ def test_levels_fail_on_a_garbled_value():
 
     with pytest.raises(ValueError):
         levels("vbn = 0.5x15\n")
+
+
+def test_second_pass_starts_from_the_first_pass_in_place_of_the_deck_guesses(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    seen = []
+
+    def run(deck, text, table):
+        seen.append(text)
+        (tmp_path / f"voltages_{table.name}").write_text("a = 2.5\nb = 1.7\n")
+        return "".join(f"@q.{path}.qnpn13g2[p] = 1e-4\n" for path in ["x1.xq1", "x2.xq1", "x1.xq2", "x2.xq2"])
+
+    deck = circuit(netlist) + ".nodeset v(b)=2.2\n"
+    *_, start = settle_temperatures(deck, netlist, [CELLS], lambda nx: 1e4, tmp_path, "try", run)
+    assert ".nodeset v(b)=2.2" in seen[0]
+    assert ".nodeset v(b)=2.2" not in seen[1] and ".nodeset v(b)=1.700000" in seen[1]
+    assert start == ".nodeset v(b)=1.700000"
