@@ -155,6 +155,159 @@ message of the thermal node and recovers by gmin stepping, because the deck solv
 vbn matches the end of the power-up to the figures above.
 
 
+Held temperatures at the start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every operating point of the model bench's block decks and of the lane bench runs with each npn13G2 held at its
+settled temperature, so ngspice never solves the kit's thermal node there. With the node solved, ngspice's first
+Newton steps from zero can turn it to NaN through the bias block's vcas loop ("temperature limiting function
+received NaN"), and gmin or source stepping then recovers or fails by chance. The slicer_clock deck's failure on
+a changed channel followed that message.
+
+``benches/thermal.py`` runs each deck's operating point twice without the thermal node (``selft=0`` on every
+npn13G2 instance line). The first pass holds every device at the ambient. The second raises each device line
+(``dtemp``) by the mean over its instances of the device's power, which ngspice reports as the VBIC device's
+``p``, times the kit's rth for its Nx (3260 K/W times (4/Nx)^0.9, from the kit's HBT model file). The deck then
+runs with the rises of the second pass, operating point and transient alike. In the lane bench the front end's
+operating point and the deserialiser's settling each take their own two passes, and the lane holds every device
+line at the mean of both. A log that carries the NaN message fails both benches. The deserialiser's settling
+keeps one fallback, a second run with every node held by ``.ic`` at the levels of its last power pass.
+
+The second pass and the deck's own run start from a ``.nodeset`` at the levels of the pass before, in place of
+the deck's own guesses. It covers the deck's top-level nets and the nodes that the deck's own guesses name, and
+leaves out every other node inside a subcircuit and every node at a voltage source's terminal. The start that
+was backed out in f4ed711 carried every level of the first pass, and the front end's .ac deck then took 106 to
+282 s for each of its nine operating points. ngspice's cost for an iteration grows with the count of nodesets,
+and all of them, the boost nodes included, were held again in the operating point of every boost. The runs below
+are op-only copies of the front end's deck at tt on the cells of the second pass (held at the first pass's
+rises), from ``signoff sim`` at tt, at 31f0efa and edde61c. CPU times are ngspice's analysis time, on cores shared
+with other simulations, where two identical runs differed by up to 40 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - Nodesets
+     - Iterations
+     - CPU
+   * - deck as on main, thermal node solved (NaN, then gmin stepping)
+     - 52
+     - 1323
+     - 36.9 s
+   * - deck's own guesses only
+     - 52
+     - 2574
+     - 44.9 s
+   * - every first-pass level but device-internal nodes (the backed-out start)
+     - 1452
+     - 1571
+     - 91.9 s
+   * - the same, on the first pass's own cells and temperatures
+     - 1452
+     - 640
+     - 92.5 s
+   * - deck's guesses and the first pass's top-level nets (04bf3fb)
+     - 106
+     - 1519
+     - 60.8 s
+   * - first-pass levels in place of the deck's guesses (edde61c)
+     - 106
+     - 1912
+     - 39.9 s
+   * - the first pass's top-level nets alone, boost 0 and boost 5
+     - 72
+     - 1912
+     - 32.7 s, 34.6 s
+
+Every one of these operating points needed gmin stepping (dynamic, then true), including the one that started
+from the converged levels of the same deck at the same temperatures, with 500 iterations allowed before it
+(1040 iterations, 285 s). On main the decks' operating points need it as well, after the NaN. Why Newton's
+method does not converge from those levels is not found, so the gmin stepping is not removed, only its cost.
+
+The model bench ran with the held start through ``signoff sim signoff/lane.toml model --corner
+tt,slow,cold,fast -j 2`` at commit edde61c, with the model command given ``--jobs 1`` in a copy of the
+configuration so that the two corners used two cores. No log carried the NaN message, and no deck was rerun. The
+figures are from the model, with main's model bench at c6c6dff, run the same way at tt, in parentheses. Main was
+not rerun at the other corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Eye with the aggressor
+     - Quiet eye
+     - Eye lost to the aggressor
+     - Eye width
+     - Margin step
+     - Boost, codes
+     - Preamp delay
+   * - tt
+     - 104.4 mVppd (104.4)
+     - 131.1 mVppd (131.3)
+     - 20.41 % (20.43)
+     - 0.892 UI (0.894)
+     - 2.215 mV (2.21)
+     - 3, ±10 (3, ±10)
+     - 4.16 ps (4.16)
+   * - slow
+     - 109.7 mVppd
+     - 134.9 mVppd
+     - 18.67 %
+     - 0.870 UI
+     - 2.365 mV
+     - 1, ±10
+     - 5.63 ps
+   * - cold
+     - 129.9 mVppd
+     - 160.8 mVppd
+     - 19.25 %
+     - 0.853 UI
+     - 2.234 mV
+     - 0, ±12
+     - 4.71 ps
+   * - fast
+     - 86.2 mVppd
+     - 112.7 mVppd
+     - 23.54 %
+     - 0.870 UI
+     - 2.087 mV
+     - 4, ±11
+     - 2.89 ps
+
+Each deck's time, from the deck's start to the end of its log on cores shared with other simulations, is below
+with the second power pass's operating point (ngspice's analysis time) in parentheses. The front end's deck
+holds nine operating points. Main's decks at tt took 368 s (frontend_ac), 253 s (slicer_clock) and 154 s
+(slicer_sweep), and an op-only copy of main's frontend_ac deck took 36.9 s for its operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - frontend_ac, two passes and deck
+     - slicer_clock, two passes and deck
+     - slicer_sweep, two passes and deck
+   * - tt
+     - 37 + 42 + 442 s (39.6 s)
+     - 31 + 39 + 289 s (38.2 s)
+     - 11 + 13 + 135 s (11.9 s)
+   * - slow
+     - 20 + 32 + 329 s (30.0 s)
+     - 29 + 40 + 279 s (38.2 s)
+     - 12 + 10 + 128 s (9.8 s)
+   * - cold
+     - 4 + 13 + 84 s (10.2 s)
+     - 9 + 38 + 330 s (36.7 s)
+     - 1 + 11 + 155 s (10.2 s)
+   * - fast
+     - 38 + 58 + 660 s (55.6 s)
+     - 32 + 45 + 355 s (43.6 s)
+     - 9 + 6 + 131 s (4.8 s)
+
+At tt the held decks took 1039 s against main's 775 s, and the front end's deck 442 s against 368 s. At cold the
+first pass of frontend_ac and of slicer_sweep converged without gmin stepping (0.9 and 0.2 s), but their
+second passes, which start from the first pass's levels, needed it.
+
+
 Maximum step
 ------------
 
