@@ -227,8 +227,9 @@ method does not converge from those levels is not found, so the gmin stepping is
 The model bench ran with the held start through ``signoff sim signoff/lane.toml model --corner
 tt,slow,cold,fast -j 2`` at commit edde61c, with the model command given ``--jobs 1`` in a copy of the
 configuration so that the two corners used two cores. No log carried the NaN message, and no deck was rerun. The
-figures are from the model, with main's model bench at c6c6dff, run the same way at tt, in parentheses. Main was
-not rerun at the other corners.
+figures are from the model, with main's model bench at c6c6dff in parentheses (at tt through ``signoff sim``, at
+fast by its ``run`` function on the same header and netlist with one deck at a time). Main was not rerun at slow
+and cold.
 
 .. list-table::
    :header-rows: 1
@@ -266,18 +267,19 @@ not rerun at the other corners.
      - 0, ±12
      - 4.71 ps
    * - fast
-     - 86.2 mVppd
-     - 112.7 mVppd
-     - 23.54 %
-     - 0.870 UI
-     - 2.087 mV
-     - 4, ±11
-     - 2.89 ps
+     - 86.2 mVppd (86.2)
+     - 112.7 mVppd (112.8)
+     - 23.54 % (23.55)
+     - 0.870 UI (0.873)
+     - 2.087 mV (2.081)
+     - 4, ±11 (4, ±11)
+     - 2.89 ps (2.88)
 
 Each deck's time, from the deck's start to the end of its log on cores shared with other simulations, is below
 with the second power pass's operating point (ngspice's analysis time) in parentheses. The front end's deck
 holds nine operating points. Main's decks at tt took 368 s (frontend_ac), 253 s (slicer_clock) and 154 s
-(slicer_sweep), and an op-only copy of main's frontend_ac deck took 36.9 s for its operating point.
+(slicer_sweep), and at fast 315 s, 414 s and 189 s. An op-only copy of main's frontend_ac deck at tt took 36.9 s
+for its operating point.
 
 .. list-table::
    :header-rows: 1
@@ -303,9 +305,37 @@ holds nine operating points. Main's decks at tt took 368 s (frontend_ac), 253 s 
      - 32 + 45 + 355 s (43.6 s)
      - 9 + 6 + 131 s (4.8 s)
 
-At tt the held decks took 1039 s against main's 775 s, and the front end's deck 442 s against 368 s. At cold the
-first pass of frontend_ac and of slicer_sweep converged without gmin stepping (0.9 and 0.2 s), but their
-second passes, which start from the first pass's levels, needed it.
+The held decks took 1039 s against main's 775 s at tt and 1334 s against 918 s at fast, where the front end's deck
+took 756 s against 315 s. At cold the first pass of frontend_ac and of slicer_sweep converged without gmin stepping
+(0.9 and 0.2 s), but their second passes, which start from the first pass's levels, needed it, and so did each of
+the nine operating points of the front end's deck. The start from the pass before therefore costs more than it
+saves. A start from the deck's own guesses in every pass, with the levels of the pass before only after a pass
+that fails, has not been run.
+
+Channel length
+~~~~~~~~~~~~~~
+
+The channel subcircuit takes a parameter ``length`` (1 by default) that scales every section's series and shunt
+elements and the bulk delay alike, so 0.8 and 1.2 give the same trace 20 % shorter and longer. The model bench
+passes ``--channel-length`` to its decks as ``.param channel_length``, and the lane bench passes it to its own
+channel instances. ``make channel_length`` runs the model bench and a 256-bit lane with fixed codes (boost 2,
+h1 7, trim 0, the neighbour 64 bits ahead and 0.4 UI late, ``--no-model``) at tt on both lengths, with 64
+settling bits at a 10 ps step (``benches/design.toml``). The runs below are those benches through ``signoff sim
+benches/design.toml BENCH --corner tt -j 1``, the lane at commit edde61c and the model benches at 53c03bc, which
+differ only in this document.
+
+The 0.8 lane compared 256 bits without error at 10.000 Gb/s, with 11.07 pJ/bit, no safe-operating-area warning,
+0.20 mV of coupling drift, supply changes of -0.08 % (vcc) and +0.37 % (vdd), 1.200 V as the largest sg13_lv
+stress and 3.94 CPU s a simulated bit (1641 s). No log carried the NaN message. The deserialiser's settling
+converged from its first start, where its first power pass needed source stepping after dynamic and true gmin
+stepping failed (126 s). The bench still exited with a failure, because without the model it has no thresholds
+or preamp delay and so prints no eye height or width. The 1.2 lane was not run.
+
+At both lengths the model bench's slicer_clock and slicer_sweep decks converged in both power passes and ran to
+their end (slicer_clock 29 + 32 + 273 s at 1.2 and 30 + 34 + 285 s at 0.8), with no NaN message. At the time of
+this record the 1.2 run was in its front end's deck, and the 0.8 run was stopped in that deck's first pass to
+free its core, so neither has model figures here.
+
 
 
 Maximum step
