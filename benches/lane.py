@@ -22,11 +22,10 @@ from model.slicer import data_thresholds_mv  # noqa: E402
 from measure.prbs import align, prbs7  # noqa: E402
 from measure.rate import data_rate_gbps  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
-from measure.self_heating import hold_temperatures, temperature_rises  # noqa: E402
+from measure.self_heating import hold_temperatures, temperature_rises, without_self_heating  # noqa: E402
 from measure.settling import check_settled, supply_drift_pct  # noqa: E402
 from measure.words import sample_words  # noqa: E402
 from benches.spice_setup import spice_environment  # noqa: E402
-from benches.thermal import rth_of, settle_temperatures  # noqa: E402
 
 UI = 100e-12
 EDGE = 30e-12  # 10-90 %
@@ -44,7 +43,7 @@ LANE_MAX_DELAY_BITS = 60
 # the deser launches a word 25 UI after its newest bit is sampled; one word of margin
 TAIL_WORDS = 3
 WORD = 32 * UI
-# the deserialiser settles alone: vdd ramps, then its dividers and latches settle
+# the deserialiser settles alone: vdd ramps, then five thermal time constants of the npn13G2 pass
 DESER_VDD_RAMP = (0.2e-9, 1.2e-9)
 DESER_SETTLE = 25e-9
 # static offsets on its clock and data inputs, so that no CML or CMOS latch settles balanced
@@ -76,8 +75,7 @@ LINES = [f"v({net})" for net in LINE_NETS]
 SOA = re.compile(r"exceeded\s+V(ce|be|bc)_max", re.IGNORECASE)
 NGSPICE_FAILURE = re.compile(
     r"^\s*(\S*-)?(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-    r"not available or has zero length|there aren't any circuits loaded|"
-    r"temperature limiting function received nan",
+    r"not available or has zero length|there aren't any circuits loaded",
     re.IGNORECASE)
 CPU = re.compile(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
 
@@ -174,7 +172,7 @@ def trained_codes(args, paths):
     spec.loader.exec_module(bench)
     try:
         parameters, figures, notes = bench.run(paths["header"], paths["netlist"], args.dir / "model", args.corner,
-                                               jobs=args.model_jobs, channel_length=args.channel_length)
+                                               jobs=MODEL_JOBS)
     except bench.Failure as failure:
         raise Failure(f"error: the model bench failed at {args.corner}: {failure}") from None
     for note in notes:
@@ -232,7 +230,7 @@ def control(raw, tstop, max_step, vectors, saves):
     ])
 
 
-def sources(bits, neighbour, first_rising, tstop, aggressor_phase, channel_length=1.0):
+def sources(bits, neighbour, first_rising, tstop, aggressor_phase):
     victim = nrz_pwl(bits, DATA_START)
     aggressor = nrz_pwl(neighbour, DATA_START + aggressor_phase * UI)
     clock_start, clock = clock_bits(first_rising, CLOCK_START, int(tstop / UI) + 2)
@@ -242,7 +240,7 @@ def sources(bits, neighbour, first_rising, tstop, aggressor_phase, channel_lengt
         differential_source("vic", "vp_in", "vn_in", *victim),
         differential_source("agg", "ap_in", "an_in", *aggressor),
         differential_source("clk", "ckp", "ckn", *clock_wave),
-        f"xchannel vp_in vn_in ap_in an_in rxp rxn ap_out an_out 0 channel length={channel_length:g}",
+        "xchannel vp_in vn_in ap_in an_in rxp rxn ap_out an_out 0 channel",
         "rap_out ap_out 0 50",
         "ran_out an_out 0 50",
     ])
@@ -266,8 +264,8 @@ def run_ngspice(deck, text, run_dir, env, raw, tstop):
     return data, text
 
 
-def run_table(deck, text, run_dir, env, table):
-    """The text of the table that a deck writes."""
+def run_op(deck, text, run_dir, env, table):
+    """Node voltages of an operating point, as {'v(node)': volts}."""
     deck.write_text(text)
     log = deck.with_suffix(".log")
     table.unlink(missing_ok=True)
@@ -279,19 +277,8 @@ def run_table(deck, text, run_dir, env, table):
     if result.returncode != 0 or problems or not table.exists():
         shown = "; ".join(problems[:5]) or f"exit status {result.returncode}, no table"
         raise Failure(f"error: ngspice failed on {deck} (log {log}): {shown}")
-    return table.read_text()
-
-
-def run_op(deck, text, run_dir, env, table):
-    """Node voltages of an operating point, as {'v(node)': volts}."""
-    run_table(deck, text, run_dir, env, table)
-    return voltage_table(table)
-
-
-def voltage_table(table):
-    """Node voltages of an operating point that ngspice printed to table, as {'v(node)': volts}."""
     voltages = {}
-    for line in Path(table).read_text().splitlines():
+    for line in table.read_text().splitlines():
         name, equals, value = line.partition("=")
         name = name.strip().lower()
         # device-internal nodes and branch currents carry a '#'
@@ -300,6 +287,29 @@ def voltage_table(table):
     if not voltages:
         raise Failure(f"error: no node voltages in {table}")
     return voltages
+
+
+def first_guess(args, env, paths, text, name):
+    """.nodeset lines from the deck's operating point with every npn13G2's self-heating removed.
+
+    ngspice's first Newton step from zero can turn the npn13G2 self-heating nodes to NaN, after which gmin and
+    source stepping recover or not by chance (doc/failures.rst). Without the thermal nodes the operating point
+    converges, and from that guess the full one does.
+    """
+    netlist = args.dir / f"{name}_cells_no_self_heating.spice"
+    try:
+        netlist.write_text(without_self_heating(paths["netlist"].read_text()))
+    except ValueError as problem:
+        raise Failure(f"error: first guess: {problem}") from None
+    circuit = text[:text.index(".control")].replace(f".include {paths['netlist']}\n", f".include {netlist}\n")
+    table = args.dir / f"{name}_guess.txt"
+    voltages = run_op(args.dir / f"{name}_guess.sp", circuit + "\n".join([
+        ".control", "set num_threads=1", "op", f"print all > {table.name}", "rusage", "quit", ".endc", ".end", "",
+    ]), args.dir, env, table)
+    levels = {node: value for node, value in voltages.items() if math.isfinite(value)}
+    print(f"note: {name}: the operating point did not converge from zero, and runs again from the levels "
+          f"without self-heating ({len(levels)} nodes)", flush=True)
+    return levels
 
 
 def outside(levels, inner):
@@ -320,40 +330,22 @@ def with_guess(text, guess):
     return text[:at] + guess + "\n" + text[at:]
 
 
-def held_start(args, env, paths, circuit, texts, name):
-    """Every npn13G2 of circuit held at its settled temperature: (cells, rises, voltages of the last pass)."""
-    def run(deck, text, table):
-        return run_table(deck, text, args.dir, env, table)
-
-    try:
-        cells, rises, table, change, _ = settle_temperatures(circuit, paths["netlist"], texts, args.rth, args.dir,
-                                                             name, run)
-        voltages = voltage_table(table)
-    except ValueError as problem:
-        raise Failure(f"error: {name}: held temperatures: {problem}") from None
-    print(f"note: {name}: {len(rises)} npn13G2 held at their settled rise, the last pass moved a held rise by "
-          f"{change:.3f} K", flush=True)
-    return cells, rises, voltages
-
-
 def front_end_op(args, env, paths, includes, codes, port_nets, name="op_front"):
-    """Node voltages of the powered lane with an ideal deserialiser in place of the real one, and the rise of
-    each npn13G2 as {'v(PATH.t)': K}.
+    """Node voltages of the powered lane with an ideal deserialiser in place of the real one.
 
     ngspice cannot solve the whole lane's operating point: its balanced CML and TSPC stages leave gmin and
     source stepping singular. Without the real deserialiser the operating point converges, and it holds the
     bias block, the coupling capacitors and every front-end node at their settled levels.
     """
     stand_in = ROOT / "benches" / "behav" / "deser_behav.sp"
-    levels = [path for path in includes if path != args.deser.resolve()]
     # no klu here, an npn13G2 operating point may not converge under it
-    circuit = "\n".join([
+    text = "\n".join([
         f"* lane front end at {args.corner}, operating point",
         f".include {paths['header']}",
         f".include {paths['netlist']}",
         f".include {paths['channel']}",
         f".include {stand_in}",
-        *[f".include {path}" for path in levels],
+        *[f".include {path}" for path in includes if path != args.deser.resolve()],
         "vvcc vcc 0 {vcc}",
         "vvdd vdd 0 {vdd}",
         "iiref 0 iref 100u",
@@ -361,16 +353,17 @@ def front_end_op(args, env, paths, includes, codes, port_nets, name="op_front"):
         deck_codes(codes),
         port_nets,
         ".option warn=1 maxwarns=100000",
-        "",
+        ".control", "set num_threads=1", "op", f"print all > {name}.txt", "rusage", "quit", ".endc", ".end", "",
     ])
-    texts = [path.read_text() for path in [paths["netlist"], paths["channel"], stand_in, *levels]]
-    _, rises, voltages = held_start(args, env, paths, circuit, texts, name)
-    return voltages, rises
+    try:
+        return run_op(args.dir / f"{name}.sp", text, args.dir, env, args.dir / f"{name}.txt")
+    except Failure:
+        guess = guess_lines(first_guess(args, env, paths, text, name), ".nodeset")
+        return run_op(args.dir / f"{name}.sp", with_guess(text, guess), args.dir, env, args.dir / f"{name}.txt")
 
 
 def deser_settle(args, env, paths, front):
-    """Node voltages of the deserialiser alone once settled, as the lane's nets, the run's log, and the rise of
-    each of its npn13G2 as {'v(PATH.t)': K} on the lane's paths.
+    """Node voltages of the deserialiser alone once settled, as the lane's nets, and the run's log.
 
     Its inputs and vbn sit at the front end's levels, each pair with a static offset. Its operating point
     converges with vdd at zero, and vdd then ramps up as in benches/deser.sp. The CML dividers have no
@@ -391,7 +384,7 @@ def deser_settle(args, env, paths, front):
     deser_nets = ["dep", "den", "dop", "don", "dmp", "dmn", "ckdp", "ckdn", "rst_n", *outputs, "vcc", "vdd", "0",
                   "vbn"]
     raw = args.dir / "deser_settle.raw"
-    circuit = "\n".join([
+    text = "\n".join([
         f"* deserialiser at {args.corner}, settling alone",
         f".include {paths['header']}",
         f".include {paths['netlist']}",
@@ -404,16 +397,11 @@ def deser_settle(args, env, paths, front):
         ".ic " + " ".join(f"{node}={{vcc}}" for node in DIVIDER_NODES),
         ".option klu",
         ".option warn=1 maxwarns=100000",
-        "",
-    ])
-    # the operating point is at vdd = 0, where the CML stages on vcc already draw their settled current
-    cells, rises, guess = held_start(args, env, paths, circuit,
-                                     [paths["netlist"].read_text(), args.deser.resolve().read_text()], "deser_settle")
-    text = circuit.replace(f".include {paths['netlist']}\n", f".include {cells}\n") + "\n".join([
         ".control",
         "set num_threads=1",
         "set filetype=binary",
-        # only the last points are kept, with every node
+        # only the last points are kept, with every node; at a 50 ps step the npn13G2 self-heating
+        # nodes went to NaN and the run stopped at slow
         f"tran 1p {DESER_SETTLE * 1e9:g}n {(DESER_SETTLE - 0.2e-9) * 1e9:g}n 10p",
         f"write {raw.name}",
         "rusage",
@@ -425,15 +413,20 @@ def deser_settle(args, env, paths, front):
     try:
         data, log = run_ngspice(args.dir / "deser_settle.sp", text, args.dir, env, raw, DESER_SETTLE)
     except Failure:
-        # the latch deserialiser's operating point at slow failed with the dividers set alone; held at the
-        # levels of the last power pass, it converges
-        (args.dir / "deser_settle.log").replace(args.dir / "deser_settle_nodeset.log")
-        print("note: deser_settle: the operating point did not converge, and runs again held at the levels "
-              "of its last power pass", flush=True)
-        inner = kit_inner([paths["netlist"], args.deser.resolve()], "deser", deser_nets, "xdeser")
-        held = guess_lines(guess, ".ic", DIVIDER_NODES, inner)
-        data, log = run_ngspice(args.dir / "deser_settle.sp", with_guess(text, held), args.dir, env, raw,
-                                DESER_SETTLE)
+        levels = first_guess(args, env, paths, text, "deser_settle")
+        try:
+            data, log = run_ngspice(args.dir / "deser_settle.sp", with_guess(text, guess_lines(levels, ".nodeset")),
+                                    args.dir, env, raw, DESER_SETTLE)
+        except Failure:
+            # at slow the latch deserialiser's operating point failed from the guess too; held at the guess,
+            # with the dividers set as above, it converges
+            (args.dir / "deser_settle.log").replace(args.dir / "deser_settle_nodeset.log")
+            print("note: deser_settle: the operating point did not converge from the guess either, and runs "
+                  "again held at it", flush=True)
+            inner = kit_inner([paths["netlist"], args.deser.resolve()], "deser", deser_nets, "xdeser")
+            held = guess_lines(levels, ".ic", DIVIDER_NODES, inner)
+            data, log = run_ngspice(args.dir / "deser_settle.sp", with_guess(text, held), args.dir, env, raw,
+                                    DESER_SETTLE)
     settled = {}
     for name, values in data.items():
         inner = re.fullmatch(r"v\(xdeser\.([^#()]+)\)", name)
@@ -443,8 +436,7 @@ def deser_settle(args, env, paths, front):
             settled[name] = float(values[-1])
     if len(settled) < 100:
         raise Failure(f"error: {len(settled)} deserialiser nodes in {raw}")
-    lane_rises = {name.replace("v(xdeser.", "v(xlane.xdeser.", 1): rise for name, rise in rises.items()}
-    return settled, log, lane_rises
+    return settled, log
 
 
 def settle_ahead(args, env, paths, includes, codes, sent, tstop):
@@ -458,10 +450,9 @@ def settle_ahead(args, env, paths, includes, codes, sent, tstop):
 
     def work():
         try:
-            port_nets = with_lane(sources(sent, sent, 0.0, tstop, 0.0, args.channel_length))
-            front, _ = front_end_op(args, env, paths, includes, codes, port_nets, name="op_start")
-            settled, _, rises = deser_settle(args, env, paths, front)
-            result["state"] = settled, rises
+            port_nets = with_lane(sources(sent, sent, 0.0, tstop, 0.0))
+            front = front_end_op(args, env, paths, includes, codes, port_nets, name="op_start")
+            result["state"], _ = deser_settle(args, env, paths, front)
         except Failure as failure:
             result["failure"] = failure
         except Exception as problem:
@@ -523,17 +514,16 @@ def lv_check(paths, includes, front, deser):
     return volts
 
 
-def held_netlist(args, paths, includes, device_rises):
+def held_netlist(args, paths, includes, front, deser):
     """The netlist with every npn13G2 at its settled temperature and its self-heating node removed.
 
     The thermal time constant of an npn13G2 is about 5 ns, fifty bits, and the settled rises are a few kelvin,
-    so the operating point and the transient hold each device line at the mean rise of its instances, from
-    the front end's operating point and the deserialiser's. With the node in place, steps of 10 and 20 ps
-    stopped on a NaN in the temperature limiting function (doc/lane_step.rst).
+    so the transient holds each device at its mean rise. With the node in place, steps of 10 and 20 ps stop
+    on a NaN in the temperature limiting function (doc/lane_step.rst).
     """
     texts = [paths["netlist"].read_text(), *[path.read_text() for path in includes]]
     try:
-        rises = temperature_rises(texts, "lane", "xlane", device_rises)
+        rises = temperature_rises(texts, "lane", "xlane", {**front, **deser})
         text, held = hold_temperatures(texts[0], rises)
     except ValueError as problem:
         raise Failure(f"error: held temperatures: {problem}") from None
@@ -573,8 +563,7 @@ def centre_clock(args, env, bits, paths):
         f".include {paths['channel']}",
         "vvcc vcc 0 {vcc}",
         "vvdd vdd 0 {vdd}",
-        sources(bits[:count], numpy.zeros(count, dtype=int), CENTRING_CLOCK, tstop, args.aggressor_phase,
-                args.channel_length),
+        sources(bits[:count], numpy.zeros(count, dtype=int), CENTRING_CLOCK, tstop, args.aggressor_phase),
         pin_loads(paths["netlist"], "rxp", "rxn", "rx"),
         pin_loads(paths["netlist"], "ckp", "ckn", "ck"),
         ".option warn=1 maxwarns=100000",
@@ -846,10 +835,6 @@ def arguments():
     parser.add_argument("--deser", type=Path, default=ROOT / "circuits" / "deser.sp",
                         help="deserialiser level file, for a stand-in while the deser is designed")
     parser.add_argument("--channel", type=Path, default=ROOT / "channel" / "channel.sp")
-    parser.add_argument("--channel-length", type=float, default=1.0,
-                        help="the channel scaled to this share of its length")
-    parser.add_argument("--model-jobs", type=int, default=MODEL_JOBS,
-                        help="block decks of the model bench run side by side, beside the deserialiser's settling")
     parser.add_argument("--bits", type=int, default=1024, help="compared bits after the settling")
     parser.add_argument("--model", action=argparse.BooleanOptionalAction, default=True,
                         help="run the model and the logic's training for the codes and the aggressor's alignment")
@@ -886,7 +871,8 @@ def main():
     args = arguments()
     args.dir = args.dir.resolve()
     args.dir.mkdir(parents=True, exist_ok=True)
-    for stale in ["deser_settle_nodeset.log", "lane_stopped.log", *args.dir.glob("*_power_*.log")]:
+    for stale in ["op_front_guess.log", "op_start_guess.log", "deser_settle_guess.log", "deser_settle_nodeset.log",
+                  "lane_stopped.log"]:
         (args.dir / stale).unlink(missing_ok=True)
     env = spice_environment(args.dir)
     paths = {"header": args.header.resolve(), "netlist": args.netlist.resolve(),
@@ -904,7 +890,6 @@ def main():
     sent = prbs7(simulated_bits)
     settled = None
     if args.lane is None:
-        args.rth = rth_of(paths["header"])
         start_codes = code_table(args.boost, fixed_codes(args.h1, args.trim))
         settled = settle_ahead(args, env, paths, includes, start_codes, sent,
                                DATA_START + (simulated_bits + CHANNEL_MAX_DELAY_BITS) * UI)
@@ -932,17 +917,16 @@ def main():
         first_rising = (DATA_START + data_delay + UI / 2 - clock_delay) % (2 * UI)
         tstop = DATA_START + data_delay + simulated_bits * UI
         raw = args.dir / "lane.raw"
-        port_nets = with_lane(sources(sent, neighbour, first_rising, tstop, args.aggressor_phase,
-                                      args.channel_length))
+        port_nets = with_lane(sources(sent, neighbour, first_rising, tstop, args.aggressor_phase))
         starts, logs, lv_volts, netlist = [], ["centring.log"], None, paths["netlist"]
         if args.lane is None:
-            front, front_rises = front_end_op(args, env, paths, includes, codes, port_nets)
-            deser, deser_rises = settled()
+            front = front_end_op(args, env, paths, includes, codes, port_nets)
+            deser = settled()
             starts = start_state(front, deser, kit_inner([paths["netlist"], *includes], "lane", lane_ports(), "xlane"))
-            logs += [path.name for path in sorted(args.dir.glob("*_power_*.log"))] + ["deser_settle.log"]
+            logs += ["op_start.log", "op_front.log", "deser_settle.log"]
             lv_volts = lv_check(paths, includes, front, deser)
             if args.self_heating == "held":
-                netlist = held_netlist(args, paths, includes, {**front_rises, **deser_rises})
+                netlist = held_netlist(args, paths, includes, front, deser)
         supplies = [f"i({source})" for source in SUPPLY_SOURCES.values()]
         vectors = ["time", *PROBES, *LINES, "v(mon)", "v(clk_word)", *supplies]
         text = "\n".join([
@@ -982,7 +966,8 @@ def main():
                 raise Failure("error: the lane deck's control section was not found for the second run")
             text = text.replace(first, control(raw.name, tstop, step, vectors, vectors[1:]))
             data, _ = run_ngspice(args.dir / "lane.sp", text, args.dir, env, raw, tstop)
-        logs += [name for name in ["deser_settle_nodeset.log"] if (args.dir / name).exists()]
+        logs += [name for name in ["op_start_guess.log", "op_front_guess.log", "deser_settle_guess.log",
+                                   "deser_settle_nodeset.log"] if (args.dir / name).exists()]
         logs = {name: (args.dir / name).read_text(errors="replace") for name in [*logs, "lane.log"]}
         figures, failures, drifts = measure(args, data, logs, sent, data_delay, vdd, vcc, simulated_bits, slicers)
         if slicers is not None:

@@ -17,7 +17,6 @@ from measure.clocking import crossing_delay  # noqa: E402
 from measure.slicer_timing import metastable_band, preamp_delay, triangle_threshold  # noqa: E402
 from measure.table import read_wrdata  # noqa: E402
 from benches.spice_setup import spice_environment  # noqa: E402
-from benches.thermal import rth_of, settle_temperatures, without_guesses  # noqa: E402
 from model.lane import LaneModel, SLICERS, sweep_aggressor, worst_alignment  # noqa: E402
 from model.channel import PRBS_PERIOD  # noqa: E402
 from tb.train import TrainingError, train  # noqa: E402
@@ -40,46 +39,53 @@ PREAMP_GUESS = 9.3e-12
 PREAMP_TOLERANCE = 25e-12
 NGSPICE_FAILURE = re.compile(
     r"^\s*(\S*-)?(error|fatal)\b|simulation\(s\) aborted|timestep too small|no simulations run|"
-    r"not available or has zero length|there aren't any circuits loaded|"
-    r"temperature limiting function received nan",
+    r"not available or has zero length|there aren't any circuits loaded",
     re.IGNORECASE)
+GUESSES = "* bias block guesses"
 
 
 class Failure(Exception):
     """A block deck or a measurement that could not be completed."""
 
 
-def deck_text(name, header, netlist, channel_length=1.0):
+def deck_text(name, header, netlist, guesses=True):
     source = (ROOT / "benches" / "model" / f"{name}.sp").read_text().splitlines()
-    body = [line.replace("$ROOT", str(ROOT)) for line in source[1:]]
-    return "\n".join([source[0], f".include {header}", f".include {netlist}",
-                      f".param channel_length={channel_length:g}", *body, ""])
+    body, skip = [], 0
+    for line in source[1:]:
+        if line.startswith(GUESSES):
+            skip = 0 if guesses else 2
+        elif skip and line.startswith(".nodeset"):
+            skip -= 1
+            continue
+        body.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join([source[0], f".include {header}", f".include {netlist}", *body, ""])
 
 
-def run_deck(name, header, netlist, run_dir, env, outputs, rth, channel_length=1.0):
-    """The deck with every npn13G2 held at the temperature that its operating point settles to."""
-    text = deck_text(name, header, netlist, channel_length)
+def run_deck(name, header, netlist, run_dir, env, outputs):
+    """The deck with the bias block's guesses, and once more without them if its operating point fails.
+
+    ngspice's first Newton step from zero can turn the npn13G2 self-heating nodes to NaN, and whether gmin
+    and source stepping then recover depends on the starting guesses: the slicer_clock deck failed at slow
+    with them and at tt without them.
+    """
+    deck = run_dir / f"{name}.sp"
+    deck.write_text(deck_text(name, header, netlist))
     for output in outputs:
         (run_dir / output).unlink(missing_ok=True)
-
-    def run(deck, deck_text, table):
-        deck.write_text(deck_text)
-        run_deck_text(deck, run_dir, env, [table.name])
-        return table.read_text()
-
     try:
-        cells, _, _, change, start = settle_temperatures(text[:text.index(".control")], netlist,
-                                                         [netlist.read_text()], rth, run_dir, name, run)
-    except ValueError as problem:
-        raise Failure(f"error: {name}: held temperatures: {problem}") from None
-    deck = run_dir / f"{name}.sp"
-    held = (without_guesses(text) if start else text).replace(f".include {netlist}\n", f".include {cells}\n")
-    at = held.index(".control")
-    deck.write_text(held[:at] + start + "\n" + held[at:])
-    log = run_deck_text(deck, run_dir, env, outputs)
-    print(f"note: {name}: every npn13G2 held at its settled rise, the last pass moved a held rise by {change:.3f} K",
-          flush=True)
-    return log
+        return run_deck_text(deck, run_dir, env, outputs)
+    except Failure as first:
+        if GUESSES not in deck.read_text():
+            raise
+        bare = run_dir / f"{name}_no_guesses.sp"
+        bare.write_text(deck_text(name, header, netlist, guesses=False))
+        try:
+            text = run_deck_text(bare, run_dir, env, outputs)
+        except Failure as second:
+            raise Failure(f"{first}\n{second}") from None
+        print(f"note: {name}: the operating point with the bias guesses failed, and without them converged",
+              flush=True)
+        return text
 
 
 def run_deck_text(deck, run_dir, env, outputs=()):
@@ -96,9 +102,8 @@ def run_deck_text(deck, run_dir, env, outputs=()):
     return text
 
 
-def run_decks(header, netlist, run_dir, jobs=2, channel_length=1.0):
+def run_decks(header, netlist, run_dir, jobs=2):
     env = spice_environment(run_dir)
-    rth = rth_of(header)
     work = {
         "frontend_ac": [f"frontend_b_{boost}" for boost in BOOSTS],
         "slicer_sweep": ["slicer_sweep"],
@@ -107,8 +112,7 @@ def run_decks(header, netlist, run_dir, jobs=2, channel_length=1.0):
     # the two transients first, so two processes finish together
     order = ["slicer_clock", "slicer_sweep", "frontend_ac"]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(run_deck, name, header, netlist, run_dir, env, work[name], rth,
-                                     channel_length) for name in order}
+        futures = {name: pool.submit(run_deck, name, header, netlist, run_dir, env, work[name]) for name in order}
         logs, failures = {}, []
         for name in order:
             try:
@@ -250,7 +254,7 @@ def model_figures(model, results, codes, peak=None):
     }
 
 
-def run(header, netlist, run_dir, corner="hand", jobs=2, channel_length=1.0):
+def run(header, netlist, run_dir, corner="hand", jobs=2):
     """Block decks at the corner of header and netlist, then the model: (parameters, figures, notes).
 
     Raises Failure when a deck or a measurement fails. The lane bench calls this in its own process.
@@ -260,7 +264,7 @@ def run(header, netlist, run_dir, corner="hand", jobs=2, channel_length=1.0):
     for path in (header, netlist):
         if not Path(path).exists():
             raise Failure(f"error: {path} does not exist")
-    run_decks(Path(header).resolve(), Path(netlist).resolve(), run_dir, jobs, channel_length)
+    run_decks(Path(header).resolve(), Path(netlist).resolve(), run_dir, jobs)
     return evaluate(run_dir, corner)
 
 
@@ -339,9 +343,6 @@ def main():
     parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR", "build/model"))
-    parser.add_argument("--channel-length", type=float, default=1.0,
-                        help="the project's channel scaled to this share of its length")
-    parser.add_argument("--jobs", type=int, default=2, help="block decks run side by side")
     parser.add_argument("--parameters-out", type=Path, default=None,
                         help="write the corner's parameter set as JSON, for the logic bench")
     args = parser.parse_args()
@@ -349,8 +350,7 @@ def main():
         parser.error("no header or netlist: set SIGNOFF_HEADER and SIGNOFF_NETLIST or give --header, --netlist")
     corner = os.environ.get("SIGNOFF_CORNER", "hand")
     try:
-        parameters, figures, notes = run(args.header, args.netlist, args.dir, corner, args.jobs,
-                                         channel_length=args.channel_length)
+        parameters, figures, notes = run(args.header, args.netlist, args.dir, corner)
     except Failure as failure:
         sys.stdout.flush()
         sys.exit(str(failure))

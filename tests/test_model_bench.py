@@ -57,15 +57,7 @@ def test_deck_takes_the_corner_header_and_cells(tmp_path):
     assert lines[0].startswith("model front end ac")
     assert lines[1] == f".include {tmp_path / 'header.spice'}"
     assert lines[2] == f".include {tmp_path / 'cells.spice'}"
-    assert lines[3] == ".param channel_length=1"
     assert "$ROOT" not in text and "set num_threads=1" in text
-
-
-def test_deck_scales_every_channel():
-    text = bench.deck_text("frontend_ac", "h.spice", "c.spice", channel_length=0.8)
-    assert ".param channel_length=0.8" in text
-    channels = [line for line in text.splitlines() if line.startswith("x") and " channel" in line]
-    assert len(channels) == 2 and all(line.endswith("channel length={channel_length}") for line in channels)
 
 
 def test_missing_deck_outputs_fail(tmp_path):
@@ -79,3 +71,12 @@ def test_missing_deck_outputs_fail(tmp_path):
 def test_missing_header_fails(tmp_path):
     with pytest.raises(bench.Failure):
         bench.run(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
+
+
+def test_deck_without_guesses_drops_only_the_bias_guesses():
+    kept = bench.deck_text("slicer_sweep", "h.spice", "c.spice")
+    bare = bench.deck_text("slicer_sweep", "h.spice", "c.spice", guesses=False)
+    assert "v(xbias.top)" in kept and "v(xbias.top)" not in bare
+    assert "v(xbias.pg)" in kept and "v(xbias.pg)" not in bare
+    assert "v(xs3.mp)" in bare
+    assert len(kept.splitlines()) - len(bare.splitlines()) == 2

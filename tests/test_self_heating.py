@@ -62,84 +62,11 @@ def test_hold_refuses_continued_or_set_lines():
                           {("pair", "xq1"): (1, 0), ("pair", "xq2"): (1, 0)})
 
 
-KIT_CARD = """.subckt npn13G2 c b e bn
-.param Nx=1 dtemp=0
-+ selft=1
-.model npn13G2_NX_vbic npn
-+ cth = '1.60E-12*(Nx*0.25)**0.95'
-+ rth = '1*selft*3.26E+03*(4/Nx)**0.9'
-.ends npn13G2
-.subckt npn13G2l c b e bn
-+ rth = 'selft*1.63E+03*(2.5/El)**0.85*(4/Nx)**0.8'
-.ends npn13G2l
-"""
+def test_without_self_heating_marks_every_device():
+    from measure.self_heating import without_self_heating
 
-
-def test_kit_rth_follows_the_card():
-    from measure.self_heating import kit_rth
-
-    rth = kit_rth(KIT_CARD)
-    assert rth(4) == pytest.approx(3260)
-    assert rth(1) == pytest.approx(3260 * 4 ** 0.9)
-    assert rth(1) > 3 * rth(4)
-
-
-def test_kit_rth_without_a_card_fails():
-    from measure.self_heating import kit_rth
-
+    text = without_self_heating(CELLS)
+    assert text.count("selft=0") == 2
+    assert "dtemp" not in text
     with pytest.raises(ValueError):
-        kit_rth(KIT_CARD.replace(".subckt npn13G2 c", ".subckt npn13G3 c"))
-    with pytest.raises(ValueError):
-        kit_rth(KIT_CARD.replace("rth = '1*selft*3.26E+03*(4/Nx)**0.9'", "rth = 0"))
-
-
-def test_sizes_of_each_device_line():
-    from measure.self_heating import device_sizes
-
-    text = CELLS.replace("xq2 b a e vss npn13G2 nx=2", "xq2 b a e vss npn13G2")
-    assert device_sizes(text) == {("pair", "xq1"): 2.0, ("pair", "xq2"): 1.0}
-    with pytest.raises(ValueError):
-        device_sizes(CELLS.replace("nx=2\nxq2", "nx=2 m=2\nxq2"))
-    with pytest.raises(ValueError):
-        device_sizes(CELLS.replace("npn13G2 nx=2\nxq2", "npn13G2 nx=0\nxq2"))
-
-
-def test_powers_are_read_and_garbled_lines_fail():
-    from measure.self_heating import read_powers
-
-    text = "@q.xt.x1.xq1.qnpn13g2[p] = 1.5e-04\n\n@q.xt.x2.xq1.qnpn13g2[p] = 3.0e-04\n"
-    assert read_powers(text) == {"xt.x1.xq1": 1.5e-4, "xt.x2.xq1": 3.0e-4}
-    with pytest.raises(ValueError):
-        read_powers(text + "@q.xt.x1.xq2.qnpn13g2[p] = nan\n")
-    with pytest.raises(ValueError):
-        read_powers(text + "Error: no such vector\n")
-    with pytest.raises(ValueError):
-        read_powers("")
-
-
-def test_rise_is_power_times_rth_of_each_size():
-    from measure.self_heating import power_probes, power_rises
-
-    powers = {"xt.x1.xq1": 1e-4, "xt.x2.xq1": 3e-4, "xt.x1.xq2": 2e-4, "xt.x2.xq2": 0.0}
-    assert set(power_probes([CELLS], "top", "xt")) == set(powers)
-    assert power_probes([CELLS], "top", "xt")["xt.x1.xq1"] == "@q.xt.x1.xq1.qnpn13g2[p]"
-    rises = power_rises([CELLS], "top", "xt", powers, lambda nx: 1000.0 / nx)
-    assert rises["v(xt.x1.xq1.t)"] == pytest.approx(0.05)
-    assert rises["v(xt.x2.xq1.t)"] == pytest.approx(0.15)
-    assert temperature_rises([CELLS], "top", "xt", rises)[("pair", "xq1")] == pytest.approx((0.1, 0.1))
-
-
-def test_rise_without_a_power_or_with_a_negative_one_fails():
-    from measure.self_heating import power_rises
-
-    powers = {"xt.x1.xq1": 1e-4, "xt.x2.xq1": 3e-4, "xt.x1.xq2": 2e-4}
-    with pytest.raises(ValueError, match="x2.xq2"):
-        power_rises([CELLS], "top", "xt", powers, lambda nx: 1000.0)
-    with pytest.raises(ValueError):
-        power_rises([CELLS], "top", "xt", {**powers, "xt.x2.xq2": -1e-3}, lambda nx: 1000.0)
-
-
-def test_hold_gives_cells_left_out_the_unused_rise():
-    held, keys = hold_temperatures(CELLS, {("pair", "xq1"): (3.0, 0.0)}, unused=0.0)
-    assert "xq2 b a e vss npn13G2 nx=2 selft=0 dtemp=0.0000" in held
-    assert keys == {("pair", "xq1"), ("pair", "xq2")}
+        without_self_heating(".subckt r a b\nr1 a b 1k\n.ends\n")
