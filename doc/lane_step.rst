@@ -158,8 +158,12 @@ vbn matches the end of the power-up to the figures above.
 Held temperatures at the start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every operating point of the model bench's block decks and of the lane bench runs with each npn13G2 held at its
-settled temperature, so ngspice never solves the kit's thermal node there. With the node solved, ngspice's first
+The start below was built a second time (commits 7dafd5c to edde61c) and backed out at 41ec0a6, because it made
+the model bench dearer and every operating point still needed gmin stepping. The benches on main solve the
+thermal node in their operating points and keep their retries (signoff/pending, model-deck-start).
+
+In that start every operating point of the model bench's block decks and of the lane bench ran with each npn13G2
+held at its settled temperature, so ngspice never solved the kit's thermal node there. With the node solved, ngspice's first
 Newton steps from zero can turn it to NaN through the bias block's vcas loop ("temperature limiting function
 received NaN"), and gmin or source stepping then recovers or fails by chance. The slicer_clock deck's failure on
 a changed channel followed that message.
@@ -315,7 +319,8 @@ that fails, has not been run.
 Channel length
 ~~~~~~~~~~~~~~
 
-The channel subcircuit takes a parameter ``length`` (1 by default) that scales every section's series and shunt
+The channel length parameter and ``make channel_length`` went out with that start at 41ec0a6, so what follows
+describes commit 04bdb12. There the channel subcircuit took a parameter ``length`` (1 by default) that scales every section's series and shunt
 elements and the bulk delay alike, so 0.8 and 1.2 give the same trace 20 % shorter and longer. The model bench
 passes ``--channel-length`` to its decks as ``.param channel_length``, and the lane bench passes it to its own
 channel instances. ``make channel_length`` runs the model bench and a 256-bit lane with fixed codes (boost 2,
@@ -335,8 +340,6 @@ At both lengths the model bench's slicer_clock and slicer_sweep decks converged 
 their end (slicer_clock 29 + 32 + 273 s at 1.2 and 30 + 34 + 285 s at 0.8), with no NaN message. At the time of
 this record the 1.2 run was in its front end's deck, and the 0.8 run was stopped in that deck's first pass to
 free its core, so neither has model figures here.
-
-
 
 Maximum step
 ------------
