@@ -349,3 +349,18 @@ Each entry is a failure met while the lane was designed, with its cause and the 
        segment, and the quiet neighbour's table ended on its first edge, so it ramped without end.
      - A flat point far past the end closes each table. The trial itself was dropped, because each time point
        took twice the iterations (doc/lane_step.rst).
+   * - model bench, held start
+     - The first held start's 106 to 282 s an operating point came from its 1452 nodesets, since ngspice's cost for
+       an iteration grows with their count, and not from the boost nodes. Every operating point of the decks needs
+       dynamic and then true gmin stepping, on main as well, even from the same deck's converged levels.
+     - The second start carried 72 to 106 nodesets. It still cost more than main's decks and was backed out
+       (41ec0a6). The cause of the gmin stepping is not found.
+   * - model bench, held start at cold
+     - The first pass of frontend_ac and slicer_sweep converged without gmin stepping, and the second, started
+       from the first pass's levels, needed it.
+     - Not fixed. The start went out with the second held start.
+   * - slicer bench, DAC fix
+     - After the cap on the steering node, the +10 threshold read 1.64 mV high at slow. The cap delays the DAC's
+       current by about 0.8 ns after a step from code 0, and the bench reads 2.14 ns after the step.
+     - None in the DAC. The model reads each code after 9 ns and the lane holds its codes, so neither sees it.
+       The slicer_offset bench's read after 0.64 ns is open (signoff/pending, slicer-dac-settling).
