@@ -2,17 +2,15 @@ import argparse
 import os
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy
 
 ROOT = Path.cwd().resolve()
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import lane  # noqa: E402
-from measure.clocking import crossing_delay, edge_rate, eye_span  # noqa: E402
-from measure.eye import conditioned_eye  # noqa: E402
+from benches import lane  # noqa: E402
+from measure.clocking import crossing_delay, edge_rate  # noqa: E402
+from measure.eye import conditioned_eye, sampling_skew  # noqa: E402
 from measure.prbs import prbs7  # noqa: E402
 
 UI = lane.UI
@@ -23,12 +21,9 @@ STOP_LENGTH = 20e-9
 RESUMED = 6e-9
 # the stop window is read from 2 ns after the last edge, once the receiver has let go
 STOP_SETTLE = 2e-9
-PREAMP_GUESS = 15e-12
-# neighbour as in the lane run: its own PRBS7, 64 bits ahead and 0.4 UI later
-NEIGHBOUR_LEAD_BITS = 64
-NEIGHBOUR_PHASE = 0.4
 VDD_RAMP = (0.1e-9, 0.6e-9)
 WORD_MHZ = 312.5
+SKEW_LIMIT_PS = 10.0
 
 BLOCKS = """
 * pins and termination
@@ -124,31 +119,18 @@ def arguments():
     parser.add_argument("--bits", type=int, default=EYE_BITS, help="bits read for the eye")
     parser.add_argument("--max-step", type=float, default=2.0, help="transient maximum step of the skew run, ps")
     parser.add_argument("--stop-max-step", type=float, default=5.0, help="transient maximum step of the stop run, ps")
+    parser.add_argument("--model-jobs", type=int, default=lane.MODEL_JOBS,
+                        help="ngspice runs of the model's block decks at once")
     args = parser.parse_args()
     if args.header is None or args.netlist is None:
         parser.error("no header or netlist: set SIGNOFF_HEADER and SIGNOFF_NETLIST or give --header, --netlist")
+    if args.model_jobs < 1:
+        parser.error(f"--model-jobs {args.model_jobs} is not a positive count")
     args.max_step *= 1e-12
     args.stop_max_step *= 1e-12
     args.corner = os.environ.get("SIGNOFF_CORNER", "hand")
     args.dir = args.dir.resolve()
     return args
-
-
-def sources(victim, aggressor, clock):
-    """Victim and neighbour through the channel, the clock straight to its pins, each 2 x 50 ohm."""
-    return "\n".join([
-        lane.differential_source("vic", "vp_in", "vn_in", *victim),
-        lane.differential_source("agg", "ap_in", "an_in", *aggressor),
-        lane.differential_source("clk", "ckp", "ckn", *clock),
-        "xchannel vp_in vn_in ap_in an_in rxp rxn ap_out an_out 0 channel",
-        "rap_out ap_out 0 50",
-        "ran_out an_out 0 50",
-    ])
-
-
-def data_waves(sent, neighbour, count):
-    return (lane.nrz_pwl(sent[:count], lane.DATA_START),
-            lane.nrz_pwl(neighbour[:count], lane.DATA_START + NEIGHBOUR_PHASE * UI))
 
 
 def stopped_clock(first_rising, start, stop, resume, end):
@@ -165,6 +147,16 @@ def stopped_clock(first_rising, start, stop, resume, end):
     again, bits = lane.clock_bits(first_rising, resume, int((end - resume) / UI) + 4)
     later, levels = lane.nrz_pwl(bits, again)
     return numpy.r_[times, later[1:]], numpy.r_[values, levels[1:]], boundary, again
+
+
+def stopped_sources(bits, neighbour, first_rising, tstop, aggressor_phase, clock):
+    """The lane's sources with the stopped clock in place of the running one, behind the same 2 x 50 ohm."""
+    text = lane.sources(bits, neighbour, first_rising, tstop, aggressor_phase)
+    start, running = lane.clock_bits(first_rising, lane.CLOCK_START, int(tstop / UI) + 2)
+    running = lane.differential_source("clk", "ckp", "ckn", *lane.nrz_pwl(running, start))
+    if running not in text:
+        raise lane.Failure("error: the lane's clock source was not found in its sources")
+    return text.replace(running, lane.differential_source("clk", "ckp", "ckn", *clock))
 
 
 def deck(args, paths, codes, stimulus, body, vdd_source, extra, saves, tstop, raw, max_step):
@@ -193,7 +185,7 @@ def clock_lines(args):
     return args.clock_path.read_text().strip()
 
 
-def start_levels(args, env, paths, codes, stimulus, every):
+def start_levels(args, env, paths, codes, stimulus, every, name):
     """.ic line from the powered front end's operating point, solved with an ideal deser.
 
     The whole deck's operating point does not converge. With every front-end node held (every) the skew
@@ -201,47 +193,27 @@ def start_levels(args, env, paths, codes, stimulus, every):
     real deser needs, and holds only vbn and the coupling capacitors' inner nodes, so that they start where
     the powered front end keeps them.
     """
-    text = "\n".join([
-        f"* clock path front end at {args.corner}, operating point",
-        f".include {paths['header']}",
-        f".include {paths['netlist']}",
-        f".include {paths['channel']}",
-        f".include {ROOT / 'benches' / 'behav' / 'deser_behav.sp'}",
-        "vvcc vcc 0 {vcc}",
-        "vvdd vdd 0 {vdd}",
-        "iiref 0 iref 100u",
-        "vrst_n rst_n 0 0",
-        lane.deck_codes(codes),
-        stimulus,
-        BLOCKS.replace("{clock_path}", clock_lines(args)) + DESER,
-        # starting guesses for the bias block, whose operating point failed now and then without them
-        ".nodeset v(vbn)=0.5 v(vcas)={vcc-0.3} v(vcm)={vcc-0.6} v(xbias.top)=1.6 v(xbias.mid)=0.8",
-        "+ v(xbias.q)={vcc-0.8} v(xbias.r)={vcc-0.3} v(xbias.drive)={vcc-0.6} v(xbias.pg)=0.7 v(xbias.bin)=0.5",
-        ".option warn=1 maxwarns=100000",
-        ".control", "set num_threads=1", "op", "print all > op_front.txt", "quit", ".endc", ".end", "",
-    ])
-    front = lane.run_op(args.dir / "op_front.sp", text, args.dir, env, args.dir / "op_front.txt")
+    circuit = "\n".join([stimulus, BLOCKS.replace("{clock_path}", clock_lines(args)) + DESER])
+    front = lane.front_end_op(args, env, paths, [], codes, circuit, name=name)
     held = ["v(vbn)", "v(acp)", "v(acn)", "v(ckacp)", "v(ckacn)"]
-    for name in held:
-        if name not in front:
-            raise lane.Failure(f"error: the front end's operating point has no {name}")
+    for node in held:
+        if node not in front:
+            raise lane.Failure(f"error: the front end's operating point has no {node}")
     if every:
         # the ideal deser's nodes and its outputs are not in the skew deck; the devices' own nodes (thermal
         # ones among them) are left free, as holding them stalls the operating point at slow
-        held = [name for name in front if name.count(".") <= 1
-                and not name.startswith(("v(xdeser.", "v(line", "v(mon)", "v(clk_word)"))]
-    return lane.wrap([f"{name}={front[name]:.6f}" for name in held], ".ic")
+        held = [node for node in front if node.count(".") <= 1
+                and not node.startswith(("v(xdeser.", "v(line", "v(mon)", "v(clk_word)"))]
+    return lane.wrap([f"{node}={front[node]:.6f}" for node in held], ".ic")
 
 
-def skew_run(args, env, paths, codes, sent, neighbour, data_delay, first_rising):
+def skew_run(args, env, paths, codes, slicers, sent, neighbour, data_delay, first_rising):
     tstop = lane.DATA_START + data_delay + sent.size * UI
     raw = args.dir / "skew.raw"
-    start, bits = lane.clock_bits(first_rising, lane.CLOCK_START, int(tstop / UI) + 2)
-    stimulus = sources(*data_waves(sent, neighbour, sent.size), lane.nrz_pwl(bits, start))
+    stimulus = lane.sources(sent, neighbour, first_rising, tstop, args.aggressor_phase)
     body = "\n".join([BLOCKS.replace("{clock_path}", clock_lines(args)) + FIRST_RANK,
-                      start_levels(args, env, paths, codes, stimulus, every=True)])
-    saves = ["v(sinp)", "v(sinn)", "v(ck5p)", "v(ck5n)", "v(ckp)", "v(ckn)", "v(trim_monp)", "v(trim_monn)",
-             "i(vm_rx)", "i(vm_bufs)", "i(vm_bufd)"]
+                      start_levels(args, env, paths, codes, stimulus, every=True, name="op_skew")])
+    saves = ["v(sinp)", "v(sinn)", "v(ck5p)", "v(ck5n)", "v(ckp)", "v(ckn)", "i(vm_rx)", "i(vm_bufs)", "i(vm_bufd)"]
     text = deck(args, paths, codes, stimulus, body, "vvdd vdd 0 {vdd}", [], saves, tstop, raw, args.max_step)
     data, _ = lane.run_ngspice(args.dir / "skew.sp", text, args.dir, env, raw, tstop)
     time = data["time"]
@@ -255,27 +227,22 @@ def skew_run(args, env, paths, codes, sent, neighbour, data_delay, first_rising)
     # clock path delay, pins to slicer clock inputs, within half a clock period
     figures["delay_ps"] = 1e12 * crossing_delay(time, pins, clock, first, last, guess=0.0, tolerance=UI)
 
-    # preamp delay of the monitor slicer, whose threshold sits at zero
-    preamp = data["v(trim_monp)"] - data["v(trim_monn)"]
-    preamp_delay = crossing_delay(time, signal, preamp, first, last, guess=PREAMP_GUESS, tolerance=30e-12)
-    figures["preamp_ps"] = 1e12 * preamp_delay
-
-    # sampling instants and the conditioned eye around them
-    instants, _ = lane.sampling_instants(time, clock)
-    sampling = instants - preamp_delay
-    bit_index = lane.align_samples(time, signal, sampling, sent, data_delay)
+    # lane's sampling instants, a held preamp delay before the slicer clock crossings
+    instants, rising = lane.sampling_instants(time, clock)
+    bit_index = lane.align_samples(time, signal, instants, sent, data_delay)
     chosen = (bit_index >= lane.SETTLING_BITS) & (bit_index < lane.SETTLING_BITS + args.bits)
     if chosen.sum() != args.bits or not numpy.all(numpy.diff(bit_index[chosen]) == 1):
         raise lane.Failure(f"error: {chosen.sum()} of {args.bits} bits sampled in the eye window")
-    decisions = sent[bit_index[chosen]]
-    span = eye_span(time, signal, sampling[chosen], decisions, UI)
-    eye = conditioned_eye(time, signal, sampling[chosen], decisions, UI)
-    # positive when the slicers sample after the eye's centre
-    figures["skew_ps"] = -1e12 * span["centre_ui"] * UI
-    figures["eye_low_ui"] = span["low_ui"]
-    figures["eye_high_ui"] = span["high_ui"]
+    held = instants[chosen] - slicers["preamp_delay_s"]
+
+    # eye at the trained thresholds
+    eye = conditioned_eye(time, signal, held, sent[bit_index[chosen]], UI, slicers["thresholds_mv"], rising[chosen])
     figures["eye_height_mv"] = eye["height_mv"]
     figures["eye_width_ui"] = eye["width_ui"]
+    figures["eye_left_ui"] = eye["left_ui"]
+    figures["eye_right_ui"] = eye["right_ui"]
+    figures["skew_ps"] = 1e12 * sampling_skew(eye, UI)
+    figures["bits"] = args.bits
 
     # swing and supply current over the eye window
     window = (time >= first) & (time <= last)
@@ -294,11 +261,12 @@ def stop_run(args, env, paths, codes, sent, neighbour, data_delay, first_rising)
     raw = args.dir / "stop.raw"
     times, values, halted, resumed = stopped_clock(first_rising, lane.CLOCK_START, STOP_AT, STOP_AT + STOP_LENGTH,
                                                    tstop)
-    # the clock holds zero differential behind the same 2 x 50 ohm while it is stopped
-    stimulus = sources(*data_waves(sent, neighbour, int(tstop / UI)), (times, values))
+    count = int(tstop / UI)
+    stimulus = stopped_sources(sent[:count], neighbour[:count], first_rising, tstop, args.aggressor_phase,
+                               (times, values))
     body = "\n".join([BLOCKS.replace("{clock_path}", clock_lines(args)) + DESER,
                       "vrst_n rst_n 0 pwl(0 0 2n 0 2.05n {vdd})",
-                      start_levels(args, env, paths, codes, stimulus, every=False)])
+                      start_levels(args, env, paths, codes, stimulus, every=False, name="op_stop")])
     vdd_source = f"vvdd vdd 0 pwl(0 0 {VDD_RAMP[0]:g} 0 {VDD_RAMP[1]:g} {{vdd}})"
     saves = ["v(clk_word)", "v(ckdp)", "v(ckdn)", "v(ckp)", "v(ckn)"]
     text = deck(args, paths, codes, stimulus, body, vdd_source, [f".include {args.deser.resolve()}"], saves,
@@ -317,6 +285,12 @@ def stop_run(args, env, paths, codes, sent, neighbour, data_delay, first_rising)
     return figures
 
 
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    sys.stdout.flush()
+
+
 def main():
     args = arguments()
     args.dir.mkdir(parents=True, exist_ok=True)
@@ -325,32 +299,47 @@ def main():
     for path in [*paths.values(), args.deser]:
         if not path.exists():
             sys.exit(f"error: {path} does not exist")
-    codes = lane.code_table(2, 7, 0)
+
+    # codes, neighbour alignment, thresholds and held preamp delay as the lane bench takes them from the model
+    lane.MODEL_JOBS = args.model_jobs
+    try:
+        boost, slicer_codes, alignment, model_figures, slicers = lane.trained_codes(args, paths)
+    except lane.Failure as failure:
+        sys.exit(str(failure))
+    args.aggressor_offset, args.aggressor_phase = alignment
+    codes = lane.code_table(boost, slicer_codes)
+    print(f"note: boost {boost}, codes " + ", ".join(f"{name} {slicer_codes[name]:+d}" for name in lane.SLICERS)
+          + f", aggressor {args.aggressor_offset} bits ahead and {args.aggressor_phase:.1f} UI late, "
+          "from the logic's training on the model")
+    print("note: thresholds " + ", ".join(f"{name} {value:+.2f} mV" for name, value in slicers["thresholds_mv"].items())
+          + f", held preamp delay {slicers['preamp_delay_s'] * 1e12:.2f} ps")
+
     count = lane.SETTLING_BITS + args.bits + TAIL_BITS
     sent = prbs7(count + int((STOP_AT + STOP_LENGTH + RESUMED) / UI))
-    neighbour = prbs7(sent.size + NEIGHBOUR_LEAD_BITS)[NEIGHBOUR_LEAD_BITS:]
-
-    figures = {}
+    neighbour = prbs7(sent.size + args.aggressor_offset)[args.aggressor_offset:]
+    figures = {"boost": boost, **{f"code_{name}": slicer_codes[name] for name in lane.SLICERS},
+               "aggressor_offset_bits": args.aggressor_offset, "aggressor_phase_ui": args.aggressor_phase,
+               "preamp_delay_ps": slicers["preamp_delay_s"] * 1e12, "model_sample_ps": model_figures["sample_ps"]}
     try:
-        centring = SimpleNamespace(dir=args.dir, corner=args.corner, max_step=args.max_step,
-                                   aggressor_phase=NEIGHBOUR_PHASE)
-        data_delay, clock_delay = lane.centre_clock(centring, env, sent, paths)
+        data_delay, clock_delay = lane.centre_clock(args, env, sent, paths)
         first_rising = (lane.DATA_START + data_delay + UI / 2 - clock_delay) % (2 * UI)
         if args.part in ("skew", "both"):
-            figures.update(skew_run(args, env, paths, codes, sent[:count], neighbour[:count], data_delay,
+            figures.update(skew_run(args, env, paths, codes, slicers, sent[:count], neighbour[:count], data_delay,
                                     first_rising))
         if args.part in ("stop", "both"):
             figures.update(stop_run(args, env, paths, codes, sent, neighbour, data_delay, first_rising))
     except (lane.Failure, ValueError) as failure:
-        for name, value in figures.items():
-            print(f"{name} = {value:.4g}")
-        sys.stdout.flush()
-        sys.exit(f"error: {failure}")
+        show(figures)
+        message = str(failure)
+        sys.exit(message if message.startswith("error:") else f"error: {message}")
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    show(figures)
     if "skew_ps" in figures:
-        print("note: skew_ps is the sampling instant less the conditioned eye's centre, positive when late")
+        print("note: skew_ps is the sampling instant (slicer clock crossing less the held preamp delay) less the "
+              "centre of the eye's span at the slicers' thresholds, positive when late; model_sample_ps is the "
+              "model's own figure for it")
+        if abs(figures["skew_ps"]) > SKEW_LIMIT_PS:
+            print(f"note: skew_ps {figures['skew_ps']:+.1f} ps is outside the +-{SKEW_LIMIT_PS:g} ps window")
     if "stop_word_mhz" in figures and abs(figures["stop_word_mhz"] - WORD_MHZ) <= 0.1 * WORD_MHZ:
         print(f"note: clk_word free-runs at {figures['stop_word_mhz']:.1f} MHz with the clock stopped, "
               "inside the 10 % window of clk_word_alive")

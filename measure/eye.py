@@ -128,6 +128,19 @@ def threshold_span(time, signal, sample_times, decisions, ui, thresholds, even, 
     return {"width_ui": right - left, "left_ui": left, "right_ui": right}
 
 
+def sampling_skew(span, ui):
+    """Sampling instant less the centre of an open span from threshold_span, in seconds, positive when late."""
+    try:
+        left, right = float(span["left_ui"]), float(span["right_ui"])
+    except (KeyError, TypeError, ValueError):
+        raise ValueError(f"no span ends in {span!r}") from None
+    if not ui > 0:
+        raise ValueError(f"ui {ui} is not positive")
+    if not (math.isfinite(left) and math.isfinite(right)) or not left < 0 < right:
+        raise ValueError(f"span from {left} to {right} UI does not hold the sampling instant")
+    return -(left + right) / 2 * ui
+
+
 def conditioned_eye(time, signal, sample_times, decisions, ui, thresholds, even, offsets=None):
     """Conditioned height at the sample times and the span at the slicers' thresholds, together."""
     eye = conditioned_height(time, signal, sample_times, decisions, ui)

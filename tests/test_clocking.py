@@ -1,25 +1,10 @@
 import numpy
 import pytest
 
-from measure.clocking import crossing_delay, edge_rate, eye_span
-from measure.prbs import prbs7
+from measure.clocking import crossing_delay, edge_rate
 
 UI = 100e-12
 STEP = 1e-12
-
-
-def nrz(bits, edge=30e-12):
-    """Bits of +-50 mV on a 1 ps grid, linear edges centred on the bit boundaries."""
-    time = numpy.arange(0, (len(bits) + 2) * UI, STEP)
-    level = numpy.where(numpy.asarray(bits) > 0, 0.05, -0.05)
-    index = numpy.clip((time / UI).astype(int), 0, len(bits) - 1)
-    signal = level[index].astype(float)
-    ramp = edge / 0.8
-    for k in range(1, len(bits)):
-        if level[k] != level[k - 1]:
-            near = numpy.abs(time - k * UI) < ramp / 2
-            signal[near] = level[k - 1] + (level[k] - level[k - 1]) * (time[near] - k * UI + ramp / 2) / ramp
-    return time, signal
 
 
 def square(frequency, stop, delay=0.0):
@@ -27,56 +12,6 @@ def square(frequency, stop, delay=0.0):
     phase = numpy.floor(2 * (time - delay) * frequency)
     value = numpy.where(phase % 2 == 0, 1.0, -1.0)
     return time, value
-
-
-# the previous decision keeps the early side open until the previous bit's edge ramp begins
-EARLY_END = -0.5 - 0.375 / 2
-LATE_END = 0.5
-
-
-@pytest.mark.parametrize("shift_ui", [0.13, -0.21])
-def test_eye_centre_against_sample_shift(shift_ui):
-    bits = prbs7(200)
-    time, signal = nrz(bits)
-    samples = (numpy.arange(10, 190) + 0.5 + shift_ui) * UI
-    span = eye_span(time, signal, samples, bits[10:190], UI)
-    assert span["low_ui"] == pytest.approx(EARLY_END - shift_ui, abs=0.011)
-    assert span["high_ui"] == pytest.approx(LATE_END - shift_ui, abs=0.006)
-    assert span["centre_ui"] == pytest.approx((EARLY_END + LATE_END) / 2 - shift_ui, abs=0.008)
-
-
-def test_eye_picks_tallest_span():
-    bits = prbs7(200)
-    time, signal = nrz(bits)
-    samples = (numpy.arange(10, 190) + 0.5) * UI
-    # the offsets reach into both neighbouring bits, whose spans must not be chosen
-    wide = eye_span(time, signal, samples, bits[10:190], UI, offsets=numpy.arange(-150, 151) / 100)
-    assert wide["centre_ui"] == pytest.approx((EARLY_END + LATE_END) / 2, abs=0.008)
-    assert wide["tallest_mv"] == pytest.approx(100.0, abs=0.1)
-
-
-def test_eye_open_at_the_end_raises():
-    bits = prbs7(200)
-    time, signal = nrz(bits)
-    samples = (numpy.arange(10, 190) + 0.5) * UI
-    with pytest.raises(ValueError):
-        eye_span(time, signal, samples, bits[10:190], UI, offsets=numpy.arange(-20, 21) / 100)
-
-
-def test_eye_closed_raises():
-    bits = prbs7(200)
-    time, signal = nrz(bits)
-    samples = (numpy.arange(10, 190) + 0.5) * UI
-    with pytest.raises(ValueError):
-        eye_span(time, signal, samples, 1 - bits[10:190], UI)
-
-
-def test_eye_garbled_raises():
-    bits = prbs7(200)
-    time, signal = nrz(bits)
-    signal[50] = numpy.nan
-    with pytest.raises(ValueError):
-        eye_span(time, signal, (numpy.arange(10, 190) + 0.5) * UI, bits[10:190], UI)
 
 
 def test_delay_of_a_delayed_copy():

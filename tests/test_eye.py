@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from measure.eye import conditioned_eye, conditioned_height, threshold_span
+from measure.eye import conditioned_eye, conditioned_height, sampling_skew, threshold_span
 from measure.prbs import prbs7
 
 UI = 100e-12
@@ -175,3 +175,32 @@ def test_missing_pattern_raises():
                                            parity(200)[10:-10])):
         with pytest.raises(ValueError, match="no bit of pattern"):
             measure()
+
+
+@pytest.mark.parametrize("left, right, skew", [(-0.3, 0.5, -10e-12), (-0.5, 0.3, 10e-12), (-0.45, 0.45, 0.0)])
+def test_skew_from_span_ends(left, right, skew):
+    assert sampling_skew({"left_ui": left, "right_ui": right, "width_ui": right - left}, UI) == \
+        pytest.approx(skew, abs=1e-15)
+
+
+@pytest.mark.parametrize("shift", [0.12, -0.07])
+def test_skew_follows_the_sampling_instant(shift):
+    # a late sample reads late against the span's centre, by exactly its shift
+    time, signal, centres, decisions = lane(A, H1)
+    chosen = slice(10, -10)
+    span = threshold_span(time, signal, centres[chosen] + shift * UI, decisions[chosen], UI,
+                          slicers(16.0, 6.0, 6.0), parity(400)[chosen])
+    assert sampling_skew(span, UI) == pytest.approx(shift * UI, abs=0.3e-12)
+
+
+def test_skew_without_an_open_span_raises():
+    for span in [{"width_ui": 0.0, "left_ui": math.nan, "right_ui": math.nan},
+                 {"left_ui": 0.4, "right_ui": -0.4},
+                 {"left_ui": 0.1, "right_ui": 0.4},
+                 {"left_ui": -0.4},
+                 {"left_ui": "early", "right_ui": 0.4},
+                 None]:
+        with pytest.raises(ValueError):
+            sampling_skew(span, UI)
+    with pytest.raises(ValueError):
+        sampling_skew({"left_ui": -0.4, "right_ui": 0.4}, 0.0)
