@@ -119,8 +119,8 @@ def arguments():
     parser.add_argument("--bits", type=int, default=EYE_BITS, help="bits read for the eye")
     parser.add_argument("--max-step", type=float, default=2.0, help="transient maximum step of the skew run, ps")
     parser.add_argument("--stop-max-step", type=float, default=5.0, help="transient maximum step of the stop run, ps")
-    parser.add_argument("--model-jobs", type=int, default=lane.MODEL_JOBS,
-                        help="ngspice runs of the model's block decks at once")
+    # one block deck at a time, because make clk_path runs the corners side by side
+    parser.add_argument("--model-jobs", type=int, default=1, help="ngspice runs of the model's block decks at once")
     args = parser.parse_args()
     if args.header is None or args.netlist is None:
         parser.error("no header or netlist: set SIGNOFF_HEADER and SIGNOFF_NETLIST or give --header, --netlist")
