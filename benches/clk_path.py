@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -12,6 +13,7 @@ from benches import lane  # noqa: E402
 from measure.clocking import crossing_delay, edge_rate  # noqa: E402
 from measure.eye import conditioned_eye, sampling_skew  # noqa: E402
 from measure.prbs import prbs7  # noqa: E402
+from measure.self_heating import without_self_heating  # noqa: E402
 
 UI = lane.UI
 EYE_BITS = 254
@@ -208,7 +210,8 @@ def start_levels(args, env, paths, codes, stimulus, every, name):
 
 
 def skew_run(args, env, paths, codes, slicers, sent, neighbour, data_delay, first_rising):
-    tstop = lane.DATA_START + data_delay + sent.size * UI
+    # the deck writes its end to 0.1 ps, and the run is checked against that end, so round it up first
+    tstop = math.ceil((lane.DATA_START + data_delay + sent.size * UI) * 1e13) / 1e13
     raw = args.dir / "skew.raw"
     stimulus = lane.sources(sent, neighbour, first_rising, tstop, args.aggressor_phase)
     body = "\n".join([BLOCKS.replace("{clock_path}", clock_lines(args)) + FIRST_RANK,
@@ -269,8 +272,14 @@ def stop_run(args, env, paths, codes, sent, neighbour, data_delay, first_rising)
                       start_levels(args, env, paths, codes, stimulus, every=False, name="op_stop")])
     vdd_source = f"vvdd vdd 0 pwl(0 0 {VDD_RAMP[0]:g} 0 {VDD_RAMP[1]:g} {{vdd}})"
     saves = ["v(clk_word)", "v(ckdp)", "v(ckdn)", "v(ckp)", "v(ckn)"]
-    text = deck(args, paths, codes, stimulus, body, vdd_source, [f".include {args.deser.resolve()}"], saves,
-                tstop, raw, args.stop_max_step)
+
+    # the npn13G2 run without their self-heating node here: from vdd at zero the first Newton step turned it
+    # to NaN at tt and neither gmin nor source stepping recovered, and a few kelvin do not decide whether the
+    # dividers and clk_word run
+    netlist = args.dir / "stop_cells_no_self_heating.spice"
+    netlist.write_text(without_self_heating(paths["netlist"].read_text()))
+    text = deck(args, {**paths, "netlist": netlist}, codes, stimulus, body, vdd_source,
+                [f".include {args.deser.resolve()}"], saves, tstop, raw, args.stop_max_step)
     data, _ = lane.run_ngspice(args.dir / "stop.sp", text, args.dir, env, raw, tstop)
     time = data["time"]
     word = data["v(clk_word)"]

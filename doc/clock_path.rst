@@ -14,9 +14,8 @@ The bench centres the clock on the data eye at the pins, so the clock path must 
 from the pins to the slicer input. The leads cancel the delay that the two clk_rx stages and clk_buf add over
 the ctle. The clock path uses the ctle's resistor and capacitor kinds (rppd and cap_cmim) and its tail bias, so
 both paths move in the same direction over corners, but not by the same amount. The skew is the sampling
-instant (clock crossing at the slicer clock inputs less the monitor slicer's preamp delay) less the centre of
-the DFE-conditioned eye at the slicer input, positive when late. The lane's timing budget allows 10 ps at every
-corner.
+instant less the centre of the eye's span at the slicer input, positive when late. The lane's timing budget
+allows 10 ps at every corner.
 
 Where the spread sits
 ---------------------
