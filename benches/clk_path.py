@@ -329,30 +329,31 @@ def main():
     figures = {"boost": boost, **{f"code_{name}": slicer_codes[name] for name in lane.SLICERS},
                "aggressor_offset_bits": args.aggressor_offset, "aggressor_phase_ui": args.aggressor_phase,
                "preamp_delay_ps": slicers["preamp_delay_s"] * 1e12, "model_sample_ps": model_figures["sample_ps"]}
+    show(figures)
+
+    # each part's figures as soon as it ends, since the two runs take about 15 minutes each
     try:
         data_delay, clock_delay = lane.centre_clock(args, env, sent, paths)
         first_rising = (lane.DATA_START + data_delay + UI / 2 - clock_delay) % (2 * UI)
         if args.part in ("skew", "both"):
-            figures.update(skew_run(args, env, paths, codes, slicers, sent[:count], neighbour[:count], data_delay,
-                                    first_rising))
+            skew = skew_run(args, env, paths, codes, slicers, sent[:count], neighbour[:count], data_delay,
+                            first_rising)
+            show(skew)
+            print("note: skew_ps is the sampling instant (slicer clock crossing less the held preamp delay) less "
+                  "the centre of the eye's span at the slicers' thresholds, positive when late; model_sample_ps "
+                  "is the model's own figure for it")
+            if abs(skew["skew_ps"]) > SKEW_LIMIT_PS:
+                print(f"note: skew_ps {skew['skew_ps']:+.1f} ps is outside the +-{SKEW_LIMIT_PS:g} ps window")
+            sys.stdout.flush()
         if args.part in ("stop", "both"):
-            figures.update(stop_run(args, env, paths, codes, sent, neighbour, data_delay, first_rising))
+            stop = stop_run(args, env, paths, codes, sent, neighbour, data_delay, first_rising)
+            show(stop)
+            if abs(stop["stop_word_mhz"] - WORD_MHZ) <= 0.1 * WORD_MHZ:
+                print(f"note: clk_word free-runs at {stop['stop_word_mhz']:.1f} MHz with the clock stopped, "
+                      "inside the 10 % window of clk_word_alive")
     except (lane.Failure, ValueError) as failure:
-        show(figures)
         message = str(failure)
         sys.exit(message if message.startswith("error:") else f"error: {message}")
-
-    show(figures)
-    if "skew_ps" in figures:
-        print("note: skew_ps is the sampling instant (slicer clock crossing less the held preamp delay) less the "
-              "centre of the eye's span at the slicers' thresholds, positive when late; model_sample_ps is the "
-              "model's own figure for it")
-        if abs(figures["skew_ps"]) > SKEW_LIMIT_PS:
-            print(f"note: skew_ps {figures['skew_ps']:+.1f} ps is outside the +-{SKEW_LIMIT_PS:g} ps window")
-    if "stop_word_mhz" in figures and abs(figures["stop_word_mhz"] - WORD_MHZ) <= 0.1 * WORD_MHZ:
-        print(f"note: clk_word free-runs at {figures['stop_word_mhz']:.1f} MHz with the clock stopped, "
-              "inside the 10 % window of clk_word_alive")
-
 
 if __name__ == "__main__":
     main()

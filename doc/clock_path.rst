@@ -17,6 +17,29 @@ both paths move in the same direction over corners, but not by the same amount. 
 instant less the centre of the eye's span at the slicer input, positive when late. The lane's timing budget
 allows 10 ps at every corner.
 
+Bench
+-----
+
+benches/clk_path.py (``make clk_path``, schematic) holds the lane's own pads, termination, coupling, CTLE with
+its five slicers, DACs and DFE muxes, bias, clk_rx and both 5 GHz clk_buf, each clock block on its own vcc
+branch, with the deserialiser's first rank on ckd. It first runs the model bench's block decks and the logic's
+training at the corner, as the lane bench does, and takes from them the boost, the trained codes, the
+neighbour's worst alignment, the data slicers' thresholds and the preamp delay read on slicer em with its clock
+held. The lane bench's centring run then places the clock on the data at the pins. PRBS7 passes the channel
+with the neighbour active, and 254 bits are read after 64 bits of settling at a 2 ps maximum step.
+
+Each bit is sampled where the lane bench samples it, at the clock crossing at the slicer clock inputs less the
+held preamp delay. The eye's span is read at the slicers' own thresholds with the lane bench's code (Eye
+reading and the preamp delay, section Eye reading), and the skew is the sampling instant less the centre of
+that span. The bench prints the model's figure for the same instant beside it (model_sample_ps).
+
+The stop run powers vdd up from zero with the real deserialiser and the same codes. The clock starts at
+1.5 ns, holds zero differential behind the same source impedance from 12 ns for 20 ns, and runs again for
+6 ns. clk_word's rising edges are counted over the 8 ns before the stop, from 2 ns after the last clock edge
+to the restart, and from 2 ns after the restart to the end. In this run the npn13G2 have no self-heating node,
+because from vdd at zero the first Newton step turned that node to NaN at tt and neither gmin nor source
+stepping recovered.
+
 Where the spread sits
 ---------------------
 
@@ -70,9 +93,11 @@ temperature shifts are larger, moved cold 2 to 4 ps earlier and fast by less tha
 Attempts
 --------
 
-Every skew below comes from ``signoff sim CONFIG clk_path_skew --corner C --out DIR``, whose bench runs
-``python3 benches/clk_path.py --part skew`` with 254 PRBS7 bits read after 150 settling bits and a 2 ps
-maximum step. The vcc current is that of clk_rx and both 5 GHz buffers at tt. The clock stop part of the
+Every skew below comes from ``signoff sim CONFIG clk_path_skew --corner C --out DIR``, attempt 1 at commit
+87dd3cd and attempts 2 and 3 with their clk_rx changes on the same bench, which ran ``python3 benches/clk_path.py --part skew`` with boost 2 and h1 at 7 DAC steps,
+254 PRBS7 bits read after 150 settling bits and a 2 ps maximum step. That bench took the preamp delay of the
+monitor slicer with its clock running and the centre of the eye's span at the best threshold for each offset,
+so its figures are not those of the lane's sampling instant. The vcc current is that of clk_rx and both 5 GHz buffers at tt. The clock stop part of the
 bench was not run for attempts 2 and 3.
 
 .. list-table:: Skew, ps (positive is late)
