@@ -289,8 +289,16 @@ def stop_run(args, env, paths, codes, sent, neighbour, data_delay, first_rising)
     figures["stop_word_edges"], figures["stop_word_mhz"] = edge_rate(time, word, vdd / 2, halted + STOP_SETTLE,
                                                                      resumed)
     figures["resume_word_edges"], _ = edge_rate(time, word, vdd / 2, resumed + 2e-9, tstop)
+    ckd = data["v(ckdp)"] - data["v(ckdn)"]
+    before = (time >= halted - 8e-9) & (time <= halted)
     during = (time >= halted + STOP_SETTLE) & (time <= resumed)
-    figures["stop_ckd_mvppd"] = 1e3 * numpy.ptp((data["v(ckdp)"] - data["v(ckdn)"])[during])
+    figures["run_ckd_mvppd"] = 1e3 * numpy.ptp(ckd[before])
+    figures["stop_ckd_mvppd"] = 1e3 * numpy.ptp(ckd[during])
+
+    # a word clock that never ran before the stop says nothing of what the stop does to it
+    if figures["word_edges"] < 2:
+        raise lane.Failure(f"error: clk_word has {figures['word_edges']} rising edges in the 8 ns before the stop, "
+                           f"with {figures['run_ckd_mvppd']:.3g} mVppd on ckd there")
     return figures
 
 
