@@ -40,6 +40,80 @@ to the restart, and from 2 ns after the restart to the end. In this run the npn1
 because from vdd at zero the first Newton step turned that node to NaN at tt and neither gmin nor source
 stepping recovered.
 
+Results
+-------
+
+Each run is ``signoff sim benches/design.toml clk_path --corner C --out DIR`` on the schematic, with 254 bits
+read. The eye's ends are in UI from the sampling instant, and the delay is that from the clock pins to the
+slicer clock inputs.
+
+.. list-table:: Skew at the lane's sampling instant
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - cold
+     - fast
+   * - Commit
+     - 2170091
+     - 0621061
+     - 0621061
+     - 8f39c5d
+   * - Boost, trained thresholds (DAC steps)
+     - 3, ±10
+     - 1, ±10
+     - 0, ±12
+     - 4, ±11
+   * - Held preamp delay (ps)
+     - 4.16
+     - 5.63
+     - 4.70
+     - 2.88
+   * - Clock delay, pins to ck5 (ps)
+     - -29.6
+     - -11.6
+     - -21.3
+     - -45.8
+   * - Skew (ps)
+     - -7.8
+     - -1.1
+     - -5.9
+     - -16.8
+   * - Model's figure for the same instant (ps)
+     - -7.0
+     - +1.4
+     - -4.2
+     - -16.3
+   * - Eye ends (UI)
+     - -0.367, +0.522
+     - -0.422, +0.443
+     - -0.371, +0.488
+     - -0.269, +0.605
+   * - Eye width (UI), height (mVppd)
+     - 0.889, 103.8
+     - 0.865, 109.9
+     - 0.859, 129.3
+     - 0.874, 85.7
+   * - Swing at the slicer clock inputs (mVppd)
+     - 586
+     - 547
+     - 626
+     - 596
+   * - clk_word in the 20 ns stop
+     - not read
+     - 3 edges (311.1 MHz) before, none in, 2 after
+     - not read
+     - not run
+
+At slow clk_word runs at 311.1 MHz before the stop, shows no edge from 2 ns after the clock's last edge to its
+restart, and runs again after it, so it stops with the forwarded clock, as it did at tt and fast with attempt 1
+at commit 87dd3cd. At cold the stop run reached its end, but ckd carried less than 1 uVppd in the 8 ns before
+the stop and 516 mVppd only after the restart, so clk_word never ran and the run says nothing of the stop. The
+cause was not separated, because the deck saves neither vbn nor the clock receiver's nodes, and the bench now
+fails in that case. At tt the stop deck's operating point failed at 2170091 (the NaN above), and the stop was
+not run again at tt. At fast the run was ended after its skew part, and the stop was not run.
+
 Where the spread sits
 ---------------------
 
@@ -174,9 +248,12 @@ not kept, and limiting from 100 mVppd was not run for it.
 Open
 ----
 
-With attempt 1, which main holds, fast misses 10 ps by 2.7 ps, and with attempt 2 by 1.0 ps with slow at its
-edge. The spread lies in the second
+At the lane's sampling instant and with the eye read at the slicers' thresholds, the skew is -7.8 ps at tt,
+-1.1 ps at slow and -5.9 ps at cold, within 10 ps, and fast misses by 6.8 ps at -16.8 ps, in line with the
+model's -16.3 ps. With the earlier reading of commit 87dd3cd, attempt 1, which main holds, missed at fast by
+2.7 ps, and attempt 2 by 1.0 ps with slow at its edge. The spread lies in the second
 clk_rx stage and clk_buf, whose delays scale with process RC while the lead in front of them does not. A lead
 zero near 2.5 GHz on rhigh closes the skew, as attempt 3 shows, and what remains is to find the lead that
 attempt 3 took from the first stage's ratio without halving that stage's 5 GHz gain, within the first attempt's
-vcc current. The clock stop run was made with attempt 1 at tt and fast only.
+vcc current. The clock stop has a reading at slow only on this revision, and the cold run's clock path
+carried no clock before the stop.
