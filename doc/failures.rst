@@ -364,3 +364,15 @@ Each entry is a failure met while the lane was designed, with its cause and the 
        current by about 0.8 ns after a step from code 0, and the bench reads 2.14 ns after the step.
      - None in the DAC. The model reads each code after 9 ns and the lane holds its codes, so neither sees it.
        The slicer_offset bench's read after 0.64 ns is open (signoff/pending, slicer-dac-settling).
+   * - clock path bench, stop deck
+     - At tt the stop deck's operating point from vdd at zero turned an npn13G2 self-heating node to NaN at its first
+       Newton step, and neither gmin nor source stepping recovered.
+     - The stop deck runs on the netlist without self-heating.
+   * - clock path bench, skew deck
+     - The slow skew run failed after it had finished, because the deck writes its end time rounded to 0.1 ps and
+       the end check compared the unrounded time.
+     - The bench rounds its end up first. The lane bench's own end check has the same form and is not changed.
+   * - clock path bench, stop deck at cold
+     - The run reached its end, but the clock at ckd stayed below 1 uVppd for the 8 ns before the stop, so clk_word
+       never ran. The deck saves neither vbn nor the clock receiver's nodes, so the cause is not found.
+     - The bench fails when clk_word does not run before the stop, in place of printing zeros.
