@@ -222,7 +222,8 @@ def control(raw, tstop, max_step, vectors, saves):
         "set num_threads=1",
         "set filetype=binary",
         wrap(saves, "save"),
-        f"tran 1p {tstop * 1e9:.4f}n 0 {max_step * 1e12:g}p",
+        # the end is written to 0.1 ps, rounded up so the end check never sees a short run
+        f"tran 1p {math.ceil(tstop * 1e13) / 1e4:.4f}n 0 {max_step * 1e12:g}p",
         wrap(vectors, f"write {raw}"),
         "rusage",
         "quit",

@@ -13,6 +13,7 @@ from measure.prbs import prbs7
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import lane  # noqa: E402
 from lane import EDGE, SWING, UI, nrz_pwl  # noqa: E402
 
 T_START = 0.2e-9
@@ -151,3 +152,9 @@ def test_corner_step_garbled_fails(item):
 
     with pytest.raises(ValueError):
         corner_step([item], "slow", 10.0)
+
+
+def test_control_end_rounds_up_to_the_written_resolution():
+    assert "tran 1p 39.0262n 0 10p" in lane.control("lane.raw", 39.02613e-9, 10e-12, ["time"], [])
+    assert "tran 1p 39.0262n 0 10p" in lane.control("lane.raw", 39.02619e-9, 10e-12, ["time"], [])
+    assert "tran 1p 2.5000n 0 5p" in lane.control("lane.raw", 2.5e-9, 5e-12, ["time"], [])
