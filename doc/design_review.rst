@@ -153,7 +153,7 @@ so and the part stands in ``signoff/pending``.
      - The clock path moves from -23 ps (fast) to +6 ps (slow) against the data, so the lane samples a quarter of
        the UI early at fast.
      - The sampling instant stays within 10 ps of the conditioned eye's centre at every corner.
-     - Clock path bench ``benches/clk_path.py`` at four corners (``make clk_path``): -2.9 ps at tt, +7.7 at slow, +4.9 at cold, -12.7 at fast. Fast stands in the pending list (clock-data-match) with its attempts in doc/clock_path.rst. The lane bench prints the eye width at each corner.
+     - Clock path bench ``benches/clk_path.py`` at four corners (``signoff sim benches/design.toml clk_path``, 254 bits a corner after 64, at the lane's sampling instant and the slicers' thresholds, doc/clock_path.rst): -7.8 ps at tt, -1.1 at slow, -5.9 at cold, -16.8 at fast. Fast stands in the pending list (clock-data-match) with its attempts. The lane bench prints the eye width and its two ends at each corner.
    * - 15
      - high
      - The revised slicer, DAC and offset bench were on a branch that never landed, and the binding offset row
@@ -208,7 +208,7 @@ so and the part stands in ``signoff/pending``.
        calibration or adaptation would run on a dead lane.
      - clk_word_alive only while clk_word's rate against pclk is within 10 % of 312.5 MHz. Calibration ends as on
        a time-out, a margin scan ends and adaptation freezes when it drops.
-     - Logic bench cases clock_stopped_in_calibration, clock_fast_clears_alive and scan_ends_on_clock_loss. Clock path bench with a 20 ns stop: clk_word stops at tt and fast, so no clock-loss detector is built. The stop at slow and cold is not run yet.
+     - Logic bench cases clock_stopped_in_calibration, clock_fast_clears_alive and scan_ends_on_clock_loss. Clock path bench with a 20 ns stop: clk_word stopped at tt and fast at 87dd3cd and at slow on this revision (three edges at 311.1 MHz before, none during, two after), so no clock-loss detector is built. At cold the stop deck's clock never ran before the stop, and that reading is open (pending, clk-path-in-ci).
    * - 24
      - medium
      - Victim and aggressor share PRBS7's period, so a fixed offset exercises one alignment of 127.
@@ -429,8 +429,11 @@ own, and timed windows of the typical lane deck. Each finding gives the test or 
      - Open. Operating points without the thermal node, each device held at power times rth from two passes,
        removed the NaN, but at tt and slow the front end's .ac deck then needed gmin stepping at every boost,
        so that start was backed out (doc/failures.rst).
-     - Pending, model-deck-start and channel-length. With the held start the model and a 256-bit lane at tt
-       ran without error on the channel at 0.8 and 1.2 of its length (eyes 122.0 and 79.1 mVppd, schematic).
+     - Pending, model-deck-start and channel-length. With the first held start the model and a 256-bit lane at
+       tt ran without error on the channel at 0.8 and 1.2 of its length (eyes 122.0 and 79.1 mVppd, schematic).
+       A second held start with 72 to 106 nodesets (7dafd5c to edde61c) removed the NaN at four corners, but
+       every operating point still needed gmin stepping and the model bench's decks cost more than main's, so it
+       was backed out too (41ec0a6, doc/lane_step.rst).
    * - 34
      - high
      - The 625 and 312.5 MHz stages were static latches, not the TSPC that the specification asks for.
