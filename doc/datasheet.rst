@@ -256,13 +256,13 @@ and 3.
 Clock path
 ----------
 
-From ``benches/clk_path.py`` (``make clk_path``), schematic: the lane's own pads, termination, coupling,
-CTLE with its slicer loads, bias, clk_rx and the two 5 GHz clk_buf, with PRBS7 through the channel, 254 bits
-after 150 bits of settling at a 2 ps step. The skew is the sampling instant (the clock crossing at the slicer
-clock inputs less the preamp's delay) less the centre of the DFE-conditioned eye at the slicer input, so a
-positive skew samples late. The clock receiver's two stages carry RC degeneration zeros that lead the 5 GHz
-clock, which makes up for the CTLE's own lead on the data. The fast corner misses the 10 ps window and stands in
-``signoff/pending``. doc/clock_path.rst records the attempts.
+From ``benches/clk_path.py`` (``signoff sim benches/design.toml clk_path`` at each corner), schematic: the
+lane's own pads, termination, coupling, CTLE with its slicer loads, bias, clk_rx and the two 5 GHz clk_buf, with
+PRBS7 through the channel and the codes that the logic trained on the model at that corner, 254 bits after 64
+bits of settling at a 2 ps step. The skew is the sampling instant (the clock crossing at the slicer clock inputs
+less the held preamp delay, as in the lane bench) less the centre of the eye span at the slicers' thresholds, so a
+positive skew samples late. The fast corner misses the 10 ps window and stands in ``signoff/pending``.
+doc/clock_path.rst gives the commits of these runs and records the attempts.
 
 .. list-table::
    :header-rows: 1
@@ -273,23 +273,29 @@ clock, which makes up for the CTLE's own lead on the data. The fast corner misse
      - cold
      - fast
    * - Skew at the slicer (ps)
-     - -2.9
-     - +7.7
-     - +4.9
-     - -12.7
+     - -7.8
+     - -1.1
+     - -5.9
+     - -16.8
+   * - Eye ends from the sampling instant (UI)
+     - -0.367, +0.522
+     - -0.422, +0.443
+     - -0.371, +0.488
+     - -0.269, +0.605
    * - Pins to slicer clock inputs (ps)
      - -29.6
      - -11.6
      - -21.3
      - -45.8
-   * - Swing at the slicer clock inputs (mV)
-     - 297
-     - 282
-     - 324
-     - 304
+   * - Swing at the slicer clock inputs (mVppd)
+     - 586
+     - 547
+     - 626
+     - 596
 
 With the forwarded clock stopped for 20 ns (its source at zero differential behind the same impedance), the
-divider chain stops and clk_word shows no edge, at tt and fast. The stop has not been run at slow and cold.
+divider chain stops and clk_word shows no edge. This was read at tt and fast on an earlier revision (87dd3cd)
+and at slow on this one. At cold the stop deck's clock did not run before the stop, and that reading is open.
 
 Supply currents
 ---------------

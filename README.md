@@ -71,7 +71,7 @@ is signed off.
 | Figure | Value | Limit | Source |
 |---|---|---|---|
 | Error-rate estimate, tt | 1.9e-224, with 1.43 mV rms input noise and 1 ps rms clock jitter | | model, `make ber`, before the static flop |
-| Clock-to-data skew at the slicer | -2.9 (tt), +7.7 (slow), +4.9 (cold), -12.7 (fast) ps | within 10 | schematic, clock path bench by hand |
+| Clock-to-data skew at the slicer | -7.8 (tt), -1.1 (slow), -5.9 (cold), -16.8 (fast) ps | within 10 | schematic, clock path bench through `signoff sim benches/design.toml clk_path`, 254 bits a corner (doc/clock_path.rst) |
 | Channel loss at 5 GHz | 14.63 dB | at least 14 | channel bench |
 | Far-end crosstalk at 5 GHz | -28.32 dB | at least -30 | channel bench |
 | Differential termination | 91.6 to 108.3 ohm | 80 to 125 | termination bench, every corner at -20 and 85 C |
