@@ -1,8 +1,7 @@
 .subckt slicer_dac trimp trimn code0 code1 code2 code3 code4 code5 code6 vcc vdd vss vbn
-* cascode base at 0.73 vcc, 16 uA: the idle emitter sits at 1.14 V at fast, so that the kick of a sign
-* change takes it no higher than 1.30 V
+* cascode base at 0.75 vcc, 15 uA: emitters 0.9 V at cold, idle emitter under 1.25 V at fast
 xrd1 vcc vbase vss rhigh w=0.5u l=13.4u
-xrd2 vbase vss vss rhigh w=0.5u l=36.2u
+xrd2 vbase vss vss rhigh w=0.5u l=40.5u
 * divider decoupling against kickback
 xcd vbase vss cap_cmim w=8u l=8u
 
@@ -21,11 +20,6 @@ xmsn en code6 x vss sg13_lv_nmos w=24u l=0.13u
 * emitter caps absorb the steering gate charge, which lifted an idle emitter to 1.6 V
 xcp ep vss cap_cmim w=10u l=6u
 xcn en vss cap_cmim w=10u l=6u
-
-* steering node cap, about 100 fF against the overlap of the 63 bit switch gates, which lifted the
-* floating x to 1.52 V at fast on a step from code 0 to 63. x must then discharge by about 0.4 V before
-* the cascode conducts, so a code settles about 1 ns later (3 ns at code 10)
-xcx x vss cap_cmim w=8u l=8u
 
 * sign inverter, minimum size
 xmip sign_n code6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
