@@ -629,7 +629,13 @@ of ff_rc_wcs leave the level within 2 mV and take 24 mV off the kick, through th
 wcs HBT of ff_hbt_wcs takes 15 mV off the level and 4 mV off the kick. The locked fast corner is therefore
 the worst of the three, and the runner never ran it.
 
-The fix below is in ``circuits/slicer_dac.sp`` from commit a207fe4. It lowers the cascode base to 0.73 vcc
+The fix below was in ``circuits/slicer_dac.sp`` from commit a207fe4 and was backed out at b0c1a73. In the
+clean-clone ``.ci/run`` at 0954175, which carried it, the cold and fast lanes ran past the lane bench's 110
+minutes and the run failed, and the typical model's front end deck needed its second start (without the bias
+guesses) in the model bench and the lane bench alike, which it did not need with the present DAC. On a 4 ns
+window of the typical lane deck the fixed DAC took 3450 Newton iterations against 3114, run side by side from
+the present DAC's held start, so whether it made the lanes slower is not settled. The same run read slicer_offset
+with it at 4.125 mV (cold, sample 12) as its worst over the four corners. It lowers the cascode base to 0.73 vcc
 (xrd2 from 40.5 to 36.2 um), which lowers every DAC emitter by about 57 mV at fast, and places an 8 by 8 um
 cmim capacitor on x to absorb the bit switches' gate charge. The slicer itself is unchanged. The first table
 gives the highest sg13_lv node voltage of the ratings run, from a copy of the bench cut down to that run, with
