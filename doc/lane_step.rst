@@ -866,6 +866,44 @@ the clean-clone sign-off run at caf8005. The single-phase stages switch their pr
 on every clock edge, where a latch moves only with its data. That is the likely reason that 11 % fewer devices
 did not make the lane cheaper, but it was not measured.
 
+Sign-off run at 0954175
+-----------------------
+
+``.ci/run`` on a clean clone at commit 0954175, with HOME empty and nothing else on the 8 cores but two 4 ns
+windows for 8 minutes near its end, ran for about 115 minutes and ended in SIGNOFF FAIL. That commit carried the
+slicer DAC's rating fix, which was backed out after the run (b0c1a73). The cold and fast lane benches had not
+finished after the bench's 110 minutes and were stopped by signoff, each still in its transient (80 and 75 CPU
+minutes into it). Every other row was met, or stands in the pending list. The typical and slow lanes finished.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Eye and its ends, model eye
+     - Energy
+     - Supply change (vcc, vdd)
+     - CPU a simulated bit
+   * - tt
+     - 0 in 1024
+     - 100.7 mVppd, 0.884 UI (-0.355, +0.529), 104.4 mVppd (3.7 %)
+     - 11.08 pJ/bit
+     - -0.23 %, -0.03 %
+     - 3.65 s
+   * - slow, 5 ps
+     - 0 in 1024
+     - 107.9 mVppd, 0.858 UI (-0.419, +0.438), 109.7 mVppd (1.6 %)
+     - 10.02 pJ/bit
+     - -0.19 %, +0.12 %
+     - 4.31 s
+
+Both had no safe-operating-area warning and at most 0.23 mV of coupling drift. The typical lane took 3594 CPU s in
+its transient and the slow lane 4347 s, against about 2570 s and 2900 s for the whole benches at caf8005. For
+about the first 40 minutes the model benches, slicer_offset and the lane benches' own block decks ran beside the
+four transients, with a load of 12 to 16 on the 8 cores, and the typical front end deck ran twice in the model
+bench and in the lane bench, because its first start failed with the fixed DAC. Which of these made the lanes
+slower is not settled. The landing run of commit c6c6dff, with the present DAC, passed in 98 minutes.
+
 Sign-off run at caf8005
 -----------------------
 
