@@ -26,47 +26,46 @@ Each leaf block is one hand-written SPICE subcircuit in `circuits/`. The levels 
 ## Results
 
 Figures from the schematic (transistor netlists with estimated wire loads, no layout) unless the source says
-model. The lane figures come from `.ci/run` on a clean clone at commit caf8005 (`signoff run
-signoff/lane.toml`), which took 66 minutes on 8 cores and ended with every row met but the six flow rows, all
-of them in `signoff/pending`, except where a row names another run. Since then the eye width is read at the
-slicers' own thresholds, the model's pulse keeps its zero-frequency term and the clock centring run keeps the
-neighbour quiet, and no whole `.ci/run` has passed on those changes: a clean-clone run at dbda456 was stopped
-after its tt lane (clock centring) and its slow lane (deserialiser settling with the TSPC dividers, since backed
-out) had failed, and the rows that it finished are named below. At each corner the lane bench runs the model
-bench's block decks, builds the bit-by-bit model, lets the logic (`rtl/`, cocotb on Icarus) train every code on
-it, and then runs the transistor lane with those codes and with the neighbour at the model's worst alignment,
-comparing 1024 PRBS7 bits after 64 bits of settling with each npn13G2 held at its settled temperature, at a 10
-ps maximum step and at 5 ps at slow. ngspice's devices are noiseless in transient, so the count of bits is
-stated and no error rate is claimed. The error-rate estimate below is the model's, with the noise and jitter
-that it assumes. Rows not met stand in `signoff/pending`, and only a last line of SIGNOFF PASS from `signoff`
-is signed off.
+model. The newest figures come from `.ci/run` on a clean clone at commit 0954175 (`signoff run
+signoff/lane.toml`), which ended in SIGNOFF FAIL after about two hours: its cold and fast lanes ran past the lane
+bench's 110 minutes. That commit carried a slicer DAC fix that has since been backed out, so its tt and slow lane
+rows and its model rows are those of a DAC that the repository no longer holds. The fix moved the DAC step by at
+most 0.25 % and the model eyes by at most 0.1 mV at tt and fast. Cold and fast lane figures are from the run at
+caf8005, whose eye width was read by the earlier method. The landing run of commit c6c6dff passed in 98 minutes,
+and its figures were not kept. At each corner the lane bench runs the model bench's block decks, builds the
+bit-by-bit model, lets the logic (`rtl/`, cocotb on Icarus) train every code on it, and then runs the transistor
+lane with those codes and with the neighbour at the model's worst alignment, comparing 1024 PRBS7 bits after 64
+bits of settling with each npn13G2 held at its settled temperature, at a 10 ps maximum step and at 5 ps at slow.
+ngspice's devices are noiseless in transient, so the count of bits is stated and no error rate is claimed. The
+error-rate estimate below is the model's, with the noise and jitter that it assumes. Rows not met stand in
+`signoff/pending`, and only a last line of SIGNOFF PASS from `signoff` is signed off.
 
 | Figure | tt | slow | cold | fast | Limit | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors at 10 Gb/s, aggressor active | 0 in 1024 bits | 0 in 1024 bits | 0 in 1024 bits | 0 in 1024 bits | 0 | schematic, lane bench |
+| PRBS7 errors at 10 Gb/s, aggressor active | 0 in 1024 bits | 0 in 1024 bits | 0 in 1024 bits (caf8005) | 0 in 1024 bits (caf8005) | 0 | schematic, lane bench, tt and slow at 0954175 |
 | Data rate from the clock pins (Gb/s) | 10.000 | 10.000 | 10.000 | 10.000 | at least 10 | schematic, lane bench |
-| DFE-conditioned eye height at the slicer input (mVppd) | 103.9 | 106.7 | 127.5 | 90.5 | at least 30 | schematic, lane bench |
-| DFE-conditioned eye width at the slicers' thresholds (UI, ends) | not run | 0.859 (-0.417, +0.442) | not run | 0.867 (-0.285, +0.582) | at least 0.35 | schematic, `signoff sim` lane at 9dedb6d, before the dc term and the quiet centring |
-| Model eye height against the lane's | 3.7 % | 2.1 % | 2.5 % | 2.0 % | at most 20 | model and schematic, lane bench |
-| Energy per bit, both supplies (pJ/bit) | 11.08 | 10.01 | 9.67 | 12.34 | at most 12, at tt | schematic, lane bench |
+| DFE-conditioned eye height at the slicer input (mVppd) | 100.7 | 107.9 | 127.5 (caf8005) | 90.5 (caf8005) | at least 30 | schematic, lane bench, tt and slow at 0954175 |
+| DFE-conditioned eye width at the slicers' thresholds (UI, ends) | 0.884 (-0.355, +0.529) | 0.858 (-0.419, +0.438) | not run | 0.867 (-0.285, +0.582) | at least 0.35 | schematic, lane bench at 0954175; fast by `signoff sim` lane at 9dedb6d, before the dc term |
+| Model eye height against the lane's | 3.7 % | 1.6 % | 2.5 % (caf8005) | 2.0 % (caf8005) | at most 20 | model and schematic, lane bench, tt and slow at 0954175 |
+| Energy per bit, both supplies (pJ/bit) | 11.08 | 10.02 | 9.67 (caf8005) | 12.34 (caf8005) | at most 12, at tt | schematic, lane bench, tt and slow at 0954175 |
 | npn13G2 safe-operating-area warnings | 0 | 0 | 0 | 0 | 0 | schematic, lane bench |
-| Trained codes: boost, slicer thresholds (DAC steps) | 2, ±11 | 1, ±9 | 0, ±11 | 4, ±10 | | logic on the model, lane bench |
-| Neighbour's worst alignment (bits ahead, UI late) | 99, 0.4 | 69, 0.5 | 75, 0.5 | 75, 0.3 | | model |
-| Coupling capacitor drift over the first compared PRBS period (mV) | 0.21 | 0.23 | 0.19 | 0.22 | at most 2 | schematic, lane bench |
-| Supply current change across the compared bits (vcc, vdd) | -0.23 %, -0.02 % | -0.19 %, +0.10 % | -0.33 %, -0.17 % | -0.23 %, -0.04 % | within 1 % | schematic, lane bench |
+| Trained codes: boost, slicer thresholds (DAC steps) | 3, ±10 | 1, ±10 | 0, ±12 | 4, ±11 | | logic on the model, model bench at 0954175 |
+| Neighbour's worst alignment (bits ahead, UI late) | 75, 0.4 | 69, 0.5 | 75, 0.4 | 75, 0.3 | | model, model bench at 0954175 |
+| Coupling capacitor drift over the first compared PRBS period (mV) | 0.20 | 0.23 | 0.19 (caf8005) | 0.22 (caf8005) | at most 2 | schematic, lane bench, tt and slow at 0954175 |
+| Supply current change across the compared bits (vcc, vdd) | -0.23 %, -0.03 % | -0.19 %, +0.12 % | -0.33 %, -0.17 % (caf8005) | -0.23 %, -0.04 % (caf8005) | within 1 % | schematic, lane bench, tt and slow at 0954175 |
 | Largest voltage across an sg13_lv device at the settled start (V) | 1.200 | 1.140 | 1.140 | 1.260 | at most 1.32 | schematic, lane bench |
 | Lane maximum step (ps) | 10 | 5 | 10 | 10 | | lane bench |
-| CPU time of the lane bench's simulations (s a simulated bit) | 2.17 | 2.45 | 2.56 | 2.99 | plan: 1 | lane bench, one core each, 8 cores shared |
-| Model eye height, aggressor at its worst alignment (mVppd) | 107.7 | 109.0 | 130.6 | 92.3 | at least 30 | model, model bench |
-| Eye height lost to the aggressor | 19.7 % | 18.7 % | 19.2 % | 22.4 % | at most 25 | model, model bench |
-| Margin-scan step at the slicer input (mV, stretch) | 2.21 | 2.36 | 2.23 | 2.08 | at most 2 | model, model bench |
-| Model eye width at the slicers' thresholds (UI) | 0.885 | 0.871 | 0.856 | 0.864 | | model, model bench (cold at dbda456, others at 9dedb6d) |
-| Model peak-distortion eye, every cursor but h1 at its worst sign (mVppd) | 84.3 | 82.6 | 98.0 | 74.5 | gates nothing | model, model bench (cold at dbda456, others at 0712bfa) |
-| Preamp delay, em's clock held (ps) | 4.16 | 5.63 | 4.70 | 2.88 | | schematic, model bench's slicer_clock deck (cold at dbda456, others at 9dedb6d) |
-| vbn within 1 % after power-up from zero (ns) | 95.5 | 112.3 | 98.0 | 84.5 | at most 115 | schematic, bias_start bench at dbda456 |
-| Residual slicer offset after trim, worst of 20 samples (mV) | 3.875, over 80 samples of the four corners | | | | at most 6 | schematic, slicer_offset bench, every corner, at dbda456 |
-| Logic bench failures | 0 of 23 cases | | | | 0 | logic on the model at tt, at 510621d |
-| Unknown outputs after reset | 0 | | | | 0 | Icarus, at 510621d |
+| CPU time of the lane bench's simulations (s a simulated bit) | 3.65 | 4.31 | 2.56 (caf8005) | 2.99 (caf8005) | plan: 1 | lane bench, one core each, 8 cores shared, tt and slow at 0954175 |
+| Model eye height, aggressor at its worst alignment (mVppd) | 104.4 | 109.7 | 130.0 | 86.24 | at least 30 | model, model bench at 0954175 |
+| Eye height lost to the aggressor | 20.4 % | 18.7 % | 19.2 % | 23.6 % | at most 25 | model, model bench at 0954175 |
+| Margin-scan step at the slicer input (mV, stretch) | 2.21 | 2.36 | 2.23 | 2.08 | at most 2 | model, model bench at 0954175 |
+| Model eye width at the slicers' thresholds (UI) | 0.894 | 0.871 | 0.856 | 0.873 | | model, model bench at 0954175 |
+| Model peak-distortion eye, every cursor but h1 at its worst sign (mVppd) | 84.8 | 83.3 | 98.0 | 68.3 | gates nothing | model, model bench at 0954175 |
+| Preamp delay, em's clock held (ps) | 4.15 | 5.62 | 4.70 | 2.88 | | schematic, model bench's slicer_clock deck at 0954175 |
+| vbn within 1 % after power-up from zero (ns) | 95.5 | 112.3 | 98.0 | 84.5 | at most 115 | schematic, bias_start bench at 0954175 |
+| Residual slicer offset after trim, worst of 20 samples (mV) | 3.875, over 80 samples of the four corners | | | | at most 6 | schematic, slicer_offset bench, every corner, at dbda456 (the backed-out DAC fix read 4.125 at 0954175) |
+| Logic bench failures | 0 of 23 cases | | | | 0 | logic on the model at tt, sign-off run at 0954175 |
+| Unknown outputs after reset | 0 | | | | 0 | Icarus, sign-off run at 0954175 |
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
