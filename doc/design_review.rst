@@ -147,7 +147,7 @@ so and the part stands in ``signoff/pending``.
      - The lane costs 3.0 CPU s a simulated bit, so four corners with the model bench pass the CI bound.
      - At most 1 CPU s a bit: KLU, no retiming rank, and the largest step that keeps the eye within 2 mV and
        every decision the same as a 2 ps run.
-     - cpu_s_per_bit printed by the lane bench at each corner, and the step check of doc/lane_step.rst (10 ps with held temperatures against a 2 ps run with self-heating at tt over 200 bits: -1.4 mV, every decision the same). Device loading takes 85 % of the lane's CPU. With the deserialiser's latch stages the lane costs 2.17 (tt), 2.45 (slow, 5 ps), 2.56 (cold) and 2.99 (fast) CPU s a bit in the clean-clone sign-off run at caf8005 (3.07 at tt on the flops), over the 1 s of the plan, and that run of .ci/run took 66 minutes (pending list, lane-cost).
+     - cpu_s_per_bit printed by the lane bench at each corner, and the step check of doc/lane_step.rst (10 ps with held temperatures against a 2 ps run with self-heating at tt over 200 bits: -1.4 mV, every decision the same). Device loading takes 85 % of the lane's CPU. With the deserialiser's latch stages the lane costs 2.17 (tt), 2.45 (slow, 5 ps), 2.56 (cold) and 2.99 (fast) CPU s a bit in the clean-clone sign-off run at caf8005 (3.07 at tt on the flops), over the 1 s of the plan, and that run of .ci/run took 66 minutes (pending list, lane-cost) In the clean-clone run at 0954175 the typical and slow lanes cost 3.65 and 4.31 CPU s a bit and the cold and fast lanes ran past the bench's 110 minutes. Tolerances, Gear and sources without breakpoints were tried on a 4 ns window and left the time points as they were or doubled the iterations a point (doc/lane_step.rst).
    * - 14
      - high
      - The clock path moves from -23 ps (fast) to +6 ps (slow) against the data, so the lane samples a quarter of
