@@ -91,11 +91,11 @@ the logic on the bit-by-bit model at tt with offsets put on each slicer.
 
 ![Eye at the slicer input, typical corner](doc/plots/eye_tt.png)
 
-The eyes at tt, slow (`doc/plots/eye_slow.png`), cold (`doc/plots/eye_cold.png`) and fast
-(`doc/plots/eye_fast.png`) come from the lane runs of the same sign-off run, drawn by `python3 tools/plots.py
-eye` from their run folders with the plot code of that revision, whose 0 UI is the slicer clock crossing.
-The plot now puts 0 UI at the sampling instant, the crossing less the preamp delay, and marks the width's two
-ends, and the eyes have not been drawn again with it.
+The eyes at tt and slow (`doc/plots/eye_slow.png`) come from the lane runs of the sign-off run at 0954175,
+with the DAC fix since backed out, drawn by `python3 tools/plots.py eye` from their run folders, with 0 UI at the
+sampling instant (the slicer clock crossing less the preamp delay) and the width's two ends dashed. The eyes at
+cold (`doc/plots/eye_cold.png`) and fast (`doc/plots/eye_fast.png`) are from the run at caf8005, drawn with the
+plot code of that revision, whose 0 UI is the slicer clock crossing.
 
 
 ## Set-up and use
