@@ -366,8 +366,9 @@ Lane over corners
 
 The clean-clone ``.ci/run`` at 0954175, which carried a slicer DAC fix since backed out, compared 1024 bits
 without error at tt (100.7 mVppd, 0.884 UI from -0.355 to +0.529 UI, model 104.4 mVppd, 3.7 %, 11.08 pJ/bit) and at
-slow (107.9 mVppd, 0.858 UI from -0.419 to +0.438 UI, model 109.7 mVppd, 1.6 %, 10.02 pJ/bit), with the codes of
-the model bench table below, and its cold and fast lanes ran past the bench's 110 minutes. The eyes of tt and slow
+slow (107.9 mVppd, 0.858 UI from -0.419 to +0.438 UI, model 109.7 mVppd, 1.6 %, 10.02 pJ/bit), with the codes that
+the logic trained there (boost 3 and ±10 at tt, boost 1 and ±10 at slow), and its cold and fast lanes ran past the
+bench's 110 minutes. The eyes of tt and slow
 below are from that run. The table is from the run at caf8005.
 
 From ``.ci/run`` on a clean clone at commit caf8005 (``signoff run signoff/lane.toml``), schematic. At each
