@@ -870,10 +870,11 @@ Sign-off run at 0954175
 -----------------------
 
 ``.ci/run`` on a clean clone at commit 0954175, with HOME empty and nothing else on the 8 cores but two 4 ns
-windows for 8 minutes near its end, ran for about 115 minutes and ended in SIGNOFF FAIL. That commit carried the
+windows for 8 minutes near its end, took 119.9 minutes and 445.5 CPU minutes and ended in SIGNOFF FAIL. That commit carried the
 slicer DAC's rating fix, which was backed out after the run (b0c1a73). The cold and fast lane benches had not
 finished after the bench's 110 minutes and were stopped by signoff, each still in its transient (80 and 75 CPU
-minutes into it). Every other row was met, or stands in the pending list. The typical and slow lanes finished.
+minutes into it). Every other row was met, or stands in the pending list, and the logic fault was caught. The
+typical and slow lanes finished.
 
 .. list-table::
    :header-rows: 1
