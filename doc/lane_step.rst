@@ -869,8 +869,8 @@ did not make the lane cheaper, but it was not measured.
 Sign-off run at 0954175
 -----------------------
 
-``.ci/run`` on a clean clone at commit 0954175, with HOME empty and nothing else on the 8 cores but two 4 ns
-windows for 8 minutes near its end, took 119.9 minutes and 445.5 CPU minutes and ended in SIGNOFF FAIL. That commit carried the
+``.ci/run`` on a clean clone at commit 0954175, with HOME empty, took 119.9 minutes and 445.5 CPU minutes and ended in SIGNOFF FAIL. In its last hour the training plot (3 minutes), two 4 ns
+lane windows (8 minutes) and the unit tests (3 minutes) shared the cores with it. That commit carried the
 slicer DAC's rating fix, which was backed out after the run (b0c1a73). The cold and fast lane benches had not
 finished after the bench's 110 minutes and were stopped by signoff, each still in its transient (80 and 75 CPU
 minutes into it). Every other row was met, or stands in the pending list, and the logic fault was caught. The
