@@ -78,11 +78,12 @@ error-rate estimate below is the model's, with the noise and jitter that it assu
 
 The slow lane runs at a 5 ps step, because at 10 ps it stopped with "timestep too small" in two sign-off
 runs (at 5.87 ns on the deserialiser's flops and at 32.77 ns on its latch stages), each time naming a
-diode-connected npn13G2 of the bias block, whose cause is not found. The lane bench also runs a lane once more
-at half its step after such a stop, which no corner needed in this run. The plan asks for 1 CPU second a
-simulated bit and a CI run of at most 45 minutes: the deserialiser's 625 MHz and 312.5 MHz stages, rebuilt from
-8-device latches, cut the lane from 2249 to 1629 sg13_lv devices and the run from 97 to 66 minutes, and both
-stand in the pending list. `doc/lane_step.rst` gives the records.
+diode-connected npn13G2 of the bias block, whose cause is not found. A cap on that reference and a run without
+KLU both stopped again. The lane bench also runs a lane once more at half its step after such a stop, which no
+corner needed in the runs above. The plan asks for 1 CPU second a simulated bit and a CI run of at most 45
+minutes. The deserialiser's latch stages cut the lane from 2249 to 1629 sg13_lv devices and the run at caf8005
+to 66 minutes, but the run at 0954175 took 119.9 minutes and 445.5 CPU minutes, and both stand in the pending
+list. `doc/lane_step.rst` gives the records.
 
 ![Training of the logic on the model at tt](doc/plots/training_tt.png)
 
