@@ -164,8 +164,8 @@ calibration ends as on a time-out, adaptation freezes and a scan ends at once. S
 four scan_edge_missing bits set, SCAN_EDGES reads zero, and SCAN is writable again. The deserialiser's latches have
 no reset, so the logic offers no word (word_valid stays low) for the first 15 clk_word cycles after its reset.
 
-At commit 510621d the logic bench (``python3 tb/run_logic.py``, a logic simulation in Icarus around the
-bit-by-bit model at tt) passed all 23 of its cases, among them the ten that check these rules, and its reset
+In the clean-clone sign-off run at 0954175 the logic bench (``python3 tb/run_logic.py``, a logic simulation in
+Icarus around the bit-by-bit model at tt) passed all 23 of its cases, among them the ten that check these rules, and its reset
 test found no unknown output or status. The cases are listed under Cases in Logic testbenches.
 
 Channel and input network
