@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
@@ -151,16 +150,6 @@ def stopped_clock(first_rising, start, stop, resume, end):
     return numpy.r_[times, later[1:]], numpy.r_[values, levels[1:]], boundary, again
 
 
-def stopped_sources(bits, neighbour, first_rising, tstop, aggressor_phase, clock):
-    """The lane's sources with the stopped clock in place of the running one, behind the same 2 x 50 ohm."""
-    text = lane.sources(bits, neighbour, first_rising, tstop, aggressor_phase)
-    start, running = lane.clock_bits(first_rising, lane.CLOCK_START, int(tstop / UI) + 2)
-    running = lane.differential_source("clk", "ckp", "ckn", *lane.nrz_pwl(running, start))
-    if running not in text:
-        raise lane.Failure("error: the lane's clock source was not found in its sources")
-    return text.replace(running, lane.differential_source("clk", "ckp", "ckn", *clock))
-
-
 def deck(args, paths, codes, stimulus, body, vdd_source, extra, saves, tstop, raw, max_step):
     return "\n".join([
         f"* clock path at {args.corner}",
@@ -210,8 +199,7 @@ def start_levels(args, env, paths, codes, stimulus, every, name):
 
 
 def skew_run(args, env, paths, codes, slicers, sent, neighbour, data_delay, first_rising):
-    # the deck writes its end to 0.1 ps, and the run is checked against that end, so round it up first
-    tstop = math.ceil((lane.DATA_START + data_delay + sent.size * UI) * 1e13) / 1e13
+    tstop = lane.DATA_START + data_delay + sent.size * UI
     raw = args.dir / "skew.raw"
     stimulus = lane.sources(sent, neighbour, first_rising, tstop, args.aggressor_phase)
     body = "\n".join([BLOCKS.replace("{clock_path}", clock_lines(args)) + FIRST_RANK,
@@ -265,8 +253,8 @@ def stop_run(args, env, paths, codes, sent, neighbour, data_delay, first_rising)
     times, values, halted, resumed = stopped_clock(first_rising, lane.CLOCK_START, STOP_AT, STOP_AT + STOP_LENGTH,
                                                    tstop)
     count = int(tstop / UI)
-    stimulus = stopped_sources(sent[:count], neighbour[:count], first_rising, tstop, args.aggressor_phase,
-                               (times, values))
+    stimulus = lane.sources(sent[:count], neighbour[:count], first_rising, tstop, args.aggressor_phase,
+                            clock_wave=(times, values))
     body = "\n".join([BLOCKS.replace("{clock_path}", clock_lines(args)) + DESER,
                       "vrst_n rst_n 0 pwl(0 0 2n 0 2.05n {vdd})",
                       start_levels(args, env, paths, codes, stimulus, every=False, name="op_stop")])
@@ -318,9 +306,8 @@ def main():
             sys.exit(f"error: {path} does not exist")
 
     # codes, neighbour alignment, thresholds and held preamp delay as the lane bench takes them from the model
-    lane.MODEL_JOBS = args.model_jobs
     try:
-        boost, slicer_codes, alignment, model_figures, slicers = lane.trained_codes(args, paths)
+        boost, slicer_codes, alignment, model_figures, slicers = lane.trained_codes(args, paths, args.model_jobs)
     except lane.Failure as failure:
         sys.exit(str(failure))
     args.aggressor_offset, args.aggressor_phase = alignment
@@ -362,6 +349,7 @@ def main():
     except (lane.Failure, ValueError) as failure:
         message = str(failure)
         sys.exit(message if message.startswith("error:") else f"error: {message}")
+
 
 if __name__ == "__main__":
     main()

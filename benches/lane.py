@@ -160,7 +160,7 @@ def code_table(boost, slicer_codes):
     return codes
 
 
-def trained_codes(args, paths):
+def trained_codes(args, paths, jobs=MODEL_JOBS):
     """The model at this corner and the logic's training around it: (boost, codes, aggressor, figures, slicers).
 
     benches/model.py runs the block decks, builds the model and trains the real logic on it; the lane then
@@ -172,7 +172,7 @@ def trained_codes(args, paths):
     spec.loader.exec_module(bench)
     try:
         parameters, figures, notes = bench.run(paths["header"], paths["netlist"], args.dir / "model", args.corner,
-                                               jobs=MODEL_JOBS)
+                                               jobs=jobs)
     except bench.Failure as failure:
         raise Failure(f"error: the model bench failed at {args.corner}: {failure}") from None
     for note in notes:
@@ -231,11 +231,13 @@ def control(raw, tstop, max_step, vectors, saves):
     ])
 
 
-def sources(bits, neighbour, first_rising, tstop, aggressor_phase):
+def sources(bits, neighbour, first_rising, tstop, aggressor_phase, clock_wave=None):
+    """Victim, neighbour and forwarded clock; clock_wave (times, values) replaces the running clock."""
     victim = nrz_pwl(bits, DATA_START)
     aggressor = nrz_pwl(neighbour, DATA_START + aggressor_phase * UI)
-    clock_start, clock = clock_bits(first_rising, CLOCK_START, int(tstop / UI) + 2)
-    clock_wave = nrz_pwl(clock, clock_start)
+    if clock_wave is None:
+        clock_start, clock = clock_bits(first_rising, CLOCK_START, int(tstop / UI) + 2)
+        clock_wave = nrz_pwl(clock, clock_start)
     return "\n".join([
         "* victim, neighbour and forwarded clock, 200 mVppd open circuit behind 2 x 50 ohm",
         differential_source("vic", "vp_in", "vn_in", *victim),

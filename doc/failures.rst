@@ -371,7 +371,7 @@ Each entry is a failure met while the lane was designed, with its cause and the 
    * - clock path bench, skew deck
      - The slow skew run failed after it had finished, because the deck writes its end time rounded to 0.1 ps and
        the end check compared the unrounded time.
-     - The bench rounds its end up first. The lane bench's own end check has the same form and is not changed.
+     - The lane bench's deck control, which both benches use, writes the end rounded up to 0.1 ps.
    * - clock path bench, stop deck at cold
      - The run reached its end, but the clock at ckd stayed below 1 uVppd for the 8 ns before the stop, so clk_word
        never ran. The deck saves neither vbn nor the clock receiver's nodes, so the cause is not found.
