@@ -51,8 +51,12 @@ xqs4 outp outn sh vss npn13G2 Nx=1
 
 * slave neutralisation, off devices (emitter on base) whose base-collector capacitance from the
 * opposite output cancels that of the track pair, which otherwise pulled the master towards the last decision
-xqn1 outp mp mp vss npn13G2 Nx=1
-xqn2 outn mn mn vss npn13G2 Nx=1
+xqn1 outp mp en1 vss npn13G2 Nx=1
+xqn2 outn mn en2 vss npn13G2 Nx=1
+* emitter to base through 0.65 kohm, not a wire: ngspice's newton start fails on an npn13G2 whose
+* base and emitter share a node, and every deck with a slicer then needed gmin stepping
+xrn1 en1 mp vss rppd w=0.5u l=1u
+xrn2 en2 mn vss rppd w=0.5u l=1u
 
 * slave clock pair, tracks while ck is high
 xqs5 st ckp stail vss npn13G2 Nx=1
