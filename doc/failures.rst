@@ -376,3 +376,12 @@ Each entry is a failure met while the lane was designed, with its cause and the 
      - The run reached its end, but the clock at ckd stayed below 1 uVppd for the 8 ns before the stop, so clk_word
        never ran. The deck saves neither vbn nor the clock receiver's nodes, so the cause is not found.
      - The bench fails when clk_word does not run before the stop, in place of printing zeros.
+   * - slicer
+     - Every deck that holds a slicer needed dynamic and then true gmin stepping for its operating point, and the
+       npn13G2 thermal node printed the NaN message. The cause is the pair of neutralisation devices, whose base
+       and emitter shared a node. One npn13G2 so connected, alone on two resistors, fails ngspice's Newton start
+       (137 iterations, with and without self-heating), and with its emitter on the base through 1 kohm it
+       converges in 9. A slicer with fixed biases took 1516 iterations against 16.
+     - Each neutralisation emitter reaches its base through a 0.65 kohm rppd (0237e33). The front end's .ac deck
+       then ran its nine operating points without gmin stepping, and its results matched the shorted devices'
+       within 1e-5.
