@@ -443,6 +443,62 @@ deck at 20 ps ran past 1 ns. At each stop the step falls to about 1e-23 s at one
 first npn13G2 that it checks in the bias block or the ctle, so the named device need not be the cause. Neither
 the reference nodes' capacitance nor KLU is the cause, and the cap was not kept.
 
+With the slicer's neutralisation fix below (0237e33), the fixed-code lane of 200 bits (``python3 benches/lane.py
+--bits 200 --no-model``, through ``signoff sim``) ran at a 20 ps step at tt to 15.11 ns, against 0.14 ns before,
+and then stopped with "timestep too small" at xlane.xbias.xd1. At slow and a 10 ps step it stopped at 7.766 ns,
+at xlane.xctle.xq1. Both stops keep their open row (signoff/pending, lane-step-range), and the steps stay as they
+were.
+
+Newton start
+~~~~~~~~~~~~
+
+Every deck that held a slicer needed dynamic and then true gmin stepping for its operating point, and printed
+the NaN message of the npn13G2 thermal node. Small op-only decks on the cells of 0237e33's parent at tt, with
+fixed biases in place of the bias block, found the cause in the slicer's two neutralisation devices, whose base
+and emitter shared a node. An npn13G2 so connected, on two resistors and nothing else, fails ngspice's direct
+Newton iteration, with self-heating and without it, and the same device with its emitter on the base through 1
+kohm converges in 9 iterations. The iteration counts below include the failed direct iteration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Iterations
+     - gmin stepping
+   * - one npn13G2, base on emitter, two resistors
+     - 137
+     - dynamic
+   * - the same, emitter on base through 1 kohm
+     - 9
+     - none
+   * - the same, emitter open
+     - 27
+     - none
+   * - slicer, fixed vbn and vcas, as on main
+     - 1516
+     - dynamic, then true
+   * - slicer without the two neutralisation devices
+     - 15
+     - none
+   * - slicer, neutralisation emitters on their bases through 0.65 kohm rppd
+     - 16
+     - none
+
+The emitter's only other connections are its junction and overlap capacitances to the same base, so the
+resistor carries no signal current and leaves the device a base-collector capacitance as before. The slicer now
+holds each emitter on its base through 0.65 kohm of rppd (w 0.5 um, l 1 um). The model bench's front end deck at
+tt (``signoff sim signoff/lane.toml model --corner tt``) then ran its nine operating points without gmin
+stepping, and its eight boosts in about 40 s against about 8 minutes, with its transfer functions equal to the
+earlier ones within 1e-5. The model figures at tt were unchanged to the printed digit (104.4 mVppd, 0.894 UI,
+xtalk loss 20.43 %, margin_step 2.21 mV), except the preamp delay (4.154 against 4.157 ps). The bench took 7.6
+minutes against 13.1.
+
+The slicer_clock and slicer_sweep decks and the lane's operating points still need gmin stepping and still print
+the NaN message once, so the retries stay (signoff/pending, model-deck-start). In those decks the clock sits
+static and many latches start balanced. The bias block alone, without its nodesets, needs dynamic gmin stepping
+(147 iterations without self-heating) once the vcm tap is in, and converges in 15 with them. A cml2cmos alone on
+fixed inputs needs it once its cross-coupled pair is in (153 against 11 iterations).
+
 Operating point of the lane
 ---------------------------
 
@@ -552,6 +608,22 @@ muxes and the deserialiser relax from the held levels, and 1332 nodes move by mo
 the first edge (a 1.8 ns run with every node saved). Between 0.7 and 1.2 ns the 1.25 GHz clock's cml2cmos outputs
 (cc0 to cc6, cn0 to cn6) and the 625 MHz stage's first latches (t6_0_l1 to t6_6_l1) fall from 1.2 V to 0 V. That
 run took 4.7 iterations a point (989 in 209 points).
+
+The same window was run again on an idle machine (commit 4819541), once as it is and once with the forwarded
+clock as a sum of two sine sources, its fundamental (60.05 mV) and third harmonic (11.78 mV), which is the
+trapezoid's Fourier series to within 1 mV with the same crossings and no breakpoints. As it is, the window took
+746 points, 3114 iterations and 87.7 s. With the sine clock it took 644 points, 4555 iterations (7.1 a point),
+29 rejected points and 125.4 s. Like the B sources, a source without breakpoints lets the step run across the
+latches' regeneration, and Newton's method then needs more iterations at each point than the points saved.
+
+A profile of that window (``perf record`` at 200 Hz over the whole ngspice run, the transient's share read from
+the last 40 % of the samples) puts 44 % of the time in the PSP model's evaluation, 17 % in the maths library's
+pow, log and exp that it calls, 7 % in its loading of the matrix and right-hand side, and 1 % in the rppd model.
+Two thirds of the transient therefore go to the 1629 sg13_lv transistors, and 1008 of them are the 126
+cmos_latch cells of the deserialiser's 625 and 312.5 MHz stages, which switch once in 16 or 32 bits but are
+evaluated at every iteration. At 24 ms an iteration and 78
+iterations a bit, a bit costs 1.9 s on an idle core, and 1 CPU s a bit needs either half the iterations or half
+the devices.
 
 Deserialiser timing
 -------------------
