@@ -491,7 +491,7 @@ tt (``signoff sim signoff/lane.toml model --corner tt``) then ran its nine opera
 stepping, and its eight boosts in about 40 s against about 8 minutes, with its transfer functions equal to the
 earlier ones within 1e-5. The model figures at tt were unchanged to the printed digit (104.4 mVppd, 0.894 UI,
 xtalk loss 20.43 %, margin_step 2.21 mV), except the preamp delay (4.154 against 4.157 ps). The bench took 7.6
-minutes against 13.1.
+minutes against 13.1, each with two to four other simulations on the cores.
 
 The slicer_clock and slicer_sweep decks and the lane's operating points still need gmin stepping and still print
 the NaN message once, so the retries stay (signoff/pending, model-deck-start). In those decks the clock sits
