@@ -45,10 +45,17 @@ same deck with em clocked read 3.50 and 0.53 ps (2.02 ps together, the figure of
 The front-end .ac deck at tt (boost 2, every slicer's clock static with its master tracking), with the preamp
 output of one slicer written out, gives a phase delay of 4.29 ps at 5 GHz and a group delay of 4.6 ps at
 1 GHz and 3.7 ps at 5 GHz, so the held crossing and the small-signal transfer agree within 0.15 ps. Both are
-about half the hand figure. At 370 ohm the 4.6 ps group delay near DC corresponds to about 12 fF, so either the
-preamp output carries about half the capacitance that the hand estimate assumed, or the input pair's
-base-emitter capacitance across its degeneration adds a lead. The two have not been separated. These runs
-are ngspice runs of the schematic decks in a scratch folder, not a bench of the repository.
+about half the hand figure. These runs are ngspice runs of the schematic decks in a scratch folder, not a
+bench of the repository.
+
+The two parts were then separated in a scratch .ac deck at tt (commit 0237e33): the bias block, one slicer with
+its DAC at code 0, the clock static with the master tracking, and the input at the CTLE's output common mode of
+1.407 V. From the slicer input to the preamp output it gives a gain of 1.19 at 10 MHz and 1.18 at 5 GHz, with a
+phase delay of 4.28 ps at 5 GHz. A differential current into the preamp output with the input held gives the
+load itself, 390 ohm and 23.4 fF a side at 5 GHz, a time constant of 9.1 ps, as the hand figure has it. The load
+therefore lags the 5 GHz fundamental by 8.9 ps, and the input pair's transconductance leads it by 4.6 ps: the
+capacitance on the pair's emitters, across its degeneration resistor, puts a zero near the load's pole and
+keeps the gain flat to 5 GHz. The hand figure left that zero out, and the measured delay stands.
 
 Holding em's clock takes one slicer's clock inputs off ck5, which moves the deck's clock delay from -29.91 ps
 to -31.49 ps at tt, so the model samples 1.6 ps earlier than it would with all five slicers on the clock. A
