@@ -62,7 +62,10 @@ to -31.49 ps at tt, so the model samples 1.6 ps earlier than it would with all f
 sixth slicer on ck5 with its data inputs at the data's common mode, a held replica beside a clocked em, and
 10 fF on each ck5 line in place of em's clock inputs were each tried at tt, and each stopped the deck's
 operating point, because the npn13G2 self-heating node turned to NaN. The first was run with and without the
-bias guesses, the other two with them only.
+bias guesses, the other two with them only. After the slicer's neutralisation fix (0237e33), a clocked replica
+of em on ck5, its data inputs on a source at the slicer input's common mode and its DAC at code 0 and then +2,
+stopped the operating point again at tt (NaN, then gmin stepping, source stepping and ngspice's transient start
+all failed).
 
 Results
 -------
