@@ -433,7 +433,10 @@ own, and timed windows of the typical lane deck. Each finding gives the test or 
        tt ran without error on the channel at 0.8 and 1.2 of its length (eyes 122.0 and 79.1 mVppd, schematic).
        A second held start with 72 to 106 nodesets (7dafd5c to edde61c) removed the NaN at four corners, but
        every operating point still needed gmin stepping and the model bench's decks cost more than main's, so it
-       was backed out too (41ec0a6, doc/lane_step.rst).
+       was backed out too (41ec0a6, doc/lane_step.rst). The gmin stepping of every deck with a slicer came from
+       the slicer's neutralisation devices, whose base and emitter shared a node. With their emitters on their
+       bases through 0.65 kohm (0237e33) the front end's deck runs without gmin stepping or NaN. The slicer_clock
+       and slicer_sweep decks and the lane's start still print the NaN once (doc/lane_step.rst, Newton start).
    * - 34
      - high
      - The 625 and 312.5 MHz stages were static latches, not the TSPC that the specification asks for.
