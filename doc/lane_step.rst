@@ -446,8 +446,10 @@ the reference nodes' capacitance nor KLU is the cause, and the cap was not kept.
 With the slicer's neutralisation fix below (0237e33), the fixed-code lane of 200 bits (``python3 benches/lane.py
 --bits 200 --no-model``, through ``signoff sim``) ran at a 20 ps step at tt to 15.11 ns, against 0.14 ns before,
 and then stopped with "timestep too small" at xlane.xbias.xd1. At slow and a 10 ps step it stopped at 7.766 ns,
-at xlane.xctle.xq1. Both stops keep their open row (signoff/pending, lane-step-range), and the steps stay as they
-were.
+at xlane.xctle.xq1. The same 20 ps deck with the base of each diode-connected device of the vbe reference (xd1,
+xd2) reached through 0.65 kohm from its collector stopped at 0.237 ns, at xlane.xbias.xqg, so the diode
+connection is not the cause. Both stops keep their open row (signoff/pending, lane-step-range), and the steps
+stay as they were.
 
 Newton start
 ~~~~~~~~~~~~
