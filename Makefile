@@ -2,7 +2,8 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG ?= signoff/lane.toml
 
-.PHONY: deps test lane channel termination bench logic crossed clk_path deser_timing ber tables plots signoff clean
+.PHONY: deps test lane channel termination bench logic crossed clk_path deser_timing channel_length ber tables plots \
+	signoff clean
 
 deps: build/.deps
 
@@ -34,6 +35,12 @@ clk_path: deps
 
 deser_timing: deps
 	signoff sim benches/design.toml deser --out build/deser_timing
+
+# model and a 256-bit lane trained on it, at tt on the channel at 0.8 and 1.2 of its length, two at a time on
+# four cores, outside CI
+channel_length: deps
+	signoff sim benches/design.toml model_short model_long lane_short lane_long --corner tt -j 2 \
+		--out build/channel_length
 
 # error-rate estimate from the typical model, outside CI
 ber: deps

@@ -172,7 +172,7 @@ def trained_codes(args, paths, jobs=MODEL_JOBS):
     spec.loader.exec_module(bench)
     try:
         parameters, figures, notes = bench.run(paths["header"], paths["netlist"], args.dir / "model", args.corner,
-                                               jobs=jobs)
+                                               jobs=jobs, channel_length=args.channel_length)
     except bench.Failure as failure:
         raise Failure(f"error: the model bench failed at {args.corner}: {failure}") from None
     for note in notes:
@@ -231,8 +231,12 @@ def control(raw, tstop, max_step, vectors, saves):
     ])
 
 
-def sources(bits, neighbour, first_rising, tstop, aggressor_phase, clock_wave=None):
-    """Victim, neighbour and forwarded clock; clock_wave (times, values) replaces the running clock."""
+def sources(bits, neighbour, first_rising, tstop, aggressor_phase, clock_wave=None, channel_length=1.0):
+    """Victim, neighbour and forwarded clock; clock_wave (times, values) replaces the running clock.
+
+    A channel length other than 1 goes on the channel's instance, so that a channel file without the parameter
+    still serves at its own length.
+    """
     victim = nrz_pwl(bits, DATA_START)
     aggressor = nrz_pwl(neighbour, DATA_START + aggressor_phase * UI)
     if clock_wave is None:
@@ -243,7 +247,8 @@ def sources(bits, neighbour, first_rising, tstop, aggressor_phase, clock_wave=No
         differential_source("vic", "vp_in", "vn_in", *victim),
         differential_source("agg", "ap_in", "an_in", *aggressor),
         differential_source("clk", "ckp", "ckn", *clock_wave),
-        "xchannel vp_in vn_in ap_in an_in rxp rxn ap_out an_out 0 channel",
+        "xchannel vp_in vn_in ap_in an_in rxp rxn ap_out an_out 0 channel"
+        + ("" if channel_length == 1 else f" length={channel_length:g}"),
         "rap_out ap_out 0 50",
         "ran_out an_out 0 50",
     ])
@@ -453,7 +458,7 @@ def settle_ahead(args, env, paths, includes, codes, sent, tstop):
 
     def work():
         try:
-            port_nets = with_lane(sources(sent, sent, 0.0, tstop, 0.0))
+            port_nets = with_lane(sources(sent, sent, 0.0, tstop, 0.0, channel_length=args.channel_length))
             front = front_end_op(args, env, paths, includes, codes, port_nets, name="op_start")
             result["state"], _ = deser_settle(args, env, paths, front)
         except Failure as failure:
@@ -566,7 +571,8 @@ def centre_clock(args, env, bits, paths):
         f".include {paths['channel']}",
         "vvcc vcc 0 {vcc}",
         "vvdd vdd 0 {vdd}",
-        sources(bits[:count], numpy.zeros(count, dtype=int), CENTRING_CLOCK, tstop, args.aggressor_phase),
+        sources(bits[:count], numpy.zeros(count, dtype=int), CENTRING_CLOCK, tstop, args.aggressor_phase,
+                channel_length=args.channel_length),
         pin_loads(paths["netlist"], "rxp", "rxn", "rx"),
         pin_loads(paths["netlist"], "ckp", "ckn", "ck"),
         ".option warn=1 maxwarns=100000",
@@ -838,7 +844,11 @@ def arguments():
     parser.add_argument("--deser", type=Path, default=ROOT / "circuits" / "deser.sp",
                         help="deserialiser level file, for a stand-in while the deser is designed")
     parser.add_argument("--channel", type=Path, default=ROOT / "channel" / "channel.sp")
+    parser.add_argument("--channel-length", type=float, default=1.0,
+                        help="the channel scaled to this share of its length, in the lane's decks and the model's")
     parser.add_argument("--bits", type=int, default=1024, help="compared bits after the settling")
+    parser.add_argument("--model-jobs", type=int, default=MODEL_JOBS,
+                        help="block decks of the model bench run side by side, beside the deserialiser's settling")
     parser.add_argument("--model", action=argparse.BooleanOptionalAction, default=True,
                         help="run the model and the logic's training for the codes and the aggressor's alignment")
     parser.add_argument("--boost", type=int, default=2, help="with --no-model")
@@ -860,6 +870,10 @@ def arguments():
         parser.error(f"aggressor offset {args.aggressor_offset} is outside 0 to {PRBS_PERIOD - 1}")
     if not 0 <= args.aggressor_phase < 1:
         parser.error(f"aggressor phase {args.aggressor_phase} is outside 0 to 1 UI")
+    if not args.channel_length > 0:
+        parser.error(f"channel length {args.channel_length} is not above zero")
+    if args.model_jobs < 1:
+        parser.error(f"model jobs {args.model_jobs} is below one")
     if args.header is None or args.netlist is None:
         parser.error("no header or netlist: set SIGNOFF_HEADER and SIGNOFF_NETLIST or give --header, --netlist")
     args.corner = os.environ.get("SIGNOFF_CORNER", "hand")
@@ -899,7 +913,7 @@ def main():
     model_figures, slicers = None, None
     if args.model:
         try:
-            args.boost, slicer_codes, alignment, model_figures, slicers = trained_codes(args, paths)
+            args.boost, slicer_codes, alignment, model_figures, slicers = trained_codes(args, paths, args.model_jobs)
         except Failure as failure:
             sys.exit(str(failure))
         args.aggressor_offset, args.aggressor_phase = alignment
@@ -920,7 +934,8 @@ def main():
         first_rising = (DATA_START + data_delay + UI / 2 - clock_delay) % (2 * UI)
         tstop = DATA_START + data_delay + simulated_bits * UI
         raw = args.dir / "lane.raw"
-        port_nets = with_lane(sources(sent, neighbour, first_rising, tstop, args.aggressor_phase))
+        port_nets = with_lane(sources(sent, neighbour, first_rising, tstop, args.aggressor_phase,
+                                      channel_length=args.channel_length))
         starts, logs, lv_volts, netlist = [], ["centring.log"], None, paths["netlist"]
         if args.lane is None:
             front = front_end_op(args, env, paths, includes, codes, port_nets)

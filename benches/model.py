@@ -48,7 +48,7 @@ class Failure(Exception):
     """A block deck or a measurement that could not be completed."""
 
 
-def deck_text(name, header, netlist, guesses=True):
+def deck_text(name, header, netlist, guesses=True, channel_length=1.0):
     source = (ROOT / "benches" / "model" / f"{name}.sp").read_text().splitlines()
     body, skip = [], 0
     for line in source[1:]:
@@ -58,10 +58,11 @@ def deck_text(name, header, netlist, guesses=True):
             skip -= 1
             continue
         body.append(line.replace("$ROOT", str(ROOT)))
-    return "\n".join([source[0], f".include {header}", f".include {netlist}", *body, ""])
+    return "\n".join([source[0], f".include {header}", f".include {netlist}",
+                      f".param channel_length={channel_length:g}", *body, ""])
 
 
-def run_deck(name, header, netlist, run_dir, env, outputs):
+def run_deck(name, header, netlist, run_dir, env, outputs, channel_length=1.0):
     """The deck with the bias block's guesses, and once more without them if its operating point fails.
 
     ngspice's first Newton step from zero can turn the npn13G2 self-heating nodes to NaN, and whether gmin
@@ -69,7 +70,7 @@ def run_deck(name, header, netlist, run_dir, env, outputs):
     with them and at tt without them.
     """
     deck = run_dir / f"{name}.sp"
-    deck.write_text(deck_text(name, header, netlist))
+    deck.write_text(deck_text(name, header, netlist, channel_length=channel_length))
     for output in outputs:
         (run_dir / output).unlink(missing_ok=True)
     try:
@@ -78,7 +79,7 @@ def run_deck(name, header, netlist, run_dir, env, outputs):
         if GUESSES not in deck.read_text():
             raise
         bare = run_dir / f"{name}_no_guesses.sp"
-        bare.write_text(deck_text(name, header, netlist, guesses=False))
+        bare.write_text(deck_text(name, header, netlist, guesses=False, channel_length=channel_length))
         try:
             text = run_deck_text(bare, run_dir, env, outputs)
         except Failure as second:
@@ -102,7 +103,7 @@ def run_deck_text(deck, run_dir, env, outputs=()):
     return text
 
 
-def run_decks(header, netlist, run_dir, jobs=2):
+def run_decks(header, netlist, run_dir, jobs=2, channel_length=1.0):
     env = spice_environment(run_dir)
     work = {
         "frontend_ac": [f"frontend_b_{boost}" for boost in BOOSTS],
@@ -112,7 +113,8 @@ def run_decks(header, netlist, run_dir, jobs=2):
     # the two transients first, so two processes finish together
     order = ["slicer_clock", "slicer_sweep", "frontend_ac"]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(run_deck, name, header, netlist, run_dir, env, work[name]) for name in order}
+        futures = {name: pool.submit(run_deck, name, header, netlist, run_dir, env, work[name], channel_length)
+                   for name in order}
         logs, failures = {}, []
         for name in order:
             try:
@@ -254,7 +256,7 @@ def model_figures(model, results, codes, peak=None):
     }
 
 
-def run(header, netlist, run_dir, corner="hand", jobs=2):
+def run(header, netlist, run_dir, corner="hand", jobs=2, channel_length=1.0):
     """Block decks at the corner of header and netlist, then the model: (parameters, figures, notes).
 
     Raises Failure when a deck or a measurement fails. The lane bench calls this in its own process.
@@ -264,7 +266,7 @@ def run(header, netlist, run_dir, corner="hand", jobs=2):
     for path in (header, netlist):
         if not Path(path).exists():
             raise Failure(f"error: {path} does not exist")
-    run_decks(Path(header).resolve(), Path(netlist).resolve(), run_dir, jobs)
+    run_decks(Path(header).resolve(), Path(netlist).resolve(), run_dir, jobs, channel_length)
     return evaluate(run_dir, corner)
 
 
@@ -343,14 +345,19 @@ def main():
     parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR", "build/model"))
+    parser.add_argument("--channel-length", type=float, default=1.0,
+                        help="the project's channel scaled to this share of its length")
     parser.add_argument("--parameters-out", type=Path, default=None,
                         help="write the corner's parameter set as JSON, for the logic bench")
     args = parser.parse_args()
+    if not args.channel_length > 0:
+        parser.error(f"channel length {args.channel_length} is not above zero")
     if args.header is None or args.netlist is None:
         parser.error("no header or netlist: set SIGNOFF_HEADER and SIGNOFF_NETLIST or give --header, --netlist")
     corner = os.environ.get("SIGNOFF_CORNER", "hand")
     try:
-        parameters, figures, notes = run(args.header, args.netlist, args.dir, corner)
+        parameters, figures, notes = run(args.header, args.netlist, args.dir, corner,
+                                         channel_length=args.channel_length)
     except Failure as failure:
         sys.stdout.flush()
         sys.exit(str(failure))
@@ -362,7 +369,8 @@ def main():
             continue
         print(f"{name} = " + FORMATS.get(name, "{:.4g}").format(value))
     if args.parameters_out:
-        parameters["made_by"] = (f"python3 benches/model.py --parameters-out {args.parameters_out}, "
+        length = "" if args.channel_length == 1 else f" --channel-length {args.channel_length:g}"
+        parameters["made_by"] = (f"python3 benches/model.py{length} --parameters-out {args.parameters_out}, "
                                  f"with the header and netlist of the model bench at the {corner} corner")
         args.parameters_out.parent.mkdir(parents=True, exist_ok=True)
         args.parameters_out.write_text(json.dumps(parameters, indent=1) + "\n")

@@ -114,3 +114,73 @@ def test_pulse_matches_s21(tmp_path):
     assert abs(post_tran - post_fft) <= 0.03 * peak_fft
     assert abs(post_tran - post_fft) <= 0.05 * abs(post_fft)
     assert abs(time_tran - time_fft) <= 5e-12
+
+
+LENGTH_DECK = """channel at length {length}
+.include {channel}
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac 0.5 180
+rsp sp vp_in 50
+rsn sn vn_in 50
+xch vp_in vn_in ap_in an_in vp_out vn_out ap_out an_out 0 channel{parameter}
+rap ap_in 0 50
+ran an_in 0 50
+rlp vp_out 0 50
+rln vn_out 0 50
+rlap ap_out 0 50
+rlan an_out 0 50
+.control
+set num_threads=1
+set wr_singlescale
+ac lin 10 1g 10g
+let h = v(vp_out)-v(vn_out)
+wrdata high.txt real(h) imag(h)
+ac lin 3 50meg 100meg
+let h = v(vp_out)-v(vn_out)
+wrdata low.txt real(h) imag(h)
+echo "length deck done"
+.endc
+.end
+"""
+
+# output per 1 V open-circuit source at 1, 5 and 10 GHz, from the channel before it took a length
+UNSCALED = {1e9: 2.77837716e-01 - 1.26901956e-01j, 5e9: 9.23003464e-02 - 9.74841584e-03j,
+            10e9: 1.30242722e-02 + 2.45233620e-02j}
+
+
+def channel_at(folder, length):
+    """Output per 1 V source on 1 to 10 GHz, and the group delay from 50 to 100 MHz, at a length or none."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is missing")
+    folder.mkdir()
+    parameter = "" if length is None else f" length={length}"
+    (folder / "length.sp").write_text(LENGTH_DECK.format(length=length, channel=ROOT / "channel" / "channel.sp",
+                                                         parameter=parameter))
+    done = subprocess.run(["ngspice", "-b", "length.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    if done.returncode != 0 or "length deck done" not in done.stdout:
+        pytest.fail(f"ngspice stopped early:\n{done.stdout[-2000:]}\n{done.stderr}")
+    high = np.loadtxt(folder / "high.txt")
+    low = np.loadtxt(folder / "low.txt")
+    assert high.shape == (10, 3) and low.shape == (3, 3)
+    response = dict(zip(np.round(high[:, 0]), high[:, 1] + 1j * high[:, 2]))
+    phase = np.unwrap(np.angle(low[:, 1] + 1j * low[:, 2]))
+    delay = -(phase[-1] - phase[0]) / (2 * np.pi * (low[-1, 0] - low[0, 0]))
+    return response, delay
+
+
+def test_length_one_keeps_the_channel(tmp_path):
+    for length in (None, 1):
+        response, delay = channel_at(tmp_path / str(length), length)
+        for frequency, expected in UNSCALED.items():
+            assert response[frequency] == pytest.approx(expected, rel=1e-6)
+        assert delay == pytest.approx(1.165e-9, rel=2e-3)
+
+
+def test_length_scales_delay_and_loss(tmp_path):
+    response, delay = channel_at(tmp_path / "whole", 1)
+    loss = -20 * np.log10(abs(2 * response[5e9]))
+    assert loss == pytest.approx(14.63, abs=0.01)
+    for length in (0.8, 1.2):
+        scaled, scaled_delay = channel_at(tmp_path / str(length), length)
+        assert scaled_delay / delay == pytest.approx(length, rel=5e-3)
+        assert -20 * np.log10(abs(2 * scaled[5e9])) / loss == pytest.approx(length, rel=0.05)

@@ -158,3 +158,21 @@ def test_control_end_rounds_up_to_the_written_resolution():
     assert "tran 1p 39.0262n 0 10p" in lane.control("lane.raw", 39.02613e-9, 10e-12, ["time"], [])
     assert "tran 1p 39.0262n 0 10p" in lane.control("lane.raw", 39.02619e-9, 10e-12, ["time"], [])
     assert "tran 1p 2.5000n 0 5p" in lane.control("lane.raw", 2.5e-9, 5e-12, ["time"], [])
+
+
+def test_channel_instance_takes_a_length_other_than_one():
+    bits = prbs7(8)
+    whole = lane.sources(bits, bits, 0.0, 2e-9, 0.0)
+    assert "0 channel\n" in whole and "length=" not in whole
+    assert lane.sources(bits, bits, 0.0, 2e-9, 0.0, channel_length=1.0) == whole
+    for length, written in [(0.8, "0 channel length=0.8\n"), (1.2, "0 channel length=1.2\n")]:
+        assert lane.sources(bits, bits, 0.0, 2e-9, 0.0, channel_length=length) == whole.replace(
+            "0 channel\n", written)
+
+
+@pytest.mark.parametrize("option", [["--channel-length", "0"], ["--channel-length", "-1.2"],
+                                    ["--channel-length", "long"], ["--model-jobs", "0"]])
+def test_garbled_channel_length_or_jobs_fail(tmp_path, option):
+    result = subprocess.run([sys.executable, "benches/lane.py", "--header", "h.spice", "--netlist", "c.spice",
+                             "--dir", str(tmp_path), *option], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 2 and option[0] in result.stderr

@@ -1,4 +1,6 @@
 import importlib.util
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -80,3 +82,24 @@ def test_deck_without_guesses_drops_only_the_bias_guesses():
     assert "v(xbias.pg)" in kept and "v(xbias.pg)" not in bare
     assert "v(xs3.mp)" in bare
     assert len(kept.splitlines()) - len(bare.splitlines()) == 2
+
+
+def test_deck_gives_every_channel_the_length():
+    for length, written in [(1.0, "1"), (0.8, "0.8"), (1.2, "1.2")]:
+        for name, count in [("frontend_ac", 2), ("slicer_clock", 1)]:
+            text = bench.deck_text(name, "h.spice", "c.spice", channel_length=length)
+            lines = text.splitlines()
+            assert lines[3] == f".param channel_length={written}"
+            channels = [line for line in lines if line.startswith("x") and " channel" in line]
+            assert len(channels) == count
+            assert all(line.endswith(" channel length={channel_length}") for line in channels)
+    assert bench.deck_text("frontend_ac", "h.spice", "c.spice") == bench.deck_text(
+        "frontend_ac", "h.spice", "c.spice", channel_length=1.0)
+
+
+@pytest.mark.parametrize("length", ["0", "-0.8", "short"])
+def test_garbled_channel_length_fails(tmp_path, length):
+    result = subprocess.run([sys.executable, "benches/model.py", "--header", "h.spice", "--netlist", "c.spice",
+                             "--dir", str(tmp_path), "--channel-length", length], cwd=ROOT, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 2 and "--channel-length" in result.stderr

@@ -22,7 +22,7 @@ rvsp vsp v_vp_in 50
 rvsn vsn v_vn_in 50
 rvap v_ap_in 0 50
 rvan v_an_in 0 50
-xvch v_vp_in v_vn_in v_ap_in v_an_in v_rxp v_rxn v_ap_out v_an_out 0 channel
+xvch v_vp_in v_vn_in v_ap_in v_an_in v_rxp v_rxn v_ap_out v_an_out 0 channel length={channel_length}
 rvapo v_ap_out 0 50
 rvano v_an_out 0 50
 iviref 0 v_iref 100u
@@ -55,7 +55,7 @@ rasp asp a_ap_in 50
 rasn asn a_an_in 50
 ravp a_vp_in 0 50
 ravn a_vn_in 0 50
-xach a_vp_in a_vn_in a_ap_in a_an_in a_rxp a_rxn a_ap_out a_an_out 0 channel
+xach a_vp_in a_vn_in a_ap_in a_an_in a_rxp a_rxn a_ap_out a_an_out 0 channel length={channel_length}
 raapo a_ap_out 0 50
 raano a_an_out 0 50
 iairef 0 a_iref 100u

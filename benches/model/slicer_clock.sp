@@ -47,7 +47,7 @@ vdsn dsn 0 pwl(
 + )
 rdsp dsp vp_in 50
 rdsn dsn vn_in 50
-xchannel vp_in vn_in ap_in an_in rxp rxn ap_out an_out 0 channel
+xchannel vp_in vn_in ap_in an_in rxp rxn ap_out an_out 0 channel length={channel_length}
 rap_in ap_in 0 50
 ran_in an_in 0 50
 rap_out ap_out 0 50
