@@ -319,27 +319,78 @@ that fails, has not been run.
 Channel length
 ~~~~~~~~~~~~~~
 
-The channel length parameter and ``make channel_length`` went out with that start at 41ec0a6, so what follows
-describes commit 04bdb12. There the channel subcircuit took a parameter ``length`` (1 by default) that scales every section's series and shunt
-elements and the bulk delay alike, so 0.8 and 1.2 give the same trace 20 % shorter and longer. The model bench
-passes ``--channel-length`` to its decks as ``.param channel_length``, and the lane bench passes it to its own
-channel instances. ``make channel_length`` runs the model bench and a 256-bit lane with fixed codes (boost 2,
-h1 7, trim 0, the neighbour 64 bits ahead and 0.4 UI late, ``--no-model``) at tt on both lengths, with 64
-settling bits at a 10 ps step (``benches/design.toml``). The runs below are those benches through ``signoff sim
-benches/design.toml BENCH --corner tt -j 1``, the lane at commit edde61c and the model benches at 53c03bc, which
-differ only in this document.
+The channel subcircuit takes a parameter ``length`` (1 by default) that scales every section's series and shunt
+elements and the bulk delay, so 0.8 and 1.2 give the same trace 20 % shorter and longer. At 1 the trace is
+unchanged, and ``signoff sim signoff/lane.toml channel --corner tt`` still reads 14.63 dB of loss and -28.32 dB of
+far-end crosstalk at 5 GHz. The model bench passes ``--channel-length`` to its decks as ``.param channel_length``.
+The lane bench passes it to its own channel instances and to its model run, so the logic's codes are trained on the
+scaled channel. ``make channel_length`` runs ``signoff sim benches/design.toml model_short model_long lane_short
+lane_long --corner tt -j 2``, two benches at a time. Each lane compares 256 bits after 64 settling bits at a 10 ps
+step and runs its model decks one at a time, so that the two benches running together use four cores.
 
-The 0.8 lane compared 256 bits without error at 10.000 Gb/s, with 11.07 pJ/bit, no safe-operating-area warning,
-0.20 mV of coupling drift, supply changes of -0.08 % (vcc) and +0.37 % (vdd), 1.200 V as the largest sg13_lv
-stress and 3.94 CPU s a simulated bit (1641 s). No log carried the NaN message. The deserialiser's settling
-converged from its first start, where its first power pass needed source stepping after dynamic and true gmin
-stepping failed (126 s). The bench still exited with a failure, because without the model it has no thresholds
-or preamp delay and so prints no eye height or width. The 1.2 lane was not run.
+The figures below are from ``make channel_length`` at commit 9b38a4e (43 minutes wall, on cores shared with
+other simulations). The model bench and the lane's own model run gave the same figures at each length, and the
+training's PRBS check found no error in 63936 bits at either. Both lanes ran at 10.000 Gb/s with no
+safe-operating-area warning, 1.200 V as the largest sg13_lv stress, about 0.2 mV of coupling drift and supply
+changes within 0.4 %. CPU seconds are ngspice's analysis time for every deck of the lane bench, its model decks
+excepted, over the 416 simulated bits.
 
-At both lengths the model bench's slicer_clock and slicer_sweep decks converged in both power passes and ran to
-their end (slicer_clock 29 + 32 + 273 s at 1.2 and 30 + 34 + 285 s at 0.8), with no NaN message. At the time of
-this record the 1.2 run was in its front end's deck, and the 0.8 run was stopped in that deck's first pass to
-free its core, so neither has model figures here.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Length 0.8
+     - Length 1.2
+   * - Data delay to the pins
+     - 817.7 ps
+     - 1235.3 ps
+   * - Boost and codes from the training
+     - 0, ±13
+     - 4, ±10
+   * - Worst aggressor alignment
+     - 99 bits ahead, 0.3 UI late
+     - 75 bits ahead, 0.4 UI late
+   * - Model eye with the aggressor
+     - 120.4 mVppd
+     - 80.22 mVppd
+   * - Model quiet eye
+     - 148.2 mVppd
+     - 105.1 mVppd
+   * - Model eye width
+     - 0.881 UI
+     - 0.847 UI
+   * - Lane errors
+     - 0 in 256 bits
+     - 0 in 256 bits
+   * - Lane eye
+     - 115.1 mVppd
+     - 78.97 mVppd
+   * - Lane eye width
+     - 0.874 UI (-0.260, +0.614)
+     - 0.835 UI (-0.418, +0.417)
+   * - Model against lane
+     - 4.58 %
+     - 1.59 %
+   * - Energy
+     - 11.10 pJ/bit
+     - 11.09 pJ/bit
+   * - CPU a simulated bit
+     - 3.94 s (1637 s, the lane's transient 1252 s)
+     - 3.81 s (1585 s, the lane's transient 1203 s)
+
+The front end's deck of the model bench ran its eight boosts without gmin stepping or the NaN message at both
+lengths, in 35 and 36 s. The slicer_clock and slicer_sweep decks, in the model benches and in the lanes' model runs
+alike, printed the NaN message of the thermal node ("temperature limiting function received NaN") once, and their
+operating points converged by true gmin stepping after dynamic gmin stepping failed. slicer_sweep has no channel.
+In the lane bench the front end's two operating points (op_start and op_front) printed the NaN message and
+converged by dynamic gmin stepping, and the lane's own operating point from the held levels needed dynamic gmin
+stepping without the NaN message. The deserialiser's settling, which sees the channel only through the front end's
+DC levels, failed its first start at both lengths and ran again from the levels without self-heating. The retry
+overwrites the first start's log, so the 0.8 deck was run once more without its nodesets, where it printed the NaN
+message, and dynamic gmin stepping, true gmin stepping and source stepping all failed ("Transient op failed,
+timestep too small"). The guess's own operating point needed true gmin stepping after dynamic gmin stepping failed,
+and the second start printed the NaN message and converged by source stepping after both kinds of gmin stepping
+failed (335 s). No deck was run again for a time step, and no bench failed.
 
 Maximum step
 ------------
