@@ -437,6 +437,9 @@ own, and timed windows of the typical lane deck. Each finding gives the test or 
        the slicer's neutralisation devices, whose base and emitter shared a node. With their emitters on their
        bases through 0.65 kohm (0237e33) the front end's deck runs without gmin stepping or NaN. The slicer_clock
        and slicer_sweep decks and the lane's start still print the NaN once (doc/lane_step.rst, Newton start).
+       With that fix ``make channel_length`` (9b38a4e) ran the model and a trained 256-bit lane at tt on the
+       channel at 0.8 and 1.2 of its length: no errors, lane eyes 115.1 and 78.97 mVppd, model against lane
+       4.58 and 1.59 % (schematic, doc/lane_step.rst, Channel length). model-deck-start stays pending.
    * - 34
      - high
      - The 625 and 312.5 MHz stages were static latches, not the TSPC that the specification asks for.

@@ -385,3 +385,11 @@ Each entry is a failure met while the lane was designed, with its cause and the 
      - Each neutralisation emitter reaches its base through a 0.65 kohm rppd (0237e33). The front end's .ac deck
        then ran its nine operating points without gmin stepping, and its results matched the shorted devices'
        within 1e-5.
+   * - lane bench, deserialiser settling
+     - On the channel at 0.8 of its length the settling's first start failed, and its retry wrote over the first
+       start's log, so the cause was not kept. Run again by hand without its nodesets, that deck printed the NaN
+       message, and dynamic gmin, true gmin and source stepping and ngspice's transient start all failed.
+     - Not fixed. The fallback from the levels without self-heating converged (by source stepping, 335 s).
+   * - channel test
+     - ``ac lin 2 50meg 100meg`` wrote a single point, so the test's low-frequency delay could not be read.
+     - The test sweeps three points.
