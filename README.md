@@ -115,6 +115,7 @@ Verilog and the IHP SG13G2 kit under `$PDK_ROOT`, as the chip machine has them, 
 | `make signoff` | `signoff run signoff/lane.toml`, every row at every corner |
 | `make clk_path` | the clock path bench at every corner (skew against the data eye, and a 20 ns clock stop), outside CI |
 | `make deser_timing` | the deserialiser timing bench at every corner, outside CI |
+| `make channel_length` | the model and a trained 256-bit lane at tt on the channel at 0.8 and 1.2 of its length, outside CI; results in `doc/lane_step.rst` |
 | `make ber` | the model's error-rate estimate at typical, with the noise and jitter it assumes, outside CI |
 | `make crossed` | every block bench at the crossed corners (about 2 hours), outside CI; results in `doc/crossed_corners.rst` |
 | `make tables` | regenerates the device tables in `doc/tables/` |
