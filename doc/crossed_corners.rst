@@ -13,6 +13,9 @@ runner started at commit 3722612, and the tables below were judged again from th
 budgets below, by the runner as committed with this document (``python3 tools/crossed.py --collect --rst
 FILE`` writes them).
 
+The deck benches ran again at commit 47d691d, after the slicer's neutralisation change. Those runs are given
+in the section on the cells of 0237e33, and they take the place of the first tables for the runs they cover.
+
 Crossings
 ---------
 
@@ -455,9 +458,9 @@ the crossings (see the section on the slicer below).
 Rows against the present circuits
 ---------------------------------
 
-The first tables ran on the leaf cells of commit 231ca7d, and the last section's on those of fb082b1. The table
-gives, for each bench, whether the cells that its deck places have changed since its run, as the circuits stand
-before the slicer DAC fix below.
+The first tables ran on the leaf cells of commit 231ca7d, the deserialiser and bias section's on those of
+fb082b1, and the section that follows on those of 47d691d. The table gives, for each bench, where it ran and
+whether the cells that its deck places have changed since its last run.
 
 .. list-table::
    :header-rows: 1
@@ -467,49 +470,412 @@ before the slicer DAC fix below.
      - Cells changed since
      - Rows
    * - termination
-     - 231ca7d
+     - 231ca7d, 47d691d
      - none
      - current
    * - bias
-     - 231ca7d, fb082b1
-     - bias start-up branch (c659767), before the second run
-     - second run current, first run older
+     - 231ca7d, fb082b1, 47d691d
+     - none since fb082b1
+     - current
    * - cml_latch
-     - 231ca7d
+     - 231ca7d, 47d691d
      - none
      - current
    * - dfe_mux
-     - 231ca7d
+     - 231ca7d, 47d691d
      - none
      - current
    * - ctle
-     - 231ca7d
-     - the five slicers that load it (slave neutralisation, 70216cf)
-     - older than the load
+     - 231ca7d, 47d691d
+     - none
+     - current
    * - ctle_pulse
-     - 231ca7d
-     - the five slicers that load it (70216cf)
-     - older than the load
+     - 231ca7d, 47d691d
+     - none
+     - current
    * - cml2cmos
-     - 231ca7d
-     - the tspc_dff loads (static flop, 75dbb68)
-     - older than the load
+     - 231ca7d, 47d691d
+     - none
+     - current
    * - tspc
-     - 231ca7d
-     - tspc_dff itself (static flop, 75dbb68)
-     - older than the block
+     - 231ca7d, 47d691d
+     - none
+     - current at four crossings, older at ss_rc_bcs, ff_rc_wcs and ss_hbt_bcs
    * - clk_path
      - 231ca7d
      - the short deck is removed, clk_rx and clk_buf changed
      - older than the block
    * - deser
-     - 06e33fd, fb082b1
-     - deser and cmos_latch before the second run, none since
-     - second run current, first run older
+     - 06e33fd, fb082b1, 47d691d
+     - none since fb082b1
+     - current at six crossings, none at ff_hbt_wcs
    * - slicer
-     - f72e9be and after
-     - see the slicer section
+     - f72e9be and after, 47d691d
+     - none
      - current
+
+Runs on the cells of 0237e33
+----------------------------
+
+After the slicer's neutralisation change (0237e33), the runner ran again at commit 47d691d, whose leaf cells,
+benches and deserialiser are those of 0237e33. The runs were made by ``python3 tools/crossed.py --out
+build/crossed`` with ``--bench`` and ``--crossing`` selections, at most three simulations at a time. The table gives what
+ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossings
+     - Runs at once
+   * - slicer
+     - all seven
+     - 2
+   * - ctle, cml2cmos, ctle_pulse
+     - all seven
+     - 1
+   * - termination, bias, cml_latch, dfe_mux
+     - all seven
+     - 1
+   * - tspc
+     - cold, cold_high, fast_hot_low, ff_hbt_wcs
+     - 2
+   * - deser
+     - ff_hbt_wcs, stopped
+     - 1
+
+The tables below were written by ``python3 tools/crossed.py --out build/crossed --collect --rst FILE``. The
+clock path has no row, since the runner cannot drive its command bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - cold
+     - cold_high
+     - fast_hot_low
+     - ss_rc_bcs
+     - ff_rc_wcs
+     - ss_hbt_bcs
+     - ff_hbt_wcs
+   * - termination
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+   * - bias
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+   * - cml_latch
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+   * - ctle
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+   * - dfe_mux
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+   * - cml2cmos
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+   * - ctle_pulse
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+     - pass
+   * - tspc
+     - pass
+     - pass
+     - pass
+     - not run
+     - not run
+     - not run
+     - pass
+   * - slicer
+     - pass
+     - miss
+     - miss
+     - miss
+     - miss
+     - miss
+     - miss
+   * - deser
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 8 66
+
+   * - Crossing
+     - Bench
+     - Result
+     - Figure or reason
+   * - cold_high
+     - slicer
+     - miss
+     - lv_node_max_v = 1.44 (<= 1.32, sg13_lv rating)
+   * - fast_hot_low
+     - slicer
+     - miss
+     - lv_node_max_v = 1.454 (<= 1.32, sg13_lv rating)
+   * - ss_rc_bcs
+     - slicer
+     - miss
+     - lv_node_max_v = 1.413 (<= 1.32, sg13_lv rating)
+   * - ff_rc_wcs
+     - slicer
+     - miss
+     - lv_node_max_v = 1.517 (<= 1.32, sg13_lv rating)
+   * - ss_hbt_bcs
+     - slicer
+     - miss
+     - lv_node_max_v = 1.419 (<= 1.32, sg13_lv rating)
+   * - ff_hbt_wcs
+     - slicer
+     - miss
+     - lv_node_max_v = 1.516 (<= 1.32, sg13_lv rating)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - cold
+     - cold_high
+     - fast_hot_low
+     - ss_rc_bcs
+     - ff_rc_wcs
+     - ss_hbt_bcs
+     - ff_hbt_wcs
+   * - highest npn13G2 Vce, V
+     - 1.329
+     - 1.364
+     - 1.277
+     - 1.272
+     - 1.338
+     - 1.28
+     - 1.394
+   * - highest sg13_lv voltage, V
+     - 1.29
+     - 1.44
+     - 1.454
+     - 1.413
+     - 1.517
+     - 1.419
+     - 1.516
+   * - lowest CML tail voltage, V
+     - 0.4948
+     - 0.7364
+     - 0.7148
+     - 0.6756
+     - 0.7677
+     - 0.7164
+     - 0.7348
+   * - termination, ohm (worst)
+     - 108.3
+     - 108.3
+     - 91.55
+     - 91.55
+     - 108.3
+     - 108.2
+     - 91.94
+   * - pad capacitance, fF (least)
+     - 257.2
+     - 256.3
+     - 221.1
+     - 221.1
+     - 256.3
+     - 259.4
+     - 218
+   * - DFE loop, ps
+     - 40.83
+     - 40.37
+     - 29.22
+     - 35.79
+     - 32.59
+     - 35.25
+     - 33.49
+   * - CML latch set-up, ps
+     - 15.91
+     - 15.65
+     - 7.542
+     - 9.144
+     - 12.73
+     - 12.19
+     - 10.23
+   * - cml2cmos duty cycle, %
+     - 47.09
+     - 49.88
+     - 51.81
+     - 49.75
+     - 51.34
+     - 49.68
+     - 51.56
+   * - cml2cmos top rate over 1.25 GHz
+     - 1
+     - 1
+     - 1.5
+     - 1
+     - 1.5
+     - 1
+     - 1.5
+   * - TSPC divider top rate over 1.25 GHz
+     - 1.6
+     - 2
+     - 2.8
+     - ..
+     - ..
+     - ..
+     - 3.6
+   * - TSPC set-up and hold, ps
+     - 107.8 / -21.94
+     - 80.03 / -17.76
+     - 59.5 / -15.31
+     - ..
+     - ..
+     - ..
+     - 48.4 / -11.76
+   * - CTLE pulse boost code, main cursor and h1 (mV)
+     - 0 / 91.58 / 18.44
+     - 1 / 93.25 / 16.65
+     - 4 / 60.34 / 9.699
+     - 4 / 56.85 / 10.07
+     - 1 / 99.66 / 15.8
+     - 1 / 80.77 / 18.11
+     - 4 / 69.21 / 8.014
+   * - slicer sensitivity, mV
+     - 10.94
+     - 11.56
+     - 8.906
+     - 9.531
+     - 10.31
+     - 8.75
+     - 11.09
+
+Every run of termination, bias, cml_latch, ctle, dfe_mux, cml2cmos and ctle_pulse passed, with no failed
+operating point and no safe-operating-area warning. Their figures agree with those of the run at 231ca7d
+above, except the cml2cmos duty cycle, which is 0.5 to 1.1 points lower at every crossing (47.09 % at cold
+against 48.13 %) and still within 45 to 55 %. Its loads, the tspc_dff flops, gained their static flop at
+75dbb68, after that run. The highest npn13G2 Vce and the lowest CML tail of the table above leave out the
+clock path, which set both in the first run.
+
+The slicer bench ran whole at each crossing, every transient starting at code 0, with no failed operating
+point and no safe-operating-area warning. It passes at cold and misses its sg13_lv budget at the other six.
+Each miss is set by the DAC's steering node x (``lv_node_max_at = xd.x``), which a code step lifts by the
+gate charge of the bit switches, as described under the sg13_lv rating below. This is the pending row
+slicer-dac-rating, whose fix was backed out at b0c1a73, and no new fault. Where the cut-down ratings run gave
+a figure for the present DAC, the whole bench agrees with it (1.290 V at cold, 1.517 V at ff_rc_wcs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Highest sg13_lv node, V (x)
+     - Highest npn13G2 Vce, V
+     - Sensitivity, mV
+     - DAC step, mV
+     - Clock to output, worst, ps
+   * - cold
+     - 1.290
+     - 1.319
+     - 10.94
+     - 2.098
+     - 15.74
+   * - cold_high
+     - 1.440
+     - 1.364
+     - 11.56
+     - 2.148
+     - 15.63
+   * - fast_hot_low
+     - 1.454
+     - 1.277
+     - 8.91
+     - 1.989
+     - 13.18
+   * - ss_rc_bcs
+     - 1.413
+     - 1.272
+     - 9.53
+     - 1.976
+     - 17.26
+   * - ff_rc_wcs
+     - 1.517
+     - 1.338
+     - 10.31
+     - 2.192
+     - 12.63
+   * - ss_hbt_bcs
+     - 1.419
+     - 1.280
+     - 8.75
+     - 2.132
+     - 14.82
+   * - ff_hbt_wcs
+     - 1.516
+     - 1.394
+     - 11.09
+     - 2.031
+     - 13.80
+
+The node follows vcc and the MOS corner. It is lowest at cold (1.14 V vdd, 2.375 V vcc, ss) and highest at
+fast with 2.625 V vcc (ff_rc_wcs and ff_hbt_wcs), where it passes the rating by about 0.2 V. The code-0
+threshold lies within 0.06 mV of zero everywhere, and the hysteresis within 0.16 mV.
+
+The tspc bench passed at the four crossings where it finished, but its figures have moved since the run at
+231ca7d, which predates the static flop in tspc_dff (75dbb68). The divider's top rate over 1.25 GHz fell from
+3.2 to 1.6 at cold, 4 to 2 at cold_high, 5.2 to 2.8 at fast_hot_low and 5.6 to 3.6 at ff_hbt_wcs, so at cold
+the divider toggles up to 2 GHz against the 1.25 GHz it needs. The flop's set-up time is within 3 ps of the
+earlier run (107.8 ps at cold), and its hold time went from 59.0 to -21.9 ps at cold and from 26.9 to -11.8
+ps at ff_hbt_wcs. A tspc run took 8 to 11 minutes, against about 2 for cml2cmos.
+
+Not run at 47d691d
+~~~~~~~~~~~~~~~~~~
+
+The tspc bench did not finish at ss_rc_bcs, ff_rc_wcs and ss_hbt_bcs, because the runs were stopped to leave
+time for this record (ss_rc_bcs and ss_hbt_bcs after 3 and 7 minutes, ff_rc_wcs never started). Its rows there
+are those of 231ca7d. The tspc run at ff_hbt_wcs was made in a second output folder on the third core and
+copied into the runner's folder before the tables were collected. The deserialiser's run at ff_hbt_wcs was
+stopped after 40 minutes, with its first start phase written and its second not, so it has no result, and
+ff_hbt_wcs still has no deserialiser run on these cells. Its netlist is unchanged since fb082b1, so the six
+results of that run stand. The clock path was not run, and the locked corners and the mismatch samples were
+left out as before.
 
 Latch deserialiser and bias start-up at the crossings
 -----------------------------------------------------
@@ -1028,11 +1394,12 @@ older revisions whose model pulse had no zero-frequency term.
 Still open
 ~~~~~~~~~~
 
-The runner did not run the whole slicer bench at any crossing after the two fixes, so the slicer has no pass
-or miss in the runner's tables. The crossings above rest on the cut-down ratings run, on a copy of the DAC with
-the same devices as the committed one. The model bench at slow and cold, the slicer_offset bench at cold and
-the lane bench have not run with the fixed DAC, and the model has no figures before the fix on this revision.
-The slicer_offset trim search was not run with a longer wait after each code change. The operating point of
-the DAC at a non-zero code still fails from no guesses, which matters to any deck that starts there. The
-bench's ratings run checks node voltages to vss and not every pair of terminals, and the steering switches'
-drain to gate voltage was read only in the cut-down runs.
+The whole slicer bench ran at the seven crossings at 47d691d with the present DAC only, and it misses the
+sg13_lv rating at six of them (section on the cells of 0237e33). The fixed DAC's figures at the crossings rest
+on the cut-down ratings run, on a copy of the DAC with the same devices as the one that was committed. The
+model bench at slow and cold, the slicer_offset bench at cold and the lane bench have not run with the fixed
+DAC, and the model has no figures before the fix on this revision. The slicer_offset trim search was not run
+with a longer wait after each code change. The operating point of the DAC at a non-zero code still fails from
+no guesses, which matters to any deck that starts there. The bench's ratings run checks node voltages to vss
+and not every pair of terminals, and the steering switches' drain to gate voltage was read only in the cut-down
+runs.
