@@ -393,3 +393,8 @@ Each entry is a failure met while the lane was designed, with its cause and the 
    * - channel test
      - ``ac lin 2 50meg 100meg`` wrote a single point, so the test's low-frequency delay could not be read.
      - The test sweeps three points.
+   * - crossed corners, deserialiser
+     - The deserialiser bench at ff_hbt_wcs ran past 40 minutes, against about 30 in the earlier record, and was
+       stopped with its first start phase written. The runner writes run.log only when a run ends, so its
+       progress could not be seen.
+     - Not fixed. The deserialiser needs its own slot at the start of a crossed run.
