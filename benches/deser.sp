@@ -14,6 +14,8 @@ vddm vdd vdd_deser 0
 * tail bias, one unit at 50 uA
 ibias 0 vbn 50u
 xbias vbn vbn 0 0 sg13_lv_nmos w=4u l=1u
+* a start for the operating point, as in the slicer bench, whose operating point otherwise diverged now and then
+.nodeset v(vbn)=0.52
 
 * ck5 at K level, rising differential crossings at 100 ps + k x 200 ps
 vckp sckp 0 pulse({vcc-1.2} {vcc-0.84} {100p-tr/2} {tr} {tr} {100p-tr} 200p)
@@ -21,212 +23,63 @@ vckn sckn 0 pulse({vcc-0.84} {vcc-1.2} {100p-tr/2} {tr} {tr} {100p-tr} 200p)
 rckp sckp ck5p 50
 rckn sckn ck5n 50
 
-* PRBS7 at D level: even bits 35 ps after the rising crossing, odd bits 35 ps after the falling crossing,
-* monitor (the even bits inverted) 15 ps after the rising crossing; from python3 benches/deser_check.py --sources
-vsep sep 0 pwl(0.00p {vcc} 116.25p {vcc} 153.75p {vcc-0.3} 316.25p {vcc-0.3} 353.75p {vcc-0.3} 516.25p {vcc-0.3} 553.75p {vcc-0.3} 716.25p {vcc-0.3}
-+ 753.75p {vcc} 916.25p {vcc} 953.75p {vcc-0.3} 1116.25p {vcc-0.3} 1153.75p {vcc-0.3} 1316.25p {vcc-0.3} 1353.75p {vcc} 1516.25p {vcc}
-+ 1553.75p {vcc-0.3} 1716.25p {vcc-0.3} 1753.75p {vcc-0.3} 1916.25p {vcc-0.3} 1953.75p {vcc} 2116.25p {vcc} 2153.75p {vcc} 2316.25p {vcc}
-+ 2353.75p {vcc-0.3} 2516.25p {vcc-0.3} 2553.75p {vcc} 2716.25p {vcc} 2753.75p {vcc} 2916.25p {vcc} 2953.75p {vcc-0.3} 3116.25p {vcc-0.3}
-+ 3153.75p {vcc} 3316.25p {vcc} 3353.75p {vcc-0.3} 3516.25p {vcc-0.3} 3553.75p {vcc} 3716.25p {vcc} 3753.75p {vcc} 3916.25p {vcc}
-+ 3953.75p {vcc-0.3} 4116.25p {vcc-0.3} 4153.75p {vcc} 4316.25p {vcc} 4353.75p {vcc} 4516.25p {vcc} 4553.75p {vcc} 4716.25p {vcc}
-+ 4753.75p {vcc} 4916.25p {vcc} 4953.75p {vcc-0.3} 5116.25p {vcc-0.3} 5153.75p {vcc} 5316.25p {vcc} 5353.75p {vcc} 5516.25p {vcc}
-+ 5553.75p {vcc-0.3} 5716.25p {vcc-0.3} 5753.75p {vcc-0.3} 5916.25p {vcc-0.3} 5953.75p {vcc-0.3} 6116.25p {vcc-0.3} 6153.75p {vcc} 6316.25p {vcc}
-+ 6353.75p {vcc} 6516.25p {vcc} 6553.75p {vcc-0.3} 6716.25p {vcc-0.3} 6753.75p {vcc} 6916.25p {vcc} 6953.75p {vcc-0.3} 7116.25p {vcc-0.3}
-+ 7153.75p {vcc-0.3} 7316.25p {vcc-0.3} 7353.75p {vcc} 7516.25p {vcc} 7553.75p {vcc-0.3} 7716.25p {vcc-0.3} 7753.75p {vcc} 7916.25p {vcc}
-+ 7953.75p {vcc} 8116.25p {vcc} 8153.75p {vcc} 8316.25p {vcc} 8353.75p {vcc-0.3} 8516.25p {vcc-0.3} 8553.75p {vcc} 8716.25p {vcc}
-+ 8753.75p {vcc} 8916.25p {vcc} 8953.75p {vcc} 9116.25p {vcc} 9153.75p {vcc-0.3} 9316.25p {vcc-0.3} 9353.75p {vcc-0.3} 9516.25p {vcc-0.3}
-+ 9553.75p {vcc} 9716.25p {vcc} 9753.75p {vcc} 9916.25p {vcc} 9953.75p {vcc-0.3} 10116.25p {vcc-0.3} 10153.75p {vcc-0.3} 10316.25p {vcc-0.3}
-+ 10353.75p {vcc} 10516.25p {vcc} 10553.75p {vcc-0.3} 10716.25p {vcc-0.3} 10753.75p {vcc} 10916.25p {vcc} 10953.75p {vcc-0.3} 11116.25p {vcc-0.3}
-+ 11153.75p {vcc} 11316.25p {vcc} 11353.75p {vcc-0.3} 11516.25p {vcc-0.3} 11553.75p {vcc} 11716.25p {vcc} 11753.75p {vcc} 11916.25p {vcc}
-+ 11953.75p {vcc} 12116.25p {vcc} 12153.75p {vcc} 12316.25p {vcc} 12353.75p {vcc} 12516.25p {vcc} 12553.75p {vcc} 12716.25p {vcc}
-+ 12753.75p {vcc} 12916.25p {vcc} 12953.75p {vcc-0.3} 13116.25p {vcc-0.3} 13153.75p {vcc-0.3} 13316.25p {vcc-0.3} 13353.75p {vcc-0.3} 13516.25p {vcc-0.3}
-+ 13553.75p {vcc-0.3} 13716.25p {vcc-0.3} 13753.75p {vcc-0.3} 13916.25p {vcc-0.3} 13953.75p {vcc-0.3} 14116.25p {vcc-0.3} 14153.75p {vcc} 14316.25p {vcc}
-+ 14353.75p {vcc-0.3} 14516.25p {vcc-0.3} 14553.75p {vcc-0.3} 14716.25p {vcc-0.3} 14753.75p {vcc-0.3} 14916.25p {vcc-0.3} 14953.75p {vcc-0.3} 15116.25p {vcc-0.3}
-+ 15153.75p {vcc-0.3} 15316.25p {vcc-0.3} 15353.75p {vcc} 15516.25p {vcc} 15553.75p {vcc} 15716.25p {vcc} 15753.75p {vcc-0.3} 15916.25p {vcc-0.3}
-+ 15953.75p {vcc-0.3} 16116.25p {vcc-0.3} 16153.75p {vcc-0.3} 16316.25p {vcc-0.3} 16353.75p {vcc-0.3} 16516.25p {vcc-0.3} 16553.75p {vcc} 16716.25p {vcc}
-+ 16753.75p {vcc-0.3} 16916.25p {vcc-0.3} 16953.75p {vcc} 17116.25p {vcc} 17153.75p {vcc-0.3} 17316.25p {vcc-0.3} 17353.75p {vcc-0.3} 17516.25p {vcc-0.3}
-+ 17553.75p {vcc-0.3} 17716.25p {vcc-0.3} 17753.75p {vcc} 17916.25p {vcc} 17953.75p {vcc} 18116.25p {vcc} 18153.75p {vcc} 18316.25p {vcc}
-+ 18353.75p {vcc} 18516.25p {vcc} 18553.75p {vcc-0.3} 18716.25p {vcc-0.3} 18753.75p {vcc-0.3} 18916.25p {vcc-0.3} 18953.75p {vcc} 19116.25p {vcc}
-+ 19153.75p {vcc-0.3} 19316.25p {vcc-0.3} 19353.75p {vcc-0.3} 19516.25p {vcc-0.3} 19553.75p {vcc-0.3} 19716.25p {vcc-0.3} 19753.75p {vcc} 19916.25p {vcc}
-+ 19953.75p {vcc-0.3} 20116.25p {vcc-0.3} 20153.75p {vcc} 20316.25p {vcc} 20353.75p {vcc} 20516.25p {vcc} 20553.75p {vcc-0.3} 20716.25p {vcc-0.3}
-+ 20753.75p {vcc-0.3} 20916.25p {vcc-0.3} 20953.75p {vcc} 21116.25p {vcc} 21153.75p {vcc} 21316.25p {vcc} 21353.75p {vcc} 21516.25p {vcc}
-+ 21553.75p {vcc-0.3} 21716.25p {vcc-0.3} 21753.75p {vcc} 21916.25p {vcc} 21953.75p {vcc-0.3} 22116.25p {vcc-0.3} 22153.75p {vcc} 22316.25p {vcc}
-+ 22353.75p {vcc-0.3} 22516.25p {vcc-0.3} 22553.75p {vcc-0.3} 22716.25p {vcc-0.3} 22753.75p {vcc} 22916.25p {vcc} 22953.75p {vcc} 23116.25p {vcc}
-+ 23153.75p {vcc} 23316.25p {vcc} 23353.75p {vcc} 23516.25p {vcc} 23553.75p {vcc} 23716.25p {vcc} 23753.75p {vcc-0.3} 23916.25p {vcc-0.3}
-+ 23953.75p {vcc} 24116.25p {vcc} 24153.75p {vcc-0.3} 24316.25p {vcc-0.3} 24353.75p {vcc-0.3} 24516.25p {vcc-0.3} 24553.75p {vcc-0.3} 24716.25p {vcc-0.3}
-+ 24753.75p {vcc-0.3} 24916.25p {vcc-0.3} 24953.75p {vcc} 25116.25p {vcc} 25153.75p {vcc} 25316.25p {vcc} 25353.75p {vcc} 25400.00p {vcc}
+* PRBS7 at 10 Gb/s into the lane's slicers, each bit centred on a ck5 crossing (even bits on the rising
+* ones), 0.3 V differential at the ctle output's common mode; from python3 benches/deser_check.py --sources
+vpat pat 0 pwl(0.00p 1 31.25p 1 68.75p -1 131.25p -1 168.75p -1 231.25p -1 268.75p -1 331.25p -1 368.75p -1 431.25p -1 468.75p -1 531.25p -1
++ 568.75p -1 631.25p -1 668.75p 1 731.25p 1 768.75p -1 831.25p -1 868.75p -1 931.25p -1 968.75p -1 1031.25p -1 1068.75p -1 1131.25p -1
++ 1168.75p -1 1231.25p -1 1268.75p 1 1331.25p 1 1368.75p 1 1431.25p 1 1468.75p -1 1531.25p -1 1568.75p -1 1631.25p -1 1668.75p -1 1731.25p -1
++ 1768.75p -1 1831.25p -1 1868.75p 1 1931.25p 1 1968.75p -1 2031.25p -1 2068.75p 1 2131.25p 1 2168.75p -1 2231.25p -1 2268.75p -1 2331.25p -1
++ 2368.75p -1 2431.25p -1 2468.75p 1 2531.25p 1 2568.75p 1 2631.25p 1 2668.75p 1 2731.25p 1 2768.75p 1 2831.25p 1 2868.75p -1 2931.25p -1
++ 2968.75p -1 3031.25p -1 3068.75p 1 3131.25p 1 3168.75p -1 3231.25p -1 3268.75p -1 3331.25p -1 3368.75p -1 3431.25p -1 3468.75p 1 3531.25p 1
++ 3568.75p -1 3631.25p -1 3668.75p 1 3731.25p 1 3768.75p 1 3831.25p 1 3868.75p -1 3931.25p -1 3968.75p -1 4031.25p -1 4068.75p 1 4131.25p 1
++ 4168.75p 1 4231.25p 1 4268.75p 1 4331.25p 1 4368.75p -1 4431.25p -1 4468.75p 1 4531.25p 1 4568.75p -1 4631.25p -1 4668.75p 1 4731.25p 1
++ 4768.75p -1 4831.25p -1 4868.75p -1 4931.25p -1 4968.75p 1 5031.25p 1 5068.75p 1 5131.25p 1 5168.75p 1 5231.25p 1 5268.75p 1 5331.25p 1
++ 5368.75p 1 5431.25p 1 5468.75p -1 5531.25p -1 5568.75p 1 5631.25p 1 5668.75p -1 5731.25p -1 5768.75p -1 5831.25p -1 5868.75p -1 5931.25p -1
++ 5968.75p -1 6031.25p -1 6068.75p 1 6131.25p 1 6168.75p 1 6231.25p 1 6268.75p 1 6331.25p 1 6368.75p -1 6431.25p -1 6468.75p -1 6531.25p -1
++ 6568.75p -1 6631.25p -1 6668.75p 1 6731.25p 1 6768.75p -1 6831.25p -1 6868.75p -1 6931.25p -1 6968.75p 1 7031.25p 1 7068.75p -1 7131.25p -1
++ 7168.75p -1 7231.25p -1 7268.75p 1 7331.25p 1 7368.75p 1 7431.25p 1 7468.75p -1 7531.25p -1 7568.75p 1 7631.25p 1 7668.75p 1 7731.25p 1
++ 7768.75p -1 7831.25p -1 7868.75p 1 7931.25p 1 7968.75p -1 8031.25p -1 8068.75p 1 8131.25p 1 8168.75p 1 8231.25p 1 8268.75p -1 8331.25p -1
++ 8368.75p 1 8431.25p 1 8468.75p 1 8531.25p 1 8568.75p 1 8631.25p 1 8668.75p 1 8731.25p 1 8768.75p -1 8831.25p -1 8868.75p 1 8931.25p 1
++ 8968.75p 1 9031.25p 1 9068.75p -1 9131.25p -1 9168.75p -1 9231.25p -1 9268.75p -1 9331.25p -1 9368.75p 1 9431.25p 1 9468.75p 1 9531.25p 1
++ 9568.75p -1 9631.25p -1 9668.75p 1 9731.25p 1 9768.75p -1 9831.25p -1 9868.75p -1 9931.25p -1 9968.75p 1 10031.25p 1 10068.75p -1 10131.25p -1
++ 10168.75p 1 10231.25p 1 10268.75p 1 10331.25p 1 10368.75p 1 10431.25p 1 10468.75p -1 10531.25p -1 10568.75p 1 10631.25p 1 10668.75p 1 10731.25p 1
++ 10768.75p 1 10831.25p 1 10868.75p -1 10931.25p -1 10968.75p -1 11031.25p -1 11068.75p 1 11131.25p 1 11168.75p 1 11231.25p 1 11268.75p -1 11331.25p -1
++ 11368.75p -1 11431.25p -1 11468.75p 1 11531.25p 1 11568.75p -1 11631.25p -1 11668.75p 1 11731.25p 1 11768.75p -1 11831.25p -1 11868.75p 1 11931.25p 1
++ 11968.75p -1 12031.25p -1 12068.75p 1 12131.25p 1 12168.75p 1 12231.25p 1 12268.75p 1 12331.25p 1 12368.75p 1 12431.25p 1 12468.75p 1 12531.25p 1
++ 12568.75p 1 12631.25p 1 12668.75p 1 12700.00p 1
 + ) r=0
-vsen sen 0 pwl(0.00p {vcc-0.3} 116.25p {vcc-0.3} 153.75p {vcc} 316.25p {vcc} 353.75p {vcc} 516.25p {vcc} 553.75p {vcc} 716.25p {vcc}
-+ 753.75p {vcc-0.3} 916.25p {vcc-0.3} 953.75p {vcc} 1116.25p {vcc} 1153.75p {vcc} 1316.25p {vcc} 1353.75p {vcc-0.3} 1516.25p {vcc-0.3}
-+ 1553.75p {vcc} 1716.25p {vcc} 1753.75p {vcc} 1916.25p {vcc} 1953.75p {vcc-0.3} 2116.25p {vcc-0.3} 2153.75p {vcc-0.3} 2316.25p {vcc-0.3}
-+ 2353.75p {vcc} 2516.25p {vcc} 2553.75p {vcc-0.3} 2716.25p {vcc-0.3} 2753.75p {vcc-0.3} 2916.25p {vcc-0.3} 2953.75p {vcc} 3116.25p {vcc}
-+ 3153.75p {vcc-0.3} 3316.25p {vcc-0.3} 3353.75p {vcc} 3516.25p {vcc} 3553.75p {vcc-0.3} 3716.25p {vcc-0.3} 3753.75p {vcc-0.3} 3916.25p {vcc-0.3}
-+ 3953.75p {vcc} 4116.25p {vcc} 4153.75p {vcc-0.3} 4316.25p {vcc-0.3} 4353.75p {vcc-0.3} 4516.25p {vcc-0.3} 4553.75p {vcc-0.3} 4716.25p {vcc-0.3}
-+ 4753.75p {vcc-0.3} 4916.25p {vcc-0.3} 4953.75p {vcc} 5116.25p {vcc} 5153.75p {vcc-0.3} 5316.25p {vcc-0.3} 5353.75p {vcc-0.3} 5516.25p {vcc-0.3}
-+ 5553.75p {vcc} 5716.25p {vcc} 5753.75p {vcc} 5916.25p {vcc} 5953.75p {vcc} 6116.25p {vcc} 6153.75p {vcc-0.3} 6316.25p {vcc-0.3}
-+ 6353.75p {vcc-0.3} 6516.25p {vcc-0.3} 6553.75p {vcc} 6716.25p {vcc} 6753.75p {vcc-0.3} 6916.25p {vcc-0.3} 6953.75p {vcc} 7116.25p {vcc}
-+ 7153.75p {vcc} 7316.25p {vcc} 7353.75p {vcc-0.3} 7516.25p {vcc-0.3} 7553.75p {vcc} 7716.25p {vcc} 7753.75p {vcc-0.3} 7916.25p {vcc-0.3}
-+ 7953.75p {vcc-0.3} 8116.25p {vcc-0.3} 8153.75p {vcc-0.3} 8316.25p {vcc-0.3} 8353.75p {vcc} 8516.25p {vcc} 8553.75p {vcc-0.3} 8716.25p {vcc-0.3}
-+ 8753.75p {vcc-0.3} 8916.25p {vcc-0.3} 8953.75p {vcc-0.3} 9116.25p {vcc-0.3} 9153.75p {vcc} 9316.25p {vcc} 9353.75p {vcc} 9516.25p {vcc}
-+ 9553.75p {vcc-0.3} 9716.25p {vcc-0.3} 9753.75p {vcc-0.3} 9916.25p {vcc-0.3} 9953.75p {vcc} 10116.25p {vcc} 10153.75p {vcc} 10316.25p {vcc}
-+ 10353.75p {vcc-0.3} 10516.25p {vcc-0.3} 10553.75p {vcc} 10716.25p {vcc} 10753.75p {vcc-0.3} 10916.25p {vcc-0.3} 10953.75p {vcc} 11116.25p {vcc}
-+ 11153.75p {vcc-0.3} 11316.25p {vcc-0.3} 11353.75p {vcc} 11516.25p {vcc} 11553.75p {vcc-0.3} 11716.25p {vcc-0.3} 11753.75p {vcc-0.3} 11916.25p {vcc-0.3}
-+ 11953.75p {vcc-0.3} 12116.25p {vcc-0.3} 12153.75p {vcc-0.3} 12316.25p {vcc-0.3} 12353.75p {vcc-0.3} 12516.25p {vcc-0.3} 12553.75p {vcc-0.3} 12716.25p {vcc-0.3}
-+ 12753.75p {vcc-0.3} 12916.25p {vcc-0.3} 12953.75p {vcc} 13116.25p {vcc} 13153.75p {vcc} 13316.25p {vcc} 13353.75p {vcc} 13516.25p {vcc}
-+ 13553.75p {vcc} 13716.25p {vcc} 13753.75p {vcc} 13916.25p {vcc} 13953.75p {vcc} 14116.25p {vcc} 14153.75p {vcc-0.3} 14316.25p {vcc-0.3}
-+ 14353.75p {vcc} 14516.25p {vcc} 14553.75p {vcc} 14716.25p {vcc} 14753.75p {vcc} 14916.25p {vcc} 14953.75p {vcc} 15116.25p {vcc}
-+ 15153.75p {vcc} 15316.25p {vcc} 15353.75p {vcc-0.3} 15516.25p {vcc-0.3} 15553.75p {vcc-0.3} 15716.25p {vcc-0.3} 15753.75p {vcc} 15916.25p {vcc}
-+ 15953.75p {vcc} 16116.25p {vcc} 16153.75p {vcc} 16316.25p {vcc} 16353.75p {vcc} 16516.25p {vcc} 16553.75p {vcc-0.3} 16716.25p {vcc-0.3}
-+ 16753.75p {vcc} 16916.25p {vcc} 16953.75p {vcc-0.3} 17116.25p {vcc-0.3} 17153.75p {vcc} 17316.25p {vcc} 17353.75p {vcc} 17516.25p {vcc}
-+ 17553.75p {vcc} 17716.25p {vcc} 17753.75p {vcc-0.3} 17916.25p {vcc-0.3} 17953.75p {vcc-0.3} 18116.25p {vcc-0.3} 18153.75p {vcc-0.3} 18316.25p {vcc-0.3}
-+ 18353.75p {vcc-0.3} 18516.25p {vcc-0.3} 18553.75p {vcc} 18716.25p {vcc} 18753.75p {vcc} 18916.25p {vcc} 18953.75p {vcc-0.3} 19116.25p {vcc-0.3}
-+ 19153.75p {vcc} 19316.25p {vcc} 19353.75p {vcc} 19516.25p {vcc} 19553.75p {vcc} 19716.25p {vcc} 19753.75p {vcc-0.3} 19916.25p {vcc-0.3}
-+ 19953.75p {vcc} 20116.25p {vcc} 20153.75p {vcc-0.3} 20316.25p {vcc-0.3} 20353.75p {vcc-0.3} 20516.25p {vcc-0.3} 20553.75p {vcc} 20716.25p {vcc}
-+ 20753.75p {vcc} 20916.25p {vcc} 20953.75p {vcc-0.3} 21116.25p {vcc-0.3} 21153.75p {vcc-0.3} 21316.25p {vcc-0.3} 21353.75p {vcc-0.3} 21516.25p {vcc-0.3}
-+ 21553.75p {vcc} 21716.25p {vcc} 21753.75p {vcc-0.3} 21916.25p {vcc-0.3} 21953.75p {vcc} 22116.25p {vcc} 22153.75p {vcc-0.3} 22316.25p {vcc-0.3}
-+ 22353.75p {vcc} 22516.25p {vcc} 22553.75p {vcc} 22716.25p {vcc} 22753.75p {vcc-0.3} 22916.25p {vcc-0.3} 22953.75p {vcc-0.3} 23116.25p {vcc-0.3}
-+ 23153.75p {vcc-0.3} 23316.25p {vcc-0.3} 23353.75p {vcc-0.3} 23516.25p {vcc-0.3} 23553.75p {vcc-0.3} 23716.25p {vcc-0.3} 23753.75p {vcc} 23916.25p {vcc}
-+ 23953.75p {vcc-0.3} 24116.25p {vcc-0.3} 24153.75p {vcc} 24316.25p {vcc} 24353.75p {vcc} 24516.25p {vcc} 24553.75p {vcc} 24716.25p {vcc}
-+ 24753.75p {vcc} 24916.25p {vcc} 24953.75p {vcc-0.3} 25116.25p {vcc-0.3} 25153.75p {vcc-0.3} 25316.25p {vcc-0.3} 25353.75p {vcc-0.3} 25400.00p {vcc-0.3}
-+ ) r=0
-vsop sop 0 pwl(0.00p {vcc} 16.25p {vcc} 53.75p {vcc} 216.25p {vcc} 253.75p {vcc-0.3} 416.25p {vcc-0.3} 453.75p {vcc-0.3} 616.25p {vcc-0.3}
-+ 653.75p {vcc-0.3} 816.25p {vcc-0.3} 853.75p {vcc-0.3} 1016.25p {vcc-0.3} 1053.75p {vcc-0.3} 1216.25p {vcc-0.3} 1253.75p {vcc-0.3} 1416.25p {vcc-0.3}
-+ 1453.75p {vcc} 1616.25p {vcc} 1653.75p {vcc-0.3} 1816.25p {vcc-0.3} 1853.75p {vcc-0.3} 2016.25p {vcc-0.3} 2053.75p {vcc-0.3} 2216.25p {vcc-0.3}
-+ 2253.75p {vcc-0.3} 2416.25p {vcc-0.3} 2453.75p {vcc-0.3} 2616.25p {vcc-0.3} 2653.75p {vcc} 2816.25p {vcc} 2853.75p {vcc} 3016.25p {vcc}
-+ 3053.75p {vcc-0.3} 3216.25p {vcc-0.3} 3253.75p {vcc-0.3} 3416.25p {vcc-0.3} 3453.75p {vcc-0.3} 3616.25p {vcc-0.3} 3653.75p {vcc-0.3} 3816.25p {vcc-0.3}
-+ 3853.75p {vcc} 4016.25p {vcc} 4053.75p {vcc-0.3} 4216.25p {vcc-0.3} 4253.75p {vcc} 4416.25p {vcc} 4453.75p {vcc-0.3} 4616.25p {vcc-0.3}
-+ 4653.75p {vcc-0.3} 4816.25p {vcc-0.3} 4853.75p {vcc-0.3} 5016.25p {vcc-0.3} 5053.75p {vcc} 5216.25p {vcc} 5253.75p {vcc} 5416.25p {vcc}
-+ 5453.75p {vcc} 5616.25p {vcc} 5653.75p {vcc} 5816.25p {vcc} 5853.75p {vcc-0.3} 6016.25p {vcc-0.3} 6053.75p {vcc-0.3} 6216.25p {vcc-0.3}
-+ 6253.75p {vcc} 6416.25p {vcc} 6453.75p {vcc-0.3} 6616.25p {vcc-0.3} 6653.75p {vcc-0.3} 6816.25p {vcc-0.3} 6853.75p {vcc-0.3} 7016.25p {vcc-0.3}
-+ 7053.75p {vcc} 7216.25p {vcc} 7253.75p {vcc-0.3} 7416.25p {vcc-0.3} 7453.75p {vcc} 7616.25p {vcc} 7653.75p {vcc} 7816.25p {vcc}
-+ 7853.75p {vcc-0.3} 8016.25p {vcc-0.3} 8053.75p {vcc-0.3} 8216.25p {vcc-0.3} 8253.75p {vcc} 8416.25p {vcc} 8453.75p {vcc} 8616.25p {vcc}
-+ 8653.75p {vcc} 8816.25p {vcc} 8853.75p {vcc-0.3} 9016.25p {vcc-0.3} 9053.75p {vcc} 9216.25p {vcc} 9253.75p {vcc-0.3} 9416.25p {vcc-0.3}
-+ 9453.75p {vcc} 9616.25p {vcc} 9653.75p {vcc-0.3} 9816.25p {vcc-0.3} 9853.75p {vcc-0.3} 10016.25p {vcc-0.3} 10053.75p {vcc} 10216.25p {vcc}
-+ 10253.75p {vcc} 10416.25p {vcc} 10453.75p {vcc} 10616.25p {vcc} 10653.75p {vcc} 10816.25p {vcc} 10853.75p {vcc} 11016.25p {vcc}
-+ 11053.75p {vcc-0.3} 11216.25p {vcc-0.3} 11253.75p {vcc} 11416.25p {vcc} 11453.75p {vcc-0.3} 11616.25p {vcc-0.3} 11653.75p {vcc-0.3} 11816.25p {vcc-0.3}
-+ 11853.75p {vcc-0.3} 12016.25p {vcc-0.3} 12053.75p {vcc-0.3} 12216.25p {vcc-0.3} 12253.75p {vcc} 12416.25p {vcc} 12453.75p {vcc} 12616.25p {vcc}
-+ 12653.75p {vcc} 12816.25p {vcc} 12853.75p {vcc-0.3} 13016.25p {vcc-0.3} 13053.75p {vcc-0.3} 13216.25p {vcc-0.3} 13253.75p {vcc-0.3} 13416.25p {vcc-0.3}
-+ 13453.75p {vcc} 13616.25p {vcc} 13653.75p {vcc-0.3} 13816.25p {vcc-0.3} 13853.75p {vcc-0.3} 14016.25p {vcc-0.3} 14053.75p {vcc} 14216.25p {vcc}
-+ 14253.75p {vcc-0.3} 14416.25p {vcc-0.3} 14453.75p {vcc-0.3} 14616.25p {vcc-0.3} 14653.75p {vcc} 14816.25p {vcc} 14853.75p {vcc} 15016.25p {vcc}
-+ 15053.75p {vcc-0.3} 15216.25p {vcc-0.3} 15253.75p {vcc} 15416.25p {vcc} 15453.75p {vcc} 15616.25p {vcc} 15653.75p {vcc-0.3} 15816.25p {vcc-0.3}
-+ 15853.75p {vcc} 16016.25p {vcc} 16053.75p {vcc-0.3} 16216.25p {vcc-0.3} 16253.75p {vcc} 16416.25p {vcc} 16453.75p {vcc} 16616.25p {vcc}
-+ 16653.75p {vcc-0.3} 16816.25p {vcc-0.3} 16853.75p {vcc} 17016.25p {vcc} 17053.75p {vcc} 17216.25p {vcc} 17253.75p {vcc} 17416.25p {vcc}
-+ 17453.75p {vcc} 17616.25p {vcc} 17653.75p {vcc-0.3} 17816.25p {vcc-0.3} 17853.75p {vcc} 18016.25p {vcc} 18053.75p {vcc} 18216.25p {vcc}
-+ 18253.75p {vcc-0.3} 18416.25p {vcc-0.3} 18453.75p {vcc-0.3} 18616.25p {vcc-0.3} 18653.75p {vcc-0.3} 18816.25p {vcc-0.3} 18853.75p {vcc} 19016.25p {vcc}
-+ 19053.75p {vcc} 19216.25p {vcc} 19253.75p {vcc-0.3} 19416.25p {vcc-0.3} 19453.75p {vcc} 19616.25p {vcc} 19653.75p {vcc-0.3} 19816.25p {vcc-0.3}
-+ 19853.75p {vcc-0.3} 20016.25p {vcc-0.3} 20053.75p {vcc} 20216.25p {vcc} 20253.75p {vcc-0.3} 20416.25p {vcc-0.3} 20453.75p {vcc} 20616.25p {vcc}
-+ 20653.75p {vcc} 20816.25p {vcc} 20853.75p {vcc} 21016.25p {vcc} 21053.75p {vcc-0.3} 21216.25p {vcc-0.3} 21253.75p {vcc} 21416.25p {vcc}
-+ 21453.75p {vcc} 21616.25p {vcc} 21653.75p {vcc} 21816.25p {vcc} 21853.75p {vcc-0.3} 22016.25p {vcc-0.3} 22053.75p {vcc-0.3} 22216.25p {vcc-0.3}
-+ 22253.75p {vcc} 22416.25p {vcc} 22453.75p {vcc} 22616.25p {vcc} 22653.75p {vcc-0.3} 22816.25p {vcc-0.3} 22853.75p {vcc-0.3} 23016.25p {vcc-0.3}
-+ 23053.75p {vcc} 23216.25p {vcc} 23253.75p {vcc-0.3} 23416.25p {vcc-0.3} 23453.75p {vcc} 23616.25p {vcc} 23653.75p {vcc-0.3} 23816.25p {vcc-0.3}
-+ 23853.75p {vcc} 24016.25p {vcc} 24053.75p {vcc-0.3} 24216.25p {vcc-0.3} 24253.75p {vcc} 24416.25p {vcc} 24453.75p {vcc} 24616.25p {vcc}
-+ 24653.75p {vcc} 24816.25p {vcc} 24853.75p {vcc} 25016.25p {vcc} 25053.75p {vcc} 25216.25p {vcc} 25253.75p {vcc} 25400.00p {vcc}
-+ ) r=0
-vson son 0 pwl(0.00p {vcc-0.3} 16.25p {vcc-0.3} 53.75p {vcc-0.3} 216.25p {vcc-0.3} 253.75p {vcc} 416.25p {vcc} 453.75p {vcc} 616.25p {vcc}
-+ 653.75p {vcc} 816.25p {vcc} 853.75p {vcc} 1016.25p {vcc} 1053.75p {vcc} 1216.25p {vcc} 1253.75p {vcc} 1416.25p {vcc}
-+ 1453.75p {vcc-0.3} 1616.25p {vcc-0.3} 1653.75p {vcc} 1816.25p {vcc} 1853.75p {vcc} 2016.25p {vcc} 2053.75p {vcc} 2216.25p {vcc}
-+ 2253.75p {vcc} 2416.25p {vcc} 2453.75p {vcc} 2616.25p {vcc} 2653.75p {vcc-0.3} 2816.25p {vcc-0.3} 2853.75p {vcc-0.3} 3016.25p {vcc-0.3}
-+ 3053.75p {vcc} 3216.25p {vcc} 3253.75p {vcc} 3416.25p {vcc} 3453.75p {vcc} 3616.25p {vcc} 3653.75p {vcc} 3816.25p {vcc}
-+ 3853.75p {vcc-0.3} 4016.25p {vcc-0.3} 4053.75p {vcc} 4216.25p {vcc} 4253.75p {vcc-0.3} 4416.25p {vcc-0.3} 4453.75p {vcc} 4616.25p {vcc}
-+ 4653.75p {vcc} 4816.25p {vcc} 4853.75p {vcc} 5016.25p {vcc} 5053.75p {vcc-0.3} 5216.25p {vcc-0.3} 5253.75p {vcc-0.3} 5416.25p {vcc-0.3}
-+ 5453.75p {vcc-0.3} 5616.25p {vcc-0.3} 5653.75p {vcc-0.3} 5816.25p {vcc-0.3} 5853.75p {vcc} 6016.25p {vcc} 6053.75p {vcc} 6216.25p {vcc}
-+ 6253.75p {vcc-0.3} 6416.25p {vcc-0.3} 6453.75p {vcc} 6616.25p {vcc} 6653.75p {vcc} 6816.25p {vcc} 6853.75p {vcc} 7016.25p {vcc}
-+ 7053.75p {vcc-0.3} 7216.25p {vcc-0.3} 7253.75p {vcc} 7416.25p {vcc} 7453.75p {vcc-0.3} 7616.25p {vcc-0.3} 7653.75p {vcc-0.3} 7816.25p {vcc-0.3}
-+ 7853.75p {vcc} 8016.25p {vcc} 8053.75p {vcc} 8216.25p {vcc} 8253.75p {vcc-0.3} 8416.25p {vcc-0.3} 8453.75p {vcc-0.3} 8616.25p {vcc-0.3}
-+ 8653.75p {vcc-0.3} 8816.25p {vcc-0.3} 8853.75p {vcc} 9016.25p {vcc} 9053.75p {vcc-0.3} 9216.25p {vcc-0.3} 9253.75p {vcc} 9416.25p {vcc}
-+ 9453.75p {vcc-0.3} 9616.25p {vcc-0.3} 9653.75p {vcc} 9816.25p {vcc} 9853.75p {vcc} 10016.25p {vcc} 10053.75p {vcc-0.3} 10216.25p {vcc-0.3}
-+ 10253.75p {vcc-0.3} 10416.25p {vcc-0.3} 10453.75p {vcc-0.3} 10616.25p {vcc-0.3} 10653.75p {vcc-0.3} 10816.25p {vcc-0.3} 10853.75p {vcc-0.3} 11016.25p {vcc-0.3}
-+ 11053.75p {vcc} 11216.25p {vcc} 11253.75p {vcc-0.3} 11416.25p {vcc-0.3} 11453.75p {vcc} 11616.25p {vcc} 11653.75p {vcc} 11816.25p {vcc}
-+ 11853.75p {vcc} 12016.25p {vcc} 12053.75p {vcc} 12216.25p {vcc} 12253.75p {vcc-0.3} 12416.25p {vcc-0.3} 12453.75p {vcc-0.3} 12616.25p {vcc-0.3}
-+ 12653.75p {vcc-0.3} 12816.25p {vcc-0.3} 12853.75p {vcc} 13016.25p {vcc} 13053.75p {vcc} 13216.25p {vcc} 13253.75p {vcc} 13416.25p {vcc}
-+ 13453.75p {vcc-0.3} 13616.25p {vcc-0.3} 13653.75p {vcc} 13816.25p {vcc} 13853.75p {vcc} 14016.25p {vcc} 14053.75p {vcc-0.3} 14216.25p {vcc-0.3}
-+ 14253.75p {vcc} 14416.25p {vcc} 14453.75p {vcc} 14616.25p {vcc} 14653.75p {vcc-0.3} 14816.25p {vcc-0.3} 14853.75p {vcc-0.3} 15016.25p {vcc-0.3}
-+ 15053.75p {vcc} 15216.25p {vcc} 15253.75p {vcc-0.3} 15416.25p {vcc-0.3} 15453.75p {vcc-0.3} 15616.25p {vcc-0.3} 15653.75p {vcc} 15816.25p {vcc}
-+ 15853.75p {vcc-0.3} 16016.25p {vcc-0.3} 16053.75p {vcc} 16216.25p {vcc} 16253.75p {vcc-0.3} 16416.25p {vcc-0.3} 16453.75p {vcc-0.3} 16616.25p {vcc-0.3}
-+ 16653.75p {vcc} 16816.25p {vcc} 16853.75p {vcc-0.3} 17016.25p {vcc-0.3} 17053.75p {vcc-0.3} 17216.25p {vcc-0.3} 17253.75p {vcc-0.3} 17416.25p {vcc-0.3}
-+ 17453.75p {vcc-0.3} 17616.25p {vcc-0.3} 17653.75p {vcc} 17816.25p {vcc} 17853.75p {vcc-0.3} 18016.25p {vcc-0.3} 18053.75p {vcc-0.3} 18216.25p {vcc-0.3}
-+ 18253.75p {vcc} 18416.25p {vcc} 18453.75p {vcc} 18616.25p {vcc} 18653.75p {vcc} 18816.25p {vcc} 18853.75p {vcc-0.3} 19016.25p {vcc-0.3}
-+ 19053.75p {vcc-0.3} 19216.25p {vcc-0.3} 19253.75p {vcc} 19416.25p {vcc} 19453.75p {vcc-0.3} 19616.25p {vcc-0.3} 19653.75p {vcc} 19816.25p {vcc}
-+ 19853.75p {vcc} 20016.25p {vcc} 20053.75p {vcc-0.3} 20216.25p {vcc-0.3} 20253.75p {vcc} 20416.25p {vcc} 20453.75p {vcc-0.3} 20616.25p {vcc-0.3}
-+ 20653.75p {vcc-0.3} 20816.25p {vcc-0.3} 20853.75p {vcc-0.3} 21016.25p {vcc-0.3} 21053.75p {vcc} 21216.25p {vcc} 21253.75p {vcc-0.3} 21416.25p {vcc-0.3}
-+ 21453.75p {vcc-0.3} 21616.25p {vcc-0.3} 21653.75p {vcc-0.3} 21816.25p {vcc-0.3} 21853.75p {vcc} 22016.25p {vcc} 22053.75p {vcc} 22216.25p {vcc}
-+ 22253.75p {vcc-0.3} 22416.25p {vcc-0.3} 22453.75p {vcc-0.3} 22616.25p {vcc-0.3} 22653.75p {vcc} 22816.25p {vcc} 22853.75p {vcc} 23016.25p {vcc}
-+ 23053.75p {vcc-0.3} 23216.25p {vcc-0.3} 23253.75p {vcc} 23416.25p {vcc} 23453.75p {vcc-0.3} 23616.25p {vcc-0.3} 23653.75p {vcc} 23816.25p {vcc}
-+ 23853.75p {vcc-0.3} 24016.25p {vcc-0.3} 24053.75p {vcc} 24216.25p {vcc} 24253.75p {vcc-0.3} 24416.25p {vcc-0.3} 24453.75p {vcc-0.3} 24616.25p {vcc-0.3}
-+ 24653.75p {vcc-0.3} 24816.25p {vcc-0.3} 24853.75p {vcc-0.3} 25016.25p {vcc-0.3} 25053.75p {vcc-0.3} 25216.25p {vcc-0.3} 25253.75p {vcc-0.3} 25400.00p {vcc-0.3}
-+ ) r=0
-vsmp smp 0 pwl(0.00p {vcc-0.3} 96.25p {vcc-0.3} 133.75p {vcc} 296.25p {vcc} 333.75p {vcc} 496.25p {vcc} 533.75p {vcc} 696.25p {vcc}
-+ 733.75p {vcc-0.3} 896.25p {vcc-0.3} 933.75p {vcc} 1096.25p {vcc} 1133.75p {vcc} 1296.25p {vcc} 1333.75p {vcc-0.3} 1496.25p {vcc-0.3}
-+ 1533.75p {vcc} 1696.25p {vcc} 1733.75p {vcc} 1896.25p {vcc} 1933.75p {vcc-0.3} 2096.25p {vcc-0.3} 2133.75p {vcc-0.3} 2296.25p {vcc-0.3}
-+ 2333.75p {vcc} 2496.25p {vcc} 2533.75p {vcc-0.3} 2696.25p {vcc-0.3} 2733.75p {vcc-0.3} 2896.25p {vcc-0.3} 2933.75p {vcc} 3096.25p {vcc}
-+ 3133.75p {vcc-0.3} 3296.25p {vcc-0.3} 3333.75p {vcc} 3496.25p {vcc} 3533.75p {vcc-0.3} 3696.25p {vcc-0.3} 3733.75p {vcc-0.3} 3896.25p {vcc-0.3}
-+ 3933.75p {vcc} 4096.25p {vcc} 4133.75p {vcc-0.3} 4296.25p {vcc-0.3} 4333.75p {vcc-0.3} 4496.25p {vcc-0.3} 4533.75p {vcc-0.3} 4696.25p {vcc-0.3}
-+ 4733.75p {vcc-0.3} 4896.25p {vcc-0.3} 4933.75p {vcc} 5096.25p {vcc} 5133.75p {vcc-0.3} 5296.25p {vcc-0.3} 5333.75p {vcc-0.3} 5496.25p {vcc-0.3}
-+ 5533.75p {vcc} 5696.25p {vcc} 5733.75p {vcc} 5896.25p {vcc} 5933.75p {vcc} 6096.25p {vcc} 6133.75p {vcc-0.3} 6296.25p {vcc-0.3}
-+ 6333.75p {vcc-0.3} 6496.25p {vcc-0.3} 6533.75p {vcc} 6696.25p {vcc} 6733.75p {vcc-0.3} 6896.25p {vcc-0.3} 6933.75p {vcc} 7096.25p {vcc}
-+ 7133.75p {vcc} 7296.25p {vcc} 7333.75p {vcc-0.3} 7496.25p {vcc-0.3} 7533.75p {vcc} 7696.25p {vcc} 7733.75p {vcc-0.3} 7896.25p {vcc-0.3}
-+ 7933.75p {vcc-0.3} 8096.25p {vcc-0.3} 8133.75p {vcc-0.3} 8296.25p {vcc-0.3} 8333.75p {vcc} 8496.25p {vcc} 8533.75p {vcc-0.3} 8696.25p {vcc-0.3}
-+ 8733.75p {vcc-0.3} 8896.25p {vcc-0.3} 8933.75p {vcc-0.3} 9096.25p {vcc-0.3} 9133.75p {vcc} 9296.25p {vcc} 9333.75p {vcc} 9496.25p {vcc}
-+ 9533.75p {vcc-0.3} 9696.25p {vcc-0.3} 9733.75p {vcc-0.3} 9896.25p {vcc-0.3} 9933.75p {vcc} 10096.25p {vcc} 10133.75p {vcc} 10296.25p {vcc}
-+ 10333.75p {vcc-0.3} 10496.25p {vcc-0.3} 10533.75p {vcc} 10696.25p {vcc} 10733.75p {vcc-0.3} 10896.25p {vcc-0.3} 10933.75p {vcc} 11096.25p {vcc}
-+ 11133.75p {vcc-0.3} 11296.25p {vcc-0.3} 11333.75p {vcc} 11496.25p {vcc} 11533.75p {vcc-0.3} 11696.25p {vcc-0.3} 11733.75p {vcc-0.3} 11896.25p {vcc-0.3}
-+ 11933.75p {vcc-0.3} 12096.25p {vcc-0.3} 12133.75p {vcc-0.3} 12296.25p {vcc-0.3} 12333.75p {vcc-0.3} 12496.25p {vcc-0.3} 12533.75p {vcc-0.3} 12696.25p {vcc-0.3}
-+ 12733.75p {vcc-0.3} 12896.25p {vcc-0.3} 12933.75p {vcc} 13096.25p {vcc} 13133.75p {vcc} 13296.25p {vcc} 13333.75p {vcc} 13496.25p {vcc}
-+ 13533.75p {vcc} 13696.25p {vcc} 13733.75p {vcc} 13896.25p {vcc} 13933.75p {vcc} 14096.25p {vcc} 14133.75p {vcc-0.3} 14296.25p {vcc-0.3}
-+ 14333.75p {vcc} 14496.25p {vcc} 14533.75p {vcc} 14696.25p {vcc} 14733.75p {vcc} 14896.25p {vcc} 14933.75p {vcc} 15096.25p {vcc}
-+ 15133.75p {vcc} 15296.25p {vcc} 15333.75p {vcc-0.3} 15496.25p {vcc-0.3} 15533.75p {vcc-0.3} 15696.25p {vcc-0.3} 15733.75p {vcc} 15896.25p {vcc}
-+ 15933.75p {vcc} 16096.25p {vcc} 16133.75p {vcc} 16296.25p {vcc} 16333.75p {vcc} 16496.25p {vcc} 16533.75p {vcc-0.3} 16696.25p {vcc-0.3}
-+ 16733.75p {vcc} 16896.25p {vcc} 16933.75p {vcc-0.3} 17096.25p {vcc-0.3} 17133.75p {vcc} 17296.25p {vcc} 17333.75p {vcc} 17496.25p {vcc}
-+ 17533.75p {vcc} 17696.25p {vcc} 17733.75p {vcc-0.3} 17896.25p {vcc-0.3} 17933.75p {vcc-0.3} 18096.25p {vcc-0.3} 18133.75p {vcc-0.3} 18296.25p {vcc-0.3}
-+ 18333.75p {vcc-0.3} 18496.25p {vcc-0.3} 18533.75p {vcc} 18696.25p {vcc} 18733.75p {vcc} 18896.25p {vcc} 18933.75p {vcc-0.3} 19096.25p {vcc-0.3}
-+ 19133.75p {vcc} 19296.25p {vcc} 19333.75p {vcc} 19496.25p {vcc} 19533.75p {vcc} 19696.25p {vcc} 19733.75p {vcc-0.3} 19896.25p {vcc-0.3}
-+ 19933.75p {vcc} 20096.25p {vcc} 20133.75p {vcc-0.3} 20296.25p {vcc-0.3} 20333.75p {vcc-0.3} 20496.25p {vcc-0.3} 20533.75p {vcc} 20696.25p {vcc}
-+ 20733.75p {vcc} 20896.25p {vcc} 20933.75p {vcc-0.3} 21096.25p {vcc-0.3} 21133.75p {vcc-0.3} 21296.25p {vcc-0.3} 21333.75p {vcc-0.3} 21496.25p {vcc-0.3}
-+ 21533.75p {vcc} 21696.25p {vcc} 21733.75p {vcc-0.3} 21896.25p {vcc-0.3} 21933.75p {vcc} 22096.25p {vcc} 22133.75p {vcc-0.3} 22296.25p {vcc-0.3}
-+ 22333.75p {vcc} 22496.25p {vcc} 22533.75p {vcc} 22696.25p {vcc} 22733.75p {vcc-0.3} 22896.25p {vcc-0.3} 22933.75p {vcc-0.3} 23096.25p {vcc-0.3}
-+ 23133.75p {vcc-0.3} 23296.25p {vcc-0.3} 23333.75p {vcc-0.3} 23496.25p {vcc-0.3} 23533.75p {vcc-0.3} 23696.25p {vcc-0.3} 23733.75p {vcc} 23896.25p {vcc}
-+ 23933.75p {vcc-0.3} 24096.25p {vcc-0.3} 24133.75p {vcc} 24296.25p {vcc} 24333.75p {vcc} 24496.25p {vcc} 24533.75p {vcc} 24696.25p {vcc}
-+ 24733.75p {vcc} 24896.25p {vcc} 24933.75p {vcc-0.3} 25096.25p {vcc-0.3} 25133.75p {vcc-0.3} 25296.25p {vcc-0.3} 25333.75p {vcc-0.3} 25400.00p {vcc-0.3}
-+ ) r=0
-vsmn smn 0 pwl(0.00p {vcc} 96.25p {vcc} 133.75p {vcc-0.3} 296.25p {vcc-0.3} 333.75p {vcc-0.3} 496.25p {vcc-0.3} 533.75p {vcc-0.3} 696.25p {vcc-0.3}
-+ 733.75p {vcc} 896.25p {vcc} 933.75p {vcc-0.3} 1096.25p {vcc-0.3} 1133.75p {vcc-0.3} 1296.25p {vcc-0.3} 1333.75p {vcc} 1496.25p {vcc}
-+ 1533.75p {vcc-0.3} 1696.25p {vcc-0.3} 1733.75p {vcc-0.3} 1896.25p {vcc-0.3} 1933.75p {vcc} 2096.25p {vcc} 2133.75p {vcc} 2296.25p {vcc}
-+ 2333.75p {vcc-0.3} 2496.25p {vcc-0.3} 2533.75p {vcc} 2696.25p {vcc} 2733.75p {vcc} 2896.25p {vcc} 2933.75p {vcc-0.3} 3096.25p {vcc-0.3}
-+ 3133.75p {vcc} 3296.25p {vcc} 3333.75p {vcc-0.3} 3496.25p {vcc-0.3} 3533.75p {vcc} 3696.25p {vcc} 3733.75p {vcc} 3896.25p {vcc}
-+ 3933.75p {vcc-0.3} 4096.25p {vcc-0.3} 4133.75p {vcc} 4296.25p {vcc} 4333.75p {vcc} 4496.25p {vcc} 4533.75p {vcc} 4696.25p {vcc}
-+ 4733.75p {vcc} 4896.25p {vcc} 4933.75p {vcc-0.3} 5096.25p {vcc-0.3} 5133.75p {vcc} 5296.25p {vcc} 5333.75p {vcc} 5496.25p {vcc}
-+ 5533.75p {vcc-0.3} 5696.25p {vcc-0.3} 5733.75p {vcc-0.3} 5896.25p {vcc-0.3} 5933.75p {vcc-0.3} 6096.25p {vcc-0.3} 6133.75p {vcc} 6296.25p {vcc}
-+ 6333.75p {vcc} 6496.25p {vcc} 6533.75p {vcc-0.3} 6696.25p {vcc-0.3} 6733.75p {vcc} 6896.25p {vcc} 6933.75p {vcc-0.3} 7096.25p {vcc-0.3}
-+ 7133.75p {vcc-0.3} 7296.25p {vcc-0.3} 7333.75p {vcc} 7496.25p {vcc} 7533.75p {vcc-0.3} 7696.25p {vcc-0.3} 7733.75p {vcc} 7896.25p {vcc}
-+ 7933.75p {vcc} 8096.25p {vcc} 8133.75p {vcc} 8296.25p {vcc} 8333.75p {vcc-0.3} 8496.25p {vcc-0.3} 8533.75p {vcc} 8696.25p {vcc}
-+ 8733.75p {vcc} 8896.25p {vcc} 8933.75p {vcc} 9096.25p {vcc} 9133.75p {vcc-0.3} 9296.25p {vcc-0.3} 9333.75p {vcc-0.3} 9496.25p {vcc-0.3}
-+ 9533.75p {vcc} 9696.25p {vcc} 9733.75p {vcc} 9896.25p {vcc} 9933.75p {vcc-0.3} 10096.25p {vcc-0.3} 10133.75p {vcc-0.3} 10296.25p {vcc-0.3}
-+ 10333.75p {vcc} 10496.25p {vcc} 10533.75p {vcc-0.3} 10696.25p {vcc-0.3} 10733.75p {vcc} 10896.25p {vcc} 10933.75p {vcc-0.3} 11096.25p {vcc-0.3}
-+ 11133.75p {vcc} 11296.25p {vcc} 11333.75p {vcc-0.3} 11496.25p {vcc-0.3} 11533.75p {vcc} 11696.25p {vcc} 11733.75p {vcc} 11896.25p {vcc}
-+ 11933.75p {vcc} 12096.25p {vcc} 12133.75p {vcc} 12296.25p {vcc} 12333.75p {vcc} 12496.25p {vcc} 12533.75p {vcc} 12696.25p {vcc}
-+ 12733.75p {vcc} 12896.25p {vcc} 12933.75p {vcc-0.3} 13096.25p {vcc-0.3} 13133.75p {vcc-0.3} 13296.25p {vcc-0.3} 13333.75p {vcc-0.3} 13496.25p {vcc-0.3}
-+ 13533.75p {vcc-0.3} 13696.25p {vcc-0.3} 13733.75p {vcc-0.3} 13896.25p {vcc-0.3} 13933.75p {vcc-0.3} 14096.25p {vcc-0.3} 14133.75p {vcc} 14296.25p {vcc}
-+ 14333.75p {vcc-0.3} 14496.25p {vcc-0.3} 14533.75p {vcc-0.3} 14696.25p {vcc-0.3} 14733.75p {vcc-0.3} 14896.25p {vcc-0.3} 14933.75p {vcc-0.3} 15096.25p {vcc-0.3}
-+ 15133.75p {vcc-0.3} 15296.25p {vcc-0.3} 15333.75p {vcc} 15496.25p {vcc} 15533.75p {vcc} 15696.25p {vcc} 15733.75p {vcc-0.3} 15896.25p {vcc-0.3}
-+ 15933.75p {vcc-0.3} 16096.25p {vcc-0.3} 16133.75p {vcc-0.3} 16296.25p {vcc-0.3} 16333.75p {vcc-0.3} 16496.25p {vcc-0.3} 16533.75p {vcc} 16696.25p {vcc}
-+ 16733.75p {vcc-0.3} 16896.25p {vcc-0.3} 16933.75p {vcc} 17096.25p {vcc} 17133.75p {vcc-0.3} 17296.25p {vcc-0.3} 17333.75p {vcc-0.3} 17496.25p {vcc-0.3}
-+ 17533.75p {vcc-0.3} 17696.25p {vcc-0.3} 17733.75p {vcc} 17896.25p {vcc} 17933.75p {vcc} 18096.25p {vcc} 18133.75p {vcc} 18296.25p {vcc}
-+ 18333.75p {vcc} 18496.25p {vcc} 18533.75p {vcc-0.3} 18696.25p {vcc-0.3} 18733.75p {vcc-0.3} 18896.25p {vcc-0.3} 18933.75p {vcc} 19096.25p {vcc}
-+ 19133.75p {vcc-0.3} 19296.25p {vcc-0.3} 19333.75p {vcc-0.3} 19496.25p {vcc-0.3} 19533.75p {vcc-0.3} 19696.25p {vcc-0.3} 19733.75p {vcc} 19896.25p {vcc}
-+ 19933.75p {vcc-0.3} 20096.25p {vcc-0.3} 20133.75p {vcc} 20296.25p {vcc} 20333.75p {vcc} 20496.25p {vcc} 20533.75p {vcc-0.3} 20696.25p {vcc-0.3}
-+ 20733.75p {vcc-0.3} 20896.25p {vcc-0.3} 20933.75p {vcc} 21096.25p {vcc} 21133.75p {vcc} 21296.25p {vcc} 21333.75p {vcc} 21496.25p {vcc}
-+ 21533.75p {vcc-0.3} 21696.25p {vcc-0.3} 21733.75p {vcc} 21896.25p {vcc} 21933.75p {vcc-0.3} 22096.25p {vcc-0.3} 22133.75p {vcc} 22296.25p {vcc}
-+ 22333.75p {vcc-0.3} 22496.25p {vcc-0.3} 22533.75p {vcc-0.3} 22696.25p {vcc-0.3} 22733.75p {vcc} 22896.25p {vcc} 22933.75p {vcc} 23096.25p {vcc}
-+ 23133.75p {vcc} 23296.25p {vcc} 23333.75p {vcc} 23496.25p {vcc} 23533.75p {vcc} 23696.25p {vcc} 23733.75p {vcc-0.3} 23896.25p {vcc-0.3}
-+ 23933.75p {vcc} 24096.25p {vcc} 24133.75p {vcc-0.3} 24296.25p {vcc-0.3} 24333.75p {vcc-0.3} 24496.25p {vcc-0.3} 24533.75p {vcc-0.3} 24696.25p {vcc-0.3}
-+ 24733.75p {vcc-0.3} 24896.25p {vcc-0.3} 24933.75p {vcc} 25096.25p {vcc} 25133.75p {vcc} 25296.25p {vcc} 25333.75p {vcc} 25400.00p {vcc}
-+ ) r=0
-rep sep dep 50
-ren sen den 50
-rop sop dop 50
-ron son don 50
-rmp smp dmp 50
-rmn smn dmn 50
+bsp sp 0 v={vcc-1.08}+0.15*v(pat)
+bsn sn 0 v={vcc-1.08}-0.15*v(pat)
+rsp sp sinp 25
+rsn sn sinn 25
+
+* dep, dop and dm come from the lane's own slicers and mux pair on ck5, so that they change when the lane's
+* do at every corner (the check prints their delay after ck5); one ck5 stands for the lane's ck5 and ckd,
+* whose two buffers are matched
+vcasd vcas 0 {vcc-0.3}
+xep sinp sinn ck5p ck5n epp epn trim_epp trim_epn vcc 0 vbn vcas slicer
+xem sinp sinn ck5p ck5n emp emn trim_emp trim_emn vcc 0 vbn vcas slicer
+xop sinp sinn ck5n ck5p opp opn trim_opp trim_opn vcc 0 vbn vcas slicer
+xom sinp sinn ck5n ck5p omp omn trim_omp trim_omn vcc 0 vbn vcas slicer
+* monitor on swapped inputs, so that mon carries the even bits inverted and a swap with line0 shows
+xmon sinn sinp ck5p ck5n dmp dmn trim_monp trim_monn vcc 0 vbn vcas slicer
+xdac_ep trim_epp trim_epn 0 0 0 0 0 0 0 vcc vdd 0 vbn slicer_dac
+xdac_em trim_emp trim_emn 0 0 0 0 0 0 0 vcc vdd 0 vbn slicer_dac
+xdac_op trim_opp trim_opn 0 0 0 0 0 0 0 vcc vdd 0 vbn slicer_dac
+xdac_om trim_omp trim_omn 0 0 0 0 0 0 0 vcc vdd 0 vbn slicer_dac
+xdac_mon trim_monp trim_monn 0 0 0 0 0 0 0 vcc vdd 0 vbn slicer_dac
+xmux_e epp epn emp emn lop lon ck5p ck5n dep den lep len vcc 0 vbn dfe_mux
+xmux_o opp opn omp omn lep len ck5n ck5p dop don lop lon vcc 0 vbn dfe_mux
+
+* wire loads between blocks, as in the lane
+xw_dep dep 0 cparasitic c=10f
+xw_den den 0 cparasitic c=10f
+xw_dop dop 0 cparasitic c=10f
+xw_don don 0 cparasitic c=10f
+xw_lep lep 0 cparasitic c=8f
+xw_len len 0 cparasitic c=8f
+xw_lop lop 0 cparasitic c=8f
+xw_lon lon 0 cparasitic c=8f
 
 vrst rst_n 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
 

@@ -11,8 +11,6 @@ import numpy as np
 
 UI = 100e-12
 CK5_FIRST_RISE = 100e-12
-DATA_DELAY = 35e-12
-MON_DELAY = 15e-12
 EDGE = 37.5e-12
 PERIOD = 127
 START_FILES = ['deser_start0.txt', 'deser_start1.txt']
@@ -41,31 +39,22 @@ def monitor_bit(n):
     return 1 - SEQUENCE[n % PERIOD]
 
 
-def pwl_line(name, node, bits, first_edge, high, low, sign):
-    # one source per side: slot k holds bits[k] from first_edge + 2 UI k on, repeated every 127 slots
-    level = lambda b: high if (b ^ (sign < 0)) else low
-    span = 2 * UI * len(bits)
-    edges = sorted(((first_edge + 2 * UI * k) % span, bits[k - 1], bits[k]) for k in range(len(bits)))
-    points = [(0.0, level(edges[0][1]))]
-    for t, old, new in edges:
-        points.append((t - EDGE / 2, level(old)))
-        points.append((t + EDGE / 2, level(new)))
-    points.append((span, level(edges[0][1])))
-    text = ' '.join('%.2fp %s' % (t * 1e12, v) for t, v in points)
-    return '%s %s 0 pwl(%s) r=0' % (name, node, text)
+def serial_pwl(bits):
+    """PWL of bits at 10 Gb/s between -1 and 1, bit n centred on CK5_FIRST_RISE + n UI, repeated every len(bits)."""
+    span = UI * len(bits)
+    points = [(0.0, 2 * bits[-1] - 1)]
+    for n in range(len(bits)):
+        t = CK5_FIRST_RISE - UI / 2 + n * UI
+        points.append((t - EDGE / 2, 2 * bits[n - 1] - 1))
+        points.append((t + EDGE / 2, 2 * bits[n] - 1))
+    points.append((span, 2 * bits[-1] - 1))
+    pairs = ['%.2fp %d' % (t * 1e12, v) for t, v in points]
+    return '\n+ '.join(' '.join(pairs[k:k + 12]) for k in range(0, len(pairs), 12))
 
 
 def print_sources():
-    even = [sent_bit(2 * k) for k in range(PERIOD)]
-    odd = [sent_bit(2 * k + 1) for k in range(PERIOD)]
-    monitor = [monitor_bit(2 * k) for k in range(PERIOD)]
-    high, low = '{vcc}', '{vcc-0.3}'
-    rise = CK5_FIRST_RISE
-    fall = CK5_FIRST_RISE + UI
-    for name, bits, first in (('e', even, rise + DATA_DELAY), ('o', odd, fall + DATA_DELAY),
-                              ('m', monitor, rise + MON_DELAY)):
-        print(pwl_line('vs%sp' % name, 's%sp' % name, bits, first, high, low, 1))
-        print(pwl_line('vs%sn' % name, 's%sn' % name, bits, first, high, low, -1))
+    # even bits on the rising crossings of ck5, odd bits on the falling ones
+    print('vpat pat 0 pwl(%s\n+ ) r=0' % serial_pwl(SEQUENCE))
 
 
 def read_wrdata(path):
@@ -240,6 +229,25 @@ def launch_delays(w, vdd, t_from):
     return result
 
 
+def input_delays(w, t_from):
+    """Shortest and longest delay from a ck5 crossing to the next crossing of dep, dop and dm.
+
+    dep and dm are timed from the rising differential crossing of ck5, dop from the falling one.
+    """
+    t = w['time']
+    result = {}
+    for name, rising in (('de', True), ('do', False), ('dm', True)):
+        clock = crossings(t, w['ck5p'] - w['ck5n'], 0.0, rising)
+        clock = clock[clock > t_from]
+        changes = all_crossings(t, w[name + 'p'] - w[name + 'n'], 0.0)
+        changes = changes[changes > clock[0]] if len(clock) else changes[:0]
+        if len(clock) < 2 or len(changes) < 2:
+            raise ValueError('%s: too few ck5 or data crossings after %.3e s' % (name, t_from))
+        delays = changes - clock[np.searchsorted(clock, changes) - 1]
+        result[name] = (delays.min(), delays.max())
+    return result
+
+
 def main():
     if '--sources' in sys.argv:
         print_sources()
@@ -258,6 +266,7 @@ def main():
             errors, mon_errors, count, n0 = check_bits(w, vdd, t_reset)
             win = windows(w, vdd, t_reset + 4 * WORD_PERIOD)
             launch = launch_delays(w, vdd, t_reset + 4 * WORD_PERIOD)
+            inputs = input_delays(w, t_reset + 4 * WORD_PERIOD)
         except (OSError, ValueError, KeyError) as e:
             print('deser_check: start %d: %s' % (phase, e), file=sys.stderr)
             failed = True
@@ -268,6 +277,9 @@ def main():
         print('mon_errors_start%d = %d' % (phase, mon_errors))
         print('words_start%d = %d' % (phase, count))
         print('bit_offset_start%d = %d' % (phase, n0 % PERIOD))
+        for net, (shortest, longest) in inputs.items():
+            print('%s_after_ck5_min_ps_start%d = %.1f' % (net, phase, shortest * 1e12))
+            print('%s_after_ck5_max_ps_start%d = %.1f' % (net, phase, longest * 1e12))
         for group, (shortest, longest) in launch.items():
             print('%s_launch_min_ps_start%d = %.1f' % (group, phase, shortest * 1e12))
             print('%s_launch_max_ps_start%d = %.1f' % (group, phase, longest * 1e12))

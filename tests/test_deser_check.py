@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from deser_check import WORD, boundaries, cmos_latch, launch_delays, windows  # noqa: E402
+from deser_check import (WORD, boundaries, cmos_latch, input_delays, launch_delays, serial_pwl,  # noqa: E402
+                          windows)
 
 VDD = 1.2
 PERIOD = 3.2e-9
@@ -119,3 +120,66 @@ def test_every_cmos_latch_is_timed_on_both_clocks():
     assert clocks["t6_0_e1"] == {("k625", False), ("k625n", True)}
     assert clocks["t6_0_l1"] == {("k625n", False), ("k625", True)}
     assert clocks["t3m_e2"] == {("k312n", False), ("k312", True)}
+
+
+
+CK5_PERIOD = 200e-12
+
+
+def input_waves(even, odd, monitor):
+    """ck5 with rising differential crossings at 100 ps + k CK5_PERIOD and 20 ps edges; dep, dop and dm toggle
+    once a period, each the k-th entry of its delay list (cycled) after its own ck5 crossing."""
+    time = np.arange(0, 6.4e-9, 0.25e-12)
+    phase = ((time - 90e-12) % CK5_PERIOD) / 20e-12
+    clock = 0.3 * (np.clip(phase, 0, 1) - np.clip(phase - CK5_PERIOD / 2 / 20e-12, 0, 1)) - 0.15
+    waves = {"time": time, "ck5p": 1.5 + clock / 2, "ck5n": 1.5 - clock / 2}
+    for net, delays, first in (("de", even, 100e-12), ("do", odd, 200e-12), ("dm", monitor, 100e-12)):
+        edges = first + CK5_PERIOD * np.arange(32) + np.resize(delays, 32)
+        level = 0.3 * ((np.searchsorted(edges, time) % 2) - 0.5)
+        waves[net + "p"] = 2.3 + level / 2
+        waves[net + "n"] = 2.3 - level / 2
+    return waves
+
+
+@pytest.mark.parametrize("even", [[30e-12, 55e-12], [55e-12, 30e-12]])
+def test_input_known_delays_either_order(even):
+    found = input_delays(input_waves(even, [42e-12], [20e-12, 70e-12]), 0.5e-9)
+    assert found["de"][0] == pytest.approx(30e-12, abs=0.5e-12)
+    assert found["de"][1] == pytest.approx(55e-12, abs=0.5e-12)
+    # dop is timed from the falling crossing, 100 ps after the rising one
+    assert found["do"][0] == pytest.approx(42e-12, abs=0.5e-12)
+    assert found["do"][1] == pytest.approx(42e-12, abs=0.5e-12)
+    assert found["dm"][0] == pytest.approx(20e-12, abs=0.5e-12)
+    assert found["dm"][1] == pytest.approx(70e-12, abs=0.5e-12)
+
+
+def test_input_missing_net_fails():
+    w = input_waves([30e-12], [42e-12], [20e-12])
+    del w["don"]
+    with pytest.raises(KeyError):
+        input_delays(w, 0.5e-9)
+
+
+def test_input_quiet_data_fails():
+    w = input_waves([30e-12], [42e-12], [20e-12])
+    w["dmp"] = w["dmn"] + 0.1
+    with pytest.raises(ValueError, match="dm"):
+        input_delays(w, 0.5e-9)
+
+
+def test_input_stopped_clock_fails():
+    w = input_waves([30e-12], [42e-12], [20e-12])
+    w["ck5p"] = w["ck5n"] - 0.15
+    with pytest.raises(ValueError):
+        input_delays(w, 0.5e-9)
+
+
+def test_sources_put_bit_zero_on_the_first_rising_crossing():
+    # bit n is centred on 100 ps + n UI, so the even bits sit on the rising crossings of ck5
+    pairs = serial_pwl([1, 0, 0, 1]).replace("\n+ ", " ").split()
+    points = [(pairs[k], int(pairs[k + 1])) for k in range(0, len(pairs), 2)]
+    levels = dict(points)
+    assert levels["31.25p"] == 1 and levels["68.75p"] == 1
+    assert levels["131.25p"] == 1 and levels["168.75p"] == -1
+    assert levels["331.25p"] == -1 and levels["368.75p"] == 1
+    assert points[-1] == ("400.00p", 1)
