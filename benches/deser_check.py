@@ -57,12 +57,15 @@ def print_sources():
     print('vpat pat 0 pwl(%s\n+ ) r=0' % serial_pwl(SEQUENCE))
 
 
-def read_wrdata(path):
+def read_wrdata(path, t_stop=None):
     with open(path) as f:
         header = f.readline().split()
     data = np.loadtxt(path, skiprows=1)
     if data.ndim != 2 or data.shape[0] < 100:
         raise ValueError('%s holds no waveform' % path)
+    # ngspice writes what it has after a transient stops early, so only the last time point shows the end
+    if t_stop is not None and data[-1, 0] < t_stop * (1 - 1e-6):
+        raise ValueError('%s ends at %.4e s, before %.4e s' % (path, data[-1, 0], t_stop))
     names = [h.lower() for h in header]
     names = [n[2:-1] if n.startswith('v(') and n.endswith(')') else n for n in names]
     return {n: data[:, i] for i, n in enumerate(names)}
@@ -255,6 +258,7 @@ def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get('SIGNOFF_DIR', '.')
     vdd = float(os.environ.get('SIGNOFF_VDD', '1.2'))
     t_reset = float(os.environ.get('DESER_RESET', '3e-9'))
+    t_stop = float(os.environ.get('DESER_STOP', '40e-9'))
     failed = False
     worst = {}
     total_errors = 0
@@ -262,7 +266,7 @@ def main():
     for phase, name in enumerate(START_FILES):
         path = os.path.join(folder, name)
         try:
-            w = read_wrdata(path)
+            w = read_wrdata(path, t_stop)
             errors, mon_errors, count, n0 = check_bits(w, vdd, t_reset)
             win = windows(w, vdd, t_reset + 4 * WORD_PERIOD)
             launch = launch_delays(w, vdd, t_reset + 4 * WORD_PERIOD)

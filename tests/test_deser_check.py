@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from deser_check import (WORD, boundaries, cmos_latch, input_delays, launch_delays, serial_pwl,  # noqa: E402
+from deser_check import (WORD, boundaries, cmos_latch, input_delays, launch_delays, read_wrdata, serial_pwl,  # noqa: E402
                           windows)
 
 VDD = 1.2
@@ -183,3 +183,26 @@ def test_sources_put_bit_zero_on_the_first_rising_crossing():
     assert levels["131.25p"] == 1 and levels["168.75p"] == -1
     assert levels["331.25p"] == -1 and levels["368.75p"] == 1
     assert points[-1] == ("400.00p", 1)
+
+
+def write_wave(path, end):
+    time = np.linspace(0, end, 200)
+    np.savetxt(path, np.column_stack([time, np.sin(time * 1e9)]), header="time v(line0)", comments="")
+
+
+def test_run_that_reached_its_end_reads(tmp_path):
+    write_wave(tmp_path / "deser_start0.txt", 40e-9)
+    assert read_wrdata(str(tmp_path / "deser_start0.txt"), 40e-9)["time"][-1] == pytest.approx(40e-9)
+
+
+def test_run_stopped_early_fails(tmp_path):
+    # a transient that stopped with 'timestep too small' at 37 ns still writes its waveform
+    write_wave(tmp_path / "deser_start0.txt", 37.03e-9)
+    with pytest.raises(ValueError, match="before"):
+        read_wrdata(str(tmp_path / "deser_start0.txt"), 40e-9)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    (tmp_path / "deser_start0.txt").write_text("time v(line0)\n1e-12 0.1\n2e-12\n")
+    with pytest.raises(ValueError):
+        read_wrdata(str(tmp_path / "deser_start0.txt"), 40e-9)
