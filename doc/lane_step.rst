@@ -570,7 +570,9 @@ the static divider flops, 2013 with static flops throughout).
 
 ``benches/deser.sp`` with ``benches/deser_check.py`` ran over 40 ns with a 5 ps step at both divider start
 phases and at all four corners, through ``make deser_timing`` on a clean clone of commit fb082b1 (the latch
-stages of e4964a5). Every line and mon matched the sent PRBS7 at every corner and phase. The table gives
+stages of e4964a5). In that revision of the bench, sources changed the even data 35 ps and the monitor 15 ps
+after the rising crossing of ck5, and the odd data 35 ps after the falling one. Every line and mon matched
+the sent PRBS7 at every corner and phase. The table gives
 slow and fast, the worse of the two phases. The check times each latch on both of its clock nets, so the skew between
 them counts against the window. Each window is the time from the nearest data edge to the closing clock edge,
 without the element's own set-up or hold time, as a share of the boundary's incoming bit period.
@@ -642,13 +644,71 @@ not run on this revision. Every line and mon matched the sent PRBS7 (7 words) at
 The launch delay of line[31:0] after clk_word's rising edge was 341.8 to 348.3 ps at slow and 151.5 to 154.1
 ps at fast in those runs, as before.
 
-The b0 hold is set by the bench's sources, which change the even data 35 ps after the ck5 rising crossing, when
-xeven closes; the bench should drive it from a mux latch on the same ck5, and the row stays open. Inside each
+Inside each
 stage a latch opens on the edge that closes its neighbour, so the hold there is one latch's clock-to-output:
 184 ps (r3) and 208 ps (r4) at slow, 81 and 93 ps at fast, against -10 to +10 ps between a stage's true and
 complement clocks at slow and about 5 ps at fast (measured by the design's own runs on c731a71). At tt every
 hold but b0 is at least 32.8 % and at cold at least 25.5 %. The deserialiser's vdd current is 1.82 mA at slow
 and 2.08 mA at fast (2.25 mA with the flops, same bench).
+
+The b0 hold is set by the circuit, not by the bench. In the lane the dfe_mux latch is open while ckd is high
+and xeven while it is low, so the two form a master-slave pair on one clock, and xeven closes on the edge that
+opens the mux latch. Its hold is therefore the slicer's and the mux's clock-to-output, a race of the kind that
+r1 to r4 report, while its set-up is the rest of the 200 ps. The monitor path has the same pair in xmon_mux
+and xmon_even, with the monitor slicer's clock-to-output alone in front of xmon_mux.
+
+The bench now takes dep, dop and dm from the lane's own slicers (DAC code 0) and dfe_mux pair, clocked by the
+bench's ck5, which stands for both ck5 and ckd. The slicers take PRBS7 at 10 Gb/s, 0.3 V differential, with
+every bit centred on a ck5 crossing, and the check prints the delay of dep, dop and dm after their ck5
+crossing. A short deck of the slicers and the mux pair loaded by the deserialiser's first latches, at a step of
+at most 1 ps, put dep 30.4 to 30.9 ps, dop 30.4 to 31.4 ps and dm 9.4 ps after their crossing at fast, and
+48.6 to 49.0, 50.9 to 51.2 and 14.8 to 15.1 ps at slow. With 96 mVppd at the slicers the fast delays were
+about 1 ps shorter. The earlier sources were thus 4 to 6 ps late at fast and 14 to 16 ps early at slow.
+
+``signoff sim benches/design.toml deser --corner fast`` at commit 97d35da, with the slicers and mux pair in the
+bench and a step of at most 5 ps, stopped at 37.03 ns of divider start phase 0 ("timestep too small" at
+xop.xqs2, a slicer's slave pair). The table gives that phase up to the stop, 7 words, in which every line and
+mon matched the sent PRBS7. dep changed 27.2 to 27.4 ps, dop 30.5 to 31.3 ps and dm 8.8 to 8.9 ps after their
+ck5 crossing, so the 5 ps step put dep about 3 ps earlier than the short deck did. At slow the same bench
+stopped at 114 ps in both phases (xep.xq3, at the first clock edge), and passed that point with a step of at
+most 2.5 ps, which the bench now uses (commit e085a6b). Neither slow nor phase 1 at fast has yet run to the end
+with the lane's inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Boundary
+     - Bit period
+     - Set-up and hold, fast, phase 0
+     - Worst element (set-up, hold)
+   * - b0
+     - 200 ps
+     - 45.5 %, 10.7 %
+     - xmon_mux, xmon_even
+   * - b1
+     - 200 ps
+     - 57.7 %, 37.3 %
+     - s2o_l1, s2m_e1
+   * - b2
+     - 400 ps
+     - 59.0 %, 36.7 %
+     - s1_3_e1, s1m_e1
+   * - b3
+     - 800 ps
+     - 35.9 %, 51.3 %
+     - t6_0_l1, t6m_e1
+   * - b4
+     - 1.6 ns
+     - 56.3 %, 39.4 %
+     - t3_12_l1, t3m_e1
+   * - b5
+     - 3.2 ns
+     - 47.1 %, 52.9 %
+     - line27, line15
+
+At b0 xeven held 27.2 ps (13.6 %) with 172.5 ps of set-up, xmon_even 21.5 ps (10.7 %) and xmon_mux 108.8 ps.
+The monitor's hold is the shorter because its three-unit xmon_mux passes dm faster than the mux's select stage
+and latch pass the slicer's decision.
 
 The launch delay of line and mon after the rising edge of clk_word, at the deserialiser's outputs with a logic
 input and 10 fF on each, is the input delay that the logic's constraints need.
