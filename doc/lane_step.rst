@@ -660,10 +660,13 @@ and xmon_even, with the monitor slicer's clock-to-output alone in front of xmon_
 The bench now takes dep, dop and dm from the lane's own slicers (DAC code 0) and dfe_mux pair, clocked by the
 bench's ck5, which stands for both ck5 and ckd. The slicers take PRBS7 at 10 Gb/s, 0.3 V differential, with
 every bit centred on a ck5 crossing, and the check prints the delay of dep, dop and dm after their ck5
-crossing. A short deck of the slicers and the mux pair loaded by the deserialiser's first latches, at a step of
-at most 1 ps, put dep 30.4 to 30.9 ps, dop 30.4 to 31.4 ps and dm 9.4 ps after their crossing at fast, and
-48.6 to 49.0, 50.9 to 51.2 and 14.8 to 15.1 ps at slow. With 96 mVppd at the slicers the fast delays were
-about 1 ps shorter. The earlier sources were thus 4 to 6 ps late at fast and 14 to 16 ps early at slow.
+crossing. A short deck of the slicers and the mux pair loaded by the deserialiser's first latches, run by hand
+at a step of at most 1 ps and kept outside the repository, put dep 30.4 to 30.9 ps, dop 30.4 to 31.4 ps and dm
+9.4 ps after their crossing at fast, and 48.6 to 49.0, 50.9 to 51.2 and 14.8 to 15.1 ps at slow. With 96 mVppd
+at the slicers the fast delays were about 1 ps shorter. The earlier sources were thus 4 to 6 ps late at fast
+and 14 to 16 ps early at slow. With xmon_mux and xmon_even added to that deck, m5a changed 22.9 ps after the
+rising crossing at fast and 41.6 ps at slow, and dep 31.1 and 49.2 ps, so in the lane xeven holds about 15.6 %
+at fast and 24.6 % at slow, and xmon_even 11.5 % and 20.8 %.
 
 ``signoff sim benches/design.toml deser --corner fast`` at commit 97d35da, with the slicers and mux pair in the
 bench and a step of at most 5 ps, stopped at 37.03 ns of divider start phase 0 ("timestep too small" at
