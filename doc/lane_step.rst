@@ -674,8 +674,9 @@ xop.xqs2, a slicer's slave pair). The table gives that phase up to the stop, 7 w
 mon matched the sent PRBS7. dep changed 27.2 to 27.4 ps, dop 30.5 to 31.3 ps and dm 8.8 to 8.9 ps after their
 ck5 crossing, so the 5 ps step put dep about 3 ps earlier than the short deck did. At slow the same bench
 stopped at 114 ps in both phases (xep.xq3, at the first clock edge), and passed that point with a step of at
-most 2.5 ps, which the bench now uses (commit e085a6b). Neither slow nor phase 1 at fast has yet run to the end
-with the lane's inputs.
+most 2.5 ps, which the bench now uses (commit e085a6b). Phase 1 at fast stopped at the same time and device,
+and up to there every line and mon matched and its figures were within 0.1 % of phase 0's (b3 hold 51.2 %).
+Slow has not run to the end with the lane's inputs, and no corner has run at the 2.5 ps step.
 
 .. list-table::
    :header-rows: 1
