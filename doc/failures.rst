@@ -398,3 +398,11 @@ Each entry is a failure met while the lane was designed, with its cause and the 
        stopped with its first start phase written. The runner writes run.log only when a run ends, so its
        progress could not be seen.
      - Not fixed. The deserialiser needs its own slot at the start of a crossed run.
+   * - deserialiser bench
+     - With the lane's slicers and mux pair in the deck, the 5 ps transient stopped with "timestep too small" at
+       slow at 114 ps (xep.xq3, with Gear as well) and at fast at 37.03 ns (xop.xqs2).
+     - The bench steps at 2.5 ps at most, which passed the slow start in a 0.3 ns test. A whole run at 2.5 ps has
+       not been made.
+   * - deserialiser check
+     - The check accepted a waveform cut off at 37 ns, because ngspice writes what it has after a transient stops.
+     - A waveform that ends before the bench's 40 ns fails the check.
