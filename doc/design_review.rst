@@ -170,7 +170,7 @@ so and the part stands in ``signoff/pending``.
      - The sg13_lv voltage check ran block by block, and the deserialiser's margins at slow and fast were not
        recorded.
      - As planned.
-     - The lane bench's sg13_lv check over every device of the lane at its settled start, and the deserialiser's margins at slow and fast, both in doc/lane_step.rst. With the static flop the settled start reads vdd at every corner, but a clocked run at fast reads 1.368 V (finding D1), and two holds miss 20 % (b0 set by the bench, b3 at slow). All stand in the pending list.
+     - The lane bench's sg13_lv check over every device of the lane at its settled start, and the deserialiser's margins at slow and fast, both in doc/lane_step.rst. With the static flop the settled start reads vdd at every corner, but a clocked run at fast reads 1.368 V (finding D1), and two holds miss 20 % (b0, the mux latch's race into xeven, and b3 at slow). All stand in the pending list.
    * - 18
      - low
      - ``make plots`` failed on a fresh machine, because matplotlib was not in the requirements, and the plot
@@ -275,7 +275,7 @@ at ss, tt and ff. The findings are against that hand-sized flop, not the project
      - The plan's Verification table has no deserialiser timing bench, though the 20 % rule and the SDC's input
        delays depend on one.
      - The bench exists outside CI (``benches/deser.sp`` with ``benches/deser_check.py``).
-     - ``make deser_timing``. b3 hold 15.5 % at slow, and b0 (16.9 % slow, 14.5 % fast, set by the bench's own source timing), stand in the pending list (deser-timing).
+     - ``make deser_timing``. b3 hold 15.5 % at slow, and b0 stand in the pending list (deser-timing). With the lane's own slicers and mux pair driving the bench (97d35da), b0's hold is the race of the mux latch into xeven, 13.6 % at fast (xmon_even 10.7 %), so it is the circuit's, not the bench's.
    * - D6
      - high
      - 2249 sg13_lv devices in the lane against 1546 raise the cost of a lane bit by about 1.45 times,
