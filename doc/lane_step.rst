@@ -686,12 +686,12 @@ latch of 8 devices on shared true and complement clocks: the earlier bit passes 
 high) and the later two (open low, high), so both change after the rising edge. The true and complement clock
 of each stage come from one driver chain, split by a pass gate against an inverter with a small cross-coupled
 pair between the two nets. Each 1.25 Gb/s line passes a tracking delay of two minimum-length inverters ahead of
-the 625 MHz latches. div625 and div312 are single-phase flops with a reset (tspc_dff_r, below), and their reset
-is released through a two-flop synchroniser on k1. The dividers, the synchroniser and the clock drivers form
-their own level, deser_clock, inside ``circuits/deser.sp``. The last stage launches line[31:0] and mon on the
-rising edge of k312, and clk_word is driven from k312's pre-driver, so it rises with the launch edge. The logic
-captures line and mon on the falling edge of clk_word. The deserialiser holds 1409 sg13_lv devices (1393 with
-the static divider flops, 2013 with static flops throughout).
+the 625 MHz latches. div625 and div312 are the static master-slave flop of ``circuits/tspc_dff.sp`` with
+their reset taken directly (signoff/pending, deser-flop-reset); the TSPC dividers and their reset synchroniser
+described below were backed out. The last stage launches line[31:0] and mon on the rising edge of k312, and
+clk_word is driven from k312's pre-driver, so it rises with the launch edge. The logic captures line and mon on
+the falling edge of clk_word. The deserialiser holds 1393 sg13_lv devices (1409 with the TSPC dividers and
+their synchroniser, 2013 with static flops throughout).
 
 ``benches/deser.sp`` with ``benches/deser_check.py`` ran over 40 ns with a 5 ps step at both divider start
 phases and at all four corners, through ``make deser_timing`` on a clean clone of commit fb082b1 (the latch
