@@ -42,13 +42,15 @@ NGSPICE_FAILURE = re.compile(
     r"not available or has zero length|there aren't any circuits loaded",
     re.IGNORECASE)
 GUESSES = "* bias block guesses"
+# 1 pA a volt from every node, a third start only
+SHUNT = ".option rshunt=1e12"
 
 
 class Failure(Exception):
     """A block deck or a measurement that could not be completed."""
 
 
-def deck_text(name, header, netlist, guesses=True, channel_length=1.0):
+def deck_text(name, header, netlist, guesses=True, channel_length=1.0, shunt=False):
     source = (ROOT / "benches" / "model" / f"{name}.sp").read_text().splitlines()
     body, skip = [], 0
     for line in source[1:]:
@@ -57,17 +59,21 @@ def deck_text(name, header, netlist, guesses=True, channel_length=1.0):
         elif skip and line.startswith(".nodeset"):
             skip -= 1
             continue
+        if shunt and line.startswith(".control"):
+            body.append(SHUNT)
         body.append(line.replace("$ROOT", str(ROOT)))
     return "\n".join([source[0], f".include {header}", f".include {netlist}",
                       f".param channel_length={channel_length:g}", *body, ""])
 
 
 def run_deck(name, header, netlist, run_dir, env, outputs, channel_length=1.0):
-    """The deck with the bias block's guesses, and once more without them if its operating point fails.
+    """The deck with the bias block's guesses, once more without them if its operating point fails, and a third
+    time without them and with 1e12 ohm from every node to ground if that fails too.
 
     ngspice's first Newton step from zero can turn the npn13G2 self-heating nodes to NaN, and whether gmin
     and source stepping then recover depends on the starting guesses: the slicer_clock deck failed at slow
-    with them and at tt without them.
+    with them and at tt without them, and at slow with the slicer's emitter resistors (0237e33) both failed
+    and the third start converged.
     """
     deck = run_dir / f"{name}.sp"
     deck.write_text(deck_text(name, header, netlist, channel_length=channel_length))
@@ -83,7 +89,16 @@ def run_deck(name, header, netlist, run_dir, env, outputs, channel_length=1.0):
         try:
             text = run_deck_text(bare, run_dir, env, outputs)
         except Failure as second:
-            raise Failure(f"{first}\n{second}") from None
+            shunted = run_dir / f"{name}_shunt.sp"
+            shunted.write_text(deck_text(name, header, netlist, guesses=False, channel_length=channel_length,
+                                         shunt=True))
+            try:
+                text = run_deck_text(shunted, run_dir, env, outputs)
+            except Failure as third:
+                raise Failure(f"{first}\n{second}\n{third}") from None
+            print(f"note: {name}: the operating point failed with and without the bias guesses, and converged "
+                  "with 1e12 ohm from every node", flush=True)
+            return text
         print(f"note: {name}: the operating point with the bias guesses failed, and without them converged",
               flush=True)
         return text

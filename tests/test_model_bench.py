@@ -103,3 +103,47 @@ def test_garbled_channel_length_fails(tmp_path, length):
                              "--dir", str(tmp_path), "--channel-length", length], cwd=ROOT, capture_output=True,
                             text=True, timeout=60)
     assert result.returncode == 2 and "--channel-length" in result.stderr
+
+
+def test_shunted_deck_adds_only_the_shunt_before_control():
+    bare = bench.deck_text("slicer_clock", "h.spice", "c.spice", guesses=False).splitlines()
+    shunted = bench.deck_text("slicer_clock", "h.spice", "c.spice", guesses=False, shunt=True).splitlines()
+    assert shunted.count(bench.SHUNT) == 1
+    at = shunted.index(bench.SHUNT)
+    assert shunted[at + 1] == ".control"
+    assert shunted[:at] + shunted[at + 1:] == bare
+
+
+def fake_runs(monkeypatch, converging):
+    tried = []
+
+    def run(deck, run_dir, env, outputs=()):
+        tried.append(deck.name)
+        if deck.name not in converging:
+            raise bench.Failure(f"error: {deck.name} did not converge")
+        return deck.read_text()
+
+    monkeypatch.setattr(bench, "run_deck_text", run)
+    return tried
+
+
+def test_third_start_runs_only_after_two_failures(tmp_path, monkeypatch, capsys):
+    tried = fake_runs(monkeypatch, {"slicer_clock_shunt.sp"})
+    text = bench.run_deck("slicer_clock", "h.spice", "c.spice", tmp_path, {}, [])
+    assert tried == ["slicer_clock.sp", "slicer_clock_no_guesses.sp", "slicer_clock_shunt.sp"]
+    assert bench.SHUNT in text and "v(xbias.top)" not in text
+    assert "1e12 ohm" in capsys.readouterr().out
+
+    tried = fake_runs(monkeypatch, {"slicer_clock_no_guesses.sp", "slicer_clock_shunt.sp"})
+    text = bench.run_deck("slicer_clock", "h.spice", "c.spice", tmp_path, {}, [])
+    assert tried == ["slicer_clock.sp", "slicer_clock_no_guesses.sp"]
+    assert bench.SHUNT not in text
+
+
+def test_three_failed_starts_fail_with_every_message(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, set())
+    with pytest.raises(bench.Failure) as failure:
+        bench.run_deck("slicer_clock", "h.spice", "c.spice", tmp_path, {}, [])
+    message = str(failure.value)
+    for deck in ("slicer_clock.sp", "slicer_clock_no_guesses.sp", "slicer_clock_shunt.sp"):
+        assert f"{deck} did not converge" in message
