@@ -406,3 +406,13 @@ Each entry is a failure met while the lane was designed, with its cause and the 
    * - deserialiser check
      - The check accepted a waveform cut off at 37 ns, because ngspice writes what it has after a transient stops.
      - A waveform that ends before the bench's 40 ns fails the check.
+   * - model bench, slicer_clock at slow
+     - In the clean-clone sign-off run at 80015cf the slow lane stopped in its model: the slicer_clock deck's
+       operating point failed with the bias guesses and without them (NaN, then dynamic and true gmin, source
+       stepping and ngspice's transient start). With the slicer's earlier shorted neutralisation devices the deck
+       fails with the guesses and converges without them (1315 iterations), so the emitter resistors moved which
+       start works. Starts with the bias guesses and with latch nodesets, gminsteps 50, rshunt 1e10 or gmin
+       1e-10 failed as well.
+     - A third start without the guesses and with ``.option rshunt=1e12`` (1 pA a volt from every node), tried
+       only after both fail, converged at slow in 1331 iterations (917d13e). Without the guesses a clock that
+       starts on one side, or gmin 1e-10, converged too.
