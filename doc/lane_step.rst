@@ -1055,6 +1055,17 @@ the clean-clone sign-off run at caf8005. The single-phase stages switch their pr
 on every clock edge, where a latch moves only with its data. That is the likely reason that 11 % fewer devices
 did not make the lane cheaper, but it was not measured.
 
+Sign-off run at 80015cf
+-----------------------
+
+``.ci/run`` on a clean clone at commit 80015cf, with HOME empty and nothing else on the cores, was stopped by
+hand after 62 minutes, because the slow lane had already failed: its model's slicer_clock deck failed both of
+its starts at slow (doc/failures.rst), so that run could not pass. It was the first run with the slicer's emitter
+resistors, and the lane benches' own model runs ended early. The typical, cold and fast lanes started their
+transients 17, 20 and 22 minutes after the run began, against about 44 minutes at 0954175, and were in their
+transients when the run was stopped. No lane figure of that run is kept. The run at 917d13e carries the third
+start of the block decks.
+
 Sign-off run at 0954175
 -----------------------
 
