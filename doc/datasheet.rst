@@ -364,6 +364,10 @@ delays and cml2cmos converters together, so it does not show the CMOS stages' sh
 Lane over corners
 -----------------
 
+The figures in this section predate commit 0237e33, from which the slicer's neutralisation devices reach their
+bases through 0.65 kohm. At tt that change left every model figure unchanged to the printed digit (model bench
+through ``signoff sim``), and the lane has not been rerun whole on it at the time of writing.
+
 The clean-clone ``.ci/run`` at 0954175, which carried a slicer DAC fix since backed out, compared 1024 bits
 without error at tt (100.7 mVppd, 0.884 UI from -0.355 to +0.529 UI, model 104.4 mVppd, 3.7 %, 11.08 pJ/bit) and at
 slow (107.9 mVppd, 0.858 UI from -0.419 to +0.438 UI, model 109.7 mVppd, 1.6 %, 10.02 pJ/bit), with the codes that
