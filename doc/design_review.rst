@@ -435,7 +435,7 @@ own, and timed windows of the typical lane deck. Each finding gives the test or 
        every operating point still needed gmin stepping and the model bench's decks cost more than main's, so it
        was backed out too (41ec0a6, doc/lane_step.rst). The gmin stepping of every deck with a slicer came from
        the slicer's neutralisation devices, whose base and emitter shared a node. With their emitters on their
-       bases through 0.65 kohm (0237e33) the front end's deck runs without gmin stepping or NaN. The slicer_clock
+       bases through 0.65 kohm (0237e33) the front end's deck runs without gmin stepping or NaN at tt and cold, and at slow and fast still needs it. The slicer_clock
        and slicer_sweep decks and the lane's start still print the NaN once (doc/lane_step.rst, Newton start).
        With that fix ``make channel_length`` (9b38a4e) ran the model and a trained 256-bit lane at tt on the
        channel at 0.8 and 1.2 of its length: no errors, lane eyes 115.1 and 78.97 mVppd, model against lane

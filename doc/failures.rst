@@ -383,7 +383,7 @@ Each entry is a failure met while the lane was designed, with its cause and the 
        (137 iterations, with and without self-heating), and with its emitter on the base through 1 kohm it
        converges in 9. A slicer with fixed biases took 1516 iterations against 16.
      - Each neutralisation emitter reaches its base through a 0.65 kohm rppd (0237e33). The front end's .ac deck
-       then ran its nine operating points without gmin stepping, and its results matched the shorted devices'
+       then ran its nine operating points at tt without gmin stepping, and its results matched the shorted devices'
        within 1e-5.
    * - lane bench, deserialiser settling
      - On the channel at 0.8 of its length the settling's first start failed, and its retry wrote over the first
@@ -416,3 +416,7 @@ Each entry is a failure met while the lane was designed, with its cause and the 
      - A third start without the guesses and with ``.option rshunt=1e12`` (1 pA a volt from every node), tried
        only after both fail, converged at slow in 1331 iterations (917d13e). Without the guesses a clock that
        starts on one side, or gmin 1e-10, converged too.
+   * - model bench, front end deck at slow and fast
+     - In the sign-off run at 917d13e the front end deck ran without gmin stepping at tt and cold, but at slow and
+       fast it still printed the NaN message and needed gmin stepping at each boost (about 11 minutes at slow).
+     - Not fixed (signoff/pending, model-deck-start).

@@ -546,8 +546,13 @@ earlier ones within 1e-5. The model figures at tt were unchanged to the printed 
 xtalk loss 20.43 %, margin_step 2.21 mV), except the preamp delay (4.154 against 4.157 ps). The bench took 7.6
 minutes against 13.1, each with two to four other simulations on the cores.
 
-The slicer_clock and slicer_sweep decks and the lane's operating points still need gmin stepping and still print
-the NaN message once, so the retries stay (signoff/pending, model-deck-start). In those decks the clock sits
+In the sign-off run at 917d13e the front end deck ran without gmin stepping at tt and cold, but at slow and fast
+it still printed the NaN message and needed gmin stepping at every boost, about 11 minutes at slow. The
+slicer_clock and slicer_sweep decks and the lane's operating points still need gmin stepping and still print
+the NaN message once, so the retries stay (signoff/pending, model-deck-start). At slow the slicer_clock deck
+failed both its starts in the sign-off run at 80015cf, and the model bench now gives a deck a third start,
+without the bias guesses and with 1e12 ohm from every node to ground, after both fail (917d13e). That start
+converged at slow in the run at 917d13e. In those decks the clock sits
 static and many latches start balanced. The bias block alone, without its nodesets, needs dynamic gmin stepping
 (147 iterations without self-heating) once the vcm tap is in, and converges in 15 with them. A cml2cmos alone on
 fixed inputs needs it once its cross-coupled pair is in (153 against 11 iterations).
