@@ -33,7 +33,7 @@ rows and its model rows are those of a DAC that the repository no longer holds. 
 most 0.25 % and the model eyes by at most 0.1 mV at tt and fast. Cold and fast lane figures are from the run at
 caf8005, whose eye width was read by the earlier method. The landing run of commit c6c6dff passed in 98 minutes,
 and its figures were not kept. Since 0237e33 the slicer's neutralisation devices reach their bases through 0.65
-kohm, which removed the front end deck's gmin stepping and left the model figures at tt unchanged to the printed
+kohm, which removed the front end deck's gmin stepping at tt and cold and left the model figures at tt unchanged to the printed
 digit (model bench through `signoff sim`). The lane tables below predate that change. At each corner the lane bench runs the model bench's block decks, builds the
 bit-by-bit model, lets the logic (`rtl/`, cocotb on Icarus) train every code on it, and then runs the transistor
 lane with those codes and with the neighbour at the model's worst alignment, comparing 1024 PRBS7 bits after 64
