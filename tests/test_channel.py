@@ -19,6 +19,14 @@ DELAY = 100e-12
 EDGE = 10e-12
 FLAT = 90e-12
 
+LOADS = """rap ap_in 0 50
+ran an_in 0 50
+rlp vp_out 0 50
+rln vn_out 0 50
+rlap ap_out 0 50
+rlan an_out 0 50
+"""
+
 DECK = """channel pulse
 .include {channel}
 vsp sp 0 dc 0 ac 0.5 pulse(0 0.5 {delay} {edge} {edge} {flat} 1)
@@ -26,13 +34,7 @@ vsn sn 0 dc 0 ac 0.5 180 pulse(0 -0.5 {delay} {edge} {edge} {flat} 1)
 rsp sp vp_in 50
 rsn sn vn_in 50
 xch vp_in vn_in ap_in an_in vp_out vn_out ap_out an_out 0 channel
-rap ap_in 0 50
-ran an_in 0 50
-rlp vp_out 0 50
-rln vn_out 0 50
-rlap ap_out 0 50
-rlan an_out 0 50
-.control
+""" + LOADS + """.control
 set num_threads=1
 set wr_singlescale
 ac lin {bins} {df} {fmax}
@@ -123,13 +125,7 @@ vsn sn 0 dc 0 ac 0.5 180
 rsp sp vp_in 50
 rsn sn vn_in 50
 xch vp_in vn_in ap_in an_in vp_out vn_out ap_out an_out 0 channel{parameter}
-rap ap_in 0 50
-ran an_in 0 50
-rlp vp_out 0 50
-rln vn_out 0 50
-rlap ap_out 0 50
-rlan an_out 0 50
-.control
+""" + LOADS + """.control
 set num_threads=1
 set wr_singlescale
 ac lin 10 1g 10g
