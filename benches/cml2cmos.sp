@@ -25,8 +25,8 @@ xsrc dp dn ckp ckn inp inn vcc 0 vbn cml_latch units=5
 xdut inp inn out vccd vddd 0 vbn cml2cmos
 
 * load: a divider clock input and a flop data input
-xld1 ld1b out vdd ld1 vdd 0 ld1b tspc_dff
-xld2 out out vdd ld2 vdd 0 ld2b tspc_dff
+xld1 ld1b out vdd ld1 vdd 0 ld1b cmos_dff
+xld2 out out vdd ld2 vdd 0 ld2b cmos_dff
 
 .csparam vsupply={vdd}
 .csparam fck0={fck}

@@ -118,7 +118,7 @@ xdlmbp cnm cdm vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 xdlmbn cnm cdm vss vss sg13_lv_nmos w=1.2u l=0.13u
 
 * 1.25 GHz to 625 MHz divider and its clock drivers
-xdiv625 div625_b k1 rst_n div625 vdd vss div625_b tspc_dff
+xdiv625 div625_b k1 rst_n div625 vdd vss div625_b cmos_dff
 * k625x feeds both drivers and clocks div312, fanout near 4
 xmk625ap k625x div625 vdd vdd sg13_lv_pmos w=3u l=0.13u
 xmk625an k625x div625 vss vss sg13_lv_nmos w=1.5u l=0.13u
@@ -187,7 +187,7 @@ xt6m_e3 t6m_e2 k625 k625n pm vdd vss cmos_latch
 
 * 625 to 312.5 MHz divider on k625x, two stages ahead of k625n with its sense, so the 312.5 MHz
 * edges fall mid-bit of the 625 Mb/s lines after the k312 and k312n drivers
-xdiv312 div312_b k625x rst_n div312 vdd vss div312_b tspc_dff
+xdiv312 div312_b k625x rst_n div312 vdd vss div312_b cmos_dff
 * k312x feeds the k312, k312n and clk_word drivers, fanout near 5
 xmk312ap k312x div312 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xmk312an k312x div312 vss vss sg13_lv_nmos w=2u l=0.13u

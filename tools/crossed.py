@@ -20,7 +20,7 @@ KIT_CORNERS = {'process': ('tt', 'ss', 'ff', 'sf', 'fs'), 'res': ('typ', 'wcs', 
 OSDI = ('mosvar.osdi', 'psp103.osdi', 'psp103_nqs.osdi', 'r3_cmc.osdi')
 
 # shortest first, so a stopped run leaves the long benches out, not the short ones
-BENCHES = ('termination', 'bias', 'cml_latch', 'ctle', 'dfe_mux', 'cml2cmos', 'ctle_pulse', 'tspc',
+BENCHES = ('termination', 'bias', 'cml_latch', 'ctle', 'dfe_mux', 'cml2cmos', 'ctle_pulse', 'cmos_dff',
            'slicer', 'deser')
 POST = {'deser': 'python3 benches/deser_check.py'}
 MINUTES = {'deser': 90, 'slicer': 60}
@@ -88,7 +88,7 @@ BUDGETS = {
     + [Budget('sensitivity_mv', high=999, source='search found a level')],
     'termination': [Budget('rdiff_ohm', 80, 125, 'termination row'),
                     Budget('cpad_ff', low=200, source='pad_capacitance row')],
-    'tspc': [Budget('div_fmax_over_1g25', low=1, source='toggles at 1.25 GHz'),
+    'cmos_dff': [Budget('div_fmax_over_1g25', low=1, source='toggles at 1.25 GHz'),
              Budget('flop_setup_ps', source='measured'), Budget('flop_hold_ps', source='measured')],
 }
 EVERY_BENCH = [Budget('soa_warnings', high=0, source='npn13G2 rating, warn=1')]
@@ -98,7 +98,7 @@ MAY_FAIL = {
     'cml2cmos': ('u1', 'u2', 'u3', 'vlow', 'vhigh'),
     'cml_latch': ('qend',),
     'dfe_mux': ('qend', 'qendn'),
-    'tspc': ('p', 'vlow', 'vhigh', 'tq', 'td', 'vq'),
+    'cmos_dff': ('p', 'vlow', 'vhigh', 'tq', 'td', 'vq'),
 }
 
 FIGURE = re.compile(r'^\s*([A-Za-z_][\w.]*)\s*=\s*(\S*)')
@@ -454,8 +454,8 @@ FIGURE_ROWS = (
     ('CML latch set-up, ps', ('cml_latch',), ('setup_ps',), max),
     ('cml2cmos duty cycle, %', ('cml2cmos',), ('duty_pct',), None),
     ('cml2cmos top rate over 1.25 GHz', ('cml2cmos',), ('fmax_over_1g25',), min),
-    ('TSPC divider top rate over 1.25 GHz', ('tspc',), ('div_fmax_over_1g25',), min),
-    ('TSPC set-up and hold, ps', ('tspc',), ('flop_setup_ps', 'flop_hold_ps'), 'pair'),
+    ('Divider flop top rate over 1.25 GHz', ('cmos_dff',), ('div_fmax_over_1g25',), min),
+    ('Divider flop set-up and hold, ps', ('cmos_dff',), ('flop_setup_ps', 'flop_hold_ps'), 'pair'),
     ('CTLE pulse boost code, main cursor and h1 (mV)', ('ctle_pulse',), ('boost', 'boost_main_mv', 'boost_h1_mv'),
      'pair'),
     ('slicer sensitivity, mV', ('slicer',), ('sensitivity_mv',), max),

@@ -1,4 +1,4 @@
-.subckt tspc_dff d clk rst_n q vdd vss qb
+.subckt cmos_dff d clk rst_n q vdd vss qb
 * a static master-slave flop on the one clock net: every node is driven in both phases, because the
 * stacked and precharged nodes of a single-phase flop were pushed 0.2 V past the rails by each edge
 

@@ -1,4 +1,4 @@
-tspc_dff bench: divider, data flop, set-up and hold, toggle rate
+cmos_dff bench: divider, data flop, set-up and hold, toggle rate
 .param fdiv=1.25g
 .param fflop=625meg
 .param tedge=2.4n
@@ -19,9 +19,9 @@ xd2p ckd ckd1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 xd2n ckd ckd1 0 0 sg13_lv_nmos w=2u l=0.13u
 
 * divider under test, two flop inputs as load
-xdiv divb ckd rst div vdiv 0 divb tspc_dff
-xld1 div ckd vdd ld1 vdd 0 ld1b tspc_dff
-xld2 div ckd vdd ld2 vdd 0 ld2b tspc_dff
+xdiv divb ckd rst div vdiv 0 divb cmos_dff
+xld1 div ckd vdd ld1 vdd 0 ld1b cmos_dff
+xld2 div ckd vdd ld2 vdd 0 ld2b cmos_dff
 
 * data flop clock, rising edges at tedge + k/fflop
 vckf ckf0 0 pulse({vdd} 0 {tedge-1/fflop-20p} 40p 40p {0.5/fflop-40p} {1/fflop})
@@ -35,20 +35,20 @@ xt1p dat dat0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xt1n dat dat0 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 * data flop under test, one flop input as load
-xff dat ckf vdd qf vflop 0 qfb tspc_dff
-xld3 qf ckf vdd ld3 vdd 0 ld3b tspc_dff
+xff dat ckf vdd qf vflop 0 qfb cmos_dff
+xld3 qf ckf vdd ld3 vdd 0 ld3b cmos_dff
 
 * second flop with data toggling every cycle, for clock-to-q and current
 vtog tog0 0 pulse(0 {vdd} {tedge-0.5/fflop} 40p 40p {1/fflop-40p} {2/fflop})
 xt2p tog tog0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xt2n tog tog0 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xtog tog ckf vdd qt vtog 0 qtb tspc_dff
-xld4 qt ckf vdd ld4 vdd 0 ld4b tspc_dff
+xtog tog ckf vdd qt vtog 0 qtb cmos_dff
+xld4 qt ckf vdd ld4 vdd 0 ld4b cmos_dff
 vtogs vtog 0 {vdd}
 
 * flop holding a low output, for the precharge glitch on q
-xzero 0 ckf vdd qz vdd 0 qzb tspc_dff
-xld5 qz ckf vdd ld5 vdd 0 ld5b tspc_dff
+xzero 0 ckf vdd qz vdd 0 qzb cmos_dff
+xld5 qz ckf vdd ld5 vdd 0 ld5b cmos_dff
 
 .csparam vsupply={vdd}
 .csparam fdiv0={fdiv}
