@@ -149,10 +149,17 @@ slicer_dac's steering node x by the gate charge of the bit switches to 1.466 V a
 sign change kicks the idle emitter en to 1.355 V at fast, against 1.32 V on sg13_lv. These are the whole slicer
 bench's figures at the locked corners before the fix below (records of 61caa10 and dc57d6f, tt by ``signoff sim``,
 the others with the runner's header), with 1.410 V at slow and 1.290 V at cold. At the crossings but cold x reads
-1.413 to 1.517 V at 47d691d (table above). The node follows vcc and the MOS corner. Two attempts at the rating are recorded,
-fewer than three. A third, a dummy switch on x driven by the inverted code to cancel the gate charge, has not been
-tried. An earlier change against the same kick, the emitter caps on ep and en in the DAC on main (5fb5413), was
-made for the cascode's collector to emitter rating.
+1.413 to 1.517 V at 47d691d (table above). The node follows vcc and the MOS corner.
+
+Of fast, ff_rc_wcs and ff_hbt_wcs, the kick on en is largest at the locked fast corner, which the runner does not
+run. In the runs of the fixed DAC, whose kick at fast is 158 mV, the wcs capacitors of ff_rc_wcs take 24 mV off it
+and the wcs HBT of ff_hbt_wcs 4 mV. The bench's ratings run reads node voltages to vss, not every pair of
+terminals, and the steering switches' drain to gate voltage (1.43 V at fast with the present DAC, 1.234 V with the
+fixed one) was read in the cut-down runs only.
+
+Two attempts at the rating are recorded, fewer than three. A third, a dummy switch on x driven by the inverted code
+to cancel the gate charge, has not been tried. An earlier change against the same kick, the emitter caps on ep and
+en in the DAC on main (5fb5413), was made for the cascode's collector to emitter rating.
 
 1. A bleed of 0.15/10 um on x (a copy of the DAC, failure record of 9bf78b0). The code-0 operating point failed.
 2. The cascode base at 0.73 vcc (xrd2 from 40.5 to 36.2 um, every DAC emitter about 57 mV lower at fast) and an 8
