@@ -178,7 +178,7 @@ Each entry is a failure met while the lane was designed, with its cause and the 
      - Starting guesses for the bias block (e0677da) let slow and fast start, and left the typical front end's levels unchanged apart from the monitor latch's resting state. With them and the clock receiver's second attempt, a typical hand run's deserialiser settling stopped in its operating point (xdeser.xeven.xq1), so both were taken back out and the case stays open.
    * - lane bench
      - At fast a 256-bit hand run stopped at 46 ns with "timestep too small" in the deserialiser's 1.25 GHz cml2cmos (xdeser.xc2ck.xq2), at a 5 ps step, after the slicer and clock path changes.
-     - Not found yet. It stands in the pending list with the other stops of the self-heating node.
+     - Not found. The fast lanes of the clean-clone sign-off runs at d502fde and caf8005 compared 1024 bits without it.
    * - lane bench
      - With the thermal node simulated, "timestep too small" stopped the lane at 10 and 20 ps, in the power-up and in the settled start alike, each time after "temperature limiting function received NaN" (at tt at 2.38 ns with a 10 ps step, records of 6552cba). Sparse, Gear and 100 iterations a point gave the same stop. The settled rises are 2 K at the median npn13G2 and 7.1 K at the highest, against a thermal time constant of about 5 ns.
      - Each npn13G2 is held at its settled rise (``selft=0`` and ``dtemp`` on its line, 5983a3a). The 10 ps run then reads an eye 1.4 mV below a 2 ps run with self-heating and the same 200 decisions.
@@ -213,8 +213,8 @@ Each entry is a failure met while the lane was designed, with its cause and the 
      - In the clean-clone sign-off run at d502fde, at tt the deserialiser's settling run converged only at its second start, and the bench printed ngspice's failure text of the first start in a note. signoff read that line as the run's error and took none of the run's figures, though the lane compared 1024 bits without error.
      - A failed first start leaves a note without the failure text (5c90f43), and the typical lane through signoff sim then met every row it feeds.
    * - lane bench
-     - At slow the lane stopped at 5.87 ns with "timestep too small" at the 10 ps step, with held temperatures and with the thermal nodes simulated alike, and ran past that point at 5 ps.
-     - Not found. ``--retry-half-step`` reruns a stopped lane at half the step (a 256-bit hand run at slow with the trained codes stopped at 5.87 ns, then compared 256 bits without error at 5 ps, 108.1 mVppd), but the sign-off configuration does not use it yet, since no whole sign-off run has shown that path. A 1024-bit slow lane at 5 ps through signoff sim compared every bit without error.
+     - In the clean-clone sign-off run at d502fde the slow lane stopped at 5.87 ns with "timestep too small" at the 10 ps step, with held temperatures and with the thermal nodes simulated alike, and ran past that point at 5 ps.
+     - Not found. ``--retry-half-step`` reruns a stopped lane at half the step (a 256-bit hand run at slow with the trained codes stopped at 5.87 ns, then compared 256 bits without error at 5 ps, 108.1 mVppd), and a 1024-bit slow lane at 5 ps through signoff sim compared every bit without error. Since caf8005 the sign-off configuration runs slow at 5 ps and retries any stop at half the step (lane-step-range).
    * - tspc_dff
      - The single-phase flop's stacked and precharged nodes went about 0.2 V past the rails at each clock edge, from charge injection and coupling, and its stack node floated while the clock was held: 1.393 V across an sg13_lv device at cold with the clock held, 1.487 V at fast while clocked.
      - A static master-slave flop whose every node is driven in both phases (75dbb68). The held state reads vdd at every corner, but a clocked run at fast still reads 1.368 V, which stays open (design review D1, lv-clocked). 1.393 V at cold is the settled start of the clean-clone sign-off run at 7ec82e0.
