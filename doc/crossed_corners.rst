@@ -63,13 +63,15 @@ Results on today's cells
 
 The runs at 47d691d were made by ``python3 tools/crossed.py --out build/crossed`` with ``--bench`` and
 ``--crossing`` selections, at most three simulations at a time. The divider flop's bench was then named tspc
-(``benches/tspc.sp``) and is now cmos_dff (``benches/cmos_dff.sp``), with the same static flop.
+(``benches/tspc.sp``) and is now cmos_dff (``benches/cmos_dff.sp``), with the same static flop. Its three
+missing crossings ran at b356132 (same flop netlist) by ``python3 tools/crossed.py --bench cmos_dff --crossing
+ss_rc_bcs --crossing ff_rc_wcs --crossing ss_hbt_bcs -j 1``, 12 minutes on one core.
 
 .. csv-table::
    :header: "Bench", "cold", "cold_high", "fast_hot_low", "ss_rc_bcs", "ff_rc_wcs", "ss_hbt_bcs", "ff_hbt_wcs"
 
    "termination, bias, cml_latch, ctle, dfe_mux, cml2cmos, ctle_pulse", pass, pass, pass, pass, pass, pass, pass
-   cmos_dff, pass, pass, pass, not run, not run, not run, pass
+   cmos_dff, pass, pass, pass, pass, pass, pass, pass
    slicer, pass, miss, miss, miss, miss, miss, miss
    deser, see below, , , , , , stopped
 
@@ -91,8 +93,8 @@ runner drives decks only and the clock path is now the command bench ``benches/c
    "CML latch set-up, ps", 15.91, 15.65, 7.542, 9.144, 12.73, 12.19, 10.23
    "cml2cmos duty cycle, %", 47.09, 49.88, 51.81, 49.75, 51.34, 49.68, 51.56
    cml2cmos top rate over 1.25 GHz, 1, 1, 1.5, 1, 1.5, 1, 1.5
-   divider flop top rate over 1.25 GHz, 1.6, 2, 2.8, not run, not run, not run, 3.6
-   "divider flop set-up and hold, ps", 107.8 / -21.94, 80.03 / -17.76, 59.5 / -15.31, not run, not run, not run, 48.4 / -11.76
+   divider flop top rate over 1.25 GHz, 1.6, 2, 2.8, 1.6, 3.2, 1.6, 3.6
+   "divider flop set-up and hold, ps", 107.8 / -21.94, 80.03 / -17.76, 59.5 / -15.31, 101.9 / -24, 49.16 / -11.75, 104.3 / -24.03, 48.4 / -11.76
    "CTLE pulse boost code, main cursor and h1 (mV)", 0 / 91.58 / 18.44, 1 / 93.25 / 16.65, 4 / 60.34 / 9.699, 4 / 56.85 / 10.07, 1 / 99.66 / 15.8, 1 / 80.77 / 18.11, 4 / 69.21 / 8.014
 
 Outside the slicer the device ratings hold with margin. The cml2cmos search steps by 0.625 GHz, so where the MOS
@@ -134,8 +136,6 @@ Not run
 .. csv-table::
    :header: "Bench", "Crossings", "Why"
 
-   cmos_dff, "ss_rc_bcs, ss_hbt_bcs", stopped at 47d691d after 3 and 7 minutes to leave time for the record
-   cmos_dff, ff_rc_wcs, never started at 47d691d
    deser, ff_hbt_wcs, "stopped at 47d691d after 40 minutes with its second start phase not written, and unfinished at fb082b1"
    clk_path, all, "the runner drives decks only, and the short deck of the earlier crossed runs (231ca7d) is removed"
    "lane, channel", all, no corner bears on the channel and the lane runs at the locked corners
