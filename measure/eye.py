@@ -23,10 +23,38 @@ def _checked_bits(time, signal, sample_times, decisions, ui):
     return time, signal, sample_times, decisions
 
 
-def _patterns(decisions):
-    # bit k against its previous decision d[k-1]; bit 0 has none
-    current = decisions[1:] == 1
-    previous = decisions[:-1] == 1
+def _inside(time, sample_times, earliest_ui, latest_ui, ui):
+    earliest = sample_times.min() + earliest_ui * ui
+    latest = sample_times.max() + latest_ui * ui
+    if earliest < time[0] or latest > time[-1]:
+        raise ValueError(f"sampling from {earliest:.4e} to {latest:.4e} s leaves the waveform")
+
+
+def _pooled(waveforms, ui, offsets, even=False):
+    """Samples of every waveform at its sample times plus each offset, with the bits' patterns, pooled.
+
+    Each waveform is (time, signal, sample_times, decisions) and, with even, also the bits that the even
+    slicers decide. The first bit of each waveform gives only the previous decision of its second.
+    """
+    waveforms = list(waveforms)
+    if not waveforms:
+        raise ValueError("no waveforms")
+    samples, current, previous, phase = [], [], [], []
+    for number, item in enumerate(waveforms):
+        if len(item) != (5 if even else 4):
+            raise ValueError(f"waveform {number} has {len(item)} parts, not {5 if even else 4}")
+        time, signal, sample_times, decisions = _checked_bits(*item[:4], ui)
+        _inside(time, sample_times, offsets[0], offsets[-1], ui)
+        if even:
+            parity = numpy.asarray(item[4])
+            if parity.shape != decisions.shape or parity.dtype != bool:
+                raise ValueError(f"even must be {decisions.shape[0]} booleans, not {parity.shape} of {parity.dtype}")
+            phase.append(parity[1:])
+        instants = sample_times[1:, None] + offsets[None, :] * ui
+        samples.append(1e3 * numpy.interp(instants, time, signal))
+        current.append(decisions[1:] == 1)
+        previous.append(decisions[:-1] == 1)
+    current, previous = numpy.concatenate(current), numpy.concatenate(previous)
     patterns = {
         "ones_prev1": current & previous,
         "zeros_prev1": ~current & previous,
@@ -36,30 +64,25 @@ def _patterns(decisions):
     for name, chosen in patterns.items():
         if not numpy.any(chosen):
             raise ValueError(f"no bit of pattern {name}")
-    return current, previous, patterns
+    pooled = {"samples": numpy.concatenate(samples), "current": current, "previous": previous,
+              "patterns": patterns}
+    if even:
+        pooled["even"] = numpy.concatenate(phase)
+    return pooled
 
 
-def _inside(time, sample_times, earliest_ui, latest_ui, ui):
-    earliest = sample_times.min() + earliest_ui * ui
-    latest = sample_times.max() + latest_ui * ui
-    if earliest < time[0] or latest > time[-1]:
-        raise ValueError(f"sampling from {earliest:.4e} to {latest:.4e} s leaves the waveform")
+def pooled_height(waveforms, ui):
+    """DFE-conditioned eye height over the bits of several waveforms together, in mV.
 
-
-def conditioned_height(time, signal, sample_times, decisions, ui):
-    """DFE-conditioned eye height at the sample times, in mV.
-
-    The samples are split by the previous decision. height_ones_* is the lowest one and height_zeros_*
-    the highest zero of each pattern, the four edges that the margin scan finds, and the height is the
-    smaller of the two halves.
+    waveforms holds (time, signal, sample_times, decisions) for each run. The samples are split by the
+    previous decision. height_ones_* is the lowest one and height_zeros_* the highest zero of each pattern
+    over every run, the four edges that the margin scan finds, and the height is the smaller of the two
+    halves, so it is never above the worst run's own.
     """
-    time, signal, sample_times, decisions = _checked_bits(time, signal, sample_times, decisions, ui)
-    _, _, patterns = _patterns(decisions)
-    _inside(time, sample_times, 0.0, 0.0, ui)
-
-    samples = 1e3 * numpy.interp(sample_times[1:], time, signal)
+    pooled = _pooled(waveforms, ui, numpy.zeros(1))
+    samples = pooled["samples"][:, 0]
     level = {name: samples[chosen].min() if name.startswith("ones") else samples[chosen].max()
-             for name, chosen in patterns.items()}
+             for name, chosen in pooled["patterns"].items()}
     prev1 = level["ones_prev1"] - level["zeros_prev1"]
     prev0 = level["ones_prev0"] - level["zeros_prev0"]
     return {
@@ -67,45 +90,44 @@ def conditioned_height(time, signal, sample_times, decisions, ui):
         "height_prev1_mv": float(prev1),
         "height_prev0_mv": float(prev0),
         **{f"height_{name}": float(value) for name, value in level.items()},
-        "bits": int(sample_times.size - 1),
+        "bits": int(samples.size),
     }
 
 
-def threshold_span(time, signal, sample_times, decisions, ui, thresholds, even, offsets=None):
-    """Open span of sampling offsets around offset 0 at the data slicers' own thresholds, in UI.
+def conditioned_height(time, signal, sample_times, decisions, ui):
+    """DFE-conditioned eye height at the sample times of one waveform, in mV (see pooled_height)."""
+    return pooled_height([(time, signal, sample_times, decisions)], ui)
 
-    thresholds holds the ep, em, op and om thresholds in mV, each its code times the DAC step plus its
-    offset. even marks the bits that the even slicers decide. A bit after a one is read against the +h1
-    slicer of its phase and a bit after a zero against the -h1 slicer, and the span is open while every
-    one stays above its threshold and every zero below it. The ends are interpolated to the zero of the
-    smallest margin. A span closed at offset 0 has width 0 and no ends, and a span that reaches either
-    end of the offsets raises.
+
+def pooled_span(waveforms, ui, thresholds, offsets=None):
+    """Open span of sampling offsets around offset 0 at the data slicers' own thresholds, in UI, over the bits
+    of several waveforms together.
+
+    waveforms holds (time, signal, sample_times, decisions, even) for each run, where even marks the bits
+    that the even slicers decide. thresholds holds the ep, em, op and om thresholds in mV, each its code
+    times the DAC step plus its offset. A bit after a one is read against the +h1 slicer of its phase and a
+    bit after a zero against the -h1 slicer, and the span is open while every one of every run stays above
+    its threshold and every zero below it. The ends are interpolated to the zero of the smallest margin. A
+    span closed at offset 0 has width 0 and no ends, and a span that reaches either end of the offsets
+    raises.
     """
-    time, signal, sample_times, decisions = _checked_bits(time, signal, sample_times, decisions, ui)
-    current, previous, _ = _patterns(decisions)
     if not isinstance(thresholds, dict) or set(thresholds) != set(DATA_SLICERS):
         raise ValueError(f"thresholds must name exactly {', '.join(DATA_SLICERS)}")
     for name in DATA_SLICERS:
         value = thresholds[name]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"threshold {name} = {value!r} is not a finite number")
-    even = numpy.asarray(even)
-    if even.shape != decisions.shape or even.dtype != bool:
-        raise ValueError(f"even must be {decisions.shape[0]} booleans, not {even.shape} of {even.dtype}")
     offsets = SCAN_OFFSETS if offsets is None else numpy.asarray(offsets, dtype=float)
     if offsets.ndim != 1 or offsets.size < 3 or not numpy.any(offsets == 0) or numpy.any(numpy.diff(offsets) <= 0):
         raise ValueError("offsets must rise and include 0")
-    _inside(time, sample_times, offsets[0], offsets[-1], ui)
+    pooled = _pooled(waveforms, ui, offsets, even=True)
+    current, previous, phase = pooled["current"], pooled["previous"], pooled["even"]
 
     # the slicer that decides each bit
-    phase = even[1:]
     level = numpy.select([phase & previous, phase & ~previous, ~phase & previous],
                          [thresholds["ep"], thresholds["em"], thresholds["op"]], thresholds["om"])
     sign = numpy.where(current, 1.0, -1.0)
-
-    instants = sample_times[1:, None] + offsets[None, :] * ui
-    samples = 1e3 * numpy.interp(instants, time, signal)
-    margin = (sign[:, None] * (samples - level[:, None])).min(axis=0)
+    margin = (sign[:, None] * (pooled["samples"] - level[:, None])).min(axis=0)
 
     zero = int(numpy.nonzero(offsets == 0)[0][0])
     if margin[zero] <= 0:
@@ -126,6 +148,11 @@ def threshold_span(time, signal, sample_times, decisions, ui, thresholds, even, 
 
     left, right = end(low - 1, low), end(high + 1, high)
     return {"width_ui": right - left, "left_ui": left, "right_ui": right}
+
+
+def threshold_span(time, signal, sample_times, decisions, ui, thresholds, even, offsets=None):
+    """Open span at the data slicers' own thresholds over the bits of one waveform, in UI (see pooled_span)."""
+    return pooled_span([(time, signal, sample_times, decisions, even)], ui, thresholds, offsets)
 
 
 def sampling_skew(span, ui):

@@ -3,7 +3,8 @@ import math
 import numpy
 import pytest
 
-from measure.eye import conditioned_eye, conditioned_height, sampling_skew, threshold_span
+from measure.eye import (conditioned_eye, conditioned_height, pooled_height, pooled_span, sampling_skew,
+                         threshold_span)
 from measure.prbs import prbs7
 
 UI = 100e-12
@@ -204,3 +205,53 @@ def test_skew_without_an_open_span_raises():
             sampling_skew(span, UI)
     with pytest.raises(ValueError):
         sampling_skew({"left_ui": -0.4, "right_ui": 0.4}, 0.0)
+
+
+def run_of(main, shift=0.0, late=0.0, chosen=slice(10, -10)):
+    """One run's waveform for pooling: main cursor in V, every level moved by shift, sampled late UI."""
+    time, signal, centres, decisions = lane(main, H1)
+    return time, signal + shift, centres[chosen] + late * UI, decisions[chosen]
+
+
+@pytest.mark.parametrize("mains", [(A, 0.050), (0.050, A)])
+def test_pooled_height_is_the_worse_run(mains):
+    runs = [run_of(main) for main in mains]
+    eye = pooled_height(runs, UI)
+    # 2A of each run: 120 and 100 mV
+    assert eye["height_mv"] == pytest.approx(100.0)
+    assert eye["bits"] == 2 * (400 - 20 - 1)
+    assert conditioned_height(*runs[0], UI)["height_mv"] == pytest.approx(2e3 * mains[0])
+
+
+@pytest.mark.parametrize("shifts", [(0.010, -0.010), (-0.010, 0.010)])
+def test_pooled_height_takes_the_edges_over_all_runs(shifts):
+    # each run alone is 120 mV open, but the lowest one of one run and the highest zero of the other leave 100
+    runs = [run_of(A, shift) for shift in shifts]
+    for run in runs:
+        assert conditioned_height(*run, UI)["height_mv"] == pytest.approx(120.0)
+    assert pooled_height(runs, UI)["height_mv"] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("lates", [(0.0, 0.1), (0.1, 0.0)])
+def test_pooled_span_holds_for_every_run(lates):
+    runs = [(*run_of(A, late=late), parity(400)[10:-10]) for late in lates]
+    alone = [threshold_span(*run[:4], UI, slicers(16.0, 6.0, 6.0), run[4]) for run in runs]
+    # on time -0.45 to +0.45 UI, 0.1 UI late -0.55 to +0.35 UI
+    assert sorted(span["right_ui"] for span in alone) == [pytest.approx(0.35, abs=0.003),
+                                                         pytest.approx(0.45, abs=0.003)]
+    span = pooled_span(runs, UI, slicers(16.0, 6.0, 6.0))
+    assert span["left_ui"] == pytest.approx(-0.45, abs=0.003)
+    assert span["right_ui"] == pytest.approx(0.35, abs=0.003)
+    assert span["width_ui"] == pytest.approx(0.80, abs=0.005)
+
+
+def test_pooled_bad_input_raises():
+    good = run_of(A)
+    garbled = (good[0], numpy.where(good[0] > 5e-9, numpy.nan, good[1]), good[2], good[3])
+    for runs in [[], [good[:3]], [good, garbled], [good, (good[0], good[1], good[2][:-1], good[3])]]:
+        with pytest.raises(ValueError):
+            pooled_height(runs, UI)
+    even = parity(400)[10:-10]
+    for runs in [[], [good], [(*good, even), (*good, even[:-1])], [(*good, even), (*good, even.astype(int))]]:
+        with pytest.raises(ValueError):
+            pooled_span(runs, UI, slicers(16.0))
