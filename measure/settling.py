@@ -56,6 +56,8 @@ def check_settled(drifts, limit_pct=1.0):
     """Fail if any supply current moved more than limit_pct; return the worst (name, %)."""
     if not drifts:
         raise RuntimeError("no supply current drift to check")
+    if not limit_pct > 0:
+        raise RuntimeError(f"supply drift limit {limit_pct} % is not a positive number")
     for name, drift in drifts.items():
         if not numpy.isfinite(drift):
             raise RuntimeError(f"supply {name} drift is {drift}")

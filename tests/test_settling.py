@@ -79,6 +79,9 @@ def test_missing_or_garbled_fails():
         check_settled({})
     with pytest.raises(RuntimeError):
         check_settled({"vcc": float("nan")})
+    for limit in [float("nan"), 0.0, -1.0]:
+        with pytest.raises(RuntimeError, match="limit"):
+            check_settled({"vcc": 0.1, "vdd": 0.1}, limit)
     with pytest.raises(ValueError):
         supply_drift_pct(time, current, T_FIRST, T_LAST + 10e-9, PERIOD)
     with pytest.raises(ValueError):
