@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -15,15 +16,16 @@ sys.path.insert(0, str(ROOT))
 
 from measure.coupling import check_coupling, coupling_drift_mv  # noqa: E402
 from measure.crossings import crossings  # noqa: E402
-from measure.device_voltage import flatten, node_voltages, parse_subckts, worst_terminal_voltage  # noqa: E402
+from measure.device_voltage import (flatten, node_voltages, parse_subckts, subckt_parameters,  # noqa: E402
+                                   worst_terminal_voltage)
 from measure.energy import energy_pj_bit  # noqa: E402
-from measure.eye import conditioned_height, threshold_span  # noqa: E402
+from measure.eye import conditioned_height, pooled_height, pooled_span  # noqa: E402
 from model.slicer import data_thresholds_mv  # noqa: E402
 from measure.prbs import align, prbs7  # noqa: E402
 from measure.rate import data_rate_gbps  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
 from measure.self_heating import hold_temperatures, temperature_rises, without_self_heating  # noqa: E402
-from measure.settling import check_settled, supply_drift_pct  # noqa: E402
+from measure.settling import check_settled, drift_limit_pct, supply_drift_pct  # noqa: E402
 from measure.words import sample_words  # noqa: E402
 from benches.spice_setup import spice_environment  # noqa: E402
 
@@ -48,7 +50,10 @@ DESER_VDD_RAMP = (0.2e-9, 1.2e-9)
 DESER_SETTLE = 25e-9
 # static offsets on its clock and data inputs, so that no CML or CMOS latch settles balanced
 DESER_OFFSET = 0.15
+# each run is held to the drift rate that 1 % allows over one run of this many compared bits
 SETTLE_LIMIT_PCT = 1.0
+SETTLE_REFERENCE_BITS = 1024
+RUNS = 2
 # four words hold one PRBS7 period to a bit, so the deserialiser's data-dependent vdd current averages out
 CURRENT_PATTERN = 4 * WORD
 LV_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos"}
@@ -172,7 +177,8 @@ def trained_codes(args, paths, jobs=MODEL_JOBS):
     spec.loader.exec_module(bench)
     try:
         parameters, figures, notes = bench.run(paths["header"], paths["netlist"], args.dir / "model", args.corner,
-                                               jobs=jobs, channel_length=args.channel_length)
+                                               jobs=jobs, channel_length=args.channel_length,
+                                               channel=paths["channel"])
     except bench.Failure as failure:
         raise Failure(f"error: the model bench failed at {args.corner}: {failure}") from None
     for note in notes:
@@ -232,11 +238,7 @@ def control(raw, tstop, max_step, vectors, saves):
 
 
 def sources(bits, neighbour, first_rising, tstop, aggressor_phase, clock_wave=None, channel_length=1.0):
-    """Victim, neighbour and forwarded clock; clock_wave (times, values) replaces the running clock.
-
-    A channel length other than 1 goes on the channel's instance, so that a channel file without the parameter
-    still serves at its own length.
-    """
+    """Victim, neighbour and forwarded clock; clock_wave (times, values) replaces the running clock."""
     victim = nrz_pwl(bits, DATA_START)
     aggressor = nrz_pwl(neighbour, DATA_START + aggressor_phase * UI)
     if clock_wave is None:
@@ -247,11 +249,35 @@ def sources(bits, neighbour, first_rising, tstop, aggressor_phase, clock_wave=No
         differential_source("vic", "vp_in", "vn_in", *victim),
         differential_source("agg", "ap_in", "an_in", *aggressor),
         differential_source("clk", "ckp", "ckn", *clock_wave),
-        "xchannel vp_in vn_in ap_in an_in rxp rxn ap_out an_out 0 channel"
-        + ("" if channel_length == 1 else f" length={channel_length:g}"),
+        f"xchannel vp_in vn_in ap_in an_in rxp rxn ap_out an_out 0 channel length={channel_length:g}",
         "rap_out ap_out 0 50",
         "ran_out an_out 0 50",
     ])
+
+
+def check_channel(channel):
+    """Fail unless the channel file's channel subcircuit takes the length that every bench gives it."""
+    try:
+        parameters = subckt_parameters(channel.read_text(), "channel")
+    except (OSError, ValueError) as problem:
+        raise Failure(f"error: channel {channel}: {problem}") from None
+    if "length" not in parameters:
+        raise Failure(f"error: the channel subcircuit of {channel} has no parameter length, which the benches set "
+                      "to the channel length on every channel instance")
+
+
+def run_streams(runs, compared, lead=0):
+    """The bits that each run sends, cut from the one PRBS7 stream of a run of runs x compared bits.
+
+    Run k sends the stream from bit k x compared on, its settling bits, compared bits and tail, so the
+    compared bits of all runs together are those of the one long run. lead advances the stream, by the
+    neighbour's offset for the neighbour, whose stream then moves on with the victim's from run to run.
+    """
+    if runs < 1 or compared < 1 or lead < 0:
+        raise ValueError(f"{runs} runs of {compared} bits with a lead of {lead} bits")
+    simulated = SETTLING_BITS + compared + 32 * TAIL_WORDS
+    stream = prbs7(lead + (runs - 1) * compared + simulated)[lead:]
+    return [stream[k * compared:k * compared + simulated] for k in range(runs)]
 
 
 def run_ngspice(deck, text, run_dir, env, raw, tstop):
@@ -688,12 +714,63 @@ def resolve_latency(rx, edges, instants, bit_index, sent):
     return shift, latency_ui
 
 
-def measure(args, data, logs, sent, data_delay, vdd, vcc, simulated_bits, slicers=None):
+def run_lane(folder, deck, env, tstop, step, retry):
+    """One transient in its own folder, and the step it ran at.
+
+    deck gives the deck's text at a maximum step. After a 'timestep too small' stop the run goes once more
+    at half the step when retry is set, on its own, whatever the other runs do.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lane_stopped.log").unlink(missing_ok=True)
+    raw = folder / "lane.raw"
+    try:
+        data, _ = run_ngspice(folder / "lane.sp", deck(step), folder, env, raw, tstop)
+        return data, step
+    except Failure as failure:
+        # at slow the 10 ps run stopped at 5.87 ns, and the 5 ps run did not (doc/lane_step.rst)
+        if not retry or "timestep too small" not in str(failure).lower() or step / 2 < MIN_STEP:
+            raise
+    (folder / "lane.log").replace(folder / "lane_stopped.log")
+    step /= 2
+    print(f"note: {folder.name} stopped before its end ({folder.name}/lane_stopped.log) and runs again at a "
+          f"{step * 1e12:g} ps step", flush=True)
+    data, _ = run_ngspice(folder / "lane.sp", deck(step), folder, env, raw, tstop)
+    return data, step
+
+
+def run_lanes(folders, decks, env, tstop, step, retry):
+    """The transients side by side, one ngspice process each: [(data, step)] in order, or every failure."""
+    with ThreadPoolExecutor(max_workers=len(folders)) as pool:
+        futures = [pool.submit(run_lane, folder, deck, env, tstop, step, retry) for folder, deck in zip(folders, decks)]
+        results, failures = [], []
+        for folder, future in zip(folders, futures):
+            try:
+                results.append(future.result())
+            except (Failure, ValueError, OSError) as failure:
+                failures.append(f"{folder.name}: {failure}")
+    if failures:
+        raise Failure("\n".join(failures))
+    return results
+
+
+def compared_window(data_delay, compared):
+    """Start and end of the compared bits at the pins, in seconds."""
+    first = DATA_START + data_delay + SETTLING_BITS * UI
+    return first, first + compared * UI
+
+
+def measure_run(data, sent, data_delay, compared, vdd, vcc, folder, slicers=None):
+    """One run's figures (errors, bits, rate, energy, supply drifts, end), failures, coupling drifts and eye.
+
+    The eye holds the run's slicer input, the held sampling instants of its compared bits and of the bit
+    before them (whose decision only conditions the first), their bits and the even slicers' bits, for
+    pooled_height and pooled_span.
+    """
     figures, failures, drifts = {}, [], {}
     time = data["time"]
+    figures["end_ns"] = float(time[-1] * 1e9)
     # the compared bits as they pass the pins and the coupling capacitors
-    pins_first = DATA_START + data_delay + SETTLING_BITS * UI
-    pins_last = pins_first + args.bits * UI
+    pins_first, pins_last = compared_window(data_delay, compared)
     pins = (time >= pins_first) & (time <= pins_last)
 
     def attempt(name, function):
@@ -719,42 +796,30 @@ def measure(args, data, logs, sent, data_delay, vdd, vcc, simulated_bits, slicer
     def supply_drift():
         for name in SUPPLY_SOURCES:
             current = -data[f"i({SUPPLY_SOURCES[name]})"]
-            drift = supply_drift_pct(time, current, pins_first, pins_last, CURRENT_PATTERN)
-            figures[f"supply_drift_{name}_pct"] = drift
-        return max(abs(figures[f"supply_drift_{name}_pct"]) for name in SUPPLY_SOURCES)
-
-    def cpu():
-        seconds = {}
-        for name, log in logs.items():
-            found = CPU.findall(log)
-            if not found:
-                raise Failure(f"ngspice printed no analysis time in {name}")
-            seconds[name] = float(found[-1])
-        figures["cpu_s_lane"] = seconds["lane.log"]
-        total = sum(seconds.values())
-        figures["cpu_s_per_bit"] = total / simulated_bits
-        return total
+            figures[f"supply_drift_{name}_pct"] = supply_drift_pct(time, current, pins_first, pins_last,
+                                                                   CURRENT_PATTERN)
+        return drift_limit_pct(pins_last - pins_first, SETTLE_REFERENCE_BITS * UI, CURRENT_PATTERN,
+                               SETTLE_LIMIT_PCT)
 
     attempt("cap_drift_mv", drift)
     attempt("rate_gbps", lambda: data_rate_gbps(time[pins], (data["v(ckp)"] - data["v(ckn)"])[pins]))
     attempt("energy_pj_bit", energy)
-    attempt("supply_drift_pct", supply_drift)
-    figures["soa_warnings"] = sum(1 for log in logs.values() for line in log.splitlines() if SOA.search(line))
-    attempt("cpu_s", cpu)
+    attempt("supply_drift_limit_pct", supply_drift)
+    result = {"figures": figures, "failures": failures, "drifts": drifts, "eye": None}
 
     signal = data["v(xlane.sinp)"] - data["v(xlane.sinn)"]
     try:
         instants, rising = sampling_instants(time, data["v(xlane.ck5p)"] - data["v(xlane.ck5n)"])
         bit_index = align_samples(time, signal, instants, sent, data_delay)
-        compared = (bit_index >= SETTLING_BITS) & (bit_index < SETTLING_BITS + args.bits)
-        if compared.sum() != args.bits or not numpy.all(numpy.diff(bit_index[compared]) == 1):
-            raise Failure(f"{compared.sum()} of {args.bits} compared bits sampled in the run")
+        chosen = (bit_index >= SETTLING_BITS - 1) & (bit_index < SETTLING_BITS + compared)
+        if chosen.sum() != compared + 1 or not numpy.all(numpy.diff(bit_index[chosen]) == 1):
+            raise Failure(f"{chosen.sum() - 1} of {compared} compared bits sampled in the run")
     except (Failure, ValueError) as problem:
         failures.append(f"errors, eye_height_mv, eye_width_ui: sampling instants not found: {problem}")
-        return figures, failures, drifts
+        return result
     if numpy.any((bit_index[rising] % 2) != 0):
-        print("note: rising slicer clock crossings sample odd bits")
-    window = instants[compared]
+        print(f"note: {folder.name}: rising slicer clock crossings sample odd bits")
+    window = instants[chosen][1:]
 
     def errors():
         # words from the first compared bit on, clear of the reset and start-up
@@ -763,41 +828,116 @@ def measure(args, data, logs, sent, data_delay, vdd, vcc, simulated_bits, slicer
         rx = sample_words(time[late], lines, data["v(clk_word)"][late], vdd)
         edges = crossings(time[late], data["v(clk_word)"][late], vdd / 2, "rising")
         shift, latency_ui = resolve_latency(rx, edges, instants, bit_index, sent)
-        print(f"note: deser latency {latency_ui:.1f} UI from the newest bit's sampling to its word's launch")
+        print(f"note: {folder.name}: deser latency {latency_ui:.1f} UI from the newest bit's sampling to its "
+              "word's launch")
         start = SETTLING_BITS - shift
-        if start < 0 or start + args.bits > rx.size:
-            raise Failure(f"received bits {start} to {start + args.bits} are outside the {rx.size} read")
-        offset, count = align(rx[start:start + args.bits], sent)
+        if start < 0 or start + compared > rx.size:
+            raise Failure(f"received bits {start} to {start + compared} are outside the {rx.size} read")
+        offset, count = align(rx[start:start + compared], sent)
         # the compared decisions, for comparing runs at different steps
-        (args.dir / "decisions.txt").write_text("".join(str(bit) for bit in rx[start:start + args.bits]) + "\n")
+        result["decisions"] = "".join(str(bit) for bit in rx[start:start + compared])
+        (folder / "decisions.txt").write_text(result["decisions"] + "\n")
         if (offset - SETTLING_BITS) % PRBS_PERIOD:
-            print(f"note: the compared words align at sent bit {offset}, not at {SETTLING_BITS}")
-        figures["bits"] = args.bits
+            print(f"note: {folder.name}: the compared words align at sent bit {offset}, not at {SETTLING_BITS}")
+        figures["bits"] = compared
         return count
 
-    def held():
-        if slicers is None:
-            raise Failure("no thresholds or preamp delay without the model")
-        # the master latch holds the slicer input of a preamp delay before the clock crossing
-        return window - slicers["preamp_delay_s"]
-
-    def height():
-        return conditioned_height(time, signal, held(), sent[bit_index[compared]], UI)["height_mv"]
-
-    def width():
-        span = threshold_span(time, signal, held(), sent[bit_index[compared]], UI, slicers["thresholds_mv"],
-                              rising[compared])
-        if span["width_ui"] > 0:
-            figures["eye_left_ui"] = span["left_ui"]
-            figures["eye_right_ui"] = span["right_ui"]
-        else:
-            print("note: the eye is closed at the sampling instant, so its span has no ends")
-        return span["width_ui"]
-
     attempt("errors", errors)
-    attempt("eye_height_mv", height)
-    attempt("eye_width_ui", width)
-    return figures, failures, drifts
+    if slicers is None:
+        failures.append("eye_height_mv, eye_width_ui: no thresholds or preamp delay without the model")
+        return result
+    # the master latch holds the slicer input of a preamp delay before the clock crossing
+    held = instants[chosen] - slicers["preamp_delay_s"]
+    result["eye"] = (time, signal, held, sent[bit_index[chosen]], rising[chosen])
+    attempt("eye_height_mv", lambda: conditioned_height(*result["eye"][:4], UI)["height_mv"])
+    return result
+
+
+def pool_runs(runs, slicers):
+    """The lane run's figures from its transients' (measure_run), and what could not be measured.
+
+    Errors and bits add up, the eye is read over the compared bits of every run together, the energy is
+    the mean over runs of equal windows, and rate, drifts and ends are the worst of any run.
+    """
+    if not runs:
+        raise ValueError("no runs")
+    figures, failures = {"runs": len(runs)}, []
+    for number, run in enumerate(runs):
+        failures += [f"run {number}: {failure}" for failure in run["failures"]]
+        for name in ["errors", "bits", "eye_height_mv", "end_ns"]:
+            if name in run["figures"]:
+                figures[f"run{number}_{name}"] = run["figures"][name]
+
+    def every(name):
+        values = [run["figures"].get(name) for run in runs]
+        missing = [str(number) for number, value in enumerate(values) if value is None]
+        if missing:
+            failures.append(f"{name}: no figure from run {', '.join(missing)}")
+            return None
+        return values
+
+    for name, pool in [("errors", sum), ("bits", sum), ("rate_gbps", min), ("cap_drift_mv", max),
+                       ("supply_drift_limit_pct", min), ("energy_pj_bit", lambda values: sum(values) / len(values)),
+                       ("supply_drift_vcc_pct", lambda values: max(values, key=abs)),
+                       ("supply_drift_vdd_pct", lambda values: max(values, key=abs))]:
+        values = every(name)
+        if values is not None:
+            figures[name] = pool(values)
+    eyes = [run["eye"] for run in runs]
+    if slicers is not None and all(eye is not None for eye in eyes):
+        try:
+            figures["eye_height_mv"] = pooled_height([eye[:4] for eye in eyes], UI)["height_mv"]
+        except ValueError as problem:
+            failures.append(f"eye_height_mv: {problem}")
+        try:
+            span = pooled_span(eyes, UI, slicers["thresholds_mv"])
+            figures["eye_width_ui"] = span["width_ui"]
+            if span["width_ui"] > 0:
+                figures["eye_left_ui"] = span["left_ui"]
+                figures["eye_right_ui"] = span["right_ui"]
+            else:
+                print("note: the eye is closed at the sampling instant, so its span has no ends")
+        except ValueError as problem:
+            failures.append(f"eye_width_ui: {problem}")
+    elif slicers is not None:
+        failures.append("eye_height_mv, eye_width_ui: no eye from run "
+                        + ", ".join(str(number) for number, eye in enumerate(eyes) if eye is None))
+    return figures, failures
+
+
+def run_checks(runs, figures):
+    """The verdicts on coupling and supply drift, each run on its own, and on the sg13_lv stress."""
+    verdicts = []
+    for number, run in enumerate(runs):
+        if run["drifts"]:
+            try:
+                check_coupling(run["drifts"])
+            except RuntimeError as problem:
+                verdicts.append(f"coupling check failed in run {number}: {problem}")
+        limit = run["figures"].get("supply_drift_limit_pct", math.nan)
+        try:
+            check_settled({name: run["figures"].get(f"supply_drift_{name}_pct", math.nan) for name in SUPPLY_SOURCES},
+                          limit)
+        except RuntimeError as problem:
+            verdicts.append(f"settling check failed in run {number}: {problem}")
+    if figures.get("lv_max_v", 0) > LV_LIMIT_V:
+        verdicts.append(f"sg13_lv voltage check failed: {figures['lv_max_v']:.3f} V, limit {LV_LIMIT_V} V")
+    return verdicts
+
+
+def cpu_figures(logs, lanes, simulated_bits):
+    """CPU seconds of every simulation in logs, of the transients named in lanes, and of all a simulated bit."""
+    seconds = {}
+    for name, log in logs.items():
+        found = CPU.findall(log)
+        if not found:
+            raise Failure(f"ngspice printed no analysis time in {name}")
+        seconds[name] = float(found[-1])
+    figures = {f"run{number}_cpu_s": seconds[name] for number, name in enumerate(lanes)}
+    figures["cpu_s"] = sum(seconds.values())
+    figures["cpu_s_lane"] = sum(seconds[name] for name in lanes)
+    figures["cpu_s_per_bit"] = figures["cpu_s"] / simulated_bits
+    return figures
 
 
 def eye_error_pct(model_mv, lane_mv):
@@ -846,7 +986,9 @@ def arguments():
     parser.add_argument("--channel", type=Path, default=ROOT / "channel" / "channel.sp")
     parser.add_argument("--channel-length", type=float, default=1.0,
                         help="the channel scaled to this share of its length, in the lane's decks and the model's")
-    parser.add_argument("--bits", type=int, default=1024, help="compared bits after the settling")
+    parser.add_argument("--bits", type=int, default=1024, help="compared bits of all runs together")
+    parser.add_argument("--runs", type=int, default=RUNS,
+                        help="transients side by side from one settled start, each comparing its share of the bits")
     parser.add_argument("--model-jobs", type=int, default=MODEL_JOBS,
                         help="block decks of the model bench run side by side, beside the deserialiser's settling")
     parser.add_argument("--model", action=argparse.BooleanOptionalAction, default=True,
@@ -872,6 +1014,11 @@ def arguments():
         parser.error(f"aggressor phase {args.aggressor_phase} is outside 0 to 1 UI")
     if not args.channel_length > 0:
         parser.error(f"channel length {args.channel_length} is not above zero")
+    if args.runs < 1 or args.bits < 1 or args.bits % args.runs:
+        parser.error(f"{args.bits} bits do not split into {args.runs} runs")
+    # each run starts a whole number of words on, so every bit meets the slicer and the line it meets in one run
+    if args.runs > 1 and (args.bits // args.runs) % 32:
+        parser.error(f"{args.bits // args.runs} bits a run is not a whole number of 32-bit words")
     if args.model_jobs < 1:
         parser.error(f"model jobs {args.model_jobs} is below one")
     if args.header is None or args.netlist is None:
@@ -889,7 +1036,7 @@ def main():
     args.dir = args.dir.resolve()
     args.dir.mkdir(parents=True, exist_ok=True)
     for stale in ["op_front_guess.log", "op_start_guess.log", "deser_settle_guess.log", "deser_settle_nodeset.log",
-                  "lane_stopped.log"]:
+                  "lane_stopped.log", "lane.log", "lane.raw", "lane.sp", "decisions.txt"]:
         (args.dir / stale).unlink(missing_ok=True)
     env = spice_environment(args.dir)
     paths = {"header": args.header.resolve(), "netlist": args.netlist.resolve(),
@@ -902,13 +1049,18 @@ def main():
     for path in [paths["header"], paths["netlist"], *includes]:
         if not path.exists():
             raise SystemExit(f"error: {path} does not exist")
+    try:
+        check_channel(paths["channel"])
+    except Failure as failure:
+        sys.exit(str(failure))
     vdd, vcc = supply("vdd", paths["header"]), supply("vcc", paths["header"])
-    simulated_bits = SETTLING_BITS + args.bits + 32 * TAIL_WORDS
-    sent = prbs7(simulated_bits)
+    compared = args.bits // args.runs
+    victims = run_streams(args.runs, compared)
+    simulated_bits = victims[0].size
     settled = None
     if args.lane is None:
         start_codes = code_table(args.boost, fixed_codes(args.h1, args.trim))
-        settled = settle_ahead(args, env, paths, includes, start_codes, sent,
+        settled = settle_ahead(args, env, paths, includes, start_codes, victims[0],
                                DATA_START + (simulated_bits + CHANNEL_MAX_DELAY_BITS) * UI)
     model_figures, slicers = None, None
     if args.model:
@@ -923,22 +1075,25 @@ def main():
           + (" from the logic's training on the model" if args.model else " as given"))
     codes = code_table(args.boost, slicer_codes)
 
-    neighbour = prbs7(simulated_bits + args.aggressor_offset)[args.aggressor_offset:]
+    neighbours = run_streams(args.runs, compared, args.aggressor_offset)
     print(f"note: aggressor {args.aggressor_offset} bits ahead, {args.aggressor_phase:.2f} UI late")
+    print(f"note: {args.runs} runs of {compared} compared bits from one settled start, run k sending the victim's "
+          f"and the neighbour's PRBS7 from bit {compared} k on")
 
     try:
-        data_delay, clock_delay = centre_clock(args, env, sent, paths)
+        data_delay, clock_delay = centre_clock(args, env, victims[0], paths)
         print(f"note: data reaches the pins {data_delay * 1e12:.1f} ps after the source, "
               f"the clock {clock_delay * 1e12:.1f} ps")
         # rising clock crossings at the pins on the centres of even bits
         first_rising = (DATA_START + data_delay + UI / 2 - clock_delay) % (2 * UI)
         tstop = DATA_START + data_delay + simulated_bits * UI
-        raw = args.dir / "lane.raw"
-        port_nets = with_lane(sources(sent, neighbour, first_rising, tstop, args.aggressor_phase,
-                                      channel_length=args.channel_length))
+        port_nets = [with_lane(sources(victim, neighbour, first_rising, tstop, args.aggressor_phase,
+                                       channel_length=args.channel_length))
+                     for victim, neighbour in zip(victims, neighbours)]
         starts, logs, lv_volts, netlist = [], ["centring.log"], None, paths["netlist"]
         if args.lane is None:
-            front = front_end_op(args, env, paths, includes, codes, port_nets)
+            # every source sits at zero for the operating point, so one start serves every run
+            front = front_end_op(args, env, paths, includes, codes, port_nets[0])
             deser = settled()
             starts = start_state(front, deser, kit_inner([paths["netlist"], *includes], "lane", lane_ports(), "xlane"))
             logs += ["op_start.log", "op_front.log", "deser_settle.log"]
@@ -947,47 +1102,58 @@ def main():
                 netlist = held_netlist(args, paths, includes, front, deser)
         supplies = [f"i({source})" for source in SUPPLY_SOURCES.values()]
         vectors = ["time", *PROBES, *LINES, "v(mon)", "v(clk_word)", *supplies]
-        text = "\n".join([
-            f"* lane at {args.corner}, PRBS7 with the neighbour active",
-            f".include {paths['header']}",
-            f".include {netlist}",
-            *[f".include {path}" for path in includes],
-            "vvcc vcc 0 {vcc}",
-            "vvdd vdd 0 {vdd}",
-            "iiref 0 iref 100u",
-            "vrst_n rst_n 0 pwl(0 0 2n 0 2.05n {vdd})",
-            deck_codes(codes),
-            port_nets,
-            *starts,
-            ".option klu",
-            # the direct iteration from the held levels never converged here
-            ".option noopiter",
-            ".option warn=1 maxwarns=100000",
-            control(raw.name, tstop, args.max_step, vectors, vectors[1:]),
-            ".end",
-            "",
-        ])
-        step = args.max_step
-        try:
-            data, _ = run_ngspice(args.dir / "lane.sp", text, args.dir, env, raw, tstop)
-        except Failure as failure:
-            # at slow the 10 ps run stopped at 5.87 ns, and the 5 ps run did not (doc/lane_step.rst)
-            if not args.retry_half_step or "timestep too small" not in str(failure).lower() or step / 2 < MIN_STEP:
-                raise
-            (args.dir / "lane.log").replace(args.dir / "lane_stopped.log")
-            logs.append("lane_stopped.log")
-            step /= 2
-            print(f"note: the lane stopped before its end (lane_stopped.log) and runs again at a {step * 1e12:g} ps "
-                  "step", flush=True)
-            first = control(raw.name, tstop, args.max_step, vectors, vectors[1:])
-            if first not in text:
-                raise Failure("error: the lane deck's control section was not found for the second run")
-            text = text.replace(first, control(raw.name, tstop, step, vectors, vectors[1:]))
-            data, _ = run_ngspice(args.dir / "lane.sp", text, args.dir, env, raw, tstop)
+
+        def deck(number):
+            def text(step):
+                return "\n".join([
+                    f"* lane at {args.corner}, PRBS7 with the neighbour active, run {number} of {args.runs}",
+                    f".include {paths['header']}",
+                    f".include {netlist}",
+                    *[f".include {path}" for path in includes],
+                    "vvcc vcc 0 {vcc}",
+                    "vvdd vdd 0 {vdd}",
+                    "iiref 0 iref 100u",
+                    "vrst_n rst_n 0 pwl(0 0 2n 0 2.05n {vdd})",
+                    deck_codes(codes),
+                    port_nets[number],
+                    *starts,
+                    ".option klu",
+                    # the direct iteration from the held levels never converged here
+                    ".option noopiter",
+                    ".option warn=1 maxwarns=100000",
+                    control("lane.raw", tstop, step, vectors, vectors[1:]),
+                    ".end",
+                    "",
+                ])
+            return text
+
+        folders = [args.dir / f"run{number}" for number in range(args.runs)]
+        print(f"note: {args.runs} transients of {simulated_bits} bits side by side, in "
+              + ", ".join(folder.name for folder in folders), flush=True)
+        results = run_lanes(folders, [deck(number) for number in range(args.runs)], env, tstop, args.max_step,
+                            args.retry_half_step)
         logs += [name for name in ["op_start_guess.log", "op_front_guess.log", "deser_settle_guess.log",
                                    "deser_settle_nodeset.log"] if (args.dir / name).exists()]
-        logs = {name: (args.dir / name).read_text(errors="replace") for name in [*logs, "lane.log"]}
-        figures, failures, drifts = measure(args, data, logs, sent, data_delay, vdd, vcc, simulated_bits, slicers)
+        lanes = [f"{folder.name}/lane.log" for folder in folders]
+        logs += [f"{folder.name}/lane_stopped.log" for folder in folders
+                 if (folder / "lane_stopped.log").exists()]
+        logs = {name: (args.dir / name).read_text(errors="replace") for name in [*logs, *lanes]}
+        runs = [measure_run(data, victim, data_delay, compared, vdd, vcc, folder, slicers)
+                for (data, _), victim, folder in zip(results, victims, folders)]
+        figures, failures = pool_runs(runs, slicers)
+        for number, (_, step) in enumerate(results):
+            figures[f"run{number}_step_ps"] = step * 1e12
+        figures["step_ps"] = min(step for _, step in results) * 1e12
+        if all("decisions" in run for run in runs):
+            (args.dir / "decisions.txt").write_text("".join(run["decisions"] for run in runs) + "\n")
+        first, last = (edge - DATA_START for edge in compared_window(data_delay, compared))
+        print(f"note: energy over the compared bits of each run, {first * 1e9:.2f} to {last * 1e9:.2f} ns after the "
+              "data start at the sources, the same window in every run")
+        figures["soa_warnings"] = sum(1 for log in logs.values() for line in log.splitlines() if SOA.search(line))
+        try:
+            figures.update(cpu_figures(logs, lanes, args.runs * simulated_bits))
+        except Failure as problem:
+            failures.append(f"cpu_s: {problem}")
         if slicers is not None:
             figures["preamp_delay_ps"] = slicers["preamp_delay_s"] * 1e12
         if lv_volts is not None:
@@ -1003,7 +1169,6 @@ def main():
             else:
                 failures.append("eye_error_pct: no lane eye height")
         figures["boost"] = args.boost
-        figures["step_ps"] = step * 1e12
         figures.update({f"code_{name}": slicer_codes[name] for name in SLICERS})
         figures["aggressor_offset_bits"] = args.aggressor_offset
         figures["aggressor_phase_ui"] = args.aggressor_phase
@@ -1011,34 +1176,31 @@ def main():
         sys.stdout.flush()
         sys.exit(str(failure))
 
-    formats = {"rate_gbps": "{:.3f}", "errors": "{:d}", "bits": "{:d}", "soa_warnings": "{:d}", "boost": "{:d}",
-               "aggressor_offset_bits": "{:d}", "aggressor_phase_ui": "{:.1f}",
-               **{f"code_{name}": "{:d}" for name in SLICERS}}
-    for name in ["errors", "bits", "rate_gbps", "eye_height_mv", "eye_width_ui", "eye_left_ui", "eye_right_ui",
-                 "preamp_delay_ps", "model_eye_height_mv",
-                 "eye_error_pct", "energy_pj_bit", "soa_warnings", "cap_drift_mv", "supply_drift_vcc_pct",
-                 "supply_drift_vdd_pct", "cpu_s", "cpu_s_lane", "cpu_s_per_bit", "lv_max_v", "step_ps", "boost",
-                 *[f"code_{name}" for name in SLICERS], "aggressor_offset_bits", "aggressor_phase_ui"]:
-        if name in figures:
-            print(f"{name} = " + formats.get(name, "{:.4g}").format(figures[name]))
-    sys.stdout.flush()
+    show(figures, args.runs)
     verdicts = []
     if failures:
         verdicts.append("error: not measured: " + "; ".join(failures))
-    if drifts:
-        try:
-            check_coupling(drifts)
-        except RuntimeError as problem:
-            verdicts.append(f"coupling check failed: {problem}")
-    try:
-        check_settled({name: figures.get(f"supply_drift_{name}_pct", math.nan) for name in SUPPLY_SOURCES},
-                      SETTLE_LIMIT_PCT)
-    except RuntimeError as problem:
-        verdicts.append(f"settling check failed: {problem}")
-    if figures.get("lv_max_v", 0) > LV_LIMIT_V:
-        verdicts.append(f"sg13_lv voltage check failed: {figures['lv_max_v']:.3f} V, limit {LV_LIMIT_V} V")
+    verdicts += run_checks(runs, figures)
     if verdicts:
         sys.exit("\n".join(verdicts))
+
+
+def show(figures, runs):
+    integers = {"runs", "errors", "bits", "soa_warnings", "boost", "aggressor_offset_bits",
+                *[f"run{number}_{name}" for number in range(runs) for name in ["errors", "bits"]],
+                *[f"code_{name}" for name in SLICERS]}
+    formats = {"rate_gbps": "{:.3f}", "aggressor_phase_ui": "{:.1f}"}
+    each = [f"run{number}_{name}" for number in range(runs)
+            for name in ["errors", "bits", "eye_height_mv", "cpu_s", "end_ns", "step_ps"]]
+    for name in ["runs", *each, "errors", "bits", "rate_gbps", "eye_height_mv", "eye_width_ui", "eye_left_ui",
+                 "eye_right_ui", "preamp_delay_ps", "model_eye_height_mv", "eye_error_pct", "energy_pj_bit",
+                 "soa_warnings", "cap_drift_mv", "supply_drift_vcc_pct", "supply_drift_vdd_pct",
+                 "supply_drift_limit_pct", "cpu_s", "cpu_s_lane", "cpu_s_per_bit", "lv_max_v", "step_ps", "boost",
+                 *[f"code_{name}" for name in SLICERS], "aggressor_offset_bits", "aggressor_phase_ui"]:
+        if name in figures:
+            shown = "{:d}" if name in integers else formats.get(name, "{:.4g}")
+            print(f"{name} = " + shown.format(figures[name]))
+    sys.stdout.flush()
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.crossings import crossings  # noqa: E402
 from measure.clocking import crossing_delay  # noqa: E402
+from measure.device_voltage import subckt_parameters  # noqa: E402
 from measure.slicer_timing import metastable_band, preamp_delay, triangle_threshold  # noqa: E402
 from measure.table import read_wrdata  # noqa: E402
 from benches.spice_setup import spice_environment  # noqa: E402
@@ -44,16 +45,32 @@ NGSPICE_FAILURE = re.compile(
 GUESSES = "* bias block guesses"
 # 1 pA a volt from every node, a third start only
 SHUNT = ".option rshunt=1e12"
+CHANNEL = ROOT / "channel" / "channel.sp"
+CHANNEL_INCLUDE = ".include $ROOT/channel/channel.sp"
 
 
 class Failure(Exception):
     """A block deck or a measurement that could not be completed."""
 
 
-def deck_text(name, header, netlist, guesses=True, channel_length=1.0, shunt=False):
+def check_channel(channel):
+    """Fail unless the channel file's channel subcircuit takes the length that every bench gives it."""
+    try:
+        parameters = subckt_parameters(Path(channel).read_text(), "channel")
+    except (OSError, ValueError) as problem:
+        raise Failure(f"error: channel {channel}: {problem}") from None
+    if "length" not in parameters:
+        raise Failure(f"error: the channel subcircuit of {channel} has no parameter length, which the benches set "
+                      "to the channel length on every channel instance")
+
+
+def deck_text(name, header, netlist, guesses=True, channel_length=1.0, shunt=False, channel=CHANNEL):
     source = (ROOT / "benches" / "model" / f"{name}.sp").read_text().splitlines()
     body, skip = [], 0
     for line in source[1:]:
+        if line.strip() == CHANNEL_INCLUDE:
+            body.append(f".include {channel}")
+            continue
         if line.startswith(GUESSES):
             skip = 0 if guesses else 2
         elif skip and line.startswith(".nodeset"):
@@ -66,7 +83,7 @@ def deck_text(name, header, netlist, guesses=True, channel_length=1.0, shunt=Fal
                       f".param channel_length={channel_length:g}", *body, ""])
 
 
-def run_deck(name, header, netlist, run_dir, env, outputs, channel_length=1.0):
+def run_deck(name, header, netlist, run_dir, env, outputs, channel_length=1.0, channel=CHANNEL):
     """The deck with the bias block's guesses, once more without them if its operating point fails, and a third
     time without them and with 1e12 ohm from every node to ground if that fails too.
 
@@ -76,7 +93,7 @@ def run_deck(name, header, netlist, run_dir, env, outputs, channel_length=1.0):
     and the third start converged.
     """
     deck = run_dir / f"{name}.sp"
-    deck.write_text(deck_text(name, header, netlist, channel_length=channel_length))
+    deck.write_text(deck_text(name, header, netlist, channel_length=channel_length, channel=channel))
     for output in outputs:
         (run_dir / output).unlink(missing_ok=True)
     try:
@@ -85,13 +102,14 @@ def run_deck(name, header, netlist, run_dir, env, outputs, channel_length=1.0):
         if GUESSES not in deck.read_text():
             raise
         bare = run_dir / f"{name}_no_guesses.sp"
-        bare.write_text(deck_text(name, header, netlist, guesses=False, channel_length=channel_length))
+        bare.write_text(deck_text(name, header, netlist, guesses=False, channel_length=channel_length,
+                                  channel=channel))
         try:
             text = run_deck_text(bare, run_dir, env, outputs)
         except Failure as second:
             shunted = run_dir / f"{name}_shunt.sp"
             shunted.write_text(deck_text(name, header, netlist, guesses=False, channel_length=channel_length,
-                                         shunt=True))
+                                         shunt=True, channel=channel))
             try:
                 text = run_deck_text(shunted, run_dir, env, outputs)
             except Failure as third:
@@ -118,7 +136,7 @@ def run_deck_text(deck, run_dir, env, outputs=()):
     return text
 
 
-def run_decks(header, netlist, run_dir, jobs=2, channel_length=1.0):
+def run_decks(header, netlist, run_dir, jobs=2, channel_length=1.0, channel=CHANNEL):
     env = spice_environment(run_dir)
     work = {
         "frontend_ac": [f"frontend_b_{boost}" for boost in BOOSTS],
@@ -128,8 +146,8 @@ def run_decks(header, netlist, run_dir, jobs=2, channel_length=1.0):
     # the two transients first, so two processes finish together
     order = ["slicer_clock", "slicer_sweep", "frontend_ac"]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(run_deck, name, header, netlist, run_dir, env, work[name], channel_length)
-                   for name in order}
+        futures = {name: pool.submit(run_deck, name, header, netlist, run_dir, env, work[name], channel_length,
+                                     channel) for name in order}
         logs, failures = {}, []
         for name in order:
             try:
@@ -271,17 +289,19 @@ def model_figures(model, results, codes, peak=None):
     }
 
 
-def run(header, netlist, run_dir, corner="hand", jobs=2, channel_length=1.0):
+def run(header, netlist, run_dir, corner="hand", jobs=2, channel_length=1.0, channel=CHANNEL):
     """Block decks at the corner of header and netlist, then the model: (parameters, figures, notes).
 
     Raises Failure when a deck or a measurement fails. The lane bench calls this in its own process.
     """
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    for path in (header, netlist):
+    for path in (header, netlist, channel):
         if not Path(path).exists():
             raise Failure(f"error: {path} does not exist")
-    run_decks(Path(header).resolve(), Path(netlist).resolve(), run_dir, jobs, channel_length)
+    check_channel(channel)
+    run_decks(Path(header).resolve(), Path(netlist).resolve(), run_dir, jobs, channel_length,
+              Path(channel).resolve())
     return evaluate(run_dir, corner)
 
 
@@ -360,8 +380,10 @@ def main():
     parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR", "build/model"))
+    parser.add_argument("--channel", type=Path, default=CHANNEL,
+                        help="channel file in place of the project's, whose channel subcircuit takes length")
     parser.add_argument("--channel-length", type=float, default=1.0,
-                        help="the project's channel scaled to this share of its length")
+                        help="the channel scaled to this share of its length")
     parser.add_argument("--parameters-out", type=Path, default=None,
                         help="write the corner's parameter set as JSON, for the logic bench")
     args = parser.parse_args()
@@ -372,7 +394,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "hand")
     try:
         parameters, figures, notes = run(args.header, args.netlist, args.dir, corner,
-                                         channel_length=args.channel_length)
+                                         channel_length=args.channel_length, channel=args.channel)
     except Failure as failure:
         sys.stdout.flush()
         sys.exit(str(failure))
@@ -384,8 +406,10 @@ def main():
             continue
         print(f"{name} = " + FORMATS.get(name, "{:.4g}").format(value))
     if args.parameters_out:
-        length = "" if args.channel_length == 1 else f" --channel-length {args.channel_length:g}"
-        parameters["made_by"] = (f"python3 benches/model.py{length} --parameters-out {args.parameters_out}, "
+        options = "" if args.channel.resolve() == CHANNEL else f" --channel {args.channel}"
+        if args.channel_length != 1:
+            options += f" --channel-length {args.channel_length:g}"
+        parameters["made_by"] = (f"python3 benches/model.py{options} --parameters-out {args.parameters_out}, "
                                  f"with the header and netlist of the model bench at the {corner} corner")
         args.parameters_out.parent.mkdir(parents=True, exist_ok=True)
         args.parameters_out.write_text(json.dumps(parameters, indent=1) + "\n")

@@ -55,6 +55,16 @@ def parse_subckts(texts):
     return subckts
 
 
+def subckt_parameters(text, name):
+    """Parameters of the subcircuit name in a SPICE text, as {parameter: default as written}, in lower case."""
+    for line in _logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name.lower():
+            after = line.lower().split(None, 2)[2] if len(words) > 2 else ""
+            return dict(re.findall(r"([a-z_][\w.]*)\s*=\s*(\S+)", after))
+    raise ValueError(f"no .subckt {name}")
+
+
 def flatten(subckts, cell, nets, path, kinds):
     """Instances of the cells named in kinds under cell, as [(path, cell, [nets])], nets in ngspice's names.
 
