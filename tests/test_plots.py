@@ -63,9 +63,19 @@ def test_lane_figures_fail_on_a_missing_or_garbled_log(tmp_path, log, problem):
         plots.lane_figures(tmp_path, ("preamp_delay_ps", "eye_left_ui", "eye_right_ui"))
 
 
+def test_eye_plot_finds_every_run_in_order(tmp_path):
+    plots = load_plots()
+    for number in (1, 0):
+        (tmp_path / f"run{number}").mkdir()
+        (tmp_path / f"run{number}" / "lane.raw").write_text("")
+    (tmp_path / "lane.raw").write_text("")
+    assert [raw.parent.name for raw in plots.lane_raws(tmp_path)] == ["run0", "run1"]
+
+
 def test_eye_plot_refuses_a_garbled_run(tmp_path):
     plots = load_plots()
-    (tmp_path / "lane.raw").write_text("Title: not a raw file\n")
+    (tmp_path / "run0").mkdir()
+    (tmp_path / "run0" / "lane.raw").write_text("Title: not a raw file\n")
     (tmp_path / "command.log").write_text(LANE_LOG)
     with pytest.raises(plots.PlotError, match="lane.raw"):
         plots.eye_plot(tmp_path, tmp_path / "eye.png", "garbled")

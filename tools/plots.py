@@ -114,12 +114,17 @@ def lane_figures(run_dir, names):
     return figures
 
 
-def eye_plot(run_dir, output, title):
+def lane_raws(run_dir):
+    """The lane transients of a lane bench's run folder, one raw file a run (run0/lane.raw, run1/lane.raw)."""
+    raws = sorted(Path(run_dir).glob("run[0-9]*/lane.raw"))
+    if not raws:
+        raise PlotError(f"the eye needs a lane run folder with run0/lane.raw in it, and {run_dir} has none")
+    return raws
+
+
+def eye_traces(raw, preamp_delay_ps):
+    """Slicer input (mV) and its sampling instants after the settling bits, from one lane transient."""
     import lane
-    raw = Path(run_dir) / "lane.raw"
-    if not raw.exists():
-        raise PlotError(f"the eye needs a lane run folder with lane.raw in it, and {raw} is missing")
-    figures = lane_figures(run_dir, ("preamp_delay_ps", "eye_left_ui", "eye_right_ui"))
     try:
         data = read_raw(raw)
         time = data["time"]
@@ -132,16 +137,25 @@ def eye_plot(run_dir, output, title):
         raise PlotError(f"the eye can't be drawn from {raw}: {error}") from None
 
     # sampling instant: the clock crossing less the preamp delay, as the lane bench reads it
-    instants = instants - figures["preamp_delay_ps"] * 1e-12
+    instants = instants - preamp_delay_ps * 1e-12
     start = lane.DATA_START + lane.SETTLING_BITS * lane.UI + 1.1e-9
     instants = instants[instants > start]
     if len(instants) < 3:
         raise PlotError(f"{raw} holds {len(instants)} slicer clock crossings after settling, too few for an eye")
+    return time, signal, instants[:-2]
+
+
+def eye_plot(run_dir, output, title):
+    import lane
+    raws = lane_raws(run_dir)
+    figures = lane_figures(run_dir, ("preamp_delay_ps", "eye_left_ui", "eye_right_ui"))
+    traces = [eye_traces(raw, figures["preamp_delay_ps"]) for raw in raws]
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     offsets = numpy.linspace(-lane.UI, lane.UI, 201)
-    for instant in instants[:-2]:
-        axis.plot(offsets / lane.UI, numpy.interp(instant + offsets, time, signal), color="tab:blue",
-                  linewidth=0.3, alpha=0.35)
+    for time, signal, instants in traces:
+        for instant in instants:
+            axis.plot(offsets / lane.UI, numpy.interp(instant + offsets, time, signal), color="tab:blue",
+                      linewidth=0.3, alpha=0.35)
     axis.axvline(0, color="grey", linewidth=0.8, linestyle=":")
     for end in (figures["eye_left_ui"], figures["eye_right_ui"]):
         axis.axvline(end, color="tab:red", linewidth=0.8, linestyle="--")
@@ -277,7 +291,7 @@ def main():
     parser.add_argument("plot", nargs="?", default="all", choices=["all", "channel", "training", "eye"])
     parser.add_argument("operands", nargs="*",
                         help="channel or training: OUTPUT; eye: RUN_DIR OUTPUT TITLE")
-    parser.add_argument("--run", type=Path, help="lane run folder holding lane.raw, for the eye")
+    parser.add_argument("--run", type=Path, help="lane bench run folder holding command.log and run0/lane.raw, run1/lane.raw, for the eye")
     parser.add_argument("--title", default="")
     parser.add_argument("--output", type=Path)
     parser.add_argument("--folder", type=Path, default=PLOTS, help="output folder when no plot is named")
