@@ -157,14 +157,19 @@ and the wcs HBT of ff_hbt_wcs 4 mV. The bench's ratings run reads node voltages 
 terminals, and the steering switches' drain to gate voltage (1.43 V at fast with the present DAC, 1.234 V with the
 fixed one) was read in the cut-down runs only.
 
-Two attempts at the rating are recorded, fewer than three. A third, a dummy switch on x driven by the inverted code
-to cancel the gate charge, has not been tried. An earlier change against the same kick, the emitter caps on ep and
-en in the DAC on main (5fb5413), was made for the cascode's collector to emitter rating.
+Three attempts at the rating are recorded, and none of them is on main. An earlier change against the same kick,
+the emitter caps on ep and en in the DAC on main (5fb5413), was made for the cascode's collector to emitter
+rating.
 
 1. A bleed of 0.15/10 um on x (a copy of the DAC, failure record of 9bf78b0). The code-0 operating point failed.
 2. The cascode base at 0.73 vcc (xrd2 from 40.5 to 36.2 um, every DAC emitter about 57 mV lower at fast) and an 8
    by 8 um cmim on x to absorb the gate charge (a207fe4). It held the rating, but was backed out at b0c1a73. The
    record follows.
+3. Dummy switches on x, one a bit at half the bit switch's width (0.25 by 0.13 um at the bit's multiplicity) with
+   drain and source on x and the gate on the bit's inverted code, no cap on x, the code inverters at one minimum
+   inverter a unit, and the cascode base at 0.73 vcc as in attempt 2 (copies of the DAC at d1d5ed5). It held x to
+   1.282 V at fast, but the inverted codes reached 1.326 V and sign_n 1.398 V at fast, and the DAC's current did
+   not settle to 1 % within 0.64 ns, so it is not on the branch. Its record follows that of attempt 2.
 
 In a cut-down copy of the slicer bench's ratings run on a copy of the fixed DAC (records of 61caa10), and in
 ``signoff sim benches/design.toml slicer --corner C -j 1`` at a207fe4 (tt, fast) and 02366c2 (slow, cold,
@@ -193,3 +198,51 @@ bench, which reads its decisions 0.64 ns after each code change, went from 2.625
 lanes ran past the lane bench's 110 minutes and the run failed, and the typical model's front end deck needed
 its second start. On a 4 ns window of the typical lane deck the fixed DAC took 3450 Newton iterations against
 3114, so whether it made the lanes slower is not settled.
+
+The third attempt was sized on the charge that the bit side puts on x. A deck of the DAC's bit switches, dummies,
+dump switches, units and code inverters alone holds x at 1.164 V, its level at code 0 at fast, with the units
+off, at the fast corner (17 runs of ``ngspice -b``, 2 ns each). A step of all six bits from 0 to 1.26 V in 50 ps
+pushed 23.3 fC into x through the bit switches, and half-width dummies took it back within 0.2 fC by the end of the
+edge. The dummies act only once the inverters switch. With the minimum inverters of main, bit 5's inverted code
+fell 200 ps late and 22.2 fC stood on x at the end of the edge. With one minimum inverter a unit, 13.4 fC stood on
+x 33 ps into the edge. Skewing the inverters towards a wider nmos or pmos, or widening the dummies, left that early
+charge between 13.0 and 15.5 fC, and a wider nmos raised the inverted code's overshoot above vdd.
+
+Five cut-down copies of the slicer bench's ratings run then compared the DAC of main with the dummies. Each holds
+one slicer and its DAC, fed and loaded as in the bench, and runs ``ngspice -b`` with ``num_threads=1`` and
+``tran 1p`` on the kit's sections of a locked corner. The code steps from 0 to +63 at 10 ps, to -63 at 1.6 ns,
+back to +63 at 3.2 ns, to 0 at 4.8 ns and to -63 at 6.4 ns, each in 50 ps, and the runs are read to 7.9 ns (79
+input bits). The three that were planned to 11.2 ns (main at tt and fast, the dummies with main's base at fast)
+stopped at 7.96 ns with timestep too small, as the bench's own ratings run does, so a step from -63 to 0 was not
+run. The runs read the peak of every node of an sg13_lv device and of each terminal pair of every DAC device, and
+the time from each step until the DAC's differential output current stays within 1 % of its final value. Since
+the input and clock repeat every 400 ps, the final value is the current's last 400 ps before the next step,
+repeated back over the window, and at code 0 the band is 1 % of full scale. Three earlier runs of main's DAC on
+the same deck with 1 ns windows showed that the slicer's input and clock ripple that current by about 45 uA peak
+to peak, ten times the band, which is why the final value repeats. Every figure is from the schematic, at d1d5ed5
+with the DAC file replaced.
+
+.. csv-table::
+   :header: "Figure", "Main, tt", "Main, fast", "Dummies, base 0.75 vcc, fast", "Attempt 3, tt", "Attempt 3, fast"
+
+   "x, V", 1.466, 1.558, 1.310, 1.262, 1.282
+   "en, V", 1.293, 1.362, 1.362, 1.241, 1.307
+   "ep, V", 1.191, 1.250, 1.253, 1.139, 1.197
+   "sign_n, V", 1.454, 1.515, 1.398, 1.343, 1.398
+   "code0_n to code5_n, V", 1.276, 1.316, 1.326, 1.292, 1.326
+   "Settling from 0 to +63, ps", 808, 643, 801, 782, 801
+   "Settling from +63 to -63, ps", 1011, 849, 849, 1011, 849
+   "Settling from -63 to +63, ps", 1034, 889, 1049, over 1100, 1049
+   "Settling from +63 to 0, ps", 784, 651, 612, 661, 612
+   "Settling from 0 to -63, ps", 849, 849, 849, 849, 849
+
+The dummies take x from 1.558 to 1.310 V at fast, and to 1.282 V with the 0.73 vcc base, which takes en from
+1.362 to 1.307 V. Two nodes that the bench does not read pass 1.32 V. As a code rises, the inverted code
+overshoots vdd through the gate overlap of its inverter and of the dummy, by 66 mV at fast against 56 mV on main.
+sign_n, the gate of the 24 um steering switch xmsp, is held only by the 0.3 um pmos of the sign inverter, so it
+follows the switch's channel when x and ep move, to 1.515 V at fast on main and 1.398 V with the dummies. The
+settling misses 0.64 ns on main as well. After a sign change from -63 to +63 the DAC's current stops for about 300 ps while that pmos
+raises sign_n, which takes 600 ps at fast, and then overshoots to about twice its final value. That sign inverter
+is as on main in attempt 3. After the other steps at fast the current comes within 2 % in 0.25 to 0.62 ns but
+stays outside 1 % for 0.61 to 0.85 ns, on main and with the dummies alike, and the cause of that tail was not
+traced. The slicer bench by ``signoff sim`` and the slicer_offset bench were not run on attempt 3.
