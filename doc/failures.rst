@@ -450,3 +450,21 @@ Each entry is a failure met while the lane was designed, with its cause and the 
        The earlier bench's sources (35 ps and 15 ps after the ck5 crossing) had put the data 4 to 6 ps late at fast
        and 14 to 16 ps early at slow.
      - Open. The deserialiser's timing and reset records are in doc/deserialiser.rst.
+   * - supply-current check, limit
+     - The check passed whenever its limit was not a number, because a comparison with NaN is false.
+     - A limit that is not a positive number now fails the check, with a unit test (e60c75b).
+   * - slicer DAC, dummy switches on x
+     - Half-size dummy switches on x, driven by the inverted codes with the cascode base at 0.73 vcc, held x to
+       1.282 V at fast, but the inverted codes rose to 1.326 V and sign_n to 1.398 V, and the DAC's current took
+       0.61 to 1.05 ns to settle to 1 % against the slicer_offset bench's 0.64 ns read. With minimum code inverters
+       the dummies' charge arrived about 200 ps late.
+     - Not taken into the DAC (third attempt of slicer-dac-rating, doc/crossed_corners.rst). One minimum inverter a
+       unit brought the charge in time.
+   * - slicer DAC, sign_n
+     - On main the steering switch's gate sign_n is held by a 0.3 um pmos only and follows the 24 um switch's
+       channel to 1.515 V at fast and 1.454 V at tt, which the slicer bench's node list did not read.
+     - Open (slicer-dac-rating).
+   * - slicer DAC ratings deck
+     - Cut-down ratings runs planned to 11.2 ns stopped at 7.96 ns with "timestep too small" at the clock's 40th
+       falling edge, as the slicer bench's own comment warns.
+     - The runs stop at 7.9 ns, so the step from -63 to 0 was not run.
