@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG ?= signoff/lane.toml
 
-.PHONY: deps test lane channel termination bench logic crossed clk_path deser_timing channel_length ber tables plots \
+.PHONY: deps test lane channel termination bench logic crossed clk_path deser_timing reset_release channel_length ber tables plots \
 	signoff clean
 
 deps: build/.deps
@@ -35,6 +35,10 @@ clk_path: deps
 
 deser_timing: deps
 	signoff sim benches/design.toml deser --out build/deser_timing
+
+# the dividers' reset release at slow and fast, side by side, outside CI
+reset_release: deps
+	signoff sim benches/design.toml reset_release --corner slow,fast -j 2 --out build/reset_release
 
 # model and a 256-bit lane trained on it, at tt on the channel at 0.8 and 1.2 of its length, two at a time on
 # four cores, outside CI

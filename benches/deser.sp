@@ -1,7 +1,7 @@
-deserialiser bench: PRBS7 at 10 Gb/s in, 32 lines and mon out, both divider start phases
-.param tstop=40n
+deserialiser bench: a PRBS7 word and its complement at 10 Gb/s in, 32 lines and mon out, both divider start phases
+.param tstop=24n
 .param start=0
-.param trst=3n
+.param trst=1.5n
 .param tr=37.5p
 
 * vdd powers up in the first nanosecond: the operating point of the CMOS part with its dynamic
@@ -23,33 +23,24 @@ vckn sckn 0 pulse({vcc-0.84} {vcc-1.2} {100p-tr/2} {tr} {tr} {100p-tr} 200p)
 rckp sckp ck5p 50
 rckn sckn ck5n 50
 
-* PRBS7 at 10 Gb/s into the lane's slicers, each bit centred on a ck5 crossing (even bits on the rising
-* ones), 0.3 V differential at the ctle output's common mode; from python3 benches/deser_check.py --sources
+* a word of PRBS7 and its complement at 10 Gb/s into the lane's slicers, each bit centred on a ck5 crossing
+* (even bits on the rising ones), 100 mVppd at the ctle output's common mode, inside the lane's 83 to 126
+* mVppd; every line changes at every word, so three words after the dividers start time every boundary; from
+* python3 benches/deser_check.py --sources
 vpat pat 0 pwl(0.00p 1 31.25p 1 68.75p -1 131.25p -1 168.75p -1 231.25p -1 268.75p -1 331.25p -1 368.75p -1 431.25p -1 468.75p -1 531.25p -1
 + 568.75p -1 631.25p -1 668.75p 1 731.25p 1 768.75p -1 831.25p -1 868.75p -1 931.25p -1 968.75p -1 1031.25p -1 1068.75p -1 1131.25p -1
 + 1168.75p -1 1231.25p -1 1268.75p 1 1331.25p 1 1368.75p 1 1431.25p 1 1468.75p -1 1531.25p -1 1568.75p -1 1631.25p -1 1668.75p -1 1731.25p -1
 + 1768.75p -1 1831.25p -1 1868.75p 1 1931.25p 1 1968.75p -1 2031.25p -1 2068.75p 1 2131.25p 1 2168.75p -1 2231.25p -1 2268.75p -1 2331.25p -1
 + 2368.75p -1 2431.25p -1 2468.75p 1 2531.25p 1 2568.75p 1 2631.25p 1 2668.75p 1 2731.25p 1 2768.75p 1 2831.25p 1 2868.75p -1 2931.25p -1
-+ 2968.75p -1 3031.25p -1 3068.75p 1 3131.25p 1 3168.75p -1 3231.25p -1 3268.75p -1 3331.25p -1 3368.75p -1 3431.25p -1 3468.75p 1 3531.25p 1
-+ 3568.75p -1 3631.25p -1 3668.75p 1 3731.25p 1 3768.75p 1 3831.25p 1 3868.75p -1 3931.25p -1 3968.75p -1 4031.25p -1 4068.75p 1 4131.25p 1
-+ 4168.75p 1 4231.25p 1 4268.75p 1 4331.25p 1 4368.75p -1 4431.25p -1 4468.75p 1 4531.25p 1 4568.75p -1 4631.25p -1 4668.75p 1 4731.25p 1
-+ 4768.75p -1 4831.25p -1 4868.75p -1 4931.25p -1 4968.75p 1 5031.25p 1 5068.75p 1 5131.25p 1 5168.75p 1 5231.25p 1 5268.75p 1 5331.25p 1
-+ 5368.75p 1 5431.25p 1 5468.75p -1 5531.25p -1 5568.75p 1 5631.25p 1 5668.75p -1 5731.25p -1 5768.75p -1 5831.25p -1 5868.75p -1 5931.25p -1
-+ 5968.75p -1 6031.25p -1 6068.75p 1 6131.25p 1 6168.75p 1 6231.25p 1 6268.75p 1 6331.25p 1 6368.75p -1 6431.25p -1 6468.75p -1 6531.25p -1
-+ 6568.75p -1 6631.25p -1 6668.75p 1 6731.25p 1 6768.75p -1 6831.25p -1 6868.75p -1 6931.25p -1 6968.75p 1 7031.25p 1 7068.75p -1 7131.25p -1
-+ 7168.75p -1 7231.25p -1 7268.75p 1 7331.25p 1 7368.75p 1 7431.25p 1 7468.75p -1 7531.25p -1 7568.75p 1 7631.25p 1 7668.75p 1 7731.25p 1
-+ 7768.75p -1 7831.25p -1 7868.75p 1 7931.25p 1 7968.75p -1 8031.25p -1 8068.75p 1 8131.25p 1 8168.75p 1 8231.25p 1 8268.75p -1 8331.25p -1
-+ 8368.75p 1 8431.25p 1 8468.75p 1 8531.25p 1 8568.75p 1 8631.25p 1 8668.75p 1 8731.25p 1 8768.75p -1 8831.25p -1 8868.75p 1 8931.25p 1
-+ 8968.75p 1 9031.25p 1 9068.75p -1 9131.25p -1 9168.75p -1 9231.25p -1 9268.75p -1 9331.25p -1 9368.75p 1 9431.25p 1 9468.75p 1 9531.25p 1
-+ 9568.75p -1 9631.25p -1 9668.75p 1 9731.25p 1 9768.75p -1 9831.25p -1 9868.75p -1 9931.25p -1 9968.75p 1 10031.25p 1 10068.75p -1 10131.25p -1
-+ 10168.75p 1 10231.25p 1 10268.75p 1 10331.25p 1 10368.75p 1 10431.25p 1 10468.75p -1 10531.25p -1 10568.75p 1 10631.25p 1 10668.75p 1 10731.25p 1
-+ 10768.75p 1 10831.25p 1 10868.75p -1 10931.25p -1 10968.75p -1 11031.25p -1 11068.75p 1 11131.25p 1 11168.75p 1 11231.25p 1 11268.75p -1 11331.25p -1
-+ 11368.75p -1 11431.25p -1 11468.75p 1 11531.25p 1 11568.75p -1 11631.25p -1 11668.75p 1 11731.25p 1 11768.75p -1 11831.25p -1 11868.75p 1 11931.25p 1
-+ 11968.75p -1 12031.25p -1 12068.75p 1 12131.25p 1 12168.75p 1 12231.25p 1 12268.75p 1 12331.25p 1 12368.75p 1 12431.25p 1 12468.75p 1 12531.25p 1
-+ 12568.75p 1 12631.25p 1 12668.75p 1 12700.00p 1
++ 2968.75p -1 3031.25p -1 3068.75p 1 3131.25p 1 3168.75p -1 3231.25p -1 3268.75p 1 3331.25p 1 3368.75p 1 3431.25p 1 3468.75p 1 3531.25p 1
++ 3568.75p 1 3631.25p 1 3668.75p 1 3731.25p 1 3768.75p 1 3831.25p 1 3868.75p -1 3931.25p -1 3968.75p 1 4031.25p 1 4068.75p 1 4131.25p 1
++ 4168.75p 1 4231.25p 1 4268.75p 1 4331.25p 1 4368.75p 1 4431.25p 1 4468.75p -1 4531.25p -1 4568.75p -1 4631.25p -1 4668.75p 1 4731.25p 1
++ 4768.75p 1 4831.25p 1 4868.75p 1 4931.25p 1 4968.75p 1 5031.25p 1 5068.75p -1 5131.25p -1 5168.75p 1 5231.25p 1 5268.75p -1 5331.25p -1
++ 5368.75p 1 5431.25p 1 5468.75p 1 5531.25p 1 5568.75p 1 5631.25p 1 5668.75p -1 5731.25p -1 5768.75p -1 5831.25p -1 5868.75p -1 5931.25p -1
++ 5968.75p -1 6031.25p -1 6068.75p 1 6131.25p 1 6168.75p 1 6231.25p 1 6268.75p -1 6331.25p -1 6368.75p 1 6400.00p 1
 + ) r=0
-bsp sp 0 v={vcc-1.08}+0.15*v(pat)
-bsn sn 0 v={vcc-1.08}-0.15*v(pat)
+bsp sp 0 v={vcc-1.08}+0.025*v(pat)
+bsn sn 0 v={vcc-1.08}-0.025*v(pat)
 rsp sp sinp 25
 rsn sn sinn 25
 
@@ -168,7 +159,7 @@ xlnw ldw clk_word 0 0 sg13_lv_nmos w=1.2u l=0.13u
 .include $ROOT/circuits/deser.sp
 
 .csparam tstop_c={tstop}
-.csparam tmeas_c={tstop-8*3.2n}
+.csparam tmeas_c={tstop-4*3.2n}
 
 .control
 set num_threads=1
@@ -180,8 +171,8 @@ save v(line10) v(line11) v(line12) v(line13) v(line14) v(line15) v(line16) v(lin
 save v(line20) v(line21) v(line22) v(line23) v(line24) v(line25) v(line26) v(line27) v(line28) v(line29)
 save v(line30) v(line31) v(mon) v(clk_word) v(dep) v(den) v(dop) v(don) v(dmp) v(dmn)
 save v(ck5p) v(ck5n) v(xdeser.m5ap) v(xdeser.m5an) v(xdeser.e5p) v(xdeser.e5n) v(xdeser.m5p) v(xdeser.m5n) v(xdeser.c2p) v(xdeser.c2n)
-save v(xdeser.c2bp) v(xdeser.c2bn) v(xdeser.c1p) v(xdeser.c1n) v(xdeser.c1bp) v(xdeser.c1bn) v(xdeser.mq2p) v(xdeser.mq2n) v(xdeser.k1) v(xdeser.div625)
-save v(xdeser.div312) v(xdeser.k625) v(xdeser.k625n) v(xdeser.k312) v(xdeser.k312n) v(xdeser.cnm) v(xdeser.t6m_e1) v(xdeser.pm) v(xdeser.t3m_e1)
+save v(xdeser.c2bp) v(xdeser.c2bn) v(xdeser.c1p) v(xdeser.c1n) v(xdeser.c1bp) v(xdeser.c1bn) v(xdeser.mq2p) v(xdeser.mq2n) v(xdeser.k1) v(xdeser.xclock.div625)
+save v(xdeser.xclock.div312) v(xdeser.k625) v(xdeser.k625n) v(xdeser.k312) v(xdeser.k312n) v(xdeser.cnm) v(xdeser.t6m_e1) v(xdeser.pm) v(xdeser.t3m_e1)
 save v(xdeser.l0p) v(xdeser.l0n) v(xdeser.l1p) v(xdeser.l1n) v(xdeser.l2p) v(xdeser.l2n) v(xdeser.l3p) v(xdeser.l3n) v(xdeser.s2e_e1p) v(xdeser.s2e_e1n)
 save v(xdeser.s2o_e1p) v(xdeser.s2o_e1n) v(xdeser.s2m_e1p) v(xdeser.s2m_e1n) v(xdeser.s1_0_e1p) v(xdeser.s1_0_e1n) v(xdeser.s1_1_e1p) v(xdeser.s1_1_e1n) v(xdeser.s1_2_e1p) v(xdeser.s1_2_e1n)
 save v(xdeser.s1_3_e1p) v(xdeser.s1_3_e1n) v(xdeser.s1m_e1p) v(xdeser.s1m_e1n) v(xdeser.cn0) v(xdeser.cn1) v(xdeser.cn2) v(xdeser.cn3) v(xdeser.cn4) v(xdeser.cn5)
@@ -190,17 +181,18 @@ save v(xdeser.p0) v(xdeser.p1) v(xdeser.p2) v(xdeser.p3) v(xdeser.p4) v(xdeser.p
 save v(xdeser.p10) v(xdeser.p11) v(xdeser.p12) v(xdeser.p13) v(xdeser.p14) v(xdeser.p15) v(xdeser.t3_0_e1) v(xdeser.t3_1_e1) v(xdeser.t3_2_e1) v(xdeser.t3_3_e1)
 save v(xdeser.t3_4_e1) v(xdeser.t3_5_e1) v(xdeser.t3_6_e1) v(xdeser.t3_7_e1) v(xdeser.t3_8_e1) v(xdeser.t3_9_e1) v(xdeser.t3_10_e1) v(xdeser.t3_11_e1) v(xdeser.t3_12_e1) v(xdeser.t3_13_e1)
 save v(xdeser.t3_14_e1) v(xdeser.t3_15_e1)
+save v(xdeser.e5ap) v(xdeser.e5an) v(xdeser.e5bp) v(xdeser.e5bn) v(xdeser.m5bp) v(xdeser.m5bn) v(xdeser.m5cp) v(xdeser.m5cn) v(xdeser.xclock.sync1) v(xdeser.xclock.rst_sync)
 save v(xdeser.t6_0_e2) v(xdeser.t6_1_e2) v(xdeser.t6_2_e2) v(xdeser.t6_3_e2) v(xdeser.t6_4_e2) v(xdeser.t6_5_e2) v(xdeser.t6_6_e2) v(xdeser.t6_7_e2) v(xdeser.t6_0_l1) v(xdeser.t6_1_l1)
 save v(xdeser.t6_2_l1) v(xdeser.t6_3_l1) v(xdeser.t6_4_l1) v(xdeser.t6_5_l1) v(xdeser.t6_6_l1) v(xdeser.t6_7_l1) v(xdeser.t6m_e2) v(xdeser.t3_0_e2) v(xdeser.t3_1_e2) v(xdeser.t3_2_e2)
 save v(xdeser.t3_3_e2) v(xdeser.t3_4_e2) v(xdeser.t3_5_e2) v(xdeser.t3_6_e2) v(xdeser.t3_7_e2) v(xdeser.t3_8_e2) v(xdeser.t3_9_e2) v(xdeser.t3_10_e2) v(xdeser.t3_11_e2) v(xdeser.t3_12_e2)
 save v(xdeser.t3_13_e2) v(xdeser.t3_14_e2) v(xdeser.t3_15_e2) v(xdeser.t3_0_l1) v(xdeser.t3_1_l1) v(xdeser.t3_2_l1) v(xdeser.t3_3_l1) v(xdeser.t3_4_l1) v(xdeser.t3_5_l1) v(xdeser.t3_6_l1)
 save v(xdeser.t3_7_l1) v(xdeser.t3_8_l1) v(xdeser.t3_9_l1) v(xdeser.t3_10_l1) v(xdeser.t3_11_l1) v(xdeser.t3_12_l1) v(xdeser.t3_13_l1) v(xdeser.t3_14_l1) v(xdeser.t3_15_l1) v(xdeser.t3m_e2)
 save i(vccm) i(vddm)
-* at most 2.5 ps a step: at 5 ps the slow corner stopped at the slicers' first clock edge
-* (timestep too small at xep.xq3, 114 ps)
-tran 5p $&tstop_c 0 2.5p
+* at most 1 ps a step, as the first boundary's race is a few tens of ps; at 5 ps the slow corner stopped at
+* the slicers' first clock edge (timestep too small at xep.xq3, 114 ps)
+tran 1p $&tstop_c 0 1p
 rusage time
-wrdata deser_start0.txt v(line0) v(line1) v(line2) v(line3) v(line4) v(line5) v(line6) v(line7) v(line8) v(line9) v(line10) v(line11) v(line12) v(line13) v(line14) v(line15) v(line16) v(line17) v(line18) v(line19) v(line20) v(line21) v(line22) v(line23) v(line24) v(line25) v(line26) v(line27) v(line28) v(line29) v(line30) v(line31) v(mon) v(clk_word) v(dep) v(den) v(dop) v(don) v(dmp) v(dmn) v(ck5p) v(ck5n) v(xdeser.m5ap) v(xdeser.m5an) v(xdeser.e5p) v(xdeser.e5n) v(xdeser.m5p) v(xdeser.m5n) v(xdeser.c2p) v(xdeser.c2n) v(xdeser.c2bp) v(xdeser.c2bn) v(xdeser.c1p) v(xdeser.c1n) v(xdeser.c1bp) v(xdeser.c1bn) v(xdeser.mq2p) v(xdeser.mq2n) v(xdeser.k1) v(xdeser.div625) v(xdeser.div312) v(xdeser.k625) v(xdeser.k625n) v(xdeser.k312) v(xdeser.k312n) v(xdeser.cnm) v(xdeser.t6m_e1) v(xdeser.pm) v(xdeser.t3m_e1) v(xdeser.l0p) v(xdeser.l0n) v(xdeser.l1p) v(xdeser.l1n) v(xdeser.l2p) v(xdeser.l2n) v(xdeser.l3p) v(xdeser.l3n) v(xdeser.s2e_e1p) v(xdeser.s2e_e1n) v(xdeser.s2o_e1p) v(xdeser.s2o_e1n) v(xdeser.s2m_e1p) v(xdeser.s2m_e1n) v(xdeser.s1_0_e1p) v(xdeser.s1_0_e1n) v(xdeser.s1_1_e1p) v(xdeser.s1_1_e1n) v(xdeser.s1_2_e1p) v(xdeser.s1_2_e1n) v(xdeser.s1_3_e1p) v(xdeser.s1_3_e1n) v(xdeser.s1m_e1p) v(xdeser.s1m_e1n) v(xdeser.cn0) v(xdeser.cn1) v(xdeser.cn2) v(xdeser.cn3) v(xdeser.cn4) v(xdeser.cn5) v(xdeser.cn6) v(xdeser.cn7) v(xdeser.t6_0_e1) v(xdeser.t6_1_e1) v(xdeser.t6_2_e1) v(xdeser.t6_3_e1) v(xdeser.t6_4_e1) v(xdeser.t6_5_e1) v(xdeser.t6_6_e1) v(xdeser.t6_7_e1) v(xdeser.p0) v(xdeser.p1) v(xdeser.p2) v(xdeser.p3) v(xdeser.p4) v(xdeser.p5) v(xdeser.p6) v(xdeser.p7) v(xdeser.p8) v(xdeser.p9) v(xdeser.p10) v(xdeser.p11) v(xdeser.p12) v(xdeser.p13) v(xdeser.p14) v(xdeser.p15) v(xdeser.t3_0_e1) v(xdeser.t3_1_e1) v(xdeser.t3_2_e1) v(xdeser.t3_3_e1) v(xdeser.t3_4_e1) v(xdeser.t3_5_e1) v(xdeser.t3_6_e1) v(xdeser.t3_7_e1) v(xdeser.t3_8_e1) v(xdeser.t3_9_e1) v(xdeser.t3_10_e1) v(xdeser.t3_11_e1) v(xdeser.t3_12_e1) v(xdeser.t3_13_e1) v(xdeser.t3_14_e1) v(xdeser.t3_15_e1) v(xdeser.t6_0_e2) v(xdeser.t6_1_e2) v(xdeser.t6_2_e2) v(xdeser.t6_3_e2) v(xdeser.t6_4_e2) v(xdeser.t6_5_e2) v(xdeser.t6_6_e2) v(xdeser.t6_7_e2) v(xdeser.t6_0_l1) v(xdeser.t6_1_l1) v(xdeser.t6_2_l1) v(xdeser.t6_3_l1) v(xdeser.t6_4_l1) v(xdeser.t6_5_l1) v(xdeser.t6_6_l1) v(xdeser.t6_7_l1) v(xdeser.t6m_e2) v(xdeser.t3_0_e2) v(xdeser.t3_1_e2) v(xdeser.t3_2_e2) v(xdeser.t3_3_e2) v(xdeser.t3_4_e2) v(xdeser.t3_5_e2) v(xdeser.t3_6_e2) v(xdeser.t3_7_e2) v(xdeser.t3_8_e2) v(xdeser.t3_9_e2) v(xdeser.t3_10_e2) v(xdeser.t3_11_e2) v(xdeser.t3_12_e2) v(xdeser.t3_13_e2) v(xdeser.t3_14_e2) v(xdeser.t3_15_e2) v(xdeser.t3_0_l1) v(xdeser.t3_1_l1) v(xdeser.t3_2_l1) v(xdeser.t3_3_l1) v(xdeser.t3_4_l1) v(xdeser.t3_5_l1) v(xdeser.t3_6_l1) v(xdeser.t3_7_l1) v(xdeser.t3_8_l1) v(xdeser.t3_9_l1) v(xdeser.t3_10_l1) v(xdeser.t3_11_l1) v(xdeser.t3_12_l1) v(xdeser.t3_13_l1) v(xdeser.t3_14_l1) v(xdeser.t3_15_l1) v(xdeser.t3m_e2)
+wrdata deser_start0.txt v(line0) v(line1) v(line2) v(line3) v(line4) v(line5) v(line6) v(line7) v(line8) v(line9) v(line10) v(line11) v(line12) v(line13) v(line14) v(line15) v(line16) v(line17) v(line18) v(line19) v(line20) v(line21) v(line22) v(line23) v(line24) v(line25) v(line26) v(line27) v(line28) v(line29) v(line30) v(line31) v(mon) v(clk_word) v(dep) v(den) v(dop) v(don) v(dmp) v(dmn) v(ck5p) v(ck5n) v(xdeser.m5ap) v(xdeser.m5an) v(xdeser.e5p) v(xdeser.e5n) v(xdeser.m5p) v(xdeser.m5n) v(xdeser.c2p) v(xdeser.c2n) v(xdeser.c2bp) v(xdeser.c2bn) v(xdeser.c1p) v(xdeser.c1n) v(xdeser.c1bp) v(xdeser.c1bn) v(xdeser.mq2p) v(xdeser.mq2n) v(xdeser.k1) v(xdeser.xclock.div625) v(xdeser.xclock.div312) v(xdeser.k625) v(xdeser.k625n) v(xdeser.k312) v(xdeser.k312n) v(xdeser.cnm) v(xdeser.t6m_e1) v(xdeser.pm) v(xdeser.t3m_e1) v(xdeser.l0p) v(xdeser.l0n) v(xdeser.l1p) v(xdeser.l1n) v(xdeser.l2p) v(xdeser.l2n) v(xdeser.l3p) v(xdeser.l3n) v(xdeser.s2e_e1p) v(xdeser.s2e_e1n) v(xdeser.s2o_e1p) v(xdeser.s2o_e1n) v(xdeser.s2m_e1p) v(xdeser.s2m_e1n) v(xdeser.s1_0_e1p) v(xdeser.s1_0_e1n) v(xdeser.s1_1_e1p) v(xdeser.s1_1_e1n) v(xdeser.s1_2_e1p) v(xdeser.s1_2_e1n) v(xdeser.s1_3_e1p) v(xdeser.s1_3_e1n) v(xdeser.s1m_e1p) v(xdeser.s1m_e1n) v(xdeser.cn0) v(xdeser.cn1) v(xdeser.cn2) v(xdeser.cn3) v(xdeser.cn4) v(xdeser.cn5) v(xdeser.cn6) v(xdeser.cn7) v(xdeser.t6_0_e1) v(xdeser.t6_1_e1) v(xdeser.t6_2_e1) v(xdeser.t6_3_e1) v(xdeser.t6_4_e1) v(xdeser.t6_5_e1) v(xdeser.t6_6_e1) v(xdeser.t6_7_e1) v(xdeser.p0) v(xdeser.p1) v(xdeser.p2) v(xdeser.p3) v(xdeser.p4) v(xdeser.p5) v(xdeser.p6) v(xdeser.p7) v(xdeser.p8) v(xdeser.p9) v(xdeser.p10) v(xdeser.p11) v(xdeser.p12) v(xdeser.p13) v(xdeser.p14) v(xdeser.p15) v(xdeser.t3_0_e1) v(xdeser.t3_1_e1) v(xdeser.t3_2_e1) v(xdeser.t3_3_e1) v(xdeser.t3_4_e1) v(xdeser.t3_5_e1) v(xdeser.t3_6_e1) v(xdeser.t3_7_e1) v(xdeser.t3_8_e1) v(xdeser.t3_9_e1) v(xdeser.t3_10_e1) v(xdeser.t3_11_e1) v(xdeser.t3_12_e1) v(xdeser.t3_13_e1) v(xdeser.t3_14_e1) v(xdeser.t3_15_e1) v(xdeser.t6_0_e2) v(xdeser.t6_1_e2) v(xdeser.t6_2_e2) v(xdeser.t6_3_e2) v(xdeser.t6_4_e2) v(xdeser.t6_5_e2) v(xdeser.t6_6_e2) v(xdeser.t6_7_e2) v(xdeser.t6_0_l1) v(xdeser.t6_1_l1) v(xdeser.t6_2_l1) v(xdeser.t6_3_l1) v(xdeser.t6_4_l1) v(xdeser.t6_5_l1) v(xdeser.t6_6_l1) v(xdeser.t6_7_l1) v(xdeser.t6m_e2) v(xdeser.t3_0_e2) v(xdeser.t3_1_e2) v(xdeser.t3_2_e2) v(xdeser.t3_3_e2) v(xdeser.t3_4_e2) v(xdeser.t3_5_e2) v(xdeser.t3_6_e2) v(xdeser.t3_7_e2) v(xdeser.t3_8_e2) v(xdeser.t3_9_e2) v(xdeser.t3_10_e2) v(xdeser.t3_11_e2) v(xdeser.t3_12_e2) v(xdeser.t3_13_e2) v(xdeser.t3_14_e2) v(xdeser.t3_15_e2) v(xdeser.t3_0_l1) v(xdeser.t3_1_l1) v(xdeser.t3_2_l1) v(xdeser.t3_3_l1) v(xdeser.t3_4_l1) v(xdeser.t3_5_l1) v(xdeser.t3_6_l1) v(xdeser.t3_7_l1) v(xdeser.t3_8_l1) v(xdeser.t3_9_l1) v(xdeser.t3_10_l1) v(xdeser.t3_11_l1) v(xdeser.t3_12_l1) v(xdeser.t3_13_l1) v(xdeser.t3_14_l1) v(xdeser.t3_15_l1) v(xdeser.t3m_e2) v(xdeser.e5ap) v(xdeser.e5an) v(xdeser.e5bp) v(xdeser.e5bn) v(xdeser.m5bp) v(xdeser.m5bn) v(xdeser.m5cp) v(xdeser.m5cn) v(xdeser.xclock.sync1) v(xdeser.xclock.rst_sync)
 let icc = 0
 let idd = 0
 meas tran icc avg i(vccm) from=$&tmeas_c to=$&tstop_c
@@ -212,8 +204,8 @@ echo "idd_ma = $&idd_ma"
 destroy all
 alterparam start=1
 reset
-tran 5p $&tstop_c 0 2.5p
+tran 1p $&tstop_c 0 1p
 rusage time
-wrdata deser_start1.txt v(line0) v(line1) v(line2) v(line3) v(line4) v(line5) v(line6) v(line7) v(line8) v(line9) v(line10) v(line11) v(line12) v(line13) v(line14) v(line15) v(line16) v(line17) v(line18) v(line19) v(line20) v(line21) v(line22) v(line23) v(line24) v(line25) v(line26) v(line27) v(line28) v(line29) v(line30) v(line31) v(mon) v(clk_word) v(dep) v(den) v(dop) v(don) v(dmp) v(dmn) v(ck5p) v(ck5n) v(xdeser.m5ap) v(xdeser.m5an) v(xdeser.e5p) v(xdeser.e5n) v(xdeser.m5p) v(xdeser.m5n) v(xdeser.c2p) v(xdeser.c2n) v(xdeser.c2bp) v(xdeser.c2bn) v(xdeser.c1p) v(xdeser.c1n) v(xdeser.c1bp) v(xdeser.c1bn) v(xdeser.mq2p) v(xdeser.mq2n) v(xdeser.k1) v(xdeser.div625) v(xdeser.div312) v(xdeser.k625) v(xdeser.k625n) v(xdeser.k312) v(xdeser.k312n) v(xdeser.cnm) v(xdeser.t6m_e1) v(xdeser.pm) v(xdeser.t3m_e1) v(xdeser.l0p) v(xdeser.l0n) v(xdeser.l1p) v(xdeser.l1n) v(xdeser.l2p) v(xdeser.l2n) v(xdeser.l3p) v(xdeser.l3n) v(xdeser.s2e_e1p) v(xdeser.s2e_e1n) v(xdeser.s2o_e1p) v(xdeser.s2o_e1n) v(xdeser.s2m_e1p) v(xdeser.s2m_e1n) v(xdeser.s1_0_e1p) v(xdeser.s1_0_e1n) v(xdeser.s1_1_e1p) v(xdeser.s1_1_e1n) v(xdeser.s1_2_e1p) v(xdeser.s1_2_e1n) v(xdeser.s1_3_e1p) v(xdeser.s1_3_e1n) v(xdeser.s1m_e1p) v(xdeser.s1m_e1n) v(xdeser.cn0) v(xdeser.cn1) v(xdeser.cn2) v(xdeser.cn3) v(xdeser.cn4) v(xdeser.cn5) v(xdeser.cn6) v(xdeser.cn7) v(xdeser.t6_0_e1) v(xdeser.t6_1_e1) v(xdeser.t6_2_e1) v(xdeser.t6_3_e1) v(xdeser.t6_4_e1) v(xdeser.t6_5_e1) v(xdeser.t6_6_e1) v(xdeser.t6_7_e1) v(xdeser.p0) v(xdeser.p1) v(xdeser.p2) v(xdeser.p3) v(xdeser.p4) v(xdeser.p5) v(xdeser.p6) v(xdeser.p7) v(xdeser.p8) v(xdeser.p9) v(xdeser.p10) v(xdeser.p11) v(xdeser.p12) v(xdeser.p13) v(xdeser.p14) v(xdeser.p15) v(xdeser.t3_0_e1) v(xdeser.t3_1_e1) v(xdeser.t3_2_e1) v(xdeser.t3_3_e1) v(xdeser.t3_4_e1) v(xdeser.t3_5_e1) v(xdeser.t3_6_e1) v(xdeser.t3_7_e1) v(xdeser.t3_8_e1) v(xdeser.t3_9_e1) v(xdeser.t3_10_e1) v(xdeser.t3_11_e1) v(xdeser.t3_12_e1) v(xdeser.t3_13_e1) v(xdeser.t3_14_e1) v(xdeser.t3_15_e1) v(xdeser.t6_0_e2) v(xdeser.t6_1_e2) v(xdeser.t6_2_e2) v(xdeser.t6_3_e2) v(xdeser.t6_4_e2) v(xdeser.t6_5_e2) v(xdeser.t6_6_e2) v(xdeser.t6_7_e2) v(xdeser.t6_0_l1) v(xdeser.t6_1_l1) v(xdeser.t6_2_l1) v(xdeser.t6_3_l1) v(xdeser.t6_4_l1) v(xdeser.t6_5_l1) v(xdeser.t6_6_l1) v(xdeser.t6_7_l1) v(xdeser.t6m_e2) v(xdeser.t3_0_e2) v(xdeser.t3_1_e2) v(xdeser.t3_2_e2) v(xdeser.t3_3_e2) v(xdeser.t3_4_e2) v(xdeser.t3_5_e2) v(xdeser.t3_6_e2) v(xdeser.t3_7_e2) v(xdeser.t3_8_e2) v(xdeser.t3_9_e2) v(xdeser.t3_10_e2) v(xdeser.t3_11_e2) v(xdeser.t3_12_e2) v(xdeser.t3_13_e2) v(xdeser.t3_14_e2) v(xdeser.t3_15_e2) v(xdeser.t3_0_l1) v(xdeser.t3_1_l1) v(xdeser.t3_2_l1) v(xdeser.t3_3_l1) v(xdeser.t3_4_l1) v(xdeser.t3_5_l1) v(xdeser.t3_6_l1) v(xdeser.t3_7_l1) v(xdeser.t3_8_l1) v(xdeser.t3_9_l1) v(xdeser.t3_10_l1) v(xdeser.t3_11_l1) v(xdeser.t3_12_l1) v(xdeser.t3_13_l1) v(xdeser.t3_14_l1) v(xdeser.t3_15_l1) v(xdeser.t3m_e2)
+wrdata deser_start1.txt v(line0) v(line1) v(line2) v(line3) v(line4) v(line5) v(line6) v(line7) v(line8) v(line9) v(line10) v(line11) v(line12) v(line13) v(line14) v(line15) v(line16) v(line17) v(line18) v(line19) v(line20) v(line21) v(line22) v(line23) v(line24) v(line25) v(line26) v(line27) v(line28) v(line29) v(line30) v(line31) v(mon) v(clk_word) v(dep) v(den) v(dop) v(don) v(dmp) v(dmn) v(ck5p) v(ck5n) v(xdeser.m5ap) v(xdeser.m5an) v(xdeser.e5p) v(xdeser.e5n) v(xdeser.m5p) v(xdeser.m5n) v(xdeser.c2p) v(xdeser.c2n) v(xdeser.c2bp) v(xdeser.c2bn) v(xdeser.c1p) v(xdeser.c1n) v(xdeser.c1bp) v(xdeser.c1bn) v(xdeser.mq2p) v(xdeser.mq2n) v(xdeser.k1) v(xdeser.xclock.div625) v(xdeser.xclock.div312) v(xdeser.k625) v(xdeser.k625n) v(xdeser.k312) v(xdeser.k312n) v(xdeser.cnm) v(xdeser.t6m_e1) v(xdeser.pm) v(xdeser.t3m_e1) v(xdeser.l0p) v(xdeser.l0n) v(xdeser.l1p) v(xdeser.l1n) v(xdeser.l2p) v(xdeser.l2n) v(xdeser.l3p) v(xdeser.l3n) v(xdeser.s2e_e1p) v(xdeser.s2e_e1n) v(xdeser.s2o_e1p) v(xdeser.s2o_e1n) v(xdeser.s2m_e1p) v(xdeser.s2m_e1n) v(xdeser.s1_0_e1p) v(xdeser.s1_0_e1n) v(xdeser.s1_1_e1p) v(xdeser.s1_1_e1n) v(xdeser.s1_2_e1p) v(xdeser.s1_2_e1n) v(xdeser.s1_3_e1p) v(xdeser.s1_3_e1n) v(xdeser.s1m_e1p) v(xdeser.s1m_e1n) v(xdeser.cn0) v(xdeser.cn1) v(xdeser.cn2) v(xdeser.cn3) v(xdeser.cn4) v(xdeser.cn5) v(xdeser.cn6) v(xdeser.cn7) v(xdeser.t6_0_e1) v(xdeser.t6_1_e1) v(xdeser.t6_2_e1) v(xdeser.t6_3_e1) v(xdeser.t6_4_e1) v(xdeser.t6_5_e1) v(xdeser.t6_6_e1) v(xdeser.t6_7_e1) v(xdeser.p0) v(xdeser.p1) v(xdeser.p2) v(xdeser.p3) v(xdeser.p4) v(xdeser.p5) v(xdeser.p6) v(xdeser.p7) v(xdeser.p8) v(xdeser.p9) v(xdeser.p10) v(xdeser.p11) v(xdeser.p12) v(xdeser.p13) v(xdeser.p14) v(xdeser.p15) v(xdeser.t3_0_e1) v(xdeser.t3_1_e1) v(xdeser.t3_2_e1) v(xdeser.t3_3_e1) v(xdeser.t3_4_e1) v(xdeser.t3_5_e1) v(xdeser.t3_6_e1) v(xdeser.t3_7_e1) v(xdeser.t3_8_e1) v(xdeser.t3_9_e1) v(xdeser.t3_10_e1) v(xdeser.t3_11_e1) v(xdeser.t3_12_e1) v(xdeser.t3_13_e1) v(xdeser.t3_14_e1) v(xdeser.t3_15_e1) v(xdeser.t6_0_e2) v(xdeser.t6_1_e2) v(xdeser.t6_2_e2) v(xdeser.t6_3_e2) v(xdeser.t6_4_e2) v(xdeser.t6_5_e2) v(xdeser.t6_6_e2) v(xdeser.t6_7_e2) v(xdeser.t6_0_l1) v(xdeser.t6_1_l1) v(xdeser.t6_2_l1) v(xdeser.t6_3_l1) v(xdeser.t6_4_l1) v(xdeser.t6_5_l1) v(xdeser.t6_6_l1) v(xdeser.t6_7_l1) v(xdeser.t6m_e2) v(xdeser.t3_0_e2) v(xdeser.t3_1_e2) v(xdeser.t3_2_e2) v(xdeser.t3_3_e2) v(xdeser.t3_4_e2) v(xdeser.t3_5_e2) v(xdeser.t3_6_e2) v(xdeser.t3_7_e2) v(xdeser.t3_8_e2) v(xdeser.t3_9_e2) v(xdeser.t3_10_e2) v(xdeser.t3_11_e2) v(xdeser.t3_12_e2) v(xdeser.t3_13_e2) v(xdeser.t3_14_e2) v(xdeser.t3_15_e2) v(xdeser.t3_0_l1) v(xdeser.t3_1_l1) v(xdeser.t3_2_l1) v(xdeser.t3_3_l1) v(xdeser.t3_4_l1) v(xdeser.t3_5_l1) v(xdeser.t3_6_l1) v(xdeser.t3_7_l1) v(xdeser.t3_8_l1) v(xdeser.t3_9_l1) v(xdeser.t3_10_l1) v(xdeser.t3_11_l1) v(xdeser.t3_12_l1) v(xdeser.t3_13_l1) v(xdeser.t3_14_l1) v(xdeser.t3_15_l1) v(xdeser.t3m_e2) v(xdeser.e5ap) v(xdeser.e5an) v(xdeser.e5bp) v(xdeser.e5bn) v(xdeser.m5bp) v(xdeser.m5bn) v(xdeser.m5cp) v(xdeser.m5cn) v(xdeser.xclock.sync1) v(xdeser.xclock.rst_sync)
 .endc
 .end

@@ -12,11 +12,12 @@ import numpy as np
 UI = 100e-12
 CK5_FIRST_RISE = 100e-12
 EDGE = 37.5e-12
-PERIOD = 127
 START_FILES = ['deser_start0.txt', 'deser_start1.txt']
 WORD = 32
 WORD_PERIOD = 32 * UI
 SETTLE_WORDS = 3
+RESET = 1.5e-9
+STOP = 24e-9
 
 
 def prbs7(count, state=0x7F):
@@ -28,7 +29,11 @@ def prbs7(count, state=0x7F):
     return bits
 
 
-SEQUENCE = prbs7(PERIOD)
+# a word of PRBS7 and its complement, so that every line and mon change at every word and each boundary is
+# timed at every clock edge of the few words that the bench can afford at a 1 ps step
+FIRST_WORD = prbs7(WORD)
+SEQUENCE = FIRST_WORD + [1 - b for b in FIRST_WORD]
+PERIOD = len(SEQUENCE)
 
 
 def sent_bit(n):
@@ -97,7 +102,7 @@ def check_bits(w, vdd, t_reset):
         i = np.searchsorted(t, ts)
         line = [int(w['line%d' % k][i] > vdd / 2) for k in range(WORD)]
         words.append((line, int(w['mon'][i] > vdd / 2)))
-    if len(words) < 4:
+    if len(words) < 3:
         raise ValueError('only %d words after reset' % len(words))
     best = None
     for n0 in range(PERIOD):
@@ -113,7 +118,7 @@ def check_bits(w, vdd, t_reset):
     # bit 0 must be an even bit; an odd offset means the even and odd lines were swapped
     if n0 % 2:
         errors += WORD * len(words)
-    return errors, mon_errors, len(words), n0
+    return errors, mon_errors, len(words), n0, edges[SETTLE_WORDS - 1]
 
 
 def cmos_latch(name, element, data, ck, ckn, period):
@@ -130,9 +135,16 @@ def boundaries():
     b = []
     cml = lambda name, el, d, ck, period: b.append((name, el, (d + 'p', d + 'n'), ck, period, False))
     cmos = lambda name, el, d, ck, period, rising=True: b.append((name, el, (d,), (ck,), period, rising))
-    cml('b0', 'xeven', 'de', ('ck5n', 'ck5p'), 2 * UI)
-    cml('b0', 'xmon_mux', 'dm', ('ck5p', 'ck5n'), 2 * UI)
-    cml('b0', 'xmon_even', 'xdeser.m5a', ('ck5n', 'ck5p'), 2 * UI)
+    # the mux latch launches on the rising crossing of ck5; two latches open in its phase pass the bit on, and
+    # xeven, open in the other, closes on that crossing
+    ck5, ck5_low = ('ck5p', 'ck5n'), ('ck5n', 'ck5p')
+    cml('b0', 'xeven_a', 'de', ck5, 2 * UI)
+    cml('b0', 'xeven_b', 'xdeser.e5a', ck5, 2 * UI)
+    cml('b0', 'xeven', 'xdeser.e5b', ck5_low, 2 * UI)
+    cml('b0', 'xmon_mux', 'dm', ck5, 2 * UI)
+    cml('b0', 'xmon_a', 'xdeser.m5a', ck5, 2 * UI)
+    cml('b0', 'xmon_b', 'xdeser.m5b', ck5, 2 * UI)
+    cml('b0', 'xmon_even', 'xdeser.m5c', ck5_low, 2 * UI)
     c2 = ('xdeser.c2p', 'xdeser.c2n')
     c2b = ('xdeser.c2bp', 'xdeser.c2bn')
     swap = lambda ck: (ck[1], ck[0])
@@ -257,8 +269,8 @@ def main():
         return 0
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get('SIGNOFF_DIR', '.')
     vdd = float(os.environ.get('SIGNOFF_VDD', '1.2'))
-    t_reset = float(os.environ.get('DESER_RESET', '3e-9'))
-    t_stop = float(os.environ.get('DESER_STOP', '40e-9'))
+    t_reset = float(os.environ.get('DESER_RESET', str(RESET)))
+    t_stop = float(os.environ.get('DESER_STOP', str(STOP)))
     failed = False
     worst = {}
     total_errors = 0
@@ -267,10 +279,11 @@ def main():
         path = os.path.join(folder, name)
         try:
             w = read_wrdata(path, t_stop)
-            errors, mon_errors, count, n0 = check_bits(w, vdd, t_reset)
-            win = windows(w, vdd, t_reset + 4 * WORD_PERIOD)
-            launch = launch_delays(w, vdd, t_reset + 4 * WORD_PERIOD)
-            inputs = input_delays(w, t_reset + 4 * WORD_PERIOD)
+            errors, mon_errors, count, n0, t_from = check_bits(w, vdd, t_reset)
+            # every boundary is timed from the launch of the word ahead of the first word checked
+            win = windows(w, vdd, t_from)
+            launch = launch_delays(w, vdd, t_from)
+            inputs = input_delays(w, t_from)
         except (OSError, ValueError, KeyError) as e:
             print('deser_check: start %d: %s' % (phase, e), file=sys.stderr)
             failed = True
@@ -280,6 +293,7 @@ def main():
         print('errors_start%d = %d' % (phase, errors))
         print('mon_errors_start%d = %d' % (phase, mon_errors))
         print('words_start%d = %d' % (phase, count))
+        print('timed_from_ns_start%d = %.2f' % (phase, t_from * 1e9))
         print('bit_offset_start%d = %d' % (phase, n0 % PERIOD))
         for net, (shortest, longest) in inputs.items():
             print('%s_after_ck5_min_ps_start%d = %.1f' % (net, phase, shortest * 1e12))

@@ -1,14 +1,105 @@
+.subckt deser_clock k1 rst_n k625 k625n k312 k312n clk_word vdd vss
+* reset synchroniser on k1, two flops of cmos_latch pairs; rst_n clears it at once, and its release
+* reaches the dividers just after the second rising edge of k1 that sees it, while their masters are closed
+* k1x isolates k1, so the dividers' clock keeps its load; fanout near 4 into the split below
+xmk1ap k1x k1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xmk1an k1x k1 vss vss sg13_lv_nmos w=0.4u l=0.13u
+* k1t takes k1x through a pass gate that is always open, k1c through an inverter, as k625 and k625n; the
+* pass gate is sized for the inverter's delay into four latches' clock inputs
+xmk1tn k1x vdd k1t vss sg13_lv_nmos w=0.4u l=0.13u
+xmk1tp k1x vss k1t vdd sg13_lv_pmos w=0.6u l=0.13u
+xmk1cp k1c k1x vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xmk1cn k1c k1x vss vss sg13_lv_nmos w=0.4u l=0.13u
+* cross-coupled pair at the kit's minimum, pulls k1t and k1c to cross together
+xmk1fp k1t k1c vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmk1fn k1t k1c vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmk1gp k1c k1t vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmk1gn k1c k1t vss vss sg13_lv_nmos w=0.15u l=0.13u
+* masters open while k1 is low (k1t high), slaves while it is high; the first master's data is vdd, and
+* the other three latches clear with rst_n, so no state of the synchroniser lasts through a reset
+xsync_m1 vdd k1t k1c sync_m1 vdd vss cmos_latch
+xsync_s1 sync_m1 k1c k1t rst_n sync1 vdd vss cmos_latch_r
+xsync_m2 sync1 k1t k1c rst_n sync_m2 vdd vss cmos_latch_r
+xsync_s2 sync_m2 k1c k1t rst_n sync2 vdd vss cmos_latch_r
+* buffer into the dividers' reset inputs (3.4 um of gate and the route): the latch's own output inverter
+* took 108 ps from 20 % to 80 % at fast into them; the first inverter at the minimum loads sync2 as a latch does
+xmrsap rst_b sync2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmrsan rst_b sync2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmrsbp rst_sync rst_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmrsbn rst_sync rst_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+xw_k1t k1t vss cparasitic c=3f
+xw_k1c k1c vss cparasitic c=3f
+xw_rst_sync rst_sync vss cparasitic c=5f
+
+* 1.25 GHz to 625 MHz divider and its clock drivers
+xdiv625 div625_b k1 rst_sync div625 vdd vss div625_b cmos_dff
+* k625x feeds both drivers and clocks div312, fanout near 4
+xmk625ap k625x div625 vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmk625an k625x div625 vss vss sg13_lv_nmos w=1.5u l=0.13u
+* k625 takes k625x through a pass gate that is always open, k625n through an inverter, so that neither is a
+* stage behind; the pass gate is sized for the inverter's delay, within 8 ps at slow and fast
+xmk625tn k625x vdd k625t vss sg13_lv_nmos w=1u l=0.13u
+xmk625tp k625x vss k625t vdd sg13_lv_pmos w=1.5u l=0.13u
+xmk625cp k625c k625x vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmk625cn k625c k625x vss vss sg13_lv_nmos w=1u l=0.13u
+* small cross-coupled pair, pulls k625t and k625c to cross together
+xmk625fp k625t k625c vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmk625fn k625t k625c vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmk625gp k625c k625t vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmk625gn k625c k625t vss vss sg13_lv_nmos w=0.3u l=0.13u
+* drivers, 43 latches on each
+xmk625bp k625 k625t vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmk625bn k625 k625t vss vss sg13_lv_nmos w=4u l=0.13u
+xmk625ep k625n k625c vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmk625en k625n k625c vss vss sg13_lv_nmos w=4u l=0.13u
+
+* 625 to 312.5 MHz divider on k625x, two stages ahead of k625n with its sense, so the 312.5 MHz
+* edges fall mid-bit of the 625 Mb/s lines after the k312 and k312n drivers
+xdiv312 div312_b k625x rst_sync div312 vdd vss div312_b cmos_dff
+* k312x feeds the k312, k312n and clk_word drivers, fanout near 5
+xmk312ap k312x div312 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmk312an k312x div312 vss vss sg13_lv_nmos w=2u l=0.13u
+* pass gate for k312 and inverter for k312n, as for k625
+xmk312tn k312x vdd k312t vss sg13_lv_nmos w=2u l=0.13u
+xmk312tp k312x vss k312t vdd sg13_lv_pmos w=3u l=0.13u
+xmk312cp k312c k312x vdd vdd sg13_lv_pmos w=2.8u l=0.13u
+xmk312cn k312c k312x vss vss sg13_lv_nmos w=1.4u l=0.13u
+* cross-coupled pair, as for k625
+xmk312fp k312t k312c vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xmk312fn k312t k312c vss vss sg13_lv_nmos w=0.4u l=0.13u
+xmk312gp k312c k312t vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xmk312gn k312c k312t vss vss sg13_lv_nmos w=0.4u l=0.13u
+* drivers, 83 latches on each
+xmk312bp k312 k312t vdd vdd sg13_lv_pmos w=12u l=0.13u
+xmk312bn k312 k312t vss vss sg13_lv_nmos w=6u l=0.13u
+xmk312ep k312n k312c vdd vdd sg13_lv_pmos w=12u l=0.13u
+xmk312en k312n k312c vss vss sg13_lv_nmos w=6u l=0.13u
+
+* clk_word off k312t, its driver scaled to its load against k312's, so that it rises with the launch edge
+* of k312 at every corner
+xmkwbp clk_word k312t vdd vdd sg13_lv_pmos w=4.8u l=0.13u
+xmkwbn clk_word k312t vss vss sg13_lv_nmos w=2.4u l=0.13u
+
+.ends
 .subckt deser dep den dop don dmp dmn ck5p ck5n rst_n
 + line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 line10 line11 line12 line13 line14 line15
 + line16 line17 line18 line19 line20 line21 line22 line23 line24 line25 line26 line27 line28 line29 line30 line31
 + mon clk_word vcc vdd vss vbn
 
 * even line re-timed on the low phase, so both lines change after the falling edge of ck5
-xeven dep den ck5n ck5p e5p e5n vcc vss vbn cml_latch
-* monitor: a copy of the mux latch, then the even re-timing latch; 3 units make its data-to-output
-* delay stand in for the mux select stage, so the re-timing latch keeps the same hold as on the even line
+* xeven closes on the edge that opens the mux latch, so its hold is the data's delay after that edge; two
+* latches open in the mux latch's phase pass the bit on in the same half period and add their delay to it.
+* xeven_b must still see the bit before ck5 falls at slow, so xeven_a runs at 14 units for a short delay and
+* xeven_b at 5 for a long one: at 7 and 7 xeven_b's set-up was 17.6 % at slow, and at 3 units it misses
+xeven_a dep den ck5p ck5n e5ap e5an vcc vss vbn cml_latch units=14
+xeven_b e5ap e5an ck5p ck5n e5bp e5bn vcc vss vbn cml_latch units=5
+xeven e5bp e5bn ck5n ck5p e5p e5n vcc vss vbn cml_latch
+* monitor: a copy of the mux latch, two latches in its phase sized as on the even line, then the even
+* re-timing latch; 3 units make xmon_mux's data-to-output delay stand in for the mux select stage
 xmon_mux dmp dmn ck5p ck5n m5ap m5an vcc vss vbn cml_latch units=3
-xmon_even m5ap m5an ck5n ck5p m5p m5n vcc vss vbn cml_latch
+xmon_a m5ap m5an ck5p ck5n m5bp m5bn vcc vss vbn cml_latch units=14
+xmon_b m5bp m5bn ck5p ck5n m5cp m5cn vcc vss vbn cml_latch units=5
+xmon_even m5cp m5cn ck5n ck5p m5p m5n vcc vss vbn cml_latch
 
 * 5 to 2.5 GHz divider, c2 follows the rising edges of ck5 to sample mid-bit
 xdiv1a div1bn div1bp ck5p ck5n div1ap div1an vcc vss vbn cml_latch
@@ -117,27 +208,8 @@ xdlman cdm ccm vss vss sg13_lv_nmos w=0.15u l=0.13u
 xdlmbp cnm cdm vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 xdlmbn cnm cdm vss vss sg13_lv_nmos w=1.2u l=0.13u
 
-* 1.25 GHz to 625 MHz divider and its clock drivers
-xdiv625 div625_b k1 rst_n div625 vdd vss div625_b cmos_dff
-* k625x feeds both drivers and clocks div312, fanout near 4
-xmk625ap k625x div625 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmk625an k625x div625 vss vss sg13_lv_nmos w=1.5u l=0.13u
-* k625 takes k625x through a pass gate that is always open, k625n through an inverter, so that neither is a
-* stage behind; the pass gate is sized for the inverter's delay, within 8 ps at slow and fast
-xmk625tn k625x vdd k625t vss sg13_lv_nmos w=1u l=0.13u
-xmk625tp k625x vss k625t vdd sg13_lv_pmos w=1.5u l=0.13u
-xmk625cp k625c k625x vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmk625cn k625c k625x vss vss sg13_lv_nmos w=1u l=0.13u
-* small cross-coupled pair, pulls k625t and k625c to cross together
-xmk625fp k625t k625c vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmk625fn k625t k625c vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmk625gp k625c k625t vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmk625gn k625c k625t vss vss sg13_lv_nmos w=0.3u l=0.13u
-* drivers, 43 latches on each
-xmk625bp k625 k625t vdd vdd sg13_lv_pmos w=8u l=0.13u
-xmk625bn k625 k625t vss vss sg13_lv_nmos w=4u l=0.13u
-xmk625ep k625n k625c vdd vdd sg13_lv_pmos w=8u l=0.13u
-xmk625en k625n k625c vss vss sg13_lv_nmos w=4u l=0.13u
+* dividers, their reset synchroniser and the clock drivers of the 625 and 312.5 MHz stages
+xclock k1 rst_n k625 k625n k312 k312n clk_word vdd vss deser_clock
 
 * 1:2 at 625 MHz: the earlier bit through latches open high, low, high on k625, the later bit low, high
 xt6_0_e1 cn0 k625 k625n t6_0_e1 vdd vss cmos_latch
@@ -184,33 +256,6 @@ xt6_7_l2 t6_7_l1 k625 k625n p15 vdd vss cmos_latch
 xt6m_e1 cnm k625 k625n t6m_e1 vdd vss cmos_latch
 xt6m_e2 t6m_e1 k625n k625 t6m_e2 vdd vss cmos_latch
 xt6m_e3 t6m_e2 k625 k625n pm vdd vss cmos_latch
-
-* 625 to 312.5 MHz divider on k625x, two stages ahead of k625n with its sense, so the 312.5 MHz
-* edges fall mid-bit of the 625 Mb/s lines after the k312 and k312n drivers
-xdiv312 div312_b k625x rst_n div312 vdd vss div312_b cmos_dff
-* k312x feeds the k312, k312n and clk_word drivers, fanout near 5
-xmk312ap k312x div312 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xmk312an k312x div312 vss vss sg13_lv_nmos w=2u l=0.13u
-* pass gate for k312 and inverter for k312n, as for k625
-xmk312tn k312x vdd k312t vss sg13_lv_nmos w=2u l=0.13u
-xmk312tp k312x vss k312t vdd sg13_lv_pmos w=3u l=0.13u
-xmk312cp k312c k312x vdd vdd sg13_lv_pmos w=2.8u l=0.13u
-xmk312cn k312c k312x vss vss sg13_lv_nmos w=1.4u l=0.13u
-* cross-coupled pair, as for k625
-xmk312fp k312t k312c vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xmk312fn k312t k312c vss vss sg13_lv_nmos w=0.4u l=0.13u
-xmk312gp k312c k312t vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xmk312gn k312c k312t vss vss sg13_lv_nmos w=0.4u l=0.13u
-* drivers, 83 latches on each
-xmk312bp k312 k312t vdd vdd sg13_lv_pmos w=12u l=0.13u
-xmk312bn k312 k312t vss vss sg13_lv_nmos w=6u l=0.13u
-xmk312ep k312n k312c vdd vdd sg13_lv_pmos w=12u l=0.13u
-xmk312en k312n k312c vss vss sg13_lv_nmos w=6u l=0.13u
-
-* clk_word off k312t, its driver scaled to its load against k312's, so that it rises with the launch edge
-* of k312 at every corner
-xmkwbp clk_word k312t vdd vdd sg13_lv_pmos w=4.8u l=0.13u
-xmkwbn clk_word k312t vss vss sg13_lv_nmos w=2.4u l=0.13u
 
 * 1:2 at 312.5 MHz, the last stage; k312 rises as clk_word does and launches line[31:0] and mon
 xt3_0_e1 p0 k312 k312n t3_0_e1 vdd vss cmos_latch

@@ -6,8 +6,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from deser_check import (WORD, boundaries, cmos_latch, input_delays, launch_delays, read_wrdata, serial_pwl,  # noqa: E402
-                          windows)
+from deser_check import (WORD, boundaries, check_bits, cmos_latch, input_delays, launch_delays,  # noqa: E402
+                          monitor_bit, read_wrdata, sent_bit, serial_pwl, windows)
+from deser_check import PERIOD as PATTERN_PERIOD  # noqa: E402
 
 VDD = 1.2
 PERIOD = 3.2e-9
@@ -206,3 +207,58 @@ def test_garbled_waveform_fails(tmp_path):
     (tmp_path / "deser_start0.txt").write_text("time v(line0)\n1e-12 0.1\n2e-12\n")
     with pytest.raises(ValueError):
         read_wrdata(str(tmp_path / "deser_start0.txt"), 40e-9)
+
+
+def word_waves(n0, words=5, mon_flip=False):
+    """clk_word rising at 1 ns + k PERIOD, and after each rise line i and mon carry the bits of word k from
+    bit n0 of the sent pattern."""
+    time = np.arange(0, 1e-9 + (words + 1) * PERIOD, 4 * STEP)
+    waves = {"time": time, "clk_word": square(time, 1e-9)}
+    word = np.clip(((time - 1e-9 - 100e-12) // PERIOD).astype(int), 0, None)
+    for i in range(WORD):
+        waves["line%d" % i] = VDD * np.array([sent_bit(n0 + WORD * k + i) for k in word], dtype=float)
+    waves["mon"] = VDD * np.array([monitor_bit(n0 + WORD * k) ^ mon_flip for k in word], dtype=float)
+    return waves
+
+
+@pytest.mark.parametrize("n0", [0, 38])
+def test_bit_order_known_offset(n0):
+    errors, mon_errors, count, found, t_from = check_bits(word_waves(n0, words=6), VDD, 0.5e-9)
+    assert (errors, mon_errors) == (0, 0)
+    # the first word checked is the fourth launched, three words on
+    assert found % PATTERN_PERIOD == (n0 + 3 * WORD) % PATTERN_PERIOD
+    assert count == 4
+    # timed from the third rising edge of clk_word, the launch of the word ahead of the first one checked
+    assert t_from == pytest.approx(1e-9 + 2 * PERIOD + 10e-12, abs=1e-12)
+
+
+def test_odd_offset_is_a_swap():
+    errors, _, count, _, _ = check_bits(word_waves(7, words=6), VDD, 0.5e-9)
+    assert errors >= WORD * count
+
+
+def test_monitor_on_the_wrong_bit_fails():
+    _, mon_errors, count, _, _ = check_bits(word_waves(0, words=6, mon_flip=True), VDD, 0.5e-9)
+    assert mon_errors == count
+
+
+def test_too_few_words_fails():
+    with pytest.raises(ValueError, match="words"):
+        check_bits(word_waves(0, words=4), VDD, 0.5e-9)
+
+
+def test_every_line_changes_at_every_word():
+    for n in range(PATTERN_PERIOD):
+        assert sent_bit(n) != sent_bit(n + WORD)
+
+
+def test_first_boundary_elements_and_their_phases():
+    b0 = {element: (data, clock) for name, element, data, clock, _, _ in boundaries() if name == "b0"}
+    assert set(b0) == {"xeven_a", "xeven_b", "xeven", "xmon_mux", "xmon_a", "xmon_b", "xmon_even"}
+    # the added latches are open in the mux latch's phase, the re-timing latches in the other
+    for element in ("xeven_a", "xeven_b", "xmon_mux", "xmon_a", "xmon_b"):
+        assert b0[element][1] == ("ck5p", "ck5n")
+    for element in ("xeven", "xmon_even"):
+        assert b0[element][1] == ("ck5n", "ck5p")
+    assert b0["xeven"][0] == ("xdeser.e5bp", "xdeser.e5bn")
+    assert b0["xmon_even"][0] == ("xdeser.m5cp", "xdeser.m5cn")
