@@ -28,9 +28,9 @@ CELLS = ('deser', 'cmos_latch', 'cmos_latch_r', 'cmos_dff')
 LV_DEVICES = {'sg13_lv_nmos', 'sg13_lv_pmos'}
 # a level that does not come within this share of vdd of its rail is not a full swing
 FULL_SWING = 0.1
-# the slowest clean 20 % to 80 % edge of these nets is about 40 ps at slow; a stay in that band longer than this
-# is a mid-level
-EDGE_LIMIT = 100e-12
+# the slowest clean edge of these nets spends 141.5 ps between 20 % and 80 % at slow (div312 into the k312
+# pre-driver); a longer stay in that band is a mid-level
+EDGE_LIMIT = 200e-12
 # the runs end at least this long after the last crossing that is judged, so that its level is complete
 END_GUARD = 1e-9
 

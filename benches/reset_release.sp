@@ -5,8 +5,10 @@ reset release: the deserialiser's clock part, k1 held high, held low and running
 .param trel=5n
 .param tk1=0.8n
 
+* vdd powers up in the first nanosecond with rst_n low, as in benches/deser.sp: the operating point with the
+* CMOS part powered did not converge
 vcc vcc 0 {vcc}
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 0.2n 0 1.2n {vdd})
 
 * tail bias, one unit at 50 uA
 ibias 0 vbn 50u

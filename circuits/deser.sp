@@ -1,15 +1,17 @@
 .subckt deser_clock k1 rst_n k625 k625n k312 k312n clk_word vdd vss
-* reset synchroniser on k1, two flops of cmos_latch pairs; rst_n clears it at once, and its release
-* reaches the dividers just after the second rising edge of k1 that sees it, while their masters are closed
-* k1x isolates k1, so the dividers' clock keeps its load; fanout near 4 into the split below
-xmk1ap k1x k1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xmk1an k1x k1 vss vss sg13_lv_nmos w=0.4u l=0.13u
+* reset synchroniser on k1, two flops of cmos_latch pairs; rst_n clears it at once, and the dividers see
+* its release a fixed delay after a rising edge of k1: 0.3 ns at fast, in the high phase where their masters
+* are closed, and 0.6 ns at slow, where the master's node settles 80 ps later and 0.2 ns before the next edge
+* k1x keeps the sync's load off k1, which then moves k625 by 10 ps at slow; at 0.8 um it alone took 106 ps
+* at slow, and larger than 1.2 um sharpens k1t and k1c until they overshoot vdd by 48 mV at fast
+xmk1ap k1x k1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmk1an k1x k1 vss vss sg13_lv_nmos w=0.6u l=0.13u
 * k1t takes k1x through a pass gate that is always open, k1c through an inverter, as k625 and k625n; the
 * pass gate is sized for the inverter's delay into four latches' clock inputs
-xmk1tn k1x vdd k1t vss sg13_lv_nmos w=0.4u l=0.13u
-xmk1tp k1x vss k1t vdd sg13_lv_pmos w=0.6u l=0.13u
-xmk1cp k1c k1x vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xmk1cn k1c k1x vss vss sg13_lv_nmos w=0.4u l=0.13u
+xmk1tn k1x vdd k1t vss sg13_lv_nmos w=0.6u l=0.13u
+xmk1tp k1x vss k1t vdd sg13_lv_pmos w=0.9u l=0.13u
+xmk1cp k1c k1x vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xmk1cn k1c k1x vss vss sg13_lv_nmos w=0.6u l=0.13u
 * cross-coupled pair at the kit's minimum, pulls k1t and k1c to cross together
 xmk1fp k1t k1c vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xmk1fn k1t k1c vss vss sg13_lv_nmos w=0.15u l=0.13u
