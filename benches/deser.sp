@@ -188,9 +188,10 @@ save v(xdeser.t3_3_e2) v(xdeser.t3_4_e2) v(xdeser.t3_5_e2) v(xdeser.t3_6_e2) v(x
 save v(xdeser.t3_13_e2) v(xdeser.t3_14_e2) v(xdeser.t3_15_e2) v(xdeser.t3_0_l1) v(xdeser.t3_1_l1) v(xdeser.t3_2_l1) v(xdeser.t3_3_l1) v(xdeser.t3_4_l1) v(xdeser.t3_5_l1) v(xdeser.t3_6_l1)
 save v(xdeser.t3_7_l1) v(xdeser.t3_8_l1) v(xdeser.t3_9_l1) v(xdeser.t3_10_l1) v(xdeser.t3_11_l1) v(xdeser.t3_12_l1) v(xdeser.t3_13_l1) v(xdeser.t3_14_l1) v(xdeser.t3_15_l1) v(xdeser.t3m_e2)
 save i(vccm) i(vddm)
-* at most 1 ps a step, as the first boundary's race is a few tens of ps; at 5 ps the slow corner stopped at
-* the slicers' first clock edge (timestep too small at xep.xq3, 114 ps)
-tran 1p $&tstop_c 0 1p
+* at most 0.9 ps a step, as the first boundary's race is a few tens of ps; at 1 ps both start phases stopped
+* with timestep too small at a source breakpoint (8.53 ns at fast, 7.82 ns at slow, a step of 1.25e-24 s),
+* with the npn13G2 self-heating off as well, and at 5 ps the slow corner stopped at the slicers' first edge
+tran 1p $&tstop_c 0 0.9p
 rusage time
 wrdata deser_start0.txt v(line0) v(line1) v(line2) v(line3) v(line4) v(line5) v(line6) v(line7) v(line8) v(line9) v(line10) v(line11) v(line12) v(line13) v(line14) v(line15) v(line16) v(line17) v(line18) v(line19) v(line20) v(line21) v(line22) v(line23) v(line24) v(line25) v(line26) v(line27) v(line28) v(line29) v(line30) v(line31) v(mon) v(clk_word) v(dep) v(den) v(dop) v(don) v(dmp) v(dmn) v(ck5p) v(ck5n) v(xdeser.m5ap) v(xdeser.m5an) v(xdeser.e5p) v(xdeser.e5n) v(xdeser.m5p) v(xdeser.m5n) v(xdeser.c2p) v(xdeser.c2n) v(xdeser.c2bp) v(xdeser.c2bn) v(xdeser.c1p) v(xdeser.c1n) v(xdeser.c1bp) v(xdeser.c1bn) v(xdeser.mq2p) v(xdeser.mq2n) v(xdeser.k1) v(xdeser.xclock.div625) v(xdeser.xclock.div312) v(xdeser.k625) v(xdeser.k625n) v(xdeser.k312) v(xdeser.k312n) v(xdeser.cnm) v(xdeser.t6m_e1) v(xdeser.pm) v(xdeser.t3m_e1) v(xdeser.l0p) v(xdeser.l0n) v(xdeser.l1p) v(xdeser.l1n) v(xdeser.l2p) v(xdeser.l2n) v(xdeser.l3p) v(xdeser.l3n) v(xdeser.s2e_e1p) v(xdeser.s2e_e1n) v(xdeser.s2o_e1p) v(xdeser.s2o_e1n) v(xdeser.s2m_e1p) v(xdeser.s2m_e1n) v(xdeser.s1_0_e1p) v(xdeser.s1_0_e1n) v(xdeser.s1_1_e1p) v(xdeser.s1_1_e1n) v(xdeser.s1_2_e1p) v(xdeser.s1_2_e1n) v(xdeser.s1_3_e1p) v(xdeser.s1_3_e1n) v(xdeser.s1m_e1p) v(xdeser.s1m_e1n) v(xdeser.cn0) v(xdeser.cn1) v(xdeser.cn2) v(xdeser.cn3) v(xdeser.cn4) v(xdeser.cn5) v(xdeser.cn6) v(xdeser.cn7) v(xdeser.t6_0_e1) v(xdeser.t6_1_e1) v(xdeser.t6_2_e1) v(xdeser.t6_3_e1) v(xdeser.t6_4_e1) v(xdeser.t6_5_e1) v(xdeser.t6_6_e1) v(xdeser.t6_7_e1) v(xdeser.p0) v(xdeser.p1) v(xdeser.p2) v(xdeser.p3) v(xdeser.p4) v(xdeser.p5) v(xdeser.p6) v(xdeser.p7) v(xdeser.p8) v(xdeser.p9) v(xdeser.p10) v(xdeser.p11) v(xdeser.p12) v(xdeser.p13) v(xdeser.p14) v(xdeser.p15) v(xdeser.t3_0_e1) v(xdeser.t3_1_e1) v(xdeser.t3_2_e1) v(xdeser.t3_3_e1) v(xdeser.t3_4_e1) v(xdeser.t3_5_e1) v(xdeser.t3_6_e1) v(xdeser.t3_7_e1) v(xdeser.t3_8_e1) v(xdeser.t3_9_e1) v(xdeser.t3_10_e1) v(xdeser.t3_11_e1) v(xdeser.t3_12_e1) v(xdeser.t3_13_e1) v(xdeser.t3_14_e1) v(xdeser.t3_15_e1) v(xdeser.t6_0_e2) v(xdeser.t6_1_e2) v(xdeser.t6_2_e2) v(xdeser.t6_3_e2) v(xdeser.t6_4_e2) v(xdeser.t6_5_e2) v(xdeser.t6_6_e2) v(xdeser.t6_7_e2) v(xdeser.t6_0_l1) v(xdeser.t6_1_l1) v(xdeser.t6_2_l1) v(xdeser.t6_3_l1) v(xdeser.t6_4_l1) v(xdeser.t6_5_l1) v(xdeser.t6_6_l1) v(xdeser.t6_7_l1) v(xdeser.t6m_e2) v(xdeser.t3_0_e2) v(xdeser.t3_1_e2) v(xdeser.t3_2_e2) v(xdeser.t3_3_e2) v(xdeser.t3_4_e2) v(xdeser.t3_5_e2) v(xdeser.t3_6_e2) v(xdeser.t3_7_e2) v(xdeser.t3_8_e2) v(xdeser.t3_9_e2) v(xdeser.t3_10_e2) v(xdeser.t3_11_e2) v(xdeser.t3_12_e2) v(xdeser.t3_13_e2) v(xdeser.t3_14_e2) v(xdeser.t3_15_e2) v(xdeser.t3_0_l1) v(xdeser.t3_1_l1) v(xdeser.t3_2_l1) v(xdeser.t3_3_l1) v(xdeser.t3_4_l1) v(xdeser.t3_5_l1) v(xdeser.t3_6_l1) v(xdeser.t3_7_l1) v(xdeser.t3_8_l1) v(xdeser.t3_9_l1) v(xdeser.t3_10_l1) v(xdeser.t3_11_l1) v(xdeser.t3_12_l1) v(xdeser.t3_13_l1) v(xdeser.t3_14_l1) v(xdeser.t3_15_l1) v(xdeser.t3m_e2) v(xdeser.e5ap) v(xdeser.e5an) v(xdeser.e5bp) v(xdeser.e5bn) v(xdeser.m5bp) v(xdeser.m5bn) v(xdeser.m5cp) v(xdeser.m5cn) v(xdeser.xclock.sync1) v(xdeser.xclock.rst_sync)
 let icc = 0
@@ -204,7 +205,7 @@ echo "idd_ma = $&idd_ma"
 destroy all
 alterparam start=1
 reset
-tran 1p $&tstop_c 0 1p
+tran 1p $&tstop_c 0 0.9p
 rusage time
 wrdata deser_start1.txt v(line0) v(line1) v(line2) v(line3) v(line4) v(line5) v(line6) v(line7) v(line8) v(line9) v(line10) v(line11) v(line12) v(line13) v(line14) v(line15) v(line16) v(line17) v(line18) v(line19) v(line20) v(line21) v(line22) v(line23) v(line24) v(line25) v(line26) v(line27) v(line28) v(line29) v(line30) v(line31) v(mon) v(clk_word) v(dep) v(den) v(dop) v(don) v(dmp) v(dmn) v(ck5p) v(ck5n) v(xdeser.m5ap) v(xdeser.m5an) v(xdeser.e5p) v(xdeser.e5n) v(xdeser.m5p) v(xdeser.m5n) v(xdeser.c2p) v(xdeser.c2n) v(xdeser.c2bp) v(xdeser.c2bn) v(xdeser.c1p) v(xdeser.c1n) v(xdeser.c1bp) v(xdeser.c1bn) v(xdeser.mq2p) v(xdeser.mq2n) v(xdeser.k1) v(xdeser.xclock.div625) v(xdeser.xclock.div312) v(xdeser.k625) v(xdeser.k625n) v(xdeser.k312) v(xdeser.k312n) v(xdeser.cnm) v(xdeser.t6m_e1) v(xdeser.pm) v(xdeser.t3m_e1) v(xdeser.l0p) v(xdeser.l0n) v(xdeser.l1p) v(xdeser.l1n) v(xdeser.l2p) v(xdeser.l2n) v(xdeser.l3p) v(xdeser.l3n) v(xdeser.s2e_e1p) v(xdeser.s2e_e1n) v(xdeser.s2o_e1p) v(xdeser.s2o_e1n) v(xdeser.s2m_e1p) v(xdeser.s2m_e1n) v(xdeser.s1_0_e1p) v(xdeser.s1_0_e1n) v(xdeser.s1_1_e1p) v(xdeser.s1_1_e1n) v(xdeser.s1_2_e1p) v(xdeser.s1_2_e1n) v(xdeser.s1_3_e1p) v(xdeser.s1_3_e1n) v(xdeser.s1m_e1p) v(xdeser.s1m_e1n) v(xdeser.cn0) v(xdeser.cn1) v(xdeser.cn2) v(xdeser.cn3) v(xdeser.cn4) v(xdeser.cn5) v(xdeser.cn6) v(xdeser.cn7) v(xdeser.t6_0_e1) v(xdeser.t6_1_e1) v(xdeser.t6_2_e1) v(xdeser.t6_3_e1) v(xdeser.t6_4_e1) v(xdeser.t6_5_e1) v(xdeser.t6_6_e1) v(xdeser.t6_7_e1) v(xdeser.p0) v(xdeser.p1) v(xdeser.p2) v(xdeser.p3) v(xdeser.p4) v(xdeser.p5) v(xdeser.p6) v(xdeser.p7) v(xdeser.p8) v(xdeser.p9) v(xdeser.p10) v(xdeser.p11) v(xdeser.p12) v(xdeser.p13) v(xdeser.p14) v(xdeser.p15) v(xdeser.t3_0_e1) v(xdeser.t3_1_e1) v(xdeser.t3_2_e1) v(xdeser.t3_3_e1) v(xdeser.t3_4_e1) v(xdeser.t3_5_e1) v(xdeser.t3_6_e1) v(xdeser.t3_7_e1) v(xdeser.t3_8_e1) v(xdeser.t3_9_e1) v(xdeser.t3_10_e1) v(xdeser.t3_11_e1) v(xdeser.t3_12_e1) v(xdeser.t3_13_e1) v(xdeser.t3_14_e1) v(xdeser.t3_15_e1) v(xdeser.t6_0_e2) v(xdeser.t6_1_e2) v(xdeser.t6_2_e2) v(xdeser.t6_3_e2) v(xdeser.t6_4_e2) v(xdeser.t6_5_e2) v(xdeser.t6_6_e2) v(xdeser.t6_7_e2) v(xdeser.t6_0_l1) v(xdeser.t6_1_l1) v(xdeser.t6_2_l1) v(xdeser.t6_3_l1) v(xdeser.t6_4_l1) v(xdeser.t6_5_l1) v(xdeser.t6_6_l1) v(xdeser.t6_7_l1) v(xdeser.t6m_e2) v(xdeser.t3_0_e2) v(xdeser.t3_1_e2) v(xdeser.t3_2_e2) v(xdeser.t3_3_e2) v(xdeser.t3_4_e2) v(xdeser.t3_5_e2) v(xdeser.t3_6_e2) v(xdeser.t3_7_e2) v(xdeser.t3_8_e2) v(xdeser.t3_9_e2) v(xdeser.t3_10_e2) v(xdeser.t3_11_e2) v(xdeser.t3_12_e2) v(xdeser.t3_13_e2) v(xdeser.t3_14_e2) v(xdeser.t3_15_e2) v(xdeser.t3_0_l1) v(xdeser.t3_1_l1) v(xdeser.t3_2_l1) v(xdeser.t3_3_l1) v(xdeser.t3_4_l1) v(xdeser.t3_5_l1) v(xdeser.t3_6_l1) v(xdeser.t3_7_l1) v(xdeser.t3_8_l1) v(xdeser.t3_9_l1) v(xdeser.t3_10_l1) v(xdeser.t3_11_l1) v(xdeser.t3_12_l1) v(xdeser.t3_13_l1) v(xdeser.t3_14_l1) v(xdeser.t3_15_l1) v(xdeser.t3m_e2) v(xdeser.e5ap) v(xdeser.e5an) v(xdeser.e5bp) v(xdeser.e5bn) v(xdeser.m5bp) v(xdeser.m5bn) v(xdeser.m5cp) v(xdeser.m5cn) v(xdeser.xclock.sync1) v(xdeser.xclock.rst_sync)
 .endc

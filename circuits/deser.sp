@@ -92,15 +92,16 @@ xmkwbn clk_word k312t vss vss sg13_lv_nmos w=2.4u l=0.13u
 * xeven closes on the edge that opens the mux latch, so its hold is the data's delay after that edge; two
 * latches open in the mux latch's phase pass the bit on in the same half period and add their delay to it.
 * xeven_b must still see the bit before ck5 falls at slow, so xeven_a runs at 14 units for a short delay and
-* xeven_b at 5 for a long one: at 7 and 7 xeven_b's set-up was 17.6 % at slow, and at 3 units it misses
+* xeven_b at 6 for a long one: at 7 and 7 xeven_b's set-up was 17.6 % at slow, and at 3 units xeven_b's
+* output came too late for xeven; at 14 and 5 the lane's deserialiser settling found no operating point at slow
 xeven_a dep den ck5p ck5n e5ap e5an vcc vss vbn cml_latch units=14
-xeven_b e5ap e5an ck5p ck5n e5bp e5bn vcc vss vbn cml_latch units=5
+xeven_b e5ap e5an ck5p ck5n e5bp e5bn vcc vss vbn cml_latch units=6
 xeven e5bp e5bn ck5n ck5p e5p e5n vcc vss vbn cml_latch
 * monitor: a copy of the mux latch, two latches in its phase sized as on the even line, then the even
 * re-timing latch; 3 units make xmon_mux's data-to-output delay stand in for the mux select stage
 xmon_mux dmp dmn ck5p ck5n m5ap m5an vcc vss vbn cml_latch units=3
 xmon_a m5ap m5an ck5p ck5n m5bp m5bn vcc vss vbn cml_latch units=14
-xmon_b m5bp m5bn ck5p ck5n m5cp m5cn vcc vss vbn cml_latch units=5
+xmon_b m5bp m5bn ck5p ck5n m5cp m5cn vcc vss vbn cml_latch units=6
 xmon_even m5cp m5cn ck5n ck5p m5p m5n vcc vss vbn cml_latch
 
 * 5 to 2.5 GHz divider, c2 follows the rising edges of ck5 to sample mid-bit
