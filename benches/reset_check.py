@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Checks the reset-release deck: runts and mid-levels on the clock and reset nets after rst_n rises, and the
-peak voltage across the terminals of every sg13_lv device of the synchroniser and the dividers.
-
-python3 benches/reset_check.py [DIR]   reads DIR/reset_release.raw (ngspice binary raw file)
-"""
 import os
 import sys
 from pathlib import Path
@@ -13,6 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from measure.crossings import crossings as edge_times  # noqa: E402
 from measure.device_voltage import GROUND, flatten, parse_subckts  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
 
@@ -37,10 +33,11 @@ END_GUARD = 1e-9
 
 def crossings(t, x, level):
     """Times at which x crosses level, either way, as (times, rising)."""
-    above = x > level
-    idx = np.nonzero(above[:-1] != above[1:])[0]
-    x0, x1 = x[idx], x[idx + 1]
-    return t[idx] + (level - x0) / (x1 - x0) * (t[idx + 1] - t[idx]), above[idx + 1]
+    rising = edge_times(t, x, level, "rising")
+    falling = edge_times(t, x, level, "falling")
+    times = np.concatenate([rising, falling])
+    order = np.argsort(times, kind="stable")
+    return times[order], np.concatenate([np.ones(rising.size, bool), np.zeros(falling.size, bool)])[order]
 
 
 def partial_swings(t, x, vdd, t_from, t_to):
