@@ -1,7 +1,10 @@
 import argparse
+import fcntl
+import hashlib
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -136,13 +139,61 @@ def run_deck_text(deck, run_dir, env, outputs=()):
     return text
 
 
+DECK_WORK = {
+    "frontend_ac": [f"frontend_b_{boost}" for boost in BOOSTS],
+    "slicer_sweep": ["slicer_sweep"],
+    "slicer_clock": ["slicer_clock"],
+}
+SHARED = ROOT / "build" / "model_decks"
+
+
+def deck_key(header, netlist, channel_length, channel):
+    """One key for every input that the block decks read: header, netlist, channel, length and deck sources."""
+    digest = hashlib.sha256()
+    for path in [header, netlist, channel, *sorted((ROOT / "benches" / "model").glob("*.sp"))]:
+        digest.update(Path(path).read_bytes())
+        digest.update(b"\0")
+    digest.update(f"{channel_length:g}".encode())
+    return digest.hexdigest()[:24]
+
+
+def shared_decks(header, netlist, run_dir, jobs=2, channel_length=1.0, channel=CHANNEL, shared=SHARED,
+                 runner=None):
+    """The block decks' results, run once for one set of inputs however many benches ask for them.
+
+    The model bench and the lane bench both need the decks at their corner. The first to take the lock on the
+    inputs' key runs them and keeps their outputs and logs under shared/KEY; the other waits and copies them.
+    A kept set missing a file is run again.
+    """
+    runner = runner or run_decks
+    shared = Path(shared)
+    shared.mkdir(parents=True, exist_ok=True)
+    key = deck_key(header, netlist, channel_length, channel)
+    kept = shared / key
+    outputs = [output for names in DECK_WORK.values() for output in names]
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        logs = [kept / f"{name}.kept.log" for name in DECK_WORK]
+        if (kept / "done").exists() and all((kept / name).exists() for name in [*outputs, *logs]):
+            for name in outputs:
+                shutil.copy(kept / name, run_dir / name)
+            print(f"note: block decks' results copied from {kept}, run by another bench with the same inputs",
+                  flush=True)
+            return {name: (kept / f"{name}.kept.log").read_text(errors="replace") for name in DECK_WORK}
+        texts = runner(header, netlist, run_dir, jobs, channel_length, channel)
+        shutil.rmtree(kept, ignore_errors=True)
+        kept.mkdir()
+        for name in outputs:
+            shutil.copy(run_dir / name, kept / name)
+        for name in DECK_WORK:
+            (kept / f"{name}.kept.log").write_text(texts[name])
+        (kept / "done").write_text(f"{run_dir}\n")
+        return texts
+
+
 def run_decks(header, netlist, run_dir, jobs=2, channel_length=1.0, channel=CHANNEL):
     env = spice_environment(run_dir)
-    work = {
-        "frontend_ac": [f"frontend_b_{boost}" for boost in BOOSTS],
-        "slicer_sweep": ["slicer_sweep"],
-        "slicer_clock": ["slicer_clock"],
-    }
+    work = DECK_WORK
     # the two transients first, so two processes finish together
     order = ["slicer_clock", "slicer_sweep", "frontend_ac"]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -300,8 +351,8 @@ def run(header, netlist, run_dir, corner="hand", jobs=2, channel_length=1.0, cha
         if not Path(path).exists():
             raise Failure(f"error: {path} does not exist")
     check_channel(channel)
-    run_decks(Path(header).resolve(), Path(netlist).resolve(), run_dir, jobs, channel_length,
-              Path(channel).resolve())
+    shared_decks(Path(header).resolve(), Path(netlist).resolve(), run_dir, jobs, channel_length,
+                 Path(channel).resolve())
     return evaluate(run_dir, corner)
 
 

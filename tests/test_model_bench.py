@@ -147,3 +147,73 @@ def test_three_failed_starts_fail_with_every_message(tmp_path, monkeypatch):
     message = str(failure.value)
     for deck in ("slicer_clock.sp", "slicer_clock_no_guesses.sp", "slicer_clock_shunt.sp"):
         assert f"{deck} did not converge" in message
+
+
+def deck_inputs(folder, corner="tt"):
+    header, netlist, channel = folder / "header.sp", folder / "netlist.sp", folder / "channel.sp"
+    header.write_text(f"* corner {corner}\n")
+    netlist.write_text(".subckt lane a b\n.ends\n")
+    channel.write_text(".subckt channel a b length=1\n.ends\n")
+    return header, netlist, channel
+
+
+def fake_runner(calls, value="1.0"):
+    def runner(header, netlist, run_dir, jobs, channel_length, channel):
+        calls.append(run_dir)
+        for outputs in bench.DECK_WORK.values():
+            for output in outputs:
+                (run_dir / output).write_text(f"{output} {value}\n")
+        return {name: f"log of {name}" for name in bench.DECK_WORK}
+    return runner
+
+
+def test_shared_decks_run_once_for_the_same_inputs(tmp_path):
+    header, netlist, channel = deck_inputs(tmp_path)
+    calls, first, second = [], tmp_path / "model", tmp_path / "lane"
+    first.mkdir(), second.mkdir()
+    shared = tmp_path / "shared"
+    logs = bench.shared_decks(header, netlist, first, channel=channel, shared=shared, runner=fake_runner(calls))
+    again = bench.shared_decks(header, netlist, second, channel=channel, shared=shared,
+                               runner=fake_runner(calls, "2.0"))
+    assert calls == [first] and logs == again
+    assert (second / "slicer_clock").read_text() == "slicer_clock 1.0\n"
+    assert sorted(p.name for p in second.iterdir()) == sorted(o for v in bench.DECK_WORK.values() for o in v)
+
+
+def test_shared_decks_run_again_for_another_corner_length_or_a_lost_file(tmp_path):
+    header, netlist, channel = deck_inputs(tmp_path)
+    calls, shared = [], tmp_path / "shared"
+    folders = [tmp_path / f"run{number}" for number in range(4)]
+    for folder in folders:
+        folder.mkdir()
+    bench.shared_decks(header, netlist, folders[0], channel=channel, shared=shared, runner=fake_runner(calls))
+    bench.shared_decks(header, netlist, folders[1], channel=channel, channel_length=0.5, shared=shared,
+                       runner=fake_runner(calls))
+    header.write_text("* corner fast\n")
+    bench.shared_decks(header, netlist, folders[2], channel=channel, shared=shared, runner=fake_runner(calls))
+    kept = shared / bench.deck_key(header, netlist, 1.0, channel)
+    (kept / "frontend_b_3").unlink()
+    bench.shared_decks(header, netlist, folders[3], channel=channel, shared=shared, runner=fake_runner(calls))
+    assert calls == folders
+
+
+def test_shared_decks_keep_nothing_from_a_failed_run(tmp_path):
+    header, netlist, channel = deck_inputs(tmp_path)
+    shared, folder = tmp_path / "shared", tmp_path / "run"
+    folder.mkdir()
+
+    def failing(*_):
+        raise bench.Failure("error: ngspice failed on slicer_clock.sp")
+    with pytest.raises(bench.Failure):
+        bench.shared_decks(header, netlist, folder, channel=channel, shared=shared, runner=failing)
+    calls = []
+    bench.shared_decks(header, netlist, folder, channel=channel, shared=shared, runner=fake_runner(calls))
+    assert calls == [folder]
+
+
+def test_shared_decks_fail_on_a_missing_input(tmp_path):
+    header, netlist, channel = deck_inputs(tmp_path)
+    netlist.unlink()
+    with pytest.raises(OSError):
+        bench.shared_decks(header, netlist, tmp_path, channel=channel, shared=tmp_path / "shared",
+                           runner=fake_runner([]))
