@@ -468,3 +468,22 @@ Each entry is a failure met while the lane was designed, with its cause and the 
      - Cut-down ratings runs planned to 11.2 ns stopped at 7.96 ns with "timestep too small" at the clock's 40th
        falling edge, as the slicer bench's own comment warns.
      - The runs stop at 7.9 ns, so the step from -63 to 0 was not run.
+   * - deserialiser timing bench, 1 ps step
+     - Both divider start phases stopped with "timestep too small" at a source breakpoint, 8.53 ns at fast and
+       7.82 ns at slow, with the npn13G2 self-heating on or off, and KLU failed the operating point.
+     - The bench steps at 0.9 ps at most (470fcf2), and runs through at all four corners. The cause is not found.
+   * - first boundary latch at 5 units
+     - With xeven_b and xmon_b at 5 units the slow lane's deserialiser settling found no operating point in any
+       of its starts.
+     - Both at 6 units (470fcf2); the slow lane's settling starts, and its 1024 bits ran without error.
+   * - deserialiser timing runs at tt and cold stopped
+     - The first runs at tt and cold were stopped unfinished by a kill of processes by name that was meant for
+       other runs, and their restarts were stopped at the end of the session.
+     - Rerun whole at 6029fb0's deserialiser (unchanged since 470fcf2); runs are now stopped by their own process
+       group only.
+   * - model decks run twice a corner
+     - The lane bench trains on the model and so ran the model bench's block decks at its corner, while the model
+       bench ran the same decks beside it: eight deck sets in a sign-off run where four were needed, on cores
+       that the lane transients shared.
+     - The decks run once for one set of inputs and are kept under build/model_decks by a key over header,
+       netlist, channel, length and deck sources (6029fb0, unit tests in tests/test_model_bench.py).
