@@ -148,10 +148,14 @@ SHARED = ROOT / "build" / "model_decks"
 
 
 def deck_key(header, netlist, channel_length, channel):
-    """One key for every input that the block decks read: header, netlist, channel, length and deck sources."""
+    """One key for every input that the block decks read: header, netlist, channel, length and deck sources.
+
+    Comment lines are left out, because signoff names the bench in the netlist's first line.
+    """
     digest = hashlib.sha256()
     for path in [header, netlist, channel, *sorted((ROOT / "benches" / "model").glob("*.sp"))]:
-        digest.update(Path(path).read_bytes())
+        lines = Path(path).read_text().splitlines()
+        digest.update("\n".join(line for line in lines if not line.lstrip().startswith("*")).encode())
         digest.update(b"\0")
     digest.update(f"{channel_length:g}".encode())
     return digest.hexdigest()[:24]

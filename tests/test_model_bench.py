@@ -151,7 +151,7 @@ def test_three_failed_starts_fail_with_every_message(tmp_path, monkeypatch):
 
 def deck_inputs(folder, corner="tt"):
     header, netlist, channel = folder / "header.sp", folder / "netlist.sp", folder / "channel.sp"
-    header.write_text(f"* corner {corner}\n")
+    header.write_text(f"* run at {corner}\n.lib cornerMOSlv.lib mos_{corner}\n")
     netlist.write_text(".subckt lane a b\n.ends\n")
     channel.write_text(".subckt channel a b length=1\n.ends\n")
     return header, netlist, channel
@@ -189,7 +189,7 @@ def test_shared_decks_run_again_for_another_corner_length_or_a_lost_file(tmp_pat
     bench.shared_decks(header, netlist, folders[0], channel=channel, shared=shared, runner=fake_runner(calls))
     bench.shared_decks(header, netlist, folders[1], channel=channel, channel_length=0.5, shared=shared,
                        runner=fake_runner(calls))
-    header.write_text("* corner fast\n")
+    header.write_text("* run at fast\n.lib cornerMOSlv.lib mos_ff\n")
     bench.shared_decks(header, netlist, folders[2], channel=channel, shared=shared, runner=fake_runner(calls))
     kept = shared / bench.deck_key(header, netlist, 1.0, channel)
     (kept / "frontend_b_3").unlink()
@@ -217,3 +217,13 @@ def test_shared_decks_fail_on_a_missing_input(tmp_path):
     with pytest.raises(OSError):
         bench.shared_decks(header, netlist, tmp_path, channel=channel, shared=tmp_path / "shared",
                            runner=fake_runner([]))
+
+
+def test_deck_key_reads_past_comments_only(tmp_path):
+    header, netlist, channel = deck_inputs(tmp_path)
+    netlist.write_text("* The cells of bench model\n.subckt lane a b\nr1 a b 1k\n.ends\n")
+    key = bench.deck_key(header, netlist, 1.0, channel)
+    netlist.write_text("* The cells of bench lane\n.subckt lane a b\nr1 a b 1k\n.ends\n")
+    assert bench.deck_key(header, netlist, 1.0, channel) == key
+    netlist.write_text("* The cells of bench lane\n.subckt lane a b\nr1 a b 2k\n.ends\n")
+    assert bench.deck_key(header, netlist, 1.0, channel) != key
