@@ -259,4 +259,62 @@ At a 1 ps step both start phases stopped with "timestep too small" at a source b
 self-heating off, so it is not the self-heating NaN of earlier stops. KLU failed the operating point. At 0.9 ps
 the fast window ran through that point, and the bench steps at 0.9 ps at most. The cause is not found.
 
-RESULTS
+``signoff sim benches/design.toml deser --corner C -j 1`` at each corner, on the deserialiser of 470fcf2
+(unchanged at 8ed150c), one ngspice run a corner, both divider start phases, 0.9 ps step, schematic. Every line
+and mon matched the sent PRBS7 in both phases at every corner, and every boundary keeps 21.3 % or more of its
+incoming bit period, the least being b0's set-up at slow on xeven_b. Each cell gives set-up, hold and the worst
+element of each.
+
+.. list-table:: Set-up and hold, share of the incoming bit period, worst of both start phases
+   :header-rows: 1
+
+   * - Boundary
+     - Tt
+     - Slow
+     - Cold
+     - Fast
+   * - b0, 200 ps
+     - 27.3 %, 29.1 % (xeven_b, xmon_even)
+     - 21.3 %, 37.4 % (xeven_b, xmon_even)
+     - 23.5 %, 33.7 % (xeven_b, xmon_even)
+     - 32.6 %, 22.4 % (xeven_b, xmon_even)
+   * - b1, 200 ps
+     - 61.1 %, 34.0 % (s2o_l1, s2m_e1)
+     - 64.6 %, 29.8 % (s2o_e1, s2m_e1)
+     - 61.8 %, 32.0 % (s2o_e1, s2m_e1)
+     - 58.8 %, 37.6 % (s2o_l1, s2m_e1)
+   * - b2, 400 ps
+     - 61.5 %, 33.1 % (s1_3_l1, s1m_e1)
+     - 64.8 %, 28.6 % (s1_3_e1, s1m_e1)
+     - 63.0 %, 30.8 % (s1_3_e1, s1m_e1)
+     - 59.0 %, 36.8 % (s1_3_l1, s1m_e1)
+   * - b3, 800 ps
+     - 43.6 %, 40.4 % (t6_5_l1, t6_7_e1)
+     - 54.2 %, 24.1 % (t6_5_l1, t6_6_e1)
+     - 54.2 %, 24.6 % (t6_5_l1, t6_6_e1)
+     - 37.1 %, 50.3 % (t6_4_l1, t6m_e1)
+   * - b4, 1.6 ns
+     - 58.4 %, 35.7 % (t3_13_l1, t3_12_e1)
+     - 61.5 %, 29.8 % (t3_13_l1, t3_12_e1)
+     - 61.4 %, 29.4 % (t3_13_l1, t3_12_e1)
+     - 56.4 %, 40.0 % (t3_14_l1, t3_12_e1)
+   * - b5, 3.2 ns
+     - 45.7 %, 54.0 % (line17, line4)
+     - 43.6 %, 56.2 % (line17, line4)
+     - 44.0 %, 55.7 % (line17, line4)
+     - 47.1 %, 52.9 % (line23, line4)
+   * - Errors in line and mon, words checked
+     - 0, 3 a phase
+     - 0, 3 a phase
+     - 0, 3 a phase
+     - 0, 3 a phase
+   * - vcc and vdd current (phase 0)
+     - 21.975 mA, 2.1094 mA
+     - 21.056 mA, 1.9886 mA
+     - 20.199 mA, 1.9251 mA
+     - 23.239 mA, 2.2535 mA
+
+
+The runs at tt and cold took 2736 and 3011 ngspice CPU seconds for both phases, at slow 4389 and at fast 5168,
+each on one core with three to five other simulations sharing the machine. The first boundary's two latches
+draw 2.0 mA from vcc at tt, and the clean-clone lane at 8ed150c read 11.62 pJ/bit at tt against 12.

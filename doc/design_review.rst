@@ -454,3 +454,85 @@ The record of D2 in the deserialiser flop review did not match the netlist. The 
 and slave to the same value (mb and s high, q low), so q did not move at the release of rst_n with k1 held high
 or low. With k1 running it could: with k1 low the master is open and mb falls 30 to 50 ps after rst_n rises, and a
 rising k1 edge inside that window passes a mid-level to the slave. Finding 29 covers that case.
+
+Review of the repairs
+---------------------
+
+The repairs of the trained lane were reviewed against the clean-clone CI run at 76d5285, the deserialiser bench
+driven by the lane's slicers and mux pair, the supply check's windows and the records. Each finding gives the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 22 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 35
+     - high
+     - CI's critical path was one lane transient of 1088 bits a corner, 32 to 46 minutes, and .ci/run ran its
+       configurations one after another.
+     - Each corner's 1024 bits in two transients of 512 side by side from one settled start, and .ci/run starts
+       each configuration with its share of the cores. The model's block decks run once a corner for the model
+       and lane benches (6029fb0).
+     - Clean-clone .ci/run: @CI@. Per-bench times in doc/ci_time.rst. The lane's cost a bit stays pending
+       (lane-cost).
+   * - 36
+     - high
+     - The static divider flop took rst_n asynchronously with k1 running.
+     - A two-flop synchroniser on k1 of cmos_latch and cmos_latch_r releases div625 and div312 (470fcf2).
+     - ``make reset_release`` at slow and fast (470fcf2): no runt or mid-level in any of the six cases
+       (doc/deserialiser.rst). The lane ran 1024 bits without error at four corners with it (@CI@).
+   * - 37
+     - medium
+     - The first re-timing boundary held 13.6 % on xeven and 10.7 % on xmon_even at fast.
+     - Two CML latches ahead of xeven and two on the monitor path (470fcf2).
+     - ``signoff sim benches/design.toml deser`` at tt, slow, cold and fast, 0.9 ps step: every boundary at
+       21.3 % or more (doc/deserialiser.rst). Energy at tt 11.62 pJ/bit in the clean-clone run at 8ed150c.
+   * - 38
+     - low
+     - The model bench failed on a channel without the length parameter that the lane accepted.
+     - Both benches pass length alike, and a channel without it stops both with an error that names it.
+     - ``tests/test_channel_length.py`` on ``tests/cases/channel_no_length.sp``.
+   * - 39
+     - medium
+     - The README's results mixed four commits.
+     - The README's results and the datasheet come from one clean-clone run, named once.
+     - README and doc/datasheet.rst, from the run of @CI@.
+   * - 40
+     - low
+     - The cell tspc_dff was a static master-slave flop.
+     - Renamed cmos_dff, with its bench ``benches/cmos_dff.sp``.
+     - No cell is named tspc_dff. TSPC stays pending (deser-tspc).
+   * - 41
+     - high
+     - Four runs of 256 bits a corner would simulate 178 ns against 121 ns and overload the cores.
+     - Two runs of 512 bits, one ngspice thread each, and each configuration with its share of the cores.
+     - The lane bench prints runs, each run's errors and bits and CPU; clean-clone .ci/run @CI@.
+   * - 42
+     - high
+     - The supply check's windows in a short run lay too close to see finding 25's drift, and its guard sat on
+       equality.
+     - Each run is held to one 1024-bit run's drift rate (0.4286 % over 512 bits), with a tolerance on the guard.
+       The energy window is stated.
+     - Unit tests in ``tests/test_settling.py``: finding 25's drift on a 512-bit window fails, the settled lane's
+       passes, and the guard's edge holds.
+   * - 43
+     - medium
+     - One more CML stage ahead of xeven would not reach 20 % hold at fast.
+     - Two stages, xeven_a at 14 units and xeven_b at 6, as on the monitor path.
+     - The deserialiser timing bench at four corners, as for finding 37.
+   * - 44
+     - medium
+     - A synchroniser of the static flop would hold its master node at vdd and float it at every k1 edge.
+     - The synchroniser is built of cmos_latch pairs on one k1 pair from one driver chain.
+     - ``make reset_release`` at fast: the synchroniser's nodes peak at 1.314 V clocked. The dividers' own
+       1.357 V stays pending (lv-clocked).
+   * - 45
+     - low
+     - prbs_bits counted bits in each transistor lane run, and a transient now compares 512.
+     - A lane run at a corner is the bench's two transients from one settled start.
+     - The lane bench prints runs and each run's bits; the datasheet states 2 x 512 bits from one settled start.
