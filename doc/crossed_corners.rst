@@ -73,7 +73,7 @@ ss_rc_bcs --crossing ff_rc_wcs --crossing ss_hbt_bcs -j 1``, 12 minutes on one c
    "termination, bias, cml_latch, ctle, dfe_mux, cml2cmos, ctle_pulse", pass, pass, pass, pass, pass, pass, pass
    cmos_dff, pass, pass, pass, pass, pass, pass, pass
    slicer, pass, miss, miss, miss, miss, miss, miss
-   deser, see below, , , , , , stopped
+   deser, see below, , , , , , pass
 
 The seven passing benches had no failed operating point and no safe-operating-area warning at any crossing.
 The slicer ran whole at each crossing, every transient starting at code 0 (89a04e7), with no failed operating
@@ -128,7 +128,12 @@ the b0 hold alone.
    ff_rc_wcs, 0, 17.0 %, 32.9 % (b3), 33.2 % (b2), "86, 98 ps"
    ss_rc_bcs, 0, 16.9 %, 43.1 % (b0), 24.7 % (b3), "172, 196 ps"
    ss_hbt_bcs, 0, 17.0 %, 43.0 % (b0), 23.1 % (b3), "183, 208 ps"
-   ff_hbt_wcs, not finished, , , ,
+
+The deserialiser of 470fcf2, with its two first-boundary latches and its reset synchroniser, ran at ff_hbt_wcs
+by ``python3 tools/crossed.py --crossing ff_hbt_wcs --bench deser`` at 8ed150c, driven by the lane's own slicers
+and mux pair at a 0.9 ps step, both start phases (4370 ngspice CPU seconds on one core). Every line and mon matched
+the sent PRBS7, and it passed: b0 set-up 28.4 % and hold 27.9 %, the lowest set-up 35.8 % (b3) and the lowest hold
+of b1 to b5 34.6 % (b2). The six crossings above were not rerun on that deserialiser.
 
 Not run
 -------
@@ -136,7 +141,7 @@ Not run
 .. csv-table::
    :header: "Bench", "Crossings", "Why"
 
-   deser, ff_hbt_wcs, "stopped at 47d691d after 40 minutes with its second start phase not written, and unfinished at fb082b1"
+   deser, "cold, cold_high, fast_hot_low, ss_rc_bcs, ff_rc_wcs, ss_hbt_bcs", "not rerun on the deserialiser of 470fcf2 for lack of time; their runs above are of fb082b1"
    clk_path, all, "the runner drives decks only, and the short deck of the earlier crossed runs (231ca7d) is removed"
    "lane, channel", all, no corner bears on the channel and the lane runs at the locked corners
    every bench, "tt, slow, fast", these are not crossings
