@@ -478,14 +478,14 @@ test or run that covers it.
      - Each corner's 1024 bits in two transients of 512 side by side from one settled start, and .ci/run starts
        each configuration with its share of the cores. The model's block decks run once a corner for the model
        and lane benches (6029fb0).
-     - Clean-clone .ci/run: @CI@. Per-bench times in doc/ci_time.rst. The lane's cost a bit stays pending
+     - Clean-clone .ci/run at 60c5727: 37.9 wall minutes, SIGNOFF OPEN with only the flow rows open. Per-bench times in doc/ci_time.rst. The lane's cost a bit stays pending
        (lane-cost).
    * - 36
      - high
      - The static divider flop took rst_n asynchronously with k1 running.
      - A two-flop synchroniser on k1 of cmos_latch and cmos_latch_r releases div625 and div312 (470fcf2).
      - ``make reset_release`` at slow and fast (470fcf2): no runt or mid-level in any of the six cases
-       (doc/deserialiser.rst). The lane ran 1024 bits without error at four corners with it (@CI@).
+       (doc/deserialiser.rst). The lane ran 1024 bits without error at four corners with it (clean-clone runs at 8ed150c and 60c5727).
    * - 37
      - medium
      - The first re-timing boundary held 13.6 % on xeven and 10.7 % on xmon_even at fast.
@@ -501,7 +501,7 @@ test or run that covers it.
      - medium
      - The README's results mixed four commits.
      - The README's results and the datasheet come from one clean-clone run, named once.
-     - README and doc/datasheet.rst, from the run of @CI@.
+     - README and doc/datasheet.rst, from the clean-clone run at 8ed150c.
    * - 40
      - low
      - The cell tspc_dff was a static master-slave flop.
@@ -511,7 +511,7 @@ test or run that covers it.
      - high
      - Four runs of 256 bits a corner would simulate 178 ns against 121 ns and overload the cores.
      - Two runs of 512 bits, one ngspice thread each, and each configuration with its share of the cores.
-     - The lane bench prints runs, each run's errors and bits and CPU; clean-clone .ci/run @CI@.
+     - The lane bench prints runs, each run's errors and bits and CPU; clean-clone .ci/run at 60c5727 in 37.9 wall minutes.
    * - 42
      - high
      - The supply check's windows in a short run lay too close to see finding 25's drift, and its guard sat on

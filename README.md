@@ -70,7 +70,7 @@ and no error rate is claimed. Rows not met stand in `signoff/pending`, and only 
 That run took 50.0 wall minutes (`.ci/run`'s own count, 287.1 CPU minutes of its shell's children, which leaves
 out processes that signoff hands to init) with two or three deserialiser runs sharing the cores; its lane
 benches took 37.0 (tt), 41.4 (slow), 45.1 (cold) and 47.3 (fast) wall minutes. The logic fault was caught.
-`doc/ci_time.rst` gives each bench's time. The plan's 1 CPU second a bit and 45 minutes stand in the pending list.
+A second clean-clone run at 60c5727, whose model bench copies the lane's block deck results, gave the same figures in 37.9 wall minutes, with lane benches of 26.4 to 35.5 minutes and 1.97 to 2.65 CPU s a simulated bit. `doc/ci_time.rst` gives each bench's time. The plan's 1 CPU second a bit stands in the pending list.
 
 Figures from runs of their own, outside CI:
 
