@@ -364,33 +364,24 @@ delays and cml2cmos converters together, so it does not show the CMOS stages' sh
 Lane over corners
 -----------------
 
-The figures in this section predate commit 0237e33, from which the slicer's neutralisation devices reach their
-bases through 0.65 kohm. At tt that change left every model figure unchanged to the printed digit (model bench
-through ``signoff sim``), and the lane has not been rerun whole on it at the time of writing.
-
-The clean-clone ``.ci/run`` at 0954175, which carried a slicer DAC fix since backed out, compared 1024 bits
-without error at tt (100.7 mVppd, 0.884 UI from -0.355 to +0.529 UI, model 104.4 mVppd, 3.7 %, 11.08 pJ/bit) and at
-slow (107.9 mVppd, 0.858 UI from -0.419 to +0.438 UI, model 109.7 mVppd, 1.6 %, 10.02 pJ/bit), with the codes that
-the logic trained there (boost 3 and ±10 at tt, boost 1 and ±10 at slow), and its cold and fast lanes ran past the
-bench's 110 minutes. The eyes of tt and slow
-below are from that run. The table is from the run at caf8005.
-
-From ``.ci/run`` on a clean clone at commit caf8005 (``signoff run signoff/lane.toml``), schematic. At each
-corner the lane bench runs the model bench's block decks, builds the bit-by-bit model, lets the logic train
-its codes on it, and runs the transistor lane with those codes and the neighbour at the model's worst
-alignment, 1024 compared bits after 64 settling bits with each npn13G2 held at its settled temperature, at a 10
-ps maximum step and at 5 ps at slow. The count of bits is all that a run shows: its devices are noiseless.
-doc/lane_step.rst gives the runs' records.
+From ``.ci/run`` on a clean clone at commit 8ed150c (``signoff run signoff/lane.toml``, SIGNOFF OPEN with only
+the six flow rows open), schematic. At each corner the lane bench runs the model's block decks, builds the
+bit-by-bit model, lets the logic train its codes on it, and runs the transistor lane with those codes and the
+neighbour at the model's worst alignment. The 1024 compared bits are 2 x 512 bits from one settled start, two
+transients side by side, each after its own 64 settling bits, with each npn13G2 held at its settled temperature,
+at a 10 ps maximum step and at 5 ps at slow. The energy is read over the compared bits of each run, 7.43 to
+58.63 ns after the data start at the sources, and the supply-current check holds each run to 0.4286 %, one
+1024-bit run's drift rate. The count of bits is all that a run shows: its devices are noiseless. A second
+clean-clone run at 60c5727 gave the same figures, and differs only in CPU. doc/lane_step.rst and doc/ci_time.rst
+give the runs' records.
 
 The eye is read on the slicer input at each compared bit's sampling instant, which is the clock crossing at the
 slicer clock inputs less the preamp delay that the model bench's block decks measure at the same corner. The
 width is read at the data slicers' own thresholds, each the trained code times the DAC step plus that slicer's
 offset. It is the span of sampling offsets around the sampling instant over which every bit stays on its side of
 the threshold of the slicer that decides it (the +h1 slicer of its phase after a one, the -h1 slicer after a
-zero). The scan covers -1 to +1 UI, and a span that reaches either end fails the bench. The bench prints the
-span's two ends beside the width. The widths in the table above were read by the earlier method, the best
-threshold at each offset over -0.5 to +0.5 UI, which returns the scan's own width. doc/eye.rst describes the
-reading and the preamp delay.
+zero). The scan covers -1 to +1 UI, and a span that reaches either end fails the bench. doc/eye.rst describes
+the reading and the preamp delay. The eyes below are drawn from the lane folders of the run at 8ed150c.
 
 .. list-table::
    :header-rows: 1
@@ -401,35 +392,45 @@ reading and the preamp delay.
      - cold
      - fast
    * - Boost, slicer thresholds (DAC steps)
-     - 2, ±11
-     - 1, ±9
-     - 0, ±11
-     - 4, ±10
+     - 3, ±10
+     - 1, ±10
+     - 0, ±12
+     - 4, ±11
    * - Neighbour's alignment (bits ahead, UI late)
-     - 99, 0.4
+     - 75, 0.4
      - 69, 0.5
-     - 75, 0.5
+     - 75, 0.4
      - 75, 0.3
    * - Bits compared, errors
-     - 1024, 0
-     - 1024, 0
-     - 1024, 0
-     - 1024, 0
-   * - DFE-conditioned eye at the slicer input
-     - 103.9 mVppd, 1.0 UI
-     - 106.7 mVppd, 1.0 UI
-     - 127.5 mVppd, 1.0 UI
-     - 90.5 mVppd, 1.0 UI
+     - 2 x 512, 0
+     - 2 x 512, 0
+     - 2 x 512, 0
+     - 2 x 512, 0
+   * - DFE-conditioned eye height at the slicer input (mVppd)
+     - 101.1
+     - 108.2
+     - 126.1
+     - 83.43
+   * - Eye width at the slicers' thresholds (UI, ends)
+     - 0.886 (-0.357, +0.529)
+     - 0.862 (-0.422, +0.439)
+     - 0.856 (-0.362, +0.494)
+     - 0.867 (-0.258, +0.609)
    * - Model eye, and its difference from the lane's
-     - 107.7 mVppd, 3.7 %
-     - 109.0 mVppd, 2.1 %
-     - 130.6 mVppd, 2.5 %
-     - 92.3 mVppd, 2.0 %
+     - 104.4 mVppd, 3.33 %
+     - 109.7 mVppd, 1.37 %
+     - 130.0 mVppd, 3.08 %
+     - 86.24 mVppd, 3.36 %
    * - Energy, both supplies (pJ/bit)
-     - 11.08
-     - 10.01
-     - 9.67
-     - 12.34
+     - 11.62
+     - 10.51
+     - 10.16
+     - 12.93
+   * - Supply current change across each run (vcc, vdd)
+     - -0.19 %, +0.38 %
+     - -0.15 %, +0.21 %
+     - -0.29 %, -0.29 %
+     - -0.16 %, +0.42 %
    * - Largest voltage across an sg13_lv device at the settled start (V)
      - 1.200
      - 1.140
@@ -440,11 +441,11 @@ reading and the preamp delay.
      - 5
      - 10
      - 10
-   * - CPU of the lane bench's simulations (s a simulated bit)
-     - 2.17
-     - 2.45
-     - 2.56
-     - 2.99
+   * - CPU of the lane bench's simulations (s a simulated bit), at 8ed150c and at 60c5727
+     - 2.84, 1.97
+     - 2.97, 2.12
+     - 3.39, 2.58
+     - 3.55, 2.65
 
 .. image:: plots/eye_tt.png
 
