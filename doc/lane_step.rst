@@ -208,16 +208,16 @@ Cost
 The lane bench prints ``cpu_s_per_bit``, ngspice's analysis time summed over the bench's own runs (centring,
 both front-end operating points, the deserialiser's settling with any second start, a stopped first transient
 and the lane) and divided by the simulated bits. The model's decks are not counted. The figures that stand come
-from ``.ci/run`` on a clean clone at commit 76d5285 with HOME empty, 1024 compared bits (1088 simulated) a
-corner. That run took 60 minutes and 265 CPU minutes, 179 of them in the four lanes, and each lane bench took 38
-to 51 minutes, 32 to 46 of them in its transient. Its fast eye read 83.35 mVppd, and its other lane figures are
-not in these records.
+from ``.ci/run`` on a clean clone at commit 60c5727 with HOME empty, 2 x 512 compared bits a corner from one
+settled start (1152 simulated), one other ngspice run sharing the cores. That run took 37.9 wall minutes, and
+each lane bench 26.4 to 35.5 of them (doc/ci_time.rst). The run at 8ed150c, with two or three other runs on the
+cores, read 2.84, 2.97, 3.39 and 3.55 CPU s a bit on the same circuits.
 
 .. csv-table::
    :header: "Corner", "tt", "slow", "cold", "fast"
 
    Maximum step, 10 ps, 5 ps, 10 ps, 10 ps
-   CPU a simulated bit, 1.92 s, 2.17 s, 2.41 s, 2.56 s
+   CPU a simulated bit, 1.97 s, 2.12 s, 2.58 s, 2.65 s
 
 Points and iterations
 ~~~~~~~~~~~~~~~~~~~~~
@@ -248,8 +248,8 @@ CPU s a bit needs half the iterations or half the devices.
 Cost a bit
 ~~~~~~~~~~
 
-This item is open (pending row lane-cost). The lane costs 1.92 to 2.56 CPU s a simulated bit at 76d5285 against the
-plan's 1, and its transient sets CI's critical path (60 minutes against 45). Seven attempts are recorded.
+This item is open (pending row lane-cost). The lane costs 1.97 to 2.65 CPU s a simulated bit at 60c5727 against the
+plan's 1, and its transients set CI's critical path (37.9 minutes in all). Seven attempts are recorded.
 
 1. A longer step with held temperatures (5983a3a, circuits of f458473, tt, 200 bits). 10 ps took 1276 s against
    1518 s at 5 ps, 16 % less, and 20 ps stops (lane-step-range).
