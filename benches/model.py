@@ -148,12 +148,13 @@ SHARED = ROOT / "build" / "model_decks"
 
 
 def deck_key(header, netlist, channel_length, channel):
-    """One key for every input that the block decks read: header, netlist, channel, length and deck sources.
+    """One key for every input of the block decks: header, netlist, channel, length, deck sources and this file,
+    which writes the decks from them.
 
     Comment lines are left out, because signoff names the bench in the netlist's first line.
     """
     digest = hashlib.sha256()
-    for path in [header, netlist, channel, *sorted((ROOT / "benches" / "model").glob("*.sp"))]:
+    for path in [header, netlist, channel, *sorted((ROOT / "benches" / "model").glob("*.sp")), Path(__file__)]:
         lines = Path(path).read_text().splitlines()
         digest.update("\n".join(line for line in lines if not line.lstrip().startswith("*")).encode())
         digest.update(b"\0")
@@ -177,31 +178,30 @@ def shared_decks(header, netlist, run_dir, jobs=2, channel_length=1.0, channel=C
     outputs = [output for names in DECK_WORK.values() for output in names]
     with open(shared / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        logs = [kept / f"{name}.kept.log" for name in DECK_WORK]
-        if (kept / "done").exists() and all((kept / name).exists() for name in [*outputs, *logs]):
+        logs = {name: kept / f"{name}.kept.log" for name in DECK_WORK}
+        if (kept / "done").exists() and all(path.exists() for path in [*(kept / o for o in outputs), *logs.values()]):
             for name in outputs:
                 shutil.copy(kept / name, run_dir / name)
             print(f"note: block decks' results copied from {kept}, run by another bench with the same inputs",
                   flush=True)
-            return {name: (kept / f"{name}.kept.log").read_text(errors="replace") for name in DECK_WORK}
+            return {name: path.read_text(errors="replace") for name, path in logs.items()}
         texts = runner(header, netlist, run_dir, jobs, channel_length, channel)
         shutil.rmtree(kept, ignore_errors=True)
         kept.mkdir()
         for name in outputs:
             shutil.copy(run_dir / name, kept / name)
-        for name in DECK_WORK:
-            (kept / f"{name}.kept.log").write_text(texts[name])
+        for name, path in logs.items():
+            path.write_text(texts[name])
         (kept / "done").write_text(f"{run_dir}\n")
         return texts
 
 
 def run_decks(header, netlist, run_dir, jobs=2, channel_length=1.0, channel=CHANNEL):
     env = spice_environment(run_dir)
-    work = DECK_WORK
     # the two transients first, so two processes finish together
     order = ["slicer_clock", "slicer_sweep", "frontend_ac"]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(run_deck, name, header, netlist, run_dir, env, work[name], channel_length,
+        futures = {name: pool.submit(run_deck, name, header, netlist, run_dir, env, DECK_WORK[name], channel_length,
                                      channel) for name in order}
         logs, failures = {}, []
         for name in order:
