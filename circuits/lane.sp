@@ -17,11 +17,7 @@ xbias iref vbn vcm vcas vcc vdd vss bias
 xac_rx rxp rxn acp acn vcm vss ac_couple
 xctle acp acn sinp sinn boost0 boost1 boost2 vcc vdd vss vbn ctle
 
-* slicers, odd phase on the swapped clock
-xep sinp sinn ck5p ck5n epp epn trim_epp trim_epn vcc vss vbn vcas slicer
-xem sinp sinn ck5p ck5n emp emn trim_emp trim_emn vcc vss vbn vcas slicer
-xop sinp sinn ck5n ck5p opp opn trim_opp trim_opn vcc vss vbn vcas slicer
-xom sinp sinn ck5n ck5p omp omn trim_omp trim_omn vcc vss vbn vcas slicer
+* monitor slicer, the data slicers are in dfe_half
 xmon sinp sinn ck5p ck5n dmp dmn trim_monp trim_monn vcc vss vbn vcas slicer
 xdac_ep trim_epp trim_epn code_ep0 code_ep1 code_ep2 code_ep3 code_ep4 code_ep5 code_ep6 vcc vdd vss vbn slicer_dac
 xdac_em trim_emp trim_emn code_em0 code_em1 code_em2 code_em3 code_em4 code_em5 code_em6 vcc vdd vss vbn slicer_dac
@@ -29,9 +25,9 @@ xdac_op trim_opp trim_opn code_op0 code_op1 code_op2 code_op3 code_op4 code_op5 
 xdac_om trim_omp trim_omn code_om0 code_om1 code_om2 code_om3 code_om4 code_om5 code_om6 vcc vdd vss vbn slicer_dac
 xdac_mon trim_monp trim_monn code_mon0 code_mon1 code_mon2 code_mon3 code_mon4 code_mon5 code_mon6 vcc vdd vss vbn slicer_dac
 
-* unrolled tap, each select from the other phase
-xmux_e epp epn emp emn lop lon ckdp ckdn dep den lep len vcc vss vbn dfe_mux
-xmux_o opp opn omp omn lep len ckdn ckdp dop don lop lon vcc vss vbn dfe_mux
+* unrolled tap, drawn, each select from the other phase
+xhalf_e sinp sinn ck5p ck5n ckdp ckdn lop lon dep den lep len trim_epp trim_epn trim_emp trim_emn vcc vss vbn vcas dfe_half
+xhalf_o sinp sinn ck5n ck5p ckdn ckdp lep len dop don lop lon trim_opp trim_opn trim_omp trim_omn vcc vss vbn vcas dfe_half
 
 * forwarded clock
 xac_ck ckp ckn ckacp ckacn vcm vss ac_couple
