@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG ?= signoff/lane.toml
 
-.PHONY: deps test lane channel termination bench logic crossed clk_path deser_timing reset_release channel_length ber tables plots \
+.PHONY: deps gds test lane channel termination bench logic crossed clk_path deser_timing reset_release channel_length ber tables plots \
 	signoff clean
 
 deps: build/.deps
@@ -11,6 +11,12 @@ build/.deps: requirements.txt
 	mkdir -p build
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
 	touch $@
+
+# the drawn dfe_half, from its script and the kit's cells; never committed
+gds: deps build/gds/dfe_half.gds
+
+build/gds/dfe_half.gds: layout/dfe_half.py
+	$(PYTHON) layout/dfe_half.py $@
 
 test: deps
 	$(PYTHON) -m pytest -q

@@ -41,15 +41,4 @@ xrsn ln sn vss rppd w=0.5u l=7.7u
 xmsp sp vbn vss vss sg13_lv_nmos w=4u l=1u m=3
 xmsn sn vbn vss vss sg13_lv_nmos w=4u l=1u m=3
 
-* wire loads, q to the deser and l to the other mux
-xw1 mp vss cparasitic c=2f
-xw2 mn vss cparasitic c=2f
-xw3 qp vss cparasitic c=4f
-xw4 qn vss cparasitic c=4f
-xw5 lp vss cparasitic c=4f
-xw6 ln vss cparasitic c=4f
-xw7 ea vss cparasitic c=1f
-xw8 eb vss cparasitic c=1f
-xw9 track vss cparasitic c=1f
-xw10 hold vss cparasitic c=1f
 .ends

@@ -65,21 +65,4 @@ xqs6 sh ckn stail vss npn13G2 Nx=1
 * slave tail, 12 units
 xms stail vbn vss vss sg13_lv_nmos w=4u l=1u m=12
 
-* wire loads
-xw1 trimp vss cparasitic c=5f
-xw2 trimn vss cparasitic c=5f
-xw3 c1 vss cparasitic c=1f
-xw4 c2 vss cparasitic c=1f
-xw5 e1 vss cparasitic c=2f
-xw6 e2 vss cparasitic c=2f
-xw7 mp vss cparasitic c=4f
-xw8 mn vss cparasitic c=4f
-xw9 outp vss cparasitic c=5f
-xw10 outn vss cparasitic c=5f
-xw11 mt vss cparasitic c=1f
-xw12 mh vss cparasitic c=1f
-xw13 st vss cparasitic c=1f
-xw14 sh vss cparasitic c=1f
-xw15 mtail vss cparasitic c=1f
-xw16 stail vss cparasitic c=1f
 .ends
