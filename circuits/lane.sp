@@ -51,6 +51,11 @@ xw_lep lep vss cparasitic c=8f
 xw_len len vss cparasitic c=8f
 xw_lop lop vss cparasitic c=8f
 xw_lon lon vss cparasitic c=8f
+* monitor slicer, not drawn, its output and trim nodes as the slicer's estimates were
+xw_dmp dmp vss cparasitic c=5f
+xw_dmn dmn vss cparasitic c=5f
+xw_trim_monp trim_monp vss cparasitic c=5f
+xw_trim_monn trim_monn vss cparasitic c=5f
 
 xdeser dep den dop don dmp dmn ckdp ckdn rst_n
 + line0 line1 line2 line3 line4 line5 line6 line7 line8 line9 line10 line11 line12 line13 line14 line15 line16 line17 line18 line19 line20 line21 line22 line23 line24 line25 line26 line27 line28 line29 line30 line31
