@@ -23,7 +23,7 @@ M5_PIN = (67, 2)
 VIA_SIZE = 0.19
 PAD = 0.4          # every via's landing, 0.105 enclosure
 TRACK_W = 0.2      # channel tracks and stubs
-TRACK_PITCH = 1.0   # 0.68 from a pad to the next track, for less coupling
+TRACK_PITCH = 0.8   # 0.48 from a pad to the next track
 RAIL_W = 0.8
 
 # npn13G2 pins: collector strip up, base strip down, emitter on Metal2
@@ -73,7 +73,9 @@ class Band:
         self.rail_y = 0.0
         self.lower_base = RAIL_W / 2 + 0.2
         lower_top = self.lower_base + 0.6 + FINGER_W + 0.62 + 2.0
-        self.track_y = {net: lower_top + 0.6 + i * TRACK_PITCH for i, net in enumerate(tracks)}
+        # a track may hold several nets, side by side
+        self.shared = [entry if isinstance(entry, tuple) else (entry,) for entry in tracks]
+        self.track_y = {net: lower_top + 0.6 + i * TRACK_PITCH for i, nets in enumerate(self.shared) for net in nets}
         channel_top = lower_top + 1.2 + len(tracks) * TRACK_PITCH
         self.upper_y = channel_top - NPN_BOTTOM
         self.height = self.upper_y + NPN_TOP
@@ -168,10 +170,17 @@ class Band:
 
     def finish(self, left):
         """Tracks from the corridor to their last pin, and the vss rail with its substrate taps."""
+        spans = {}
         for net, xs in self.pins.items():
             y = self.track_y[net]
             x0 = min([left.get(net, min(xs)), *xs])
-            self.rect(METAL[4], x0 - PAD / 2, y - TRACK_W / 2, max(xs) + PAD / 2, y + TRACK_W / 2)
+            spans[net] = (x0 - PAD / 2, max(xs) + PAD / 2)
+            self.rect(METAL[4], spans[net][0], y - TRACK_W / 2, spans[net][1], y + TRACK_W / 2)
+        for nets in self.shared:
+            ordered = sorted(spans[net] + (net,) for net in nets if net in spans)
+            for (_, end, a), (start, _, b) in zip(ordered, ordered[1:]):
+                if start - end < 0.3:
+                    raise ValueError(f"{self.cell.name}: {a} and {b} overlap on their shared track")
         unused = set(self.track_y) - set(self.pins)
         if unused:
             raise ValueError(f"{self.cell.name}: tracks with no pin: {sorted(unused)}")
@@ -221,10 +230,10 @@ def slicer(side, out, trim):
     upper = ["rl1", "q3", "q1", "re", "q2", "q4", "rl2", "rm1", "qm1", "qm3", "qm4", "qm2", "rm2",
              "rs1", "rn1", "qn1", "qs3", "qs4", "qn2", "rn2", "rs2"]
     lower = ["mt1", "mt2", "qm5", "qm6", "mm", "qs1", "qs2", "qs5", "qs6", "ms"]
-    # clocks and inputs nearest the corridor, fast internal nodes in the middle
-    tracks = ["ckp", "ckn", "inp", "inn", "vcas", n["c1"], n["c2"], n["e1"], n["e2"], trim[0], trim[1],
-              n["mp"], n["mn"], n["mt"], n["mh"], n["en1"], n["en2"], out[0], out[1], n["st"], n["sh"],
-              n["mtail"], n["stail"], "vbn", "vcc"]
+    # from the lower row up: nets of the lower row, nets of both, nets of the upper row
+    tracks = ["ckp", "ckn", (n["mtail"], n["stail"]), "vbn", n["st"],
+              n["e1"], n["e2"], n["mt"], n["mh"], n["sh"], n["mp"], n["mn"], out[0], out[1],
+              trim[0], trim[1], (n["en1"], n["en2"]), (n["c1"], n["c2"]), "vcas", "inp", "inn", "vcc"]
     return devices, upper, lower, tracks
 
 
@@ -250,8 +259,10 @@ def mux():
     }
     upper = ["q5", "q6", "rmp", "q1", "q2", "q3", "q4", "rmn", "rqp", "q7", "q9", "q10", "q8", "rqn"]
     lower = ["q13", "rsp", "msp", "q14", "rsn", "msn", "q11", "q12", "ml", "mm"]
-    tracks = ["selp", "seln", "lp", "ln", "app", "apn", "amp", "amn", "x_ea", "x_eb", "x_tm", "x_mp", "x_mn",
-              "qp", "qn", "x_track", "x_hold", "ckdp", "ckdn", "x_tl", "x_sp", "x_sn", "vbn", "vcc"]
+    # from the lower row up, as in the slicer
+    tracks = ["ckdp", "ckdn", "x_tl", "vbn", ("x_sp", "x_sn"), "lp", "ln",
+              "x_tm", "x_track", "x_hold", "qp", "qn", "vcc",
+              "x_mp", "x_mn", "x_ea", "x_eb", "app", "apn", "amp", "amn", "selp", "seln"]
     return devices, upper, lower, tracks
 
 
