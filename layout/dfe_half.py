@@ -257,8 +257,9 @@ def mux():
         "rsp": ("rppd", ["lp", "x_sp"], 0.5, 7.7), "rsn": ("rppd", ["ln", "x_sn"], 0.5, 7.7),
         "msp": ("nmos", ["x_sp", "vbn"], 3), "msn": ("nmos", ["x_sn", "vbn"], 3),
     }
-    upper = ["q5", "q6", "rmp", "q1", "q2", "q3", "q4", "rmn", "rqp", "q7", "q9", "q10", "q8", "rqn"]
-    lower = ["q13", "rsp", "msp", "q14", "rsn", "msn", "q11", "q12", "ml", "mm"]
+    # the latch and its followers by the corridor, where q leaves for the deserialiser and l for the other phase
+    upper = ["rqp", "q7", "q9", "q10", "q8", "rqn", "q5", "q6", "rmp", "q1", "q2", "q3", "q4", "rmn"]
+    lower = ["q11", "q12", "q13", "q14", "rsp", "msp", "rsn", "msn", "ml", "mm"]
     # from the lower row up, as in the slicer
     tracks = ["ckdp", "ckdn", "x_tl", "vbn", ("x_sp", "x_sn"), "lp", "ln",
               "x_tm", "x_track", "x_hold", "qp", "qn", "vcc",
