@@ -324,7 +324,7 @@ def run_op(deck, text, run_dir, env, table):
 
 
 def first_guess(args, env, paths, text, name):
-    """.nodeset lines from the deck's operating point with every npn13G2's self-heating removed.
+    """.nodeset lines from the deck's operating point with every npn13G2's self-heating removed, solved without klu.
 
     ngspice's first Newton step from zero can turn the npn13G2 self-heating nodes to NaN, after which gmin and
     source stepping recover or not by chance (doc/failures.rst). Without the thermal nodes the operating point
@@ -336,6 +336,9 @@ def first_guess(args, env, paths, text, name):
     except ValueError as problem:
         raise Failure(f"error: first guess: {problem}") from None
     circuit = text[:text.index(".control")].replace(f".include {paths['netlist']}\n", f".include {netlist}\n")
+    # without klu: at slow the deserialiser's guess failed under it on the extracted lane's levels and
+    # converged with the default solver (doc/failures.rst)
+    circuit = circuit.replace(".option klu\n", "")
     table = args.dir / f"{name}_guess.txt"
     voltages = run_op(args.dir / f"{name}_guess.sp", circuit + "\n".join([
         ".control", "set num_threads=1", "op", f"print all > {table.name}", "rusage", "quit", ".endc", ".end", "",
