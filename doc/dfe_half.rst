@@ -4,7 +4,7 @@ DFE half
 dfe_half (``circuits/dfe_half.sp``) holds one phase of the loop-unrolled tap: the slicer at +h1, the slicer at
 -h1 and the dfe_mux that picks one of them by the other phase's last decision. The lane has two, even and odd,
 each select driven from the other's l outputs and each mux latch open in its own half of the 5 GHz clock.
-The cell is not drawn yet, so every figure here comes from the schematic with its estimated wire loads.
+It is drawn by ``layout/dfe_half.py``, and its schematic no longer carries estimated wire loads.
 
 Loop bench
 ----------
@@ -27,33 +27,66 @@ the captured end of the search. clk_to_l_ps runs from a's opening crossing to a'
 from that crossing to the crossing at the input of b's mux latch (``xb.xmux.mp``, ``xb.xmux.mn``). The rest of
 loop_ps, the latch's set-up, is not measured on its own.
 
-Each corner was run alone on the schematic with
-``signoff sim signoff/dfe_half.toml dfe_loop --corner C --schematic --out /work/runs/loop_C``.
+Each corner was run alone, on the schematic with
+``signoff sim signoff/dfe_half.toml dfe_loop --corner C --schematic --out /work/runs/loop_C`` and on the
+extracted cell (``make gds`` first) with ``signoff sim signoff/dfe_half.toml dfe_loop --corner C --out
+/work/runs/loop_ext_C``, both at commit f1bd5f5.
 
-.. list-table:: Unrolled tap loop, schematic figures (limit 100 ps, plan 60 ps at slow)
+.. list-table:: Unrolled tap loop (limit 100 ps, plan 60 ps at slow)
    :header-rows: 1
 
    * - Corner
+     - Netlist
      - clk_to_l_ps
      - sel_to_m_ps
      - loop_ps
    * - tt
-     - 24.0
-     - 10.9
-     - 52.6
+     - schematic
+     - 20.6
+     - 10.2
+     - 46.4
    * - slow
-     - 30.8
-     - 14.4
-     - 65.5
+     - schematic
+     - 26.5
+     - 13.0
+     - 57.7
    * - cold
-     - 27.1
-     - 12.0
-     - 60.9
+     - schematic
+     - 23.1
+     - 11.1
+     - 54.2
    * - fast
-     - 18.6
+     - schematic
+     - 15.7
      - 8.5
-     - 41.7
+     - 37.0
+   * - tt
+     - extracted
+     - 41.3
+     - 22.1
+     - 83.9
+   * - slow
+     - extracted
+     - 51.2
+     - 27.2
+     - 101.5
+   * - cold
+     - extracted
+     - 45.4
+     - 23.3
+     - 93.0
+   * - fast
+     - extracted
+     - 33.2
+     - 17.7
+     - 69.5
 
-The loop meets the row's 100 ps at every corner on the schematic, but slow is 5.5 ps over the 60 ps that the
-timing budget plans there. The operating point of each run needs gmin stepping, as in the other decks with a
-slicer, and at cold it needed source stepping until the deck set a start for vbn.
+The schematic, without wire loads, meets the 60 ps plan at slow. The extracted cell misses the row at slow by
+1.5 ps and takes about 1.8 times the schematic's loop at every corner, its clock to l and select to latch input
+both about doubled. Its mux nets carry far more than the estimates did: about 16 to 19 fF on mp, mn, qp and qn,
+against 2 and 4 fF, and 12 to 15 fF on the latch's track and tail nodes and the select pair's emitters. Before
+the wire loads left the schematic (commit 635affb), the schematic read 52.6, 65.5, 60.9 and 41.7 ps at tt, slow,
+cold and fast.
+
+The operating point of each run needs gmin stepping, as in the other decks with a slicer. At cold it needed
+source stepping until the deck set a start for vbn.
