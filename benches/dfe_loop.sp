@@ -2,11 +2,13 @@ dfe_loop: unrolled tap loop of two dfe_half wired as in the lane, searched on th
 .param tr=37.5p
 .param dly=200p
 .include $ROOT/circuits/cml_latch.sp
+.include $ROOT/circuits/bias.sp
 
 vcc vcc 0 {vcc}
-ibias 0 vbn 50u
-xbias vbn vbn 0 0 sg13_lv_nmos w=4u l=1u
-vcasd vcas 0 {vcc-0.3}
+vdd vdd 0 {vdd}
+* vbn and vcas from the lane's own bias block, on vdd and vcc
+iiref 0 iref 100u
+xbias iref vbn vcm vcas vcc vdd 0 bias
 * a start for the operating point, which otherwise needed source stepping at cold
 .nodeset v(vbn)=0.52
 

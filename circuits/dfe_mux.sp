@@ -35,10 +35,11 @@ xml tl vbn vss vss sg13_lv_nmos w=4u l=1u m=8
 xq13 vcc qp lp vss npn13G2 Nx=1
 xq14 vcc qn ln vss npn13G2 Nx=1
 * 0.65 V drop keeps the sink drain under 1.32 V at fast
-xrsp lp sp vss rppd w=0.5u l=7.7u
-xrsn ln sn vss rppd w=0.5u l=7.7u
-* 3 units, the load is one select pair nearby
-xmsp sp vbn vss vss sg13_lv_nmos w=4u l=1u m=3
-xmsn sn vbn vss vss sg13_lv_nmos w=4u l=1u m=3
+xrsp lp sp vss rppd w=0.5u l=3.85u
+xrsn ln sn vss rppd w=0.5u l=3.85u
+* 6 units: l's falling edge is the sink's current into the drawn route, the other
+* phase's select pair and the lane's wire, about 35 fF
+xmsp sp vbn vss vss sg13_lv_nmos w=4u l=1u m=6
+xmsn sn vbn vss vss sg13_lv_nmos w=4u l=1u m=6
 
 .ends

@@ -176,6 +176,11 @@ class Band:
             x0 = min([left.get(net, min(xs)), *xs])
             spans[net] = (x0 - PAD / 2, max(xs) + PAD / 2)
             self.rect(METAL[4], spans[net][0], y - TRACK_W / 2, spans[net][1], y + TRACK_W / 2)
+            # pads closer than a space make a notch: fill between them
+            ends = sorted(xs)
+            for a, b in zip(ends, ends[1:]):
+                if b - a < PAD + 0.6:
+                    self.rect(METAL[4], a, y - PAD / 2, b, y + PAD / 2)
         for nets in self.shared:
             ordered = sorted(spans[net] + (net,) for net in nets if net in spans)
             for (_, end, a), (start, _, b) in zip(ordered, ordered[1:]):
@@ -254,16 +259,18 @@ def mux():
         "q11": q("x_track", "ckdp", "x_tl"), "q12": q("x_hold", "ckdn", "x_tl"),
         "ml": ("nmos", ["x_tl", "vbn"], 8),
         "q13": q("vcc", "qp", "lp"), "q14": q("vcc", "qn", "ln"),
-        "rsp": ("rppd", ["lp", "x_sp"], 0.5, 7.7), "rsn": ("rppd", ["ln", "x_sn"], 0.5, 7.7),
-        "msp": ("nmos", ["x_sp", "vbn"], 3), "msn": ("nmos", ["x_sn", "vbn"], 3),
+        "rsp": ("rppd", ["lp", "x_sp"], 0.5, 3.85), "rsn": ("rppd", ["ln", "x_sn"], 0.5, 3.85),
+        "msp": ("nmos", ["x_sp", "vbn"], 6), "msn": ("nmos", ["x_sn", "vbn"], 6),
     }
-    # the latch and its followers by the corridor, where q leaves for the deserialiser and l for the other phase
-    upper = ["rqp", "q7", "q9", "q10", "q8", "rqn", "q5", "q6", "rmp", "q1", "q2", "q3", "q4", "rmn"]
-    lower = ["q11", "q12", "q13", "q14", "rsp", "msp", "rsn", "msn", "ml", "mm"]
-    # from the lower row up, as in the slicer
-    tracks = ["ckdp", "ckdn", "x_tl", "vbn", ("x_sp", "x_sn"), "lp", "ln",
-              "x_tm", "x_track", "x_hold", "qp", "qn", "vcc",
-              "x_mp", "x_mn", "x_ea", "x_eb", "app", "apn", "amp", "amn", "selp", "seln"]
+    # the loop packed by the corridor: followers and level shifts first, the latch under the input pairs,
+    # select bases near the ports; tails and the clock pair's sink last
+    upper = ["rsp", "rsn", "rqp", "rqn", "q5", "q6", "q2", "q4", "rmp", "rmn", "q1", "q3"]
+    lower = ["q13", "q14", "q7", "q8", "q9", "q10", "q11", "q12", "msp", "msn", "mm", "ml"]
+    # from the lower row up: nets of the lower row, of both, of the upper row; p and n apart where the
+    # node is resistive, so that their coupling is not doubled
+    tracks = ["x_track", "ckdp", "x_hold", "ckdn", "x_tl", "vbn",
+              "qp", "lp", "qn", "ln", "x_sp", "x_sn", "x_tm", "vcc", "x_mp", "x_ea", "x_mn", "x_eb",
+              "app", "amp", "apn", "amn", "selp", "seln"]
     return devices, upper, lower, tracks
 
 
@@ -277,9 +284,9 @@ STRAP_PITCH = 1.0
 
 def device_library(work):
     """The kit's cells: npn13G2 and ptap1 as drawn in sg13g2_pr, nmos and rppd from its PCells."""
-    specs = [(f"nmos_{ng}", "nmos", {"w": f"{FINGER_W * ng:g}u", "l": "1u", "ng": ng}) for ng in (3, 8, 10, 12, 16)]
+    specs = [(f"nmos_{ng}", "nmos", {"w": f"{FINGER_W * ng:g}u", "l": "1u", "ng": ng}) for ng in (6, 8, 10, 12, 16)]
     specs += [(f"rppd_{w}_{l}", "rppd", {"w": f"{w}u", "l": f"{l}u"})
-              for w, l in [(2, 2.83), (1, 1.65), (1, 0.94), (1, 1.67), (0.5, 1), (1, 2.4), (0.5, 7.7)]]
+              for w, l in [(2, 2.83), (1, 1.65), (1, 0.94), (1, 1.67), (0.5, 1), (1, 2.4), (0.5, 3.85)]]
     path = work / "dfe_half_pcells.gds"
     python = os.environ.get("PYTHON_EXE", "python3")
     subprocess.run([python, __file__, "--pcells", str(path), repr(specs)], check=True)

@@ -59,15 +59,25 @@ def _extend_hbt_lines(text, suffix):
                 raise ValueError(f"{current}.{words[0]} continues on the next line")
             if re.search(r"\b(selft|dtemp)\s*=", line, re.IGNORECASE):
                 raise ValueError(f"{current}.{words[0]} already sets selft or dtemp")
-            line = f"{line.split(';')[0].rstrip()} {suffix(key)}"
-            keys.append(key)
+            added = suffix(key)
+            if added is not None:
+                line = f"{line.split(';')[0].rstrip()} {added}"
+                keys.append(key)
         out.append(line)
     return "\n".join(out) + "\n", keys
 
 
 def hold_temperatures(text, rises):
-    """The netlist text with each npn13G2's self-heating off and its temperature raised by its mean rise."""
+    """The netlist text with each npn13G2's self-heating off and its temperature raised by its mean rise.
+
+    A cell none of whose devices has a rise is not under the simulated top (a block whose drawn parent is
+    simulated from its extracted netlist), and its lines are left as they are.
+    """
+    in_use = {cell for cell, _ in rises}
+
     def suffix(key):
+        if key[0] not in in_use:
+            return None
         if key not in rises:
             raise ValueError(f"no rise for {key[0]}.{key[1]}")
         return f"selft=0 dtemp={rises[key][0]:.4f}"

@@ -54,6 +54,15 @@ def test_hold_without_a_rise_fails():
         hold_temperatures(CELLS, {("pair", "xq1"): (3.0, 0.0)})
 
 
+def test_hold_leaves_a_cell_outside_the_top():
+    unused = CELLS + ".subckt spare a vss\nxq9 a a e vss npn13G2 nx=1\n.ends\n"
+    held, keys = hold_temperatures(unused, {("pair", "xq1"): (3.0, 0.0), ("pair", "xq2"): (1.0, 0.0)})
+    assert "xq9 a a e vss npn13G2 nx=1\n" in held
+    assert keys == {("pair", "xq1"), ("pair", "xq2")}
+    with pytest.raises(ValueError, match="xq2"):
+        hold_temperatures(unused, {("pair", "xq1"): (3.0, 0.0)})
+
+
 def test_hold_refuses_continued_or_set_lines():
     with pytest.raises(ValueError):
         hold_temperatures(CELLS.replace("nx=2\nxq2", "\n+ nx=2\nxq2"), {("pair", "xq1"): (1, 0), ("pair", "xq2"): (1, 0)})
