@@ -487,3 +487,32 @@ Each entry is a failure met while the lane was designed, with its cause and the 
        that the lane transients shared.
      - The decks run once for one set of inputs and are kept under build/model_decks by a key over header,
        netlist, channel, length and deck sources (6029fb0, unit tests in tests/test_model_bench.py).
+   * - dfe_half layout, npn13G2 pitch
+     - The kit's npn13G2 cells placed at 7.0 um broke pSD.b (pSD space 0.31 um) 61 times, since each cell's pSD
+       is 6.7 um wide, and resistors placed right after an npn13G2 broke it again.
+     - npn13G2 at 7.1 um and 0.4 um more ahead of each resistor (39e26f6).
+   * - dfe_half layout, wire loads in LVS
+     - LVS refused the schematic, because slicer and dfe_mux held their estimated cparasitic loads, which no
+       layout draws.
+     - The loads left slicer.sp and dfe_mux.sp once the cell was drawn (39e26f6). The lane keeps its estimated
+       loads between blocks, and the undrawn monitor slicer keeps its output and trim estimates in lane.sp.
+   * - dfe_half extracted, the DFE loop
+     - The first extracted cell read loop_ps 101.5 ps at slow against 100 ps (schematic 57.7 ps). The l
+       followers' 3-unit sinks slewed into the drawn l and select wires, the other phase's select pair and the
+       lane's route, and the mux's tracks ran the width of the cell, with p and n side by side.
+     - l followers at 6 units with their level-shift resistors halved (94.5 ps), then the mux's loop packed by
+       the corridor with p and n tracks apart (86.7 ps at slow, b4d4f01). The plan's 60 ps at slow is still
+       missed and stands in signoff/pending.
+   * - dfe_half layout, Metal4 notch
+     - Two pins of one net 0.56 um apart left a 0.16 um notch between their Metal4 pads (M4.b).
+     - Pads of one net closer than 1 um are joined at full pad height (b4d4f01).
+   * - lane bench on the extracted cell, deserialiser settling
+     - At slow the deserialiser's settling deck and its first guess failed their operating points ("timestep too
+       small" at xdeser.xeven_a.xq1) on the extracted lane's levels. The same guess converged 30 mV higher, and
+       without klu at the same levels.
+     - The first-guess operating points run without klu (benches/lane.py).
+   * - lane bench on the extracted cell, held temperatures
+     - The lane stopped on "no rise for dfe_mux.xq1": dfe_mux stays in the netlist for the schematic's sake but is
+       no longer under the lane, whose dfe_half is the flat extracted cell.
+     - A cell none of whose devices has a rise is left as it is (measure/self_heating.py, with a unit test); a
+       missing rise in a cell under the lane still fails.

@@ -15,6 +15,14 @@ def main(gds, png, width=1200):
     view.load_layout(gds, True)
     view.load_layer_props(LYP)
     view.max_hier()
+    # the kit cells' own annotation text hides the wiring
+    it = view.begin_layers()
+    while not it.at_end():
+        node = it.current()
+        if node.source_layer == 63:
+            node.visible = False
+            view.set_layer_properties(it, node)
+        it.next()
     view.zoom_fit()
     box = view.box()
     height = int(width * box.height() / box.width())
