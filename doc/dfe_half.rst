@@ -3,18 +3,137 @@ DFE half
 
 dfe_half (``circuits/dfe_half.sp``) holds one phase of the loop-unrolled tap: the slicer at +h1, the slicer at
 -h1 and the dfe_mux that picks one of them by the other phase's last decision. The lane has two, even and odd,
-each select driven from the other's l outputs and each mux latch open in its own half of the 5 GHz clock.
-It is drawn by ``layout/dfe_half.py``, and its schematic no longer carries estimated wire loads.
+each select driven from the other's l outputs and each mux latch open in its own half of the 5 GHz clock. It is
+the lane's one drawn cell. ``layout/dfe_half.py`` draws it with gdstk from the kit's own device cells, and the
+lane simulates its extracted netlist at every corner.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - inp, inn
+     - in
+     - CTLE output, both slicers' preamps
+   * - ckp, ckn
+     - in
+     - 5 GHz slicer clock (ck5, swapped on the odd half)
+   * - ckdp, ckdn
+     - in
+     - 5 GHz mux clock (ckd, swapped on the odd half)
+   * - selp, seln
+     - in
+     - the other half's l outputs
+   * - qp, qn
+     - out
+     - the mux latch, to the deserialiser
+   * - lp, ln
+     - out
+     - emitter followers of q, to the other half's select
+   * - trim_pp, trim_pn, trim_mp, trim_mn
+     - in
+     - the slicer DACs' currents, +h1 slicer then -h1 slicer
+   * - vcc, vss, vbn, vcas
+     - supply, bias
+     - 2.5 V, ground, tail bias, preamp cascode bases
+
+Layout
+------
+
+The cell is three bands, the +h1 slicer above the mux and the -h1 slicer below it, mirrored, so the two slicers
+sit symmetric about the mux and the shared data and clock inputs. Each band has an upper row of npn13G2 and
+rppd, a channel, and a lower row of npn13G2, nmos tails and the band's vss rail with its ptap1 substrate ties.
+Pins of the upper row come down on Metal5 and those of the lower row come up on Metal3, each to one horizontal
+Metal4 track a net in the channel. The script names every track in order, nets of the lower row first, nets of
+both rows next and nets of the upper row last, and two nets share a track only where the script checks that
+their spans part. Nets that leave a band run on Metal5 straps in a corridor at the cell's left edge, where every
+port is labelled on Metal5 in the top cell.
+
+npn13G2 and ptap1 are the kit's cells from sg13g2_pr.gds. The nmos tails (4 um fingers, 1 um long) and the
+rppd resistors, turned a quarter so that their terminals lie left and right, are the kit's PCells, drawn by
+KLayout's Python ($PYTHON_EXE) into ``build/gds/dfe_half_pcells.gds`` and placed by the script. ``make gds``
+writes ``build/gds/dfe_half.gds``, and .ci/run calls it before the sign-off runs. The GDS is never committed.
+
+The mux's loop lies by the corridor: the l followers and their level shifts first, then the q loads, the select
+pair and the input pairs in the upper row, and the mux latch and its clock pair in the lower row under the input
+pairs, so that the select, l and q wires to the ports stay short. p and n tracks of the resistive mux nodes lie a
+track apart, so that their coupling is not doubled by the differential swing.
+
+.. figure:: plots/dfe_half.png
+
+   dfe_half as drawn at b4d4f01, from ``$PYTHON_EXE tools/plot_layout.py build/gds/dfe_half.gds
+   doc/plots/dfe_half.png`` (the GDS of ``make gds``, kit layer colours, the kit cells' annotation text hidden).
+
+Checks
+------
+
+From ``signoff run signoff/dfe_half.toml --only drc,lvs,pex`` at b4d4f01.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck
+     - 0 errors (density and antenna rules not run, as signoff states)
+   * - LVS, Magic and netgen
+     - match, 106 devices and 62 nets on both sides
+   * - extraction
+     - capacitance only, 668 capacitors, 722.8 fF in all
+   * - area
+     - 15243 um2 (145.2 by 104.8 um)
+
+Extracted wiring of the nets that set the lane's timing, summed over every capacitor on the net (to ground and to
+other nets), from ``signoff extract signoff/dfe_half.toml dfe_half`` at b4d4f01, against the estimates that the
+schematic carried before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted (fF)
+     - Former estimate (fF)
+   * - inp, inn
+     - 27.6, 29.0
+     - none in the cell (20 between blocks)
+   * - ckp, ckn
+     - 38.0, 42.2
+     - none in the cell (30 between blocks)
+   * - slicer outputs to the mux (app, amn and their pairs)
+     - 41.5 to 44.4
+     - 5
+   * - slicer master outputs (xsp.mp, xsp.mn)
+     - 19.7, 23.3
+     - 4
+   * - mux select stage outputs (xmux.mp, xmux.mn)
+     - 13.2, 14.9
+     - 2
+   * - qp, qn
+     - 14.4, 13.5
+     - 4
+   * - lp, ln
+     - 6.5, 7.4
+     - 4
+   * - selp, seln
+     - 7.5, 5.9
+     - none in the cell
+
+The inputs and clocks gain 55 to 80 fF a pin pair over the whole lane, where the lane still adds its own
+estimates between blocks.
 
 Loop bench
 ----------
 
 ``benches/dfe_loop.sp`` holds two dfe_half, a and b, wired as in the lane, with a's l outputs on b's select and
 b's on a's. Each q carries the even line's first deserialiser latch (cml_latch at 14 units on the mux's own
-clock) and the lane's 10 fF route, and each l the lane's 8 fF route. Bias is 50 uA into one tail unit and vcas
-sits at vcc - 0.3 V, as in the block benches. The clocks are K-level, 0.3 V single-ended with 30 ps source edges
-(10 to 90 %) behind emitter followers, as in the dfe_mux bench, and a's and b's mux clocks come from separate
-sources.
+clock) and the lane's 10 fF route, and each l the lane's 8 fF route. vbn and vcas come from the lane's bias block
+(``circuits/bias.sp`` on vdd and vcc, 100 uA into iref). The clocks are K-level, 0.3 V single-ended with 30 ps
+source edges (10 to 90 %) behind emitter followers, as in the dfe_mux bench, and a's and b's mux clocks come from
+separate sources.
 
 b's slicers are held apart by 200 uA out of their trim nodes, +h1 at one and -h1 at zero, so b's q follows a's
 decision through b's select. a's slicers both decide a one 100 ps before a's mux latch opens, with a zero held
@@ -27,66 +146,47 @@ the captured end of the search. clk_to_l_ps runs from a's opening crossing to a'
 from that crossing to the crossing at the input of b's mux latch (``xb.xmux.mp``, ``xb.xmux.mn``). The rest of
 loop_ps, the latch's set-up, is not measured on its own.
 
-Each corner was run alone, on the schematic with
-``signoff sim signoff/dfe_half.toml dfe_loop --corner C --schematic --out /work/runs/loop_C`` and on the
-extracted cell (``make gds`` first) with ``signoff sim signoff/dfe_half.toml dfe_loop --corner C --out
-/work/runs/loop_ext_C``, both at commit f1bd5f5.
+The row's limit is 100 ps at every corner, and the plan's budget is 60 ps at slow. Runs, one ngspice each:
+``signoff sim signoff/dfe_half.toml dfe_loop --corner C`` on the extracted cell (``--schematic`` for the
+schematic column).
 
-.. list-table:: Unrolled tap loop (limit 100 ps, plan 60 ps at slow)
+.. list-table:: Unrolled tap loop, loop_ps (clk_to_l_ps, sel_to_m_ps) in ps
    :header-rows: 1
 
    * - Corner
-     - Netlist
-     - clk_to_l_ps
-     - sel_to_m_ps
-     - loop_ps
+     - schematic, f1bd5f5
+     - extracted, 04f3887
+     - extracted, b4d4f01
    * - tt
-     - schematic
-     - 20.6
-     - 10.2
      - 46.4
+     - 83.9 (41.2, 22.0)
+     - 71.1 (27.5, 25.2)
    * - slow
-     - schematic
-     - 26.5
-     - 13.0
      - 57.7
+     - 101.5 (51.1, 27.2)
+     - 86.7 (35.2, 30.6)
    * - cold
-     - schematic
-     - 23.1
-     - 11.1
      - 54.2
+     - 98.8 (45.2, 29.4)
+     - 75.4 (30.4, 21.9)
    * - fast
-     - schematic
-     - 15.7
-     - 8.5
      - 37.0
-   * - tt
-     - extracted
-     - 41.3
-     - 22.1
-     - 83.9
-   * - slow
-     - extracted
-     - 51.2
-     - 27.2
-     - 101.5
-   * - cold
-     - extracted
-     - 45.4
-     - 23.3
-     - 93.0
-   * - fast
-     - extracted
-     - 33.2
-     - 17.7
-     - 69.5
+     - 69.5 (33.1, 18.1)
+     - 58.5 (21.7, 20.7)
 
-The schematic, without wire loads, meets the 60 ps plan at slow. The extracted cell misses the row at slow by
-1.5 ps and takes about 1.8 times the schematic's loop at every corner, its clock to l and select to latch input
-both about doubled. Its mux nets carry far more than the estimates did: about 16 to 19 fF on mp, mn, qp and qn,
-against 2 and 4 fF, and 12 to 15 fF on the latch's track and tail nodes and the select pair's emitters. Before
-the wire loads left the schematic (commit 635affb), the schematic read 52.6, 65.5, 60.9 and 41.7 ps at tt, slow,
-cold and fast.
+The schematic column has no wiring inside the cell and takes vbn from an ideal 50 uA into one tail unit and vcas
+at vcc - 0.3 V (the deck of f1bd5f5). The extracted columns take both from the bias block. The drawn cell of
+04f3887 missed the row at slow. Its l followers sank 3 units into about 35 fF (the drawn l and select wires, the
+other half's select pair and the lane's 8 fF), so clock to l nearly doubled, and the mux's tracks ran the width of
+the cell. At b4d4f01 the followers sink 6 units with their level-shift resistors halved (94.5 ps at slow on the
+04f3887 layout), and the mux's loop is packed by the corridor (86.7 ps). The row holds at every corner. The plan's
+60 ps at slow is missed by 26.7 ps after these three recorded attempts, and stands in signoff/pending
+(dfe-loop-budget). The operating point of each run needs gmin stepping, as in the other decks with a slicer.
 
-The operating point of each run needs gmin stepping, as in the other decks with a slicer. At cold it needed
-source stepping until the deck set a start for vbn.
+Layout fault
+------------
+
+``tests/faults/dfe_half_pad_off_terminal.patch`` moves the via pad of each rppd's second terminal from its
+terminal onto the resistor body, a slip in the pad's offset. signoff applies it to a copy, rebuilds the GDS with
+the script and expects LVS to fail. By hand on a copy at 27174bf it failed LVS with 86 nets in the layout against
+62, each resistor's second end left open, and DRC still passed.
