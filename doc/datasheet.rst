@@ -320,9 +320,9 @@ Currents at tt from each block's own bench (schematic), against the plan's budge
      - 2.57
      - 0.35
      - 2.6 + 0.25
-   * - dfe_mux
+   * - dfe_mux, l followers at 6 units
      - ``benches/dfe_mux.sp``
-     - 1.17
+     - 1.49
      -
      - 1.2
    * - cml_latch, 2.5 GHz
@@ -357,7 +357,8 @@ Currents at tt from each block's own bench (schematic), against the plan's budge
      - 2.0 for the CMOS stages
 
 The slicer's DAC steers unused units to vdd, about 0.35 mA a DAC, which the plan's vdd budget did not count.
-The two 5 GHz clock buffers run over their budget since the clock path was retuned for tracking, which the
+Each dfe_mux runs over its budget since its l followers sink 6 units into the drawn select wiring (b4d4f01,
+``doc/dfe_half.rst``), which the pending list states. The two 5 GHz clock buffers run over their budget since the clock path was retuned for tracking, which the
 pending list states. The deserialiser's vdd current covers its latches, divider flops, clock drivers, data
 delays and cml2cmos converters together, so it does not show the CMOS stages' share alone. The whole lane's energy at tt is in the next section.
 
