@@ -10,18 +10,21 @@ transistors. The channel is the project's own model, and no compliance with a st
 ## Block diagram
 
 ```
-rxp,rxn -> rx_pad -> rx_term -> ac_couple -> ctle -+-> slicer ep --+
-                                                   +-> slicer em --+-> dfe_mux e --+
-                                                   +-> slicer op --+               +-> deser -> line[31:0] -> lane_ctrl
-                                                   +-> slicer om --+-> dfe_mux o --+
-                                                   +-> slicer mon -----------------+-> deser -> mon
+rxp,rxn -> rx_pad -> rx_term -> ac_couple -> ctle -+-> dfe_half e (slicer ep, slicer em, dfe_mux) --+
+                                                   +-> dfe_half o (slicer op, slicer om, dfe_mux) --+-> deser -> line[31:0] -> lane_ctrl
+                                                   +-> slicer mon ----------------------------------+-> deser -> mon
 ckp,ckn -> rx_pad -> rx_term -> ac_couple -> clk_rx -+-> clk_buf -> slicers
                                                      +-> clk_buf -> dfe_mux, deser -> clk_word
 iref -> bias -> every block            slicer_dac (x5, one per slicer) <- codes
 ```
 
 Each leaf block is one hand-written SPICE subcircuit in `circuits/`. The levels above, `circuits/deser.sp` and
-`circuits/lane.sp`, are included by the benches and are not cells.
+`circuits/lane.sp`, are included by the benches and are not cells. dfe_half, one phase's two slicers and its
+select mux, is drawn by `layout/dfe_half.py` from the kit's device cells (`make gds`), checked by DRC and LVS in
+`signoff/dfe_half.toml`, and simulated in the lane from its extracted netlist (capacitance only); every other
+block is simulated from its schematic. `doc/dfe_half.rst` describes the layout and its loop bench.
+
+![dfe_half as drawn](doc/plots/dfe_half.png)
 
 ## Results
 
@@ -104,7 +107,8 @@ Verilog and the IHP SG13G2 kit under `$PDK_ROOT`, as the chip machine has them, 
 | `make lane` | the transistor lane at the typical corner (`CORNER=slow` and so on for the others), 1024 bits |
 | `make bench BENCH=model CORNER=tt` | one bench of the lane configuration at one corner |
 | `make logic` | the Icarus reset test and the cocotb cases of the logic around the model |
-| `make signoff` | `signoff run signoff/lane.toml`, every row at every corner |
+| `make signoff` | `signoff run signoff/lane.toml`, every row at every corner (`CONFIG=signoff/dfe_half.toml` for the drawn cell's DRC, LVS, extraction and loop bench) |
+| `make gds` | builds `build/gds/dfe_half.gds` from `layout/dfe_half.py` and the kit's cells; the GDS is never committed |
 | `make clk_path` | the clock path bench at every corner (skew against the data eye, and a 20 ns clock stop), outside CI |
 | `make deser_timing` | the deserialiser timing bench at every corner, outside CI |
 | `make reset_release` | the dividers' reset-release deck (k1 held high, held low, running at four release phases) at slow and fast, outside CI; results in `doc/deserialiser.rst` |
@@ -114,8 +118,9 @@ Verilog and the IHP SG13G2 kit under `$PDK_ROOT`, as the chip machine has them, 
 | `make tables` | regenerates the device tables in `doc/tables/` |
 | `make plots` | regenerates the channel loss and the training trace in `doc/plots/`; an eye comes from `python3 tools/plots.py eye RUN_DIR OUT TITLE` on a lane run folder |
 
-CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run` on each configuration in
-`signoff/`, and prints the run's wall and CPU minutes. `benches/design.toml` holds the benches that run by make outside CI.
+CI (`.ci/run`) installs what it uses, builds the GDS, runs `make test`, runs `signoff run` on each configuration
+in `signoff/` side by side (the lane with every core, dfe_half with two), and prints the run's wall and CPU
+minutes. `benches/design.toml` holds the benches that run by make outside CI.
 
 ## Repository
 
@@ -127,7 +132,8 @@ CI (`.ci/run`) installs what it uses, runs `make test`, runs `signoff run` on ea
 | model/ | The bit-by-bit model, its equations only |
 | measure/ | The eye, error, rate, energy and coupling measurements shared by the model and the lane bench |
 | rtl/, tb/ | The logic (top lane_ctrl) and its Icarus reset test and cocotb bench |
-| tools/ | Device-table, plot, error-rate and crossed-corner tools |
-| signoff/ | The lane configuration, the locked limits and the pending list |
+| layout/ | The gdstk script of dfe_half |
+| tools/ | Device-table, plot, layout-plot, error-rate and crossed-corner tools |
+| signoff/ | The lane and dfe_half configurations, the locked limits and the pending list |
 | doc/ | Datasheet, design review, design failures, device tables and plots |
 | tests/ | Unit tests, cases/ and fixtures/, and faults/ for planted patches |
