@@ -8,8 +8,9 @@ xq1 an inp e vss npn13G2 Nx=1
 xq2 ap inn e vss npn13G2 Nx=1
 * 0.65 V drop keeps the tail drain under 1.32 V at fast
 xrt e t vss rppd w=1u l={(12.3e3/(units*stage)-70)/2.57e8}
-* stage current as a share of one follower's; the 5 GHz buffers take stage=1, as the 0.5 share left
-* their stage the slowest and most corner-dependent delay of the clock path
+* stage current as a share of one follower's; the slicers' 5 GHz buffer takes stage=1, as the 0.5 share
+* left its stage the slowest and most corner-dependent delay of the clock path; the mux and deser buffer
+* takes 0.5 for its lag (lane.sp)
 xmt t vbn vss vss sg13_lv_nmos w=4u l=1u m={units*stage}
 
 * followers to K level, units of 50 uA each

@@ -32,9 +32,11 @@ xhalf_o sinp sinn ck5n ck5p ckdn ckdp lep len dop don lop lon trim_opp trim_opn 
 * forwarded clock
 xac_ck ckp ckn ckacp ckacn vcm vss ac_couple
 xclk_rx ckacp ckacn ckrxp ckrxn vcc vss vbn clk_rx
-* two matched buffers, slicers on one, muxes and deser on the other
+* two buffers, slicers on one, muxes and deser on the other; the drawn slicers load ck5 with about
+* 80 fF more than ckd, and ckd's stage at half current lags by 5 to 8 ps, so that the even bit still
+* passes xeven_a and xeven_b in one half period at slow (doc/dfe_half.rst, Lane on the drawn cell)
 xclk_buf_s ckrxp ckrxn ck5p ck5n vcc vss vbn clk_buf stage=1
-xclk_buf_d ckrxp ckrxn ckdp ckdn vcc vss vbn clk_buf stage=1
+xclk_buf_d ckrxp ckrxn ckdp ckdn vcc vss vbn clk_buf stage=0.5
 
 * estimated wire loads between blocks
 xw_sinp sinp vss cparasitic c=20f

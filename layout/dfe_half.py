@@ -163,6 +163,8 @@ class Band:
                 mid = len(drains) // 2
                 self.pin(drain_net, drains[mid], y0 + 2.0, 2, up)
                 self.pin(gate_net, gates[0] if mid else gates[-1], y0 + FINGER_W + 0.4, 1, up)
+                # substrate ties along the tail, within the latch-up distance
+                self.ptaps.extend(x + 0.2 + i * 6.0 for i in range(int(FINGER_PITCH * ng // 6.0) + 1))
                 x += 0.3 + FINGER_PITCH * ng + 0.8
             else:
                 raise ValueError(f"unknown device kind {kind}")
@@ -232,9 +234,10 @@ def slicer(side, out, trim):
         "qs5": q("st", "ckp", "stail"), "qs6": q("sh", "ckn", "stail"),
         "ms": m("stail", "vbn", 12),
     }
-    upper = ["rl1", "q3", "q1", "re", "q2", "q4", "rl2", "rm1", "qm1", "qm3", "qm4", "qm2", "rm2",
-             "rs1", "rn1", "qn1", "qs3", "qs4", "qn2", "rn2", "rs2"]
-    lower = ["mt1", "mt2", "qm5", "qm6", "mm", "qs1", "qs2", "qs5", "qs6", "ms"]
+    # the output latch by the corridor, where its outputs leave for the mux; the preamp at the far end
+    upper = ["rs1", "rn1", "qn1", "qs3", "qs4", "qn2", "rn2", "rs2", "rm1", "qm1", "qm3", "qm4", "qm2", "rm2",
+             "rl1", "q3", "q1", "re", "q2", "q4", "rl2"]
+    lower = ["qs1", "qs2", "qs5", "qs6", "ms", "qm5", "qm6", "mm", "mt1", "mt2"]
     # from the lower row up: nets of the lower row, nets of both, nets of the upper row
     tracks = ["ckp", "ckn", (n["mtail"], n["stail"]), "vbn", n["st"],
               n["e1"], n["e2"], n["mt"], n["mh"], n["sh"], n["mp"], n["mn"], out[0], out[1],
