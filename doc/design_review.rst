@@ -536,3 +536,75 @@ test or run that covers it.
      - prbs_bits counted bits in each transistor lane run, and a transient now compares 512.
      - A lane run at a corner is the bench's two transients from one settled start.
      - The lane bench prints runs and each run's bits; the datasheet states 2 x 512 bits from one settled start.
+
+Drawn dfe_half
+--------------
+
+dfe_half was drawn and the lane was put on its extracted netlist. At slow the even line then slipped by one bit
+(doc/dfe_half.rst, Lane on the drawn cell), and the first repair proposed was a change of the plan's clocking:
+ckd's clk_buf at stage=0.5 against ck5's at 1, so that ckd lags ck5. A reviewer with no part in the design read
+only the specification, the plan and the change, worked the cases below by hand and in small ngspice decks of
+its own (a stand-in clk_rx, stand-in slicer clock loads, the real clk_buf, cml_latch and deserialiser front at
+slow, cold and fast), and ran none of the project's benches. Its findings and the cases that held:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 26 24
+
+   * - No.
+     - Severity
+     - Finding
+     - Resolution
+     - Test or run
+   * - R1
+     - critical
+     - Halving ckd's stage current delays ckd by only 7.6 ps at slow (6.6 cold, 5.9 tt, 4.8 fast), so ckd still
+       leads ck5 by 2.3 ps and the even bit still slips; 20 % of set-up at the xeven_a to xeven_b boundary would
+       need about 48 ps of lag.
+     - The lag alone is not enough (attempt 1). With each slicer's output latch moved by the corridor as well
+       (attempt 2, 4422dd6) the slow lane runs clean, but the boundary's 20 % is not shown and stands in
+       signoff/pending (deser-first-boundary).
+     - The lane bench at slow with attempt 1 (no lock) and attempt 2 (0 errors in 1024 bits); the lane rows in
+       the clean-clone .ci/run.
+   * - R2
+     - major
+     - The monitor path's set-up at slow stays under 20 % however fast the monitor slicer is: xmon_mux at 3 units
+       takes 38 to 46 ps, and the lane's checker does not compare mon.
+     - Open, signoff/pending (monitor-setup-slow).
+     - None yet on the drawn cell.
+   * - R3
+     - minor
+     - The change's reason is not borne out: the added delay spreads only 2.8 ps over the corners, the change gave
+       no figure for the lag, and clk_buf's comment still said that both 5 GHz buffers take stage=1.
+     - The lag's figures are recorded (doc/dfe_half.rst), and clk_buf's comment names the two stages (4422dd6).
+     - None needed.
+
+Cases that held in the review: the hold of xeven and of xmon_even at fast (both ends of the race are on ckd;
+e5b crosses 16.4 ps and m5c 47.4 ps after ckd rises), the odd line (its set-up gains the lag, hold unchanged,
+by hand), headroom of clk_buf at stage=0.5 at cold and fast (sink drain 0.790 and 1.131 V against 1.32 V,
+collector to emitter at most 1.22 V), the sampling instant on ck5 (moved by under 0.1 ps), the DFE loop (all on
+ckd, by hand), start-up and clk_word (by hand), energy (0.27 mA less) and CPU time (by hand, not run).
+
+Findings of the plan reviews that touch the drawn cell, and the runs that now cover them on it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - No.
+     - Finding
+     - Run on the drawn cell
+   * - 6
+     - The slow corner's eye was budgeted before extraction.
+     - eye_height and eye_width at slow in the lane bench on the extracted cell (doc/dfe_half.rst and the
+       clean-clone .ci/run).
+   * - 26
+     - The eye width is read at the slicers' own thresholds.
+     - eye_width at four corners on the extracted cell, in the clean-clone .ci/run.
+   * - 35
+     - CI's critical path with the drawn block's configuration and an extracted lane.
+     - .ci/run starts signoff/dfe_half.toml beside the lane with two cores; its time is in the clean-clone run.
+   * - 37, 43
+     - The first re-timing boundary after the dfe_mux latch.
+     - The lane at slow on the extracted cell slipped (attempts above); the deserialiser timing bench driven by
+       the extracted cells is recorded in doc/deserialiser.rst, and the boundary stands in signoff/pending.

@@ -58,20 +58,21 @@ rppd resistors, turned a quarter so that their terminals lie left and right, are
 KLayout's Python ($PYTHON_EXE) into ``build/gds/dfe_half_pcells.gds`` and placed by the script. ``make gds``
 writes ``build/gds/dfe_half.gds``, and .ci/run calls it before the sign-off runs. The GDS is never committed.
 
-The mux's loop lies by the corridor: the l followers and their level shifts first, then the q loads, the select
+In each slicer band the output latch lies by the corridor, where its outputs leave for the mux, and the preamp at
+the far end. The mux's loop lies by the corridor: the l followers and their level shifts first, then the q loads, the select
 pair and the input pairs in the upper row, and the mux latch and its clock pair in the lower row under the input
 pairs, so that the select, l and q wires to the ports stay short. p and n tracks of the resistive mux nodes lie a
 track apart, so that their coupling is not doubled by the differential swing.
 
 .. figure:: plots/dfe_half.png
 
-   dfe_half as drawn at b4d4f01, from ``$PYTHON_EXE tools/plot_layout.py build/gds/dfe_half.gds
+   dfe_half as drawn at 4422dd6, from ``$PYTHON_EXE tools/plot_layout.py build/gds/dfe_half.gds
    doc/plots/dfe_half.png`` (the GDS of ``make gds``, kit layer colours, the kit cells' annotation text hidden).
 
 Checks
 ------
 
-From ``signoff run signoff/dfe_half.toml --only drc,lvs,pex`` at b4d4f01.
+From ``signoff run signoff/dfe_half.toml --only drc,lvs,pex`` at 4422dd6.
 
 .. list-table::
    :header-rows: 1
@@ -83,12 +84,12 @@ From ``signoff run signoff/dfe_half.toml --only drc,lvs,pex`` at b4d4f01.
    * - LVS, Magic and netgen
      - match, 106 devices and 62 nets on both sides
    * - extraction
-     - capacitance only, 668 capacitors, 722.8 fF in all
+     - capacitance only, 692 capacitors, 747.6 fF in all
    * - area
      - 15243 um2 (145.2 by 104.8 um)
 
 Extracted wiring of the nets that set the lane's timing, summed over every capacitor on the net (to ground and to
-other nets), from ``signoff extract signoff/dfe_half.toml dfe_half`` at b4d4f01, against the estimates that the
+other nets), from ``signoff extract signoff/dfe_half.toml dfe_half`` at 4422dd6, against the estimates that the
 schematic carried before.
 
 .. list-table::
@@ -98,16 +99,16 @@ schematic carried before.
      - Extracted (fF)
      - Former estimate (fF)
    * - inp, inn
-     - 27.6, 29.0
+     - 55.4, 56.9
      - none in the cell (20 between blocks)
    * - ckp, ckn
-     - 38.0, 42.2
+     - 30.5, 30.8
      - none in the cell (30 between blocks)
    * - slicer outputs to the mux (app, amn and their pairs)
-     - 41.5 to 44.4
+     - 30.8 to 33.3
      - 5
    * - slicer master outputs (xsp.mp, xsp.mn)
-     - 19.7, 23.3
+     - 22.5, 22.3
      - 4
    * - mux select stage outputs (xmux.mp, xmux.mn)
      - 13.2, 14.9
@@ -122,8 +123,8 @@ schematic carried before.
      - 7.5, 5.9
      - none in the cell
 
-The inputs and clocks gain 55 to 80 fF a pin pair over the whole lane, where the lane still adds its own
-estimates between blocks.
+Over the lane's two cells the data inputs gain about 110 fF a side and the slicer clock about 60 fF, where the
+lane still adds its own estimates between blocks. The mux clock gains 15 fF.
 
 Loop bench
 ----------
@@ -182,6 +183,42 @@ the cell. At b4d4f01 the followers sink 6 units with their level-shift resistors
 04f3887 layout), and the mux's loop is packed by the corridor (86.7 ps). The row holds at every corner. The plan's
 60 ps at slow is missed by 26.7 ps after these three recorded attempts, and stands in signoff/pending
 (dfe-loop-budget). The operating point of each run needs gmin stepping, as in the other decks with a slicer.
+
+Lane on the drawn cell
+----------------------
+
+The lane simulates the extracted cell at every corner (``signoff sim signoff/lane.toml lane --corner C``, 2 x
+512 bits from one settled start). At b4d4f01 the fast lane ran 1024 bits with no error (eye 100.7 mVppd, width
+0.869 UI, model against lane 12.43 %), but at slow the checker found no lock: 74 of 288 bits wrong at the best
+offset, every wrong bit on an even line. A window of the same slow deck (16 ns from its held start) showed why.
+ck5 rises 9 ps after ckd, because the drawn slicers load ck5 with about 80 fF more than ckd. The even slicers'
+outputs cross 38 to 50 ps after ckd rises, the mux's q (dep) 83 to 87 ps after, and the deserialiser's first
+latch xeven_a passes it on just as ckd falls (97 to 102 ps), after xeven_b has closed. The even line slips by
+one bit period, at slow only.
+
+.. list-table:: Attempts at slow, each a lane bench run of 2 x 512 bits unless stated
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result at slow
+   * - 1
+     - ckd's clk_buf at stage=0.5, ck5's at 1
+     - no lock, 74 of 288 even bits wrong as before; in the window ck5 now rises 2 ps after ckd, dep crosses 75
+       to 78 ps and xeven_a's output 88 to 92 ps after ckd rises, still after xeven_b closes
+   * - 2
+     - attempt 1, and each slicer's output latch by the corridor (slicer outputs 42 to 31 fF, ckp 38 to 31 fF,
+       inp 28 to 55 fF)
+     - 0 errors in 1024 bits, eye 104.7 mVppd, width 0.852 UI, 10.59 pJ/bit, model against lane 4.32 %
+   * - 3
+     - attempt 2, and the mux's select stage and latch at 12 units with their loads at 1.65 um
+     - see below
+
+Attempt 2 is on main (4422dd6). The fast lane with attempt 1 ran 1024 bits with no error (eye 100.7 mVppd, width
+0.869 UI). The lag of ckd that attempt 1 buys was reviewed (doc/design_review.rst, Drawn dfe_half): 4.8 to 7.6
+ps over the corners, which leaves the set-up of xeven_b near zero at slow against the plan's 20 % of the bit
+period, so the first boundary stands in signoff/pending (deser-first-boundary) with the monitor path's set-up
+(monitor-setup-slow).
 
 Layout fault
 ------------
