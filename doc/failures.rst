@@ -516,3 +516,9 @@ Each entry is a failure met while the lane was designed, with its cause and the 
        no longer under the lane, whose dfe_half is the flat extracted cell.
      - A cell none of whose devices has a rise is left as it is (measure/self_heating.py, with a unit test); a
        missing rise in a cell under the lane still fails.
+   * - lane on the extracted dfe_half at slow
+     - No lock at slow, every even bit wrong: the drawn slicers load ck5 with about 80 fF more than ckd and their
+       outputs and the mux's q with 30 to 40 fF, so the even bit reached xeven_a 83 to 87 ps after ckd rose and
+       passed it as ckd fell, after xeven_b had closed, a slip of one bit period.
+     - ckd's clk_buf at stage=0.5 and each slicer's output latch by the corridor (4422dd6): 0 errors in 1024 bits
+       at slow. The first boundary's 20 % is not shown and stays pending (deser-first-boundary).
