@@ -3,8 +3,11 @@ kadri-eye datasheet
 
 kadri-eye is a 10 Gb/s forwarded-clock receiver data lane in IHP SG13G2. Figures below name the run that made
 them and say whether they come from the schematic (transistor-level netlists with estimated wire loads, no layout),
-the model or an extracted layout. No layout is drawn yet, so every figure here is from the schematic. A transistor
-run in ngspice is noiseless, so a count of errors states only the bits that were simulated, never an error rate.
+the model or an extracted layout. One block is drawn, dfe_half (one phase's two slicers and its select mux): the
+lane benches simulate its extracted netlist (capacitance only) with every other block from the schematic, and a
+figure from such a run says "schematic, dfe_half extracted". Figures from earlier runs, before the cell was drawn,
+are marked as schematic with the run that made them. A transistor run in ngspice is noiseless, so a count of
+errors states only the bits that were simulated, never an error rate.
 
 Operating conditions
 --------------------
@@ -252,6 +255,47 @@ From ``benches/ctle.sp`` (.ac, the five slicers as load), schematic. Boost 0 pea
 Through the channel (``benches/ctle_pulse.sp``, schematic) the best code at tt is boost 2, with a main cursor of
 76.7 mV, h1 of 13.9 mV and 7.9 mV of other ISI at the slicer input. The best codes at slow, cold and fast are 1, 1
 and 3.
+
+DFE half
+--------
+
+dfe_half is drawn by ``layout/dfe_half.py`` from the kit's npn13G2, ptap1, nmos and rppd cells
+(``doc/dfe_half.rst``). From ``signoff run signoff/dfe_half.toml`` at 4422dd6 (DRC, LVS and extraction) and the
+loop bench on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Source
+   * - Area
+     - 15243 um2 (145.2 by 104.8 um)
+     -
+     - layout, signoff lvs
+   * - DRC errors, the kit's KLayout deck
+     - 0
+     - 0
+     - layout
+   * - LVS
+     - match, 106 devices, 62 nets
+     - match
+     - layout
+   * - Extracted wiring
+     - 747.6 fF in 692 capacitors
+     -
+     - extracted layout
+   * - Unrolled tap loop, tt, slow, cold, fast (ps)
+     - 71.1, 86.7, 75.4, 58.5
+     - at most 100 (plan 60 at slow)
+     - extracted layout, ``benches/dfe_loop.sp`` at b4d4f01, whose mux is as at 4422dd6
+
+The loop misses the plan's 60 ps at slow, which the pending list states (dfe-loop-budget).
+
+.. figure:: plots/dfe_half.png
+
+   dfe_half as drawn at 4422dd6 (``$PYTHON_EXE tools/plot_layout.py``), layout.
 
 Clock path
 ----------
