@@ -212,7 +212,9 @@ one bit period, at slow only.
      - 0 errors in 1024 bits, eye 104.7 mVppd, width 0.852 UI, 10.59 pJ/bit, model against lane 4.32 %
    * - 3
      - attempt 2, and the mux's select stage and latch at 12 units with their loads at 1.65 um
-     - see below
+     - 0 errors in 1024 bits, eye 104.7 mVppd, width 0.852 UI, 10.79 pJ/bit, model against lane 4.30 %; not on
+       main, since it spends 0.2 pJ/bit of what is left under the typical corner's 12 pJ/bit, and the lane
+       shows no margin that it buys
 
 Attempt 2 is on main (4422dd6). The fast lane with attempt 1 ran 1024 bits with no error (eye 100.7 mVppd, width
 0.869 UI). The lag of ckd that attempt 1 buys was reviewed (doc/design_review.rst, Drawn dfe_half): 4.8 to 7.6
