@@ -28,41 +28,44 @@ block is simulated from its schematic. `doc/dfe_half.rst` describes the layout a
 
 ## Results
 
-Every figure in the first table comes from one `.ci/run` on a clean clone at commit 8ed150c (`signoff run
+Every figure in the first table comes from one `.ci/run` on a clean clone at commit 4422dd6 (`signoff run
 signoff/lane.toml`, empty HOME, 8 cores), which ended SIGNOFF OPEN with 20 of 26 rows met and only the six flow
-rows open. Figures are from the schematic (transistor netlists with estimated wire loads, no layout) unless the
-source says model. At each corner the lane bench runs the model's block decks, builds the bit-by-bit model, lets
-the logic (`rtl/`, cocotb on Icarus) train every code on it, and runs the transistor lane with those codes and the
-neighbour at the model's worst alignment. Each corner's 1024 compared PRBS7 bits are 2 x 512 bits from one settled
-start, two transients side by side, each with its own 64 settling bits and tail, the victim's and the neighbour's
-PRBS7 advanced by 512 bits in the second. The energy is read over the compared bits of each run, 7.43 to 58.63 ns
-after the data start at the sources. ngspice's devices are noiseless in transient, so the count of bits is stated
-and no error rate is claimed. Rows not met stand in `signoff/pending`, and only a last line of SIGNOFF PASS from
-`signoff` is signed off.
+rows open, beside `signoff run signoff/dfe_half.toml`, which ended SIGNOFF PASS. The lane figures are from the
+transistor netlists with the drawn dfe_half extracted (capacitance only) and every other block from its schematic
+with estimated wire loads, unless the source says model. At each corner the lane bench runs the model's block
+decks, builds the bit-by-bit model, lets the logic (`rtl/`, cocotb on Icarus) train every code on it, and runs the
+transistor lane with those codes and the neighbour at the model's worst alignment. Each corner's 1024 compared
+PRBS7 bits are 2 x 512 bits from one settled start, two transients side by side, each with its own 64 settling
+bits and tail, the victim's and the neighbour's PRBS7 advanced by 512 bits in the second. The energy is read over
+the compared bits of each run, 7.43 to 58.63 ns after the data start at the sources. ngspice's devices are
+noiseless in transient, so the count of bits is stated and no error rate is claimed. Rows not met stand in
+`signoff/pending`, and only a last line of SIGNOFF PASS from `signoff` is signed off.
 
 | Figure | tt | slow | cold | fast | Limit | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors at 10 Gb/s, aggressor active | 0 in 1024 bits | 0 in 1024 bits | 0 in 1024 bits | 0 in 1024 bits | 0 | schematic, lane bench |
-| Data rate from the clock pins (Gb/s) | 10.000 | 10.000 | 10.000 | 10.000 | at least 10 | schematic, lane bench |
-| DFE-conditioned eye height at the slicer input (mVppd) | 101.1 | 108.2 | 126.1 | 83.43 | at least 30 | schematic, lane bench |
-| Eye width at the slicers' thresholds (UI, ends) | 0.886 (-0.357, +0.529) | 0.862 (-0.422, +0.439) | 0.856 (-0.362, +0.494) | 0.867 (-0.258, +0.609) | at least 0.35 | schematic, lane bench |
-| Model eye height against the lane's | 3.33 % | 1.37 % | 3.08 % | 3.36 % | at most 20 | model and schematic, lane bench |
-| Energy per bit, both supplies (pJ/bit) | 11.62 | 10.51 | 10.16 | 12.93 | at most 12, at tt | schematic, lane bench |
-| npn13G2 safe-operating-area warnings | 0 | 0 | 0 | 0 | 0 | schematic, lane bench |
-| Trained codes: boost, slicer thresholds (DAC steps) | 3, ±10 | 1, ±10 | 0, ±12 | 4, ±11 | | logic on the model, lane bench |
-| Neighbour's worst alignment (bits ahead, UI late) | 75, 0.4 | 69, 0.5 | 75, 0.4 | 75, 0.3 | | model |
-| Coupling capacitor drift over the first compared PRBS period (mV) | 0.20 | 0.24 | 0.19 | 0.21 | at most 2 | schematic, lane bench |
-| Supply current change across each run's compared bits (vcc, vdd) | -0.19 %, +0.38 % | -0.15 %, +0.21 % | -0.29 %, -0.29 % | -0.16 %, +0.42 % | within 0.4286 % a 512-bit run | schematic, lane bench |
-| Largest voltage across an sg13_lv device at the settled start (V) | 1.200 | 1.140 | 1.140 | 1.260 | at most 1.32 | schematic, lane bench |
-| Lane maximum step (ps) | 10 | 5 | 10 | 10 | | lane bench |
-| CPU time of the lane bench's simulations (s a simulated bit) | 2.84 | 2.97 | 3.39 | 3.55 | plan: 1 | lane bench, one core a run, 8 cores shared |
-| Model eye height, aggressor at its worst alignment (mVppd) | 104.4 | 109.7 | 130.0 | 86.24 | at least 30 | model, model bench |
-| Eye height lost to the aggressor | 20.43 % | 18.67 % | 19.21 % | 23.55 % | at most 25 | model, model bench |
+| PRBS7 errors at 10 Gb/s, aggressor active | 0 in 1024 bits | 0 in 1024 bits | 0 in 1024 bits | 0 in 1024 bits | 0 | dfe_half extracted, lane bench |
+| Data rate from the clock pins (Gb/s) | 10.000 | 10.000 | 10.000 | 10.000 | at least 10 | dfe_half extracted, lane bench |
+| DFE-conditioned eye height at the slicer input (mVppd) | 104.4 | 104.7 | 125.2 | 93.06 | at least 30 | dfe_half extracted, lane bench |
+| Eye width at the slicers' thresholds (UI, ends) | 0.883 (-0.424, +0.460) | 0.852 (-0.408, +0.444) | 0.854 (-0.402, +0.452) | 0.867 (-0.339, +0.528) | at least 0.35 | dfe_half extracted, lane bench |
+| Model eye height against the lane's | 1.21 % | 4.32 % | 4.24 % | 5.27 % | at most 20 | model and dfe_half extracted, lane bench |
+| Energy per bit, both supplies (pJ/bit) | 11.71 | 10.59 | 10.24 | 13.04 | at most 12, at tt | dfe_half extracted, lane bench |
+| npn13G2 safe-operating-area warnings | 0 | 0 | 0 | 0 | 0 | dfe_half extracted, lane bench |
+| Trained codes: boost, slicer thresholds (DAC steps) | 3, ±10 | 1, ±9 | 0, ±11 | 4, ±11 | | logic on the model, lane bench |
+| Neighbour's worst alignment (bits ahead, UI late) | 75, 0.4 | 69, 0.5 | 75, 0.5 | 75, 0.3 | | model |
+| Coupling capacitor drift over the first compared PRBS period (mV) | 0.20 | 0.23 | 0.20 | 0.22 | at most 2 | dfe_half extracted, lane bench |
+| Supply current change across each run's compared bits (vcc, vdd) | -0.20 %, +0.38 % | -0.16 %, +0.15 % | -0.30 %, -0.32 % | -0.20 %, +0.39 % | within 0.4286 % a 512-bit run | dfe_half extracted, lane bench |
+| Largest voltage across an sg13_lv device at the settled start (V) | 1.200 | 1.140 | 1.140 | 1.260 | at most 1.32 | dfe_half extracted, lane bench |
+| Lane maximum step (ps) | 10, one run again at 5 | 5 | 10 | 10 | | lane bench |
+| CPU time of the lane bench's simulations (s a simulated bit) | 3.80 | 2.98 | 3.08 | 3.07 | plan: 1 | lane bench, one core a run, cores shared with other runs |
+| Model eye height, aggressor at its worst alignment (mVppd) | 105.7 | 109.2 | 130.5 | 88.16 | at least 30 | model, model bench |
+| Eye height lost to the aggressor | 20.34 % | 18.72 % | 19.15 % | 23.19 % | at most 25 | model, model bench |
 | Margin-scan step at the slicer input (mV, stretch) | 2.21 | 2.36 | 2.23 | 2.08 | at most 2 | model, model bench |
-| Model eye width at the slicers' thresholds (UI) | 0.894 | 0.871 | 0.856 | 0.873 | | model, model bench |
-| Preamp delay, em's clock held (ps) | 4.15 | 5.62 | 4.70 | 2.88 | | schematic, model bench's slicer_clock deck |
+| Model eye width at the slicers' thresholds (UI) | 0.894 | 0.872 | 0.861 | 0.873 | | model, model bench |
+| Preamp delay, em's clock held (ps) | 2.60 | 3.79 | 2.92 | 1.61 | | schematic, model bench's slicer_clock deck |
 | vbn within 1 % after power-up from zero (ns) | 95.5 | 112.3 | 98.0 | 84.5 | at most 115 | schematic, bias_start bench |
-| Residual slicer offset after trim, worst of 20 samples (mV) | 3.625, over 80 samples of the four corners | | | | at most 6 | schematic, slicer_offset bench |
+| Residual slicer offset after trim, worst of 20 samples (mV) | 3.375, over 80 samples of the four corners | | | | at most 6 | schematic, slicer_offset bench |
+| Unrolled tap loop of the drawn dfe_half (ps) | 71.1 | 86.3 | 80.5 | 58.9 | at most 100 (plan 60 at slow) | extracted layout, dfe_loop bench |
+| dfe_half DRC errors, LVS, area | 0, match, 15243 um2 | | | | 0, match | layout |
 | Logic bench failures | 0 | | | | 0 | logic on the model at tt |
 | Unknown outputs after reset | 0 | | | | 0 | Icarus |
 | Channel loss at 5 GHz | 14.63 dB | | | | at least 14 | channel bench |
@@ -70,10 +73,12 @@ and no error rate is claimed. Rows not met stand in `signoff/pending`, and only 
 | Differential termination | 91.6 to 108.3 ohm, every corner at -20 and 85 C | | | | 80 to 125 | termination bench |
 | Pad capacitance | 218.0 to 259.4 fF, every corner at -20 and 85 C | | | | at least 200 | termination bench |
 
-That run took 50.0 wall minutes (`.ci/run`'s own count, 287.1 CPU minutes of its shell's children, which leaves
-out processes that signoff hands to init) with two or three deserialiser runs sharing the cores; its lane
-benches took 37.0 (tt), 41.4 (slow), 45.1 (cold) and 47.3 (fast) wall minutes. The logic fault was caught.
-A second clean-clone run at 60c5727, whose model bench copies the lane's block deck results, gave the same figures in 37.9 wall minutes, with lane benches of 26.4 to 35.5 minutes and 1.97 to 2.65 CPU s a simulated bit. `doc/ci_time.rst` gives each bench's time. The plan's 1 CPU second a bit stands in the pending list.
+The typical corner's first run stopped at 28.6 ns with "timestep too small" at the bias block's xd1 at a 10 ps
+step and ran again at 5 ps, as the bench allows. That run took 58.8 wall minutes (`.ci/run`'s own count, 275.9
+CPU minutes of its shell's children, 425.3 busy CPU minutes of the machine) with other lane and deserialiser runs
+sharing the cores, and dfe_half's configuration took 25.2 of them beside the lane. The logic fault and the layout
+fault were caught. `doc/ci_time.rst` gives each bench's time from earlier runs. The plan's 1 CPU second a bit
+stands in the pending list.
 
 Figures from runs of their own, outside CI:
 
@@ -81,7 +86,7 @@ Figures from runs of their own, outside CI:
 |---|---|---|---|
 | Error-rate estimate, tt | 1.9e-224, with 1.43 mV rms input noise and 1 ps rms clock jitter | | model, `make ber`, before the static flop |
 | Clock-to-data skew at the slicer | -7.8 (tt), -1.1 (slow), -5.9 (cold), -16.8 (fast) ps | within 10 | schematic, `signoff sim benches/design.toml clk_path`, 254 bits a corner (doc/clock_path.rst) |
-| Deserialiser set-up and hold, worst boundary | 21.3 % of the bit period (b0 set-up, slow) | at least 20 % | schematic, `signoff sim benches/design.toml deser` at four corners (doc/deserialiser.rst) |
+| Deserialiser set-up and hold, worst boundary | 21.3 % of the bit period (b0 set-up, slow) | at least 20 % | schematic with the slicers and mux before they were drawn, `signoff sim benches/design.toml deser` at four corners (doc/deserialiser.rst); on the drawn dfe_half the first boundary is open (signoff/pending, deser-first-boundary) |
 
 ![Training of the logic on the model at tt](doc/plots/training_tt.png)
 
@@ -91,8 +96,9 @@ the logic on the bit-by-bit model at tt with offsets put on each slicer.
 ![Eye at the slicer input, typical corner](doc/plots/eye_tt.png)
 
 The eyes at the four corners (`doc/plots/eye_tt.png`, `eye_slow.png`, `eye_cold.png`, `eye_fast.png`) are drawn
-by `python3 tools/plots.py eye RUN_DIR OUT TITLE` from the lane folders of the run at 8ed150c, schematic, with 0
-UI at the sampling instant (the slicer clock crossing less the preamp delay) and the width's two ends dashed.
+by `python3 tools/plots.py eye RUN_DIR OUT TITLE` from the lane folders of the clean-clone run at 4422dd6, with
+dfe_half extracted, with 0 UI at the sampling instant (the slicer clock crossing less the preamp delay) and the
+width's two ends dashed.
 
 ## Set-up and use
 
