@@ -287,9 +287,9 @@ loop bench on the extracted cell.
      -
      - extracted layout
    * - Unrolled tap loop, tt, slow, cold, fast (ps)
-     - 71.1, 86.7, 75.4, 58.5
+     - 71.1, 86.3, 80.5, 58.9
      - at most 100 (plan 60 at slow)
-     - extracted layout, ``benches/dfe_loop.sp`` at b4d4f01, whose mux is as at 4422dd6
+     - extracted layout, ``benches/dfe_loop.sp`` in the clean-clone run at 4422dd6
 
 The loop misses the plan's 60 ps at slow, which the pending list states (dfe-loop-budget).
 
@@ -409,16 +409,16 @@ delays and cml2cmos converters together, so it does not show the CMOS stages' sh
 Lane over corners
 -----------------
 
-From ``.ci/run`` on a clean clone at commit 8ed150c (``signoff run signoff/lane.toml``, SIGNOFF OPEN with only
-the six flow rows open), schematic. At each corner the lane bench runs the model's block decks, builds the
+From ``.ci/run`` on a clean clone at commit 4422dd6 (``signoff run signoff/lane.toml``, SIGNOFF OPEN with only
+the six flow rows open), schematic, dfe_half extracted. At each corner the lane bench runs the model's block decks, builds the
 bit-by-bit model, lets the logic train its codes on it, and runs the transistor lane with those codes and the
 neighbour at the model's worst alignment. The 1024 compared bits are 2 x 512 bits from one settled start, two
 transients side by side, each after its own 64 settling bits, with each npn13G2 held at its settled temperature,
-at a 10 ps maximum step and at 5 ps at slow. The energy is read over the compared bits of each run, 7.43 to
+at a 10 ps maximum step and at 5 ps at slow. The typical corner's first run stopped at 28.6 ns at 10 ps ("timestep
+too small" at the bias block's xd1) and ran again at 5 ps. The energy is read over the compared bits of each run, 7.43 to
 58.63 ns after the data start at the sources, and the supply-current check holds each run to 0.4286 %, one
-1024-bit run's drift rate. The count of bits is all that a run shows: its devices are noiseless. A second
-clean-clone run at 60c5727 gave the same figures, and differs only in CPU. doc/lane_step.rst and doc/ci_time.rst
-give the runs' records.
+1024-bit run's drift rate. The count of bits is all that a run shows: its devices are noiseless. The runs before
+the cell was drawn (8ed150c and 60c5727, schematic) are in doc/lane_step.rst and doc/ci_time.rst.
 
 The eye is read on the slicer input at each compared bit's sampling instant, which is the clock crossing at the
 slicer clock inputs less the preamp delay that the model bench's block decks measure at the same corner. The
@@ -426,7 +426,7 @@ width is read at the data slicers' own thresholds, each the trained code times t
 offset. It is the span of sampling offsets around the sampling instant over which every bit stays on its side of
 the threshold of the slicer that decides it (the +h1 slicer of its phase after a one, the -h1 slicer after a
 zero). The scan covers -1 to +1 UI, and a span that reaches either end fails the bench. doc/eye.rst describes
-the reading and the preamp delay. The eyes below are drawn from the lane folders of the run at 8ed150c.
+the reading and the preamp delay. The eyes below are drawn from the lane folders of the run at 4422dd6.
 
 .. list-table::
    :header-rows: 1
@@ -438,13 +438,13 @@ the reading and the preamp delay. The eyes below are drawn from the lane folders
      - fast
    * - Boost, slicer thresholds (DAC steps)
      - 3, ±10
-     - 1, ±10
-     - 0, ±12
+     - 1, ±9
+     - 0, ±11
      - 4, ±11
    * - Neighbour's alignment (bits ahead, UI late)
      - 75, 0.4
      - 69, 0.5
-     - 75, 0.4
+     - 75, 0.5
      - 75, 0.3
    * - Bits compared, errors
      - 2 x 512, 0
@@ -452,45 +452,45 @@ the reading and the preamp delay. The eyes below are drawn from the lane folders
      - 2 x 512, 0
      - 2 x 512, 0
    * - DFE-conditioned eye height at the slicer input (mVppd)
-     - 101.1
-     - 108.2
-     - 126.1
-     - 83.43
+     - 104.4
+     - 104.7
+     - 125.2
+     - 93.06
    * - Eye width at the slicers' thresholds (UI, ends)
-     - 0.886 (-0.357, +0.529)
-     - 0.862 (-0.422, +0.439)
-     - 0.856 (-0.362, +0.494)
-     - 0.867 (-0.258, +0.609)
+     - 0.883 (-0.424, +0.460)
+     - 0.852 (-0.408, +0.444)
+     - 0.854 (-0.402, +0.452)
+     - 0.867 (-0.339, +0.528)
    * - Model eye, and its difference from the lane's
-     - 104.4 mVppd, 3.33 %
-     - 109.7 mVppd, 1.37 %
-     - 130.0 mVppd, 3.08 %
-     - 86.24 mVppd, 3.36 %
+     - 105.7 mVppd, 1.21 %
+     - 109.2 mVppd, 4.32 %
+     - 130.5 mVppd, 4.24 %
+     - 88.16 mVppd, 5.27 %
    * - Energy, both supplies (pJ/bit)
-     - 11.62
-     - 10.51
-     - 10.16
-     - 12.93
+     - 11.71
+     - 10.59
+     - 10.24
+     - 13.04
    * - Supply current change across each run (vcc, vdd)
-     - -0.19 %, +0.38 %
-     - -0.15 %, +0.21 %
-     - -0.29 %, -0.29 %
-     - -0.16 %, +0.42 %
+     - -0.20 %, +0.38 %
+     - -0.16 %, +0.15 %
+     - -0.30 %, -0.32 %
+     - -0.20 %, +0.39 %
    * - Largest voltage across an sg13_lv device at the settled start (V)
      - 1.200
      - 1.140
      - 1.140
      - 1.260
    * - Maximum step (ps)
-     - 10
+     - 10, one run again at 5
      - 5
      - 10
      - 10
-   * - CPU of the lane bench's simulations (s a simulated bit), at 8ed150c and at 60c5727
-     - 2.84, 1.97
-     - 2.97, 2.12
-     - 3.39, 2.58
-     - 3.55, 2.65
+   * - CPU of the lane bench's simulations (s a simulated bit), cores shared with other runs
+     - 3.80
+     - 2.98
+     - 3.08
+     - 3.07
 
 .. image:: plots/eye_tt.png
 

@@ -149,7 +149,7 @@ loop_ps, the latch's set-up, is not measured on its own.
 
 The row's limit is 100 ps at every corner, and the plan's budget is 60 ps at slow. Runs, one ngspice each:
 ``signoff sim signoff/dfe_half.toml dfe_loop --corner C`` on the extracted cell (``--schematic`` for the
-schematic column).
+schematic column), and for 4422dd6 the clean-clone .ci/run's ``signoff run signoff/dfe_half.toml``.
 
 .. list-table:: Unrolled tap loop, loop_ps (clk_to_l_ps, sel_to_m_ps) in ps
    :header-rows: 1
@@ -158,30 +158,35 @@ schematic column).
      - schematic, f1bd5f5
      - extracted, 04f3887
      - extracted, b4d4f01
+     - extracted, 4422dd6
    * - tt
      - 46.4
      - 83.9 (41.2, 22.0)
      - 71.1 (27.5, 25.2)
+     - 71.1 (27.4, 25.3)
    * - slow
      - 57.7
      - 101.5 (51.1, 27.2)
      - 86.7 (35.2, 30.6)
+     - 86.3 (34.9, 30.7)
    * - cold
      - 54.2
      - 98.8 (45.2, 29.4)
      - 75.4 (30.4, 21.9)
+     - 80.5 (30.1, 28.1)
    * - fast
      - 37.0
      - 69.5 (33.1, 18.1)
      - 58.5 (21.7, 20.7)
+     - 58.9 (21.6, 20.8)
 
 The schematic column has no wiring inside the cell and takes vbn from an ideal 50 uA into one tail unit and vcas
 at vcc - 0.3 V (the deck of f1bd5f5). The extracted columns take both from the bias block. The drawn cell of
 04f3887 missed the row at slow. Its l followers sank 3 units into about 35 fF (the drawn l and select wires, the
 other half's select pair and the lane's 8 fF), so clock to l nearly doubled, and the mux's tracks ran the width of
 the cell. At b4d4f01 the followers sink 6 units with their level-shift resistors halved (94.5 ps at slow on the
-04f3887 layout), and the mux's loop is packed by the corridor (86.7 ps). The row holds at every corner. The plan's
-60 ps at slow is missed by 26.7 ps after these three recorded attempts, and stands in signoff/pending
+04f3887 layout), and the mux's loop is packed by the corridor (86.7 ps, 86.3 ps at 4422dd6 with the slicers' output latches moved). The row holds at every corner. The plan's
+60 ps at slow is missed by 26.3 ps at 4422dd6 after these three recorded attempts, and stands in signoff/pending
 (dfe-loop-budget). The operating point of each run needs gmin stepping, as in the other decks with a slicer.
 
 Lane on the drawn cell
