@@ -44,14 +44,12 @@ bsn sn 0 v={vcc-1.08}-0.025*v(pat)
 rsp sp sinp 25
 rsn sn sinn 25
 
-* dep, dop and dm come from the lane's own slicers and mux pair on ck5, so that they change when the lane's
-* do at every corner (the check prints their delay after ck5); one ck5 stands for the lane's ck5 and ckd,
-* whose two buffers are matched
+* dep, dop and dm come from the lane's own two dfe_half and monitor slicer on ck5, so that they change when
+* the lane's do at every corner (the check prints their delay after ck5); one ck5 stands for the lane's ck5 and
+* ckd, whose two buffers are matched
 vcasd vcas 0 {vcc-0.3}
-xep sinp sinn ck5p ck5n epp epn trim_epp trim_epn vcc 0 vbn vcas slicer
-xem sinp sinn ck5p ck5n emp emn trim_emp trim_emn vcc 0 vbn vcas slicer
-xop sinp sinn ck5n ck5p opp opn trim_opp trim_opn vcc 0 vbn vcas slicer
-xom sinp sinn ck5n ck5p omp omn trim_omp trim_omn vcc 0 vbn vcas slicer
+xhalf_e sinp sinn ck5p ck5n ck5p ck5n lop lon dep den lep len trim_epp trim_epn trim_emp trim_emn vcc 0 vbn vcas dfe_half
+xhalf_o sinp sinn ck5n ck5p ck5n ck5p lep len dop don lop lon trim_opp trim_opn trim_omp trim_omn vcc 0 vbn vcas dfe_half
 * monitor on swapped inputs, so that mon carries the even bits inverted and a swap with line0 shows
 xmon sinn sinp ck5p ck5n dmp dmn trim_monp trim_monn vcc 0 vbn vcas slicer
 xdac_ep trim_epp trim_epn 0 0 0 0 0 0 0 vcc vdd 0 vbn slicer_dac
@@ -59,10 +57,12 @@ xdac_em trim_emp trim_emn 0 0 0 0 0 0 0 vcc vdd 0 vbn slicer_dac
 xdac_op trim_opp trim_opn 0 0 0 0 0 0 0 vcc vdd 0 vbn slicer_dac
 xdac_om trim_omp trim_omn 0 0 0 0 0 0 0 vcc vdd 0 vbn slicer_dac
 xdac_mon trim_monp trim_monn 0 0 0 0 0 0 0 vcc vdd 0 vbn slicer_dac
-xmux_e epp epn emp emn lop lon ck5p ck5n dep den lep len vcc 0 vbn dfe_mux
-xmux_o opp opn omp omn lep len ck5n ck5p dop don lop lon vcc 0 vbn dfe_mux
 
-* wire loads between blocks, as in the lane
+* wire loads between blocks, as in the lane; ck5 carries one buffer's
+xw_sinp sinp 0 cparasitic c=20f
+xw_sinn sinn 0 cparasitic c=20f
+xw_ck5p ck5p 0 cparasitic c=30f
+xw_ck5n ck5n 0 cparasitic c=30f
 xw_dep dep 0 cparasitic c=10f
 xw_den den 0 cparasitic c=10f
 xw_dop dop 0 cparasitic c=10f
@@ -71,6 +71,10 @@ xw_lep lep 0 cparasitic c=8f
 xw_len len 0 cparasitic c=8f
 xw_lop lop 0 cparasitic c=8f
 xw_lon lon 0 cparasitic c=8f
+xw_dmp dmp 0 cparasitic c=5f
+xw_dmn dmn 0 cparasitic c=5f
+xw_trim_monp trim_monp 0 cparasitic c=5f
+xw_trim_monn trim_monn 0 cparasitic c=5f
 
 vrst rst_n 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
 
