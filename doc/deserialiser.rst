@@ -8,7 +8,8 @@ and mon on the rising edge of k312, and clk_word rises with that edge. Its clock
 deser_clock, holds the reset synchroniser, the two divider flops and the drivers of the 625 and 312.5 MHz
 clocks.
 
-Every figure in this chapter comes from schematic simulation with the kit's models. No layout is extracted.
+Every figure in this chapter comes from simulation with the kit's models on schematics, except in the section
+Drawn dfe_half, where the data slicers and their mux are the extracted dfe_half.
 
 Boundaries
 ----------
@@ -242,8 +243,9 @@ for both corners.
 Timing bench
 ------------
 
-``benches/deser.sp`` drives the deserialiser from the lane's own four data slicers, the monitor slicer and the
-dfe_mux pair, all on the bench's ck5, at 100 mVppd at the slicers' inputs, inside the lane's 83 to 126 mVppd.
+The runs of this section are those of the bench before it took the drawn dfe_half (next section).
+``benches/deser.sp`` then drove the deserialiser from the lane's own four data slicers, the monitor slicer and
+the dfe_mux pair, all on the bench's ck5, at 100 mVppd at the slicers' inputs, inside the lane's 83 to 126 mVppd.
 ``benches/deser_check.py`` checks the bit order and prints every boundary's set-up and hold, the races, the
 delays of dep, dop and dm after their ck5 crossing, and the launch delay of line and mon after clk_word.
 
@@ -318,3 +320,134 @@ element of each.
 The runs at tt and cold took 2736 and 3011 ngspice CPU seconds for both phases, at slow 4389 and at fast 5168,
 each on one core with three to five other simulations sharing the machine. The first boundary's two latches
 draw 2.0 mA from vcc at tt, and the clean-clone lane at 8ed150c read 11.62 pJ/bit at tt against 12.
+
+Drawn dfe_half
+--------------
+
+The timing bench now drives the deserialiser from two dfe_half, xhalf_e and xhalf_o, wired as in the lane, each
+select from the other phase's l outputs. It carries the lane's wire loads between blocks, and its monitor
+slicer, DACs, sources and loads are as before. One ck5 still stands for the lane's ck5 and ckd, so each
+dfe_half takes it on both clock pairs and ck5 carries one buffer's 30 fF.
+
+.. list-table:: Wire loads of the bench, as in the lane
+   :header-rows: 1
+
+   * - Nets
+     - Load
+   * - sinp, sinn
+     - 20 fF
+   * - ck5p, ck5n
+     - 30 fF
+   * - dep, den, dop, don
+     - 10 fF
+   * - lep, len, lop, lon
+     - 8 fF
+   * - dmp, dmn, trim_monp, trim_monn
+     - 5 fF
+
+``benches/design.toml`` lists dfe_half with its layout and capacitance-only parasitics, as the lane's
+configuration does, so ``signoff sim`` extracts ``build/gds/dfe_half.gds`` (``make gds``) and simulates that
+netlist. The slicers and mux are the extracted dfe_half; the monitor slicer and the deserialiser are schematic.
+The check reads no net inside the slicers or the mux, so its probes are unchanged.
+
+The runs were ``signoff sim benches/design.toml deser --corner C --out /work/runs/deserx_C`` at a28d34f, one
+ngspice each, fast and slow side by side and then tt, both divider start phases, 0.9 ps step. Cold was not run.
+Each cell gives set-up and hold as a share of the incoming bit period, and the worst element of each.
+
+.. list-table:: Set-up and hold on the extracted dfe_half, worst of both start phases
+   :header-rows: 1
+
+   * - Boundary
+     - Fast
+     - Slow
+     - Tt
+   * - b0, 200 ps
+     - 23.1 %, 22.1 % (xeven_b, xmon_even)
+     - 9.5 %, 10.0 % (xeven_b, xeven), a miss
+     - 17.2 %, 29.0 % (xeven_b, xmon_even), a miss
+   * - b1, 200 ps
+     - 49.7 %, 37.2 % (s2o_l1, s2m_e1)
+     - 53.9 %, 29.3 % (s2o_e1, s2m_e1)
+     - 51.4 %, 33.5 % (s2o_l1, s2m_e1)
+   * - b2, 400 ps
+     - 59.0 %, 36.8 % (s1_3_l1, s1m_e1)
+     - 64.8 %, 28.7 % (s1_3_e1, s1m_e1)
+     - 61.5 %, 33.2 % (s1_3_e1, s1m_e1)
+   * - b3, 800 ps
+     - 37.1 %, 50.3 % (t6_4_l1, t6m_e1)
+     - 54.2 %, 24.1 % (t6_5_l1, t6_7_e1)
+     - 43.6 %, 40.4 % (t6_5_l1, t6_7_e1)
+   * - b4, 1.6 ns
+     - 56.4 %, 40.0 % (t3_10_l1, t3_12_e1)
+     - 61.5 %, 29.8 % (t3_13_l1, t3_14_e1)
+     - 58.4 %, 35.7 % (t3_13_l1, t3_12_e1)
+   * - b5, 3.2 ns
+     - 47.1 %, 52.9 % (line23, line4)
+     - 43.6 %, 56.2 % (line16, line11)
+     - 45.7 %, 54.0 % (line23, line4)
+   * - Errors in line and mon, words checked
+     - 0, 3 a phase
+     - 15 in line, 0 in mon, in each phase of 3 words
+     - 0, 3 a phase
+   * - dep and dop after ck5
+     - 45.1 to 48.2 ps
+     - 66.7 to 71.0 ps
+     - 54.8 to 58.5 ps
+   * - vcc and vdd current (phase 0)
+     - 23.186 mA, 2.2516 mA
+     - 20.994 mA, 1.9336 mA
+     - 21.909 mA, 2.1066 mA
+   * - ngspice CPU, both phases
+     - 3727 s
+     - 3442 s
+     - 3761 s
+
+Slow misses the first boundary. dep comes 66.7 to 68.8 ps after the rising ck5 crossing, against 36.9 to 37.2 ps
+on the schematic dfe_half, so the bit reaches xeven_b's input only 19.0 ps before xeven_b closes. xeven_b does
+not resolve it: e5b crosses 20 ps after the next rising crossing and back about 110 ps after it, or not at all,
+and 15 of the 96 bits in line are wrong in each start phase. xeven's 10.0 % hold is that late move. The monitor
+path has no dfe_half in it and holds 22.0 % set-up on xmon_b at slow.
+
+Tt misses the first boundary too, without a bit error: b0's set-up on xeven_b is 17.2 %, against 27.3 % on the
+schematic slicers and mux. Fast keeps every boundary over 20 %, but b0's set-up on xeven_b falls from 32.6 % to
+23.1 % with the drawn cell, and b0's hold stays on the monitor path, 22.1 % on xmon_even against 22.4 %. b1's
+set-up, where dop enters the deserialiser on s2o, fell by 9.1 to 10.7 points at the three corners and keeps
+49.7 % or more. b2 to b5 moved by at most 0.5 points.
+
+Two hand runs on copies of the slow deck, cut to its first 14 ns and the first start phase, place the delay in
+the extracted wiring and not in the bench's added loads. They were run with ngspice on the deck and cell netlist
+that ``signoff sim`` wrote for slow at a28d34f, one with the extracted dfe_half replaced by its schematic
+(``circuits/dfe_half.sp`` and ``circuits/dfe_mux.sp``, no wire loads inside), one with the extracted cell but
+without the loads on sinp, sinn, ck5, dm and the monitor's trim nodes that this bench added. The third row is
+the first start phase of the slow run above. b0 is timed from 8 ns in all three.
+
+.. list-table:: b0 at slow, first start phase
+   :header-rows: 1
+
+   * - dfe_half
+     - Bench loads
+     - dep after ck5
+     - xeven_b set-up
+     - xeven hold
+     - b0, worst set-up and hold
+   * - schematic
+     - as the lane
+     - 36.9 to 37.2 ps
+     - 25.1 %
+     - 34.8 %
+     - 21.9 %, 34.8 % (xmon_b, xeven)
+   * - extracted
+     - without the added ones
+     - 66.8 to 68.7 ps
+     - 9.7 %
+     - 9.9 %
+     - 9.7 %, 9.9 % (xeven_b, xeven)
+   * - extracted
+     - as the lane
+     - 66.7 to 68.8 ps
+     - 9.5 %
+     - 10.0 %
+     - 9.5 %, 10.0 % (xeven_b, xeven)
+
+The extracted cell puts about 30 ps on the slicer and mux path at slow, where xeven_b's 50.2 ps of set-up on
+the schematic cell had 10.2 ps over 20 % to give. Findings 37 and 43 stay open at slow and tt on the drawn dfe_half.

@@ -492,6 +492,9 @@ test or run that covers it.
      - Two CML latches ahead of xeven and two on the monitor path (470fcf2).
      - ``signoff sim benches/design.toml deser`` at tt, slow, cold and fast, 0.9 ps step: every boundary at
        21.3 % or more (doc/deserialiser.rst). Energy at tt 11.62 pJ/bit in the clean-clone run at 8ed150c.
+       On the extracted dfe_half, the same bench at fast, slow and tt (a28d34f) misses: b0's set-up on xeven_b
+       reads 9.5 % at slow, with 15 of 96 bits wrong in each start phase, and 17.2 % at tt; fast keeps every
+       boundary at 22.1 % or more. Cold not run (Deserialiser, section Drawn dfe_half).
    * - 38
      - low
      - The model bench failed on a channel without the length parameter that the lane accepted.
@@ -524,7 +527,8 @@ test or run that covers it.
      - medium
      - One more CML stage ahead of xeven would not reach 20 % hold at fast.
      - Two stages, xeven_a at 14 units and xeven_b at 6, as on the monitor path.
-     - The deserialiser timing bench at four corners, as for finding 37.
+     - The deserialiser timing bench at four corners, as for finding 37. On the extracted dfe_half it misses
+       at slow and tt, as for finding 37.
    * - 44
      - medium
      - A synchroniser of the static flop would hold its master node at vdd and float it at every k1 edge.
