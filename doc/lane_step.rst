@@ -326,3 +326,34 @@ Three attempts are recorded.
 3. TSPC dividers behind a reset synchroniser (1ea604b, the deserialiser at fast, 4 to 24 ns, every node saved).
    div625 reached 1.355 V (its stack node, kicked while reset holds x high) and div312 1.341 V, and the divider
    flop 1.352 V in the flop deck. Backed out at 5787b37.
+
+Typical step on the drawn dfe_half
+----------------------------------
+
+With dfe_half extracted, the typical lane's first run (2 x 512 bits, the clean-clone run at 4422dd6) stopped at
+28.6 ns at a 10 ps step with "timestep too small" at xlane.xbias.xd1, and the bench ran it again at 5 ps, which
+doubled that corner's time. Both runs' decks from that run were rerun alone at other steps (ngspice -b, the same
+held start and netlist, only the step changed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step (ps)
+     - First run
+     - Second run
+   * - 12
+     - stopped at 8.17 ns (xlane.xbias.xd1), 31 ns window
+     - not run
+   * - 10
+     - stopped at 28.57 ns (xlane.xbias.xd1)
+     - ran to 70.23 ns in the clean-clone run
+   * - 9
+     - ran to 70.23 ns
+     - ran to 70.23 ns
+   * - 8
+     - ran to 70.23 ns, 1066 s of analysis with three other runs on the cores
+     - ran to 70.23 ns
+
+The typical lane now runs at 8 ps (``--step-at tt=8`` in signoff/lane.toml). The cause of the stop is not found,
+as for lane-step-range.
+
