@@ -77,7 +77,11 @@ The typical corner's first run stopped at 28.6 ns with "timestep too small" at t
 step and ran again at 5 ps, as the bench allows. That run took 58.8 wall minutes (`.ci/run`'s own count, 275.9
 CPU minutes of its shell's children, 425.3 busy CPU minutes of the machine) with other lane and deserialiser runs
 sharing the cores, and dfe_half's configuration took 25.2 of them beside the lane. The logic fault and the layout
-fault were caught. `doc/ci_time.rst` gives each bench's time from earlier runs. The plan's 1 CPU second a bit
+fault were caught. A second clean-clone run at 8343d47, with the typical lane at 8 ps and nothing else on the
+cores, ended the same way in 35.8 wall minutes (252.4 CPU minutes of its shell's children, 253.0 busy CPU minutes
+of the machine). Its typical lane read 0 errors in 1024 bits, eye 104.2 mVppd, width 0.885 UI, 11.71 pJ/bit and
+1.37 % against the model, and its other corners gave the figures above, at 2.21 (tt), 2.32 (slow), 2.34 (cold)
+and 2.42 (fast) CPU s a simulated bit. `doc/ci_time.rst` gives each bench's time from earlier runs. The plan's 1 CPU second a bit
 stands in the pending list.
 
 Figures from runs of their own, outside CI:
