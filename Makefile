@@ -36,24 +36,24 @@ bench: deps
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # clock-to-data skew and a 20 ns clock stop, then the deserialiser's margins, at every corner, outside CI
-clk_path: deps gds
+clk_path: gds
 	signoff sim benches/design.toml clk_path --out build/clk_path
 
-deser_timing: deps gds
+deser_timing: gds
 	signoff sim benches/design.toml deser --out build/deser_timing
 
 # the dividers' reset release at slow and fast, side by side, outside CI
-reset_release: deps gds
+reset_release: gds
 	signoff sim benches/design.toml reset_release --corner slow,fast -j 2 --out build/reset_release
 
 # model and a 256-bit lane trained on it, at tt on the channel at 0.8 and 1.2 of its length, two at a time on
 # four cores, outside CI
-channel_length: deps gds
+channel_length: gds
 	signoff sim benches/design.toml model_short model_long lane_short lane_long --corner tt -j 2 \
 		--out build/channel_length
 
 # error-rate estimate from the typical model, outside CI
-ber: deps gds
+ber: gds
 	signoff sim benches/design.toml ber --corner tt --out build/ber
 
 # block benches at the crossed corners, about 2 h, outside CI

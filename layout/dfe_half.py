@@ -285,11 +285,13 @@ PORTS = ["inp", "inn", "ckp", "ckn", "ckdp", "ckdn", "selp", "seln", "qp", "qn",
 STRAP_PITCH = 1.0
 
 
-def device_library(work):
-    """The kit's cells: npn13G2 and ptap1 as drawn in sg13g2_pr, nmos and rppd from its PCells."""
-    specs = [(f"nmos_{ng}", "nmos", {"w": f"{FINGER_W * ng:g}u", "l": "1u", "ng": ng}) for ng in (6, 8, 10, 12, 16)]
-    specs += [(f"rppd_{w}_{l}", "rppd", {"w": f"{w}u", "l": f"{l}u"})
-              for w, l in [(2, 2.83), (1, 1.65), (1, 0.94), (1, 1.67), (0.5, 1), (1, 2.4), (0.5, 3.85)]]
+def device_library(work, devices):
+    """The kit's cells: npn13G2 and ptap1 as drawn in sg13g2_pr, nmos and rppd from its PCells at the sizes
+    that the bands' devices name."""
+    fingers = sorted({size[0] for kind, _, *size in devices if kind == "nmos"})
+    resistors = sorted({tuple(size) for kind, _, *size in devices if kind == "rppd"})
+    specs = [(f"nmos_{ng}", "nmos", {"w": f"{FINGER_W * ng:g}u", "l": "1u", "ng": ng}) for ng in fingers]
+    specs += [(f"rppd_{w}_{l}", "rppd", {"w": f"{w}u", "l": f"{l}u"}) for w, l in resistors]
     path = work / "dfe_half_pcells.gds"
     python = os.environ.get("PYTHON_EXE", "python3")
     subprocess.run([python, __file__, "--pcells", str(path), repr(specs)], check=True)
@@ -308,12 +310,12 @@ def device_library(work):
 def build(out):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    lib, cells = device_library(out.parent)
     bands = [
         ("slicer_p", slicer("p", ("app", "apn"), ("trim_pp", "trim_pn")), False),
         ("mux", mux(), False),
         ("slicer_m", slicer("m", ("amp", "amn"), ("trim_mp", "trim_mn")), True),
     ]
+    lib, cells = device_library(out.parent, [device for _, (devices, *_), _ in bands for device in devices.values()])
     left = {net: 0.5 + i * STRAP_PITCH for i, net in enumerate(STRAPS)}
     x_rows = left[STRAPS[-1]] + 1.0
     top = gdstk.Cell("dfe_half")
