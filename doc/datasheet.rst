@@ -83,7 +83,8 @@ Lane ports
    * - code_ep, code_em, code_op, code_om, code_mon (7 bits each)
      - in
      - vdd CMOS
-     - Slicer DAC codes, bit 6 the sign, 2 mV a step at the slicer input
+     - Slicer DAC codes, bit 6 the sign, 2.08 to 2.36 mV a step at the slicer input over the four corners (model,
+       model bench, clean-clone run at 4422dd6)
    * - line0 to line31
      - out
      - vdd CMOS
@@ -97,12 +98,17 @@ Lane ports
      - vdd CMOS
      - 312.5 MHz word clock
 
+The data and clock pins are ac coupled (about 115 ns at tt). The far end idles at zero differential on the data
+and clock pins before the data and the clock start. A level held at the pins before the start shifts the slicer
+input for several coupling time constants, during which bits are in error.
+
 Control registers
 -----------------
 
-The lane's logic (top ``lane_ctrl``) is an APB slave on pclk. Codes are 7-bit sign-magnitude with bit 6 the sign,
-and bits not listed read as zero. While calibration, adaptation or a margin scan runs, it owns the registers that
-set what it measures. A write to an owned register, or a value outside a register's range, is refused. The
+The lane's logic (top ``lane_ctrl``) is an APB slave on pclk, which runs at 100 MHz. clk_word_alive is set only
+while clk_word lies within 10 % of 312.5 MHz measured against pclk. Codes are 7-bit sign-magnitude with bit 6 the
+sign, and bits not listed read as zero. While calibration, adaptation or a margin scan runs, it owns the registers
+that set what it measures. A write to an owned register, or a value outside a register's range, is refused. The
 transfer ends with pslverr, the register keeps its value, and write_refused in STATUS is set. write_refused stays
 set until a one is written to its bit, because a host that polls STATUS would otherwise clear it unseen. A write
 to an address outside the table is refused, and a read of one ends with pslverr and leaves write_refused as it
@@ -159,13 +165,14 @@ is.
      - none
      - every write
 
-Calibration runs while cal_busy is set, a scan while scan_busy is set, and adaptation while adapt_en is high. Each
-takes its settings when it starts, so a SCAN write taken between scans is used by the next scan. Adaptation enabled
-during a calibration or a scan starts when that run ends, and each rise of adapt_en starts it from reset medians. A
-scan may start while adaptation runs, and adaptation holds until the scan ends. When clk_word_alive drops, a
-calibration ends as on a time-out, adaptation freezes and a scan ends at once. STATUS then shows scan_done with all
-four scan_edge_missing bits set, SCAN_EDGES reads zero, and SCAN is writable again. The deserialiser's latches have
-no reset, so the logic offers no word (word_valid stays low) for the first 15 clk_word cycles after its reset.
+Calibration runs while cal_busy is set, a scan while scan_busy is set, and adaptation while adapt_en is high. The
+far end holds zero differential on the data pins while cal_busy is set. Each of the three takes its settings when
+it starts, so a SCAN write taken between scans is used by the next scan. Adaptation enabled during a calibration
+or a scan starts when that run ends, and each rise of adapt_en starts it from reset medians. A scan may start
+while adaptation runs, and adaptation holds until the scan ends. When clk_word_alive drops, a calibration ends as
+on a time-out, adaptation freezes and a scan ends at once. STATUS then shows scan_done with all four
+scan_edge_missing bits set, SCAN_EDGES reads zero, and SCAN is writable again. The deserialiser's latches have no
+reset, so the logic offers no word (word_valid stays low) for the first 15 clk_word cycles after its reset.
 
 In the clean-clone sign-off run at 0954175 the logic bench (``python3 tb/run_logic.py``, a logic simulation in
 Icarus around the bit-by-bit model at tt) passed all 23 of its cases, among them the ten that check these rules, and its reset

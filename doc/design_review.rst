@@ -540,6 +540,12 @@ test or run that covers it.
      - prbs_bits counted bits in each transistor lane run, and a transient now compares 512.
      - A lane run at a corner is the bench's two transients from one settled start.
      - The lane bench prints runs and each run's bits; the datasheet states 2 x 512 bits from one settled start.
+   * - 46
+     - medium
+     - Found after this review: the datasheet gave no pclk rate, quiet calibration input or far-end idle level,
+       and a 2 mV DAC step against 2.08 to 2.36 mV.
+     - Stated in Lane ports and Control registers.
+     - doc/datasheet.rst
 
 Drawn dfe_half
 --------------
