@@ -98,9 +98,9 @@ Lane ports
      - vdd CMOS
      - 312.5 MHz word clock
 
-The data and clock pins are ac coupled (about 115 ns at tt). The far end idles at zero differential on the data
-and clock pins before the data and the clock start. A level held at the pins before the start shifts the slicer
-input for several coupling time constants, during which bits are in error.
+The data and clock pins are ac coupled (``ac_couple``, 3.7 pF into 31.5 kohm, about 115 ns at tt). The far end
+idles at zero differential on the data and clock pins before the data and the clock start. A level held at the
+pins before the start shifts the slicer input for several coupling time constants, during which bits are in error.
 
 Control registers
 -----------------
